@@ -1,0 +1,54 @@
+* dial-load NLDM sweep of @CELL@ (@FLAVOUR@, @CORNER@, stimulus @STIMULUS@).
+* One session: the .control block loops over every arc, input slew and output load.
+* Each point is one transient with two input edges (lo->hi at td1, hi->lo at tw);
+* the waveforms go to one results file, a "#point arc slew load tw td1" line before each.
+* Transients start from uic (.ic on the outputs) and settle for td1 before the first edge.
+@CIRCUIT@
+.option method=gear @OPTIONS@
+.control
+set noaskquit
+set wr_vecnames
+set appendwrite
+@VECTORS@
+let narc = @NARC@
+let nslew = @NSLEW@
+let nload = @NLOAD@
+let ia = 0
+while ia lt narc
+@ALTER_ARC@
+  let is = 0
+  while is lt nslew
+    let il = 0
+    while il lt nload
+      let s = slews[is]
+      let c = loads[il]
+      let id = arc_id[ia]
+      let half = @KMAX@*s + @SETTLE0@ + @SETTLE_S@*s + @SETTLE_C@*c
+      let tw = @TD1@ + half
+      let tstop = tw + half
+      * max step: fine enough for the edges, not so fine that long settles crawl
+      let tm = half/@STEPS@
+      if tm lt @TMAX@
+        let tm = @TMAX@
+      end
+      if tm gt @TMAXCAP@
+        let tm = @TMAXCAP@
+      end
+      alterparam td1 = @TD1@
+      alterparam slew = $&s
+      alterparam cload = $&c
+      alterparam tw = $&tw
+      reset
+      tran @TSTEP@ $&tstop 0 $&tm uic
+      echo "#point $&id $&is $&il $&tw @TD1@" >> @RESULTS@
+      wrdata @RESULTS@ @SAVE@
+      destroy all
+      let il = il + 1
+    end
+    let is = is + 1
+  end
+  let ia = ia + 1
+end
+quit
+.endc
+.end

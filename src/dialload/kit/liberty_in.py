@@ -1,0 +1,209 @@
+"""Read shipped ASAP7 Liberty at run time: header facts for our library, tables to compare with.
+
+Values are kept in the file's own units (ps, fF) alongside the unit scale, so a
+unit read wrongly shows up as a wrong value, not a crash.
+"""
+from __future__ import annotations
+
+import gzip
+import re
+from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+import numpy as np
+from liberty.parser import parse_liberty
+
+from ..errors import KitError
+from . import paths
+
+TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+# Header attributes copied as read, in this order (Liberty's names).
+HEADER_SIMPLE = (
+    "delay_model", "time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit",
+    "leakage_power_unit", "nom_process", "nom_temperature", "nom_voltage",
+    "input_threshold_pct_rise", "input_threshold_pct_fall",
+    "output_threshold_pct_rise", "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library", "default_max_transition", "default_fanout_load",
+)
+_UNIT = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15,
+         "f": 1e-15, "ff": 1e-15, "pf": 1e-12, "nf": 1e-9}
+
+
+def unquote(value) -> str:
+    text = str(value)
+    return text[1:-1] if len(text) >= 2 and text[0] == text[-1] == '"' else text
+
+
+def unit_scale(text: str) -> float:
+    m = re.fullmatch(r"\s*([\d.]+)\s*([a-zA-Z]+)\s*", unquote(text))
+    if not m or m.group(2).lower() not in _UNIT:
+        raise KitError(f"cannot read Liberty unit '{text}'")
+    return float(m.group(1)) * _UNIT[m.group(2).lower()]
+
+
+@dataclass
+class DriverWaveform:
+    """normalized_driver_waveform: time = k[i] * slew at normalized voltage v[i]."""
+    name: str
+    voltages: np.ndarray
+    k: np.ndarray
+
+
+@dataclass
+class Header:
+    source: Path
+    simple: dict[str, str]                     # attribute -> text as written
+    voltage_map: list[tuple[str, float]]
+    operating_conditions: str
+    process: float
+    temperature: float
+    voltage: float
+    capacitive_load_unit: tuple[float, str]
+    time_scale: float                           # seconds per Liberty time unit
+    cap_scale: float                            # farads per Liberty cap unit
+    templates: dict[str, tuple[str, str, list[float], list[float]]]
+    waveforms: dict[str, DriverWaveform]        # 'rise' / 'fall'
+
+    def pct(self, name: str) -> float:
+        return float(self.simple[name]) / 100.0
+
+    @property
+    def derate(self) -> float:
+        return float(self.simple.get("slew_derate_from_library", 1.0))
+
+
+@dataclass
+class ShippedArc:
+    pin: str
+    related_pin: str
+    when: str | None
+    timing_sense: str | None
+    tables: dict[str, tuple[np.ndarray, np.ndarray, np.ndarray]] = field(default_factory=dict)
+
+
+@dataclass
+class ShippedCell:
+    name: str
+    area: float
+    functions: dict[str, str]
+    capacitance: dict[str, tuple[float, float, float]]    # pin -> (cap, rise, fall)
+    max_capacitance: dict[str, float]
+    arcs: list[ShippedArc]
+
+
+@lru_cache(maxsize=16)
+def read_library(path: Path):
+    if not path.is_file():
+        raise KitError(f"missing kit file: shipped Liberty {path}")
+    opener = gzip.open if path.suffix == ".gz" else open
+    with opener(path, "rt") as handle:
+        text = handle.read()
+    try:
+        return parse_liberty(text)
+    except Exception as exc:  # the parser raises bare exceptions on bad text
+        raise KitError(f"cannot parse Liberty {path}: {exc}") from None
+
+
+def _waveforms(lib) -> dict[str, DriverWaveform]:
+    found: dict[str, DriverWaveform] = {}
+    for group in lib.get_groups("normalized_driver_waveform"):
+        name = unquote(group["driver_waveform_name"] or "")
+        edge = "rise" if name.endswith(":rise") else "fall" if name.endswith(":fall") else None
+        if edge is None:
+            continue
+        slews = np.array(group.get_array("index_1")).ravel()
+        volts = np.array(group.get_array("index_2")).ravel()
+        times = np.array(group.get_array("values"))
+        k = times / slews[:, None]
+        # The waveform must scale with slew for one PWL template to serve every point.
+        if not np.allclose(k, k[-1], rtol=1e-3, atol=1e-4):
+            raise KitError(f"normalized_driver_waveform {name} does not scale with slew")
+        found[edge] = DriverWaveform(name, volts, k[-1])
+    return found
+
+
+def read_header(flavour: str, corner: str, family: str = "SIMPLE") -> Header:
+    path = paths.shipped_liberty(family, flavour, corner)
+    lib = read_library(path)
+    simple = {}
+    for name in HEADER_SIMPLE:
+        value = lib[name]
+        if value is None:
+            raise KitError(f"shipped Liberty {path.name} has no {name}")
+        simple[name] = unquote(value)
+    vmap = [(str(a.value[0]), float(a.value[1])) for a in lib.attributes if a.name == "voltage_map"]
+    cond = lib.get_groups("operating_conditions")[0]
+    cl_unit = lib["capacitive_load_unit"]
+    templates = {}
+    for group in lib.get_groups("lu_table_template"):
+        if group["variable_1"] == "input_net_transition" and group["variable_2"] == "total_output_net_capacitance":
+            templates[str(group.args[0])] = (
+                "input_net_transition", "total_output_net_capacitance",
+                [float(x) for x in np.ravel(group.get_array("index_1"))],
+                [float(x) for x in np.ravel(group.get_array("index_2"))])
+    return Header(
+        source=path, simple=simple, voltage_map=vmap,
+        operating_conditions=str(cond.args[0]),
+        process=float(cond["process"]), temperature=float(cond["temperature"]),
+        voltage=float(cond["voltage"]),
+        capacitive_load_unit=(float(cl_unit[0]), str(cl_unit[1])),
+        time_scale=unit_scale(simple["time_unit"]),
+        cap_scale=float(cl_unit[0]) * unit_scale(f"1{cl_unit[1]}"),
+        templates=templates, waveforms=_waveforms(lib))
+
+
+def _table(group) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    return (np.ravel(np.array(group.get_array("index_1"))),
+            np.ravel(np.array(group.get_array("index_2"))),
+            np.array(group.get_array("values")))
+
+
+def _float_or(value, default):
+    return default if value is None else float(value)
+
+
+def read_cell(cell: str, flavour: str, corner: str) -> ShippedCell:
+    path = paths.shipped_liberty(cell, flavour, corner)
+    lib = read_library(path)
+    kit_cell = paths.cell_name(cell, flavour)
+    try:
+        group = lib.get_group("cell", kit_cell)
+    except Exception:
+        raise KitError(f"cell {kit_cell} not in shipped Liberty {path.name}") from None
+    functions, caps, maxcap, arcs = {}, {}, {}, []
+    for pin in group.get_groups("pin"):
+        name = str(pin.args[0])
+        if pin["direction"] == "input":
+            caps[name] = (_float_or(pin["capacitance"], np.nan),
+                          _float_or(pin["rise_capacitance"], np.nan),
+                          _float_or(pin["fall_capacitance"], np.nan))
+            continue
+        if pin["function"] is not None:
+            functions[name] = unquote(pin["function"])
+        if pin["max_capacitance"] is not None:
+            maxcap[name] = float(pin["max_capacitance"])
+        for timing in pin.get_groups("timing"):
+            when = timing["when"]
+            arc = ShippedArc(name, unquote(timing["related_pin"]),
+                             unquote(when) if when is not None else None,
+                             timing["timing_sense"] and str(timing["timing_sense"]))
+            for kind in TABLE_KINDS:
+                tables = timing.get_groups(kind)
+                if tables:
+                    arc.tables[kind] = _table(tables[0])
+            arcs.append(arc)
+    return ShippedCell(kit_cell, float(group["area"]), functions, caps, maxcap, arcs)
+
+
+def cell_grid(cell: str, flavour: str, corner: str, pin: str) -> tuple[list[float], list[float]]:
+    """The cell's own index_1 (slew) / index_2 (load) grid on one output pin, in lib units."""
+    shipped = read_cell(cell, flavour, corner)
+    for arc in shipped.arcs:
+        if arc.pin == pin and "cell_rise" in arc.tables:
+            i1, i2, _ = arc.tables["cell_rise"]
+            return [float(x) for x in i1], [float(x) for x in i2]
+    raise KitError(f"shipped Liberty has no cell_rise table on {shipped.name}/{pin} to take the grid from")

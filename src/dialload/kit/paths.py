@@ -1,0 +1,112 @@
+"""Where the kit installs its files. Nothing here is ever written to."""
+from __future__ import annotations
+
+import glob
+import os
+from pathlib import Path
+
+from ..errors import KitError
+
+FLAVOURS = {"R": "RVT", "L": "LVT", "SL": "SLVT"}
+CORNERS = ("TT", "FF", "SS")
+
+# Shipped Liberty family that holds each cell (asap7sc7p5t_<family>_<vt>_<corner>_nldm_*.lib.gz).
+CELL_FAMILY = {
+    "XOR2xp5": "SIMPLE",
+    "XNOR2xp5": "SIMPLE",
+    "FAx1": "SIMPLE",
+    "MAJIxp5": "SIMPLE",
+    "AOI22xp5": "AO",
+    "OAI21xp5": "OA",
+    "NAND3xp33": "SIMPLE",
+    "BUFx4f": "INVBUF",
+    "INVx1": "INVBUF",
+    "NAND2xp33": "SIMPLE",
+}
+MISSION_CELLS = ("XOR2xp5", "XNOR2xp5", "FAx1", "MAJIxp5", "AOI22xp5",
+                 "OAI21xp5", "NAND3xp33", "BUFx4f")
+ALL_CELLS = tuple(CELL_FAMILY)
+
+
+def _env(name: str) -> Path:
+    value = os.environ.get(name)
+    if not value:
+        raise KitError(f"environment variable {name} is not set (the ASAP7 kit cannot be found)")
+    return Path(value)
+
+
+def pdk_root() -> Path:
+    return _env("PDK_ROOT") / "asap7"
+
+
+def flow_platform() -> Path:
+    return _env("FLOW_HOME") / "platforms" / "asap7"
+
+
+def check_flavour(flavour: str) -> str:
+    if flavour not in FLAVOURS:
+        raise KitError(f"unknown flavour '{flavour}' (known: {', '.join(FLAVOURS)})")
+    return flavour
+
+
+def check_corner(corner: str) -> str:
+    if corner not in CORNERS:
+        raise KitError(f"unknown corner '{corner}' (known: {', '.join(CORNERS)})")
+    return corner
+
+
+def check_cell(cell: str) -> str:
+    if cell not in CELL_FAMILY:
+        raise KitError(f"unknown cell '{cell}' (known: {', '.join(CELL_FAMILY)})")
+    return cell
+
+
+def _must_exist(path: Path, what: str) -> Path:
+    if not path.is_file():
+        raise KitError(f"missing kit file: {what} {path}")
+    return path
+
+
+def cell_name(cell: str, flavour: str) -> str:
+    """Kit name of a cell, e.g. XOR2xp5 in R -> XOR2xp5_ASAP7_75t_R."""
+    return f"{cell}_ASAP7_75t_{flavour}"
+
+
+def netlist_file(flavour: str, kind: str = "extracted") -> Path:
+    suffix = {"extracted": "sp", "plain": "cdl"}.get(kind)
+    if suffix is None:
+        raise KitError(f"unknown netlist kind '{kind}' (known: extracted, plain)")
+    return _must_exist(pdk_root() / "netlist" / f"asap7sc7p5t_28_{check_flavour(flavour)}.{suffix}",
+                       f"{kind} netlist")
+
+
+def model_file(corner: str) -> Path:
+    return _must_exist(pdk_root() / "models" / "ngspice" / f"7nm_{check_corner(corner)}.pm",
+                       "BSIM-CMG model card")
+
+
+def osdi_file() -> Path:
+    return _must_exist(pdk_root() / "models" / "osdi" / "bsimcmg.osdi", "OSDI model")
+
+
+def shipped_liberty(cell_or_family: str, flavour: str, corner: str) -> Path:
+    family = CELL_FAMILY.get(cell_or_family, cell_or_family)
+    pattern = (flow_platform() / "lib" / "NLDM" /
+               f"asap7sc7p5t_{family}_{FLAVOURS[check_flavour(flavour)]}_{check_corner(corner)}_nldm_*.lib*")
+    found = sorted(glob.glob(str(pattern)))
+    if not found:
+        raise KitError(f"missing kit file: shipped Liberty {pattern}")
+    # Two dates exist for SIMPLE_RVT_FF; the oldest matches the other families.
+    return Path(found[0])
+
+
+def lef_file(flavour: str) -> Path:
+    pattern = flow_platform() / "lef" / f"asap7sc7p5t_28_{check_flavour(flavour)}_1x_*.lef"
+    found = sorted(glob.glob(str(pattern)))
+    if not found:
+        raise KitError(f"missing kit file: cell LEF {pattern}")
+    return Path(found[-1])
+
+
+def set_rc_file() -> Path:
+    return _must_exist(flow_platform() / "setRC.tcl", "platform layer RC")

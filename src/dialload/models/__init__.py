@@ -1,0 +1,1 @@
+"""Models built from measurements: logic and arcs, NLDM tables, drive lines, wire loads."""

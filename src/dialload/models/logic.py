@@ -1,0 +1,95 @@
+"""Logic function and timing arcs from a simulated truth table.
+
+The truth table maps each input combination (a tuple of 0/1 in `inputs` order)
+to each output's 0/1. From it: a minimal sum-of-products `function` string in
+Liberty syntax, and one arc per (output, related input, state of the other
+inputs) under which the output follows the input.
+"""
+from __future__ import annotations
+
+import itertools
+from dataclasses import dataclass
+
+TruthTable = dict[tuple[int, ...], dict[str, int]]
+
+
+@dataclass(frozen=True)
+class Arc:
+    pin: str              # output
+    related_pin: str      # switching input
+    side: tuple[tuple[str, int], ...]   # the other inputs and their held values
+    timing_sense: str     # positive_unate / negative_unate
+    before: tuple[tuple[str, int], ...] = ()   # every output's level with the input low
+
+    @property
+    def levels_before(self) -> dict[str, int]:
+        return dict(self.before)
+
+    @property
+    def when(self) -> str:
+        return " * ".join(p if v else f"!{p}" for p, v in self.side)
+
+    @property
+    def sdf_cond(self) -> str:
+        return " & ".join(p if v else f"~{p}" for p, v in self.side)
+
+    @property
+    def name(self) -> str:
+        state = "".join(f"{p}{v}" for p, v in self.side) or "always"
+        return f"{self.related_pin}->{self.pin}[{state}]"
+
+
+def _literal(name: str, value: int) -> str:
+    return name if value else f"!{name}"
+
+
+def _prime_implicants(ones: set[tuple[int, ...]], n: int) -> list[tuple[int | None, ...]]:
+    """All cubes (None = don't care) that cover only ones and are not inside a bigger one."""
+    cubes = []
+    for cube in itertools.product((0, 1, None), repeat=n):
+        covered = [m for m in itertools.product((0, 1), repeat=n)
+                   if all(c is None or c == b for c, b in zip(cube, m))]
+        if all(m in ones for m in covered):
+            cubes.append((cube, frozenset(covered)))
+    return [c for c, cov in cubes if not any(cov < other for _, other in cubes)]
+
+
+def sop(inputs: list[str], ones: set[tuple[int, ...]]) -> str:
+    """Minimal sum of products (exact cover by brute force: cells have <= 4 inputs)."""
+    n = len(inputs)
+    if not ones:
+        return "0"
+    if len(ones) == 2 ** n:
+        return "1"
+    primes = _prime_implicants(ones, n)
+    cover_of = {p: {m for m in ones if all(c is None or c == b for c, b in zip(p, m))} for p in primes}
+    for size in range(1, len(primes) + 1):
+        for choice in itertools.combinations(primes, size):
+            if set().union(*(cover_of[p] for p in choice)) == ones:
+                terms = ["(" + " * ".join(_literal(inputs[i], c) for i, c in enumerate(p) if c is not None) + ")"
+                         for p in choice]
+                terms = [t[1:-1] if len(choice) == 1 else t for t in terms]
+                return " + ".join(sorted(terms, key=lambda t: (t.count("!"), t)))
+    raise AssertionError("no cover found")
+
+
+def functions(inputs: list[str], outputs: list[str], table: TruthTable) -> dict[str, str]:
+    return {o: sop(inputs, {k for k, v in table.items() if v[o]}) for o in outputs}
+
+
+def arcs(inputs: list[str], outputs: list[str], table: TruthTable) -> list[Arc]:
+    found = []
+    for out in outputs:
+        for i, rel in enumerate(inputs):
+            others = [p for p in inputs if p != rel]
+            for state in itertools.product((1, 0), repeat=len(others)):
+                side = dict(zip(others, state))
+                lo = tuple(0 if p == rel else side[p] for p in inputs)
+                hi = tuple(1 if p == rel else side[p] for p in inputs)
+                y0, y1 = table[lo][out], table[hi][out]
+                if y0 == y1:
+                    continue
+                sense = "positive_unate" if y1 > y0 else "negative_unate"
+                before = tuple((o, table[lo][o]) for o in outputs)
+                found.append(Arc(out, rel, tuple(side.items()), sense, before))
+    return found

@@ -1,0 +1,1 @@
+"""Run ngspice and turn its output into measurements."""

@@ -1,0 +1,63 @@
+"""The circuit part shared by every cell deck: supplies, one PWL source per input
+(levels and timing as .params the .control loop alters), the cell, a load on every
+output. Multi-output cells get the same load on every output, as the shipped tables."""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from ..kit.liberty_in import DriverWaveform
+from ..kit.netlist import Subckt, instance_line
+
+
+@dataclass
+class Stimulus:
+    """Input edge shape: normalized voltage v[i] reached at time k[i] * slew."""
+    name: str
+    v: np.ndarray
+    k: np.ndarray
+
+
+def linear_ramp(lower: float, upper: float, derate: float) -> Stimulus:
+    # slew (library units) * derate = time between the lower and upper thresholds.
+    full = derate / (upper - lower)
+    return Stimulus("linear", np.array([0.0, 1.0]), np.array([0.0, full]))
+
+
+def driver_waveform(wave: DriverWaveform) -> Stimulus:
+    return Stimulus("driver_waveform", wave.voltages, wave.k)
+
+
+def pwl_source(pin: str, stim: Stimulus) -> str:
+    """Edge 1 (lo->hi) at td1, edge 2 (hi->lo) at tw; a static pin has lo == hi."""
+    lo, hi = f"{pin}_lo", f"{pin}_hi"
+    pts = [f"0 {{{lo}}}"]
+    for k, v in zip(stim.k, stim.v):
+        pts.append(f"{{td1+{k:.6g}*slew}} {{{lo}+({hi}-{lo})*{v:.6g}}}")
+    for k, v in zip(stim.k, stim.v):
+        pts.append(f"{{tw+{k:.6g}*slew}} {{{hi}-({hi}-{lo})*{v:.6g}}}")
+    return f"V{pin} {pin} 0 PWL(" + " ".join(pts) + ")"
+
+
+def circuit(sub: Subckt, model_file: str, vdd: float, temp: float, stim: Stimulus) -> str:
+    params = ["vdd=%g" % vdd, "slew=10p", "cload=1f", "td1=10p", "tw=1n"]
+    params += [f"{p}_lo=0 {p}_hi=0" for p in sub.inputs]
+    params += [f"{o}_ic=0" for o in sub.outputs]
+    nets = {p: p for p in sub.ports}
+    nets.update({q: q for q in sub.ports if q.upper() in ("VDD", "VSS")})
+    lines = [
+        sub.text,
+        f".include {model_file}",
+        f".temp {temp:g}",
+        ".param " + " ".join(params),
+        "Vdd VDD 0 {vdd}",
+        "Vss VSS 0 0",
+        *[pwl_source(p, stim) for p in sub.inputs],
+        instance_line(sub, "Xdut", nets),
+        *[f"Cload_{o} {o} 0 {{cload}}" for o in sub.outputs],
+        # Transients start from uic: the outputs from their known level, the rest settles
+        # before the first edge (FAx1's leakage-only stack nodes can hang a DC solve).
+        *[f".ic v({o})={{{o}_ic}}" for o in sub.outputs],
+    ]
+    return "\n".join(lines)

@@ -1,0 +1,52 @@
+"""Thin job control: a process pool over (cell, flavour), one ngspice session each."""
+from __future__ import annotations
+
+import os
+import pickle
+import sys
+import time
+from concurrent.futures import FIRST_EXCEPTION, ProcessPoolExecutor, wait
+from pathlib import Path
+
+from ..models.nldm import CellTiming
+from .sweep import characterize_cell
+
+
+def save_timing(t: CellTiming, folder: Path) -> Path:
+    """Keep each cell's measured tables, so libraries and reports can be rewritten
+    without simulating again (build/ only, never committed)."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{t.kit_name}_{t.corner}_{t.netlist}_{t.stimulus}.pkl"
+    tmp = path.with_suffix(".tmp")
+    tmp.write_bytes(pickle.dumps(t))
+    tmp.replace(path)
+    return path
+
+
+def default_jobs() -> int:
+    return max(1, len(os.sched_getaffinity(0)))
+
+
+def characterize_many(jobs: list[tuple[str, str]], corner: str, netlist_kind: str, stimulus: str,
+                      workroot: Path, n_jobs: int, quiet: bool = False) -> list[CellTiming]:
+    start = time.time()
+    done: list[CellTiming] = []
+    with ProcessPoolExecutor(max_workers=n_jobs) as pool:
+        futures = {pool.submit(characterize_cell, cell, flavour, corner, netlist_kind, stimulus,
+                               workroot): (cell, flavour) for cell, flavour in jobs}
+        pending = set(futures)
+        while pending:
+            finished, pending = wait(pending, return_when=FIRST_EXCEPTION)
+            for fut in finished:
+                if fut.exception() is not None:
+                    for other in pending:
+                        other.cancel()
+                    raise fut.exception()
+                t = fut.result()
+                save_timing(t, workroot.parent / "results")
+                done.append(t)
+                if not quiet:
+                    print(f"[{len(done):>3}/{len(jobs)}] {t.kit_name:<24} {len(t.arcs):>2} arcs "
+                          f"{t.points:>4} points {t.seconds:6.1f} s   (elapsed {time.time() - start:6.1f} s)",
+                          file=sys.stderr, flush=True)
+    return done

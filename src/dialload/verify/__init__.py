@@ -1,0 +1,1 @@
+"""Checks: comparisons with the shipped tables, OpenSTA and Yosys reading, playback, faults."""

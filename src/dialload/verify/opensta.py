@@ -1,0 +1,43 @@
+"""Run OpenSTA on a Tcl template and collect its Warning/Error lines."""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..decks import render
+from ..errors import DialLoadError
+
+
+@dataclass
+class StaRun:
+    stdout: str
+    problems: list[str]
+
+    @property
+    def clean(self) -> bool:
+        return not self.problems
+
+
+def run_sta(script: str, timeout: float = 600) -> StaRun:
+    exe = shutil.which("sta")
+    if not exe:
+        raise DialLoadError("OpenSTA (sta) is not on PATH")
+    with tempfile.TemporaryDirectory(prefix="dialload_sta_") as tmp:
+        tcl = Path(tmp) / "check.tcl"
+        tcl.write_text(script)
+        proc = subprocess.run([exe, "-no_init", "-no_splash", "-exit", str(tcl)],
+                              capture_output=True, text=True, timeout=timeout)
+    out = proc.stdout + proc.stderr
+    problems = [line for line in out.splitlines() if re.match(r"\s*(Warning|Error)\b", line)]
+    if proc.returncode != 0 and not problems:
+        problems.append(f"sta exited {proc.returncode}")
+    return StaRun(out, problems)
+
+
+def read_liberty(libs: list[Path]) -> StaRun:
+    quoted = " ".join("{" + str(Path(p).resolve()) + "}" for p in libs)
+    return run_sta(render("read_liberty.tcl", LIBS=quoted))

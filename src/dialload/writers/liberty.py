@@ -1,0 +1,100 @@
+"""Liberty writer: one library per flavour and corner, header read from the shipped
+library of the same flavour and corner, tables from our own runs."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import numpy as np
+
+from ..kit.liberty_in import Header
+from ..models.nldm import TABLE_KINDS, ArcTables, CellTiming, default_arcs
+from . import write_atomic
+
+TEMPLATE = "delay_template_7x7_x1"
+
+
+def library_name(flavour: str, corner: str) -> str:
+    return f"dialload_asap7_{flavour}_{corner}"
+
+
+def _nums(values) -> str:
+    return ", ".join(f"{v:.6g}" for v in values)
+
+
+def _header(name: str, h: Header) -> list[str]:
+    out = [f"library ({name}) {{",
+           f'  comment : "dial-load: tables from ngspice (BSIM-CMG); header read from {h.source.name}";']
+    for key, value in h.simple.items():
+        quoted = key.endswith("_unit") and key != "capacitive_load_unit"
+        out.append(f'  {key} : "{value}";' if quoted else f"  {key} : {value};")
+    cap, unit = h.capacitive_load_unit
+    out.append(f"  capacitive_load_unit ({cap:g},{unit});")
+    out += [f"  voltage_map ({n}, {v:g});" for n, v in h.voltage_map]
+    out += [f"  operating_conditions ({h.operating_conditions}) {{",
+            f"    process : {h.process:g};", f"    temperature : {h.temperature:g};",
+            f"    voltage : {h.voltage:g};", "  }",
+            f"  default_operating_conditions : {h.operating_conditions};"]
+    if TEMPLATE not in h.templates:
+        raise KeyError(f"{h.source.name} has no lu_table_template {TEMPLATE}")
+    v1, v2, i1, i2 = h.templates[TEMPLATE]
+    out += [f"  lu_table_template ({TEMPLATE}) {{", f"    variable_1 : {v1};", f"    variable_2 : {v2};",
+            f'    index_1 ("{_nums(i1)}");', f'    index_2 ("{_nums(i2)}");', "  }"]
+    return out
+
+
+def _table(kind: str, values: np.ndarray, i1, i2, ts: float) -> list[str]:
+    rows = ", \\\n".join(f'            "{_nums(r / ts)}"' for r in values)
+    return [f"        {kind} ({TEMPLATE}) {{", f'          index_1 ("{_nums(i1)}");',
+            f'          index_2 ("{_nums(i2)}");', "          values ( \\", rows + " \\",
+            "          );", "        }"]
+
+
+def _timing(at: ArcTables, i1, i2, ts: float) -> list[str]:
+    out = ["      timing () {", f'        related_pin : "{at.arc.related_pin}";']
+    if at.when:
+        out.append(f'        sdf_cond : "{at.arc.sdf_cond}";')
+    out += [f"        timing_sense : {at.timing_sense};", "        timing_type : combinational;"]
+    if at.when:
+        out.append(f'        when : "{at.when}";')
+    for kind in TABLE_KINDS:
+        out += _table(kind, at.tables[kind], i1, i2, ts)
+    out.append("      }")
+    return out
+
+
+def _cell(t: CellTiming, h: Header) -> list[str]:
+    ts, cs = h.time_scale, h.cap_scale
+    i1, i2 = t.index_1 / ts, t.index_2 / cs
+    out = [f"  cell ({t.kit_name}) {{", f"    area : {t.area:g};",
+           "    pg_pin (VDD) {", "      pg_type : primary_power;", '      voltage_name : "VDD";', "    }",
+           "    pg_pin (VSS) {", "      pg_type : primary_ground;", '      voltage_name : "VSS";', "    }"]
+    for pin in t.inputs:
+        rise, fall = t.capacitance[pin]
+        out += [f"    pin ({pin}) {{", "      direction : input;",
+                f"      capacitance : {max(rise, fall) / cs:.6g};",
+                f"      rise_capacitance : {rise / cs:.6g};", f"      fall_capacitance : {fall / cs:.6g};",
+                "      related_power_pin : VDD;", "      related_ground_pin : VSS;", "    }"]
+    arcs = t.arcs + default_arcs(t)
+    for pin in t.outputs:
+        out += [f"    pin ({pin}) {{", "      direction : output;",
+                f'      function : "{t.functions[pin]}";',
+                "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
+                f"      max_capacitance : {i2[-1]:.6g};"]
+        for at in sorted((a for a in arcs if a.arc.pin == pin),
+                         key=lambda a: (a.arc.related_pin, a.when is None, a.when or "")):
+            out += _timing(at, i1, i2, ts)
+        out.append("    }")
+    out.append("  }")
+    return out
+
+
+def liberty_text(cells: list[CellTiming], header: Header, flavour: str, corner: str) -> str:
+    lines = _header(library_name(flavour, corner), header)
+    for t in sorted(cells, key=lambda c: c.cell):
+        lines += _cell(t, header)
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def write_liberty(path: Path, cells: list[CellTiming], header: Header, flavour: str, corner: str) -> Path:
+    return write_atomic(path, liberty_text(cells, header, flavour, corner))

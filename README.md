@@ -1,0 +1,79 @@
+# dial-load
+
+Rebuilds the driver side of the ASAP7 NLDM libraries from BSIM-CMG simulation in ngspice,
+then checks it against the kit's shipped tables and OpenSTA.
+
+```sh
+pip install -e . && dial-load characterize --cells XOR2xp5,NAND3xp33 --flavours R,SL --out out && dial-load compare out/dialload_asap7_R_TT.lib out/dialload_asap7_SL_TT.lib --report out/report
+bash tests/run.sh
+```
+
+The first command installs the package and its dependencies (numpy, scipy, lmfit,
+liberty-parser, matplotlib, all from PyPI), characterises a default sample and compares it
+with the shipped tables. The second installs the test dependencies (pytest) and runs the
+tests, the same command `.ci/run` calls. Both need the machine's kit: `$PDK_ROOT/asap7`
+(netlists, models, `bsimcmg.osdi`), `$FLOW_HOME/platforms/asap7` (shipped Liberty, LEF,
+setRC.tcl), and `ngspice`, `sta` and `yosys` on PATH.
+
+## Jobs
+
+| command | what it does |
+|---|---|
+| `dial-load characterize --cells XOR2xp5,BUFx4f --flavours R,L,SL --corner TT [--netlist extracted\|plain] [--stimulus linear\|driver_waveform] [--jobs N] --out DIR` | writes `DIR/dialload_asap7_<flavour>_<corner>.lib` |
+| `dial-load characterize --all --out DIR` | the ten cells (XOR2xp5, XNOR2xp5, FAx1, MAJIxp5, AOI22xp5, OAI21xp5, NAND3xp33, BUFx4f, INVx1, NAND2xp33) in R, L and SL |
+| `dial-load compare LIB... [--report DIR]` | median, p95 and worst relative error per cell, arc and table kind against the shipped tables; `compare.md` and PNG histograms |
+| `dial-load read LIB...` | OpenSTA reads the libraries; any `Warning`/`Error` fails |
+
+Bad input (unknown cell, flavour or corner, a missing kit file, a simulation or
+measurement that fails) gives a one-line `dial-load: error: ...` and a non-zero exit; a
+library is written to a temporary file and renamed, so an earlier good one is never
+half-overwritten.
+
+## How a library is made
+
+1. **Kit** (`dialload/kit`): the cell's `.subckt` (with its `PM_*` parasitic subckts) is cut
+   from `asap7sc7p5t_28_<flavour>.sp` (or the `.cdl`, `--netlist plain`); devices are renamed
+   `M...` -> `NM...` (OSDI instances) and `W=` dropped (BSIM-CMG sets width by `nfin`); the copy
+   goes under `build/`, the kit is never written. Ports are mapped by name; pin direction comes
+   from the plain netlist (a pin seen only on gates is an input). Header facts (units,
+   thresholds, `slew_derate_from_library`, `voltage_map`, operating conditions, templates, the
+   `normalized_driver_waveform`) and each cell's own index_1/index_2 grid are read at run time
+   from the shipped Liberty of the same flavour and corner with liberty-parser. Area is the LEF
+   `SIZE`.
+2. **Logic**: one ngspice session holds every input combination and reads the outputs; the
+   `function` strings are minimal sums of products of that truth table, and every (output,
+   input, state of the other inputs) under which the output follows the input is an arc
+   (`related_pin`, `timing_sense` from the measured direction, `when`, `sdf_cond`). The
+   unconditional arc per pin pair is written too, built as the shipped tables are (rise tables
+   from the state with the largest cell_rise at the largest point, fall likewise).
+3. **Sweep** (`decks/cell_sweep.sp`): one deck per cell whose single `.control` block loops over
+   every arc, slew and load (`alterparam` / `reset` / `tran`), each transient carrying both
+   input edges, and appends the waveforms to one results file. Transients start from `uic`
+   with the outputs' `.ic` set, which avoids the DC operating point that hangs on FAx1's
+   leakage-only stack nodes. Gear integration. Cells run in parallel in a process pool.
+4. **Measure** (`sim/results.py`, `sim/sweep.py`): 50 % delays and 10-90 % slews (thresholds
+   and derate from the header) are measured in Python on the waveforms; input capacitance is
+   the charge the input source delivers over an edge divided by VDD (median over the pin's
+   arcs and slews at the smallest load; `capacitance` = max of rise and fall). A point whose
+   measurement fails is rerun with half the max step and three times the window; if it still
+   fails the run stops with an error naming cell, arc, slew and load.
+5. **Write** (`writers/liberty.py`): one library per flavour and corner, atomic.
+
+## Reports
+
+- `reports/drivers_TT.md`: the full ten-cell, three-flavour TT run against the shipped tables,
+  with histograms, the stimulus comparison and timing.
+
+## Layout
+
+```
+src/dialload/kit       kit paths, netlist cutting, shipped Liberty reading, LEF area
+src/dialload/decks     SPICE and Tcl templates (package data)
+src/dialload/sim       ngspice runs, truth table, sweep, measurements, process pool
+src/dialload/models    logic/arcs, NLDM tables
+src/dialload/writers   Liberty
+src/dialload/verify    comparison with shipped tables, OpenSTA, reports
+tests/cases            inputs the project writes itself
+tests/fixtures         files from elsewhere (each with its source)
+benchmarks             side-by-side speed ratios (not tests)
+```
