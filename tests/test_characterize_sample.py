@@ -1,50 +1,57 @@
-"""The CI sample, run afresh: XOR2xp5 in R and NAND3xp33 in SL on the full shipped grid
-(extracted netlists), and XOR2xp5 in R from the plain netlist. Bounds from the issue:
-median |relative error| per table kind at most 10 % (extracted) or 25 % (plain)."""
-import subprocess
-import sys
-
+"""The CI sample, run afresh (see conftest.SAMPLE_RUNS). Bounds from the issue: median
+|relative error| per cell and table kind at most 10 % (extracted) or 25 % (plain)."""
 import numpy as np
 import pytest
 
 from dialload.kit.liberty_in import TABLE_KINDS
 from dialload.verify.compare import compare_library, stats
 from dialload.verify.opensta import read_liberty
+from dialload.verify.tolerances import SHIPPED_MEDIAN
 
-SAMPLE = [("XOR2xp5", "R", "extracted", 0.10), ("NAND3xp33", "SL", "extracted", 0.10),
-          ("XOR2xp5", "R", "plain", 0.25)]
-
-
-@pytest.fixture(scope="session", params=SAMPLE, ids=lambda s: f"{s[0]}_{s[1]}_{s[2]}")
-def sample(request, tmp_path_factory):
-    cell, flavour, kind, bound = request.param
-    out = tmp_path_factory.mktemp(f"{cell}_{flavour}_{kind}")
-    proc = subprocess.run([sys.executable, "-m", "dialload.cli", "characterize", "--cells", cell,
-                           "--flavours", flavour, "--netlist", kind, "--out", str(out),
-                           "--build", str(out / "build")], capture_output=True, text=True)
-    assert proc.returncode == 0, proc.stderr
-    return cell, out / f"dialload_asap7_{flavour}_TT.lib", bound
+from conftest import SAMPLE_RUNS
 
 
-def test_opensta_reads_with_no_warning(sample):
-    _, lib, _ = sample
-    run = read_liberty([lib])
+@pytest.mark.parametrize("name", list(SAMPLE_RUNS))
+def test_opensta_reads_with_no_warning(sample_libs, name):
+    run = read_liberty([sample_libs[name]])
     assert run.clean, run.problems
 
 
-def test_median_error_within_bound(sample):
-    cell, lib, bound = sample
-    cmp = compare_library(lib)
-    assert cmp.errors, "no table was compared"
-    for kind in TABLE_KINDS:
-        med, p95, worst = stats(cmp.all_rel(kind, cell))
-        print(f"{lib.name} {cell} {kind}: median {med:.2%} p95 {p95:.2%} worst {worst:.2%}")
-        assert med <= bound, f"{cell} {kind}: median {med:.2%} > {bound:.0%}"
+@pytest.mark.parametrize("name", list(SAMPLE_RUNS))
+def test_median_error_within_bound(sample_libs, name):
+    cells, _, kind = SAMPLE_RUNS[name]
+    bound = SHIPPED_MEDIAN[kind]
+    cmp = compare_library(sample_libs[name])
+    for cell in cells:
+        for table in TABLE_KINDS:
+            rel = cmp.all_rel(table, cell)
+            assert rel.size >= 49, f"{cell} {table}: nothing compared"
+            med, p95, worst = stats(rel)
+            print(f"{name} {cell} {table}: median {med:.2%} p95 {p95:.2%} worst {worst:.2%}")
+            assert med <= bound, f"{cell} {table}: median {med:.2%} > {bound:.0%}"
 
 
-def test_every_shipped_input_arc_is_ours(sample):
-    cell, lib, _ = sample
-    cmp = compare_library(lib)
+@pytest.mark.parametrize("name", list(SAMPLE_RUNS))
+def test_every_shipped_input_arc_is_ours(sample_libs, name):
+    cmp = compare_library(sample_libs[name])
     missing = [d for d in cmp.arc_differences if "is not in ours" in d and "related pin is an output" not in d]
     assert not missing, missing
     assert all(np.isfinite(e.rel).all() for e in cmp.errors)
+
+
+def test_compare_catches_a_scaled_table(sample_libs, tmp_path):
+    # The comparison must be able to fail: every cell_rise value x1.5 breaks the bound.
+    text = sample_libs["SL"].read_text()
+    out, in_rise = [], False
+    for line in text.splitlines():
+        in_rise = in_rise or "cell_rise (" in line
+        if in_rise and line.strip().startswith('"'):
+            nums = [float(x) * 1.5 for x in line.strip().strip('",\\ ').split(",")]
+            line = '            "' + ", ".join(f"{v:.6g}" for v in nums) + '", \\'
+        if in_rise and line.strip() == "}":
+            in_rise = False
+        out.append(line)
+    bad = tmp_path / "dialload_asap7_SL_TT.lib"
+    bad.write_text("\n".join(out) + "\n")
+    med = stats(compare_library(bad).all_rel("cell_rise"))[0]
+    assert med > SHIPPED_MEDIAN["extracted"]

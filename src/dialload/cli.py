@@ -58,13 +58,37 @@ def cmd_compare(args) -> int:
     from .verify.compare import compare_library
     from .verify.report import print_table, write_report
 
+    from .verify.report import stimulus_table
+
     cmps = [compare_library(Path(p)) for p in args.libs]
     for cmp in cmps:
         print(print_table(cmp))
+    extra = []
+    if args.note:
+        extra += [Path(args.note).read_text(), ""]
+    if args.alt:
+        alt = compare_library(Path(args.alt))
+        same = next((c for c in cmps if c.flavour == alt.flavour), cmps[0])
+        extra += ["## Input stimulus: which agrees better with the shipped tables", "",
+                  f"Same cells, {alt.flavour} {alt.corner}; the default is the first row.", ""]
+        extra += stimulus_table([(args.stimulus_labels[0], same), (args.stimulus_labels[1], alt)]) + [""]
     report = Path(args.report) if args.report else Path(args.libs[0]).parent / "report"
-    md = write_report(cmps, report, "dial-load vs shipped ASAP7 NLDM tables")
+    md = write_report(cmps, report, args.title, extra, args.name)
     print(f"wrote {md}")
     return 0
+
+
+def cmd_verify(args) -> int:
+    from .verify.summary import run_verify, write_summary
+    folder = Path(args.dir)
+    if not folder.is_dir() or not list(folder.glob("dialload_asap7_*.lib")):
+        raise DialLoadError(f"{folder}: no dial-load library (dialload_asap7_*.lib) to verify")
+    start = time.time()
+    checks = run_verify(folder, Path(args.design), args.top)
+    md = write_summary(folder, checks)
+    failed = [c for c in checks if not c.passed]
+    print(f"{len(checks) - len(failed)}/{len(checks)} checks pass in {time.time() - start:.0f} s; wrote {md}")
+    return 1 if failed else 0
 
 
 def cmd_read(args) -> int:
@@ -74,6 +98,75 @@ def cmd_read(args) -> int:
         print(p)
     print("OpenSTA read: " + ("clean" if run.clean else f"{len(run.problems)} warnings/errors"))
     return 0 if run.clean else 1
+
+
+def cmd_drive(args) -> int:
+    from .sim.drive import simulate_many
+    from .verify.drive_report import write_outputs
+
+    cells, flavours = _split(args.cells), _split(args.flavours)
+    if not cells or not flavours:
+        raise DialLoadError("give --cells A,B and --flavours R,L,SL")
+    for c in cells:
+        paths.check_cell(c)
+    for f in flavours:
+        paths.check_flavour(f)
+    paths.check_corner(args.corner)
+    if args.stages < 5:
+        raise DialLoadError(f"--stages must be at least 5 (got {args.stages})")
+    paths.model_file(args.corner)
+    paths.osdi_file()
+    for f in flavours:
+        paths.netlist_file(f)
+        for c in cells:
+            paths.shipped_liberty(c, f, args.corner)
+    start = time.time()
+    runs = simulate_many(cells, flavours, args.corner, args.stages, Path(args.build) / "drive", args.jobs)
+    for path in write_outputs(runs, Path(args.out), args.corner, args.stages):
+        print(f"wrote {path}")
+    print(f"{len(runs)} arcs, {sum(r.points for r in runs)} transients, "
+          f"{time.time() - start:.1f} s with {args.jobs} jobs")
+    return 0
+
+
+def cmd_wire(args) -> int:
+    from .verify.wire import WireConfig, run_wire
+    from .verify.wire_report import write_wire_report
+
+    try:
+        lengths = [float(x) * 1e-6 for x in _split(args.lengths)]
+        fanouts = [int(x) for x in _split(args.fanouts)]
+    except ValueError as exc:
+        raise DialLoadError(f"bad --lengths or --fanouts: {exc}") from None
+    if any(x <= 0 for x in lengths):
+        raise DialLoadError(f"wire length must be positive (got {args.lengths} um)")
+    drivers = _split(args.drivers)
+    for c in drivers:
+        paths.check_cell(c)
+    cfg = WireConfig(_split(args.layers), lengths, drivers, fanouts, paths.check_flavour(args.flavour),
+                     paths.check_corner(args.corner), tuple(_split(args.shapes)), args.slew * 1e-12,
+                     args.load * 1e-15)
+    out = Path(args.out)
+    lib = Path(args.lib) if args.lib else _wire_library(cfg, out, Path(args.build), args.jobs)
+    result = run_wire(cfg, lib, out, Path(args.build), args.jobs, Path(args.setrc) if args.setrc else None,
+                      Path(args.spef) if args.spef else None)
+    md = write_wire_report(result, out / "wire.md", f"dial-load wire check ({lib.name})")
+    print(f"wrote {', '.join(str(p) for p in result.files.values())}, {md}")
+    return 0
+
+
+def _wire_library(cfg, out: Path, build: Path, jobs: int) -> Path:
+    from .kit.liberty_in import read_header
+    from .models.wirenet import RECEIVER_CYCLE
+    from .sim.pool import characterize_many
+    from .writers.liberty import library_name, write_liberty
+
+    cells = list(dict.fromkeys(cfg.drivers + list(RECEIVER_CYCLE)))
+    header = read_header(cfg.flavour, cfg.corner)
+    timings = characterize_many([(c, cfg.flavour) for c in cells], cfg.corner, "extracted", cfg.stimulus,
+                                build / "sim", min(jobs, 4))
+    return write_liberty(out / f"{library_name(cfg.flavour, cfg.corner)}.lib", timings, header,
+                         cfg.flavour, cfg.corner)
 
 
 def build_parser() -> argparse.ArgumentParser:
@@ -96,12 +189,34 @@ def build_parser() -> argparse.ArgumentParser:
 
     m = sub.add_parser("compare", help="compare a library with the shipped tables")
     m.add_argument("libs", nargs="+")
-    m.add_argument("--report", help="folder for compare.md and histograms")
+    m.add_argument("--report", help="folder for the Markdown report and its histograms")
+    m.add_argument("--name", default="compare", help="report name: NAME.md and NAME/*.png")
+    m.add_argument("--title", default="dial-load vs shipped ASAP7 NLDM tables")
+    m.add_argument("--note", help="a Markdown file whose text heads the report (how the run was made)")
+    m.add_argument("--alt", help="the same cells made with the other stimulus, compared side by side")
+    m.add_argument("--stimulus-labels", nargs=2, default=["linear", "driver_waveform"])
     m.set_defaults(func=cmd_compare)
+
+    v = sub.add_parser("verify", help="every check on the libraries in DIR; DIR/verify/summary.md")
+    v.add_argument("dir")
+    v.add_argument("--design", default=str(Path(__file__).resolve().parents[2] / "tests" / "cases" / "ks_adder8.v"),
+                   help="Verilog design for the Yosys check (default: the 8-bit Kogge-Stone adder)")
+    v.add_argument("--top", default="ks_adder8")
+    v.set_defaults(func=cmd_verify)
 
     r = sub.add_parser("read", help="check that OpenSTA reads libraries with no warning")
     r.add_argument("libs", nargs="+")
     r.set_defaults(func=cmd_read)
+
+    d = sub.add_parser("drive", help="cascaded-stage drive model (alpha, t_d0, C_eq) and its playback")
+    d.add_argument("--cells", required=True, help="comma-separated, e.g. XOR2xp5,BUFx4f")
+    d.add_argument("--flavours", required=True, help="comma-separated of R,L,SL")
+    d.add_argument("--stages", type=int, required=True, help="fitted stages per chain (at least 5)")
+    d.add_argument("--corner", default="TT")
+    d.add_argument("--jobs", type=int, default=default_jobs())
+    d.add_argument("--build", default="build", help="scratch folder for decks and waveforms")
+    d.add_argument("--out", required=True)
+    d.set_defaults(func=cmd_drive)
     return p
 
 

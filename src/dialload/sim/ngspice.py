@@ -36,9 +36,11 @@ def run_deck(deck: str, workdir: Path, label: str, timeout: float = 3600.0) -> s
     session ended and keeps its log next to the deck for a person to read.
     """
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(f"osdi {paths.osdi_file()}\n")
+    # One OpenMP thread, and no spinning: ngspice's second (libgomp) thread otherwise
+    # burns a whole core waiting, which halves throughput when cells run in parallel.
+    (workdir / ".spiceinit").write_text(f"set num_threads=1\nosdi {paths.osdi_file()}\n")
     (workdir / "deck.sp").write_text(deck)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
+    env = dict(os.environ, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="PASSIVE")
     try:
         proc = subprocess.run([ngspice_binary(), "-b", "deck.sp"], cwd=workdir, env=env,
                               capture_output=True, text=True, timeout=timeout)

@@ -5,7 +5,7 @@ import os
 import pickle
 import sys
 import time
-from concurrent.futures import FIRST_EXCEPTION, ProcessPoolExecutor, wait
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from pathlib import Path
 
 from ..models.nldm import CellTiming
@@ -36,7 +36,7 @@ def characterize_many(jobs: list[tuple[str, str]], corner: str, netlist_kind: st
                                workroot): (cell, flavour) for cell, flavour in jobs}
         pending = set(futures)
         while pending:
-            finished, pending = wait(pending, return_when=FIRST_EXCEPTION)
+            finished, pending = wait(pending, return_when=FIRST_COMPLETED)
             for fut in finished:
                 if fut.exception() is not None:
                     for other in pending:

@@ -81,12 +81,26 @@ def markdown(cmps: list[Comparison], title: str, extra: list[str] | None = None,
     return "\n".join(out)
 
 
-def write_report(cmps: list[Comparison], report_dir: Path, title: str, extra=None) -> Path:
+def stimulus_table(pairs: list[tuple[str, Comparison]]) -> list[str]:
+    """Same cells, two input stimuli: median and p95 |error| per table kind, side by side."""
+    out = ["| stimulus | library | " + " | ".join(f"{k} median / p95" for k in TABLE_KINDS) + " |",
+           "|---|---|" + "---|" * len(TABLE_KINDS)]
+    for label, cmp in pairs:
+        cells = []
+        for kind in TABLE_KINDS:
+            med, p95, _ = stats(cmp.all_rel(kind))
+            cells.append(f"{med:.2%} / {p95:.2%}")
+        out.append(f"| {label} | {cmp.library.name} | " + " | ".join(cells) + " |")
+    return out
+
+
+def write_report(cmps: list[Comparison], report_dir: Path, title: str, extra=None,
+                 name: str = "compare") -> Path:
     report_dir = Path(report_dir)
     pngs = {}
     for cmp in cmps:
-        png = histogram(cmp, report_dir / f"{cmp.library.stem}_errors.png")
-        pngs[cmp.library.name] = png.name
-    md = report_dir / "compare.md"
+        png = histogram(cmp, report_dir / name / f"{cmp.library.stem}_errors.png")
+        pngs[cmp.library.name] = f"{name}/{png.name}"
+    md = report_dir / f"{name}.md"
     write_atomic(md, markdown(cmps, title, extra, pngs))
     return md

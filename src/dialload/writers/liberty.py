@@ -21,9 +21,9 @@ def _nums(values) -> str:
     return ", ".join(f"{v:.6g}" for v in values)
 
 
-def _header(name: str, h: Header) -> list[str]:
+def _header(name: str, h: Header, made: str) -> list[str]:
     out = [f"library ({name}) {{",
-           f'  comment : "dial-load: tables from ngspice (BSIM-CMG); header read from {h.source.name}";']
+           f'  comment : "dial-load: tables from ngspice (BSIM-CMG), {made}; header read from {h.source.name}";']
     for key, value in h.simple.items():
         quoted = key.endswith("_unit") and key != "capacitive_load_unit"
         out.append(f'  {key} : "{value}";' if quoted else f"  {key} : {value};")
@@ -89,7 +89,8 @@ def _cell(t: CellTiming, h: Header) -> list[str]:
 
 
 def liberty_text(cells: list[CellTiming], header: Header, flavour: str, corner: str) -> str:
-    lines = _header(library_name(flavour, corner), header)
+    made = ", ".join(sorted({f"netlist {t.netlist}, stimulus {t.stimulus}" for t in cells}))
+    lines = _header(library_name(flavour, corner), header, made)
     for t in sorted(cells, key=lambda c: c.cell):
         lines += _cell(t, header)
     lines.append("}")

@@ -1,0 +1,117 @@
+"""`dial-load verify DIR`: every check on every library (and SPEF/SDF) in DIR, one line
+each in DIR/verify/summary.md: what was measured, the bound, pass or fail."""
+from __future__ import annotations
+
+import re
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..kit.liberty_in import TABLE_KINDS, read_library, unquote
+from ..writers import write_atomic
+from . import tolerances as tol
+
+
+@dataclass
+class Check:
+    name: str
+    measured: str
+    bound: str
+    passed: bool
+    seconds: float = 0.0
+
+    def row(self) -> str:
+        return (f"| {self.name} | {self.measured} | {self.bound} | "
+                f"{'pass' if self.passed else '**FAIL**'} | {self.seconds:.0f} s |")
+
+
+def netlist_kind(lib: Path) -> str:
+    comment = unquote(read_library(Path(lib).resolve())["comment"] or "")
+    m = re.search(r"netlist (\w+)", comment)
+    return m.group(1) if m else "extracted"
+
+
+def _timed(fn):
+    start = time.time()
+    check = fn()
+    check.seconds = time.time() - start
+    print(f"  {'pass' if check.passed else 'FAIL'}  {check.name}: {check.measured} "
+          f"(bound {check.bound}, {check.seconds:.0f} s)", file=sys.stderr, flush=True)
+    return check
+
+
+def check_sta_read(lib: Path) -> Check:
+    from .opensta import read_liberty
+    run = read_liberty([lib])
+    return Check(f"OpenSTA reads {lib.name}", f"{len(run.problems)} warnings/errors"
+                 + (f": {run.problems[0]}" if run.problems else ""), "0", run.clean)
+
+
+def check_yosys(lib: Path, design: Path, top: str, work: Path) -> Check:
+    from .yosys import map_design
+    r = map_design(lib, design, top, work)
+    cells = ", ".join(f"{k.split('_ASAP7')[0]} x{v}" for k, v in sorted(r.cells.items()))
+    measured = (f"{r.script}: {sum(r.cells.values())} cells ({cells}); foreign {len(r.foreign)}; "
+                f"equivalent to RTL: {'yes' if r.equivalent else 'NO'}")
+    return Check(f"Yosys maps {design.name} onto {lib.name}", measured,
+                 "only library cells, SAT-equivalent", r.ok)
+
+
+def check_compare(lib: Path, report_dir: Path) -> Check:
+    from .compare import compare_library, stats
+    from .report import write_report
+    cmp = compare_library(lib)
+    bound = tol.SHIPPED_MEDIAN[netlist_kind(lib)]
+    parts, ok = [], bool(cmp.errors)
+    for kind in TABLE_KINDS:
+        worst_cell = max({e.cell for e in cmp.errors}, key=lambda c: stats(cmp.all_rel(kind, c))[0])
+        med = stats(cmp.all_rel(kind, worst_cell))[0]
+        ok &= med <= bound
+        parts.append(f"{kind} {stats(cmp.all_rel(kind))[0]:.1%} (worst cell {worst_cell} {med:.1%})")
+    write_report([cmp], report_dir, f"{lib.name} vs shipped tables", name=lib.stem)
+    return Check(f"{lib.name} vs shipped tables, median |error| per cell and table kind",
+                 "; ".join(parts), f"<= {bound:.0%} per cell and kind", ok)
+
+
+def run_verify(folder: Path, design: Path, top: str) -> list[Check]:
+    folder = Path(folder)
+    libs = sorted(folder.glob("dialload_asap7_*.lib"))
+    out = folder / "verify"
+    checks: list[Check] = []
+    for lib in libs:
+        print(f"verify {lib.name}", file=sys.stderr, flush=True)
+        checks.append(_timed(lambda: check_sta_read(lib)))
+        checks.append(_timed(lambda: check_yosys(lib, design, top, out / "yosys" / lib.stem)))
+        checks.append(_timed(lambda: check_compare(lib, out)))
+        checks += [_timed(c) for c in extra_checks(lib, out)]
+    return checks
+
+
+def extra_checks(lib: Path, out: Path) -> list:
+    """Checks that live in their own modules (transistor-level playback, whole paths)."""
+    found = []
+    try:
+        from . import playback
+        found.append(lambda: playback.verify_check(lib, out))
+    except ImportError:
+        found.append(lambda: Check(f"transistor-level playback of {lib.name}", "module missing", "", False))
+    try:
+        from . import paths
+        found.append(lambda: paths.verify_check(lib, out))
+    except ImportError:
+        found.append(lambda: Check(f"whole timed paths of {lib.name}", "module missing", "", False))
+    return found
+
+
+def write_summary(folder: Path, checks: list[Check]) -> Path:
+    failed = [c for c in checks if not c.passed]
+    lines = [f"# dial-load verify: {Path(folder).name}", "",
+             f"{len(checks) - len(failed)} of {len(checks)} checks pass.", "",
+             "| check | measured | bound | result | time |", "|---|---|---|---|---|"]
+    lines += [c.row() for c in checks]
+    pngs = sorted((Path(folder) / "verify").glob("*/*_errors.png"))
+    if pngs:
+        lines += ["", "## Error histograms against the shipped tables", ""]
+        lines += [f"![{p.parent.name}]({p.parent.name}/{p.name})" for p in pngs]
+    return write_atomic(Path(folder) / "verify" / "summary.md", "\n".join(lines) + "\n")

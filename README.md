@@ -23,6 +23,7 @@ setRC.tcl), and `ngspice`, `sta` and `yosys` on PATH.
 | `dial-load characterize --all --out DIR` | the ten cells (XOR2xp5, XNOR2xp5, FAx1, MAJIxp5, AOI22xp5, OAI21xp5, NAND3xp33, BUFx4f, INVx1, NAND2xp33) in R, L and SL |
 | `dial-load compare LIB... [--report DIR]` | median, p95 and worst relative error per cell, arc and table kind against the shipped tables; `compare.md` and PNG histograms |
 | `dial-load read LIB...` | OpenSTA reads the libraries; any `Warning`/`Error` fails |
+| `dial-load drive --cells XOR2xp5,INVx1 --flavours R,L,SL --stages 5 [--corner TT] [--jobs N] --out DIR` | chains of identical stages per arc: per-stage `delay = α·C_L + t_d0` and `C_eq`, averages and spreads Δ over stages 2..5, equation-2 ranking, playback on fresh 8-stage chains; `DIR/drive_<flavour>_<corner>.json`, `DIR/drive_<corner>.md` and a PNG per arc |
 
 Bad input (unknown cell, flavour or corner, a missing kit file, a simulation or
 measurement that fails) gives a one-line `dial-load: error: ...` and a non-zero exit; a
