@@ -36,3 +36,12 @@ def test_wrong_sense_finds_no_edge():
     blocks = read_blocks(CASES / "two_edges.txt")
     with pytest.raises(PointError):
         measure_point(blocks[0], Arc("Y", "A", (), "positive_unate"), TH)
+
+
+def test_a_transient_that_stopped_early_is_a_failed_point(tmp_path):
+    text = (CASES / "two_edges.txt").read_text().replace("#point 0 0 0 5e-10 1e-11 9e-10",
+                                                         "#point 0 0 0 5e-10 1e-11 2e-9")
+    cut = tmp_path / "cut.txt"
+    cut.write_text(text)
+    with pytest.raises(PointError, match="stopped"):
+        measure_point(read_blocks(cut)[0], Arc("Y", "A", (), "negative_unate"), TH)

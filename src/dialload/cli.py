@@ -130,8 +130,8 @@ def cmd_drive(args) -> int:
 
 
 def cmd_wire(args) -> int:
-    from .verify.wire import WireConfig, run_wire
-    from .verify.wire_report import write_wire_report
+    from .verify.wire import TRUSTED, WireConfig, check_inputs, failures, run_wire
+    from .verify.wire_report import write_paths_csv, write_wire_report
 
     try:
         lengths = [float(x) * 1e-6 for x in _split(args.lengths)]
@@ -145,14 +145,19 @@ def cmd_wire(args) -> int:
         paths.check_cell(c)
     cfg = WireConfig(_split(args.layers), lengths, drivers, fanouts, paths.check_flavour(args.flavour),
                      paths.check_corner(args.corner), tuple(_split(args.shapes)), args.slew * 1e-12,
-                     args.load * 1e-15)
+                     args.load * 1e-15, vias=not args.no_vias)
     out = Path(args.out)
+    set_rc, spef = (Path(args.setrc) if args.setrc else None), (Path(args.spef) if args.spef else None)
+    check_inputs(cfg, set_rc, spef)
     lib = Path(args.lib) if args.lib else _wire_library(cfg, out, Path(args.build), args.jobs)
-    result = run_wire(cfg, lib, out, Path(args.build), args.jobs, Path(args.setrc) if args.setrc else None,
-                      Path(args.spef) if args.spef else None)
+    result = run_wire(cfg, lib, out, Path(args.build), args.jobs, set_rc, spef)
     md = write_wire_report(result, out / "wire.md", f"dial-load wire check ({lib.name})")
-    print(f"wrote {', '.join(str(p) for p in result.files.values())}, {md}")
-    return 0
+    csv = write_paths_csv(result, out / "wire_paths.csv")
+    print(f"wrote {', '.join(str(p) for p in result.files.values())}, {md}, {csv}")
+    over = failures(result.rows[TRUSTED])
+    for line in over:
+        print(f"{TRUSTED}: {line}")
+    return 1 if over else 0
 
 
 def _wire_library(cfg, out: Path, build: Path, jobs: int) -> Path:
@@ -217,6 +222,25 @@ def build_parser() -> argparse.ArgumentParser:
     d.add_argument("--build", default="build", help="scratch folder for decks and waveforms")
     d.add_argument("--out", required=True)
     d.set_defaults(func=cmd_drive)
+
+    w = sub.add_parser("wire", help="nets on a layer: SPEF/Verilog/SDC/SDF, ngspice vs OpenSTA")
+    w.add_argument("--layers", default="M2,M4")
+    w.add_argument("--lengths", default="5,20,100,400", help="um, driver to the farthest receiver")
+    w.add_argument("--drivers", default="BUFx4f,XOR2xp5")
+    w.add_argument("--fanouts", default="1,2,4")
+    w.add_argument("--shapes", default="line,tree", help="for fan-out > 1")
+    w.add_argument("--flavour", default="R")
+    w.add_argument("--corner", default="TT")
+    w.add_argument("--slew", type=float, default=20.0, help="input transition, ps")
+    w.add_argument("--load", type=float, default=2.88, help="load on each receiver output, fF")
+    w.add_argument("--lib", help="our Liberty with the drivers, INVx1 and NAND2xp33 (else characterised)")
+    w.add_argument("--setrc", help="layer RC file (default: the platform's setRC.tcl)")
+    w.add_argument("--spef", help="time this SPEF in OpenSTA instead of the one written")
+    w.add_argument("--no-vias", action="store_true", help="no via stacks between pins (M1) and the wire")
+    w.add_argument("--jobs", type=int, default=4, help="ngspice processes at once (at most 4)")
+    w.add_argument("--build", default="build", help="scratch folder for decks and waveforms")
+    w.add_argument("--out", required=True)
+    w.set_defaults(func=cmd_wire)
     return p
 
 

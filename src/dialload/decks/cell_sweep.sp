@@ -1,8 +1,10 @@
 * dial-load NLDM sweep of @CELL@ (@FLAVOUR@, @CORNER@, stimulus @STIMULUS@).
 * One session: the .control block loops over every arc, input slew and output load.
 * Each point is one transient with two input edges (lo->hi at td1, hi->lo at tw);
-* the waveforms go to one results file, a "#point arc slew load tw td1" line before each.
-* Transients start from uic (.ic on the outputs) and settle for td1 before the first edge.
+* the waveforms go to one results file, a "#point arc slew load tw td1 tstop" line before each.
+* Nothing is re-parsed between points: the input PWLs and the loads are changed with
+* `alter`, and each transient starts from uic (the load capacitors' ic set to the
+* outputs' known levels), which also avoids a DC operating point (it hangs on FAx1).
 @CIRCUIT@
 .option method=gear @OPTIONS@
 .control
@@ -13,9 +15,10 @@ set appendwrite
 let narc = @NARC@
 let nslew = @NSLEW@
 let nload = @NLOAD@
+let td1 = @TD1@
 let ia = 0
 while ia lt narc
-@ALTER_ARC@
+@SETUP_ARC@
   let is = 0
   while is lt nslew
     let il = 0
@@ -24,7 +27,7 @@ while ia lt narc
       let c = loads[il]
       let id = arc_id[ia]
       let half = @KMAX@*s + @SETTLE0@ + @SETTLE_S@*s + @SETTLE_C@*c
-      let tw = @TD1@ + half
+      let tw = td1 + half
       let tstop = tw + half
       * max step: fine enough for the edges, not so fine that long settles crawl
       let tm = half/@STEPS@
@@ -34,13 +37,10 @@ while ia lt narc
       if tm gt @TMAXCAP@
         let tm = @TMAXCAP@
       end
-      alterparam td1 = @TD1@
-      alterparam slew = $&s
-      alterparam cload = $&c
-      alterparam tw = $&tw
-      reset
+      let tpart = pwl_t0*td1 + pwl_ts*s + pwl_tw*tw
+@SETUP_POINT@
       tran @TSTEP@ $&tstop 0 $&tm uic
-      echo "#point $&id $&is $&il $&tw @TD1@" >> @RESULTS@
+      echo "#point $&id $&is $&il $&tw @TD1@ $&tstop" >> @RESULTS@
       wrdata @RESULTS@ @SAVE@
       destroy all
       let il = il + 1

@@ -61,3 +61,38 @@ def circuit(sub: Subckt, model_file: str, vdd: float, temp: float, stim: Stimulu
         *[f".ic v({o})={{{o}_ic}}" for o in sub.outputs],
     ]
     return "\n".join(lines)
+
+
+def sweep_circuit(sub: Subckt, model_file: str, vdd: float, temp: float) -> str:
+    """The same bench for the sweep deck, shaped for `alter` without `reset`: the input
+    PWLs and the load capacitances (value and initial condition) are altered in place,
+    so the netlist is parsed once per session, not once per point."""
+    nets = {p: p for p in sub.ports}
+    lines = [
+        sub.text,
+        f".include {model_file}",
+        f".temp {temp:g}",
+        f"Vdd VDD 0 {vdd:g}",
+        "Vss VSS 0 0",
+        *[f"V{p} {p} 0 PWL(0 0 1n 0)" for p in sub.inputs],
+        instance_line(sub, "Xdut", nets),
+        *[f"Cload_{o} {o} 0 1f ic=0" for o in sub.outputs],
+    ]
+    return "\n".join(lines)
+
+
+def pwl_basis(stim: Stimulus) -> dict[str, np.ndarray]:
+    """Literal vectors that make an input's PWL by vector arithmetic in .control:
+    pwl = T0*td1 + TS*slew + TW*tw + LO*lo + HI*hi, interleaved (time, value) pairs:
+    (0, lo), the rising edge from td1, the falling edge from tw."""
+    n = 1 + 2 * len(stim.k)
+    basis = {name: np.zeros(2 * n) for name in ("T0", "TS", "TW", "LO", "HI")}
+    basis["LO"][1] = 1.0
+    for j, (k, v) in enumerate(zip(stim.k, stim.v)):
+        rise, fall = 2 * (1 + j), 2 * (1 + len(stim.k) + j)
+        basis["T0"][rise] = 1.0
+        basis["TS"][rise] = basis["TS"][fall] = k
+        basis["TW"][fall] = 1.0
+        basis["LO"][rise + 1], basis["HI"][rise + 1] = 1 - v, v
+        basis["LO"][fall + 1], basis["HI"][fall + 1] = v, 1 - v
+    return basis

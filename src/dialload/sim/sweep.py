@@ -16,7 +16,7 @@ from ..kit import lef, liberty_in, netlist, paths
 from ..models import logic
 from ..models.nldm import ArcTables, CellTiming
 from . import results
-from .bench import Stimulus, circuit, driver_waveform, linear_ramp
+from .bench import Stimulus, driver_waveform, linear_ramp, pwl_basis, sweep_circuit
 from .ngspice import run_deck, vector
 from .truth import truth_table
 
@@ -32,7 +32,7 @@ class Window:
     settle_c: float = 60e-12 / 1e-15
     tstep: float = 1e-12
     tmax: float = 1e-12       # smallest max step
-    tmax_cap: float = 4e-12   # largest max step
+    tmax_cap: float = 4e-12   # largest max step (coarser steps skip PWL corners altered in place)
     steps: int = 600          # max step = half window / steps, within [tmax, tmax_cap]
 
     def half(self, kmax: float, slew: float, load: float) -> float:
@@ -110,6 +110,9 @@ def measure_point(block, arc, th: Thresholds) -> dict[str, float]:
         raise PointError("transient failed (no waveform written)")
     tw = block.marker[3]
     t_end = block.columns["time"][-1]
+    # A transient that stopped early (e.g. timestep too small) still leaves rows behind.
+    if len(block.marker) > 5 and t_end < 0.999 * block.marker[5]:
+        raise PointError(f"transient stopped at {t_end * 1e12:.1f} ps of {block.marker[5] * 1e12:.1f} ps")
     found = {}
     td1 = block.marker[4]
     for input_rising, (t_from, t_to) in ((True, (0.5 * td1, tw)), (False, (tw, t_end + 1e-15))):
@@ -122,8 +125,9 @@ def measure_point(block, arc, th: Thresholds) -> dict[str, float]:
 
 
 def _arc_vectors(sub, arcs, vdd: float) -> tuple[list[str], list[str]]:
-    """Per-arc levels as control vectors, and the alterparam lines that apply arc `ia`."""
-    vectors, alter = [], []
+    """Per-arc levels as control vectors, and the lines that set arc `ia` up: each input's
+    level part of its PWL (lo/hi), each output's initial condition."""
+    vectors, setup = [], []
     for pin in sub.inputs:
         lo, hi = [], []
         for a in arcs:
@@ -131,25 +135,32 @@ def _arc_vectors(sub, arcs, vdd: float) -> tuple[list[str], list[str]]:
             lo.append(0.0 if pin == a.related_pin else level * vdd)
             hi.append(vdd if pin == a.related_pin else level * vdd)
         vectors += [vector(f"{pin}_lo_v", lo), vector(f"{pin}_hi_v", hi)]
-        alter += [f"  let x = {pin}_lo_v[ia]", f"  alterparam {pin}_lo = $&x",
-                  f"  let x = {pin}_hi_v[ia]", f"  alterparam {pin}_hi = $&x"]
+        setup += [f"  let lo = {pin}_lo_v[ia]", f"  let hi = {pin}_hi_v[ia]",
+                  f"  let lv_{pin} = pwl_lo*lo + pwl_hi*hi"]
     for out in sub.outputs:
         # Output level before the first edge (related input low, the others held).
         vectors.append(vector(f"{out}_ic_v", [vdd * a.levels_before[out] for a in arcs]))
-        alter += [f"  let x = {out}_ic_v[ia]", f"  alterparam {out}_ic = $&x"]
-    return vectors, alter
+        setup += [f"  let x = {out}_ic_v[ia]", f"  alter @cload_{out.lower()}[ic] = $&x"]
+    return vectors, setup
 
 
 def _deck(sub, model, header, stim, arcs, slews, loads, window: Window, label_stim,
           flavour="", corner="", options="") -> str:
     vectors = [vector("arc_id", range(len(arcs))), vector("slews", slews), vector("loads", loads)]
-    arc_vectors, alter = _arc_vectors(sub, arcs, header.voltage)
+    vectors += [vector(f"pwl_{k.lower()}", v) for k, v in pwl_basis(stim).items()]
+    arc_vectors, setup = _arc_vectors(sub, arcs, header.voltage)
     vectors += arc_vectors
+    point = []
+    for pin in sub.inputs:
+        point += [f"      let pwl = tpart + lv_{pin}", f"      alter @v{pin.lower()}[pwl] = pwl"]
+    for out in sub.outputs:
+        point.append(f"      alter @cload_{out.lower()}[capacitance] = $&c")
     save = " ".join([f"v({p.lower()})" for p in sub.inputs + sub.outputs] +
                     [f"i(v{p.lower()})" for p in sub.inputs])
     return render("cell_sweep.sp", CELL=sub.name, FLAVOUR=flavour, CORNER=corner, STIMULUS=label_stim,
-                  CIRCUIT=circuit(sub, str(model), header.voltage, header.temperature, stim),
-                  OPTIONS=options, VECTORS="\n".join(vectors), ALTER_ARC="\n".join(alter),
+                  CIRCUIT=sweep_circuit(sub, str(model), header.voltage, header.temperature),
+                  OPTIONS=options, VECTORS="\n".join(vectors), SETUP_ARC="\n".join(setup),
+                  SETUP_POINT="\n".join(point),
                   KMAX=f"{float(np.max(stim.k)):.6g}", SETTLE0=f"{window.settle0:.6g}",
                   SETTLE_S=f"{window.settle_s:.6g}", SETTLE_C=f"{window.settle_c:.6g}",
                   TD1=f"{window.td1:.6g}", TSTEP=f"{window.tstep:.6g}", TMAX=f"{window.tmax:.6g}",

@@ -23,7 +23,9 @@ setRC.tcl), and `ngspice`, `sta` and `yosys` on PATH.
 | `dial-load characterize --all --out DIR` | the ten cells (XOR2xp5, XNOR2xp5, FAx1, MAJIxp5, AOI22xp5, OAI21xp5, NAND3xp33, BUFx4f, INVx1, NAND2xp33) in R, L and SL |
 | `dial-load compare LIB... [--report DIR]` | median, p95 and worst relative error per cell, arc and table kind against the shipped tables; `compare.md` and PNG histograms |
 | `dial-load read LIB...` | OpenSTA reads the libraries; any `Warning`/`Error` fails |
+| `dial-load verify DIR` | every check on the libraries in DIR (OpenSTA reading, Yosys mapping of `tests/cases/ks_adder8.v` with SAT equivalence, errors against the shipped tables, transistor-level playback, whole paths); one line per check in `DIR/verify/summary.md`; non-zero exit if any fails |
 | `dial-load drive --cells XOR2xp5,INVx1 --flavours R,L,SL --stages 5 [--corner TT] [--jobs N] --out DIR` | chains of identical stages per arc: per-stage `delay = α·C_L + t_d0` and `C_eq`, averages and spreads Δ over stages 2..5, equation-2 ranking, playback on fresh 8-stage chains; `DIR/drive_<flavour>_<corner>.json`, `DIR/drive_<corner>.md` and a PNG per arc |
+| `dial-load wire --layers M2,M4 --lengths 5,20,100,400 --drivers BUFx4f,XOR2xp5 --fanouts 1,2,4 --flavour R [--lib LIB] [--spef FILE] --out DIR` | nets (driver, wire from `setRC.tcl` as a distributed RC ladder with vias, INVx1/NAND2xp33 receivers) played back in ngspice with the full ladder, its pi model and Ceff; `DIR/wire_grid.{v,sdc,spef,sdf}` timed in OpenSTA (`dmp_ceff_elmore`, `dmp_ceff_two_pole`, `arnoldi`, SDF) against the ladder; `DIR/wire.md` with error histograms |
 
 Bad input (unknown cell, flavour or corner, a missing kit file, a simulation or
 measurement that fails) gives a one-line `dial-load: error: ...` and a non-zero exit; a
@@ -48,10 +50,15 @@ half-overwritten.
    unconditional arc per pin pair is written too, built as the shipped tables are (rise tables
    from the state with the largest cell_rise at the largest point, fall likewise).
 3. **Sweep** (`decks/cell_sweep.sp`): one deck per cell whose single `.control` block loops over
-   every arc, slew and load (`alterparam` / `reset` / `tran`), each transient carrying both
-   input edges, and appends the waveforms to one results file. Transients start from `uic`
-   with the outputs' `.ic` set, which avoids the DC operating point that hangs on FAx1's
-   leakage-only stack nodes. Gear integration. Cells run in parallel in a process pool.
+   every arc, slew and load, each transient carrying both input edges, and appends the
+   waveforms to one results file. Nothing is re-parsed between points: the input PWLs are
+   rebuilt by vector arithmetic and set with `alter @v<pin>[pwl]`, the loads with
+   `alter @cload_<pin>[capacitance]`. Transients start from `uic` with the load capacitors'
+   `ic` at the outputs' known levels, which avoids the DC operating point that hangs on
+   FAx1's leakage-only stack nodes. Gear integration; max step scaled to the window
+   (1 to 4 ps). A transient that stops short of its end time is a failed point. Cells run
+   in parallel in a process pool; ngspice runs with one OpenMP thread (its idle libgomp
+   thread otherwise spins a whole core).
 4. **Measure** (`sim/results.py`, `sim/sweep.py`): 50 % delays and 10-90 % slews (thresholds
    and derate from the header) are measured in Python on the waveforms; input capacitance is
    the charge the input source delivers over an edge divided by VDD (median over the pin's
@@ -59,6 +66,15 @@ half-overwritten.
    measurement fails is rerun with half the max step and three times the window; if it still
    fails the run stops with an error naming cell, arc, slew and load.
 5. **Write** (`writers/liberty.py`): one library per flavour and corner, atomic.
+
+## Notes on tools
+
+- yosys-abc's default `-liberty` script (`&nf`) dies with SIGSEGV on this machine (status B),
+  with the shipped ASAP7 libraries as well; `abc -liberty` runs the classic mapper instead
+  (`strash; dch -f; map -M 1; topo`). A library without INV and NAND2 (e.g. NAND3xp33 alone)
+  maps through `abc -g NAND` and a techmap onto NAND3 with spare inputs tied high.
+- All Python dependencies are served by PyPI under their own names (liberty-parser is
+  imported as `liberty`).
 
 ## Reports
 
