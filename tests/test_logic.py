@@ -32,3 +32,13 @@ def test_sop_constants_and_single_term():
     # majority is three two-literal terms, none redundant
     maj = {m for m in itertools.product((0, 1), repeat=3) if sum(m) >= 2}
     assert sop(["A", "B", "C"], maj) == "(A * B) + (A * C) + (B * C)"
+
+
+def test_single_input_arc_is_written_once():
+    import numpy as np
+    from dialload.models.nldm import ArcTables, CellTiming, default_arcs
+    arc = arcs(["A"], ["Y"], {(0,): {"Y": 1}, (1,): {"Y": 0}})[0]
+    t = {k: np.ones((2, 2)) for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    timing = CellTiming("INVx1", "INVx1_X", "R", "TT", ["A"], ["Y"], {"Y": "!A"}, np.ones(2), np.ones(2),
+                        [ArcTables(arc, t, when=arc.when)], {"A": (1e-15, 1e-15)}, 0.1, "linear", "extracted")
+    assert default_arcs(timing) == []

@@ -52,6 +52,8 @@ def default_arcs(timing: CellTiming) -> list[ArcTables]:
         groups.setdefault((at.arc.pin, at.arc.related_pin), []).append(at)
     result = []
     for (pin, rel), members in groups.items():
+        if all(not m.arc.side for m in members):
+            continue   # a single-input arc has no state: it is already unconditional
         senses = {m.arc.timing_sense for m in members}
         sense = senses.pop() if len(senses) == 1 else "non_unate"
         rise = max(members, key=lambda m: m.tables["cell_rise"][-1, -1])
