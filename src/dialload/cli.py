@@ -151,7 +151,8 @@ def cmd_wire(args) -> int:
     check_inputs(cfg, set_rc, spef)
     lib = Path(args.lib) if args.lib else _wire_library(cfg, out, Path(args.build), args.jobs)
     result = run_wire(cfg, lib, out, Path(args.build), args.jobs, set_rc, spef)
-    md = write_wire_report(result, out / "wire.md", f"dial-load wire check ({lib.name})")
+    note = [f"OpenSTA timed the given SPEF {spef}, not the one written here.", ""] if spef else []
+    md = write_wire_report(result, out / "wire.md", f"dial-load wire check ({lib.name})", note)
     csv = write_paths_csv(result, out / "wire_paths.csv")
     print(f"wrote {', '.join(str(p) for p in result.files.values())}, {md}, {csv}")
     over = failures(result.rows[TRUSTED])

@@ -1,0 +1,77 @@
+"""OpenSTA on the wire test design: our Liberty, Verilog and SDC, plus our SPEF (with one
+delay calculator) or our SDF. Returns every path's numbers in SI; any Warning/Error line
+from OpenSTA, or a path it cannot find, fails the run with the net named."""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..decks import render
+from ..errors import DialLoadError
+from ..models.wirenet import WireNet
+from .opensta import StaRun, run_sta
+
+CALCULATORS = ("dmp_ceff_elmore", "dmp_ceff_two_pole", "arnoldi")
+
+
+class StaCheckError(DialLoadError):
+    """OpenSTA warned, failed, or did not time a path of the wire design."""
+
+
+@dataclass(frozen=True)
+class StaPath:
+    total: float        # s, input port 50 % to receiver output 50 %
+    drv_arrival: float  # s, at the driver output pin
+    drv_slew: float
+    rcv_arrival: float  # s, at the receiver input pin
+    rcv_slew: float
+    out_edge: str       # rise/fall at the receiver output
+
+
+def _tcl_list(items) -> str:
+    return "{" + " ".join("{" + " ".join(str(x) for x in item) + "}" for item in items) + "}"
+
+
+def path_list(nets: list[WireNet]) -> list[tuple]:
+    rows = []
+    for w in nets:
+        for k, r in enumerate(w.receivers):
+            rows.append((w.name, k, w.in_port, w.out_port(k), f"{w.driver.inst}/{w.driver.out}",
+                         f"{r.inst}/{r.inp}"))
+    return rows
+
+
+def run_wire_sta(nets: list[WireNet], lib: Path, verilog: Path, sdc: Path, design: str, workdir: Path,
+                 calc: str = "dmp_ceff_elmore", spef: Path | None = None, sdf: Path | None = None,
+                 time_unit: float = 1e-12) -> tuple[StaRun, dict[tuple[str, int, str], StaPath]]:
+    if calc not in CALCULATORS:
+        raise StaCheckError(f"unknown delay calculator '{calc}' (known: {', '.join(CALCULATORS)})")
+    workdir = Path(workdir)
+    spef = Path(spef) if spef else None
+    sdf = Path(sdf) if sdf else None
+    workdir.mkdir(parents=True, exist_ok=True)
+    label = sdf.name if sdf else (spef.name if spef else "no parasitics")
+    tag = "sdf" if sdf else calc
+    vars_tcl = workdir / f"sta_{tag}_{Path(label).stem}_vars.tcl"
+    vars_tcl.write_text("\n".join([
+        f"set lib {{{Path(lib).resolve()}}}", f"set verilog {{{Path(verilog).resolve()}}}",
+        f"set design {design}", f"set sdc {{{Path(sdc).resolve()}}}",
+        f"set spef {{{Path(spef).resolve() if spef else ''}}}", f"set sdf {{{Path(sdf).resolve() if sdf else ''}}}",
+        f"set calc {calc}", f"set paths {_tcl_list(path_list(nets))}", ""]))
+    run = run_sta(render("wire_sta.tcl", VARS=str(vars_tcl.resolve())))
+    (workdir / f"sta_{tag}_{Path(label).stem}.log").write_text(run.stdout)
+    if not run.clean:
+        raise StaCheckError(f"OpenSTA on {label} ({calc}): {run.problems[0]}"
+                            + (f" (+{len(run.problems) - 1} more)" if len(run.problems) > 1 else ""))
+    found: dict[tuple[str, int, str], StaPath] = {}
+    for line in run.stdout.splitlines():
+        t = line.split()
+        if t[:2] == ["dialload:", "nopath"]:
+            raise StaCheckError(f"OpenSTA on {label} ({calc}) found no path through net {t[2]} "
+                                f"receiver {int(t[3]) + 1} ({t[4]} input)")
+        if t[:2] == ["dialload:", "path"]:
+            v = [float(x) * time_unit for x in t[5:10]]
+            found[(t[2], int(t[3]), t[4])] = StaPath(*v, "rise" if t[10] == "^" else "fall")
+    if "dialload: done" not in run.stdout:
+        raise StaCheckError(f"OpenSTA on {label} ({calc}) stopped early: {run.stdout.splitlines()[-1:]}")
+    return run, found
