@@ -74,6 +74,26 @@ def check_compare(lib: Path, report_dir: Path) -> Check:
                  "; ".join(parts), f"<= {bound:.0%} per cell and kind", ok)
 
 
+def check_playback(lib: Path, out: Path) -> Check:
+    from .table_playback import check_library
+    r = check_library(lib, build=out / "playback")
+    worst = r.worst_points(1)
+    where = f"; worst {worst[0][0].name} at {worst[0][1].slew * 1e12:.4g} ps / {worst[0][1].load * 1e15:.4g} fF" \
+        if worst else ""
+    measured = (f"{r.n_points} off-grid points, median {r.median:.2%}, worst {r.worst:.2%}{where}; "
+                f"{len(r.failing)} failing arc tables/senses, {len(r.problems)} unmatched")
+    return Check(f"{lib.name} vs fresh ngspice at off-grid points", measured,
+                 f"worst <= {r.bound:.0%}", r.passed)
+
+
+def check_paths(lib: Path, out: Path) -> Check:
+    from . import paths
+    mapped = out / "yosys" / lib.stem / "mapped.v"
+    r = paths.check_paths(lib, mapped)
+    return Check(f"whole timed paths of the mapped adder, {lib.name}", r.summary_line(),
+                 f"worst <= {r.bound:.0%} per path", r.passed)
+
+
 def run_verify(folder: Path, design: Path, top: str) -> list[Check]:
     folder = Path(folder)
     libs = sorted(folder.glob("dialload_asap7_*.lib"))
@@ -84,24 +104,10 @@ def run_verify(folder: Path, design: Path, top: str) -> list[Check]:
         checks.append(_timed(lambda: check_sta_read(lib)))
         checks.append(_timed(lambda: check_yosys(lib, design, top, out / "yosys" / lib.stem)))
         checks.append(_timed(lambda: check_compare(lib, out)))
-        checks += [_timed(c) for c in extra_checks(lib, out)]
+        checks.append(_timed(lambda: check_playback(lib, out)))
+        if top == "ks_adder8":
+            checks.append(_timed(lambda: check_paths(lib, out)))
     return checks
-
-
-def extra_checks(lib: Path, out: Path) -> list:
-    """Checks that live in their own modules (transistor-level playback, whole paths)."""
-    found = []
-    try:
-        from . import playback
-        found.append(lambda: playback.verify_check(lib, out))
-    except ImportError:
-        found.append(lambda: Check(f"transistor-level playback of {lib.name}", "module missing", "", False))
-    try:
-        from . import paths
-        found.append(lambda: paths.verify_check(lib, out))
-    except ImportError:
-        found.append(lambda: Check(f"whole timed paths of {lib.name}", "module missing", "", False))
-    return found
 
 
 def write_summary(folder: Path, checks: list[Check]) -> Path:
