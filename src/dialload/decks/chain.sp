@@ -1,0 +1,35 @@
+* dial-load drive chain of @CELL@ (@FLAVOUR@, @CORNER@), arc @ARC@: @NSTAGE@ stages.
+* The first stage's related input is the ideal ramp (slew @SLEW@); every stage's side
+* inputs are tied to the arc's when-state, so the edge travels down the chain.
+* One session: the .control block loops over the points (a load or a fan-out gate on
+* one stage, see the vectors below); each transient carries both input edges (lo->hi at
+* td1, hi->lo at tw) and its waveforms go to one results file, a "#point id tw td1"
+* line before each. Transients start from uic with .ic on every stage output.
+@CIRCUIT@
+.option method=gear @OPTIONS@
+.control
+set noaskquit
+* one thread: ngspice's default second thread only spins (same wall time, twice the CPU)
+set num_threads=1
+set wr_vecnames
+set appendwrite
+@VECTORS@
+let npoint = @NPOINT@
+let ip = 0
+while ip lt npoint
+@ALTER_POINT@
+  let id = point_id[ip]
+  let tw = tw_v[ip]
+  let tstop = tstop_v[ip]
+  let tm = tm_v[ip]
+  alterparam tw = $&tw
+  reset
+  tran @TSTEP@ $&tstop 0 $&tm uic
+  echo "#point $&id $&tw @TD1@" >> @RESULTS@
+  wrdata @RESULTS@ @SAVE@
+  destroy all
+  let ip = ip + 1
+end
+quit
+.endc
+.end

@@ -1,0 +1,30 @@
+# dial-load: OpenSTA's worst paths of a mapped design with one Liberty, and the design's
+# connectivity as OpenSTA linked it, for verify/paths.py to rebuild each path in ngspice.
+# Every port is timed against one ideal virtual clock with zero external delays, so a
+# path's data arrival time is its delay.
+# Filled in: @LIB@ @NETLIST@ @TOP@ @PERIOD@ @SLEW@ @LOAD@ (library units) @NPATHS@ @PER_ENDPOINT@
+read_liberty {@LIB@}
+read_verilog {@NETLIST@}
+link_design @TOP@
+create_clock -name dialload_vclk -period @PERIOD@
+set_input_delay 0 -clock dialload_vclk [all_inputs]
+set_output_delay 0 -clock dialload_vclk [all_outputs]
+set_input_transition @SLEW@ [all_inputs]
+set_load @LOAD@ [all_outputs]
+puts "dialload_paths_begin"
+report_checks -path_delay max -group_path_count @NPATHS@ -endpoint_path_count @PER_ENDPOINT@ \
+  -fields {slew cap input_pins} -digits 5
+puts "dialload_paths_end"
+foreach inst [get_cells *] {
+  puts "dialload_inst [get_full_name $inst] [get_name [get_lib_cells -of_objects $inst]]"
+  foreach pin [get_pins -of_objects $inst] {
+    set net [get_nets -quiet -of_objects $pin]
+    set name [expr {$net eq "" ? "-" : [get_full_name $net]}]
+    puts "dialload_pin [get_full_name $inst] [get_name $pin] [get_property $pin direction] $name"
+  }
+}
+foreach net [get_nets *] {
+  foreach port [get_ports -quiet -of_objects $net] {
+    puts "dialload_port [get_full_name $port] [get_property $port direction] [get_full_name $net]"
+  }
+}

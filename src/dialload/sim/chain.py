@@ -1,0 +1,254 @@
+"""Chains of identical stages for the drive model (issue 4): circuit, deck, measurement.
+
+A chain is N copies of one cell: stage 1's related input is the ideal ramp, stage k's
+output (the arc's output pin) drives stage k+1's related input, and every side input is
+tied to the arc's when-state, so the edge travels down the whole chain. Each stage can
+carry a capacitor and extra identical gates on its output; in the fitting chain one extra
+gate (the probe) hangs behind a series resistor to every stage, whose values (.params)
+switch it onto one stage or none, so one circuit and one ngspice session serve every
+point of an arc. Extra gates' outputs are
+left unloaded. The other outputs of a multi-output cell are left unloaded too.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from ..decks import render
+from ..errors import SimulationError
+from ..kit.netlist import Subckt, instance_line
+from ..models.logic import Arc, TruthTable
+from . import results
+from .bench import Stimulus, pwl_source
+from .ngspice import run_deck, vector
+from .sweep import Thresholds, Window
+
+R_ON, R_OFF = 1e-3, 1e15      # series resistor of a switched fan-out gate: wired / open
+SETTLE_STAGE = 30e-12         # window allowance per stage in the chain
+
+
+@dataclass
+class StageLoad:
+    """What hangs on one stage's output besides its successor."""
+    extra_gates: int = 0            # identical gates (related pin on this output)
+    cap: str | None = None          # capacitor value or {param}
+
+
+@dataclass
+class Point:
+    id: int
+    params: dict[str, float]        # .param values for this transient
+    extra: float                    # F, added load (sizes the window)
+
+
+@dataclass
+class EdgeTiming:
+    delay: float                    # s, 50 % in to 50 % out
+    in_slew: float                  # s, the stage's input 10-90 % / derate
+    out_slew: float
+
+
+@dataclass
+class ChainRun:
+    """Per point id: per (stage, output edge) timing."""
+    n_stages: int
+    timings: dict[int, dict[tuple[int, str], EdgeTiming]] = field(default_factory=dict)
+
+
+def stage_levels(sub: Subckt, arc: Arc, table: TruthTable, n: int) -> list[dict[str, int]]:
+    """Every stage's input and output levels before the first edge (ramp input low)."""
+    side = dict(arc.side)
+    out, level = [], 0
+    for _ in range(n):
+        combo = tuple(level if p == arc.related_pin else side[p] for p in sub.inputs)
+        row = dict(table[combo])
+        row["_in"] = level
+        out.append(row)
+        level = row[arc.pin]
+    # The arc must switch every stage: the output follows the related pin.
+    hi = tuple(1 if p == arc.related_pin else side[p] for p in sub.inputs)
+    lo = tuple(0 if p == arc.related_pin else side[p] for p in sub.inputs)
+    if table[hi][arc.pin] == table[lo][arc.pin]:
+        raise SimulationError(f"{sub.name} arc {arc.name}: the output does not follow the input")
+    return out
+
+
+def _gate(sub: Subckt, arc: Arc, name: str, in_net: str, out_nets: dict[str, str]) -> str:
+    side = dict(arc.side)
+    nets = {}
+    for p in sub.ports:
+        if p.upper() in ("VDD", "VSS"):
+            nets[p] = p
+        elif p == arc.related_pin:
+            nets[p] = in_net
+        elif p in side:
+            nets[p] = next(q for q in sub.ports if q.upper() == ("VDD" if side[p] else "VSS"))
+        else:
+            nets[p] = out_nets[p]
+    return instance_line(sub, name, nets)
+
+
+def probe_params(sub: Subckt, arc: Arc, table: TruthTable, n: int, stage: int | None, vdd: float
+                 ) -> dict[str, float]:
+    """Switch and .ic values that put the probe gate on `stage`'s output (None: on no stage;
+    it then floats at stage 1's output level)."""
+    lv = stage_levels(sub, arc, table, n + 1)
+    at = stage or 1
+    values = {f"rp{k}": (R_ON if k == stage else R_OFF) for k in range(1, n + 1)}
+    values["xp_ic"] = vdd * lv[at]["_in"]
+    values.update({f"xp_{o.lower()}_ic": vdd * lv[at][o] for o in sub.outputs})
+    return values
+
+
+def chain_circuit(sub: Subckt, model_file: str, vdd: float, temp: float, stim: Stimulus, slew: float,
+                  arc: Arc, table: TruthTable, loads: list[StageLoad], terminal: bool,
+                  params: dict[str, float], probe: int = 0) -> tuple[str, list[str]]:
+    """The chain's circuit text and the stage output nets n1..nN (N = len(loads)).
+
+    probe > 0 adds one more identical gate (the probe) whose related input reaches each of
+    stages 1..probe through a series resistor {rp<k>} (R_ON or R_OFF), with its .ic set by
+    params (probe_params): one gate serves every stage's fan-out point."""
+    n = len(loads)
+    lv = stage_levels(sub, arc, table, n + 1)
+    head = [f"vdd={vdd:g}", f"slew={slew:.6g}", "td1=100p", "tw=1n", "in_lo=0", f"in_hi={vdd:g}"]
+    head += [f"{k}={v:.6g}" for k, v in params.items()]
+    lines = [sub.text, f".include {model_file}", f".temp {temp:g}", ".param " + " ".join(head),
+             "Vdd VDD 0 {vdd}", "Vss VSS 0 0", pwl_source("in", stim)]
+    ic = []
+
+    def outs(prefix: str, k: int) -> dict[str, str]:
+        return {o: (prefix if o == arc.pin else f"{prefix}_{o.lower()}") for o in sub.outputs}
+
+    def add_ic(nets: dict[str, str], k: int):
+        for o, net in nets.items():
+            ic.append(f"v({net})={vdd * lv[k][o]:g}")
+
+    for k in range(1, n + 1):
+        in_net = "in" if k == 1 else f"n{k - 1}"
+        o_nets = outs(f"n{k}", k)
+        lines.append(_gate(sub, arc, f"Xs{k}", in_net, o_nets))
+        add_ic(o_nets, k - 1)
+        load = loads[k - 1]
+        if load.cap is not None:
+            lines.append(f"Cl{k} n{k} 0 {load.cap}")
+        for j in range(1, load.extra_gates + 1):
+            x_nets = outs(f"x{k}_{j}_o", k)
+            lines.append(_gate(sub, arc, f"Xx{k}_{j}", f"n{k}", x_nets))
+            add_ic(x_nets, k)
+    if probe:
+        for k in range(1, probe + 1):
+            lines.append(f"Rp{k} n{k} xp {{rp{k}}}")
+        lines.append(_gate(sub, arc, "Xprobe", "xp", {o: f"xp_{o.lower()}" for o in sub.outputs}))
+        ic.append("v(xp)={xp_ic}")
+        ic += [f"v(xp_{o.lower()})={{xp_{o.lower()}_ic}}" for o in sub.outputs]
+    if terminal:
+        t_nets = outs(f"t{n + 1}", n + 1)
+        lines.append(_gate(sub, arc, "Xterm", f"n{n}", t_nets))
+        add_ic(t_nets, n)
+    lines.append(".ic " + " ".join(ic))
+    return "\n".join(lines), [f"n{k}" for k in range(1, n + 1)]
+
+
+def chain_deck(sub: Subckt, circuit_text: str, nets: list[str], stim: Stimulus, slew: float,
+               points: list[Point], window: Window, label: str, flavour: str, corner: str,
+               arc: Arc) -> str:
+    n = len(nets)
+    kmax = float(np.max(stim.k))
+    tw, tstop, tm = [], [], []
+    for p in points:
+        half = window.half(kmax, slew, p.extra) + n * SETTLE_STAGE
+        tw.append(window.td1 + half)
+        tstop.append(window.td1 + 2 * half)
+        tm.append(min(max(half / window.steps, window.tmax), window.tmax_cap))
+    vectors = [vector("point_id", [p.id for p in points]), vector("tw_v", tw), vector("tstop_v", tstop),
+               vector("tm_v", tm)]
+    alter = []
+    for name in sorted({k for p in points for k in p.params}):
+        vectors.append(vector(f"{name}_v", [p.params[name] for p in points]))
+        alter += [f"  let x = {name}_v[ip]", f"  alterparam {name} = $&x"]
+    alter.append(f"  alterparam td1 = {window.td1:.6g}")
+    save = " ".join(["v(in)"] + [f"v({x})" for x in nets])
+    return render("chain.sp", CELL=sub.name, FLAVOUR=flavour, CORNER=corner, ARC=label,
+                  NSTAGE=n, SLEW=f"{slew:.4g}", CIRCUIT=circuit_text, OPTIONS="",
+                  VECTORS="\n".join(vectors), NPOINT=len(points), ALTER_POINT="\n".join(alter),
+                  TSTEP=f"{window.tstep:.6g}", TD1=f"{window.td1:.6g}", RESULTS="results.txt", SAVE=save)
+
+
+class ChainPointError(Exception):
+    pass
+
+
+def _cross(t, v, level, rising, t_from, t_to, what):
+    x = results.last_crossing(t, v, level, rising, t_from, t_to)
+    if x is None:
+        raise ChainPointError(f"{what} {'rise' if rising else 'fall'} not found")
+    return x
+
+
+def measure_chain(block: results.Block, n: int, inverting: bool, th: Thresholds
+                  ) -> dict[tuple[int, str], EdgeTiming]:
+    """Every stage's delay and slews on both edges of one transient."""
+    if not block.columns:
+        raise ChainPointError("transient failed (no waveform written)")
+    t = block.columns["time"]
+    tw, td1 = block.marker[1], block.marker[2]
+    t_end = t[-1] + 1e-15
+    found = {}
+    for first_rising, (t_from, t_to) in ((True, (td1, tw)), (False, (tw, t_end))):
+        in_rising = first_rising
+        for k in range(1, n + 1):
+            vin = block.columns["v(in)" if k == 1 else f"v(n{k - 1})"]
+            vout = block.columns[f"v(n{k})"]
+            out_rising = in_rising != inverting
+            t_in = _cross(t, vin, th.vdd * (th.delay_in_rise if in_rising else th.delay_in_fall),
+                          in_rising, t_from, t_to, f"stage {k} input")
+            t_out = _cross(t, vout, th.vdd * (th.delay_out_rise if out_rising else th.delay_out_fall),
+                           out_rising, t_from, t_to, f"stage {k} output")
+            slews = []
+            for v, rising in ((vin, in_rising), (vout, out_rising)):
+                lo, hi = (th.slew_lo_rise, th.slew_hi_rise) if rising else (th.slew_lo_fall, th.slew_hi_fall)
+                a = _cross(t, v, th.vdd * lo, rising, t_from, t_to, f"stage {k} slew threshold")
+                b = _cross(t, v, th.vdd * hi, rising, t_from, t_to, f"stage {k} slew threshold")
+                slews.append(abs(b - a) / th.derate)
+            end = vout[t < t_to][-1]
+            if abs(end - (th.vdd if out_rising else 0.0)) > 0.02 * th.vdd:
+                raise ChainPointError(f"stage {k} output not settled ({end:.3f} V) before the next edge")
+            found[(k, "rise" if out_rising else "fall")] = EdgeTiming(t_out - t_in, slews[0], slews[1])
+            in_rising = out_rising
+    return found
+
+
+def run_points(sub: Subckt, circuit_text: str, nets: list[str], stim: Stimulus, slew: float,
+               points: list[Point], window: Window, inverting: bool, th: Thresholds, workdir: Path,
+               label: str, flavour: str, corner: str, arc: Arc, describe) -> ChainRun:
+    """One ngspice session over `points`; a point that fails is rerun alone with half the
+    max step and three times the window, and if it still fails the run stops with an error
+    naming cell, arc and point (`describe(point)`)."""
+    (workdir / "results.txt").unlink(missing_ok=True)
+    run_deck(chain_deck(sub, circuit_text, nets, stim, slew, points, window, label, flavour, corner, arc),
+             workdir, f"{sub.name} {label} chain")
+    blocks = {int(b.marker[0]): b for b in results.read_blocks(workdir / "results.txt")}
+    run = ChainRun(len(nets))
+    for p in points:
+        try:
+            if p.id not in blocks:
+                raise ChainPointError("transient failed (no output)")
+            run.timings[p.id] = measure_chain(blocks[p.id], len(nets), inverting, th)
+        except ChainPointError as first:
+            retry = Window(window.td1, window.settle0 * 3, window.settle_s * 3, window.settle_c * 3,
+                           window.tstep / 2, window.tmax / 2, window.tmax_cap / 2, window.steps * 2)
+            rdir = workdir / f"retry_{p.id}"
+            (rdir / "results.txt").unlink(missing_ok=True)
+            run_deck(chain_deck(sub, circuit_text, nets, stim, slew, [p], retry, label, flavour, corner, arc),
+                     rdir, f"{sub.name} {label} retry")
+            rblocks = results.read_blocks(rdir / "results.txt")
+            try:
+                if not rblocks:
+                    raise ChainPointError("transient failed (no output)")
+                run.timings[p.id] = measure_chain(rblocks[0], len(nets), inverting, th)
+            except ChainPointError as second:
+                raise SimulationError(f"{sub.name} arc {label} {describe(p)}: {second} "
+                                      f"(first try: {first})") from None
+    return run

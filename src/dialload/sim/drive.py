@@ -1,0 +1,183 @@
+"""Simulate the drive-model chains of one arc (issue 4): one ngspice session for the
+fitting chain (every load and fan-out point of every stage), one per playback chain.
+Numbers come back raw (SI); models/drive.py fits them. A process pool runs the arcs."""
+from __future__ import annotations
+
+import pickle
+import sys
+import time
+from concurrent.futures import FIRST_COMPLETED, FIRST_EXCEPTION, ProcessPoolExecutor, wait
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..errors import SimulationError
+from ..kit import liberty_in, netlist, paths
+from ..models import logic
+from ..models.logic import Arc, TruthTable
+from ..verify.playback import PLAYBACKS
+from .chain import Point, StageLoad, chain_circuit, probe_params, run_points
+from .sweep import Thresholds, Window, make_stimulus
+from .truth import truth_table
+
+FIT_SLEW = 20.0            # lib units (ps): the ramp into stage 1, a point of the shipped grid
+STIMULUS = "linear"
+
+
+@dataclass
+class StageRaw:
+    """One stage, one output edge of the fitting chain."""
+    delays: list[float]              # s, at each load (loads[0] = 0: no added load)
+    next_delays: list[float]         # s, the successor's delay at each load on this stage
+    t_d1: float                      # s, with one more identical gate instead of the load
+    in_slew: float                   # s, at no added load
+    out_slew: float
+
+
+@dataclass
+class ArcRun:
+    cell: str
+    kit_name: str
+    flavour: str
+    corner: str
+    arc: Arc
+    slew: float                                   # s
+    loads: list[float]                            # F
+    top_load_lib: float                           # top of the shipped load grid (lib units)
+    stages: dict[tuple[int, str], StageRaw]       # (stage, output edge)
+    playback: dict[str, dict[tuple[int, str], float]] = field(default_factory=dict)
+    seconds: float = 0.0
+    points: int = 0
+
+
+def _setup(cell: str, flavour: str, corner: str):
+    sub = netlist.load_subckt(cell, flavour)
+    header = liberty_in.read_header(flavour, corner)
+    return sub, header, paths.model_file(corner), make_stimulus(STIMULUS, header), Thresholds.from_header(header)
+
+
+def cell_arcs(cell: str, flavour: str, corner: str, workroot: Path) -> tuple[TruthTable, list[Arc]]:
+    sub, header, model, stim, _ = _setup(cell, flavour, corner)
+    workdir = workroot / f"{cell}_{flavour}_{corner}" / "truth"
+    workdir.mkdir(parents=True, exist_ok=True)
+    table = truth_table(sub, str(model), header.voltage, header.temperature, stim, workdir)
+    return table, logic.arcs(sub.inputs, sub.outputs, table)
+
+
+def arc_tag(arc: Arc) -> str:
+    """File-safe arc name: A-Y_B1."""
+    state = "".join(f"{p}{v}" for p, v in arc.side) or "always"
+    return f"{arc.related_pin}-{arc.pin}_{state}"
+
+
+def simulate_arc(cell: str, flavour: str, corner: str, arc: Arc, table: TruthTable, n_fit: int,
+                 workroot: Path) -> ArcRun:
+    start = time.time()
+    if n_fit < 5:
+        raise SimulationError(f"a drive chain needs at least five stages (got {n_fit})")
+    sub, header, model, stim, th = _setup(cell, flavour, corner)
+    slews, grid = liberty_in.cell_grid(cell, flavour, corner, arc.pin)
+    if FIT_SLEW not in slews:
+        raise SimulationError(f"{sub.name}: slew {FIT_SLEW:g} is not on the shipped grid {slews}")
+    slew = FIT_SLEW * header.time_scale
+    loads = [0.0] + [c * header.cap_scale for c in grid]
+    inverting = arc.timing_sense == "negative_unate"
+    workdir = workroot / f"{cell}_{flavour}_{corner}" / arc_tag(arc)
+    window = Window()
+
+    # Fitting chain: n_fit stages, each with a capacitor, then one more stage so that stage
+    # n_fit drives a successor as the others do; one probe gate switches onto any stage.
+    stage_loads = [StageLoad(0, f"{{cl{k}}}") for k in range(1, n_fit + 1)] + [StageLoad()]
+    base = {**{f"cl{k}": 0.0 for k in range(1, n_fit + 1)},
+            **probe_params(sub, arc, table, n_fit, None, header.voltage)}
+    text, nets = chain_circuit(sub, str(model), header.voltage, header.temperature, stim, slew, arc, table,
+                               stage_loads, False, base, probe=n_fit)
+    points = [Point(0, base, 0.0)]
+    for k in range(1, n_fit + 1):
+        for j, c in enumerate(loads[1:], start=1):
+            points.append(Point(100 * k + j, {**base, f"cl{k}": c}, c))
+        points.append(Point(100 * k + 99, {**base, **probe_params(sub, arc, table, n_fit, k, header.voltage)}, 0.0))
+
+    def describe(p: Point) -> str:
+        k, j = divmod(p.id, 100)
+        if p.id == 0:
+            return "no added load"
+        if j == 99:
+            return f"stage {k}, fan-out gate"
+        return f"stage {k}, C_L {grid[j - 1]:g} fF"
+
+    run = run_points(sub, text, nets, stim, slew, points, window, inverting, th, workdir / "fit",
+                     arc.name, flavour, corner, arc, describe)
+    stages = {}
+    for k in range(1, n_fit + 1):
+        for edge in ("rise", "fall"):
+            at = [run.timings[0 if j == 0 else 100 * k + j] for j in range(len(loads))]
+            b = run.timings[0][(k, edge)]
+            next_edge = edge if not inverting else ("fall" if edge == "rise" else "rise")
+            stages[(k, edge)] = StageRaw([t[(k, edge)].delay for t in at],
+                                         [t[(k + 1, next_edge)].delay for t in at],
+                                         run.timings[100 * k + 99][(k, edge)].delay, b.in_slew, b.out_slew)
+    result = ArcRun(cell, sub.name, flavour, corner, arc, slew, loads, grid[-1], stages)
+
+    for pb in PLAYBACKS:
+        loads_pb = [StageLoad(f - 1, f"{c:.6g}" if c else None) for f, c in zip(pb.fanouts, pb.extra)]
+        text, nets = chain_circuit(sub, str(model), header.voltage, header.temperature, stim, slew, arc,
+                                   table, loads_pb, True, {})
+        extra = float(max(pb.extra)) + float(max(pb.fanouts)) * 1e-15
+        prun = run_points(sub, text, nets, stim, slew, [Point(0, {}, extra)], window, inverting, th,
+                          workdir / f"playback_{pb.name}", f"{arc.name} playback {pb.name}", flavour, corner,
+                          arc, lambda p: f"playback chain {pb.name}")
+        result.playback[pb.name] = {key: t.delay for key, t in prun.timings[0].items()}
+    result.points = len(points) + len(PLAYBACKS)
+    result.seconds = time.time() - start
+    return result
+
+
+def save_run(run: ArcRun, folder: Path) -> Path:
+    """Raw numbers per arc under build/, so reports can be rewritten without simulating."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{run.kit_name}_{run.corner}_{arc_tag(run.arc)}.pkl"
+    tmp = path.with_suffix(".tmp")
+    tmp.write_bytes(pickle.dumps(run))
+    tmp.replace(path)
+    return path
+
+
+def _first_error(futures, pending):
+    for fut in futures:
+        if fut.done() and fut.exception() is not None:
+            for other in pending:
+                other.cancel()
+            raise fut.exception()
+
+
+def simulate_many(cells: list[str], flavours: list[str], corner: str, n_fit: int, workroot: Path,
+                  n_jobs: int, quiet: bool = False) -> list[ArcRun]:
+    """Truth tables per (cell, flavour), then every arc's chains, in one process pool."""
+    start = time.time()
+    done: list[ArcRun] = []
+    with ProcessPoolExecutor(max_workers=n_jobs) as pool:
+        setup = {pool.submit(cell_arcs, c, f, corner, workroot): (c, f) for f in flavours for c in cells}
+        finished, pending = wait(setup, return_when=FIRST_EXCEPTION)
+        _first_error(finished, pending)
+        tasks = []
+        for fut, (c, f) in setup.items():
+            table, arcs = fut.result()
+            tasks += [(c, f, a, table) for a in arcs]
+        rank = {(c, f, a): i for i, (c, f, a, _) in enumerate(tasks)}
+        # Biggest cells first, so the pool does not end on one long chain.
+        tasks.sort(key=lambda t: -len(netlist.load_subckt(t[0], t[1]).devices))
+        futures = {pool.submit(simulate_arc, c, f, corner, a, table, n_fit, workroot): (c, f, a)
+                   for c, f, a, table in tasks}
+        pending = set(futures)
+        while pending:
+            finished, pending = wait(pending, return_when=FIRST_COMPLETED)
+            _first_error(finished, pending)
+            for fut in finished:
+                run = fut.result()
+                save_run(run, workroot.parent / "drive_results")
+                done.append(run)
+                if not quiet:
+                    print(f"[{len(done):>3}/{len(tasks)}] {run.kit_name:<24} {run.arc.name:<22} "
+                          f"{run.points:>3} points {run.seconds:6.1f} s   (elapsed {time.time() - start:7.1f} s)",
+                          file=sys.stderr, flush=True)
+    return sorted(done, key=lambda r: rank[(r.cell, r.flavour, r.arc)])

@@ -1,0 +1,318 @@
+"""Drive model per arc from the raw chain runs: stage fits, averages, spreads, equation-2
+index, playback errors, shipped-table lines; then the JSON per flavour, a Markdown report
+and one delay-versus-load PNG per arc (both output edges, five stage lines each)."""
+from __future__ import annotations
+
+import json
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from ..errors import SimulationError
+from ..models.drive import FF, PS, ArcModel, StageModel, arc_model, fit_line, stage_model
+from ..sim.drive import ArcRun, arc_tag
+from ..writers import write_atomic
+from .drive_liberty import LibertyLine, shipped_line
+from .playback import PLAYBACK_WORST, PLAYBACKS, StageError, stage_errors, summary
+
+EDGES = ("rise", "fall")
+PS_FF = PS / FF
+
+
+@dataclass
+class EdgeDrive:
+    stages: list[StageModel]
+    successor_slope: list[float]      # s/F: the successor's delay per farad on this stage
+    model: ArcModel
+    liberty: LibertyLine
+
+
+@dataclass
+class ArcDrive:
+    run: ArcRun
+    edges: dict[str, EdgeDrive]
+    playback: list[StageError] = field(default_factory=list)
+
+    @property
+    def name(self) -> str:
+        return self.run.arc.name
+
+    @property
+    def index(self) -> float:
+        """The slower edge's equation-2 index (the paper keeps the slower state)."""
+        return max(e.model.index for e in self.edges.values())
+
+
+def analyse(run: ArcRun) -> ArcDrive:
+    where = f"{run.kit_name} arc {run.arc.name}"
+    n_fit = max(k for k, _ in run.stages)
+    edges = {}
+    for edge in EDGES:
+        stages, succ = [], []
+        for k in range(1, n_fit + 1):
+            raw = run.stages[(k, edge)]
+            at = f"{where} {edge} stage {k}"
+            stages.append(stage_model(k, run.loads, raw.delays, raw.t_d1, raw.in_slew, at))
+            succ.append(fit_line(run.loads, raw.next_delays, f"{at} (successor)").alpha)
+        model = arc_model(stages, f"{where} {edge}")
+        slew = float(np.mean([s.in_slew for s in stages if s.stage >= 2]))
+        edges[edge] = EdgeDrive(stages, succ, model,
+                                shipped_line(run.cell, run.flavour, run.corner, run.arc, edge, slew))
+    drive = ArcDrive(run, edges)
+    models = {e: d.model for e, d in edges.items()}
+    for pb in PLAYBACKS:
+        if pb.name not in run.playback:
+            raise SimulationError(f"{where}: no playback chain {pb.name} was simulated")
+        drive.playback += stage_errors(pb, run.playback[pb.name], models)
+    return drive
+
+
+def rank_cells(drives: list[ArcDrive]) -> list[tuple[str, float, str]]:
+    """Cells by their slowest arc's equation-2 index, best first."""
+    worst: dict[str, ArcDrive] = {}
+    for d in drives:
+        if d.run.cell not in worst or d.index > worst[d.run.cell].index:
+            worst[d.run.cell] = d
+    return sorted(((c, d.index, d.name) for c, d in worst.items()), key=lambda x: x[1])
+
+
+# ---- JSON ---------------------------------------------------------------------------------
+
+def _r(x: float, nd: int = 4) -> float:
+    return float(round(x, nd))
+
+
+def _edge_json(d: EdgeDrive) -> dict:
+    m = d.model
+    return {
+        "stages": [{
+            "stage": s.stage,
+            "alpha_ps_per_fF": _r(s.fit.alpha / PS_FF), "t_d0_ps": _r(s.fit.t_d0 / PS),
+            "t_d1_ps": _r(s.t_d1 / PS), "C_eq_fF": _r(s.c_eq / FF),
+            "fit_rms_ps": _r(s.fit.rms / PS), "fit_worst_rel": _r(s.fit.worst_rel),
+            "bend_fF": _r(s.fit.bend_c / FF), "bend_slope_ratio": _r(s.fit.bend_ratio),
+            "input_slew_ps": _r(s.in_slew / PS),
+            "successor_slope_ps_per_fF": _r(sl / PS_FF),
+            "loads_fF": [_r(c / FF) for c in s.loads], "delays_ps": [_r(t / PS) for t in s.delays],
+        } for s, sl in zip(d.stages, d.successor_slope)],
+        "average_stages_2_to_5": {"alpha_ps_per_fF": _r(m.alpha / PS_FF), "t_d0_ps": _r(m.t_d0 / PS),
+                                  "C_eq_fF": _r(m.c_eq / FF)},
+        "spread": {"alpha": _r(m.d_alpha), "t_d0": _r(m.d_t_d0), "C_eq": _r(m.d_c_eq)},
+        "eq2_index_ps": _r(m.index / PS),
+        "shipped_table": {"input_slew_ps": _r(d.liberty.in_slew / PS), "when": d.liberty.table_when,
+                          "slope_ps_per_fF": _r(d.liberty.alpha / PS_FF),
+                          "intercept_ps": _r(d.liberty.intercept / PS),
+                          "ours_t_d0_minus_alpha_C_eq_ps": _r((m.t_d0 - m.alpha * m.c_eq) / PS)},
+    }
+
+
+def to_json(drives: list[ArcDrive], flavour: str, corner: str, n_fit: int) -> dict:
+    arcs = []
+    for d in drives:
+        a = d.run.arc
+        worst, med = summary(d.playback)
+        arcs.append({
+            "cell": d.run.cell, "kit_name": d.run.kit_name, "arc": d.name, "related_pin": a.related_pin,
+            "pin": a.pin, "when": a.when, "timing_sense": a.timing_sense,
+            "input_slew_ps": _r(d.run.slew / PS),
+            "edges": {e: _edge_json(x) for e, x in d.edges.items()},
+            "playback": {"worst_rel": _r(worst), "median_rel": _r(med), "stages": [
+                {"chain": e.playback, "stage": e.stage, "edge": e.edge, "fanout": e.fanout,
+                 "extra_fF": _r(e.extra / FF), "simulated_ps": _r(e.simulated / PS),
+                 "predicted_ps": _r(e.predicted / PS), "rel": _r(e.rel),
+                 "driver_fanout": e.prev_fanout, "driver_extra_fF": _r(e.prev_extra / FF)}
+                for e in d.playback]},
+            "seconds": _r(d.run.seconds, 1),
+        })
+    every = [e for d in drives for e in d.playback]
+    worst, med = summary(every)
+    w_fit, m_fit = summary([e for e in every if e.driver_as_fitted])
+    w_other, m_other = summary([e for e in every if not e.driver_as_fitted])
+    return {
+        "flavour": flavour, "corner": corner, "stages": n_fit,
+        "model": "delay = alpha*C_L + t_d0 per stage (t_d0 with the chain successor on the output); "
+                 "C_eq = (t_d1 - t_d0)/alpha; averages and spreads over stages 2..n",
+        "playback_chains": [{"name": p.name, "fanouts": list(p.fanouts), "extra_fF": [_r(c / FF) for c in p.extra]}
+                            for p in PLAYBACKS],
+        "playback_goal_worst_rel": PLAYBACK_WORST,
+        "playback_worst_rel": _r(worst), "playback_median_rel": _r(med),
+        "playback_driver_as_fitted": {"worst_rel": _r(w_fit), "median_rel": _r(m_fit)},
+        "playback_driver_loaded": {"worst_rel": _r(w_other), "median_rel": _r(m_other)},
+        "ranking": [{"rank": i + 1, "cell": c, "eq2_index_ps": _r(x / PS), "arc": n}
+                    for i, (c, x, n) in enumerate(rank_cells(drives))],
+        "arcs": arcs,
+    }
+
+
+# ---- plots and Markdown ---------------------------------------------------------------------
+
+def plot_arc(d: ArcDrive, png: Path) -> Path:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, axes = plt.subplots(1, 2, figsize=(8, 3.2))
+    for ax, edge in zip(axes, EDGES):
+        e = d.edges[edge]
+        for s in e.stages:
+            c = np.array(s.loads) / FF
+            line = ax.plot(c, np.array(s.delays) / PS, "o", ms=3)[0]
+            ax.plot(c, (s.fit.alpha * np.array(s.loads) + s.fit.t_d0) / PS, "-", lw=1,
+                    color=line.get_color(), label=f"stage {s.stage}")
+            ax.plot([s.c_eq / FF], [s.t_d1 / PS], "x", color=line.get_color())
+        ax.set_title(f"output {edge}: α {e.model.alpha / PS_FF:.2f} ps/fF, t_d0 {e.model.t_d0 / PS:.1f} ps, "
+                     f"C_eq {e.model.c_eq / FF:.2f} fF", fontsize=8)
+        ax.set_xlabel("added C_L (fF)", fontsize=8)
+        ax.set_ylabel("stage delay (ps)", fontsize=8)
+        ax.tick_params(labelsize=7)
+        ax.legend(fontsize=6)
+    fig.suptitle(f"{d.run.kit_name} {d.name}: delay vs load per stage (x: fan-out 1 at C_eq)", fontsize=9)
+    fig.tight_layout()
+    png.parent.mkdir(parents=True, exist_ok=True)
+    tmp = png.with_suffix(".tmp.png")
+    fig.savefig(tmp, dpi=70)
+    plt.close(fig)
+    tmp.replace(png)
+    return png
+
+
+def plot_playback(drives: list[ArcDrive], png: Path, title: str) -> Path:
+    """Predicted vs simulated stage delay, every playback stage; the colour tells whether the
+    driving stage carried what the fit assumed (fan-out 1, no extra C)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    every = [e for d in drives for e in d.playback]
+    fig, ax = plt.subplots(figsize=(4.6, 4.2))
+    for as_fit, colour, label in ((False, "#c0392b", "driver loaded beyond the fit"),
+                                  (True, "#2e86c1", "driver as in the fit")):
+        pts = [(e.simulated / PS, e.predicted / PS) for e in every if e.driver_as_fitted == as_fit]
+        if pts:
+            x, y = zip(*pts)
+            ax.plot(x, y, "o", ms=2.5, color=colour, label=f"{label} ({len(pts)})")
+    top = max(max(e.simulated, e.predicted) for e in every) / PS * 1.05
+    ax.plot([0, top], [0, top], "k-", lw=0.8)
+    ax.fill_between([0, top], [0, top * (1 - PLAYBACK_WORST)], [0, top * (1 + PLAYBACK_WORST)],
+                    color="0.85", label=f"±{PLAYBACK_WORST:.0%}")
+    ax.set_xlabel("simulated stage delay (ps)", fontsize=8)
+    ax.set_ylabel("predicted α(ΣC_eq + C) + t_d0 (ps)", fontsize=8)
+    ax.tick_params(labelsize=7)
+    ax.legend(fontsize=7)
+    ax.set_title(title, fontsize=9)
+    fig.tight_layout()
+    png.parent.mkdir(parents=True, exist_ok=True)
+    tmp = png.with_suffix(".tmp.png")
+    fig.savefig(tmp, dpi=70)
+    plt.close(fig)
+    tmp.replace(png)
+    return png
+
+
+def png_name(d: ArcDrive) -> str:
+    return f"{d.run.kit_name}_{arc_tag(d.run.arc)}.png"
+
+
+def flavour_section(drives: list[ArcDrive], flavour: str, corner: str, pngs: dict[int, str]) -> list[str]:
+    out = [f"## {flavour} {corner}", "", playback_line(drives), ""] + cell_rows(drives)
+    out += ["", "| cell | arc | edge | α (ps/fF) | t_d0 (ps) | C_eq (fF) | Δα | Δt_d0 | ΔC_eq | index (ps) "
+            "| fit worst | bend (fF, ratio) | shipped slope / intercept | ours t_d0-αC_eq | playback worst / median |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for d in drives:
+        pw, pm = summary(d.playback)
+        for edge, e in d.edges.items():
+            m = e.model
+            fit_worst = max(s.fit.worst_rel for s in e.stages if s.stage >= 2)
+            bends = [s.fit for s in e.stages if s.stage >= 2]
+            b = max(bends, key=lambda f: abs(np.log(f.bend_ratio)))
+            name = f"[{d.name}]({pngs[id(d)]})" if id(d) in pngs else d.name
+            out.append(f"| {d.run.cell} | {name} | {edge} | {m.alpha / PS_FF:.3f} | {m.t_d0 / PS:.2f} | "
+                       f"{m.c_eq / FF:.3f} | {m.d_alpha:.3f} | {m.d_t_d0:.3f} | {m.d_c_eq:.3f} | "
+                       f"{m.index / PS:.2f} | {fit_worst:.1%} | {b.bend_c / FF:.2f}, {b.bend_ratio:.2f} | "
+                       f"{e.liberty.alpha / PS_FF:.3f} / {e.liberty.intercept / PS:.2f} | "
+                       f"{(m.t_d0 - m.alpha * m.c_eq) / PS:.2f} | {pw:.1%} / {pm:.1%} |")
+    out.append("")
+    return out
+
+
+def cell_rows(drives: list[ArcDrive]) -> list[str]:
+    """One row per cell in rank order: its slowest arc's model, the spreads over all its arcs,
+    the playback errors and alpha against the shipped slope."""
+    out = ["| rank | cell | arcs | slowest arc (edge) | α (ps/fF) | t_d0 (ps) | C_eq (fF) | index (ps) "
+           "| Δα | Δt_d0 | ΔC_eq | α / shipped slope | playback worst / median |",
+           "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for i, (cell, _, _) in enumerate(rank_cells(drives)):
+        mine = [d for d in drives if d.run.cell == cell]
+        slow = max(mine, key=lambda d: d.index)
+        edge, e = max(slow.edges.items(), key=lambda x: x[1].model.index)
+        m = e.model
+        es = [x for d in mine for x in d.edges.values()]
+
+        def rng(values):
+            return f"{min(values):.2f}–{max(values):.2f}"
+        pw, pm = summary([x for d in mine for x in d.playback])
+        out.append(f"| {i + 1} | {cell} | {len(mine)} | {slow.name} ({edge}) | {m.alpha / PS_FF:.2f} | "
+                   f"{m.t_d0 / PS:.2f} | {m.c_eq / FF:.3f} | {m.index / PS:.2f} | "
+                   f"{rng([x.model.d_alpha for x in es])} | {rng([x.model.d_t_d0 for x in es])} | "
+                   f"{rng([x.model.d_c_eq for x in es])} | {rng([x.model.alpha / x.liberty.alpha for x in es])} | "
+                   f"{pw:.1%} / {pm:.1%} |")
+    return out
+
+
+def playback_line(drives: list[ArcDrive]) -> str:
+    every = [e for d in drives for e in d.playback]
+    as_fit = [e for e in every if e.driver_as_fitted]
+    loaded = [e for e in every if not e.driver_as_fitted]
+    (w, m), (wf, mf), (wl, ml) = summary(every), summary(as_fit), summary(loaded)
+    return (f"Playback, {len(every)} stage delays: worst |error| {w:.1%}, median {m:.1%} "
+            f"(goal: worst <= {PLAYBACK_WORST:.0%}). Driving stage loaded as in the fit (fan-out 1, no "
+            f"extra C), {len(as_fit)}: worst {wf:.1%}, median {mf:.1%}; otherwise, {len(loaded)}: "
+            f"worst {wl:.1%}, median {ml:.1%}.")
+
+
+def write_outputs(runs: list[ArcRun], out: Path, corner: str, n_fit: int, plots: bool = True) -> list[Path]:
+    """DIR/drive_<flavour>_<corner>.json per flavour, DIR/drive_<corner>.md, PNGs under
+    DIR/drive_<corner>/."""
+    written = []
+    flavours = list(dict.fromkeys(r.flavour for r in runs))
+    md = ["# dial-load drive model (issue 4)", "",
+          f"Chains of {n_fit} identical stages (+1 successor), first stage on the ideal ramp at "
+          f"{runs[0].slew / PS:g} ps; per stage a line delay = α·C_L + t_d0 over C_L = 0 and the cell's shipped "
+          "load grid, t_d1 with one more identical gate, C_eq = (t_d1 - t_d0)/α. Averages and spreads "
+          "Δ = max/min over stages 2..5; index = (α·Δα)(C_eq·ΔC_eq) + t_d0·Δt_d0 of the slower edge. "
+          "t_d0 includes the successor gate; the shipped intercept does not, hence the extra column.", ""]
+    for f in flavours:
+        drives = [analyse(r) for r in runs if r.flavour == f]
+        written.append(write_atomic(out / f"drive_{f}_{corner}.json",
+                                    json.dumps(to_json(drives, f, corner, n_fit), indent=1) + "\n"))
+        pngs = {}
+        if plots:
+            for d in drives:
+                rel = f"drive_{corner}/{png_name(d)}"
+                plot_arc(d, out / rel)
+                pngs[id(d)] = rel
+        md += flavour_section(drives, f, corner, pngs)
+    written.append(write_atomic(out / f"drive_{corner}.md", "\n".join(md) + "\n"))
+    return written
+
+
+def write_summary(runs: list[ArcRun], md: Path, corner: str, n_fit: int, header: list[str],
+                  arc_plots: list[tuple[str, str, str]]) -> Path:
+    """A short committed report: per flavour the playback line, the cell table and a
+    playback scatter; PNGs of the chosen arcs (cell, flavour, arc name) beside it."""
+    png_dir = md.with_suffix("")
+    out = list(header)
+    drives_all = []
+    for f in dict.fromkeys(r.flavour for r in runs):
+        drives = [analyse(r) for r in runs if r.flavour == f]
+        drives_all += drives
+        rel = f"{png_dir.name}/playback_{f}_{corner}.png"
+        plot_playback(drives, md.parent / rel, f"{f} {corner}: playback, stages 2..8")
+        out += [f"## {f} {corner}", "", playback_line(drives), "", *cell_rows(drives), "",
+                f"![playback {f}]({rel})", ""]
+    out += ["## Delay versus load per stage (as the paper's figure 16)", ""]
+    for cell, flavour, name in arc_plots:
+        d = next(x for x in drives_all if x.run.cell == cell and x.run.flavour == flavour and x.name == name)
+        rel = f"{png_dir.name}/{png_name(d)}"
+        plot_arc(d, md.parent / rel)
+        out += [f"![{cell} {flavour} {name}]({rel})", ""]
+    return write_atomic(md, "\n".join(out) + "\n")
