@@ -2,7 +2,11 @@
 # connectivity as OpenSTA linked it, for verify/paths.py to rebuild each path in ngspice.
 # Every port is timed against one ideal virtual clock with zero external delays, so a
 # path's data arrival time is its delay.
+# @COND_DEFAULT@ is OpenSTA's sta_cond_default_arcs_enabled: 1 (its default) times the
+# unconditional arcs beside the conditional ones; 0 leaves them out where a when-arc exists.
 # Filled in: @LIB@ @NETLIST@ @TOP@ @PERIOD@ @SLEW@ @LOAD@ (library units) @NPATHS@ @PER_ENDPOINT@
+# @COND_DEFAULT@
+set sta_cond_default_arcs_enabled @COND_DEFAULT@
 read_liberty {@LIB@}
 read_verilog {@NETLIST@}
 link_design @TOP@

@@ -163,13 +163,14 @@ def _stages(rows: list[dict], design: Design, index: int) -> StaPath:
 
 
 def sta_paths(lib: Path, mapped: Path, top: str, slew: float, load: float, n_paths: int = 9,
-              per_endpoint: int = 1) -> tuple[list[StaPath], Design]:
+              per_endpoint: int = 1, default_arcs: bool = True) -> tuple[list[StaPath], Design]:
     """OpenSTA's worst paths (slew in s, load in F, converted with the library's own units)."""
     lut = read_library_under_test(lib)
     ts, cs = lut.time_scale, lut.cap_scale
     run = run_sta(render("path_report.tcl", LIB=Path(lib).resolve(), NETLIST=Path(mapped).resolve(),
                          TOP=top, PERIOD=f"{1e-6 / ts:.6g}", SLEW=f"{slew / ts:.6g}",
-                         LOAD=f"{load / cs:.6g}", NPATHS=n_paths, PER_ENDPOINT=per_endpoint))
+                         LOAD=f"{load / cs:.6g}", NPATHS=n_paths, PER_ENDPOINT=per_endpoint,
+                         COND_DEFAULT=int(default_arcs)))
     if not run.clean:
         raise DialLoadError(f"OpenSTA on {Path(mapped).name} with {Path(lib).name}: {run.problems[:3]}")
     design = parse_design(run.stdout)
@@ -431,17 +432,20 @@ def simulate_path(path: StaPath, design: Design, lib: Path, lut, caps, slew: flo
 def check_paths(lib: Path, mapped: Path, top: str = "ks_adder8", slew: float = 20e-12,
                 load: float = 2e-15, build: Path = Path("build"), n_paths: int = 9,
                 per_endpoint: int = 1, corner: str | None = None, jobs: int = MAX_JOBS,
-                bound: float = PATH_REL) -> PathsResult:
+                bound: float = PATH_REL, default_arcs: bool = True) -> PathsResult:
     """OpenSTA's worst paths of `mapped` (a Yosys netlist on `lib`'s cells) against ngspice.
-    `slew` (s) on every input, `load` (F) on every output."""
+    `slew` (s) on every input, `load` (F) on every output. `default_arcs=False` sets
+    sta_cond_default_arcs_enabled 0 (a diagnosis: OpenSTA then times only the when-arcs
+    where they exist, as the rebuilt path is sensitised); the check itself uses OpenSTA's
+    default (True)."""
     from .table_playback import corner_of
 
     lib, mapped = Path(lib), Path(mapped)
     corner = corner or corner_of(lib)
-    found, design = sta_paths(lib, mapped, top, slew, load, n_paths, per_endpoint)
+    found, design = sta_paths(lib, mapped, top, slew, load, n_paths, per_endpoint, default_arcs)
     lut = read_library_under_test(lib)
     caps = _pin_caps(lib)
-    root = Path(build) / "paths" / f"{lib.stem}_{mapped.stem}"
+    root = Path(build) / "paths" / f"{lib.stem}_{mapped.stem}{'' if default_arcs else '_nodefault'}"
 
     def one(p: StaPath) -> PathCheck:
         return simulate_path(p, design, lib, lut, caps, slew, load, root / f"path{p.index}", corner,

@@ -32,9 +32,12 @@ def netlist_kind(lib: Path) -> str:
     return m.group(1) if m else "extracted"
 
 
-def _timed(fn):
+def _timed(fn, name: str = "check"):
     start = time.time()
-    check = fn()
+    try:
+        check = fn()
+    except Exception as exc:   # a check that cannot run is a failed check, named, not a crash
+        check = Check(name, f"could not run: {type(exc).__name__}: {exc}", "", False)
     check.seconds = time.time() - start
     print(f"  {'pass' if check.passed else 'FAIL'}  {check.name}: {check.measured} "
           f"(bound {check.bound}, {check.seconds:.0f} s)", file=sys.stderr, flush=True)
@@ -104,9 +107,9 @@ def run_verify(folder: Path, design: Path, top: str) -> list[Check]:
         checks.append(_timed(lambda: check_sta_read(lib)))
         checks.append(_timed(lambda: check_yosys(lib, design, top, out / "yosys" / lib.stem)))
         checks.append(_timed(lambda: check_compare(lib, out)))
-        checks.append(_timed(lambda: check_playback(lib, out)))
+        checks.append(_timed(lambda: check_playback(lib, out), f"{lib.name} off-grid playback"))
         if top == "ks_adder8":
-            checks.append(_timed(lambda: check_paths(lib, out)))
+            checks.append(_timed(lambda: check_paths(lib, out), f"whole timed paths, {lib.name}"))
     return checks
 
 

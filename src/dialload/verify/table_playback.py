@@ -541,8 +541,7 @@ def explain(result: LibraryCheck, build: Path = Path("build"), n: int = 3, corne
         if d.corner_worst <= 0.01:
             d.cause = (f"library = ngspice at the 4 grid corners (worst {d.corner_worst:.2%}): NLDM "
                        "bilinear interpolation error between grid points")
-            small = min(abs(x[3]) for x in corners)
-            if abs(p.simulated) < 0.25 * max(abs(x[3]) for x in corners) or small < 2e-12:
+            if abs(p.simulated) < max(2e-12, 0.1 * max(abs(x[3]) for x in corners)):
                 d.cause += (f"; the value is near zero here ({p.simulated * 1e12:.3g} ps), so a small "
                             "absolute error is a large relative one")
         else:
