@@ -80,6 +80,10 @@ half-overwritten.
 
 - `reports/drivers_TT.md`: the full ten-cell, three-flavour TT run against the shipped tables,
   with histograms, the stimulus comparison and timing.
+- `reports/verify_TT.md`: `dial-load verify` on those libraries (OpenSTA, Yosys, shipped tables,
+  off-grid playback, whole paths), one line per check.
+- `reports/wire_TT.md`: the wire grid, OpenSTA (three delay calculators) and SDF against ngspice
+  on the full ladder; pi and Ceff against the ladder; the layer-RC unit proof.
 
 ## Layout
 
