@@ -10,7 +10,7 @@ from ..kit.liberty_in import Header
 from ..models.nldm import TABLE_KINDS, ArcTables, CellTiming, default_arcs
 from . import write_atomic
 
-TEMPLATE = "delay_template_7x7_x1"
+DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
 
 
 def library_name(flavour: str, corner: str) -> str:
@@ -19,6 +19,15 @@ def library_name(flavour: str, corner: str) -> str:
 
 def _nums(values) -> str:
     return ", ".join(f"{v:.6g}" for v in values)
+
+
+def delay_template(h: Header) -> str:
+    """The header's slew-by-load template; its name differs by corner (the FF SIMPLE
+    library calls it delay_template_7x7, the others delay_template_7x7_x1)."""
+    for name, (v1, v2, _, _) in sorted(h.templates.items()):
+        if (v1, v2) == DELAY_VARIABLES:
+            return name
+    raise KeyError(f"{h.source.name} has no lu_table_template over {' x '.join(DELAY_VARIABLES)}")
 
 
 def _header(name: str, h: Header, made: str) -> list[str]:
@@ -34,22 +43,21 @@ def _header(name: str, h: Header, made: str) -> list[str]:
             f"    process : {h.process:g};", f"    temperature : {h.temperature:g};",
             f"    voltage : {h.voltage:g};", "  }",
             f"  default_operating_conditions : {h.operating_conditions};"]
-    if TEMPLATE not in h.templates:
-        raise KeyError(f"{h.source.name} has no lu_table_template {TEMPLATE}")
-    v1, v2, i1, i2 = h.templates[TEMPLATE]
-    out += [f"  lu_table_template ({TEMPLATE}) {{", f"    variable_1 : {v1};", f"    variable_2 : {v2};",
+    template = delay_template(h)
+    v1, v2, i1, i2 = h.templates[template]
+    out += [f"  lu_table_template ({template}) {{", f"    variable_1 : {v1};", f"    variable_2 : {v2};",
             f'    index_1 ("{_nums(i1)}");', f'    index_2 ("{_nums(i2)}");', "  }"]
     return out
 
 
-def _table(kind: str, values: np.ndarray, i1, i2, ts: float) -> list[str]:
+def _table(kind: str, values: np.ndarray, i1, i2, ts: float, template: str) -> list[str]:
     rows = ", \\\n".join(f'            "{_nums(r / ts)}"' for r in values)
-    return [f"        {kind} ({TEMPLATE}) {{", f'          index_1 ("{_nums(i1)}");',
+    return [f"        {kind} ({template}) {{", f'          index_1 ("{_nums(i1)}");',
             f'          index_2 ("{_nums(i2)}");', "          values ( \\", rows + " \\",
             "          );", "        }"]
 
 
-def _timing(at: ArcTables, i1, i2, ts: float) -> list[str]:
+def _timing(at: ArcTables, i1, i2, ts: float, template: str) -> list[str]:
     out = ["      timing () {", f'        related_pin : "{at.arc.related_pin}";']
     if at.when:
         out.append(f'        sdf_cond : "{at.arc.sdf_cond}";')
@@ -57,13 +65,13 @@ def _timing(at: ArcTables, i1, i2, ts: float) -> list[str]:
     if at.when:
         out.append(f'        when : "{at.when}";')
     for kind in TABLE_KINDS:
-        out += _table(kind, at.tables[kind], i1, i2, ts)
+        out += _table(kind, at.tables[kind], i1, i2, ts, template)
     out.append("      }")
     return out
 
 
 def _cell(t: CellTiming, h: Header) -> list[str]:
-    ts, cs = h.time_scale, h.cap_scale
+    ts, cs, template = h.time_scale, h.cap_scale, delay_template(h)
     i1, i2 = t.index_1 / ts, t.index_2 / cs
     out = [f"  cell ({t.kit_name}) {{", f"    area : {t.area:g};",
            "    pg_pin (VDD) {", "      pg_type : primary_power;", '      voltage_name : "VDD";', "    }",
@@ -82,7 +90,7 @@ def _cell(t: CellTiming, h: Header) -> list[str]:
                 f"      max_capacitance : {i2[-1]:.6g};"]
         for at in sorted((a for a in arcs if a.arc.pin == pin),
                          key=lambda a: (a.arc.related_pin, a.when is None, a.when or "")):
-            out += _timing(at, i1, i2, ts)
+            out += _timing(at, i1, i2, ts, template)
         out.append("    }")
     out.append("  }")
     return out
