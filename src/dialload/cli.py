@@ -18,7 +18,7 @@ def cmd_characterize(args) -> int:
     from .kit.liberty_in import read_header
     from .sim.pool import characterize_many
     from .sim.sweep import STIMULI
-    from .writers.liberty import library_name, write_liberty
+    from .writers.liberty import library_name, write_liberty, write_run_record
 
     cells = list(paths.ALL_CELLS) if args.all else _split(args.cells or "")
     flavours = list(paths.FLAVOURS) if args.all and not args.flavours else _split(args.flavours or "R")
@@ -48,6 +48,7 @@ def cmd_characterize(args) -> int:
     for f in flavours:
         mine = [t for t in results if t.flavour == f]
         path = write_liberty(out / f"{library_name(f, args.corner)}.lib", mine, headers[f], f, args.corner)
+        write_run_record(path, mine, args.jobs)
         print(f"wrote {path} ({len(mine)} cells)")
     print(f"{len(jobs)} cell runs, {sum(t.points for t in results)} points, "
           f"{time.time() - start:.1f} s with {args.jobs} jobs")
@@ -89,6 +90,21 @@ def cmd_verify(args) -> int:
     failed = [c for c in checks if not c.passed]
     print(f"{len(checks) - len(failed)}/{len(checks)} checks pass in {time.time() - start:.0f} s; wrote {md}")
     return 1 if failed else 0
+
+
+def cmd_report(args) -> int:
+    from .verify.corners import worst_kind_median, write_corners_report
+    from .verify.tolerances import SHIPPED_MEDIAN
+    libs = [Path(p) for p in args.libs]
+    for lib in libs:
+        if not lib.is_file():
+            raise DialLoadError(f"no such library: {lib}")
+    md, cmps = write_corners_report(libs, Path(args.out))
+    over = [c for c in cmps if worst_kind_median(c) > SHIPPED_MEDIAN["extracted"]]
+    for c in cmps:
+        print(f"{c.library.name}: worst median per cell and table kind {worst_kind_median(c):.2%}")
+    print(f"wrote {md}")
+    return 1 if over else 0
 
 
 def cmd_read(args) -> int:
@@ -209,6 +225,12 @@ def build_parser() -> argparse.ArgumentParser:
                    help="Verilog design for the Yosys check (default: the 8-bit Kogge-Stone adder)")
     v.add_argument("--top", default="ks_adder8")
     v.set_defaults(func=cmd_verify)
+
+    rp = sub.add_parser("report", help="corner summary: libraries of several corners vs their shipped tables")
+    rp.add_argument("kind", choices=["corners"])
+    rp.add_argument("libs", nargs="+", help="dialload_asap7_<flavour>_<corner>.lib files")
+    rp.add_argument("--out", default="reports/corners.md")
+    rp.set_defaults(func=cmd_report)
 
     r = sub.add_parser("read", help="check that OpenSTA reads libraries with no warning")
     r.add_argument("libs", nargs="+")

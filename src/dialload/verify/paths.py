@@ -432,12 +432,17 @@ def simulate_path(path: StaPath, design: Design, lib: Path, lut, caps, slew: flo
 def check_paths(lib: Path, mapped: Path, top: str = "ks_adder8", slew: float = 20e-12,
                 load: float = 2e-15, build: Path = Path("build"), n_paths: int = 9,
                 per_endpoint: int = 1, corner: str | None = None, jobs: int = MAX_JOBS,
-                bound: float = PATH_REL, default_arcs: bool = True) -> PathsResult:
+                bound: float = PATH_REL, default_arcs: bool = False) -> PathsResult:
     """OpenSTA's worst paths of `mapped` (a Yosys netlist on `lib`'s cells) against ngspice.
-    `slew` (s) on every input, `load` (F) on every output. `default_arcs=False` sets
-    sta_cond_default_arcs_enabled 0 (a diagnosis: OpenSTA then times only the when-arcs
-    where they exist, as the rebuilt path is sensitised); the check itself uses OpenSTA's
-    default (True)."""
+    `slew` (s) on every input, `load` (F) on every output.
+
+    The rebuilt path holds every side input in one state, so OpenSTA times it with the
+    when-arcs (sta_cond_default_arcs_enabled 0), the arcs of exactly those states. The
+    unconditional arc of a non-unate pin (XNOR2, XOR2, FAx1) is a worst-state envelope built
+    as the shipped tables build it: its cell_fall may come from the state where the output
+    falls because the input falls, which a rising input can never take (measured: +30 % on L,
+    +50 % on SL paths through XNOR2). `default_arcs=True` times that envelope too, to report
+    its pessimism; it is checked against ngspice table by table in the off-grid playback."""
     from .table_playback import corner_of
 
     lib, mapped = Path(lib), Path(mapped)

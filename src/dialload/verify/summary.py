@@ -93,7 +93,13 @@ def check_paths(lib: Path, out: Path) -> Check:
     from . import paths
     mapped = out / "yosys" / lib.stem / "mapped.v"
     r = paths.check_paths(lib, mapped)
-    return Check(f"whole timed paths of the mapped adder, {lib.name}", r.summary_line(),
+    # The unconditional arcs' envelope, for the record: OpenSTA's worst path with them on.
+    envelope, _ = paths.sta_paths(lib, mapped, "ks_adder8", r.slew, r.load, 1, default_arcs=True)
+    when_arcs = max(c.path.arrival for c in r.checks)
+    measured = (f"{r.summary_line()}; timed with the when-arcs (sta_cond_default_arcs_enabled 0); "
+                f"with the unconditional arcs too, the worst path is {envelope[0].arrival * 1e12:.1f} ps "
+                f"against {when_arcs * 1e12:.1f} ps ({envelope[0].arrival / when_arcs - 1:+.1%})")
+    return Check(f"whole timed paths of the mapped adder, {lib.name}", measured,
                  f"worst <= {r.bound:.0%} per path", r.passed)
 
 

@@ -107,3 +107,11 @@ def liberty_text(cells: list[CellTiming], header: Header, flavour: str, corner: 
 
 def write_liberty(path: Path, cells: list[CellTiming], header: Header, flavour: str, corner: str) -> Path:
     return write_atomic(path, liberty_text(cells, header, flavour, corner))
+
+
+def write_run_record(lib: Path, cells: list[CellTiming], jobs: int) -> Path:
+    """<lib>.run.csv beside the library: per cell, points and ngspice seconds, so reports
+    can say what each library cost without parsing logs."""
+    rows = ["kit_name,points,seconds,jobs"]
+    rows += [f"{t.kit_name},{t.points},{t.seconds:.1f},{jobs}" for t in sorted(cells, key=lambda c: c.kit_name)]
+    return write_atomic(Path(lib).with_suffix(".run.csv"), "\n".join(rows) + "\n")
