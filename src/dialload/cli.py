@@ -81,7 +81,7 @@ def cmd_compare(args) -> int:
 
 def cmd_verify(args) -> int:
     from .verify.summary import run_verify, write_summary
-    folder = Path(args.dir)
+    folder = Path(args.dir).resolve()   # the tools run in folders of their own
     if not folder.is_dir() or not list(folder.glob("dialload_asap7_*.lib")):
         raise DialLoadError(f"{folder}: no dial-load library (dialload_asap7_*.lib) to verify")
     start = time.time()

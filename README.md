@@ -21,9 +21,11 @@ setRC.tcl), and `ngspice`, `sta` and `yosys` on PATH.
 |---|---|
 | `dial-load characterize --cells XOR2xp5,BUFx4f --flavours R,L,SL --corner TT [--netlist extracted\|plain] [--stimulus linear\|driver_waveform] [--jobs N] --out DIR` | writes `DIR/dialload_asap7_<flavour>_<corner>.lib` |
 | `dial-load characterize --all --out DIR` | the ten cells (XOR2xp5, XNOR2xp5, FAx1, MAJIxp5, AOI22xp5, OAI21xp5, NAND3xp33, BUFx4f, INVx1, NAND2xp33) in R, L and SL |
+| `dial-load characterize --all --corner FF --out DIR` | the same at FF or SS: model card `7nm_<corner>.pm`, supply, temperature and header from the corner's own model file and shipped Liberty; the same deck templates serve every corner. Beside each library, `<lib>.run.csv` records each cell's points and ngspice seconds |
+| `dial-load report corners LIB... [--out reports/corners.md]` | rows cell x flavour, columns corner: median and worst error against the shipped tables of the library's own corner, the time each library took, the worst tables per corner and what drives them, histograms; non-zero exit if a median bound is missed |
 | `dial-load compare LIB... [--report DIR]` | median, p95 and worst relative error per cell, arc and table kind against the shipped tables; `compare.md` and PNG histograms |
 | `dial-load read LIB...` | OpenSTA reads the libraries; any `Warning`/`Error` fails |
-| `dial-load verify DIR` | every check on the libraries in DIR (OpenSTA reading, Yosys mapping of `tests/cases/ks_adder8.v` with SAT equivalence, errors against the shipped tables, transistor-level playback, whole paths); one line per check in `DIR/verify/summary.md`; non-zero exit if any fails |
+| `dial-load verify DIR` | every check on the libraries in DIR (OpenSTA reading, Yosys mapping of `tests/cases/ks_adder8.v` with SAT equivalence, errors against the shipped tables, transistor-level playback, whole paths: OpenSTA's worst paths of the mapped adder rebuilt at transistor level with every side input held in the state OpenSTA's arc assumes, timed with the when-arcs, `sta_cond_default_arcs_enabled 0`); one line per check in `DIR/verify/summary.md`; non-zero exit if any fails |
 | `dial-load drive --cells XOR2xp5,INVx1 --flavours R,L,SL --stages 5 [--corner TT] [--jobs N] --out DIR` | chains of identical stages per arc: per-stage `delay = α·C_L + t_d0` and `C_eq`, averages and spreads Δ over stages 2..5, equation-2 ranking, playback on fresh 8-stage chains; `DIR/drive_<flavour>_<corner>.json`, `DIR/drive_<corner>.md` and a PNG per arc |
 | `dial-load wire --layers M2,M4 --lengths 5,20,100,400 --drivers BUFx4f,XOR2xp5 --fanouts 1,2,4 --flavour R [--lib LIB] [--spef FILE] --out DIR` | nets (driver, wire from `setRC.tcl` as a distributed RC ladder with vias, INVx1/NAND2xp33 receivers) played back in ngspice with the full ladder, its pi model and Ceff; `DIR/wire_grid.{v,sdc,spef,sdf}` timed in OpenSTA (`dmp_ceff_elmore`, `dmp_ceff_two_pole`, `arnoldi`, SDF) against the ladder; `DIR/wire.md` with error histograms |
 
@@ -82,6 +84,8 @@ half-overwritten.
   with histograms, the stimulus comparison and timing.
 - `reports/verify_TT.md`: `dial-load verify` on those libraries (OpenSTA, Yosys, shipped tables,
   off-grid playback, whole paths), one line per check.
+- `reports/corners.md`: the ten cells in R, L and SL at TT, FF and SS, each against the shipped
+  tables of its corner, with the time each library took.
 - `reports/wire_TT.md`: the wire grid, OpenSTA (three delay calculators) and SDF against ngspice
   on the full ladder; pi and Ceff against the ladder; the layer-RC unit proof.
 
