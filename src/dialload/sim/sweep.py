@@ -172,9 +172,12 @@ def _deck(sub, model, header, stim, arcs, slews, loads, window: Window, label_st
 def characterize_cell(cell: str, flavour: str, corner: str = "TT", netlist_kind: str = "extracted",
                       stimulus: str = "linear", workroot: Path = Path("build/sim"),
                       length_scale: dict[str, float] | None = None,
-                      slews: list[float] | None = None, loads: list[float] | None = None) -> CellTiming:
+                      slews: list[float] | None = None, loads: list[float] | None = None,
+                      cap_slew_max: float | None = None) -> CellTiming:
     """Simulate `cell` and return its NLDM tables. `slews`/`loads` (lib units) override the
-    shipped grid, for off-grid checks."""
+    shipped grid (off-grid checks, grids extended past the last index); `cap_slew_max` (lib
+    units) keeps the input capacitance to the slews up to it, so extending a grid does not
+    move the pin capacitances."""
     start = time.time()
     sub = netlist.load_subckt(cell, flavour, netlist_kind, length_scale)
     header = liberty_in.read_header(flavour, corner)
@@ -218,7 +221,8 @@ def characterize_cell(cell: str, flavour: str, corner: str = "TT", netlist_kind:
                                      for i in range(len(s_si))])
         arc_tables.append(ArcTables(arc, tables, when=arc.when))
 
-    caps = _pin_caps(sub.inputs, arcs, values, len(s_si))
+    n_cap = len(s_si) if cap_slew_max is None else sum(1 for x in grid_1 if x <= cap_slew_max * (1 + 1e-9))
+    caps = _pin_caps(sub.inputs, arcs, values, max(1, n_cap))
     timing = CellTiming(cell, sub.name, flavour, corner, sub.inputs, sub.outputs, functions,
                         s_si, c_si, arc_tables, caps,
                         lef.cell_area(paths.lef_file(flavour), sub.name), stimulus, netlist_kind)

@@ -30,9 +30,10 @@ def delay_template(h: Header) -> str:
     raise KeyError(f"{h.source.name} has no lu_table_template over {' x '.join(DELAY_VARIABLES)}")
 
 
-def _header(name: str, h: Header, made: str) -> list[str]:
+def _header(name: str, h: Header, made: str, notes: list[str] = ()) -> list[str]:
+    extra = "".join(f"; {n}" for n in notes)
     out = [f"library ({name}) {{",
-           f'  comment : "dial-load: tables from ngspice (BSIM-CMG), {made}; header read from {h.source.name}";']
+           f'  comment : "dial-load: tables from ngspice (BSIM-CMG), {made}; header read from {h.source.name}{extra}";']
     for key, value in h.simple.items():
         quoted = key.endswith("_unit") and key != "capacitive_load_unit"
         out.append(f'  {key} : "{value}";' if quoted else f"  {key} : {value};")
@@ -96,14 +97,19 @@ def _cell(t: CellTiming, h: Header) -> list[str]:
     return out
 
 
-def liberty_text(cells: list[CellTiming], header: Header, flavour: str, corner: str) -> str:
+def liberty_text(cells: list[CellTiming], header: Header, flavour: str, corner: str,
+                 notes: list[str] = ()) -> str:
+    """notes: extra clauses for the library comment (e.g. which grids were extended)."""
     made = ", ".join(sorted({f"netlist {t.netlist}, stimulus {t.stimulus}" for t in cells}))
-    lines = _header(library_name(flavour, corner), header, made)
+    if any('"' in n for n in notes):
+        raise ValueError("a Liberty comment note cannot hold a double quote")
+    lines = _header(library_name(flavour, corner), header, made, notes)
     for t in sorted(cells, key=lambda c: c.cell):
         lines += _cell(t, header)
     lines.append("}")
     return "\n".join(lines) + "\n"
 
 
-def write_liberty(path: Path, cells: list[CellTiming], header: Header, flavour: str, corner: str) -> Path:
-    return write_atomic(path, liberty_text(cells, header, flavour, corner))
+def write_liberty(path: Path, cells: list[CellTiming], header: Header, flavour: str, corner: str,
+                  notes: list[str] = ()) -> Path:
+    return write_atomic(path, liberty_text(cells, header, flavour, corner, notes))
