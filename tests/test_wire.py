@@ -222,9 +222,59 @@ def _wire(*args):
     (["--setrc", str(CASES / "setRC_bad.tcl")], "setRC_bad.tcl:3"),
     (["--spef", str(CASES / "bad.spef")], "bad.spef:21"),
     (["--drivers", "NOPE"], "unknown cell"),
+    (["--fanouts", "0"], "fan-out must be at least 1"),
+    (["--lengths", "5,abc"], "bad --lengths"),
 ])
 def test_wire_cli_bad_input(tmp_path, args, needle):
     proc = _wire("--out", str(tmp_path / "out"), "--lib", str(tmp_path / "none.lib"), *args)
     lines = [line for line in proc.stderr.splitlines() if line.strip()]
     assert proc.returncode != 0
     assert len(lines) == 1 and needle in lines[0] and lines[0].startswith("dial-load: error:"), proc.stderr
+
+
+# ---- the wire check's own library grid ------------------------------------------------------
+
+def test_extend_axis_continues_the_shipped_ratio():
+    from dialload.verify.wire_lib import extend_axis
+    shipped = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
+    assert extend_axis(shipped, 100.0) == shipped                        # covered: unchanged
+    assert extend_axis(shipped, 1000.0) == shipped + [640.0, 1280.0]     # 1280 >= 1.25 x 1000
+    assert extend_axis(shipped, 1100.0) == shipped + [640.0, 1280.0, 2560.0]
+    loads = [0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04]
+    assert extend_axis(loads, 200.0)[7:] == [46.08, 92.16, 184.32, 368.64]
+    with pytest.raises(Exception, match="not rising"):
+        extend_axis([1.0, 1.0], 5.0)
+
+
+def test_needs_cover_the_driver_load_and_the_receiver_slew():
+    """A 100 um M2 net from a flat-table driver (20 ps slew): the driver must see the wire and
+    pin capacitance; the receiver the PERI estimate hypot(20 ps, ln 9 x Elmore)."""
+    from dialload.models.tables import LibCell
+    from dialload.models.wirenet import build_wire_net
+    from dialload.verify.wire_lib import estimate_needs
+    arc = _flat_arc()
+    drv = LibCell("BUF_T", ["A"], ["Y"], {"Y": "A"}, {"A": (1 * FF, 1 * FF)}, [arc])
+    inv_arc = TimingArc("A", "Y", None, "negative_unate", arc.tables)
+    inv = LibCell("INV_T", ["A"], ["Y"], {"Y": "!A"}, {"A": (1 * FF, 1 * FF)}, [inv_arc])
+    cells = {"BUFx4f": drv, "INVx1": inv}
+    w = build_wire_net(NetSpec("BUFx4f", "M2", 100 * UM, ("INVx1",)), small_rc(), cells)
+    needs = estimate_needs([w], 20e-12, 2.88 * FF)
+    assert needs["BUFx4f"].load == pytest.approx(20 * FF + 1 * FF)
+    assert needs["INVx1"].load == pytest.approx(2.88 * FF)
+    e = elmore(w.loaded(True))[0]
+    assert needs["INVx1"].slew == pytest.approx(math.hypot(20e-12, math.log(9) * e))
+    assert needs["INVx1"].slew_net == w.name
+
+
+@pytest.mark.parametrize("args,needle", [
+    (["--layers", "M2,M12"], "unknown layer 'M12'"),
+    (["--lengths", "-5"], "must be positive"),
+    (["--spef", str(CASES / "bad.spef")], "bad.spef:21"),
+])
+def test_wire_cli_bad_input_stops_before_characterising(tmp_path, args, needle):
+    """Without --lib the check characterises its own library; bad input must stop before that."""
+    proc = _wire("--out", str(tmp_path / "out"), "--build", str(tmp_path / "build"), *args)
+    lines = [line for line in proc.stderr.splitlines() if line.strip()]
+    assert proc.returncode != 0
+    assert len(lines) == 1 and needle in lines[0] and lines[0].startswith("dial-load: error:"), proc.stderr
+    assert not (tmp_path / "build").exists()

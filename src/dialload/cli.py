@@ -130,7 +130,7 @@ def cmd_drive(args) -> int:
 
 
 def cmd_wire(args) -> int:
-    from .verify.wire import TRUSTED, WireConfig, check_inputs, failures, run_wire
+    from .verify.wire import TRUSTED, WireConfig, check_inputs, failures, in_table_range, run_wire
     from .verify.wire_report import write_paths_csv, write_wire_report
 
     try:
@@ -149,30 +149,28 @@ def cmd_wire(args) -> int:
     out = Path(args.out)
     set_rc, spef = (Path(args.setrc) if args.setrc else None), (Path(args.spef) if args.spef else None)
     check_inputs(cfg, set_rc, spef)
-    lib = Path(args.lib) if args.lib else _wire_library(cfg, out, Path(args.build), args.jobs)
+    notes = []
+    if args.lib:
+        lib = Path(args.lib)
+    else:
+        from .verify.wire_lib import characterize_wire_library
+        made = characterize_wire_library(cfg, out, Path(args.build), args.jobs, set_rc)
+        lib, notes = made.path, [f"Library characterised for this run: {n}." for n in made.notes()] + [""]
+        print(f"wrote {lib}")
     result = run_wire(cfg, lib, out, Path(args.build), args.jobs, set_rc, spef)
-    note = [f"OpenSTA timed the given SPEF {spef}, not the one written here.", ""] if spef else []
-    md = write_wire_report(result, out / "wire.md", f"dial-load wire check ({lib.name})", note)
+    if spef:
+        notes += [f"OpenSTA timed the given SPEF {spef}, not the one written here.", ""]
+    md = write_wire_report(result, out / "wire.md", f"dial-load wire check ({lib.name})", notes)
     csv = write_paths_csv(result, out / "wire_paths.csv")
     print(f"wrote {', '.join(str(p) for p in result.files.values())}, {md}, {csv}")
+    outside = [r for r in result.rows[TRUSTED] if not in_table_range(result, r)]
+    if outside:
+        print(f"note: {len(outside)} of {len(result.rows[TRUSTED])} paths fall past the library's last index "
+              "(OpenSTA extrapolates them)")
     over = failures(result.rows[TRUSTED])
     for line in over:
         print(f"{TRUSTED}: {line}")
     return 1 if over else 0
-
-
-def _wire_library(cfg, out: Path, build: Path, jobs: int) -> Path:
-    from .kit.liberty_in import read_header
-    from .models.wirenet import RECEIVER_CYCLE
-    from .sim.pool import characterize_many
-    from .writers.liberty import library_name, write_liberty
-
-    cells = list(dict.fromkeys(cfg.drivers + list(RECEIVER_CYCLE)))
-    header = read_header(cfg.flavour, cfg.corner)
-    timings = characterize_many([(c, cfg.flavour) for c in cells], cfg.corner, "extracted", cfg.stimulus,
-                                build / "sim", min(jobs, 4))
-    return write_liberty(out / f"{library_name(cfg.flavour, cfg.corner)}.lib", timings, header,
-                         cfg.flavour, cfg.corner)
 
 
 def build_parser() -> argparse.ArgumentParser:
@@ -234,7 +232,8 @@ def build_parser() -> argparse.ArgumentParser:
     w.add_argument("--corner", default="TT")
     w.add_argument("--slew", type=float, default=20.0, help="input transition, ps")
     w.add_argument("--load", type=float, default=2.88, help="load on each receiver output, fF")
-    w.add_argument("--lib", help="our Liberty with the drivers, INVx1 and NAND2xp33 (else characterised)")
+    w.add_argument("--lib", help="time with this Liberty (drivers, INVx1, NAND2xp33); default: characterise "
+                   "them here on the shipped grids extended to cover the nets")
     w.add_argument("--setrc", help="layer RC file (default: the platform's setRC.tcl)")
     w.add_argument("--spef", help="time this SPEF in OpenSTA instead of the one written")
     w.add_argument("--no-vias", action="store_true", help="no via stacks between pins (M1) and the wire")

@@ -24,6 +24,7 @@ from ..writers.sdc import write_sdc
 from ..writers.sdf import Interconnect, IoPath, write_sdf
 from ..writers.spef import SpefDesign, read_spef, spef_net, write_spef
 from ..writers.verilog import tie_ports, write_verilog
+from .wire_lib import receiver_slew
 from .wire_sta import CALCULATORS, StaPath, run_wire_sta
 
 PATH_BOUND = 0.10      # issue 5: worst |OpenSTA - ngspice| / ngspice over the grid
@@ -72,6 +73,7 @@ class WireResult:
     sta: dict[str, dict[tuple[str, int, str], StaPath]] = field(default_factory=dict)  # calc or 'sdf'
     rows: dict[str, list[PathRow]] = field(default_factory=dict)
     seconds: dict[str, float] = field(default_factory=dict)
+    sta_reductions: dict[str, dict] = field(default_factory=dict)   # calc -> {(net, k, edge): StaReduction}
 
 
 def grid(cfg: WireConfig, rc: RCTable) -> list[NetSpec]:
@@ -120,12 +122,6 @@ def spef_design(nets: list[WireNet]) -> SpefDesign:
         ports.append((w.in_port, "I"))
         ports += [(w.out_port(k), "O") for k in range(len(w.receivers))]
     return SpefDesign(DESIGN, ports, {w.name: spef_net(w.network, w.conns()) for w in nets})
-
-
-def receiver_slew(drv_slew: float, elmore: float) -> float:
-    """Slew at a receiver pin for the SDF: the driver's ramp and the wire's own 10-90 % step
-    response (ln 9 times its Elmore constant), combined in quadrature (PERI-style)."""
-    return math.hypot(drv_slew, math.log(9) * elmore)
 
 
 def sdf_delays(nets: list[WireNet], playbacks: dict[str, Playback], cfg: WireConfig):
@@ -191,9 +187,10 @@ def run_sta_all(result: WireResult, lib: Path, workdir: Path, calcs=CALCULATORS,
     f = result.files
     for calc in calcs:
         start = time.time()
-        _, found = run_wire_sta(result.nets, lib, f["verilog"], f["sdc"], DESIGN, workdir, calc,
-                                spef=spef or f["spef"])
+        run, found = run_wire_sta(result.nets, lib, f["verilog"], f["sdc"], DESIGN, workdir, calc,
+                                  spef=spef or f["spef"])
         result.sta[calc] = found
+        result.sta_reductions[calc] = run.reductions
         result.rows[calc] = compare(result.nets, result.playbacks, found)
         result.seconds[f"sta {calc}"] = time.time() - start
     if sdf:
@@ -201,6 +198,20 @@ def run_sta_all(result: WireResult, lib: Path, workdir: Path, calcs=CALCULATORS,
                                 sdf=f["sdf"])
         result.sta["sdf"] = found
         result.rows["sdf"] = compare(result.nets, result.playbacks, found)
+
+
+def reduction_agreement(result: WireResult, calc: str = TRUSTED) -> tuple[float, float, int]:
+    """How far OpenSTA's reduction of our SPEF (its pi at the driver and its Elmore to each
+    receiver pin) is from ours on the same nets: worst |relative difference| of the pi
+    (largest over c_near, r, c_far) and of the Elmore delays, and the number of paths compared."""
+    worst_pi = worst_el = 0.0
+    found = result.sta_reductions.get(calc, {})
+    for (net, k, edge), sta in found.items():
+        ours = result.playbacks[net].reductions[edge == "rise"]
+        for a, b in ((sta.c_near, ours.pi.c_near), (sta.r, ours.pi.r), (sta.c_far, ours.pi.c_far)):
+            worst_pi = max(worst_pi, abs(a - b) / max(abs(b), 1e-30))
+        worst_el = max(worst_el, abs(sta.elmore / ours.elmore[k] - 1))
+    return worst_pi, worst_el, len(found)
 
 
 def check_inputs(cfg: WireConfig, set_rc: Path | None = None, spef: Path | None = None) -> list[NetSpec]:
