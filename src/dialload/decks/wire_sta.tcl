@@ -55,6 +55,12 @@ foreach p $paths {
       continue
     }
     puts "dialload: path $net $k $e [get_property $o arrival] [get_property $d arrival] [slew_of $d] [get_property $r arrival] [slew_of $r] [$o edge]"
+    if {$spef ne "" && $calc eq "dmp_ceff_elmore"} {
+      # OpenSTA's own reduction of our SPEF (SI): pi (c_near, r, c_far) at the driver, Elmore to this pin.
+      set rf [expr {[$d edge] eq "^" ? "rise" : "fall"}]
+      set dp [get_pins $drv_out]
+      puts "dialload: reduction $net $k $e [sta::find_pi_elmore $dp $rf max] [sta::find_elmore $dp [get_pins $rcv_in] $rf max]"
+    }
   }
 }
 puts "dialload: done"

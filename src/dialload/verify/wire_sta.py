@@ -12,6 +12,9 @@ from ..models.wirenet import WireNet
 from .opensta import StaRun, run_sta
 
 CALCULATORS = ("dmp_ceff_elmore", "dmp_ceff_two_pole", "arnoldi")
+# OpenSTA 3.1's current-source calculators: they need CCS tables, which our NLDM library does
+# not have; reports/wire_TT.md times them once to show what they fall back to.
+CCS_CALCULATORS = ("prima", "ccs_ceff")
 
 
 class StaCheckError(DialLoadError):
@@ -44,8 +47,8 @@ def path_list(nets: list[WireNet]) -> list[tuple]:
 def run_wire_sta(nets: list[WireNet], lib: Path, verilog: Path, sdc: Path, design: str, workdir: Path,
                  calc: str = "dmp_ceff_elmore", spef: Path | None = None, sdf: Path | None = None,
                  time_unit: float = 1e-12) -> tuple[StaRun, dict[tuple[str, int, str], StaPath]]:
-    if calc not in CALCULATORS:
-        raise StaCheckError(f"unknown delay calculator '{calc}' (known: {', '.join(CALCULATORS)})")
+    if calc not in CALCULATORS + CCS_CALCULATORS:
+        raise StaCheckError(f"unknown delay calculator '{calc}' (known: {', '.join(CALCULATORS + CCS_CALCULATORS)})")
     workdir = Path(workdir)
     spef = Path(spef) if spef else None
     sdf = Path(sdf) if sdf else None
@@ -64,6 +67,7 @@ def run_wire_sta(nets: list[WireNet], lib: Path, verilog: Path, sdc: Path, desig
         raise StaCheckError(f"OpenSTA on {label} ({calc}): {run.problems[0]}"
                             + (f" (+{len(run.problems) - 1} more)" if len(run.problems) > 1 else ""))
     found: dict[tuple[str, int, str], StaPath] = {}
+    reductions: dict[tuple[str, int, str], StaReduction] = {}
     for line in run.stdout.splitlines():
         t = line.split()
         if t[:2] == ["dialload:", "nopath"]:
@@ -72,6 +76,19 @@ def run_wire_sta(nets: list[WireNet], lib: Path, verilog: Path, sdc: Path, desig
         if t[:2] == ["dialload:", "path"]:
             v = [float(x) * time_unit for x in t[5:10]]
             found[(t[2], int(t[3]), t[4])] = StaPath(*v, "rise" if t[10] == "^" else "fall")
+        if t[:2] == ["dialload:", "reduction"]:
+            c_near, r, c_far, elm = (float(x) for x in t[5:9])
+            reductions[(t[2], int(t[3]), t[4])] = StaReduction(c_near, r, c_far, elm)
     if "dialload: done" not in run.stdout:
         raise StaCheckError(f"OpenSTA on {label} ({calc}) stopped early: {run.stdout.splitlines()[-1:]}")
+    run.reductions = reductions
     return run, found
+
+
+@dataclass(frozen=True)
+class StaReduction:
+    """What OpenSTA made of our SPEF for one path (dmp_ceff_elmore keeps its pi-Elmore reduction), SI."""
+    c_near: float
+    r: float
+    c_far: float
+    elmore: float       # driver pin to this receiver pin
