@@ -1,38 +1,49 @@
-"""Wire layer end to end, run afresh: our Liberty for BUFx4f, INVx1 and NAND2xp33 (R, TT),
-a fixed sample of nets (M2 and M4; 5, 20 and 100 um; fan-out 1, and 4 as a line and a
-tree) played back in ngspice, timed by OpenSTA from our SPEF and SDF.
+"""Wire layer end to end, run afresh as `dial-load wire` runs it by default: our Liberty for
+BUFx4f, INVx1 and NAND2xp33 (R, TT) characterised by the wire check itself on the shipped
+grids extended to cover the nets, a fixed sample of nets (M2 and M4; 5, 20, 100 and 400 um;
+fan-out 1, and 4 as a line and a tree) played back in ngspice, timed by OpenSTA from our
+SPEF and SDF.
 
 Bound (issue 5): OpenSTA path delay with our SPEF against ngspice on the full ladder, worst
-10 % over the sample, for the calculator the report recommends (dmp_ceff_elmore); the other
-calculators are printed. These nets stay inside the library's characterised slew and load
-range; reports/wire_TT.md shows what happens past it."""
+10 % per net, for the calculator the report recommends (dmp_ceff_elmore); the other
+calculators are printed. The first receiver of a 400 um four-receiver line is a measured
+miss (Elmore at a near tap, reports/wire_TT.md): it is asserted over the bound as a strict
+xfail, so it cannot pass unnoticed and cannot hide the rest of the sample."""
 
 import pytest
 
-from dialload.kit.liberty_in import read_header
-from dialload.sim.pool import characterize_many
-from dialload.verify.wire import PATH_BOUND, TRUSTED, WireConfig, compare, failures, run_wire, stats
+from dialload.verify.wire import (PATH_BOUND, TRUSTED, WireConfig, compare, failures, in_table_range,
+                                  run_wire, stats)
+from dialload.verify.wire_lib import characterize_wire_library
 from dialload.verify.wire_sta import run_wire_sta
-from dialload.writers.liberty import write_liberty
 from dialload.writers.spef import read_spef, write_spef
 
 FAULT_NET = "M4_L20_BUFx4f_f1_line"
+NEAR_TAP = {("M2_L400_BUFx4f_f4_line", 0), ("M4_L400_BUFx4f_f4_line", 0)}   # (net, receiver)
 
 
 @pytest.fixture(scope="session")
 def wire_run(tmp_path_factory):
     root = tmp_path_factory.mktemp("wire")
-    timings = characterize_many([(c, "R") for c in ("BUFx4f", "INVx1", "NAND2xp33")], "TT", "extracted",
-                                "linear", root / "build" / "sim", 2, quiet=True)
-    lib = write_liberty(root / "dialload_asap7_R_TT.lib", timings, read_header("R", "TT"), "R", "TT")
-    cfg = WireConfig(["M2", "M4"], [5e-6, 20e-6, 100e-6], ["BUFx4f"], [1, 4])
-    result = run_wire(cfg, lib, root / "out", root / "build", jobs=2, quiet=True)
-    return result, lib, root
+    cfg = WireConfig(["M2", "M4"], [5e-6, 20e-6, 100e-6, 400e-6], ["BUFx4f"], [1, 4])
+    made = characterize_wire_library(cfg, root, root / "build", jobs=2, quiet=True)
+    result = run_wire(cfg, made.path, root / "out", root / "build", jobs=2, quiet=True)
+    return result, made, root
+
+
+def test_library_grid_covers_every_path(wire_run):
+    """The library the check times with was extended past the shipped last index where the
+    nets need it, says so in its comment, and no path is timed off the tables."""
+    result, made, _ = wire_run
+    assert "INVx1" in made.extended and len(made.extended["INVx1"][0]) > 7
+    assert "extended" in made.path.read_text().split("\n", 2)[1]
+    outside = [f"{r.net} r{r.receiver + 1} {r.edge}" for r in result.rows[TRUSTED] if not in_table_range(result, r)]
+    assert not outside, outside
 
 
 def test_every_path_timed_and_read_clean(wire_run):
     result, _, _ = wire_run
-    assert len(result.nets) == 18
+    assert len(result.nets) == 24
     for kind, rows in result.rows.items():
         assert len(rows) == 2 * sum(len(w.receivers) for w in result.nets), kind
         med, p95, worst = stats([r.rel for r in rows])
@@ -41,24 +52,48 @@ def test_every_path_timed_and_read_clean(wire_run):
 
 def test_opensta_spef_path_within_bound(wire_run):
     result, _, _ = wire_run
-    over = failures(result.rows[TRUSTED], PATH_BOUND)
+    rows = [r for r in result.rows[TRUSTED] if (r.net, r.receiver) not in NEAR_TAP]
+    over = failures(rows, PATH_BOUND)
     assert not over, "\n".join(over)
 
 
-def test_reduced_loads_track_the_ladder(wire_run):
-    """pi at transistor level gives the ladder's driver delay closely on these nets."""
+@pytest.mark.xfail(strict=True, reason="Elmore at the near tap of a 400 um four-receiver line (issue 5, open)")
+def test_opensta_spef_near_tap_within_bound(wire_run):
     result, _, _ = wire_run
-    for pb in result.playbacks.values():
-        for e in pb.edges.values():
-            assert e.drv_delay["pi"] == pytest.approx(e.drv_delay["ladder"], rel=0.05), pb.net
+    rows = [r for r in result.rows[TRUSTED] if (r.net, r.receiver) in NEAR_TAP]
+    assert len(rows) == 2 * len(NEAR_TAP)
+    over = failures(rows, PATH_BOUND)
+    print("\n".join(over))
+    assert not over, "\n".join(over)
+
+
+def test_opensta_reduces_our_spef_as_we_do(wire_run):
+    """OpenSTA's pi and Elmore (sta::find_pi_elmore / find_elmore) from our SPEF equal ours
+    from the same ladder, on every path: OpenSTA times the network we wrote."""
+    from dialload.verify.wire import reduction_agreement
+    result, _, _ = wire_run
+    pi_d, el_d, n = reduction_agreement(result)
+    assert n == len(result.rows[TRUSTED])
+    assert pi_d < 1e-4 and el_d < 1e-4, (pi_d, el_d)
+
+
+def test_reduced_loads_track_the_ladder(wire_run):
+    """pi at transistor level gives the ladder's driver delay closely up to 100 um."""
+    result, _, _ = wire_run
+    for w in result.nets:
+        if w.spec.length_um > 100:
+            continue
+        for e in result.playbacks[w.name].edges.values():
+            assert e.drv_delay["pi"] == pytest.approx(e.drv_delay["ladder"], rel=0.05), w.name
 
 
 def test_spef_cap_x1000_fails_on_that_net_only(wire_run):
-    result, lib, root = wire_run
+    result, made, root = wire_run
     design = read_spef(result.files["spef"])
     bad = write_spef(root / "faulty.spef", design.scaled(FAULT_NET, cap=1000))
-    _, found = run_wire_sta(result.nets, lib, result.files["verilog"], result.files["sdc"], "wire_grid",
+    _, found = run_wire_sta(result.nets, made.path, result.files["verilog"], result.files["sdc"], "wire_grid",
                             root / "build" / "fault", TRUSTED, spef=bad)
-    over = failures(compare(result.nets, result.playbacks, found), PATH_BOUND)
+    over = failures([r for r in compare(result.nets, result.playbacks, found) if (r.net, r.receiver) not in NEAR_TAP],
+                    PATH_BOUND)
     assert over and all(line.startswith(f"net {FAULT_NET}:") for line in over), over
     print("\n".join(over))
