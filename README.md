@@ -25,7 +25,7 @@ setRC.tcl), and `ngspice`, `sta` and `yosys` on PATH.
 | `dial-load read LIB...` | OpenSTA reads the libraries; any `Warning`/`Error` fails |
 | `dial-load verify DIR` | every check on the libraries in DIR (OpenSTA reading, Yosys mapping of `tests/cases/ks_adder8.v` with SAT equivalence, errors against the shipped tables, transistor-level playback, whole paths); one line per check in `DIR/verify/summary.md`; non-zero exit if any fails |
 | `dial-load drive --cells XOR2xp5,INVx1 --flavours R,L,SL --stages 5 [--corner TT] [--jobs N] --out DIR` | chains of identical stages per arc: per-stage `delay = α·C_L + t_d0` and `C_eq`, averages and spreads Δ over stages 2..5, equation-2 ranking, playback on fresh 8-stage chains; `DIR/drive_<flavour>_<corner>.json`, `DIR/drive_<corner>.md` and a PNG per arc |
-| `dial-load wire --layers M2,M4 --lengths 5,20,100,400 --drivers BUFx4f,XOR2xp5 --fanouts 1,2,4 --flavour R [--lib LIB] [--spef FILE] --out DIR` | nets (driver, wire from `setRC.tcl` as a distributed RC ladder with vias, INVx1/NAND2xp33 receivers) played back in ngspice with the full ladder, its pi model and Ceff; `DIR/wire_grid.{v,sdc,spef,sdf}` timed in OpenSTA (`dmp_ceff_elmore`, `dmp_ceff_two_pole`, `arnoldi`, SDF) against the ladder; `DIR/wire.md` with error histograms |
+| `dial-load wire --layers M2,M4 --lengths 5,20,100,400 --drivers BUFx4f,XOR2xp5 --fanouts 1,2,4 --flavour R [--lib LIB] [--spef FILE] --out DIR` | nets (driver, wire from `setRC.tcl` as a distributed RC ladder with vias, INVx1/NAND2xp33 receivers) played back in ngspice with the full ladder, its pi model and Ceff; `DIR/wire_grid.{v,sdc,spef,sdf}` timed in OpenSTA (`dmp_ceff_elmore`, `dmp_ceff_two_pole`, `arnoldi`, SDF) against the ladder; `DIR/wire.md` with error histograms. Without `--lib` it first characterises the drivers and receivers itself, on their shipped grids extended past the last index where the nets need it (said in the Liberty comment), and writes `DIR/dialload_asap7_<flavour>_<corner>.lib`; non-zero exit if a net misses the 10 % bound with `dmp_ceff_elmore` |
 
 Bad input (unknown cell, flavour or corner, a missing kit file, a simulation or
 measurement that fails) gives a one-line `dial-load: error: ...` and a non-zero exit; a
