@@ -110,8 +110,8 @@ def _worst(rows: list[PathRow]) -> PathRow:
 
 def sta_table(result: WireResult, subset: str = "all") -> list[str]:
     """subset: all, inside or outside the library's characterised range (in_table_range)."""
-    out = ["| timing | paths | median | p95 | worst | within 5 % | within 10 % | worst path |",
-           "|---|---|---|---|---|---|---|---|"]
+    out = ["| timing | paths | median | p95 | worst | within 5 % | within 10 % | nets over 10 % | worst path |",
+           "|---|---|---|---|---|---|---|---|---|"]
     for kind, rows in result.rows.items():
         if subset != "all":
             rows = [r for r in rows if in_table_range(result, r) == (subset == "inside")]
@@ -122,7 +122,9 @@ def sta_table(result: WireResult, subset: str = "all") -> list[str]:
         inside5 = np.mean([abs(r.rel) <= PATH_GOAL for r in rows])
         inside10 = np.mean([abs(r.rel) <= PATH_BOUND for r in rows])
         label = "SDF (our IOPATH + INTERCONNECT)" if kind == "sdf" else f"SPEF, {kind}"
+        nets = len({r.net for r in rows})
         out.append(f"| {label} | {len(rows)} | {med:.2%} | {p95:.2%} | {worst:.2%} | {inside5:.0%} | {inside10:.0%} | "
+                   f"{len(failures(rows))} of {nets} | "
                    f"{w.net} r{w.receiver + 1} {w.edge}: {w.sta * 1e12:.1f} vs {w.spice * 1e12:.1f} ps |")
     return out
 
@@ -150,6 +152,27 @@ def reduced_table(result: WireResult) -> list[str]:
         for q, rel in errs[m].items():
             med, p95, worst = stats(rel)
             out.append(f"| {m} | {q} | {med:.1%} | {p95:.1%} | {worst:.1%} |")
+    return out
+
+
+def stage_table(result: WireResult, keys: list[tuple[str, int, str]]) -> list[str]:
+    """Where a path's error sits: driver-pin arrival, wire (pin to pin) and receiver stage, per
+    timing kind against ngspice on the ladder (ps; 50 % points from the input's 50 %)."""
+    out = ["| path | timing | driver pin | wire | receiver pin slew | receiver stage | path | error |",
+           "|---|---|---|---|---|---|---|---|"]
+    for net, k, edge in keys:
+        e = result.playbacks[net].edges[edge == "rise"]
+        drv, rcv, path = e.drv_delay["ladder"], e.rcv_arrival["ladder"][k], e.path[k]
+        label = f"{net} r{k + 1} {edge}"
+        out.append(f"| {label} | ngspice | {drv * 1e12:.1f} | {(rcv - drv) * 1e12:.1f} | {e.rcv_slew[k] * 1e12:.0f} | "
+                   f"{(path - rcv) * 1e12:.1f} | {path * 1e12:.1f} | |")
+        for kind, found in result.sta.items():
+            s = found[(net, k, edge)]
+            name = "SDF" if kind == "sdf" else kind
+            slew = "n/a" if kind == "sdf" else f"{s.rcv_slew * 1e12:.0f}"
+            out.append(f"| | {name} | {s.drv_arrival * 1e12:.1f} | {(s.rcv_arrival - s.drv_arrival) * 1e12:.1f} | "
+                       f"{slew} | {(s.total - s.rcv_arrival) * 1e12:.1f} | {s.total * 1e12:.1f} | "
+                       f"{s.total / path - 1:+.1%} |")
     return out
 
 
@@ -192,9 +215,15 @@ def write_wire_report(result: WireResult, md: Path, title: str, extra: list[str]
     out += ["## OpenSTA vs ngspice (full ladder, every cell at transistor level)", "",
             f"Bound: worst {PATH_BOUND:.0%} over the grid (goal {PATH_GOAL:.0%}).", ""]
     out += ["All paths:", ""] + sta_table(result)
-    out += ["", "Paths inside the library's characterised range (receiver-pin slew and driver load "
-            "within the tables' last index):", ""] + sta_table(result, "inside")
-    out += ["", "Paths outside it (OpenSTA extrapolates the tables):", ""] + sta_table(result, "outside")
+    rows = next(iter(result.rows.values()), [])
+    n_out = sum(not in_table_range(result, r) for r in rows)
+    if n_out:
+        out += ["", "Paths inside the library's characterised range (receiver-pin slew and driver load "
+                "within the tables' last index):", ""] + sta_table(result, "inside")
+        out += ["", f"Paths outside it ({n_out}; OpenSTA extrapolates the tables):", ""] + sta_table(result, "outside")
+    elif rows:
+        out += ["", f"Every path is inside the library's grid (receiver-pin slew measured in ngspice and driver "
+                "load within the tables' last index): no table is extrapolated."]
     out += ["", f"![OpenSTA vs ngspice]({rel_dir / sta_png.name})", ""]
     for kind in result.rows:
         out += [f"Worst |error| per layer and length, {kind}:", ""] + by_length_table(result, kind) + [""]
