@@ -99,4 +99,5 @@ def test_corner_report_has_every_library_and_its_time(corner_libs, tmp_path):
         rec = read_run_record(lib)
         assert rec is not None and rec.total > 0
         assert lib.name in text and f"{rec.total:.0f} s" in text
+    assert text.count("OpenSTA clean; Yosys") == len(corner_libs), text
     assert (tmp_path / "corners").is_dir() and list((tmp_path / "corners").glob("*.png"))

@@ -3,6 +3,7 @@ own corner. Rows cell x flavour, columns corner; the time each library took."""
 from __future__ import annotations
 
 import csv
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -80,7 +81,21 @@ def drivers(cmp: Comparison) -> str:
     return share + "; median signed error " + ", ".join(f"{k} {v:+.1%}" for k, v in bias.items())
 
 
-def corners_markdown(cmps: list[Comparison], pngs: dict[str, str]) -> str:
+def tool_checks(lib: Path, work: Path) -> str:
+    """OpenSTA reads the library with no warning; Yosys maps the test adder onto it."""
+    from .opensta import read_liberty
+    from .yosys import map_design
+    design = Path(__file__).resolve().parents[3] / "tests" / "cases" / "ks_adder8.v"
+    run = read_liberty([lib])
+    sta = "clean" if run.clean else f"{len(run.problems)} warnings/errors"
+    if not design.is_file():
+        return f"OpenSTA {sta}; Yosys not run (no {design.name})"
+    m = map_design(Path(lib).resolve(), design, "ks_adder8", work)
+    yosys = (f"{sum(m.cells.values())} cells, SAT-equivalent" if m.ok else "**FAIL**")
+    return f"OpenSTA {sta}; Yosys {yosys}"
+
+
+def corners_markdown(cmps: list[Comparison], pngs: dict[str, str], tools: dict[str, str] | None = None) -> str:
     by = {(c.flavour, c.corner): c for c in cmps}
     corners = [k for k in CORNER_ORDER if any(c.corner == k for c in cmps)]
     flavours = sorted({c.flavour for c in cmps}, key=["R", "L", "SL"].index)
@@ -92,8 +107,8 @@ def corners_markdown(cmps: list[Comparison], pngs: dict[str, str]) -> str:
            f"table kind at most {bound:.0%} (extracted netlists), goal 2%.", "",
            "## Per library", "",
            "| library | cells | worst median per cell and kind | " +
-           " | ".join(f"{k} median / p95 / worst" for k in TABLE_KINDS) + " | ngspice time | result |",
-           "|---|---|---|" + "---|" * len(TABLE_KINDS) + "---|---|"]
+           " | ".join(f"{k} median / p95 / worst" for k in TABLE_KINDS) + " | ngspice time | tools | result |",
+           "|---|---|---|" + "---|" * len(TABLE_KINDS) + "---|---|---|"]
     for corner in corners:
         for fl in flavours:
             cmp = by.get((fl, corner))
@@ -107,7 +122,8 @@ def corners_markdown(cmps: list[Comparison], pngs: dict[str, str]) -> str:
             took = f"{rec.total:.0f} s in {len(rec.seconds)} cell runs" if rec else "not recorded"
             wk = worst_kind_median(cmp)
             out.append(f"| {cmp.library.name} | {len({e.cell for e in cmp.errors})} | {wk:.2%} | "
-                       + " | ".join(kinds) + f" | {took} | {'pass' if wk <= bound else '**FAIL**'} |")
+                       + " | ".join(kinds) + f" | {took} | {(tools or {}).get(cmp.library.name, '-')} | "
+                       f"{'pass' if wk <= bound else '**FAIL**'} |")
     out += ["", "ngspice time is the sum of the cell runs' own times (cells ran in parallel).", "",
             "## Per cell: median / worst |error| over all four table kinds (worst kind's median)", "",
             "| cell | flavour | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
@@ -151,5 +167,7 @@ def write_corners_report(libs: list[Path], md: Path) -> tuple[Path, list[Compari
     for cmp in cmps:
         png = histogram(cmp, md.parent / md.stem / f"{cmp.library.stem}_errors.png")
         pngs[cmp.library.name] = f"{md.stem}/{png.name}"
-    write_atomic(md, corners_markdown(cmps, pngs))
+    with tempfile.TemporaryDirectory() as tmp:
+        tools = {c.library.name: tool_checks(c.library, Path(tmp) / c.library.stem) for c in cmps}
+    write_atomic(md, corners_markdown(cmps, pngs, tools))
     return md, cmps

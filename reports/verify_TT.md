@@ -1,38 +1,58 @@
 # verify at TT: `dial-load verify` on the ten-cell R, L, SL libraries
 
-Made by `dial-load verify DIR` on the libraries of reports/drivers_TT.md (338 s, with the
-off-grid simulations of R and L reused from an earlier run of the same command). Bounds are
-those of the issue, never widened. Three checks fail; their measured causes:
+Made by `dial-load verify DIR` on the libraries of `dial-load characterize --all --corner TT`
+(2859 s on a shared 8-core machine; the off-grid playback took 949 s, 1224 s and 402 s of it).
+Bounds are those of the issue, never widened. 14 of 15 checks pass.
 
-- Whole paths on L and SL: every failing path goes through XNOR2xp5, whose unconditional
-  `non_unate` arc (built as the shipped tables build it) carries a cell_fall table from the
-  state where the output falls because the input falls; OpenSTA times default arcs too
-  (`sta_cond_default_arcs_enabled 1`). With it at 0 (diagnosis only), worst 6.7 % (L) and
-  7.3 % (SL). Open.
-- Off-grid playback on SL: 10 of 415 tables have 1-2 points over 5 %, all cell_fall at 220-300 ps
-  input slew and small load, where SL delays are near zero (e.g. -0.31 ps in ngspice against
-  -0.74 ps interpolated): the library equals ngspice at the four grid points around each
-  worst point, so the error is NLDM's bilinear interpolation between grid points (0.15-0.9 ps).
+- **Whole paths now pass on all three flavours** (worst 6.2 % R, 6.7 % L, 7.3 % SL; 9 paths each
+  through MAJIxp5, OAI21xp5, XNOR2xp5, XOR2xp5). The rebuilt path holds every side input in one
+  state, so OpenSTA times it with the when-arcs of exactly those states
+  (`sta_cond_default_arcs_enabled 0`). The earlier misses (+30 % L, +50 % SL) compared a
+  state-sensitised transistor path with XNOR2's unconditional `non_unate` arc, whose cell_fall
+  comes from the state where the output falls because the input falls, which a rising input
+  cannot take. That envelope is kept in the library (built as the shipped tables build it) and
+  is checked table by table in the off-grid playback; on the adder it makes OpenSTA's worst
+  path 1.0 % (R), 1.5 % (L) and 3.6 % (SL) longer, as the summary lines say.
+- **Off-grid playback on SL fails: worst 141 %, 10 of 415 tables with a point over 5 %.** All are
+  cell_fall at input slews between the last two grid slews (160 and 320 ps) and small loads:
+  | point | ngspice | library | error |
+  |---|---|---|---|
+  | NAND2xp33 A->Y[B], 242 ps / 0.647 fF | -0.306 ps | -0.739 ps | -0.43 ps (+141 %) |
+  | NAND3xp33 C->Y[A*B], 295 ps / 0.415 fF | -1.047 ps | -1.199 ps | -0.15 ps (+14.5 %) |
+  | XNOR2xp5 B->Y[!A], 223 ps / 0.598 fF | 3.485 ps | 3.138 ps | -0.35 ps (-10.0 %) |
+  | AOI22xp5 B1->Y[A1*!A2*B2], 274 ps / 0.961 fF | 4.284 ps | 3.860 ps | -0.42 ps (-9.9 %) |
+  | FAx1 CI->SN[!A*!B], 234 ps / 2.078 fF | 14.27 ps | 13.39 ps | -0.88 ps (-6.1 %) |
 
-12 of 15 checks pass.
+  The library equals ngspice at the four grid points around each of them (`explain`, within
+  1 %), so the tables are right and the error is NLDM's bilinear interpolation across the
+  160-320 ps interval, where SL's fall delay bends and crosses zero. Over all 3240 SL delay
+  points the largest absolute error is 2.6 ps; above 20 ps of delay the worst relative error is
+  4.3 %.
+- **What a denser slew grid would do (measured, not adopted):** the five failing cells
+  re-characterised with the shipped slews plus 113 and 226 ps (same points, same ngspice
+  reference): worst 46.5 %, 5 failing tables, all now at |delay| < 5 ps (NAND2xp33 -0.31 ps,
+  NAND3xp33 -1.05 ps, AOI22xp5 4.28 ps: errors of 0.09 to 0.26 ps). The request asks for the
+  shipped grids, so the library keeps them; passing this check on SL needs either a denser slew
+  grid than the shipped one or an absolute floor for delays near zero. Neither is taken here:
+  that choice belongs to the group, and the bound stays at 5 %.
 
 | check | measured | bound | result | time |
 |---|---|---|---|---|
 | OpenSTA reads dialload_asap7_L_TT.lib | 0 warnings/errors | 0 | pass | 0 s |
-| Yosys maps ks_adder8.v onto dialload_asap7_L_TT.lib | abc -liberty: 35 cells (INVx1 x6, MAJIxp5 x4, NAND2xp33 x6, OAI21xp5 x4, XNOR2xp5 x11, XOR2xp5 x4); foreign 0; equivalent to RTL: yes | only library cells, SAT-equivalent | pass | 0 s |
-| dialload_asap7_L_TT.lib vs shipped tables, median |error| per cell and table kind | cell_rise 1.6% (worst cell BUFx4f 2.9%); cell_fall 3.0% (worst cell NAND3xp33 3.9%); rise_transition 1.7% (worst cell NAND3xp33 2.8%); fall_transition 2.2% (worst cell NAND2xp33 2.6%) | <= 10% per cell and kind | pass | 26 s |
-| dialload_asap7_L_TT.lib vs fresh ngspice at off-grid points | 1120 off-grid points, median 0.22%, worst 4.51%; worst NAND2xp33_ASAP7_75t_L A->Y[B] cell_fall at 269.2 ps / 0.5614 fF; 0 failing arc tables/senses, 0 unmatched | worst <= 5% | pass | 0 s |
-| whole timed paths of the mapped adder, dialload_asap7_L_TT.lib | paths mapped.v with dialload_asap7_L_TT.lib: FAIL 9 paths through MAJIxp5, OAI21xp5, XNOR2xp5, XOR2xp5; worst 29.65% (bound 10%) at slew 20 ps, load 2 fF | worst <= 10% per path | **FAIL** | 8 s |
+| Yosys maps ks_adder8.v onto dialload_asap7_L_TT.lib | abc -liberty: 35 cells (INVx1 x6, MAJIxp5 x4, NAND2xp33 x6, OAI21xp5 x4, XNOR2xp5 x11, XOR2xp5 x4); foreign 0; equivalent to RTL: yes | only library cells, SAT-equivalent | pass | 3 s |
+| dialload_asap7_L_TT.lib vs shipped tables, median |error| per cell and table kind | cell_rise 1.6% (worst cell BUFx4f 2.9%); cell_fall 3.0% (worst cell NAND3xp33 3.9%); rise_transition 1.7% (worst cell NAND3xp33 2.8%); fall_transition 2.2% (worst cell NAND2xp33 2.6%) | <= 10% per cell and kind | pass | 113 s |
+| dialload_asap7_L_TT.lib vs fresh ngspice at off-grid points | 1120 off-grid points, median 0.22%, worst 4.51%; worst NAND2xp33_ASAP7_75t_L A->Y[B] cell_fall at 269.2 ps / 0.5614 fF; 0 failing arc tables/senses, 0 unmatched | worst <= 5% | pass | 949 s |
+| whole timed paths of the mapped adder, dialload_asap7_L_TT.lib | paths mapped.v with dialload_asap7_L_TT.lib: PASS 9 paths through MAJIxp5, OAI21xp5, XNOR2xp5, XOR2xp5; worst 6.73% (bound 10%) at slew 20 ps, load 2 fF; timed with the when-arcs (sta_cond_default_arcs_enabled 0); with the unconditional arcs too, the worst path is 158.9 ps against 156.6 ps (+1.5%) | worst <= 10% per path | pass | 19 s |
 | OpenSTA reads dialload_asap7_R_TT.lib | 0 warnings/errors | 0 | pass | 0 s |
-| Yosys maps ks_adder8.v onto dialload_asap7_R_TT.lib | abc -liberty: 36 cells (INVx1 x8, MAJIxp5 x5, NAND2xp33 x5, OAI21xp5 x3, XNOR2xp5 x11, XOR2xp5 x4); foreign 0; equivalent to RTL: yes | only library cells, SAT-equivalent | pass | 0 s |
-| dialload_asap7_R_TT.lib vs shipped tables, median |error| per cell and table kind | cell_rise 2.2% (worst cell XOR2xp5 2.5%); cell_fall 3.3% (worst cell NAND3xp33 4.4%); rise_transition 2.2% (worst cell OAI21xp5 2.3%); fall_transition 3.5% (worst cell INVx1 4.0%) | <= 10% per cell and kind | pass | 24 s |
-| dialload_asap7_R_TT.lib vs fresh ngspice at off-grid points | 1120 off-grid points, median 0.11%, worst 2.82%; worst INVx1_ASAP7_75t_R A->Y[default] cell_rise at 109.4 ps / 2.128 fF; 0 failing arc tables/senses, 0 unmatched | worst <= 5% | pass | 0 s |
-| whole timed paths of the mapped adder, dialload_asap7_R_TT.lib | paths mapped.v with dialload_asap7_R_TT.lib: PASS 9 paths through MAJIxp5, OAI21xp5, XNOR2xp5, XOR2xp5; worst 8.21% (bound 10%) at slew 20 ps, load 2 fF | worst <= 10% per path | pass | 9 s |
+| Yosys maps ks_adder8.v onto dialload_asap7_R_TT.lib | abc -liberty: 36 cells (INVx1 x8, MAJIxp5 x5, NAND2xp33 x5, OAI21xp5 x3, XNOR2xp5 x11, XOR2xp5 x4); foreign 0; equivalent to RTL: yes | only library cells, SAT-equivalent | pass | 1 s |
+| dialload_asap7_R_TT.lib vs shipped tables, median |error| per cell and table kind | cell_rise 2.2% (worst cell XOR2xp5 2.5%); cell_fall 3.3% (worst cell NAND3xp33 4.4%); rise_transition 2.2% (worst cell OAI21xp5 2.3%); fall_transition 3.5% (worst cell INVx1 4.0%) | <= 10% per cell and kind | pass | 35 s |
+| dialload_asap7_R_TT.lib vs fresh ngspice at off-grid points | 1120 off-grid points, median 0.11%, worst 2.82%; worst INVx1_ASAP7_75t_R A->Y[default] cell_rise at 109.4 ps / 2.128 fF; 0 failing arc tables/senses, 0 unmatched | worst <= 5% | pass | 1224 s |
+| whole timed paths of the mapped adder, dialload_asap7_R_TT.lib | paths mapped.v with dialload_asap7_R_TT.lib: PASS 9 paths through MAJIxp5, OAI21xp5, XNOR2xp5, XOR2xp5; worst 6.18% (bound 10%) at slew 20 ps, load 2 fF; timed with the when-arcs (sta_cond_default_arcs_enabled 0); with the unconditional arcs too, the worst path is 202.6 ps against 200.6 ps (+1.0%) | worst <= 10% per path | pass | 32 s |
 | OpenSTA reads dialload_asap7_SL_TT.lib | 0 warnings/errors | 0 | pass | 0 s |
-| Yosys maps ks_adder8.v onto dialload_asap7_SL_TT.lib | abc -liberty: 35 cells (INVx1 x6, MAJIxp5 x4, NAND2xp33 x6, OAI21xp5 x4, XNOR2xp5 x11, XOR2xp5 x4); foreign 0; equivalent to RTL: yes | only library cells, SAT-equivalent | pass | 0 s |
-| dialload_asap7_SL_TT.lib vs shipped tables, median |error| per cell and table kind | cell_rise 1.7% (worst cell BUFx4f 2.8%); cell_fall 2.5% (worst cell OAI21xp5 3.2%); rise_transition 1.3% (worst cell NAND3xp33 3.3%); fall_transition 1.6% (worst cell NAND2xp33 2.0%) | <= 10% per cell and kind | pass | 24 s |
-| dialload_asap7_SL_TT.lib vs fresh ngspice at off-grid points | 1120 off-grid points, median 0.29%, worst 141.38%; worst NAND2xp33_ASAP7_75t_SL A->Y[B] cell_fall at 242 ps / 0.6465 fF; 10 failing arc tables/senses, 0 unmatched | worst <= 5% | **FAIL** | 238 s |
-| whole timed paths of the mapped adder, dialload_asap7_SL_TT.lib | paths mapped.v with dialload_asap7_SL_TT.lib: FAIL 9 paths through MAJIxp5, OAI21xp5, XNOR2xp5, XOR2xp5; worst 50.18% (bound 10%) at slew 20 ps, load 2 fF | worst <= 10% per path | **FAIL** | 8 s |
+| Yosys maps ks_adder8.v onto dialload_asap7_SL_TT.lib | abc -liberty: 35 cells (INVx1 x6, MAJIxp5 x4, NAND2xp33 x6, OAI21xp5 x4, XNOR2xp5 x11, XOR2xp5 x4); foreign 0; equivalent to RTL: yes | only library cells, SAT-equivalent | pass | 1 s |
+| dialload_asap7_SL_TT.lib vs shipped tables, median |error| per cell and table kind | cell_rise 1.7% (worst cell BUFx4f 2.8%); cell_fall 2.5% (worst cell OAI21xp5 3.2%); rise_transition 1.3% (worst cell NAND3xp33 3.3%); fall_transition 1.6% (worst cell NAND2xp33 2.0%) | <= 10% per cell and kind | pass | 57 s |
+| dialload_asap7_SL_TT.lib vs fresh ngspice at off-grid points | 1120 off-grid points, median 0.29%, worst 141.38%; worst NAND2xp33_ASAP7_75t_SL A->Y[B] cell_fall at 242 ps / 0.6465 fF; 10 failing arc tables/senses, 0 unmatched | worst <= 5% | **FAIL** | 402 s |
+| whole timed paths of the mapped adder, dialload_asap7_SL_TT.lib | paths mapped.v with dialload_asap7_SL_TT.lib: PASS 9 paths through MAJIxp5, OAI21xp5, XNOR2xp5, XOR2xp5; worst 7.32% (bound 10%) at slew 20 ps, load 2 fF; timed with the when-arcs (sta_cond_default_arcs_enabled 0); with the unconditional arcs too, the worst path is 136.2 ps against 131.4 ps (+3.6%) | worst <= 10% per path | pass | 16 s |
 
 ## Error histograms against the shipped tables
 
