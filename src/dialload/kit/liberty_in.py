@@ -30,7 +30,8 @@ HEADER_SIMPLE = (
     "slew_derate_from_library", "default_max_transition", "default_fanout_load",
 )
 _UNIT = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15,
-         "f": 1e-15, "ff": 1e-15, "pf": 1e-12, "nf": 1e-9}
+         "f": 1e-15, "ff": 1e-15, "pf": 1e-12, "nf": 1e-9,
+         "a": 1.0, "ma": 1e-3, "ua": 1e-6, "na": 1e-9}
 
 
 def unquote(value) -> str:
@@ -70,6 +71,11 @@ class Header:
 
     def pct(self, name: str) -> float:
         return float(self.simple[name]) / 100.0
+
+    @property
+    def current_scale(self) -> float:
+        """amperes per Liberty current unit (current_unit)."""
+        return unit_scale(self.simple["current_unit"])
 
     @property
     def derate(self) -> float:

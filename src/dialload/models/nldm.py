@@ -16,6 +16,9 @@ class ArcTables:
     tables: dict[str, np.ndarray]            # kind -> [slew, load] in seconds
     when: str | None = None                  # None for the default (unconditional) arc
     timing_sense: str | None = None
+    # CCS driver waveforms, if characterised: out edge ('rise'/'fall') -> [slew][load] of
+    # models.ccs.CurrentVector on the same grid as the tables.
+    ccs: dict[str, list] | None = None
 
     def __post_init__(self):
         if self.timing_sense is None:
@@ -60,5 +63,8 @@ def default_arcs(timing: CellTiming) -> list[ArcTables]:
         fall = max(members, key=lambda m: m.tables["cell_fall"][-1, -1])
         tables = {"cell_rise": rise.tables["cell_rise"], "rise_transition": rise.tables["rise_transition"],
                   "cell_fall": fall.tables["cell_fall"], "fall_transition": fall.tables["fall_transition"]}
-        result.append(ArcTables(members[0].arc, tables, when=None, timing_sense=sense))
+        ccs = None
+        if rise.ccs is not None and fall.ccs is not None:
+            ccs = {"rise": rise.ccs["rise"], "fall": fall.ccs["fall"]}
+        result.append(ArcTables(members[0].arc, tables, when=None, timing_sense=sense, ccs=ccs))
     return result

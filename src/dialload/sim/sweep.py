@@ -14,6 +14,7 @@ from ..decks import render
 from ..errors import SimulationError
 from ..kit import lef, liberty_in, netlist, paths
 from ..models import logic
+from ..models.ccs import CcsError, output_current
 from ..models.nldm import ArcTables, CellTiming
 from . import results
 from .bench import Stimulus, driver_waveform, linear_ramp, pwl_basis, sweep_circuit
@@ -76,7 +77,8 @@ class PointError(Exception):
     pass
 
 
-def _edge(block, arc, th: Thresholds, t_from, t_to, input_rising: bool):
+def _edge(block, arc, th: Thresholds, t_from, t_to, input_rising: bool, load: float | None = None,
+          t_origin: float = 0.0):
     t = block.columns["time"]
     vin = block.columns[f"v({arc.related_pin.lower()})"]
     vout = block.columns[f"v({arc.pin.lower()})"]
@@ -102,10 +104,19 @@ def _edge(block, arc, th: Thresholds, t_from, t_to, input_rising: bool):
     delay = t_out - t_in
     slew = abs(t_hi - t_lo) / th.derate
     q = abs(results.charge(t, block.columns[f"i(v{arc.related_pin.lower()})"], t_from, t_to))
-    return out_rising, delay, slew, q / th.vdd
+    ccs = None
+    if load is not None:
+        window = (t >= t_from) & (t < t_to)
+        try:
+            ccs = output_current(t[window], vout[window], load, th.vdd, out_rising, t_origin, t_in)
+        except CcsError as exc:
+            raise PointError(f"CCS waveform: {exc}") from None
+    return out_rising, delay, slew, q / th.vdd, ccs
 
 
-def measure_point(block, arc, th: Thresholds) -> dict[str, float]:
+def measure_point(block, arc, th: Thresholds, ccs_load: float | None = None) -> dict[str, float]:
+    """Delays, slews and input charge of both edges; with ccs_load (the load capacitor, F)
+    also each output edge's CCS current vector (key ccs_rise / ccs_fall)."""
     if not block.columns:
         raise PointError("transient failed (no waveform written)")
     tw = block.marker[3]
@@ -115,9 +126,11 @@ def measure_point(block, arc, th: Thresholds) -> dict[str, float]:
         raise PointError(f"transient stopped at {t_end * 1e12:.1f} ps of {block.marker[5] * 1e12:.1f} ps")
     found = {}
     td1 = block.marker[4]
-    for input_rising, (t_from, t_to) in ((True, (0.5 * td1, tw)), (False, (tw, t_end + 1e-15))):
-        out_rising, delay, slew, cap = _edge(block, arc, th, t_from, t_to, input_rising)
+    for input_rising, (t_from, t_to), origin in ((True, (0.5 * td1, tw), td1), (False, (tw, t_end + 1e-15), tw)):
+        out_rising, delay, slew, cap, ccs = _edge(block, arc, th, t_from, t_to, input_rising, ccs_load, origin)
         edge = "rise" if out_rising else "fall"
+        if ccs is not None:
+            found[f"ccs_{edge}"] = ccs
         found[f"cell_{edge}"] = delay
         found[f"{edge}_transition"] = slew
         found["cap_" + ("rise" if input_rising else "fall")] = cap
@@ -173,11 +186,12 @@ def characterize_cell(cell: str, flavour: str, corner: str = "TT", netlist_kind:
                       stimulus: str = "linear", workroot: Path = Path("build/sim"),
                       length_scale: dict[str, float] | None = None,
                       slews: list[float] | None = None, loads: list[float] | None = None,
-                      cap_slew_max: float | None = None) -> CellTiming:
+                      cap_slew_max: float | None = None, ccs: bool = False) -> CellTiming:
     """Simulate `cell` and return its NLDM tables. `slews`/`loads` (lib units) override the
     shipped grid (off-grid checks, grids extended past the last index); `cap_slew_max` (lib
     units) keeps the input capacitance to the slews up to it, so extending a grid does not
-    move the pin capacitances."""
+    move the pin capacitances. `ccs`: also keep each point's output current into the load
+    (models.ccs), for Liberty output_current_rise/fall; the same runs, no extra simulation."""
     start = time.time()
     sub = netlist.load_subckt(cell, flavour, netlist_kind, length_scale)
     header = liberty_in.read_header(flavour, corner)
@@ -211,7 +225,7 @@ def characterize_cell(cell: str, flavour: str, corner: str = "TT", netlist_kind:
             for j, c in enumerate(c_si):
                 values[(ia, i, j)] = _measure_or_retry(
                     blocks.get((ia, i, j)), sub, model, header, stim, arc, s, c, th, window,
-                    workdir, stimulus, grid_1[i], grid_2[j])
+                    workdir, stimulus, grid_1[i], grid_2[j], ccs)
 
     arc_tables = []
     for ia, arc in enumerate(arcs):
@@ -219,7 +233,11 @@ def characterize_cell(cell: str, flavour: str, corner: str = "TT", netlist_kind:
         for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
             tables[kind] = np.array([[values[(ia, i, j)][kind] for j in range(len(c_si))]
                                      for i in range(len(s_si))])
-        arc_tables.append(ArcTables(arc, tables, when=arc.when))
+        waves = None
+        if ccs:
+            waves = {edge: [[values[(ia, i, j)][f"ccs_{edge}"] for j in range(len(c_si))]
+                            for i in range(len(s_si))] for edge in ("rise", "fall")}
+        arc_tables.append(ArcTables(arc, tables, when=arc.when, ccs=waves))
 
     n_cap = len(s_si) if cap_slew_max is None else sum(1 for x in grid_1 if x <= cap_slew_max * (1 + 1e-9))
     caps = _pin_caps(sub.inputs, arcs, values, max(1, n_cap))
@@ -232,9 +250,10 @@ def characterize_cell(cell: str, flavour: str, corner: str = "TT", netlist_kind:
 
 
 def _measure_or_retry(block, sub, model, header, stim, arc, s, c, th, window, workdir, stimulus,
-                      s_lib, c_lib):
+                      s_lib, c_lib, ccs=False):
+    load = c if ccs else None
     try:
-        return measure_point(block, arc, th) if block else _raise("transient failed (no output)")
+        return measure_point(block, arc, th, load) if block else _raise("transient failed (no output)")
     except PointError as first:
         # One retry: half the max step, three times the settle window.
         retry = Window(window.td1, window.settle0 * 3, window.settle_s * 3, window.settle_c * 3,
@@ -247,7 +266,7 @@ def _measure_or_retry(block, sub, model, header, stim, arc, s, c, th, window, wo
         try:
             if not blocks:
                 raise PointError("transient failed (no output)")
-            return measure_point(blocks[0], arc, th)
+            return measure_point(blocks[0], arc, th, load)
         except PointError as second:
             raise SimulationError(
                 f"{sub.name} arc {arc.name} at slew {s_lib:g} ps, load {c_lib:g} fF: "

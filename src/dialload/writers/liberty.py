@@ -11,6 +11,7 @@ from ..models.nldm import TABLE_KINDS, ArcTables, CellTiming, default_arcs
 from . import write_atomic
 
 DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
+CCS_TEMPLATE = "ccs_output_current"     # output_current_template written when a cell has CCS vectors
 
 
 def library_name(flavour: str, corner: str) -> str:
@@ -30,7 +31,7 @@ def delay_template(h: Header) -> str:
     raise KeyError(f"{h.source.name} has no lu_table_template over {' x '.join(DELAY_VARIABLES)}")
 
 
-def _header(name: str, h: Header, made: str, notes: list[str] = ()) -> list[str]:
+def _header(name: str, h: Header, made: str, notes: list[str] = (), ccs: bool = False) -> list[str]:
     extra = "".join(f"; {n}" for n in notes)
     out = [f"library ({name}) {{",
            f'  comment : "dial-load: tables from ngspice (BSIM-CMG), {made}; header read from {h.source.name}{extra}";']
@@ -48,6 +49,10 @@ def _header(name: str, h: Header, made: str, notes: list[str] = ()) -> list[str]
     v1, v2, i1, i2 = h.templates[template]
     out += [f"  lu_table_template ({template}) {{", f"    variable_1 : {v1};", f"    variable_2 : {v2};",
             f'    index_1 ("{_nums(i1)}");', f'    index_2 ("{_nums(i2)}");', "  }"]
+    if ccs:
+        # Axes only: every vector carries its own index_1 (slew), index_2 (load), index_3 (time).
+        out += [f"  output_current_template ({CCS_TEMPLATE}) {{", "    variable_1 : input_net_transition;",
+                "    variable_2 : total_output_net_capacitance;", "    variable_3 : time;", "  }"]
     return out
 
 
@@ -58,7 +63,33 @@ def _table(kind: str, values: np.ndarray, i1, i2, ts: float, template: str) -> l
             "          );", "        }"]
 
 
-def _timing(at: ArcTables, i1, i2, ts: float, template: str) -> list[str]:
+def _current(edge: str, waves, i1, i2, h: Header) -> list[str]:
+    """output_current_<edge>: one vector per (slew, load), currents in the header's unit,
+    times and reference_time in its time unit."""
+    ts, amp = h.time_scale, h.current_scale
+    out = [f"        output_current_{edge} () {{"]
+    for i, s in enumerate(i1):
+        for j, c in enumerate(i2):
+            vec = waves[i][j]
+            out += [f"          vector ({CCS_TEMPLATE}) {{",
+                    f"            reference_time : {vec.reference_time / ts:.6g};",
+                    f'            index_1 ("{s:.6g}");', f'            index_2 ("{c:.6g}");',
+                    f'            index_3 ("{_nums(vec.times / ts)}");',
+                    f'            values ("{_nums(vec.currents / amp)}");', "          }"]
+    out.append("        }")
+    return out
+
+
+def _check_times(waves, ts: float, where: str) -> None:
+    """index_3 must rise strictly as written (6 digits), or OpenSTA warns."""
+    for row in waves:
+        for vec in row:
+            written = [float(f"{x:.6g}") for x in vec.times / ts]
+            if any(b <= a for a, b in zip(written, written[1:])):
+                raise ValueError(f"{where}: CCS time points not increasing at 6 digits")
+
+
+def _timing(at: ArcTables, i1, i2, ts: float, template: str, h: Header | None = None) -> list[str]:
     out = ["      timing () {", f'        related_pin : "{at.arc.related_pin}";']
     if at.when:
         out.append(f'        sdf_cond : "{at.arc.sdf_cond}";')
@@ -67,6 +98,10 @@ def _timing(at: ArcTables, i1, i2, ts: float, template: str) -> list[str]:
         out.append(f'        when : "{at.when}";')
     for kind in TABLE_KINDS:
         out += _table(kind, at.tables[kind], i1, i2, ts, template)
+    if at.ccs is not None and h is not None:
+        for edge in ("rise", "fall"):
+            _check_times(at.ccs[edge], ts, f"{at.arc.name} {edge}")
+            out += _current(edge, at.ccs[edge], i1, i2, h)
     out.append("      }")
     return out
 
@@ -91,7 +126,7 @@ def _cell(t: CellTiming, h: Header) -> list[str]:
                 f"      max_capacitance : {i2[-1]:.6g};"]
         for at in sorted((a for a in arcs if a.arc.pin == pin),
                          key=lambda a: (a.arc.related_pin, a.when is None, a.when or "")):
-            out += _timing(at, i1, i2, ts, template)
+            out += _timing(at, i1, i2, ts, template, h)
         out.append("    }")
     out.append("  }")
     return out
@@ -103,7 +138,8 @@ def liberty_text(cells: list[CellTiming], header: Header, flavour: str, corner: 
     made = ", ".join(sorted({f"netlist {t.netlist}, stimulus {t.stimulus}" for t in cells}))
     if any('"' in n for n in notes):
         raise ValueError("a Liberty comment note cannot hold a double quote")
-    lines = _header(library_name(flavour, corner), header, made, notes)
+    ccs = any(at.ccs is not None for t in cells for at in t.arcs)
+    lines = _header(library_name(flavour, corner), header, made, notes, ccs)
     for t in sorted(cells, key=lambda c: c.cell):
         lines += _cell(t, header)
     lines.append("}")
