@@ -15,7 +15,9 @@ both time -> voltage and voltage -> current. So a vector here:
   the charge C x (swing between the first and last point): the voltage OpenSTA rebuilds
   matches the simulated one at every point;
 - is sampled at the times the output crosses N_LEVELS evenly spaced voltages plus
-  N_TIMES evenly spaced times, so both the fast edge and the slow tail are resolved.
+  N_TIMES evenly spaced times, plus the simulator's own points where the current bends
+  (until it is piecewise linear within REFINE of its peak), so the fast onset, the edge and
+  the slow tail are all resolved.
 
 SI inside (s, A); the writer converts."""
 from __future__ import annotations
@@ -27,6 +29,9 @@ import numpy as np
 EPS = 0.002          # fraction of VDD: "at the rail"
 N_LEVELS = 40        # voltage levels sampled across the swing
 N_TIMES = 24         # evenly spaced times added
+REFINE = 0.01        # points added until the current is linear between points within this x peak
+MAX_POINTS = 160
+SETTLED = 0.02       # the window must end within this x VDD of the far rail (as the NLDM check)
 
 
 class CcsError(ValueError):
@@ -75,35 +80,51 @@ def output_current(t: np.ndarray, v: np.ndarray, load: float, vdd: float, rising
     v = np.asarray(v, dtype=float)
     keep = np.concatenate([[True], np.diff(t) > 0])
     t, v = t[keep], v[keep]
-    u = v / vdd if rising else 1.0 - v / vdd          # 0 -> 1 for both edges
+    # Swing between the level held before the input edge and the settled end (a weak cell
+    # may hold its output a few mV off the rail), normalised 0 -> 1 for both edges.
+    v_pre, v_post = float(np.interp(t_origin, t, v)), float(v[-1])
+    if (v_post - v_pre) * (1 if rising else -1) < 0.5 * vdd or abs(v_post - (vdd if rising else 0.0)) > SETTLED * vdd:
+        raise CcsError(f"output swings {v_pre:.3f} -> {v_post:.3f} V in the window: not a settled "
+                       f"{'rise' if rising else 'fall'}")
+    u = (v - v_pre) / (v_post - v_pre)
     mid = np.nonzero((u[:-1] < 0.5) & (u[1:] >= 0.5))[0]
     if len(mid) == 0:
         raise CcsError("output does not cross 50 %")
     t50 = float(t[mid[-1] + 1])
     t_a = _crossing_before(t, u, EPS, t50)
     t_b = _crossing_after(t, u, 1.0 - EPS, t50)
-    if t_b is None:
+    if t_b is None or t_b >= t[-1]:
         raise CcsError(f"output does not settle within {EPS:.1%} of the rail in the window")
 
-    # Monotonic envelope of u on [t_a, t_b] for placing the voltage levels.
+    # i = C vdd du/dt on the simulator's own points inside [t_a, t_b].
     inside = (t > t_a) & (t < t_b)
-    tw = np.concatenate([[t_a], t[inside], [t_b]])
-    uw = np.concatenate([[EPS], u[inside], [1.0 - EPS]])
-    env = np.maximum.accumulate(uw)
-    levels = np.linspace(EPS, 1.0 - EPS, N_LEVELS + 1)[1:-1]
-    t_lv = np.interp(levels, env, tw)
-    times = np.unique(np.concatenate([[t_a, t_b], t_lv, np.linspace(t_a, t_b, N_TIMES)]))
-    times = times[np.concatenate([[True], np.diff(times) > 1e-3 * (t_b - t_a) / N_TIMES])]
-    if times[-1] != t_b:
-        times[-1] = t_b
-
-    # i = C du/dt * vdd on the simulator's own points, then read at the sample times.
-    du = np.gradient(u, t)
-    i_abs = load * vdd * np.interp(times, t, du)
-    floor = 1e-4 * float(np.max(i_abs)) if np.max(i_abs) > 0 else 0.0
-    if floor <= 0:
+    tf = np.concatenate([[t_a], t[inside], [t_b]])
+    du_all = np.gradient(u, t)
+    i_f = load * vdd * np.interp(tf, t, du_all)
+    peak = float(np.max(i_f))
+    if peak <= 0:
         raise CcsError("no output current")
-    i_abs = np.maximum(i_abs, floor)
+    i_f = np.maximum(i_f, 1e-4 * peak)
+
+    # Sample times: evenly spaced voltage levels (on the monotonic envelope), evenly spaced
+    # times, then the simulator points where linear interpolation of the current is worst,
+    # until it is within REFINE of the peak everywhere.
+    uf = np.concatenate([[EPS], u[inside], [1.0 - EPS]])
+    env = np.maximum.accumulate(uf)
+    levels = np.linspace(EPS, 1.0 - EPS, N_LEVELS + 1)[1:-1]
+    t_lv = np.interp(levels, env, tf)
+    chosen = np.unique(np.searchsorted(tf, np.concatenate([t_lv, np.linspace(t_a, t_b, N_TIMES)])).clip(0, len(tf) - 1))
+    chosen = set(chosen.tolist()) | {0, len(tf) - 1}
+    while len(chosen) < MAX_POINTS:
+        idx = np.array(sorted(chosen))
+        err = np.abs(np.interp(tf, tf[idx], i_f[idx]) - i_f)
+        k = int(np.argmax(err))
+        if err[k] <= REFINE * peak:
+            break
+        chosen.add(k)
+    idx = np.array(sorted(chosen))
+    times, i_abs = tf[idx], i_f[idx]
+
     q_trap = float(np.trapezoid(i_abs, times))
     q_true = load * vdd * (1.0 - 2 * EPS)
     scale = q_true / q_trap
