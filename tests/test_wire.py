@@ -246,6 +246,18 @@ def test_extend_axis_continues_the_shipped_ratio():
         extend_axis([1.0, 1.0], 5.0)
 
 
+def test_extend_axis_down_continues_the_first_ratio():
+    """CCS waveforms are not extrapolated by OpenSTA, so a driver's load axis goes below its
+    first index when a net is lighter (margin 1.25: first point <= need / 1.25)."""
+    from dialload.verify.wire_lib import extend_axis_down
+    loads = [2.88, 5.76, 11.52, 23.04]
+    assert extend_axis_down(loads, 4.0) == loads                         # 2.88 <= 4 / 1.25
+    assert extend_axis_down(loads, 2.0) == [1.44] + loads                # 1.44 <= 1.6
+    assert extend_axis_down(loads, 1.0) == [0.72] + [1.44] + loads       # 0.72 <= 0.8
+    with pytest.raises(Exception, match="not rising"):
+        extend_axis_down([1.0, 1.0], 0.5)
+
+
 def test_needs_cover_the_driver_load_and_the_receiver_slew():
     """A 100 um M2 net from a flat-table driver (20 ps slew): the driver must see the wire and
     pin capacitance; the receiver the PERI estimate hypot(20 ps, ln 9 x Elmore)."""

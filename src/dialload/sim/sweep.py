@@ -186,11 +186,13 @@ def characterize_cell(cell: str, flavour: str, corner: str = "TT", netlist_kind:
                       stimulus: str = "linear", workroot: Path = Path("build/sim"),
                       length_scale: dict[str, float] | None = None,
                       slews: list[float] | None = None, loads: list[float] | None = None,
-                      cap_slew_max: float | None = None, ccs: bool = False) -> CellTiming:
+                      cap_slew_max: float | None = None, ccs: bool = False,
+                      cap_load_min: float | None = None) -> CellTiming:
     """Simulate `cell` and return its NLDM tables. `slews`/`loads` (lib units) override the
     shipped grid (off-grid checks, grids extended past the last index); `cap_slew_max` (lib
     units) keeps the input capacitance to the slews up to it, so extending a grid does not
-    move the pin capacitances. `ccs`: also keep each point's output current into the load
+    move the pin capacitances; `cap_load_min` (lib units) likewise takes them at the first load
+    not below it, for grids extended below their first load. `ccs`: also keep each point's output current into the load
     (models.ccs), for Liberty output_current_rise/fall; the same runs, no extra simulation."""
     start = time.time()
     sub = netlist.load_subckt(cell, flavour, netlist_kind, length_scale)
@@ -240,7 +242,8 @@ def characterize_cell(cell: str, flavour: str, corner: str = "TT", netlist_kind:
         arc_tables.append(ArcTables(arc, tables, when=arc.when, ccs=waves))
 
     n_cap = len(s_si) if cap_slew_max is None else sum(1 for x in grid_1 if x <= cap_slew_max * (1 + 1e-9))
-    caps = _pin_caps(sub.inputs, arcs, values, max(1, n_cap))
+    j_cap = 0 if cap_load_min is None else next(j for j, x in enumerate(grid_2) if x >= cap_load_min * (1 - 1e-9))
+    caps = _pin_caps(sub.inputs, arcs, values, max(1, n_cap), j_cap)
     timing = CellTiming(cell, sub.name, flavour, corner, sub.inputs, sub.outputs, functions,
                         s_si, c_si, arc_tables, caps,
                         lef.cell_area(paths.lef_file(flavour), sub.name), stimulus, netlist_kind)
@@ -277,14 +280,14 @@ def _raise(msg):
     raise PointError(msg)
 
 
-def _pin_caps(inputs, arcs, values, n_slew) -> dict[str, tuple[float, float]]:
-    """Input charge per volt at the smallest load, median over the pin's arcs and slews:
+def _pin_caps(inputs, arcs, values, n_slew, j_load: int = 0) -> dict[str, tuple[float, float]]:
+    """Input charge per volt at the smallest load (index j_load), median over the pin's arcs and slews:
     the Miller charge of a switching output is part of what the driver sees."""
     caps = {}
     for pin in inputs:
-        rise = [values[(ia, i, 0)]["cap_rise"] for ia, a in enumerate(arcs) if a.related_pin == pin
+        rise = [values[(ia, i, j_load)]["cap_rise"] for ia, a in enumerate(arcs) if a.related_pin == pin
                 for i in range(n_slew)]
-        fall = [values[(ia, i, 0)]["cap_fall"] for ia, a in enumerate(arcs) if a.related_pin == pin
+        fall = [values[(ia, i, j_load)]["cap_fall"] for ia, a in enumerate(arcs) if a.related_pin == pin
                 for i in range(n_slew)]
         if not rise:
             raise SimulationError(f"input {pin} has no arc, so its capacitance cannot be measured")

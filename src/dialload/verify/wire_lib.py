@@ -48,19 +48,35 @@ def extend_axis(axis: list[float], need: float, margin: float = MARGIN) -> list[
     return out
 
 
+def extend_axis_down(axis: list[float], need: float, margin: float = MARGIN) -> list[float]:
+    """`axis` (ascending), continued below its first point at its first ratio until the first
+    point is at most need / margin. Unchanged if it already covers that. (OpenSTA's prima and
+    ccs_ceff do not extrapolate CCS waveforms: a load below the first index falls back to NLDM.)"""
+    out = [float(x) for x in axis]
+    if len(out) < 2 or out[1] <= out[0] or need <= 0:
+        raise DialLoadError(f"cannot extend an axis that is not rising below {need}: {axis}")
+    ratio = out[1] / out[0]
+    while out[0] > need / margin:
+        out.insert(0, float(f"{out[0] / ratio:.6g}"))
+    return out
+
+
 @dataclass
 class Need:
-    """Largest input slew and output load one cell sees on the nets (SI), and where."""
+    """Largest input slew and output load one cell sees on the nets (SI), and where; and the
+    smallest load it drives."""
     slew: float = 0.0
     load: float = 0.0
     slew_net: str = ""
     load_net: str = ""
+    load_min: float = float("inf")
 
     def ask(self, slew: float, load: float, net: str) -> None:
         if slew > self.slew:
             self.slew, self.slew_net = slew, net
         if load > self.load:
             self.load, self.load_net = load, net
+        self.load_min = min(self.load_min, load)
 
 
 def receiver_slew(drv_slew: float, elmore_delay: float) -> float:
@@ -106,7 +122,9 @@ class WireLibrary:
             out.append(f"{cell} " + " and ".join(parts))
         if not out:
             return ["wire check grid: the shipped grids cover the nets"]
-        return ["wire check grid, shipped index extended past its last point: " + ", ".join(out)]
+        below = any(l[0] < self.grids[c][1][0] for c, (_, l) in self.extended.items())
+        where = "past its last point" + (" (loads also below the first, for CCS)" if below else "")
+        return [f"wire check grid, shipped index extended {where}: " + ", ".join(out)]
 
 
 def _span(axis) -> str:
@@ -118,9 +136,11 @@ def wire_cells(drivers: list[str]) -> list[str]:
 
 
 def characterize_wire_library(cfg, out: Path, build: Path, jobs: int = 4, set_rc: Path | None = None,
-                              quiet: bool = False) -> WireLibrary:
+                              quiet: bool = False, ccs: bool = False) -> WireLibrary:
     """Characterise the drivers and receivers for `cfg` (a verify.wire.WireConfig) on grids
-    that cover its nets; write OUT/dialload_asap7_<flavour>_<corner>.lib."""
+    that cover its nets; write OUT/dialload_asap7_<flavour>_<corner>.lib. ccs: the library
+    also carries CCS output currents (output_current_rise/fall) from the same runs, for
+    OpenSTA's prima and ccs_ceff calculators."""
     from .wire import build_nets, grid
 
     build, out = Path(build), Path(out)
@@ -130,7 +150,7 @@ def characterize_wire_library(cfg, out: Path, build: Path, jobs: int = 4, set_rc
     jobs = max(1, min(jobs, 4))
     start = time.time()
     first = characterize_many([(c, cfg.flavour) for c in cells], cfg.corner, NETLIST, cfg.stimulus,
-                              build / "lib_shipped_grid" / "sim", jobs, quiet)
+                              build / "lib_shipped_grid" / "sim", jobs, quiet, ccs=ccs)
     lib0 = write_liberty(build / "lib_shipped_grid" / f"{library_name(cfg.flavour, cfg.corner)}.lib", first,
                          header, cfg.flavour, cfg.corner, ["shipped grids (first pass of the wire check)"])
     seconds = {"characterise, shipped grid": time.time() - start}
@@ -143,18 +163,23 @@ def characterize_wire_library(cfg, out: Path, build: Path, jobs: int = 4, set_rc
         slews, loads = cell_grid(c, cfg.flavour, cfg.corner, next(t for t in first if t.cell == c).outputs[0])
         grids[c] = (slews, loads)
         n = needs.get(c, Need())
-        wide = (extend_axis(slews, n.slew / ts), extend_axis(loads, n.load / cs))
+        wide_loads = extend_axis(loads, n.load / cs)
+        if ccs and c in cfg.drivers and n.load_min < float("inf"):
+            wide_loads = extend_axis_down(wide_loads, n.load_min / cs)
+        wide = (extend_axis(slews, n.slew / ts), wide_loads)
         if wide != (slews, loads):
             extended[c] = wide
 
     start = time.time()
     again = characterize_many([(c, cfg.flavour) for c in extended], cfg.corner, NETLIST, cfg.stimulus,
                               build / "lib_wire_grid" / "sim", jobs, quiet,
-                              grids={c: {"slews": s, "loads": l, "cap_slew_max": grids[c][0][-1]}
-                                     for c, (s, l) in extended.items()})
+                              grids={c: {"slews": s, "loads": l, "cap_slew_max": grids[c][0][-1],
+                                         "cap_load_min": grids[c][1][0]}
+                                     for c, (s, l) in extended.items()}, ccs=ccs)
     seconds["characterise, extended grid"] = time.time() - start
     timings = [t for t in first if t.cell not in extended] + again
     lib = WireLibrary(Path(), grids, extended, needs, seconds)
+    notes = lib.notes() + (["CCS output currents (output_current_rise/fall) from the same runs"] if ccs else [])
     lib.path = write_liberty(out / f"{library_name(cfg.flavour, cfg.corner)}.lib", timings, header,
-                             cfg.flavour, cfg.corner, lib.notes())
+                             cfg.flavour, cfg.corner, notes)
     return lib
