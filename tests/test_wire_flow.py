@@ -1,19 +1,19 @@
 """Wire layer end to end, run afresh as `dial-load wire` runs it by default: our Liberty for
-BUFx4f, INVx1 and NAND2xp33 (R, TT) characterised by the wire check itself on the shipped
-grids extended to cover the nets, a fixed sample of nets (M2 and M4; 5, 20, 100 and 400 um;
-fan-out 1, and 4 as a line and a tree) played back in ngspice, timed by OpenSTA from our
-SPEF and SDF.
+BUFx4f, INVx1 and NAND2xp33 (R, TT) with CCS driver tables, characterised by the wire check
+itself on the shipped grids extended to cover the nets, a fixed sample of nets (M2 and M4;
+5, 20, 100 and 400 um; fan-out 1, and 4 as a line and a tree) played back in ngspice, timed
+by OpenSTA from our SPEF and SDF.
 
 Bound (issue 5): OpenSTA path delay with our SPEF against ngspice on the full ladder, worst
-10 % per net, for the calculator the report recommends (dmp_ceff_elmore); the other
-calculators are printed. The first receiver of a 400 um four-receiver line is a measured
-miss (Elmore at a near tap, reports/wire_TT.md): it is asserted over the bound as a strict
-xfail, so it cannot pass unnoticed and cannot hide the rest of the sample."""
+10 % per net, for the calculator the report recommends (prima, on our CCS tables), on every
+net of the sample including the near taps; the other calculators are printed. The first
+receiver of a 400 um four-receiver line is where dmp_ceff_elmore (single-pole Elmore) misses
+(reports/wire_TT.md): that miss is asserted too, so the sample keeps the hard case."""
 
 import pytest
 
-from dialload.verify.wire import (PATH_BOUND, TRUSTED, WireConfig, compare, failures, in_table_range,
-                                  run_wire, stats)
+from dialload.verify.wire import (NLDM_TRUSTED, PATH_BOUND, TRUSTED, WireConfig, ccs_fallbacks, compare,
+                                  failures, in_table_range, run_wire, stats)
 from dialload.verify.wire_lib import characterize_wire_library
 from dialload.verify.wire_sta import run_wire_sta
 from dialload.writers.spef import read_spef, write_spef
@@ -26,7 +26,7 @@ NEAR_TAP = {("M2_L400_BUFx4f_f4_line", 0), ("M4_L400_BUFx4f_f4_line", 0)}   # (n
 def wire_run(tmp_path_factory):
     root = tmp_path_factory.mktemp("wire")
     cfg = WireConfig(["M2", "M4"], [5e-6, 20e-6, 100e-6, 400e-6], ["BUFx4f"], [1, 4])
-    made = characterize_wire_library(cfg, root, root / "build", jobs=2, quiet=True)
+    made = characterize_wire_library(cfg, root, root / "build", jobs=2, quiet=True, ccs=True)
     result = run_wire(cfg, made.path, root / "out", root / "build", jobs=2, quiet=True)
     return result, made, root
 
@@ -51,20 +51,31 @@ def test_every_path_timed_and_read_clean(wire_run):
 
 
 def test_opensta_spef_path_within_bound(wire_run):
+    """prima on our CCS tables, every net and receiver of the sample, near taps included."""
     result, _, _ = wire_run
-    rows = [r for r in result.rows[TRUSTED] if (r.net, r.receiver) not in NEAR_TAP]
-    over = failures(rows, PATH_BOUND)
+    assert result.trusted == TRUSTED == "prima"
+    over = failures(result.rows[TRUSTED], PATH_BOUND)
     assert not over, "\n".join(over)
+    near = [r for r in result.rows[TRUSTED] if (r.net, r.receiver) in NEAR_TAP]
+    assert len(near) == 2 * len(NEAR_TAP)
+    print("\n".join(f"{TRUSTED} near tap {r.net} r{r.receiver + 1} {r.edge}: {r.rel:+.1%}" for r in near))
 
 
-@pytest.mark.xfail(strict=True, reason="Elmore at the near tap of a 400 um four-receiver line (issue 5, open)")
-def test_opensta_spef_near_tap_within_bound(wire_run):
+def test_prima_simulates_every_driver(wire_run):
+    """prima drove every wire net from our CCS tables: on no path is the driver pin timed as
+    dmp_ceff_elmore times it (its NLDM fallback when a slew or load is off the CCS axes)."""
     result, _, _ = wire_run
-    rows = [r for r in result.rows[TRUSTED] if (r.net, r.receiver) in NEAR_TAP]
-    assert len(rows) == 2 * len(NEAR_TAP)
+    assert not ccs_fallbacks(result), ccs_fallbacks(result)
+
+
+def test_elmore_still_misses_the_near_tap(wire_run):
+    """The hard case stays in the sample: dmp_ceff_elmore (single-pole Elmore) is over the
+    bound at the near tap of the 400 um four-receiver lines."""
+    result, _, _ = wire_run
+    rows = [r for r in result.rows[NLDM_TRUSTED] if (r.net, r.receiver) in NEAR_TAP]
     over = failures(rows, PATH_BOUND)
     print("\n".join(over))
-    assert not over, "\n".join(over)
+    assert {line.split(":")[0] for line in over} == {f"net {n}" for n, _ in NEAR_TAP}
 
 
 def test_opensta_reduces_our_spef_as_we_do(wire_run):
@@ -93,7 +104,6 @@ def test_spef_cap_x1000_fails_on_that_net_only(wire_run):
     bad = write_spef(root / "faulty.spef", design.scaled(FAULT_NET, cap=1000))
     _, found = run_wire_sta(result.nets, made.path, result.files["verilog"], result.files["sdc"], "wire_grid",
                             root / "build" / "fault", TRUSTED, spef=bad)
-    over = failures([r for r in compare(result.nets, result.playbacks, found) if (r.net, r.receiver) not in NEAR_TAP],
-                    PATH_BOUND)
+    over = failures(compare(result.nets, result.playbacks, found), PATH_BOUND)
     assert over and all(line.startswith(f"net {FAULT_NET}:") for line in over), over
     print("\n".join(over))

@@ -146,7 +146,7 @@ def cmd_drive(args) -> int:
 
 
 def cmd_wire(args) -> int:
-    from .verify.wire import TRUSTED, WireConfig, check_inputs, failures, in_table_range, run_wire
+    from .verify.wire import WireConfig, ccs_fallbacks, check_inputs, failures, in_table_range, run_wire
     from .verify.wire_report import write_paths_csv, write_wire_report
 
     try:
@@ -170,22 +170,32 @@ def cmd_wire(args) -> int:
         lib = Path(args.lib)
     else:
         from .verify.wire_lib import characterize_wire_library
-        made = characterize_wire_library(cfg, out, Path(args.build), args.jobs, set_rc)
+        made = characterize_wire_library(cfg, out, Path(args.build), args.jobs, set_rc, ccs=not args.no_ccs)
         lib, notes = made.path, [f"Library characterised for this run: {n}." for n in made.notes()] + [""]
         print(f"wrote {lib}")
     result = run_wire(cfg, lib, out, Path(args.build), args.jobs, set_rc, spef)
+    trusted = result.trusted
+    if trusted != "prima":
+        notes += [f"{lib.name} has no CCS tables: prima would fall back to NLDM, so the bound is judged with "
+                  f"{trusted}.", ""]
     if spef:
         notes += [f"OpenSTA timed the given SPEF {spef}, not the one written here.", ""]
     md = write_wire_report(result, out / "wire.md", f"dial-load wire check ({lib.name})", notes)
     csv = write_paths_csv(result, out / "wire_paths.csv")
     print(f"wrote {', '.join(str(p) for p in result.files.values())}, {md}, {csv}")
-    outside = [r for r in result.rows[TRUSTED] if not in_table_range(result, r)]
+    outside = [r for r in result.rows[trusted] if not in_table_range(result, r)]
     if outside:
-        print(f"note: {len(outside)} of {len(result.rows[TRUSTED])} paths fall past the library's last index "
+        print(f"note: {len(outside)} of {len(result.rows[trusted])} paths fall past the library's last index "
               "(OpenSTA extrapolates them)")
-    over = failures(result.rows[TRUSTED])
+    fallen = ccs_fallbacks(result, trusted) if trusted == "prima" else []
+    if fallen:
+        print(f"note: on {len(fallen)} nets prima timed the driver as dmp_ceff_elmore does (NLDM fallback): "
+              + ", ".join(fallen))
+    if trusted != "prima":
+        print(f"note: {lib.name} has no CCS tables; judged with {trusted}")
+    over = failures(result.rows[trusted])
     for line in over:
-        print(f"{TRUSTED}: {line}")
+        print(f"{trusted}: {line}")
     return 1 if over else 0
 
 
@@ -256,6 +266,9 @@ def build_parser() -> argparse.ArgumentParser:
     w.add_argument("--load", type=float, default=2.88, help="load on each receiver output, fF")
     w.add_argument("--lib", help="time with this Liberty (drivers, INVx1, NAND2xp33); default: characterise "
                    "them here on the shipped grids extended to cover the nets")
+    w.add_argument("--no-ccs", action="store_true",
+                   help="characterise without CCS output currents (then prima and ccs_ceff are not timed and the "
+                        "bound is judged with dmp_ceff_elmore); with --lib, CCS is used if the library has it")
     w.add_argument("--setrc", help="layer RC file (default: the platform's setRC.tcl)")
     w.add_argument("--spef", help="time this SPEF in OpenSTA instead of the one written")
     w.add_argument("--no-vias", action="store_true", help="no via stacks between pins (M1) and the wire")

@@ -25,11 +25,14 @@ from ..writers.sdf import Interconnect, IoPath, write_sdf
 from ..writers.spef import SpefDesign, read_spef, spef_net, write_spef
 from ..writers.verilog import tie_ports, write_verilog
 from .wire_lib import receiver_slew
-from .wire_sta import CALCULATORS, StaPath, run_wire_sta
+from .wire_sta import CALCULATORS, CCS_CALCULATORS, StaPath, run_wire_sta
 
 PATH_BOUND = 0.10      # issue 5: worst |OpenSTA - ngspice| / ngspice over the grid
 PATH_GOAL = 0.05       # issue 5: the goal
-TRUSTED = "dmp_ceff_elmore"   # the calculator reports/wire_TT.md recommends; the CLI's exit status
+TRUSTED = "prima"             # the calculator reports/wire_TT.md recommends; the CLI's exit status
+# prima needs CCS tables; on a library without them (--lib, --no-ccs) it falls back to
+# dmp_ceff_elmore, so that one is judged instead (and misses the near taps, reports/wire_TT.md).
+NLDM_TRUSTED = "dmp_ceff_elmore"
 DESIGN = "wire_grid"
 MAX_JOBS = 4           # ngspice processes at once (the machine is shared)
 
@@ -74,6 +77,7 @@ class WireResult:
     rows: dict[str, list[PathRow]] = field(default_factory=dict)
     seconds: dict[str, float] = field(default_factory=dict)
     sta_reductions: dict[str, dict] = field(default_factory=dict)   # calc -> {(net, k, edge): StaReduction}
+    trusted: str = TRUSTED           # the calculator the bound is judged with (NLDM_TRUSTED without CCS)
 
 
 def grid(cfg: WireConfig, rc: RCTable) -> list[NetSpec]:
@@ -200,7 +204,24 @@ def run_sta_all(result: WireResult, lib: Path, workdir: Path, calcs=CALCULATORS,
         result.rows["sdf"] = compare(result.nets, result.playbacks, found)
 
 
-def reduction_agreement(result: WireResult, calc: str = TRUSTED) -> tuple[float, float, int]:
+def has_ccs(lib: Path) -> bool:
+    """Whether a Liberty file carries CCS driver waveforms (output_current_rise/fall)."""
+    with open(lib) as handle:
+        return any("output_current_rise" in line for line in handle)
+
+
+def ccs_fallbacks(result: WireResult, calc: str = TRUSTED) -> list[str]:
+    """Nets whose driver pin `calc` timed exactly as dmp_ceff_elmore did, on some path: the
+    sign that it fell back to NLDM there (no CCS for that arc, slew or load outside the CCS
+    axes: OpenSTA does not extrapolate waveforms)."""
+    if calc not in result.sta or NLDM_TRUSTED not in result.sta:
+        return []
+    ref = result.sta[NLDM_TRUSTED]
+    return sorted({key[0] for key, p in result.sta[calc].items()
+                   if abs(p.drv_arrival - ref[key].drv_arrival) <= 1e-18})
+
+
+def reduction_agreement(result: WireResult, calc: str = NLDM_TRUSTED) -> tuple[float, float, int]:
     """How far OpenSTA's reduction of our SPEF (its pi at the driver and its Elmore to each
     receiver pin) is from ours on the same nets: worst |relative difference| of the pi
     (largest over c_near, r, c_far) and of the Elmore delays, and the number of paths compared."""
@@ -229,6 +250,8 @@ def check_inputs(cfg: WireConfig, set_rc: Path | None = None, spef: Path | None 
 
 def run_wire(cfg: WireConfig, lib: Path, out: Path, build: Path, jobs: int = MAX_JOBS,
              set_rc: Path | None = None, spef: Path | None = None, quiet: bool = False) -> WireResult:
+    """Time with every calculator; prima and ccs_ceff (and the trusted prima) only when the
+    library carries CCS tables, else the bound is judged with dmp_ceff_elmore."""
     check_inputs(cfg, set_rc, spef)
     rc = read_set_rc(set_rc, cfg.flavour, cfg.corner)
     nets = build_nets(grid(cfg, rc), rc, lib, cfg)
@@ -236,7 +259,10 @@ def run_wire(cfg: WireConfig, lib: Path, out: Path, build: Path, jobs: int = MAX
     playbacks = play_all(nets, cfg, build, jobs, quiet)
     result = WireResult(cfg, nets, playbacks, write_design(nets, playbacks, cfg, out))
     result.seconds["ngspice"] = time.time() - start
-    run_sta_all(result, lib, Path(build) / "wire_sta", spef=spef)
+    ccs = has_ccs(lib)
+    result.trusted = TRUSTED if ccs else NLDM_TRUSTED
+    calcs = CALCULATORS + (CCS_CALCULATORS if ccs else ())
+    run_sta_all(result, lib, Path(build) / "wire_sta", calcs=calcs, spef=spef)
     return result
 
 

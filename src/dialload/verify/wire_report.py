@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from ..writers import write_atomic
-from .wire import PATH_BOUND, PATH_GOAL, TRUSTED, ConvergencePoint, PathRow, WireResult, failures, in_table_range, stats
+from .wire import PATH_BOUND, PATH_GOAL, ConvergencePoint, PathRow, WireResult, failures, in_table_range, stats
 from .wire_units import UnitCheck
 
 LOAD_MODELS = ("pi", "ceff_delay", "ceff_slew")
@@ -227,9 +227,9 @@ def write_wire_report(result: WireResult, md: Path, title: str, extra: list[str]
     out += ["", f"![OpenSTA vs ngspice]({rel_dir / sta_png.name})", ""]
     for kind in result.rows:
         out += [f"Worst |error| per layer and length, {kind}:", ""] + by_length_table(result, kind) + [""]
-    if list_over and TRUSTED in result.rows:
-        lines = failures(result.rows[TRUSTED])
-        out += [f"Nets over {PATH_BOUND:.0%} with {TRUSTED} ({len(lines)} of {len(result.nets)}; worst path "
+    if list_over and result.trusted in result.rows:
+        lines = failures(result.rows[result.trusted])
+        out += [f"Nets over {PATH_BOUND:.0%} with {result.trusted} ({len(lines)} of {len(result.nets)}; worst path "
                 "per net):", ""] + [f"- {x}" for x in lines] + [""]
     out += ["## pi and Ceff against the full ladder (ngspice, driver at transistor level)", ""]
     out += reduced_table(result)

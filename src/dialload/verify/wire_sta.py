@@ -12,8 +12,9 @@ from ..models.wirenet import WireNet
 from .opensta import StaRun, run_sta
 
 CALCULATORS = ("dmp_ceff_elmore", "dmp_ceff_two_pole", "arnoldi")
-# OpenSTA 3.1's current-source calculators: they need CCS tables, which our NLDM library does
-# not have; reports/wire_TT.md times them once to show what they fall back to.
+# OpenSTA 3.1's current-source calculators: they need CCS tables (output_current_rise/fall),
+# which the library carries when characterised with ccs=True (`dial-load wire --ccs`);
+# without them they fall back to dmp_ceff_elmore.
 CCS_CALCULATORS = ("prima", "ccs_ceff")
 
 

@@ -27,7 +27,7 @@ setRC.tcl), and `ngspice`, `sta` and `yosys` on PATH.
 | `dial-load read LIB...` | OpenSTA reads the libraries; any `Warning`/`Error` fails |
 | `dial-load verify DIR` | every check on the libraries in DIR (OpenSTA reading, Yosys mapping of `tests/cases/ks_adder8.v` with SAT equivalence, errors against the shipped tables, transistor-level playback, whole paths: OpenSTA's worst paths of the mapped adder rebuilt at transistor level with every side input held in the state OpenSTA's arc assumes, timed with the when-arcs, `sta_cond_default_arcs_enabled 0`); one line per check in `DIR/verify/summary.md`; non-zero exit if any fails |
 | `dial-load drive --cells XOR2xp5,INVx1 --flavours R,L,SL --stages 5 [--corner TT] [--jobs N] --out DIR` | chains of identical stages per arc: per-stage `delay = α·C_L + t_d0` and `C_eq`, averages and spreads Δ over stages 2..5, equation-2 ranking, playback on fresh 8-stage chains; `DIR/drive_<flavour>_<corner>.json`, `DIR/drive_<corner>.md` and a PNG per arc |
-| `dial-load wire --layers M2,M4 --lengths 5,20,100,400 --drivers BUFx4f,XOR2xp5 --fanouts 1,2,4 --flavour R [--lib LIB] [--spef FILE] --out DIR` | nets (driver, wire from `setRC.tcl` as a distributed RC ladder with vias, INVx1/NAND2xp33 receivers) played back in ngspice with the full ladder, its pi model and Ceff; `DIR/wire_grid.{v,sdc,spef,sdf}` timed in OpenSTA (`dmp_ceff_elmore`, `dmp_ceff_two_pole`, `arnoldi`, SDF) against the ladder; `DIR/wire.md` with error histograms. Without `--lib` it first characterises the drivers and receivers itself, on their shipped grids extended past the last index where the nets need it (said in the Liberty comment), and writes `DIR/dialload_asap7_<flavour>_<corner>.lib`; non-zero exit if a net misses the 10 % bound with `dmp_ceff_elmore` |
+| `dial-load wire --layers M2,M4 --lengths 5,20,100,400 --drivers BUFx4f,XOR2xp5 --fanouts 1,2,4 --flavour R [--lib LIB] [--spef FILE] [--no-ccs] --out DIR` | nets (driver, wire from `setRC.tcl` as a distributed RC ladder with vias, INVx1/NAND2xp33 receivers) played back in ngspice with the full ladder, its pi model and Ceff; `DIR/wire_grid.{v,sdc,spef,sdf}` timed in OpenSTA (`dmp_ceff_elmore`, `dmp_ceff_two_pole`, `arnoldi`, and, when the library has CCS tables, `prima` and `ccs_ceff`; SDF) against the ladder; `DIR/wire.md` with error histograms. Without `--lib` it first characterises the drivers and receivers itself, with CCS driver tables (`output_current_rise/fall`, unless `--no-ccs`), on their shipped grids extended past the last index where the nets need it (and, for the drivers, below the first load: OpenSTA does not extrapolate CCS waveforms; said in the Liberty comment), and writes `DIR/dialload_asap7_<flavour>_<corner>.lib`; non-zero exit if a net misses the 10 % bound with `prima` (with `dmp_ceff_elmore` on a library without CCS tables) |
 
 Bad input (unknown cell, flavour or corner, a missing kit file, a simulation or
 measurement that fails) gives a one-line `dial-load: error: ...` and a non-zero exit; a
@@ -67,7 +67,12 @@ half-overwritten.
    arcs and slews at the smallest load; `capacitance` = max of rise and fall). A point whose
    measurement fails is rerun with half the max step and three times the window; if it still
    fails the run stops with an error naming cell, arc, slew and load.
-5. **Write** (`writers/liberty.py`): one library per flavour and corner, atomic.
+5. **CCS** (optional, `characterize_cell(..., ccs=True)`, `models/ccs.py`): from the same
+   waveforms, each point's current into the load capacitor (i = C dV/dt of the output), from
+   where the output leaves its starting level to within 0.2 % of the far one, sampled where
+   it bends; written as `output_current_rise/fall` vectors for OpenSTA's `prima`/`ccs_ceff`.
+   Off by default for `characterize`; the wire check turns it on.
+6. **Write** (`writers/liberty.py`): one library per flavour and corner, atomic.
 
 ## Notes on tools
 
@@ -86,8 +91,9 @@ half-overwritten.
   off-grid playback, whole paths), one line per check.
 - `reports/corners.md`: the ten cells in R, L and SL at TT, FF and SS, each against the shipped
   tables of its corner, with the time each library took.
-- `reports/wire_TT.md`: the wire grid, OpenSTA (three delay calculators) and SDF against ngspice
-  on the full ladder; pi and Ceff against the ladder; the layer-RC unit proof.
+- `reports/wire_TT.md`: the wire grid, OpenSTA (five delay calculators, `prima` on our CCS
+  tables trusted) and SDF against ngspice on the full ladder; pi and Ceff against the ladder;
+  the layer-RC unit proof.
 
 ## Layout
 
