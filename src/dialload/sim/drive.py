@@ -20,6 +20,12 @@ from .sweep import Thresholds, Window, make_stimulus
 from .truth import truth_table
 
 FIT_SLEW = 20.0            # lib units (ps): the ramp into stage 1, a point of the shipped grid
+# Cross points for the slew-aware extension (models/drive_slew.py): the driving stage k-1
+# and stage k loaded at once, indices into `loads` (0 = no added load). Stage 3 is
+# measured (driver 2, not the ramp-driven stage 1; one stage keeps the run time down).
+CROSS_STAGES = (3,)
+CROSS_DRIVER = (2, 4)
+CROSS_OWN = (2, 3, 5)
 STIMULUS = "linear"
 
 
@@ -44,7 +50,13 @@ class ArcRun:
     loads: list[float]                            # F
     top_load_lib: float                           # top of the shipped load grid (lib units)
     stages: dict[tuple[int, str], StageRaw]       # (stage, output edge)
+    cross: dict[tuple[int, int, int], int] = field(default_factory=dict)  # (stage, driver j, own j) -> point id
     playback: dict[str, dict[tuple[int, str], float]] = field(default_factory=dict)
+    # Every measured (stage, output edge) -> (delay, in_slew, out_slew) in s, per fitting point
+    # id (0: no added load; 100k+j: load j on stage k; 100k+99: fan-out gate on stage k) and
+    # per playback chain: the slews the slew-aware extension (models/drive_slew.py) needs.
+    fit_timings: dict[int, dict[tuple[int, str], tuple[float, float, float]]] = field(default_factory=dict)
+    playback_timings: dict[str, dict[tuple[int, str], tuple[float, float, float]]] = field(default_factory=dict)
     seconds: float = 0.0
     points: int = 0
 
@@ -96,8 +108,22 @@ def simulate_arc(cell: str, flavour: str, corner: str, arc: Arc, table: TruthTab
         for j, c in enumerate(loads[1:], start=1):
             points.append(Point(100 * k + j, {**base, f"cl{k}": c}, c))
         points.append(Point(100 * k + 99, {**base, **probe_params(sub, arc, table, n_fit, k, header.voltage)}, 0.0))
+    if len(loads) <= max(CROSS_DRIVER + CROSS_OWN):
+        raise SimulationError(f"{sub.name}: {len(grid)} loads on the shipped grid, the cross points need "
+                              f"{max(CROSS_DRIVER + CROSS_OWN)}")
+    cross = {}
+    for k in CROSS_STAGES:
+        for a in CROSS_DRIVER:
+            for b in CROSS_OWN:
+                pid = 10000 + 100 * k + 10 * a + b
+                cross[(k, a, b)] = pid
+                points.append(Point(pid, {**base, f"cl{k - 1}": loads[a], f"cl{k}": loads[b]}, loads[a] + loads[b]))
 
     def describe(p: Point) -> str:
+        if p.id >= 10000:
+            k, ab = divmod(p.id - 10000, 100)
+            a, b = divmod(ab, 10)
+            return f"stage {k - 1} C_L {grid[a - 1]:g} fF and stage {k} C_L {grid[b - 1]:g} fF"
         k, j = divmod(p.id, 100)
         if p.id == 0:
             return "no added load"
@@ -116,7 +142,9 @@ def simulate_arc(cell: str, flavour: str, corner: str, arc: Arc, table: TruthTab
             stages[(k, edge)] = StageRaw([t[(k, edge)].delay for t in at],
                                          [t[(k + 1, next_edge)].delay for t in at],
                                          run.timings[100 * k + 99][(k, edge)].delay, b.in_slew, b.out_slew)
-    result = ArcRun(cell, sub.name, flavour, corner, arc, slew, loads, grid[-1], stages)
+    result = ArcRun(cell, sub.name, flavour, corner, arc, slew, loads, grid[-1], stages, cross)
+    result.fit_timings = {pid: {key: (t.delay, t.in_slew, t.out_slew) for key, t in tm.items()}
+                          for pid, tm in run.timings.items()}
 
     for pb in PLAYBACKS:
         loads_pb = [StageLoad(f - 1, f"{c:.6g}" if c else None) for f, c in zip(pb.fanouts, pb.extra)]
@@ -127,6 +155,8 @@ def simulate_arc(cell: str, flavour: str, corner: str, arc: Arc, table: TruthTab
                           workdir / f"playback_{pb.name}", f"{arc.name} playback {pb.name}", flavour, corner,
                           arc, lambda p: f"playback chain {pb.name}")
         result.playback[pb.name] = {key: t.delay for key, t in prun.timings[0].items()}
+        result.playback_timings[pb.name] = {key: (t.delay, t.in_slew, t.out_slew)
+                                            for key, t in prun.timings[0].items()}
     result.points = len(points) + len(PLAYBACKS)
     result.seconds = time.time() - start
     return result
@@ -140,6 +170,15 @@ def save_run(run: ArcRun, folder: Path) -> Path:
     tmp.write_bytes(pickle.dumps(run))
     tmp.replace(path)
     return path
+
+
+def load_runs(folder: Path, corner: str) -> list[ArcRun]:
+    """Every saved arc of `corner` under `folder`, in flavour, cell and arc order."""
+    runs = [pickle.loads(p.read_bytes()) for p in sorted(folder.glob(f"*_{corner}_*.pkl"))]
+    if not runs:
+        raise SimulationError(f"no saved drive runs for {corner} under {folder}")
+    cells, flavours = list(paths.ALL_CELLS), list(paths.FLAVOURS)
+    return sorted(runs, key=lambda r: (flavours.index(r.flavour), cells.index(r.cell), r.arc.name))
 
 
 def _first_error(futures, pending):
