@@ -129,6 +129,24 @@ def cmd_drive(args) -> int:
     return 0
 
 
+def cmd_drive_report(args) -> int:
+    from .sim.drive import load_runs
+    from .verify.drive_report import write_summary
+
+    runs = load_runs(Path(args.results), args.corner)
+    plots = []
+    for item in _split(args.plots):
+        try:
+            cell, flavour, arc = item.split(":", 2)
+        except ValueError:
+            raise DialLoadError(f"bad --plots item '{item}' (want CELL:FLAVOUR:ARC)") from None
+        plots.append((cell, flavour, arc))
+    header = Path(args.header).read_text().splitlines() if args.header else ["# dial-load drive model", ""]
+    n_fit = max(k for r in runs for k, _ in r.stages)
+    print(f"wrote {write_summary(runs, Path(args.md), args.corner, n_fit, header, plots)} from {len(runs)} arcs")
+    return 0
+
+
 def cmd_wire(args) -> int:
     from .verify.wire import TRUSTED, WireConfig, check_inputs, failures, run_wire
     from .verify.wire_report import write_paths_csv, write_wire_report
@@ -223,6 +241,14 @@ def build_parser() -> argparse.ArgumentParser:
     d.add_argument("--build", default="build", help="scratch folder for decks and waveforms")
     d.add_argument("--out", required=True)
     d.set_defaults(func=cmd_drive)
+
+    dr = sub.add_parser("drive-report", help="short drive-model report from saved `drive` runs (no simulation)")
+    dr.add_argument("results", help="the drive_results folder beside --build's drive/ (BUILD/drive_results)")
+    dr.add_argument("--md", required=True, help="Markdown file; its PNGs go to a folder of the same name")
+    dr.add_argument("--corner", default="TT")
+    dr.add_argument("--plots", default="", help="CELL:FLAVOUR:ARC,... arcs drawn as delay vs load per stage")
+    dr.add_argument("--header", help="Markdown file put at the top")
+    dr.set_defaults(func=cmd_drive_report)
 
     w = sub.add_parser("wire", help="nets on a layer: SPEF/Verilog/SDC/SDF, ngspice vs OpenSTA")
     w.add_argument("--layers", default="M2,M4")

@@ -11,10 +11,11 @@ import numpy as np
 
 from ..errors import SimulationError
 from ..models.drive import FF, PS, ArcModel, StageModel, arc_model, fit_line, stage_model
+from ..models.drive_slew import SlewEdgeModel, edge_model
 from ..sim.drive import ArcRun, arc_tag
 from ..writers import write_atomic
 from .drive_liberty import LibertyLine, shipped_line
-from .playback import PLAYBACK_WORST, PLAYBACKS, StageError, stage_errors, summary
+from .playback import PLAYBACK_WORST, PLAYBACKS, StageError, slew_stage_errors, stage_errors, summary
 
 EDGES = ("rise", "fall")
 PS_FF = PS / FF
@@ -32,7 +33,9 @@ class EdgeDrive:
 class ArcDrive:
     run: ArcRun
     edges: dict[str, EdgeDrive]
-    playback: list[StageError] = field(default_factory=list)
+    playback: list[StageError] = field(default_factory=list)          # the paper's model
+    slew: dict[str, SlewEdgeModel] = field(default_factory=dict)      # slew-aware extension
+    playback_slew: list[StageError] = field(default_factory=list)
 
     @property
     def name(self) -> str:
@@ -61,10 +64,20 @@ def analyse(run: ArcRun) -> ArcDrive:
                                 shipped_line(run.cell, run.flavour, run.corner, run.arc, edge, slew))
     drive = ArcDrive(run, edges)
     models = {e: d.model for e, d in edges.items()}
+    inverting = run.arc.timing_sense == "negative_unate"
+    if not getattr(run, "cross", None) or not getattr(run, "fit_timings", None):
+        raise SimulationError(f"{where}: the run has no cross points or slews (made before the "
+                              "slew-aware extension); simulate it again")
+    drive.slew = {e: edge_model(run.fit_timings, run.loads, n_fit, run.cross, e, inverting, where)
+                  for e in EDGES}
     for pb in PLAYBACKS:
         if pb.name not in run.playback:
             raise SimulationError(f"{where}: no playback chain {pb.name} was simulated")
         drive.playback += stage_errors(pb, run.playback[pb.name], models)
+        try:
+            drive.playback_slew += slew_stage_errors(pb, run.playback[pb.name], drive.slew, inverting)
+        except KeyError as exc:
+            raise SimulationError(f"{where}: {exc}") from None
     return drive
 
 
@@ -107,28 +120,43 @@ def _edge_json(d: EdgeDrive) -> dict:
     }
 
 
+def _slew_json(m: SlewEdgeModel) -> dict:
+    return {"C_eq_fF": _r(m.c_eq / FF), "C_eq_slew_fF": _r(m.c_eq_slew / FF),
+            "gate_shape_delay_ps": _r(m.shape_delay / PS), "gate_shape_slew_ps": _r(m.shape_slew / PS),
+            "input_slew_ps": [_r(x / PS) for x in m.in_slew], "delay_vs_input_slew_ps": [_r(x / PS) for x in m.in_delay],
+            "cross_input_slew_ps": [_r(x / PS) for x in m.cross_slew],
+            "cross_load_fF": [_r(x / FF) for x in m.cross_load],
+            "cross_delay_residual_ps": [[_r(x / PS) for x in row] for row in m.cross_delay]}
+
+
+def _errors_json(errors: list[StageError]) -> list[dict]:
+    return [{"chain": e.playback, "stage": e.stage, "edge": e.edge, "fanout": e.fanout,
+             "extra_fF": _r(e.extra / FF), "simulated_ps": _r(e.simulated / PS),
+             "predicted_ps": _r(e.predicted / PS), "rel": _r(e.rel),
+             "driver_fanout": e.prev_fanout, "driver_extra_fF": _r(e.prev_extra / FF)} for e in errors]
+
+
 def to_json(drives: list[ArcDrive], flavour: str, corner: str, n_fit: int) -> dict:
     arcs = []
     for d in drives:
         a = d.run.arc
         worst, med = summary(d.playback)
+        s_worst, s_med = summary(d.playback_slew)
         arcs.append({
             "cell": d.run.cell, "kit_name": d.run.kit_name, "arc": d.name, "related_pin": a.related_pin,
             "pin": a.pin, "when": a.when, "timing_sense": a.timing_sense,
             "input_slew_ps": _r(d.run.slew / PS),
-            "edges": {e: _edge_json(x) for e, x in d.edges.items()},
-            "playback": {"worst_rel": _r(worst), "median_rel": _r(med), "stages": [
-                {"chain": e.playback, "stage": e.stage, "edge": e.edge, "fanout": e.fanout,
-                 "extra_fF": _r(e.extra / FF), "simulated_ps": _r(e.simulated / PS),
-                 "predicted_ps": _r(e.predicted / PS), "rel": _r(e.rel),
-                 "driver_fanout": e.prev_fanout, "driver_extra_fF": _r(e.prev_extra / FF)}
-                for e in d.playback]},
+            "edges": {e: {**_edge_json(x), "slew_aware": _slew_json(d.slew[e])} for e, x in d.edges.items()},
+            "playback": {"worst_rel": _r(worst), "median_rel": _r(med), "stages": _errors_json(d.playback)},
+            "playback_slew_aware": {"worst_rel": _r(s_worst), "median_rel": _r(s_med),
+                                    "stages": _errors_json(d.playback_slew)},
             "seconds": _r(d.run.seconds, 1),
         })
     every = [e for d in drives for e in d.playback]
     worst, med = summary(every)
     w_fit, m_fit = summary([e for e in every if e.driver_as_fitted])
     w_other, m_other = summary([e for e in every if not e.driver_as_fitted])
+    s_worst, s_med = summary([e for d in drives for e in d.playback_slew])
     return {
         "flavour": flavour, "corner": corner, "stages": n_fit,
         "model": "delay = alpha*C_L + t_d0 per stage (t_d0 with the chain successor on the output); "
@@ -139,10 +167,47 @@ def to_json(drives: list[ArcDrive], flavour: str, corner: str, n_fit: int) -> di
         "playback_worst_rel": _r(worst), "playback_median_rel": _r(med),
         "playback_driver_as_fitted": {"worst_rel": _r(w_fit), "median_rel": _r(m_fit)},
         "playback_driver_loaded": {"worst_rel": _r(w_other), "median_rel": _r(m_other)},
+        "slew_aware_model": "models/drive_slew.py: measured own-load curve, input-slew curve from the "
+                            "driver's load sweep, cross residual, C_eq_slew and gate-shape excess, slew "
+                            "carried down the chain from stage 1",
+        "playback_slew_aware_worst_rel": _r(s_worst), "playback_slew_aware_median_rel": _r(s_med),
         "ranking": [{"rank": i + 1, "cell": c, "eq2_index_ps": _r(x / PS), "arc": n}
                     for i, (c, x, n) in enumerate(rank_cells(drives))],
         "arcs": arcs,
     }
+
+
+# ---- what each part of the extension does ---------------------------------------------------
+
+def _without(m: SlewEdgeModel, part: str) -> SlewEdgeModel:
+    from dataclasses import replace
+    if part == "cross residual":
+        return replace(m, cross_delay=m.cross_delay * 0, cross_slew_out=m.cross_slew_out * 0)
+    if part == "gate-shape excess":
+        return replace(m, shape_delay=0.0, shape_slew=0.0)
+    if part == "input-slew curve":   # every stage as if its input were the fitting chain's
+        return replace(m, in_delay=m.in_delay * 0 + m.in_delay[0], in_slew_out=m.in_slew_out * 0 + m.in_slew_out[0],
+                       cross_delay=m.cross_delay * 0, cross_slew_out=m.cross_slew_out * 0,
+                       shape_delay=0.0, shape_slew=0.0)
+    raise ValueError(part)
+
+
+ABLATION = ("cross residual", "gate-shape excess", "input-slew curve")
+
+
+def ablation(drives: list[ArcDrive]) -> list[tuple[str, float, float]]:
+    """Playback worst / median of the extension with one part removed (diagnosis only)."""
+    rows = [("slew-aware extension (all parts)", *summary([e for d in drives for e in d.playback_slew]))]
+    for part in ABLATION:
+        errs = []
+        for d in drives:
+            inv = d.run.arc.timing_sense == "negative_unate"
+            models = {e: _without(m, part) for e, m in d.slew.items()}
+            for pb in PLAYBACKS:
+                errs += slew_stage_errors(pb, d.run.playback[pb.name], models, inv)
+        rows.append((f"without {part}", *summary(errs)))
+    rows.append(("paper's model", *summary([e for d in drives for e in d.playback])))
+    return rows
 
 
 # ---- plots and Markdown ---------------------------------------------------------------------
@@ -182,23 +247,27 @@ def plot_playback(drives: list[ArcDrive], png: Path, title: str) -> Path:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    every = [e for d in drives for e in d.playback]
-    fig, ax = plt.subplots(figsize=(4.6, 4.2))
-    for as_fit, colour, label in ((False, "#c0392b", "driver loaded beyond the fit"),
-                                  (True, "#2e86c1", "driver as in the fit")):
-        pts = [(e.simulated / PS, e.predicted / PS) for e in every if e.driver_as_fitted == as_fit]
-        if pts:
-            x, y = zip(*pts)
-            ax.plot(x, y, "o", ms=2.5, color=colour, label=f"{label} ({len(pts)})")
-    top = max(max(e.simulated, e.predicted) for e in every) / PS * 1.05
-    ax.plot([0, top], [0, top], "k-", lw=0.8)
-    ax.fill_between([0, top], [0, top * (1 - PLAYBACK_WORST)], [0, top * (1 + PLAYBACK_WORST)],
-                    color="0.85", label=f"±{PLAYBACK_WORST:.0%}")
-    ax.set_xlabel("simulated stage delay (ps)", fontsize=8)
-    ax.set_ylabel("predicted α(ΣC_eq + C) + t_d0 (ps)", fontsize=8)
-    ax.tick_params(labelsize=7)
-    ax.legend(fontsize=7)
-    ax.set_title(title, fontsize=9)
+    fig, axes = plt.subplots(1, 2, figsize=(8.4, 4.0))
+    panels = (([e for d in drives for e in d.playback], "paper: α(ΣC_eq + C) + t_d0"),
+              ([e for d in drives for e in d.playback_slew], "slew-aware extension"))
+    top = max(max(e.simulated, e.predicted) for every, _ in panels for e in every) / PS * 1.05
+    for ax, (every, name) in zip(axes, panels):
+        w, m = summary(every)
+        for as_fit, colour, label in ((False, "#c0392b", "driver loaded beyond the fit"),
+                                      (True, "#2e86c1", "driver as in the fit")):
+            pts = [(e.simulated / PS, e.predicted / PS) for e in every if e.driver_as_fitted == as_fit]
+            if pts:
+                x, y = zip(*pts)
+                ax.plot(x, y, "o", ms=2.5, color=colour, label=f"{label} ({len(pts)})")
+        ax.plot([0, top], [0, top], "k-", lw=0.8)
+        ax.fill_between([0, top], [0, top * (1 - PLAYBACK_WORST)], [0, top * (1 + PLAYBACK_WORST)],
+                        color="0.85", label=f"±{PLAYBACK_WORST:.0%}")
+        ax.set_xlabel("simulated stage delay (ps)", fontsize=8)
+        ax.set_ylabel("predicted (ps)", fontsize=8)
+        ax.tick_params(labelsize=7)
+        ax.legend(fontsize=6)
+        ax.set_title(f"{name}: worst {w:.1%}, median {m:.1%}", fontsize=8)
+    fig.suptitle(title, fontsize=9)
     fig.tight_layout()
     png.parent.mkdir(parents=True, exist_ok=True)
     tmp = png.with_suffix(".tmp.png")
@@ -215,10 +284,12 @@ def png_name(d: ArcDrive) -> str:
 def flavour_section(drives: list[ArcDrive], flavour: str, corner: str, pngs: dict[int, str]) -> list[str]:
     out = [f"## {flavour} {corner}", "", playback_line(drives), ""] + cell_rows(drives)
     out += ["", "| cell | arc | edge | α (ps/fF) | t_d0 (ps) | C_eq (fF) | Δα | Δt_d0 | ΔC_eq | index (ps) "
-            "| fit worst | bend (fF, ratio) | shipped slope / intercept | ours t_d0-αC_eq | playback worst / median |",
-            "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+            "| fit worst | bend (fF, ratio) | shipped slope / intercept | ours t_d0-αC_eq | playback worst / median "
+            "| slew-aware worst / median |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for d in drives:
         pw, pm = summary(d.playback)
+        sw, sm = summary(d.playback_slew)
         for edge, e in d.edges.items():
             m = e.model
             fit_worst = max(s.fit.worst_rel for s in e.stages if s.stage >= 2)
@@ -229,7 +300,7 @@ def flavour_section(drives: list[ArcDrive], flavour: str, corner: str, pngs: dic
                        f"{m.c_eq / FF:.3f} | {m.d_alpha:.3f} | {m.d_t_d0:.3f} | {m.d_c_eq:.3f} | "
                        f"{m.index / PS:.2f} | {fit_worst:.1%} | {b.bend_c / FF:.2f}, {b.bend_ratio:.2f} | "
                        f"{e.liberty.alpha / PS_FF:.3f} / {e.liberty.intercept / PS:.2f} | "
-                       f"{(m.t_d0 - m.alpha * m.c_eq) / PS:.2f} | {pw:.1%} / {pm:.1%} |")
+                       f"{(m.t_d0 - m.alpha * m.c_eq) / PS:.2f} | {pw:.1%} / {pm:.1%} | {sw:.1%} / {sm:.1%} |")
     out.append("")
     return out
 
@@ -238,8 +309,8 @@ def cell_rows(drives: list[ArcDrive]) -> list[str]:
     """One row per cell in rank order: its slowest arc's model, the spreads over all its arcs,
     the playback errors and alpha against the shipped slope."""
     out = ["| rank | cell | arcs | slowest arc (edge) | α (ps/fF) | t_d0 (ps) | C_eq (fF) | index (ps) "
-           "| Δα | Δt_d0 | ΔC_eq | α / shipped slope | playback worst / median |",
-           "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+           "| Δα | Δt_d0 | ΔC_eq | α / shipped slope | playback worst / median | slew-aware worst / median |",
+           "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for i, (cell, _, _) in enumerate(rank_cells(drives)):
         mine = [d for d in drives if d.run.cell == cell]
         slow = max(mine, key=lambda d: d.index)
@@ -250,11 +321,12 @@ def cell_rows(drives: list[ArcDrive]) -> list[str]:
         def rng(values):
             return f"{min(values):.2f}–{max(values):.2f}"
         pw, pm = summary([x for d in mine for x in d.playback])
+        sw, sm = summary([x for d in mine for x in d.playback_slew])
         out.append(f"| {i + 1} | {cell} | {len(mine)} | {slow.name} ({edge}) | {m.alpha / PS_FF:.2f} | "
                    f"{m.t_d0 / PS:.2f} | {m.c_eq / FF:.3f} | {m.index / PS:.2f} | "
                    f"{rng([x.model.d_alpha for x in es])} | {rng([x.model.d_t_d0 for x in es])} | "
                    f"{rng([x.model.d_c_eq for x in es])} | {rng([x.model.alpha / x.liberty.alpha for x in es])} | "
-                   f"{pw:.1%} / {pm:.1%} |")
+                   f"{pw:.1%} / {pm:.1%} | {sw:.1%} / {sm:.1%} |")
     return out
 
 
@@ -263,10 +335,14 @@ def playback_line(drives: list[ArcDrive]) -> str:
     as_fit = [e for e in every if e.driver_as_fitted]
     loaded = [e for e in every if not e.driver_as_fitted]
     (w, m), (wf, mf), (wl, ml) = summary(every), summary(as_fit), summary(loaded)
-    return (f"Playback, {len(every)} stage delays: worst |error| {w:.1%}, median {m:.1%} "
-            f"(goal: worst <= {PLAYBACK_WORST:.0%}). Driving stage loaded as in the fit (fan-out 1, no "
+    slew = [e for d in drives for e in d.playback_slew]
+    (sw, sm), (swf, smf), (swl, sml) = (summary(slew), summary([e for e in slew if e.driver_as_fitted]),
+                                        summary([e for e in slew if not e.driver_as_fitted]))
+    return (f"Playback, {len(every)} stage delays (goal: worst <= {PLAYBACK_WORST:.0%}). Paper's model: "
+            f"worst |error| {w:.1%}, median {m:.1%}; driving stage loaded as in the fit (fan-out 1, no "
             f"extra C), {len(as_fit)}: worst {wf:.1%}, median {mf:.1%}; otherwise, {len(loaded)}: "
-            f"worst {wl:.1%}, median {ml:.1%}.")
+            f"worst {wl:.1%}, median {ml:.1%}. Slew-aware extension: worst {sw:.1%}, median {sm:.1%} "
+            f"(driver as fitted: worst {swf:.1%}; otherwise: worst {swl:.1%}, median {sml:.1%}).")
 
 
 def write_outputs(runs: list[ArcRun], out: Path, corner: str, n_fit: int, plots: bool = True) -> list[Path]:
@@ -307,8 +383,10 @@ def write_summary(runs: list[ArcRun], md: Path, corner: str, n_fit: int, header:
         drives_all += drives
         rel = f"{png_dir.name}/playback_{f}_{corner}.png"
         plot_playback(drives, md.parent / rel, f"{f} {corner}: playback, stages 2..8")
+        abl = ["| model (playback, all arcs) | worst | median |", "|---|---|---|"]
+        abl += [f"| {name} | {w:.1%} | {m:.1%} |" for name, w, m in ablation(drives)]
         out += [f"## {f} {corner}", "", playback_line(drives), "", *cell_rows(drives), "",
-                f"![playback {f}]({rel})", ""]
+                f"![playback {f}]({rel})", "", *abl, ""]
     out += ["## Delay versus load per stage (as the paper's figure 16)", ""]
     for cell, flavour, name in arc_plots:
         d = next(x for x in drives_all if x.run.cell == cell and x.run.flavour == flavour and x.name == name)

@@ -74,3 +74,18 @@ def summary(errors: list[StageError]) -> tuple[float, float]:
         return float("nan"), float("nan")
     a = np.abs([e.rel for e in errors])
     return float(np.max(a)), float(np.median(a))
+
+
+def slew_stage_errors(pb: Playback, simulated: dict[tuple[int, str], float], models: dict,
+                      inverting: bool) -> list[StageError]:
+    """The slew-aware extension (models/drive_slew.py) on the same chain: each stage's input
+    slew is carried down the chain from stage 1, as predicted, never as simulated."""
+    from ..models.drive_slew import predict_chain
+    out = []
+    for first in ("rise", "fall"):
+        for (k, edge), (pred, _, _) in predict_chain(models, pb.fanouts, pb.extra, first, inverting).items():
+            if (k, edge) not in simulated:
+                raise KeyError(f"playback chain {pb.name}: stage {k} {edge} was not simulated")
+            out.append(StageError(pb.name, k, edge, pb.fanouts[k - 1], pb.extra[k - 1], simulated[(k, edge)],
+                                  pred, pb.fanouts[k - 2], pb.extra[k - 2]))
+    return sorted(out, key=lambda e: (e.stage, e.edge))
