@@ -27,6 +27,7 @@ CROSS_STAGES = (3,)
 CROSS_DRIVER = (2, 4)
 CROSS_OWN = (2, 3, 5)
 STIMULUS = "linear"
+CHAIN_SETTLE_C = 45e-12 / 1e-15   # s/F, window allowance per load (the sweep's default is 60 ps/fF)
 
 
 @dataclass
@@ -94,7 +95,10 @@ def simulate_arc(cell: str, flavour: str, corner: str, arc: Arc, table: TruthTab
     loads = [0.0] + [c * header.cap_scale for c in grid]
     inverting = arc.timing_sense == "negative_unate"
     workdir = workroot / f"{cell}_{flavour}_{corner}" / arc_tag(arc)
-    window = Window()
+    # Stage outputs settle (to 2 %) within about delay + 1.5 x slew, 36 ps/fF at the top of
+    # FAx1's and XOR2xp5's R grids; 45 ps/fF keeps a margin and saves a third of the
+    # largest windows. A point that does not settle is rerun with three times the window.
+    window = Window(settle_c=CHAIN_SETTLE_C)
 
     # Fitting chain: n_fit stages, each with a capacitor, then one more stage so that stage
     # n_fit drives a successor as the others do; one probe gate switches onto any stage.
@@ -107,7 +111,9 @@ def simulate_arc(cell: str, flavour: str, corner: str, arc: Arc, table: TruthTab
     for k in range(1, n_fit + 1):
         for j, c in enumerate(loads[1:], start=1):
             points.append(Point(100 * k + j, {**base, f"cl{k}": c}, c))
-        points.append(Point(100 * k + 99, {**base, **probe_params(sub, arc, table, n_fit, k, header.voltage)}, 0.0))
+        # The fan-out gate loads the stage as a small capacitor would: size the window so.
+        points.append(Point(100 * k + 99, {**base, **probe_params(sub, arc, table, n_fit, k, header.voltage)},
+                            loads[2]))
     if len(loads) <= max(CROSS_DRIVER + CROSS_OWN):
         raise SimulationError(f"{sub.name}: {len(grid)} loads on the shipped grid, the cross points need "
                               f"{max(CROSS_DRIVER + CROSS_OWN)}")
