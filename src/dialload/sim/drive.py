@@ -21,11 +21,12 @@ from .truth import truth_table
 
 FIT_SLEW = 20.0            # lib units (ps): the ramp into stage 1, a point of the shipped grid
 # Cross points for the slew-aware extension (models/drive_slew.py): the driving stage k-1
-# and stage k loaded at once, indices into `loads` (0 = no added load). Stage 3 is
+# and stage k loaded at once, indices into `loads` (0 = no added load): the second and
+# third grid loads on both, the range of fan-out 1 to 4 plus a short wire. Stage 3 is
 # measured (driver 2, not the ramp-driven stage 1; one stage keeps the run time down).
 CROSS_STAGES = (3,)
-CROSS_DRIVER = (2, 4)
-CROSS_OWN = (2, 3, 5)
+CROSS_DRIVER = (2, 3)
+CROSS_OWN = (2, 3)
 STIMULUS = "linear"
 CHAIN_SETTLE_C = 45e-12 / 1e-15   # s/F, window allowance per load (the sweep's default is 60 ps/fF)
 
@@ -76,6 +77,13 @@ def cell_arcs(cell: str, flavour: str, corner: str, workroot: Path) -> tuple[Tru
     return table, logic.arcs(sub.inputs, sub.outputs, table)
 
 
+def fit_grid_index(n: int) -> list[int]:
+    """Which of the shipped grid's n loads the fitting sweep uses (with 0 added): the three
+    smallest (where fan-out 1 to 4 sits), the middle and the top: six values from 0 to the
+    top of the grid, as the issue asks, for three quarters of the run time of all eight."""
+    return sorted({i for i in (0, 1, 2, (n + 1) // 2, n - 1) if 0 <= i < n})
+
+
 def arc_tag(arc: Arc) -> str:
     """File-safe arc name: A-Y_B1."""
     state = "".join(f"{p}{v}" for p, v in arc.side) or "always"
@@ -92,7 +100,7 @@ def simulate_arc(cell: str, flavour: str, corner: str, arc: Arc, table: TruthTab
     if FIT_SLEW not in slews:
         raise SimulationError(f"{sub.name}: slew {FIT_SLEW:g} is not on the shipped grid {slews}")
     slew = FIT_SLEW * header.time_scale
-    loads = [0.0] + [c * header.cap_scale for c in grid]
+    loads = [0.0] + [grid[i] * header.cap_scale for i in fit_grid_index(len(grid))]
     inverting = arc.timing_sense == "negative_unate"
     workdir = workroot / f"{cell}_{flavour}_{corner}" / arc_tag(arc)
     # Stage outputs settle (to 2 %) within about delay + 1.5 x slew, 36 ps/fF at the top of
@@ -129,13 +137,13 @@ def simulate_arc(cell: str, flavour: str, corner: str, arc: Arc, table: TruthTab
         if p.id >= 10000:
             k, ab = divmod(p.id - 10000, 100)
             a, b = divmod(ab, 10)
-            return f"stage {k - 1} C_L {grid[a - 1]:g} fF and stage {k} C_L {grid[b - 1]:g} fF"
+            return f"stage {k - 1} C_L {loads[a] / 1e-15:g} fF and stage {k} C_L {loads[b] / 1e-15:g} fF"
         k, j = divmod(p.id, 100)
         if p.id == 0:
             return "no added load"
         if j == 99:
             return f"stage {k}, fan-out gate"
-        return f"stage {k}, C_L {grid[j - 1]:g} fF"
+        return f"stage {k}, C_L {loads[j] / 1e-15:g} fF"
 
     run = run_points(sub, text, nets, stim, slew, points, window, inverting, th, workdir / "fit",
                      arc.name, flavour, corner, arc, describe)

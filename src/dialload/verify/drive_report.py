@@ -352,8 +352,8 @@ def write_outputs(runs: list[ArcRun], out: Path, corner: str, n_fit: int, plots:
     flavours = list(dict.fromkeys(r.flavour for r in runs))
     md = ["# dial-load drive model (issue 4)", "",
           f"Chains of {n_fit} identical stages (+1 successor), first stage on the ideal ramp at "
-          f"{runs[0].slew / PS:g} ps; per stage a line delay = α·C_L + t_d0 over C_L = 0 and the cell's shipped "
-          "load grid, t_d1 with one more identical gate, C_eq = (t_d1 - t_d0)/α. Averages and spreads "
+          f"{runs[0].slew / PS:g} ps; per stage a line delay = α·C_L + t_d0 over C_L = 0 and five loads of the cell's shipped "
+          "load grid up to its top, t_d1 with one more identical gate, C_eq = (t_d1 - t_d0)/α. Averages and spreads "
           "Δ = max/min over stages 2..5; index = (α·Δα)(C_eq·ΔC_eq) + t_d0·Δt_d0 of the slower edge. "
           "t_d0 includes the successor gate; the shipped intercept does not, hence the extra column.", ""]
     for f in flavours:
