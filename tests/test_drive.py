@@ -98,3 +98,16 @@ def test_xor2_playback_within_bound(xor2_r):
     bad = [(a["arc"], s["chain"], s["stage"], s["edge"], s["rel"]) for a in xor2_r["arcs"]
            for s in a["playback"]["stages"] if abs(s["rel"]) > PLAYBACK_WORST]
     assert worst <= PLAYBACK_WORST, f"worst {worst:.1%} > {PLAYBACK_WORST:.0%}; {len(bad)} stages over, e.g. {bad[:5]}"
+
+
+def test_xor2_slew_aware_playback_within_bound(xor2_r):
+    """The slew-aware extension (models/drive_slew.py) on the same fresh chains, same bound."""
+    for a in xor2_r["arcs"]:
+        print(f"{a['arc']}: slew-aware playback worst {a['playback_slew_aware']['worst_rel']:.1%} "
+              f"median {a['playback_slew_aware']['median_rel']:.1%}")
+    worst = xor2_r["playback_slew_aware_worst_rel"]
+    bad = [(a["arc"], s["chain"], s["stage"], s["edge"], s["rel"]) for a in xor2_r["arcs"]
+           for s in a["playback_slew_aware"]["stages"] if abs(s["rel"]) > PLAYBACK_WORST]
+    n = sum(len(a["playback_slew_aware"]["stages"]) for a in xor2_r["arcs"])
+    assert n == sum(len(a["playback"]["stages"]) for a in xor2_r["arcs"]) == 4 * 2 * 2 * 7
+    assert worst <= PLAYBACK_WORST, f"worst {worst:.1%} > {PLAYBACK_WORST:.0%}; {len(bad)} stages over, e.g. {bad[:5]}"
