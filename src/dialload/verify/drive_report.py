@@ -195,6 +195,28 @@ def _without(m: SlewEdgeModel, part: str) -> SlewEdgeModel:
 ABLATION = ("cross residual", "gate-shape excess", "input-slew curve")
 
 
+def slew_diagnosis(drives: list[ArcDrive]) -> list[str]:
+    """The plain model's playback error against what the stage's driver carries, with the
+    input slew the stage saw in the playback transient over the one it saw in the fit."""
+    groups: dict[str, list[tuple[float, float, float]]] = {}
+    for d in drives:
+        slew_err = {(e.playback, e.stage, e.edge): e.rel for e in d.playback_slew}
+        for e in d.playback:
+            s_in = d.run.playback_timings[e.playback][(e.stage, e.edge)][1]
+            ratio = s_in / d.slew[e.edge].in_slew[0]
+            key = f"fan-out {e.prev_fanout}" + (" + wire" if e.prev_extra > 0 else "")
+            groups.setdefault(key, []).append((ratio, e.rel, slew_err[(e.playback, e.stage, e.edge)]))
+    out = ["| driving stage carries | stage delays | input slew / fitted (median, max) "
+           "| paper's model error (median, worst) | slew-aware error (median, worst) |",
+           "|---|---|---|---|---|"]
+    for key in sorted(groups, key=lambda k: (int(k.split()[1]), k)):
+        g = np.array(groups[key])
+        out.append(f"| {key} | {len(g)} | {np.median(g[:, 0]):.2f}, {np.max(g[:, 0]):.2f} | "
+                   f"{np.median(g[:, 1]):+.1%}, {g[np.argmax(np.abs(g[:, 1])), 1]:+.1%} | "
+                   f"{np.median(g[:, 2]):+.1%}, {g[np.argmax(np.abs(g[:, 2])), 2]:+.1%} |")
+    return out
+
+
 def ablation(drives: list[ArcDrive]) -> list[tuple[str, float, float]]:
     """Playback worst / median of the extension with one part removed (diagnosis only)."""
     rows = [("slew-aware extension (all parts)", *summary([e for d in drives for e in d.playback_slew]))]
@@ -386,7 +408,7 @@ def write_summary(runs: list[ArcRun], md: Path, corner: str, n_fit: int, header:
         abl = ["| model (playback, all arcs) | worst | median |", "|---|---|---|"]
         abl += [f"| {name} | {w:.1%} | {m:.1%} |" for name, w, m in ablation(drives)]
         out += [f"## {f} {corner}", "", playback_line(drives), "", *cell_rows(drives), "",
-                f"![playback {f}]({rel})", "", *abl, ""]
+                f"![playback {f}]({rel})", "", *slew_diagnosis(drives), "", *abl, ""]
     out += ["## Delay versus load per stage (as the paper's figure 16)", ""]
     for cell, flavour, name in arc_plots:
         d = next(x for x in drives_all if x.run.cell == cell and x.run.flavour == flavour and x.name == name)
