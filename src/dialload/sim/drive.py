@@ -10,6 +10,8 @@ from concurrent.futures import FIRST_COMPLETED, FIRST_EXCEPTION, ProcessPoolExec
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 from ..errors import SimulationError
 from ..kit import liberty_in, netlist, paths
 from ..models import logic
@@ -21,12 +23,11 @@ from .truth import truth_table
 
 FIT_SLEW = 20.0            # lib units (ps): the ramp into stage 1, a point of the shipped grid
 # Cross points for the slew-aware extension (models/drive_slew.py): the driving stage k-1
-# and stage k loaded at once, indices into `loads` (0 = no added load): the second and
-# third grid loads on both, the range of fan-out 1 to 4 plus a short wire. Stage 3 is
-# measured (driver 2, not the ramp-driven stage 1; one stage keeps the run time down).
+# and stage k loaded at once with the sweep loads nearest CROSS_FF on both: the range the
+# playback chains use (fan-out 1 to 4 and wires up to 2 fF, about 1.5 to 3.5 fF). Stage 3
+# is measured (driver 2, not the ramp-driven stage 1; one stage keeps the run time down).
 CROSS_STAGES = (3,)
-CROSS_DRIVER = (2, 3)
-CROSS_OWN = (2, 3)
+CROSS_FF = (1.44, 2.88)
 STIMULUS = "linear"
 CHAIN_SETTLE_C = 45e-12 / 1e-15   # s/F, window allowance per load (the sweep's default is 60 ps/fF)
 
@@ -77,11 +78,18 @@ def cell_arcs(cell: str, flavour: str, corner: str, workroot: Path) -> tuple[Tru
     return table, logic.arcs(sub.inputs, sub.outputs, table)
 
 
-def fit_grid_index(n: int) -> list[int]:
-    """Which of the shipped grid's n loads the fitting sweep uses (with 0 added): the three
-    smallest (where fan-out 1 to 4 sits), the middle and the top: six values from 0 to the
-    top of the grid, as the issue asks, for three quarters of the run time of all eight."""
-    return sorted({i for i in (0, 1, 2, (n + 1) // 2, n - 1) if 0 <= i < n})
+def fit_grid_index(grid: list[float]) -> list[int]:
+    """Which shipped grid loads (lib units, fF) the fitting sweep uses besides 0: the
+    smallest, the two nearest CROSS_FF (where fan-out 1 to 4 and short wires sit), the
+    middle and the top; filled up from the smallest to five. Six values from 0 to the top
+    of the grid, as the issue asks, for three quarters of the run time of all eight."""
+    n = len(grid)
+    pick = {0, (n + 1) // 2, n - 1} | {int(np.argmin([abs(g - v) for g in grid])) for v in CROSS_FF}
+    for i in range(n):
+        if len(pick) >= 5:
+            break
+        pick.add(i)
+    return sorted(i for i in pick if 0 <= i < n)
 
 
 def arc_tag(arc: Arc) -> str:
@@ -100,7 +108,7 @@ def simulate_arc(cell: str, flavour: str, corner: str, arc: Arc, table: TruthTab
     if FIT_SLEW not in slews:
         raise SimulationError(f"{sub.name}: slew {FIT_SLEW:g} is not on the shipped grid {slews}")
     slew = FIT_SLEW * header.time_scale
-    loads = [0.0] + [grid[i] * header.cap_scale for i in fit_grid_index(len(grid))]
+    loads = [0.0] + [grid[i] * header.cap_scale for i in fit_grid_index(grid)]
     inverting = arc.timing_sense == "negative_unate"
     workdir = workroot / f"{cell}_{flavour}_{corner}" / arc_tag(arc)
     # Stage outputs settle (to 2 %) within about delay + 1.5 x slew, 36 ps/fF at the top of
@@ -122,13 +130,16 @@ def simulate_arc(cell: str, flavour: str, corner: str, arc: Arc, table: TruthTab
         # The fan-out gate loads the stage as a small capacitor would: size the window so.
         points.append(Point(100 * k + 99, {**base, **probe_params(sub, arc, table, n_fit, k, header.voltage)},
                             loads[2]))
-    if len(loads) <= max(CROSS_DRIVER + CROSS_OWN):
-        raise SimulationError(f"{sub.name}: {len(grid)} loads on the shipped grid, the cross points need "
-                              f"{max(CROSS_DRIVER + CROSS_OWN)}")
+    at = sorted({int(np.argmin([abs(c / 1e-15 - v) for c in loads[1:]])) + 1 for v in CROSS_FF})
+    if len(at) == 1 and at[0] + 1 < len(loads):      # a coarse grid (BUFx4f starts at 2.88 fF)
+        at.append(at[0] + 1)
+    if len(at) < 2:
+        raise SimulationError(f"{sub.name}: the sweep loads {[c / 1e-15 for c in loads]} fF have no two "
+                              f"distinct non-zero loads near {CROSS_FF} fF for the cross points")
     cross = {}
     for k in CROSS_STAGES:
-        for a in CROSS_DRIVER:
-            for b in CROSS_OWN:
+        for a in at:
+            for b in at:
                 pid = 10000 + 100 * k + 10 * a + b
                 cross[(k, a, b)] = pid
                 points.append(Point(pid, {**base, f"cl{k - 1}": loads[a], f"cl{k}": loads[b]}, loads[a] + loads[b]))
