@@ -87,10 +87,13 @@ def test_xor2_every_arc_fitted(xor2_r):
             assert all(v >= 1.0 for v in e["spread"].values())
 
 
-# Measured (issue 4 open): the linear model alpha*(sum C_eq + C_extra) + t_d0 under-predicts
-# stages with fan-out 3 to 5 on fresh chains (XOR2xp5_R A->Y[B1] fan-out 5 fall -30 %,
-# worst 35 %). The 5 % bound stays; this is a finding, kept visible (strict: a pass is reported).
-@pytest.mark.xfail(strict=True, reason="drive-model playback misses high fan-out stages (worst 35 % > 5 %)")
+# Measured (reports/drive_TT.md): the paper's line alpha*(sum C_eq + C_extra) + t_d0 predicts
+# every stage as if its input edge were the fitting chain's; a stage whose driver carries
+# fan-out 2 to 4 or a wire sees a 1.6 to 3 times slower edge and is 10 to 35 % slower
+# (XOR2xp5_R worst 35 %; driver loaded as in the fit: worst 6 %). The 5 % bound stays; the
+# paper's model keeps missing it, kept visible (strict: a pass is reported). The slew-aware
+# extension below is held to the same bound.
+@pytest.mark.xfail(strict=True, reason="paper's drive model ignores the input slew: playback worst 35 % > 5 %")
 def test_xor2_playback_within_bound(xor2_r):
     for a in xor2_r["arcs"]:
         print(f"{a['arc']}: playback worst {a['playback']['worst_rel']:.1%} median {a['playback']['median_rel']:.1%}")
