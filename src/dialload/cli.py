@@ -131,7 +131,7 @@ def cmd_drive(args) -> int:
 
 def cmd_drive_report(args) -> int:
     from .sim.drive import load_runs
-    from .verify.drive_report import write_summary
+    from .verify.drive_report import write_outputs, write_summary
 
     runs = load_runs(Path(args.results), args.corner)
     plots = []
@@ -143,6 +143,9 @@ def cmd_drive_report(args) -> int:
         plots.append((cell, flavour, arc))
     header = Path(args.header).read_text().splitlines() if args.header else ["# dial-load drive model", ""]
     n_fit = max(k for r in runs for k, _ in r.stages)
+    if args.out:      # the same files `drive --out` writes, for runs made in several parts
+        for path in write_outputs(runs, Path(args.out), args.corner, n_fit):
+            print(f"wrote {path}")
     print(f"wrote {write_summary(runs, Path(args.md), args.corner, n_fit, header, plots)} from {len(runs)} arcs")
     return 0
 
@@ -248,6 +251,7 @@ def build_parser() -> argparse.ArgumentParser:
     dr.add_argument("--corner", default="TT")
     dr.add_argument("--plots", default="", help="CELL:FLAVOUR:ARC,... arcs drawn as delay vs load per stage")
     dr.add_argument("--header", help="Markdown file put at the top")
+    dr.add_argument("--out", help="also write DIR/drive_<flavour>_<corner>.json, DIR/drive_<corner>.md and the arc PNGs")
     dr.set_defaults(func=cmd_drive_report)
 
     w = sub.add_parser("wire", help="nets on a layer: SPEF/Verilog/SDC/SDF, ngspice vs OpenSTA")
