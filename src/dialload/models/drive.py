@@ -9,7 +9,9 @@ Definitions (paper, eq. 1 and 2, tables 5 to 9):
   0 to the top of the cell's load grid, so t_d0 is the delay at C_L = 0 *with* the
   successor gate on the output;
 - t_d1 is the delay with one more identical gate (fan-out 2 in chain terms) instead of
-  C_L, and C_eq = (t_d1 - t_d0) / alpha;
+  C_L, and C_eq is the load at which the stage's measured delay-versus-load curve reaches
+  t_d1 (the paper reads it off the curve; the fitted line's intercept can sit above t_d1
+  for a strong driver whose grid runs to 184 fF, BUFx4f);
 - a stage in any chain with F identical gates on its output (the successor is one of
   them) and an extra capacitance C is then predicted as alpha * ((F - 1) * C_eq + C) + t_d0,
   which is the issue's alpha * (sum of C_eq of the fan-out gates + C) + t_d0 written
@@ -39,6 +41,15 @@ def drive_line(c_load, alpha, t_d0):
 def c_eq(t_d1: float, t_d0: float, alpha: float) -> float:
     """The load that gives the fan-out delay t_d1 on the stage's own line."""
     return (t_d1 - t_d0) / alpha
+
+
+def c_eq_on_curve(t_d1: float, loads, delays) -> float:
+    """The load at which the measured (piecewise-linear) delay-versus-load curve reaches t_d1;
+    nan if t_d1 is not above the delay at the first load."""
+    loads, delays = np.asarray(loads, float), np.asarray(delays, float)
+    if not t_d1 > delays[0] or not np.all(np.diff(delays) > 0):
+        return float("nan")
+    return float(np.interp(t_d1, delays, loads))
 
 
 def spread(values) -> float:
@@ -140,10 +151,10 @@ class StageModel:
 
 def stage_model(stage: int, loads, delays, t_d1: float, in_slew: float, where: str) -> StageModel:
     fit = fit_line(loads, delays, where)
-    ceq = c_eq(t_d1, fit.t_d0, fit.alpha)
+    ceq = c_eq_on_curve(t_d1, loads, delays)
     if not np.isfinite(ceq) or ceq <= 0:
-        raise SimulationError(f"{where}: C_eq = (t_d1 {t_d1 / PS:.3f} ps - t_d0 {fit.t_d0 / PS:.3f} ps) / "
-                              f"alpha is not positive ({ceq / FF:.4g} fF)")
+        raise SimulationError(f"{where}: C_eq: the fan-out delay t_d1 {t_d1 / PS:.3f} ps is not on the rising "
+                              f"delay curve above {delays[0] / PS:.3f} ps at no added load")
     return StageModel(stage, fit, t_d1, ceq, in_slew, list(map(float, loads)), list(map(float, delays)))
 
 

@@ -57,7 +57,9 @@ def analyse(run: ArcRun) -> ArcDrive:
             raw = run.stages[(k, edge)]
             at = f"{where} {edge} stage {k}"
             stages.append(stage_model(k, run.loads, raw.delays, raw.t_d1, raw.in_slew, at))
-            succ.append(fit_line(run.loads, raw.next_delays, f"{at} (successor)").alpha)
+            # A reported slope only (it can be <= 0: stage n+1 of the fitting chain drives
+            # nothing), so a plain least-squares line, not the checked drive-line fit.
+            succ.append(float(np.polyfit(run.loads, raw.next_delays, 1)[0]))
         model = arc_model(stages, f"{where} {edge}")
         slew = float(np.mean([s.in_slew for s in stages if s.stage >= 2]))
         edges[edge] = EdgeDrive(stages, succ, model,
@@ -160,7 +162,7 @@ def to_json(drives: list[ArcDrive], flavour: str, corner: str, n_fit: int) -> di
     return {
         "flavour": flavour, "corner": corner, "stages": n_fit,
         "model": "delay = alpha*C_L + t_d0 per stage (t_d0 with the chain successor on the output); "
-                 "C_eq = (t_d1 - t_d0)/alpha; averages and spreads over stages 2..n",
+                 "C_eq = load where the measured delay curve reaches t_d1; averages and spreads over stages 2..n",
         "playback_chains": [{"name": p.name, "fanouts": list(p.fanouts), "extra_fF": [_r(c / FF) for c in p.extra]}
                             for p in PLAYBACKS],
         "playback_goal_worst_rel": PLAYBACK_WORST,
@@ -375,7 +377,7 @@ def write_outputs(runs: list[ArcRun], out: Path, corner: str, n_fit: int, plots:
     md = ["# dial-load drive model (issue 4)", "",
           f"Chains of {n_fit} identical stages (+1 successor), first stage on the ideal ramp at "
           f"{runs[0].slew / PS:g} ps; per stage a line delay = α·C_L + t_d0 over C_L = 0 and five loads of the cell's shipped "
-          "load grid up to its top, t_d1 with one more identical gate, C_eq = (t_d1 - t_d0)/α. Averages and spreads "
+          "load grid up to its top, t_d1 with one more identical gate, C_eq where the measured delay curve reaches t_d1. Averages and spreads "
           "Δ = max/min over stages 2..5; index = (α·Δα)(C_eq·ΔC_eq) + t_d0·Δt_d0 of the slower edge. "
           "t_d0 includes the successor gate; the shipped intercept does not, hence the extra column.", ""]
     for f in flavours:
