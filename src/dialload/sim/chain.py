@@ -227,8 +227,16 @@ def run_points(sub: Subckt, circuit_text: str, nets: list[str], stim: Stimulus, 
     max step and three times the window, and if it still fails the run stops with an error
     naming cell, arc and point (`describe(point)`)."""
     (workdir / "results.txt").unlink(missing_ok=True)
-    run_deck(chain_deck(sub, circuit_text, nets, stim, slew, points, window, label, flavour, corner, arc),
-             workdir, f"{sub.name} {label} chain")
+    try:
+        run_deck(chain_deck(sub, circuit_text, nets, stim, slew, points, window, label, flavour, corner, arc),
+                 workdir, f"{sub.name} {label} chain")
+    except SimulationError as exc:
+        # The session stopped (a timeout, a crash): name the point it was on.
+        done = {int(b.marker[0]) for b in results.read_blocks(workdir / "results.txt")} \
+            if (workdir / "results.txt").exists() else set()
+        stuck = next((p for p in points if p.id not in done), None)
+        where = f" at {describe(stuck)} ({len(done)} of {len(points)} points written)" if stuck else ""
+        raise SimulationError(f"{exc}{where}") from None
     blocks = {int(b.marker[0]): b for b in results.read_blocks(workdir / "results.txt")}
     run = ChainRun(len(nets))
     for p in points:
