@@ -121,7 +121,8 @@ def cmd_drive(args) -> int:
         for c in cells:
             paths.shipped_liberty(c, f, args.corner)
     start = time.time()
-    runs = simulate_many(cells, flavours, args.corner, args.stages, Path(args.build) / "drive", args.jobs)
+    runs = simulate_many(cells, flavours, args.corner, args.stages, Path(args.build) / "drive", args.jobs,
+                         resume=args.resume)
     for path in write_outputs(runs, Path(args.out), args.corner, args.stages):
         print(f"wrote {path}")
     print(f"{len(runs)} arcs, {sum(r.points for r in runs)} transients, "
@@ -243,6 +244,8 @@ def build_parser() -> argparse.ArgumentParser:
     d.add_argument("--jobs", type=int, default=default_jobs())
     d.add_argument("--build", default="build", help="scratch folder for decks and waveforms")
     d.add_argument("--out", required=True)
+    d.add_argument("--resume", action="store_true",
+                   help="read arcs already saved under BUILD/drive_results instead of simulating them again")
     d.set_defaults(func=cmd_drive)
 
     dr = sub.add_parser("drive-report", help="short drive-model report from saved `drive` runs (no simulation)")

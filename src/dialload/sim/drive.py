@@ -214,11 +214,25 @@ def _first_error(futures, pending):
             raise fut.exception()
 
 
+def saved_run(folder: Path, kit_name: str, corner: str, arc: Arc, n_fit: int) -> ArcRun | None:
+    """An arc saved by an earlier run with the same chain length (and the slews and cross
+    points of the current chains), or None."""
+    path = folder / f"{kit_name}_{corner}_{arc_tag(arc)}.pkl"
+    if not path.exists():
+        return None
+    run = pickle.loads(path.read_bytes())
+    ok = (run.arc == arc and max(k for k, _ in run.stages) == n_fit and getattr(run, "cross", None)
+          and getattr(run, "fit_timings", None))
+    return run if ok else None
+
+
 def simulate_many(cells: list[str], flavours: list[str], corner: str, n_fit: int, workroot: Path,
-                  n_jobs: int, quiet: bool = False) -> list[ArcRun]:
-    """Truth tables per (cell, flavour), then every arc's chains, in one process pool."""
+                  n_jobs: int, quiet: bool = False, resume: bool = False) -> list[ArcRun]:
+    """Truth tables per (cell, flavour), then every arc's chains, in one process pool.
+    resume: arcs already saved under workroot/../drive_results are read, not simulated."""
     start = time.time()
     done: list[ArcRun] = []
+    saved_dir = workroot.parent / "drive_results"
     with ProcessPoolExecutor(max_workers=n_jobs) as pool:
         setup = {pool.submit(cell_arcs, c, f, corner, workroot): (c, f) for f in flavours for c in cells}
         finished, pending = wait(setup, return_when=FIRST_EXCEPTION)
@@ -228,6 +242,18 @@ def simulate_many(cells: list[str], flavours: list[str], corner: str, n_fit: int
             table, arcs = fut.result()
             tasks += [(c, f, a, table) for a in arcs]
         rank = {(c, f, a): i for i, (c, f, a, _) in enumerate(tasks)}
+        if resume:
+            todo = []
+            for c, f, a, table in tasks:
+                run = saved_run(saved_dir, netlist.load_subckt(c, f).name, corner, a, n_fit)
+                if run is None:
+                    todo.append((c, f, a, table))
+                else:
+                    done.append(run)
+            if not quiet:
+                print(f"resume: {len(done)} arcs read from {saved_dir}, {len(todo)} to simulate", file=sys.stderr)
+            tasks = todo
+        total = len(done) + len(tasks)
         # Biggest cells first, so the pool does not end on one long chain.
         tasks.sort(key=lambda t: -len(netlist.load_subckt(t[0], t[1]).devices))
         futures = {pool.submit(simulate_arc, c, f, corner, a, table, n_fit, workroot): (c, f, a)
@@ -238,10 +264,10 @@ def simulate_many(cells: list[str], flavours: list[str], corner: str, n_fit: int
             _first_error(finished, pending)
             for fut in finished:
                 run = fut.result()
-                save_run(run, workroot.parent / "drive_results")
+                save_run(run, saved_dir)
                 done.append(run)
                 if not quiet:
-                    print(f"[{len(done):>3}/{len(tasks)}] {run.kit_name:<24} {run.arc.name:<22} "
+                    print(f"[{len(done):>3}/{total}] {run.kit_name:<24} {run.arc.name:<22} "
                           f"{run.points:>3} points {run.seconds:6.1f} s   (elapsed {time.time() - start:7.1f} s)",
                           file=sys.stderr, flush=True)
     return sorted(done, key=lambda r: rank[(r.cell, r.flavour, r.arc)])
