@@ -24,8 +24,8 @@ setRC.tcl), and `ngspice`, `sta` and `yosys` on PATH.
 | `dial-load compare LIB... [--report DIR]` | median, p95 and worst relative error per cell, arc and table kind against the shipped tables; `compare.md` and PNG histograms |
 | `dial-load read LIB...` | OpenSTA reads the libraries; any `Warning`/`Error` fails |
 | `dial-load verify DIR` | every check on the libraries in DIR (OpenSTA reading, Yosys mapping of `tests/cases/ks_adder8.v` with SAT equivalence, errors against the shipped tables, transistor-level playback, whole paths); one line per check in `DIR/verify/summary.md`; non-zero exit if any fails |
-| `dial-load drive --cells XOR2xp5,INVx1 --flavours R,L,SL --stages 5 [--corner TT] [--jobs N] --out DIR` | chains of identical stages per arc: per-stage `delay = α·C_L + t_d0` and `C_eq`, averages and spreads Δ over stages 2..5, equation-2 ranking, playback on fresh 8-stage chains with the paper's model and with the slew-aware extension (`models/drive_slew.py`); `DIR/drive_<flavour>_<corner>.json`, `DIR/drive_<corner>.md` and a PNG per arc; raw runs in `BUILD/drive_results/` |
-| `dial-load drive-report BUILD/drive_results --md FILE [--plots CELL:FLAVOUR:ARC,...] [--header FILE]` | the short committed report (per flavour: playback line, cell table, playback plot, ablation of the extension) from saved runs, no simulation |
+| `dial-load drive --cells XOR2xp5,INVx1 --flavours R,L,SL --stages 5 [--corner TT] [--jobs N] [--resume] --out DIR` | chains of identical stages per arc: per-stage `delay = α·C_L + t_d0` and `C_eq`, averages and spreads Δ over stages 2..5, equation-2 ranking, playback on fresh 8-stage chains with the paper's model and with the slew-aware extension (`models/drive_slew.py`); `DIR/drive_<flavour>_<corner>.json`, `DIR/drive_<corner>.md` and a PNG per arc; raw runs in `BUILD/drive_results/` (`--resume` reads those instead of simulating them again) |
+| `dial-load drive-report BUILD/drive_results --md FILE [--plots CELL:FLAVOUR:ARC,...] [--header FILE] [--out DIR]` | the short committed report (per flavour: playback line, cell table, playback plot, ablation of the extension) from saved runs, no simulation |
 | `dial-load wire --layers M2,M4 --lengths 5,20,100,400 --drivers BUFx4f,XOR2xp5 --fanouts 1,2,4 --flavour R [--lib LIB] [--spef FILE] --out DIR` | nets (driver, wire from `setRC.tcl` as a distributed RC ladder with vias, INVx1/NAND2xp33 receivers) played back in ngspice with the full ladder, its pi model and Ceff; `DIR/wire_grid.{v,sdc,spef,sdf}` timed in OpenSTA (`dmp_ceff_elmore`, `dmp_ceff_two_pole`, `arnoldi`, SDF) against the ladder; `DIR/wire.md` with error histograms |
 
 Bad input (unknown cell, flavour or corner, a missing kit file, a simulation or
