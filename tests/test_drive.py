@@ -87,14 +87,30 @@ def test_xor2_every_arc_fitted(xor2_r):
             assert all(v >= 1.0 for v in e["spread"].values())
 
 
-# Measured (issue 4 open): the linear model alpha*(sum C_eq + C_extra) + t_d0 under-predicts
-# stages with fan-out 3 to 5 on fresh chains (XOR2xp5_R A->Y[B1] fan-out 5 fall -30 %,
-# worst 35 %). The 5 % bound stays; this is a finding, kept visible (strict: a pass is reported).
-@pytest.mark.xfail(strict=True, reason="drive-model playback misses high fan-out stages (worst 35 % > 5 %)")
+# Measured (reports/drive_TT.md): the paper's line alpha*(sum C_eq + C_extra) + t_d0 predicts
+# every stage as if its input edge were the fitting chain's; a stage whose driver carries
+# fan-out 2 to 4 or a wire sees a 1.6 to 3 times slower edge and is 10 to 35 % slower
+# (XOR2xp5_R worst 35 %; driver loaded as in the fit: worst 6 %). The 5 % bound stays; the
+# paper's model keeps missing it, kept visible (strict: a pass is reported). The slew-aware
+# extension below is held to the same bound.
+@pytest.mark.xfail(strict=True, reason="paper's drive model ignores the input slew: playback worst 35 % > 5 %")
 def test_xor2_playback_within_bound(xor2_r):
     for a in xor2_r["arcs"]:
         print(f"{a['arc']}: playback worst {a['playback']['worst_rel']:.1%} median {a['playback']['median_rel']:.1%}")
     worst = xor2_r["playback_worst_rel"]
     bad = [(a["arc"], s["chain"], s["stage"], s["edge"], s["rel"]) for a in xor2_r["arcs"]
            for s in a["playback"]["stages"] if abs(s["rel"]) > PLAYBACK_WORST]
+    assert worst <= PLAYBACK_WORST, f"worst {worst:.1%} > {PLAYBACK_WORST:.0%}; {len(bad)} stages over, e.g. {bad[:5]}"
+
+
+def test_xor2_slew_aware_playback_within_bound(xor2_r):
+    """The slew-aware extension (models/drive_slew.py) on the same fresh chains, same bound."""
+    for a in xor2_r["arcs"]:
+        print(f"{a['arc']}: slew-aware playback worst {a['playback_slew_aware']['worst_rel']:.1%} "
+              f"median {a['playback_slew_aware']['median_rel']:.1%}")
+    worst = xor2_r["playback_slew_aware_worst_rel"]
+    bad = [(a["arc"], s["chain"], s["stage"], s["edge"], s["rel"]) for a in xor2_r["arcs"]
+           for s in a["playback_slew_aware"]["stages"] if abs(s["rel"]) > PLAYBACK_WORST]
+    n = sum(len(a["playback_slew_aware"]["stages"]) for a in xor2_r["arcs"])
+    assert n == sum(len(a["playback"]["stages"]) for a in xor2_r["arcs"]) == 4 * 2 * 2 * 7
     assert worst <= PLAYBACK_WORST, f"worst {worst:.1%} > {PLAYBACK_WORST:.0%}; {len(bad)} stages over, e.g. {bad[:5]}"
