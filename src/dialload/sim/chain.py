@@ -11,6 +11,7 @@ left unloaded. The other outputs of a multi-output cell are left unloaded too.
 """
 from __future__ import annotations
 
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -27,6 +28,13 @@ from .sweep import Thresholds, Window
 
 R_ON, R_OFF = 1e-3, 1e15      # series resistor of a switched fan-out gate: wired / open
 SETTLE_STAGE = 30e-12         # window allowance per stage in the chain
+# A session that stalls (ngspice's step collapses to femtoseconds once every stage has
+# settled: BUFx4f R, measured) is run once more with a current tolerance of 100 pA instead
+# of 1 pA. On the BUFx4f R points both settings finish, delays differ by at most 0.32 %;
+# on FAx1 R by 1e-5. The arc records it (ChainRun.options) and the report says so.
+STALL_OPTIONS = "abstol=1e-10"
+STALL_SECONDS = 1200.0        # no point written for this long: stalled (the slowest point
+                              # measured, a BUFx4f L fan-out point under load, took ~300 s)
 
 
 @dataclass
@@ -55,6 +63,7 @@ class ChainRun:
     """Per point id: per (stage, output edge) timing."""
     n_stages: int
     timings: dict[int, dict[tuple[int, str], EdgeTiming]] = field(default_factory=dict)
+    options: str = ""               # extra .option after a stalled session (STALL_OPTIONS)
 
 
 def stage_levels(sub: Subckt, arc: Arc, table: TruthTable, n: int) -> list[dict[str, int]]:
@@ -153,7 +162,7 @@ def chain_circuit(sub: Subckt, model_file: str, vdd: float, temp: float, stim: S
 
 def chain_deck(sub: Subckt, circuit_text: str, nets: list[str], stim: Stimulus, slew: float,
                points: list[Point], window: Window, label: str, flavour: str, corner: str,
-               arc: Arc) -> str:
+               arc: Arc, options: str = "") -> str:
     n = len(nets)
     kmax = float(np.max(stim.k))
     tw, tstop, tm = [], [], []
@@ -171,7 +180,7 @@ def chain_deck(sub: Subckt, circuit_text: str, nets: list[str], stim: Stimulus, 
     alter.append(f"  alterparam td1 = {window.td1:.6g}")
     save = " ".join(["v(in)"] + [f"v({x})" for x in nets])
     return render("chain.sp", CELL=sub.name, FLAVOUR=flavour, CORNER=corner, ARC=label,
-                  NSTAGE=n, SLEW=f"{slew:.4g}", CIRCUIT=circuit_text, OPTIONS="",
+                  NSTAGE=n, SLEW=f"{slew:.4g}", CIRCUIT=circuit_text, OPTIONS=options,
                   VECTORS="\n".join(vectors), NPOINT=len(points), ALTER_POINT="\n".join(alter),
                   TSTEP=f"{window.tstep:.6g}", TD1=f"{window.td1:.6g}", RESULTS="results.txt", SAVE=save)
 
@@ -226,19 +235,19 @@ def run_points(sub: Subckt, circuit_text: str, nets: list[str], stim: Stimulus, 
     """One ngspice session over `points`; a point that fails is rerun alone with half the
     max step and three times the window, and if it still fails the run stops with an error
     naming cell, arc and point (`describe(point)`)."""
-    (workdir / "results.txt").unlink(missing_ok=True)
+    options = ""
     try:
-        run_deck(chain_deck(sub, circuit_text, nets, stim, slew, points, window, label, flavour, corner, arc),
-                 workdir, f"{sub.name} {label} chain")
+        _session(sub, circuit_text, nets, stim, slew, points, window, workdir, label, flavour, corner, arc,
+                 describe, options)
     except SimulationError as exc:
-        # The session stopped (a timeout, a crash): name the point it was on.
-        done = {int(b.marker[0]) for b in results.read_blocks(workdir / "results.txt")} \
-            if (workdir / "results.txt").exists() else set()
-        stuck = next((p for p in points if p.id not in done), None)
-        where = f" at {describe(stuck)} ({len(done)} of {len(points)} points written)" if stuck else ""
-        raise SimulationError(f"{exc}{where}") from None
+        if "did not finish" not in str(exc):
+            raise
+        options = STALL_OPTIONS
+        print(f"note: {exc}; running it again with .option {options}", file=sys.stderr, flush=True)
+        _session(sub, circuit_text, nets, stim, slew, points, window, workdir, label, flavour, corner, arc,
+                 describe, options)
     blocks = {int(b.marker[0]): b for b in results.read_blocks(workdir / "results.txt")}
-    run = ChainRun(len(nets))
+    run = ChainRun(len(nets), options=options)
     for p in points:
         try:
             if p.id not in blocks:
@@ -249,8 +258,8 @@ def run_points(sub: Subckt, circuit_text: str, nets: list[str], stim: Stimulus, 
                            window.tstep / 2, window.tmax / 2, window.tmax_cap / 2, window.steps * 2)
             rdir = workdir / f"retry_{p.id}"
             (rdir / "results.txt").unlink(missing_ok=True)
-            run_deck(chain_deck(sub, circuit_text, nets, stim, slew, [p], retry, label, flavour, corner, arc),
-                     rdir, f"{sub.name} {label} retry")
+            run_deck(chain_deck(sub, circuit_text, nets, stim, slew, [p], retry, label, flavour, corner, arc,
+                                options), rdir, f"{sub.name} {label} retry")
             rblocks = results.read_blocks(rdir / "results.txt")
             try:
                 if not rblocks:
@@ -260,3 +269,18 @@ def run_points(sub: Subckt, circuit_text: str, nets: list[str], stim: Stimulus, 
                 raise SimulationError(f"{sub.name} arc {label} {describe(p)}: {second} "
                                       f"(first try: {first})") from None
     return run
+
+
+def _session(sub, circuit_text, nets, stim, slew, points, window, workdir, label, flavour, corner, arc,
+             describe, options):
+    """One ngspice session over every point; a session that stops names the point it was on."""
+    (workdir / "results.txt").unlink(missing_ok=True)
+    try:
+        run_deck(chain_deck(sub, circuit_text, nets, stim, slew, points, window, label, flavour, corner, arc,
+                            options), workdir, f"{sub.name} {label} chain", stall=STALL_SECONDS)
+    except SimulationError as exc:
+        done = {int(b.marker[0]) for b in results.read_blocks(workdir / "results.txt")} \
+            if (workdir / "results.txt").exists() else set()
+        stuck = next((p for p in points if p.id not in done), None)
+        where = f" at {describe(stuck)} ({len(done)} of {len(points)} points written)" if stuck else ""
+        raise SimulationError(f"{exc}{where}") from None

@@ -62,6 +62,8 @@ class ArcRun:
     playback_timings: dict[str, dict[tuple[int, str], tuple[float, float, float]]] = field(default_factory=dict)
     seconds: float = 0.0
     points: int = 0
+    # Sessions run again with chain.STALL_OPTIONS after the first stalled: name -> options
+    options: dict[str, str] = field(default_factory=dict)
 
 
 def _setup(cell: str, flavour: str, corner: str):
@@ -168,6 +170,8 @@ def simulate_arc(cell: str, flavour: str, corner: str, arc: Arc, table: TruthTab
                                          [t[(k + 1, next_edge)].delay for t in at],
                                          run.timings[100 * k + 99][(k, edge)].delay, b.in_slew, b.out_slew)
     result = ArcRun(cell, sub.name, flavour, corner, arc, slew, loads, grid[-1], stages, cross)
+    if run.options:
+        result.options["fit"] = run.options
     result.fit_timings = {pid: {key: (t.delay, t.in_slew, t.out_slew) for key, t in tm.items()}
                           for pid, tm in run.timings.items()}
 
@@ -179,6 +183,8 @@ def simulate_arc(cell: str, flavour: str, corner: str, arc: Arc, table: TruthTab
         prun = run_points(sub, text, nets, stim, slew, [Point(0, {}, extra)], window, inverting, th,
                           workdir / f"playback_{pb.name}", f"{arc.name} playback {pb.name}", flavour, corner,
                           arc, lambda p: f"playback chain {pb.name}")
+        if prun.options:
+            result.options[f"playback {pb.name}"] = prun.options
         result.playback[pb.name] = {key: t.delay for key, t in prun.timings[0].items()}
         result.playback_timings[pb.name] = {key: (t.delay, t.in_slew, t.out_slew)
                                             for key, t in prun.timings[0].items()}

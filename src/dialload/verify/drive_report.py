@@ -369,6 +369,16 @@ def playback_line(drives: list[ArcDrive]) -> str:
             f"(driver as fitted: worst {swf:.1%}; otherwise: worst {swl:.1%}, median {sml:.1%}).")
 
 
+def stall_lines(drives: list[ArcDrive]) -> list[str]:
+    """The sessions run again with sim.chain.STALL_OPTIONS after the default stalled."""
+    hit = [(d, name, opt) for d in drives for name, opt in getattr(d.run, "options", {}).items()]
+    if not hit:
+        return []
+    return ["Sessions run again with `.option " + hit[0][2] + "` after ngspice stalled at the default "
+            "tolerances (sim/chain.py, STALL_OPTIONS): "
+            + ", ".join(f"{d.run.kit_name} {d.name} {name}" for d, name, _ in hit) + ".", ""]
+
+
 def write_outputs(runs: list[ArcRun], out: Path, corner: str, n_fit: int, plots: bool = True) -> list[Path]:
     """DIR/drive_<flavour>_<corner>.json per flavour, DIR/drive_<corner>.md, PNGs under
     DIR/drive_<corner>/."""
@@ -390,7 +400,7 @@ def write_outputs(runs: list[ArcRun], out: Path, corner: str, n_fit: int, plots:
                 rel = f"drive_{corner}/{png_name(d)}"
                 plot_arc(d, out / rel)
                 pngs[id(d)] = rel
-        md += flavour_section(drives, f, corner, pngs)
+        md += flavour_section(drives, f, corner, pngs) + stall_lines(drives)
     written.append(write_atomic(out / f"drive_{corner}.md", "\n".join(md) + "\n"))
     return written
 
@@ -409,7 +419,7 @@ def write_summary(runs: list[ArcRun], md: Path, corner: str, n_fit: int, header:
         plot_playback(drives, md.parent / rel, f"{f} {corner}: playback, stages 2..8")
         abl = ["| model (playback, all arcs) | worst | median |", "|---|---|---|"]
         abl += [f"| {name} | {w:.1%} | {m:.1%} |" for name, w, m in ablation(drives)]
-        out += [f"## {f} {corner}", "", playback_line(drives), "", *cell_rows(drives), "",
+        out += [f"## {f} {corner}", "", playback_line(drives), "", *stall_lines(drives), *cell_rows(drives), "",
                 f"![playback {f}]({rel})", "", *slew_diagnosis(drives), "", *abl, ""]
     out += ["## Delay versus load per stage (as the paper's figure 16)", ""]
     for cell, flavour, name in arc_plots:
