@@ -82,3 +82,19 @@ def test_writer_with_ccs_is_read_clean(tmp_path):
     lib.write_text(text)
     run = read_liberty([lib])
     assert run.clean, run.problems
+
+
+def test_characterize_ccs_flag(tmp_path):
+    """`characterize --ccs`: the same runs give output_current groups, read clean by OpenSTA."""
+    import subprocess
+    import sys
+    proc = subprocess.run([sys.executable, "-m", "dialload.cli", "characterize", "--cells", "INVx1", "--flavours",
+                           "R", "--ccs", "--jobs", "1", "--out", str(tmp_path), "--build", str(tmp_path / "build")],
+                          capture_output=True, text=True)
+    assert proc.returncode == 0, proc.stderr
+    lib = tmp_path / "dialload_asap7_R_TT.lib"
+    text = lib.read_text()
+    assert text.count("output_current_rise") >= 1 and text.count("output_current_fall") >= 1
+    assert text.count("vector (") >= 2 * 7 * 7          # one per grid point and edge at least
+    run = read_liberty([lib])
+    assert run.clean, run.problems

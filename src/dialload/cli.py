@@ -43,11 +43,12 @@ def cmd_characterize(args) -> int:
     start = time.time()
     jobs = [(c, f) for f in flavours for c in cells]
     results = characterize_many(jobs, args.corner, args.netlist, args.stimulus,
-                                Path(args.build) / "sim", args.jobs)
+                                Path(args.build) / "sim", args.jobs, ccs=args.ccs)
     out = Path(args.out)
     for f in flavours:
         mine = [t for t in results if t.flavour == f]
-        path = write_liberty(out / f"{library_name(f, args.corner)}.lib", mine, headers[f], f, args.corner)
+        notes = ["CCS output currents (output_current_rise/fall) from the same runs"] if args.ccs else []
+        path = write_liberty(out / f"{library_name(f, args.corner)}.lib", mine, headers[f], f, args.corner, notes)
         write_run_record(path, mine, args.jobs)
         print(f"wrote {path} ({len(mine)} cells)")
     print(f"{len(jobs)} cell runs, {sum(t.points for t in results)} points, "
@@ -235,6 +236,8 @@ def build_parser() -> argparse.ArgumentParser:
     c.add_argument("--stimulus", default="linear",
                    help="linear (default: closer to the shipped tables, see reports/drivers_TT.md) or driver_waveform")
     c.add_argument("--jobs", type=int, default=default_jobs())
+    c.add_argument("--ccs", action="store_true",
+                   help="also write CCS driver tables (output_current_rise/fall) from the same runs")
     c.add_argument("--build", default="build", help="scratch folder for decks and waveforms")
     c.add_argument("--out", required=True)
     c.set_defaults(func=cmd_characterize)
