@@ -14,6 +14,21 @@ def _split(text: str) -> list[str]:
     return [x.strip() for x in text.split(",") if x.strip()]
 
 
+def _check_kit(cells: list[str], flavours: list[str], corner: str, netlist_kind: str = "extracted") -> None:
+    """Names first, then every kit file, before any simulation starts."""
+    for c in cells:
+        paths.check_cell(c)
+    for f in flavours:
+        paths.check_flavour(f)
+    paths.check_corner(corner)
+    paths.model_file(corner)
+    paths.osdi_file()
+    for f in flavours:
+        paths.netlist_file(f, netlist_kind)
+        for c in cells:
+            paths.shipped_liberty(c, f, corner)
+
+
 def cmd_characterize(args) -> int:
     from .kit.liberty_in import read_header
     from .sim.pool import characterize_many
@@ -24,21 +39,10 @@ def cmd_characterize(args) -> int:
     flavours = list(paths.FLAVOURS) if args.all and not args.flavours else _split(args.flavours or "R")
     if not cells:
         raise DialLoadError("no cells given (use --cells A,B or --all)")
-    for c in cells:
-        paths.check_cell(c)
-    for f in flavours:
-        paths.check_flavour(f)
-    paths.check_corner(args.corner)
     if args.stimulus not in STIMULI:
         raise DialLoadError(f"unknown stimulus '{args.stimulus}' (known: {', '.join(STIMULI)})")
-    # Every kit file is looked up before any simulation starts.
-    paths.model_file(args.corner)
-    paths.osdi_file()
+    _check_kit(cells, flavours, args.corner, args.netlist)
     headers = {f: read_header(f, args.corner) for f in flavours}
-    for f in flavours:
-        paths.netlist_file(f, args.netlist)
-        for c in cells:
-            paths.shipped_liberty(c, f, args.corner)
 
     start = time.time()
     jobs = [(c, f) for f in flavours for c in cells]
@@ -124,19 +128,9 @@ def cmd_drive(args) -> int:
     cells, flavours = _split(args.cells), _split(args.flavours)
     if not cells or not flavours:
         raise DialLoadError("give --cells A,B and --flavours R,L,SL")
-    for c in cells:
-        paths.check_cell(c)
-    for f in flavours:
-        paths.check_flavour(f)
-    paths.check_corner(args.corner)
     if args.stages < 5:
         raise DialLoadError(f"--stages must be at least 5 (got {args.stages})")
-    paths.model_file(args.corner)
-    paths.osdi_file()
-    for f in flavours:
-        paths.netlist_file(f)
-        for c in cells:
-            paths.shipped_liberty(c, f, args.corner)
+    _check_kit(cells, flavours, args.corner)
     start = time.time()
     runs = simulate_many(cells, flavours, args.corner, args.stages, Path(args.build) / "drive", args.jobs,
                          resume=args.resume)

@@ -17,6 +17,7 @@ from ..kit import liberty_in, netlist, paths
 from ..models import logic
 from ..models.logic import Arc, TruthTable
 from ..verify.playback import PLAYBACKS
+from ..writers import write_pickle
 from .chain import Point, StageLoad, chain_circuit, probe_params, run_points
 from .sweep import Thresholds, Window, make_stimulus
 from .truth import truth_table
@@ -195,12 +196,7 @@ def simulate_arc(cell: str, flavour: str, corner: str, arc: Arc, table: TruthTab
 
 def save_run(run: ArcRun, folder: Path) -> Path:
     """Raw numbers per arc under build/, so reports can be rewritten without simulating."""
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{run.kit_name}_{run.corner}_{arc_tag(run.arc)}.pkl"
-    tmp = path.with_suffix(".tmp")
-    tmp.write_bytes(pickle.dumps(run))
-    tmp.replace(path)
-    return path
+    return write_pickle(folder / f"{run.kit_name}_{run.corner}_{arc_tag(run.arc)}.pkl", run)
 
 
 def load_runs(folder: Path, corner: str) -> list[ArcRun]:

@@ -2,25 +2,20 @@
 from __future__ import annotations
 
 import os
-import pickle
 import sys
 import time
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from pathlib import Path
 
 from ..models.nldm import CellTiming
+from ..writers import write_pickle
 from .sweep import characterize_cell
 
 
 def save_timing(t: CellTiming, folder: Path) -> Path:
     """Keep each cell's measured tables, so libraries and reports can be rewritten
     without simulating again (build/ only, never committed)."""
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{t.kit_name}_{t.corner}_{t.netlist}_{t.stimulus}.pkl"
-    tmp = path.with_suffix(".tmp")
-    tmp.write_bytes(pickle.dumps(t))
-    tmp.replace(path)
-    return path
+    return write_pickle(folder / f"{t.kit_name}_{t.corner}_{t.netlist}_{t.stimulus}.pkl", t)
 
 
 def default_jobs() -> int:

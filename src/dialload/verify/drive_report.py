@@ -13,7 +13,7 @@ from ..errors import SimulationError
 from ..models.drive import FF, PS, ArcModel, StageModel, arc_model, fit_line, stage_model
 from ..models.drive_slew import SlewEdgeModel, edge_model
 from ..sim.drive import ArcRun, arc_tag
-from ..writers import write_atomic
+from ..writers import save_figure, write_atomic
 from .drive_liberty import LibertyLine, shipped_line
 from .playback import PLAYBACK_WORST, PLAYBACKS, StageError, slew_stage_errors, stage_errors, summary
 
@@ -257,12 +257,7 @@ def plot_arc(d: ArcDrive, png: Path) -> Path:
         ax.legend(fontsize=6)
     fig.suptitle(f"{d.run.kit_name} {d.name}: delay vs load per stage (x: fan-out 1 at C_eq)", fontsize=9)
     fig.tight_layout()
-    png.parent.mkdir(parents=True, exist_ok=True)
-    tmp = png.with_suffix(".tmp.png")
-    fig.savefig(tmp, dpi=70)
-    plt.close(fig)
-    tmp.replace(png)
-    return png
+    return save_figure(fig, png, dpi=70)
 
 
 def plot_playback(drives: list[ArcDrive], png: Path, title: str) -> Path:
@@ -293,12 +288,7 @@ def plot_playback(drives: list[ArcDrive], png: Path, title: str) -> Path:
         ax.set_title(f"{name}: worst {w:.1%}, median {m:.1%}", fontsize=8)
     fig.suptitle(title, fontsize=9)
     fig.tight_layout()
-    png.parent.mkdir(parents=True, exist_ok=True)
-    tmp = png.with_suffix(".tmp.png")
-    fig.savefig(tmp, dpi=70)
-    plt.close(fig)
-    tmp.replace(png)
-    return png
+    return save_figure(fig, png, dpi=70)
 
 
 def png_name(d: ArcDrive) -> str:

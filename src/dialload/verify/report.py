@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from ..kit.liberty_in import TABLE_KINDS
-from ..writers import write_atomic
+from ..writers import save_figure, write_atomic
 from .compare import Comparison, stats
 
 
@@ -49,12 +49,7 @@ def histogram(cmp: Comparison, png: Path) -> Path:
         ax.set_xlabel("ours vs shipped, % (clipped at ±25)")
     fig.suptitle(f"{cmp.library.name}: relative error per table point", fontsize=10)
     fig.tight_layout()
-    png.parent.mkdir(parents=True, exist_ok=True)
-    tmp = png.with_suffix(".tmp.png")
-    fig.savefig(tmp, dpi=80)
-    plt.close(fig)
-    tmp.replace(png)
-    return png
+    return save_figure(fig, png, dpi=80)
 
 
 def markdown(cmps: list[Comparison], title: str, extra: list[str] | None = None,

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ..writers import write_atomic
+from ..writers import save_figure, write_atomic
 from .wire import PATH_BOUND, PATH_GOAL, ConvergencePoint, PathRow, WireResult, failures, in_table_range, stats
 from .wire_units import UnitCheck
 
@@ -25,14 +25,6 @@ def reduced_errors(result: WireResult) -> dict[str, dict[str, list[float]]]:
                 out[m]["receiver arrival"] += [a / b - 1 for a, b in
                                                zip(e.rcv_arrival[m], e.rcv_arrival["ladder"])]
     return out
-
-
-def _save(fig, png: Path) -> Path:
-    png.parent.mkdir(parents=True, exist_ok=True)
-    tmp = png.with_suffix(".tmp.png")
-    fig.savefig(tmp, dpi=80)
-    tmp.replace(png)
-    return png
 
 
 def _plt():
@@ -60,8 +52,7 @@ def sta_histogram(result: WireResult, png: Path) -> Path:
         ax.set_title(f"{'SDF' if kind == 'sdf' else kind}\nmedian |e| {med:.1%}, worst {worst:.1%}", fontsize=9)
         ax.set_xlabel("OpenSTA vs ngspice path, % (clipped ±40)")
     fig.tight_layout()
-    path = _save(fig, png)
-    plt.close(fig)
+    path = save_figure(fig, png)
     return path
 
 
@@ -79,8 +70,7 @@ def reduced_histogram(result: WireResult, png: Path) -> Path:
         ax.set_xlabel("%, clipped ±80")
         ax.legend(fontsize=7)
     fig.tight_layout()
-    path = _save(fig, png)
-    plt.close(fig)
+    path = save_figure(fig, png)
     return path
 
 
@@ -99,8 +89,7 @@ def convergence_plot(points: list[ConvergencePoint], png: Path, net: str) -> Pat
     ax.set_title(net, fontsize=9)
     ax.legend(fontsize=7)
     fig.tight_layout()
-    path = _save(fig, png)
-    plt.close(fig)
+    path = save_figure(fig, png)
     return path
 
 
