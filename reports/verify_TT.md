@@ -35,6 +35,12 @@ Bounds are those of the issue, never widened. 14 of 15 checks pass.
   shipped grids, so the library keeps them; passing this check on SL needs either a denser slew
   grid than the shipped one or an absolute floor for delays near zero. Neither is taken here:
   that choice belongs to the group, and the bound stays at 5 %.
+- **Status: blocked on the group's choice (stop 9).** No bound is changed. A relative bound
+  cannot be met by bilinear interpolation where the delay crosses zero, whatever the grid
+  (the denser grid still misses by 46.5 % at -0.31 ps), and one failing point is not near
+  zero: FAx1 CI->SN[!A*!B], 14.27 ps against 13.39 ps (-6.1 %), where the library is again
+  ngspice at the grid corners. Any absolute floor that passes it would have to be at least
+  0.88 ps, a figure read off this very point; choosing it is the group's call, not ours.
 
 | check | measured | bound | result | time |
 |---|---|---|---|---|
