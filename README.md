@@ -81,6 +81,10 @@ half-overwritten.
   with the shipped ASAP7 libraries as well; `abc -liberty` runs the classic mapper instead
   (`strash; dch -f; map -M 1; topo`). A library without INV and NAND2 (e.g. NAND3xp33 alone)
   maps through `abc -g NAND` and a techmap onto NAND3 with spare inputs tied high.
+- ngspice stalls on BUFx4f R's drive chains at the default tolerances (its step collapses to
+  femtoseconds once every stage has settled). A drive-chain session that writes no point for
+  1,200 s is killed and run once more with `.option abstol=1e-10`; the arc records it and the
+  drive report names it (on points where both settings finish, delays differ by at most 0.32 %).
 - All Python dependencies are served by PyPI under their own names (liberty-parser is
   imported as `liberty`).
 
@@ -92,8 +96,8 @@ half-overwritten.
   off-grid playback, whole paths), one line per check.
 - `reports/corners.md`: the ten cells in R, L and SL at TT, FF and SS, each against the shipped
   tables of its corner, with the time each library took.
-- `reports/drive_TT.md`: the drive model (issue 4) of the ten cells in R, L, SL: α, t_d0, C_eq,
-  their spreads, the equation-2 ranking and the playback of both models on fresh chains.
+- `reports/drive_TT.md`: the drive model (issue 4) of the ten cells in R, L, SL, all 168 arcs: α,
+  t_d0, C_eq, their spreads, the equation-2 ranking and the playback of both models on fresh chains.
 - `reports/wire_TT.md`: the wire grid, OpenSTA (five delay calculators, `prima` on our CCS
   tables trusted) and SDF against ngspice on the full ladder; pi and Ceff against the ladder;
   the layer-RC unit proof.
