@@ -4,7 +4,7 @@ import time
 
 import pytest
 
-from dialload.errors import SimulationError
+from dialload.errors import SessionNotFinished, SimulationError
 from dialload.sim import chain
 from dialload.sim.ngspice import run_deck
 
@@ -23,7 +23,7 @@ quit
 
 def test_silent_session_is_a_stall(tmp_path):
     start = time.time()
-    with pytest.raises(SimulationError, match="stalled, no point written for 2 s"):
+    with pytest.raises(SessionNotFinished, match="stalled, no point written for 2 s"):
         run_deck(SILENT, tmp_path, "stall test", timeout=600, stall=2)
     assert time.time() - start < 60      # killed by the stall watch, not the timeout
 
@@ -35,7 +35,7 @@ def test_stalled_session_reruns_with_options(tmp_path, monkeypatch):
         options = args[-1]
         seen.append(options)
         if not options:
-            raise SimulationError("X chain: ngspice did not finish: stalled, no point written for 1200 s")
+            raise SessionNotFinished("X chain: ngspice did not finish: stalled, no point written for 1200 s")
         (tmp_path / "results.txt").write_text("")
 
     monkeypatch.setattr(chain, "_session", fake_session)

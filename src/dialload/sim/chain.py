@@ -18,7 +18,7 @@ from pathlib import Path
 import numpy as np
 
 from ..decks import render
-from ..errors import SimulationError
+from ..errors import SessionNotFinished, SimulationError
 from ..kit.netlist import Subckt, instance_line
 from ..models.logic import Arc, TruthTable
 from . import results
@@ -33,8 +33,8 @@ SETTLE_STAGE = 30e-12         # window allowance per stage in the chain
 # of 1 pA. On the BUFx4f R points both settings finish, delays differ by at most 0.32 %;
 # on FAx1 R by 1e-5. The arc records it (ChainRun.options) and the report says so.
 STALL_OPTIONS = "abstol=1e-10"
-STALL_SECONDS = 1200.0        # no point written for this long: stalled (the slowest point
-                              # measured, a BUFx4f L fan-out point under load, took ~300 s)
+STALL_SECONDS = 1200.0        # no point written for this long: stalled (a whole BUFx4f L
+                              # arc, 37 points, took 1540 s under load)
 
 
 @dataclass
@@ -239,9 +239,7 @@ def run_points(sub: Subckt, circuit_text: str, nets: list[str], stim: Stimulus, 
     try:
         _session(sub, circuit_text, nets, stim, slew, points, window, workdir, label, flavour, corner, arc,
                  describe, options)
-    except SimulationError as exc:
-        if "did not finish" not in str(exc):
-            raise
+    except SessionNotFinished as exc:
         options = STALL_OPTIONS
         print(f"note: {exc}; running it again with .option {options}", file=sys.stderr, flush=True)
         _session(sub, circuit_text, nets, stim, slew, points, window, workdir, label, flavour, corner, arc,
@@ -283,4 +281,4 @@ def _session(sub, circuit_text, nets, stim, slew, points, window, workdir, label
             if (workdir / "results.txt").exists() else set()
         stuck = next((p for p in points if p.id not in done), None)
         where = f" at {describe(stuck)} ({len(done)} of {len(points)} points written)" if stuck else ""
-        raise SimulationError(f"{exc}{where}") from None
+        raise type(exc)(f"{exc}{where}") from None

@@ -8,7 +8,7 @@ import subprocess
 import time
 from pathlib import Path
 
-from ..errors import SimulationError
+from ..errors import SessionNotFinished, SimulationError
 from ..kit import paths
 
 
@@ -69,7 +69,7 @@ def run_deck(deck: str, workdir: Path, label: str, timeout: float = 3600.0,
             if why:
                 proc.kill()
                 proc.wait()
-                raise SimulationError(f"{label}: {why}")
+                raise SessionNotFinished(f"{label}: {why}")
     log = (workdir / "ngspice.log").read_text(errors="replace")
     if proc.returncode != 0:
         tail = " | ".join(line for line in log.splitlines()[-4:] if line.strip())
