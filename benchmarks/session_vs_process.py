@@ -15,11 +15,12 @@ from pathlib import Path
 
 import numpy as np
 
-from dialload.kit import liberty_in, netlist, paths
+from dialload.kit import liberty_in
 from dialload.models import logic
+from dialload.sim.context import RunContext
 from dialload.sim.ngspice import run_deck
 from dialload.sim.results import read_blocks
-from dialload.sim.sweep import Thresholds, Window, _deck, make_stimulus, measure_point
+from dialload.sim.sweep import _deck, measure_point
 from dialload.sim.truth import truth_table
 
 
@@ -31,13 +32,11 @@ def main() -> int:
     ap.add_argument("--jobs", type=int, default=8)
     args = ap.parse_args()
 
-    sub = netlist.load_subckt(args.cell, args.flavour)
-    header = liberty_in.read_header(args.flavour, "TT")
-    model = paths.model_file("TT")
-    stim = make_stimulus("linear", header)
-    th = Thresholds.from_header(header)
     root = Path(tempfile.mkdtemp(prefix="dialload_bench_"))
-    table = truth_table(sub, str(model), header.voltage, header.temperature, stim, root / "truth")
+    ctx = RunContext.open(args.cell, args.flavour, "TT", root)
+    sub, header, th = ctx.sub, ctx.header, ctx.th
+    (root / "truth").mkdir()
+    table = truth_table(sub, str(ctx.model), header.voltage, header.temperature, ctx.stim, root / "truth")
     arcs = logic.arcs(sub.inputs, sub.outputs, table)
     i1, i2 = liberty_in.cell_grid(args.cell, args.flavour, "TT", sub.outputs[0])
     slews = np.array(i1)[[0, 3, 6]] * header.time_scale
@@ -45,7 +44,7 @@ def main() -> int:
     n = len(arcs) * len(slews) * len(loads)
 
     t0 = time.perf_counter()
-    run_deck(_deck(sub, model, header, stim, arcs, slews, loads, Window(), "linear"), root / "session", "bench")
+    run_deck(_deck(ctx, arcs, slews, loads, ctx.window), root / "session", "bench")
     session = time.perf_counter() - t0
     one = read_blocks(root / "session" / "results.txt")
 
@@ -55,7 +54,7 @@ def main() -> int:
         for s in slews:
             for c in loads:
                 d = root / f"pp_{len(per_point)}"
-                run_deck(_deck(sub, model, header, stim, [arc], [s], [c], Window(), "linear"), d, "bench")
+                run_deck(_deck(ctx, [arc], [s], [c], ctx.window), d, "bench")
                 per_point.append(read_blocks(d / "results.txt")[0])
     process = time.perf_counter() - t0
 

@@ -1,28 +1,42 @@
-"""Sample libraries and playback simulations shared by the verify tests. Each is made
-once per pytest run under the run's base temp folder (a file cache, so test modules that
-each ask get the same files). Not a test module."""
+"""The CI sample, defined once: libraries characterised afresh once per pytest run under the
+run's base temp folder (a file cache, so every test module that asks gets the same files).
+Not a test module."""
 from __future__ import annotations
 
 import subprocess
 import sys
 from pathlib import Path
 
-# The fixed CI sample for the verify checks (issue 3): three cells in R, one in SL.
-SAMPLE_R = ("XOR2xp5", "NAND2xp33", "INVx1")
-SAMPLE_SL = ("NAND3xp33",)
+# name -> (cells, flavour, netlist kind, corner). R holds XOR2xp5 plus INVx1 and NAND2xp33
+# (abc's default mapping needs them), SL holds NAND3xp33 alone (the NAND3-techmap route),
+# R_plain XOR2xp5 from the plain netlist; FF and SS are the corner sample (issue 6).
+CORNER_RUNS = {
+    "FF": (("XOR2xp5", "INVx1", "NAND2xp33"), "R", "extracted", "FF"),
+    "SS": (("NAND3xp33",), "L", "extracted", "SS"),
+}
+SAMPLE_RUNS = {
+    "R": (("XOR2xp5", "INVx1", "NAND2xp33"), "R", "extracted", "TT"),
+    "SL": (("NAND3xp33",), "SL", "extracted", "TT"),
+    "R_plain": (("XOR2xp5",), "R", "plain", "TT"),
+    **CORNER_RUNS,
+}
 JOBS = 3     # ngspice processes at once
 
 
-def sample_library(tmp_path_factory, flavour: str, cells: tuple[str, ...]) -> Path:
-    root = tmp_path_factory.getbasetemp() / f"sample_{flavour}_{'_'.join(cells)}"
-    lib = root / f"dialload_asap7_{flavour}_TT.lib"
+def characterize(out: Path, cells, flavour: str, kind: str = "extracted", corner: str = "TT") -> Path:
+    lib = out / f"dialload_asap7_{flavour}_{corner}.lib"
     if not lib.exists():
-        proc = subprocess.run([sys.executable, "-m", "dialload.cli", "characterize",
-                               "--cells", ",".join(cells), "--flavours", flavour, "--jobs", str(JOBS),
-                               "--out", str(root), "--build", str(root / "build")],
+        proc = subprocess.run([sys.executable, "-m", "dialload.cli", "characterize", "--cells", ",".join(cells),
+                               "--flavours", flavour, "--netlist", kind, "--corner", corner,
+                               "--jobs", str(JOBS), "--out", str(out), "--build", str(out / "build")],
                               capture_output=True, text=True)
         assert proc.returncode == 0, proc.stderr
     return lib
+
+
+def sample_library(tmp_path_factory, name: str) -> Path:
+    cells, flavour, kind, corner = SAMPLE_RUNS[name]
+    return characterize(tmp_path_factory.getbasetemp() / f"sample_{name}", cells, flavour, kind, corner)
 
 
 def build_dir(lib: Path) -> Path:

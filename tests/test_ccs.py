@@ -47,6 +47,19 @@ def test_vector_rebuilds_the_voltage(rising):
     assert t50_rb == pytest.approx(t50_sim, abs=0.5e-12)
 
 
+def test_floor_adds_almost_no_charge_and_a_dip_is_refused():
+    """Samples below FLOOR x peak are raised to it; the charge that adds is recorded and an
+    edge whose current turns round inside the window (not one edge) fails, by name."""
+    t, v = edge(True)
+    vec = output_current(t, v, 5e-15, VDD, True, 90e-12, 95e-12)
+    assert 0 <= vec.floored < 1e-4, vec.floored
+    x = np.clip(t - 100e-12, 0, None)
+    back = 0.3 * np.exp(-((x - 30e-12) / 4e-12) ** 2) * (x > 0)         # the output turns back mid-edge
+    u = np.clip(x / 40e-12, 0, 1) - back
+    with pytest.raises(CcsError, match="dips below"):
+        output_current(t, VDD * u, 5e-15, VDD, True, 90e-12, 95e-12)
+
+
 def test_edge_that_never_settles_is_refused():
     t, v = edge(True, tau=200e-12)
     with pytest.raises(CcsError):
@@ -75,6 +88,8 @@ def test_writer_without_ccs_writes_no_ccs():
 
 def test_writer_with_ccs_is_read_clean(tmp_path):
     text = liberty_text([_timing(True)], read_header("R", "TT"), "R", "TT")
+    comment = text.splitlines()[1]
+    assert "8 vectors" in comment and "raised to it" in comment and "scaled by" in comment, comment
     assert text.count("output_current_template (") == 1
     assert text.count("output_current_rise ()") == 1 and text.count("output_current_fall ()") == 1
     assert text.count("vector (") == 8                       # 2 slews x 2 loads x 2 edges

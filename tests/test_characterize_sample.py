@@ -1,14 +1,17 @@
-"""The CI sample, run afresh (see conftest.SAMPLE_RUNS). Bounds from the issue: median
-|relative error| per cell and table kind at most 10 % (extracted) or 25 % (plain)."""
+"""The CI sample, run afresh (see samples.SAMPLE_RUNS; TT, and FF and SS for issue 6), each
+against the shipped tables of its own corner. Bounds from the issue: median |relative
+error| per cell and table kind at most 10 % (extracted) or 25 % (plain); OpenSTA reads
+every library with no warning."""
 import numpy as np
 import pytest
 
 from dialload.kit.liberty_in import TABLE_KINDS
-from dialload.verify.compare import compare_library, stats
+from dialload.verify.compare import compare_library
 from dialload.verify.opensta import read_liberty
+from dialload.verify.stats import stats
 from dialload.verify.tolerances import SHIPPED_MEDIAN
 
-from conftest import SAMPLE_RUNS
+from samples import SAMPLE_RUNS
 
 
 @pytest.mark.parametrize("name", list(SAMPLE_RUNS))
@@ -19,9 +22,10 @@ def test_opensta_reads_with_no_warning(sample_libs, name):
 
 @pytest.mark.parametrize("name", list(SAMPLE_RUNS))
 def test_median_error_within_bound(sample_libs, name):
-    cells, _, kind = SAMPLE_RUNS[name]
+    cells, _, kind, corner = SAMPLE_RUNS[name]
     bound = SHIPPED_MEDIAN[kind]
     cmp = compare_library(sample_libs[name])
+    assert cmp.corner == corner and not cmp.problems, cmp.problems
     for cell in cells:
         for table in TABLE_KINDS:
             rel = cmp.all_rel(table, cell)

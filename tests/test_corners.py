@@ -1,40 +1,35 @@
 """Issue 6, the CI sample: FF and SS libraries characterised afresh from the same deck
-templates as TT, each checked against the shipped tables of its own corner. Bounds: median
-|error| per cell and table kind at most 10 % (extracted); OpenSTA reads with no warning;
-Yosys maps the test design."""
+templates as TT (samples.CORNER_RUNS; their medians and OpenSTA reading are checked with the
+rest of the sample in test_characterize_sample.py): the corner's own header, model, supply
+and temperature; Yosys maps the test design; the corner report and its pass/fail."""
+import re
 from pathlib import Path
 
 import pytest
 
+from dialload.designs import design_file
+from dialload.jobs.corners import run_corners
 from dialload.kit import paths
-from dialload.kit.liberty_in import TABLE_KINDS, read_header, read_library
-from dialload.verify.compare import compare_library, stats
-from dialload.verify.corners import read_run_record, write_corners_report
-from dialload.verify.opensta import read_liberty
+from dialload.kit.liberty_in import read_header, read_library
+from dialload.report.corners import read_run_record
+from dialload.verify.compare import compare_library
+from dialload.verify.stats import stats
 from dialload.verify.tolerances import SHIPPED_MEDIAN
 from dialload.verify.yosys import map_design
 
-from conftest import characterize
+from samples import CORNER_RUNS, sample_library
 
-DESIGN = Path(__file__).parent / "cases" / "ks_adder8.v"
-# FF: XOR2xp5 with INVx1 and NAND2xp33 (abc's default mapping needs them); SS: NAND3xp33
-# alone in L (the NAND3 techmap route).
-CORNER_RUNS = {
-    "FF": (["XOR2xp5", "INVx1", "NAND2xp33"], "R"),
-    "SS": (["NAND3xp33"], "L"),
-}
+DESIGN = design_file("ks_adder8")
 
 
 @pytest.fixture(scope="module")
 def corner_libs(tmp_path_factory) -> dict[str, Path]:
-    root = tmp_path_factory.mktemp("corners")
-    return {corner: characterize(root / corner, cells, flavour, "extracted", corner)
-            for corner, (cells, flavour) in CORNER_RUNS.items()}
+    return {corner: sample_library(tmp_path_factory, corner) for corner in CORNER_RUNS}
 
 
 @pytest.mark.parametrize("corner", list(CORNER_RUNS))
 def test_header_is_the_corners_own(corner_libs, corner):
-    _, flavour = CORNER_RUNS[corner]
+    _, flavour, _, _ = CORNER_RUNS[corner]
     ours = read_library(corner_libs[corner])
     shipped = read_header(flavour, corner)
     assert float(ours["nom_voltage"]) == pytest.approx(shipped.voltage)
@@ -46,7 +41,7 @@ def test_header_is_the_corners_own(corner_libs, corner):
 
 @pytest.mark.parametrize("corner", list(CORNER_RUNS))
 def test_deck_used_the_corners_model_supply_and_temperature(corner_libs, corner):
-    _, flavour = CORNER_RUNS[corner]
+    _, flavour, _, _ = CORNER_RUNS[corner]
     shipped = read_header(flavour, corner)
     decks = list((corner_libs[corner].parent / "build" / "sim").glob("*/deck.sp"))
     assert decks
@@ -55,26 +50,6 @@ def test_deck_used_the_corners_model_supply_and_temperature(corner_libs, corner)
         assert str(paths.model_file(corner)) in text, deck
         assert f".temp {shipped.temperature:g}" in text, deck
         assert f"{shipped.voltage:g}" in text, deck
-
-
-@pytest.mark.parametrize("corner", list(CORNER_RUNS))
-def test_opensta_reads_with_no_warning(corner_libs, corner):
-    run = read_liberty([corner_libs[corner]])
-    assert run.clean, run.problems
-
-
-@pytest.mark.parametrize("corner", list(CORNER_RUNS))
-def test_median_error_against_the_same_corner(corner_libs, corner):
-    cells, _ = CORNER_RUNS[corner]
-    cmp = compare_library(corner_libs[corner])
-    assert cmp.corner == corner
-    for cell in cells:
-        for kind in TABLE_KINDS:
-            rel = cmp.all_rel(kind, cell)
-            assert rel.size >= 49, f"{cell} {kind}: nothing compared"
-            med, p95, worst = stats(rel)
-            print(f"{corner} {cell} {kind}: median {med:.2%} p95 {p95:.2%} worst {worst:.2%}")
-            assert med <= SHIPPED_MEDIAN["extracted"], f"{corner} {cell} {kind}: median {med:.2%}"
 
 
 def test_another_corners_tables_fail_the_bound(corner_libs, tmp_path):
@@ -93,11 +68,38 @@ def test_yosys_maps_the_adder(corner_libs, corner, tmp_path):
 
 
 def test_corner_report_has_every_library_and_its_time(corner_libs, tmp_path):
-    md, cmps = write_corners_report(list(corner_libs.values()), tmp_path / "corners.md")
-    text = md.read_text()
+    result = run_corners(list(corner_libs.values()), tmp_path / "corners.md")
+    assert not result.failures(), result.failures()
+    text = result.md.read_text()
     for corner, lib in corner_libs.items():
         rec = read_run_record(lib)
         assert rec is not None and rec.total > 0
         assert lib.name in text and f"{rec.total:.0f} s" in text
     assert text.count("OpenSTA clean; Yosys") == len(corner_libs), text
     assert (tmp_path / "corners").is_dir() and list((tmp_path / "corners").glob("*.png"))
+
+
+def test_corner_report_fails_a_library_opensta_warns_on(corner_libs, tmp_path):
+    """The report's pass/fail counts the tools: a copy whose first arc names a pin the cell
+    lacks (OpenSTA warns) fails by name, though its medians still pass."""
+    text = corner_libs["SS"].read_text()
+    k = text.index('related_pin : "')
+    end = text.index('"', k + len('related_pin : "'))
+    bad = tmp_path / "SS" / corner_libs["SS"].name
+    bad.parent.mkdir()
+    bad.write_text(text[:k] + 'related_pin : "QQ' + text[end:])
+    result = run_corners([bad], tmp_path / "corners.md")
+    fails = result.failures()
+    print("\n".join(fails))
+    assert any(f.startswith(f"{bad.name}: OpenSTA: Warning") and "QQ" in f for f in fails), fails
+    assert "**FAIL**" in result.md.read_text()
+
+
+def test_report_corners_command(corner_libs, tmp_path):
+    import subprocess
+    import sys
+    proc = subprocess.run([sys.executable, "-m", "dialload.cli", "report", "corners", *map(str, corner_libs.values()),
+                           "--out", str(tmp_path / "corners.md")], capture_output=True, text=True)
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    medians = [float(x) / 100 for x in re.findall(r"worst median per cell and table kind ([\d.]+)%", proc.stdout)]
+    assert len(medians) == 2 and max(medians) <= SHIPPED_MEDIAN["extracted"], proc.stdout

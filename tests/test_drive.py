@@ -2,6 +2,7 @@
 hand-made numbers, then XOR2xp5 in R run afresh in ngspice (all its arcs) with the
 playback bound from the issue: worst |error| of a predicted stage delay <= 5 %."""
 import json
+import re
 import subprocess
 import sys
 
@@ -11,7 +12,9 @@ import pytest
 from dialload.errors import SimulationError
 from dialload.models.drive import (FF, PS, arc_model, bend, c_eq, drive_line, eq2_index, fit_line,
                                    predict_stage, spread, stage_model)
-from dialload.verify.playback import PLAYBACK_WORST
+from dialload.verify.tolerances import DRIVE_PLAYBACK_GOAL
+
+from figures import open_figure
 
 LOADS = np.array([0.0, 0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04]) * FF
 
@@ -67,13 +70,18 @@ def test_bad_numbers_raise_naming_the_stage():
 
 
 @pytest.fixture(scope="module")
-def xor2_r(tmp_path_factory):
+def xor2_run(tmp_path_factory):
     out = tmp_path_factory.mktemp("drive_xor2_r")
     proc = subprocess.run([sys.executable, "-m", "dialload.cli", "drive", "--cells", "XOR2xp5", "--flavours", "R",
                            "--stages", "5", "--jobs", "2", "--out", str(out), "--build", str(out / "build")],
                           capture_output=True, text=True)
     assert proc.returncode == 0, proc.stderr
-    return json.loads((out / "drive_R_TT.json").read_text())
+    return out
+
+
+@pytest.fixture(scope="module")
+def xor2_r(xor2_run):
+    return json.loads((xor2_run / "drive_R_TT.json").read_text())
 
 
 def test_xor2_every_arc_fitted(xor2_r):
@@ -84,23 +92,26 @@ def test_xor2_every_arc_fitted(xor2_r):
             assert len(e["stages"]) == 5
             for s in e["stages"]:
                 assert s["alpha_ps_per_fF"] > 0 and s["C_eq_fF"] > 0, (a["arc"], edge, s["stage"])
-            assert all(v >= 1.0 for v in e["spread"].values())
+            # Δ over stages 2..5, recomputed from the stage values the JSON reports
+            fitted = [s for s in e["stages"] if s["stage"] >= 2]
+            for key, name in (("alpha_ps_per_fF", "alpha"), ("t_d0_ps", "t_d0"), ("C_eq_fF", "C_eq")):
+                values = [s[key] for s in fitted]
+                assert e["spread"][name] == pytest.approx(max(values) / min(values), rel=2e-3), (a["arc"], edge, name)
 
 
 # Measured (reports/drive_TT.md): the paper's line alpha*(sum C_eq + C_extra) + t_d0 predicts
 # every stage as if its input edge were the fitting chain's; a stage whose driver carries
 # fan-out 2 to 4 or a wire sees a 1.6 to 3 times slower edge and is 10 to 35 % slower
-# (XOR2xp5_R worst 35 %; driver loaded as in the fit: worst 6 %). The 5 % bound stays; the
-# paper's model keeps missing it, kept visible (strict: a pass is reported). The slew-aware
-# extension below is held to the same bound.
-@pytest.mark.xfail(strict=True, reason="paper's drive model ignores the input slew: playback worst 35 % > 5 %")
+# (XOR2xp5_R worst 35 %; driver loaded as in the fit: worst 6 %). The 5 % goal stays: row F2
+# of FIGURES.md. The slew-aware extension below is held to the same goal.
+@open_figure("F2")
 def test_xor2_playback_within_bound(xor2_r):
     for a in xor2_r["arcs"]:
         print(f"{a['arc']}: playback worst {a['playback']['worst_rel']:.1%} median {a['playback']['median_rel']:.1%}")
     worst = xor2_r["playback_worst_rel"]
     bad = [(a["arc"], s["chain"], s["stage"], s["edge"], s["rel"]) for a in xor2_r["arcs"]
-           for s in a["playback"]["stages"] if abs(s["rel"]) > PLAYBACK_WORST]
-    assert worst <= PLAYBACK_WORST, f"worst {worst:.1%} > {PLAYBACK_WORST:.0%}; {len(bad)} stages over, e.g. {bad[:5]}"
+           for s in a["playback"]["stages"] if abs(s["rel"]) > DRIVE_PLAYBACK_GOAL]
+    assert worst <= DRIVE_PLAYBACK_GOAL, f"worst {worst:.1%} > {DRIVE_PLAYBACK_GOAL:.0%}; {len(bad)} stages over, e.g. {bad[:5]}"
 
 
 def test_xor2_slew_aware_playback_within_bound(xor2_r):
@@ -110,7 +121,35 @@ def test_xor2_slew_aware_playback_within_bound(xor2_r):
               f"median {a['playback_slew_aware']['median_rel']:.1%}")
     worst = xor2_r["playback_slew_aware_worst_rel"]
     bad = [(a["arc"], s["chain"], s["stage"], s["edge"], s["rel"]) for a in xor2_r["arcs"]
-           for s in a["playback_slew_aware"]["stages"] if abs(s["rel"]) > PLAYBACK_WORST]
+           for s in a["playback_slew_aware"]["stages"] if abs(s["rel"]) > DRIVE_PLAYBACK_GOAL]
     n = sum(len(a["playback_slew_aware"]["stages"]) for a in xor2_r["arcs"])
     assert n == sum(len(a["playback"]["stages"]) for a in xor2_r["arcs"]) == 4 * 2 * 2 * 7
-    assert worst <= PLAYBACK_WORST, f"worst {worst:.1%} > {PLAYBACK_WORST:.0%}; {len(bad)} stages over, e.g. {bad[:5]}"
+    assert worst <= DRIVE_PLAYBACK_GOAL, f"worst {worst:.1%} > {DRIVE_PLAYBACK_GOAL:.0%}; {len(bad)} stages over, e.g. {bad[:5]}"
+
+
+def test_xor2_slew_aware_predictions_off_the_measured_curves_are_counted(xor2_r):
+    """Predictions that leave the measured curves (held at their end there) are counted in the
+    JSON. Measured on XOR2xp5 R (8 of 56 stages): only stages whose driver carries fan-out 1
+    and no extra C, i.e. exactly the input-slew curve's first point, predicted a little
+    faster than it (0.1 to 9 %: the ramp-driven stage 1, or a stage after a lighter chain);
+    nothing else."""
+    outside = [(a, s) for a in xor2_r["arcs"] for s in a["playback_slew_aware"]["stages"] if s["outside_measured"]]
+    print(f"{len(outside)} stages predicted outside the measured curves")
+    assert xor2_r["playback_slew_aware_outside_measured"] == len(outside)
+    for a, s in outside:
+        first = a["edges"][s["edge"]]["slew_aware"]["input_slew_ps"][0]
+        assert s["outside_measured"] == ["input slew"], (a["arc"], s)
+        assert s["driver_fanout"] == 1 and s["driver_extra_fF"] == 0, (a["arc"], s)
+        assert s["predicted_input_slew_ps"] < first, (a["arc"], s, first)
+
+
+def test_drive_report_command(xor2_run, tmp_path):
+    """`dial-load drive-report` rewrites the report from the saved runs, no simulation."""
+    md = tmp_path / "drive.md"
+    proc = subprocess.run([sys.executable, "-m", "dialload.cli", "drive-report", str(xor2_run / "build" / "drive_results"),
+                           "--md", str(md), "--plots", "XOR2xp5:R:A->Y[B1]"], capture_output=True, text=True)
+    assert proc.returncode == 0, proc.stderr
+    text = md.read_text()
+    worst = float(re.search(r"Slew-aware extension: worst ([\d.]+)%", text).group(1)) / 100
+    assert worst <= DRIVE_PLAYBACK_GOAL, worst
+    assert (tmp_path / "drive" / "XOR2xp5_ASAP7_75t_R_A-Y_B1.png").is_file()

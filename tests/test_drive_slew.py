@@ -81,6 +81,21 @@ def test_slew_aware_model_replays_fresh_toy_chains():
     plain = max(abs((toy_stage(f * GATE + x, timings[0][(3, "rise")][1])[0]) / truth[(k, "rise")][0] - 1)
                 for k, (f, x) in enumerate(zip(fanouts, extra), start=1) if k >= 2)
     assert plain > 0.05
+    # every stage of this chain lies inside the measured curves
+    assert not [key for key, p in pred.items() if p[3]]
+
+
+def test_a_prediction_past_the_measured_curves_is_counted():
+    """A stage loaded past the fitted loads (or fed a slew past the measured ones) is held at
+    the curve's end value: the prediction says so instead of extrapolating in silence."""
+    timings, cross = fitting_timings()
+    models = {e: edge_model(timings, LOADS, N_FIT, cross, e, False, "toy") for e in ("rise", "fall")}
+    far = LOADS[-1] * 2
+    pred = predict_chain(models, (1, 1, 1), (0.0, far, 0.0), "rise", False)
+    assert pred[(2, "rise")][3] == ("own load",)
+    m = models["rise"]
+    assert m.outside(1, 0.0, m.in_slew[-1] * 1.5) == ("input slew",)
+    assert m.outside(1, 0.0, m.in_slew[0]) == ()
 
 
 def test_missing_point_names_the_stage():

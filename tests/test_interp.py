@@ -1,4 +1,4 @@
-"""verify/interp.py against hand-computed values and against OpenSTA's own lookup
+"""models/tables.py against hand-computed values and against OpenSTA's own lookup
 (report_dcalc on the hand-made table in tests/cases/nldm_table.lib)."""
 import re
 import tempfile
@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dialload.verify.interp import Table, axis_index, table_value
+from dialload.models.tables import Table, axis_index, table_value
 from dialload.verify.opensta import run_sta
 
 CASE = Path(__file__).parent / "cases" / "nldm_table.lib"

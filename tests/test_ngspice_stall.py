@@ -1,6 +1,7 @@
 """A session that stops writing points is killed as stalled (not waited out to the timeout),
 and the drive chains run a stalled session once more with STALL_OPTIONS, recorded."""
 import time
+from types import SimpleNamespace
 
 import pytest
 
@@ -39,8 +40,7 @@ def test_stalled_session_reruns_with_options(tmp_path, monkeypatch):
         (tmp_path / "results.txt").write_text("")
 
     monkeypatch.setattr(chain, "_session", fake_session)
-    run = chain.run_points(None, "", [], None, 0.0, [], None, False, None, tmp_path, "A->Y", "R", "TT", None,
-                           str)
+    run = chain.run_points(SimpleNamespace(workdir=tmp_path), "", [], 0.0, [], False, "A->Y", str)
     assert seen == ["", chain.STALL_OPTIONS]
     assert run.options == chain.STALL_OPTIONS
 
@@ -51,4 +51,4 @@ def test_other_failures_are_not_retried(tmp_path, monkeypatch):
 
     monkeypatch.setattr(chain, "_session", fake_session)
     with pytest.raises(SimulationError, match="exited 1"):
-        chain.run_points(None, "", [], None, 0.0, [], None, False, None, tmp_path, "A->Y", "R", "TT", None, str)
+        chain.run_points(SimpleNamespace(workdir=tmp_path), "", [], 0.0, [], False, "A->Y", str)

@@ -1,22 +1,23 @@
 """OpenSTA's worst paths of the 8-bit Kogge-Stone adder (mapped by Yosys onto the R sample
 library) against the same paths rebuilt at transistor level in ngspice
 (verify/paths.py). Bound from the issue: |path delay error| <= 10 % on every path."""
-from pathlib import Path
 
 import pytest
 
+from dialload.designs import design_file
+from dialload.models.tables import read_liberty
 from dialload.verify.paths import check_paths
 from dialload.verify.tolerances import PATH_WORST
 from dialload.verify.yosys import map_design
 
-from samples import SAMPLE_R, build_dir, sample_library
+from samples import build_dir, sample_library
 
-DESIGN = Path(__file__).parent / "cases" / "ks_adder8.v"
+DESIGN = design_file("ks_adder8")
 
 
 @pytest.fixture(scope="module")
 def checked(tmp_path_factory):
-    lib = sample_library(tmp_path_factory, "R", SAMPLE_R)
+    lib = sample_library(tmp_path_factory, "R")
     work = tmp_path_factory.mktemp("ks_map")
     mapped = map_design(lib, DESIGN, "ks_adder8", work)
     assert mapped.ok, mapped.log_tail
@@ -33,9 +34,8 @@ def test_enough_paths_through_several_cells(checked):
 
 def test_opensta_stage_delays_are_the_tables(checked):
     """The arc chosen for each stage's side inputs is the one OpenSTA timed: its table, looked
-    up at OpenSTA's slew and load (verify/interp.py), gives OpenSTA's stage delay."""
-    from dialload.verify.table_playback import read_library_under_test
-    lut = read_library_under_test(checked.library)
+    up at OpenSTA's slew and load (models/tables.py), gives OpenSTA's stage delay."""
+    lut = read_liberty(checked.library)
     for c in checked.checks:
         for s in c.path.stages:
             t = next(t for t in lut.timings if t.kit_name == s.ref and t.pin == s.out_pin

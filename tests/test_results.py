@@ -3,9 +3,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from dialload.errors import SimulationError
+from dialload.kit.liberty_in import Thresholds
 from dialload.models.logic import Arc
-from dialload.sim.results import crossings, read_blocks
-from dialload.sim.sweep import PointError, Thresholds, measure_point
+from dialload.sim.measure import PointError
+from dialload.sim.results import charge, crossings, read_blocks
+from dialload.sim.sweep import measure_point
 
 CASES = Path(__file__).parent / "cases"
 TH = Thresholds(0.7, .5, .5, .5, .5, .1, .9, .1, .9, 1.0)
@@ -18,6 +21,15 @@ def test_crossings_interpolate():
     assert crossings(t, v, 0.25, False) == pytest.approx([1.75])
 
 
+def test_charge_counts_the_cut_end_intervals():
+    """A window boundary inside a current pulse keeps the cut part (was dropped: a falling
+    edge starting at the window's first sample lost a quarter of its charge)."""
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    i = np.array([0.0, -2.0, -2.0, 0.0])
+    assert charge(t, i, 0.0, 3.0) == pytest.approx(4.0, rel=1e-12)
+    assert charge(t, i, 0.5, 3.0) == pytest.approx(4.0 - 0.25, rel=1e-12)   # 0..0.5 holds 0.25
+
+
 def test_measure_two_edges_of_an_inverting_arc():
     blocks = read_blocks(CASES / "two_edges.txt")
     assert len(blocks) == 2 and not blocks[1].columns      # second marker: a failed transient
@@ -26,8 +38,9 @@ def test_measure_two_edges_of_an_inverting_arc():
     assert m["cell_fall"] == pytest.approx(10e-12)          # in 50% at 20 ps, out 50% at 30 ps
     assert m["cell_rise"] == pytest.approx(10e-12)          # in 50% at 510 ps, out 50% at 520 ps
     assert m["fall_transition"] == pytest.approx(16e-12)    # 90% -> 10% of a 20 ps linear edge
-    # charge: 1e-5 A for 20 ps is 2e-16 C, over 0.7 V (trapezoid over the ramp edges)
-    assert m["cap_rise"] == pytest.approx(2e-16 / 0.7, rel=0.3)
+    # each input edge draws 1e-5 A for 10 ps plus two 10 ps ramps of it: 2e-16 C, over 0.7 V
+    assert m["cap_rise"] == pytest.approx(2e-16 / 0.7, rel=1e-9)
+    assert m["cap_fall"] == pytest.approx(2e-16 / 0.7, rel=1e-9)
     with pytest.raises(PointError):
         measure_point(blocks[1], arc, TH)
 
@@ -45,3 +58,19 @@ def test_a_transient_that_stopped_early_is_a_failed_point(tmp_path):
     cut.write_text(text)
     with pytest.raises(PointError, match="stopped"):
         measure_point(read_blocks(cut)[0], Arc("Y", "A", (), "negative_unate"), TH)
+
+
+def test_a_truncated_results_file_is_an_error_not_fewer_rows(tmp_path):
+    """A row cut short (a killed session) names the file and line; it used to be dropped."""
+    lines = (CASES / "two_edges.txt").read_text().splitlines()
+    lines[6] = lines[6][:20]                 # 4.0e-11 row cut in the middle
+    cut = tmp_path / "results.txt"
+    cut.write_text("\n".join(lines) + "\n")
+    with pytest.raises(SimulationError, match=r"results.txt:7: unreadable results row"):
+        read_blocks(cut)
+    lines = (CASES / "two_edges.txt").read_text().splitlines()
+    lines[0] = "#point 0 0 0 5e-10 1e-1"
+    lines[0] += "x"
+    cut.write_text("\n".join(lines) + "\n")
+    with pytest.raises(SimulationError, match="unreadable point marker"):
+        read_blocks(cut)

@@ -10,10 +10,11 @@ import numpy as np
 import pytest
 
 from dialload.kit.layer_rc import LayerRCError, parse_set_rc, read_set_rc
-from dialload.models.ceff import Thresholds, ceff_for_ramp, effective_capacitance
+from dialload.kit.liberty_in import Thresholds
+from dialload.models.ceff import ceff_for_ramp, effective_capacitance
 from dialload.models.ladder import NetError, NetSpec, RCNetwork, build_ladder
 from dialload.models.pi import PiModel, admittance_moments, d2m, elmore, pi_model, reduce_to_pi, transfer_moments
-from dialload.models.tables import Table2D, TimingArc, evaluate
+from dialload.models.tables import Table, TimingArc, evaluate
 from dialload.writers.spef import SpefDesign, SpefError, parse_spef, read_spef, spef_net, spef_text
 
 CASES = Path(__file__).parent / "cases"
@@ -138,15 +139,15 @@ def test_pi_of_distributed_line_converges():
 # ---- Ceff -------------------------------------------------------------------------------
 
 def _flat_arc(slew=20e-12, delay=10e-12):
-    plane = Table2D(np.array([1e-12, 1e-9]), np.array([1e-16, 1e-12]), np.array([[delay, delay], [delay, delay]]))
-    slews = Table2D(plane.index_1, plane.index_2, np.full((2, 2), slew))
+    plane = Table(np.array([1e-12, 1e-9]), np.array([1e-16, 1e-12]), np.array([[delay, delay], [delay, delay]]))
+    slews = Table(plane.index_1, plane.index_2, np.full((2, 2), slew))
     return TimingArc("A", "Y", None, "positive_unate",
                      {"cell_rise": plane, "cell_fall": plane, "rise_transition": slews, "fall_transition": slews})
 
 
 def test_ceff_limits_and_closed_form():
     arc = _flat_arc()
-    th = Thresholds()
+    th = Thresholds(1.0, .5, .5, .5, .5, .1, .9, .1, .9, 1.0)
     tr = 20e-12 / 0.8
     lumped = PiModel(4 * FF, 0.0, 0.0)
     assert effective_capacitance(lumped, arc, True, 10e-12, th).ceff == pytest.approx(4 * FF)
@@ -165,7 +166,7 @@ def test_ceff_limits_and_closed_form():
 def test_table_lookup_is_bilinear_with_extrapolation():
     i1, i2 = np.array([1.0, 2.0, 4.0]), np.array([10.0, 20.0])
     values = 3 + 2 * i1[:, None] + 0.5 * i2[None, :]
-    t = Table2D(i1, i2, values)
+    t = Table(i1, i2, values)
     for s, c in [(1.5, 12.0), (3.0, 20.0), (8.0, 40.0), (0.5, 5.0)]:
         assert t(s, c) == pytest.approx(3 + 2 * s + 0.5 * c)
 
@@ -235,7 +236,7 @@ def test_wire_cli_bad_input(tmp_path, args, needle):
 # ---- the wire check's own library grid ------------------------------------------------------
 
 def test_extend_axis_continues_the_shipped_ratio():
-    from dialload.verify.wire_lib import extend_axis
+    from dialload.jobs.wire_lib import extend_axis
     shipped = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
     assert extend_axis(shipped, 100.0) == shipped                        # covered: unchanged
     assert extend_axis(shipped, 1000.0) == shipped + [640.0, 1280.0]     # 1280 >= 1.25 x 1000
@@ -249,7 +250,7 @@ def test_extend_axis_continues_the_shipped_ratio():
 def test_extend_axis_down_continues_the_first_ratio():
     """CCS waveforms are not extrapolated by OpenSTA, so a driver's load axis goes below its
     first index when a net is lighter (margin 1.25: first point <= need / 1.25)."""
-    from dialload.verify.wire_lib import extend_axis_down
+    from dialload.jobs.wire_lib import extend_axis_down
     loads = [2.88, 5.76, 11.52, 23.04]
     assert extend_axis_down(loads, 4.0) == loads                         # 2.88 <= 4 / 1.25
     assert extend_axis_down(loads, 2.0) == [1.44] + loads                # 1.44 <= 1.6
@@ -263,7 +264,7 @@ def test_needs_cover_the_driver_load_and_the_receiver_slew():
     pin capacitance; the receiver the PERI estimate hypot(20 ps, ln 9 x Elmore)."""
     from dialload.models.tables import LibCell
     from dialload.models.wirenet import build_wire_net
-    from dialload.verify.wire_lib import estimate_needs
+    from dialload.jobs.wire_lib import estimate_needs
     arc = _flat_arc()
     drv = LibCell("BUF_T", ["A"], ["Y"], {"Y": "A"}, {"A": (1 * FF, 1 * FF)}, [arc])
     inv_arc = TimingArc("A", "Y", None, "negative_unate", arc.tables)
@@ -290,3 +291,11 @@ def test_wire_cli_bad_input_stops_before_characterising(tmp_path, args, needle):
     assert proc.returncode != 0
     assert len(lines) == 1 and needle in lines[0] and lines[0].startswith("dial-load: error:"), proc.stderr
     assert not (tmp_path / "build").exists()
+
+
+def test_unannotated_drivers_are_read_from_opensta():
+    from dialload.verify.opensta import StaRun
+    text = ("Found 3 unannotated drivers.\n a\n u2/Y\n u3/Y\nFound 1 partially unannotated drivers.\n"
+            " u9/Y\ndialload: delay calculator prima\n")
+    assert StaRun(text, []).unannotated() == {"a", "u2/Y", "u3/Y", "u9/Y"}
+    assert StaRun("Found 0 unannotated drivers.\nFound 0 partially unannotated drivers.\n", []).unannotated() == set()

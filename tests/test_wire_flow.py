@@ -10,12 +10,17 @@ net of the sample including the near taps; the other calculators are printed. Th
 receiver of a 400 um four-receiver line is where dmp_ceff_elmore (single-pole Elmore) misses
 (reports/wire_TT.md): that miss is asserted too, so the sample keeps the hard case."""
 
+import re
+
 import pytest
 
-from dialload.verify.wire import (NLDM_TRUSTED, PATH_BOUND, TRUSTED, WireConfig, ccs_fallbacks, compare,
-                                  failures, in_table_range, run_wire, stats)
-from dialload.verify.wire_lib import characterize_wire_library
-from dialload.verify.wire_sta import run_wire_sta
+from dialload.jobs.wire import run_wire
+from dialload.jobs.wire_lib import characterize_wire_library
+from dialload.models.wirenet import WireConfig
+from dialload.verify.stats import stats
+from dialload.verify.tolerances import PI_LADDER_GOAL, WIRE_PATH_BOUND
+from dialload.verify.wire import NLDM_TRUSTED, TRUSTED, ccs_fallbacks, compare, failures, in_table_range
+from dialload.verify.wire_sta import StaCheckError, run_wire_sta
 from dialload.writers.spef import read_spef, write_spef
 
 FAULT_NET = "M4_L20_BUFx4f_f1_line"
@@ -54,7 +59,7 @@ def test_opensta_spef_path_within_bound(wire_run):
     """prima on our CCS tables, every net and receiver of the sample, near taps included."""
     result, _, _ = wire_run
     assert result.trusted == TRUSTED == "prima"
-    over = failures(result.rows[TRUSTED], PATH_BOUND)
+    over = failures(result.rows[TRUSTED], WIRE_PATH_BOUND)
     assert not over, "\n".join(over)
     near = [r for r in result.rows[TRUSTED] if (r.net, r.receiver) in NEAR_TAP]
     assert len(near) == 2 * len(NEAR_TAP)
@@ -73,7 +78,7 @@ def test_elmore_still_misses_the_near_tap(wire_run):
     bound at the near tap of the 400 um four-receiver lines."""
     result, _, _ = wire_run
     rows = [r for r in result.rows[NLDM_TRUSTED] if (r.net, r.receiver) in NEAR_TAP]
-    over = failures(rows, PATH_BOUND)
+    over = failures(rows, WIRE_PATH_BOUND)
     print("\n".join(over))
     assert {line.split(":")[0] for line in over} == {f"net {n}" for n, _ in NEAR_TAP}
 
@@ -88,14 +93,17 @@ def test_opensta_reduces_our_spef_as_we_do(wire_run):
     assert pi_d < 1e-4 and el_d < 1e-4, (pi_d, el_d)
 
 
-def test_reduced_loads_track_the_ladder(wire_run):
-    """pi at transistor level gives the ladder's driver delay closely up to 100 um."""
+def _pi_errors(result, longest_um: float) -> list[tuple[float, str]]:
+    return [(abs(e.drv_delay["pi"] / e.drv_delay["ladder"] - 1), w.name) for w in result.nets
+            if w.spec.length_um <= longest_um for e in result.playbacks[w.name].edges.values()]
+
+
+def test_pi_tracks_the_ladder_up_to_100_um(wire_run):
+    """pi at transistor level gives the ladder's driver delay within the goal up to 100 um."""
     result, _, _ = wire_run
-    for w in result.nets:
-        if w.spec.length_um > 100:
-            continue
-        for e in result.playbacks[w.name].edges.values():
-            assert e.drv_delay["pi"] == pytest.approx(e.drv_delay["ladder"], rel=0.05), w.name
+    worst = max(_pi_errors(result, 100))
+    print(f"pi vs ladder driver delay up to 100 um: worst {worst[0]:.1%} ({worst[1]})")
+    assert worst[0] <= PI_LADDER_GOAL, worst
 
 
 def test_spef_cap_x1000_fails_on_that_net_only(wire_run):
@@ -104,6 +112,53 @@ def test_spef_cap_x1000_fails_on_that_net_only(wire_run):
     bad = write_spef(root / "faulty.spef", design.scaled(FAULT_NET, cap=1000))
     _, found = run_wire_sta(result.nets, made.path, result.files["verilog"], result.files["sdc"], "wire_grid",
                             root / "build" / "fault", TRUSTED, spef=bad)
-    over = failures(compare(result.nets, result.playbacks, found), PATH_BOUND)
+    over = failures(compare(result.nets, result.playbacks, found), WIRE_PATH_BOUND)
     assert over and all(line.startswith(f"net {FAULT_NET}:") for line in over), over
     print("\n".join(over))
+
+
+def test_spef_with_a_renamed_net_fails_on_that_net(wire_run):
+    """OpenSTA's annotation report is read: a wire net whose D_NET the design does not know
+    is left bare, and the check names it."""
+    result, made, root = wire_run
+    design = read_spef(result.files["spef"])
+    bad = write_spef(root / "renamed.spef", design.renamed(FAULT_NET, FAULT_NET + "_x"))
+    with pytest.raises(StaCheckError, match=f"net {FAULT_NET} is not annotated from the SPEF"):
+        run_wire_sta(result.nets, made.path, result.files["verilog"], result.files["sdc"], "wire_grid",
+                     root / "build" / "renamed", TRUSTED, spef=bad)
+
+
+def test_sdf_interconnect_x1000_fails_on_that_net_only(wire_run):
+    result, made, root = wire_run
+    w = next(x for x in result.nets if x.name == FAULT_NET)
+    drv = f"{w.driver.inst}/{w.driver.out}"
+    lines = result.files["sdf"].read_text().splitlines()
+    hit = [k for k, line in enumerate(lines) if line.strip().startswith(f"(INTERCONNECT {drv} ")]
+    assert len(hit) == len(w.receivers)
+    for k in hit:
+        head, values = lines[k].split(f"{drv} ", 1)
+        rcv, rest = values.split(" ", 1)
+        lines[k] = f"{head}{drv} {rcv} " + re.sub(r"[\d.]+", lambda m: f"{float(m.group()) * 1000:.4f}", rest)
+    bad = root / "interconnect_x1000.sdf"
+    bad.write_text("\n".join(lines) + "\n")
+    _, found = run_wire_sta(result.nets, made.path, result.files["verilog"], result.files["sdc"], "wire_grid",
+                            root / "build" / "sdf_fault", NLDM_TRUSTED, sdf=bad)
+    good = {r.net for r in result.rows["sdf"] if abs(r.rel) > WIRE_PATH_BOUND}
+    over = failures(compare(result.nets, result.playbacks, found), WIRE_PATH_BOUND)
+    new = {line.split(":")[0][len("net "):] for line in over} - good
+    assert new == {FAULT_NET}, over
+
+
+def test_wire_command_with_a_given_library(wire_run, tmp_path):
+    """`dial-load wire --lib`: one net played back and timed, the report states prima's error."""
+    import subprocess
+    import sys
+    _, made, _ = wire_run
+    proc = subprocess.run([sys.executable, "-m", "dialload.cli", "wire", "--lib", str(made.path), "--layers", "M4",
+                           "--lengths", "20", "--drivers", "BUFx4f", "--fanouts", "1", "--jobs", "1",
+                           "--out", str(tmp_path / "out"), "--build", str(tmp_path / "build")],
+                          capture_output=True, text=True)
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    text = (tmp_path / "out" / "wire.md").read_text()
+    worst = float(re.search(r"\| SPEF, prima \| 2 \| [\d.]+% \| [\d.]+% \| ([\d.]+)% \|", text).group(1)) / 100
+    assert worst <= WIRE_PATH_BOUND, worst

@@ -1,10 +1,11 @@
-"""Yosys maps the Kogge-Stone adder (tests/cases/ks_adder8.v) with our libraries, using
+"""Yosys maps the Kogge-Stone adder (the package's designs/ks_adder8.v) with our libraries, using
 only their cells, and the mapped netlist is SAT-equivalent to the RTL."""
 from pathlib import Path
 
+from dialload.designs import design_file
 from dialload.verify.yosys import map_design
 
-DESIGN = Path(__file__).parent / "cases" / "ks_adder8.v"
+DESIGN = design_file("ks_adder8")
 
 
 def test_maps_with_abc_liberty(sample_libs, tmp_path):

@@ -15,12 +15,14 @@ import numpy as np
 
 from dialload.kit.layer_rc import read_set_rc
 from dialload.models.ladder import NetSpec
-from dialload.verify.wire import (CALCULATORS, NLDM_TRUSTED, PATH_BOUND, TRUSTED, WireConfig, ccs_fallbacks,
-                                  convergence, failures, in_table_range, reduction_agreement, run_sta_all,
-                                  run_wire, stats)
-from dialload.verify.wire_sta import CCS_CALCULATORS
-from dialload.verify.wire_lib import characterize_wire_library
-from dialload.verify.wire_report import reduced_errors, stage_table, write_wire_report
+from dialload.jobs.wire import convergence, run_sta_all, run_wire
+from dialload.jobs.wire_lib import characterize_wire_library
+from dialload.models.wirenet import WireConfig
+from dialload.report.wire import reduced_errors, stage_table, write_wire_report
+from dialload.verify.stats import stats
+from dialload.verify.tolerances import WIRE_PATH_BOUND as PATH_BOUND
+from dialload.verify.wire import NLDM_TRUSTED, TRUSTED, ccs_fallbacks, failures, in_table_range, reduction_agreement
+from dialload.verify.wire_sta import CALCULATORS, CCS_CALCULATORS
 from dialload.verify.wire_units import check_units
 
 ROOT = Path(__file__).resolve().parents[2]

@@ -14,64 +14,34 @@ def _split(text: str) -> list[str]:
     return [x.strip() for x in text.split(",") if x.strip()]
 
 
-def _check_kit(cells: list[str], flavours: list[str], corner: str, netlist_kind: str = "extracted") -> None:
-    """Names first, then every kit file, before any simulation starts."""
-    for c in cells:
-        paths.check_cell(c)
-    for f in flavours:
-        paths.check_flavour(f)
-    paths.check_corner(corner)
-    paths.model_file(corner)
-    paths.osdi_file()
-    for f in flavours:
-        paths.netlist_file(f, netlist_kind)
-        for c in cells:
-            paths.shipped_liberty(c, f, corner)
+def _read_text(path: str | None, what: str) -> str:
+    if not path:
+        return ""
+    p = Path(path)
+    if not p.is_file():
+        raise DialLoadError(f"no such {what} file: {p}")
+    return p.read_text()
 
 
 def cmd_characterize(args) -> int:
-    from .kit.liberty_in import read_header
-    from .sim.pool import characterize_many
-    from .sim.sweep import STIMULI
-    from .writers.liberty import library_name, write_liberty, write_run_record
-
+    from .jobs.characterize import characterize
     cells = list(paths.ALL_CELLS) if args.all else _split(args.cells or "")
     flavours = list(paths.FLAVOURS) if args.all and not args.flavours else _split(args.flavours or "R")
-    if not cells:
-        raise DialLoadError("no cells given (use --cells A,B or --all)")
-    if args.stimulus not in STIMULI:
-        raise DialLoadError(f"unknown stimulus '{args.stimulus}' (known: {', '.join(STIMULI)})")
-    _check_kit(cells, flavours, args.corner, args.netlist)
-    headers = {f: read_header(f, args.corner) for f in flavours}
-
-    start = time.time()
-    jobs = [(c, f) for f in flavours for c in cells]
-    results = characterize_many(jobs, args.corner, args.netlist, args.stimulus,
-                                Path(args.build) / "sim", args.jobs, ccs=args.ccs)
-    out = Path(args.out)
-    for f in flavours:
-        mine = [t for t in results if t.flavour == f]
-        notes = ["CCS output currents (output_current_rise/fall) from the same runs"] if args.ccs else []
-        path = write_liberty(out / f"{library_name(f, args.corner)}.lib", mine, headers[f], f, args.corner, notes)
-        write_run_record(path, mine, args.jobs)
-        print(f"wrote {path} ({len(mine)} cells)")
-    print(f"{len(jobs)} cell runs, {sum(t.points for t in results)} points, "
-          f"{time.time() - start:.1f} s with {args.jobs} jobs")
+    characterize(cells, flavours, args.corner, Path(args.out), Path(args.build), args.netlist, args.stimulus,
+                 args.jobs, args.ccs)
     return 0
 
 
 def cmd_compare(args) -> int:
+    from .report.compare import print_table, stimulus_table, write_report
     from .verify.compare import compare_library
-    from .verify.report import print_table, write_report
-
-    from .verify.report import stimulus_table
 
     cmps = [compare_library(Path(p)) for p in args.libs]
     for cmp in cmps:
         print(print_table(cmp))
     extra = []
     if args.note:
-        extra += [Path(args.note).read_text(), ""]
+        extra += [_read_text(args.note, "--note"), ""]
     if args.alt:
         alt = compare_library(Path(args.alt))
         same = next((c for c in cmps if c.flavour == alt.flavour), cmps[0])
@@ -81,16 +51,22 @@ def cmd_compare(args) -> int:
     report = Path(args.report) if args.report else Path(args.libs[0]).parent / "report"
     md = write_report(cmps, report, args.title, extra, args.name)
     print(f"wrote {md}")
-    return 0
+    problems = [f"{c.library.name}: {p}" for c in cmps for p in c.problems]
+    for p in problems:
+        print(f"problem: {p}")
+    return 1 if problems else 0
 
 
 def cmd_verify(args) -> int:
-    from .verify.summary import run_verify, write_summary
+    from .jobs.verify import run_verify, write_summary
     folder = Path(args.dir).resolve()   # the tools run in folders of their own
     if not folder.is_dir() or not list(folder.glob("dialload_asap7_*.lib")):
         raise DialLoadError(f"{folder}: no dial-load library (dialload_asap7_*.lib) to verify")
+    design = Path(args.design) if args.design else None
+    if design is not None and not design.is_file():
+        raise DialLoadError(f"no such design file: {design}")
     start = time.time()
-    checks = run_verify(folder, Path(args.design), args.top)
+    checks = run_verify(folder, design, args.top, Path(args.build) if args.build else None)
     md = write_summary(folder, checks)
     failed = [c for c in checks if not c.passed]
     print(f"{len(checks) - len(failed)}/{len(checks)} checks pass in {time.time() - start:.0f} s; wrote {md}")
@@ -98,22 +74,23 @@ def cmd_verify(args) -> int:
 
 
 def cmd_report(args) -> int:
-    from .verify.corners import worst_kind_median, write_corners_report
-    from .verify.tolerances import SHIPPED_MEDIAN
-    libs = [Path(p) for p in args.libs]
-    for lib in libs:
-        if not lib.is_file():
-            raise DialLoadError(f"no such library: {lib}")
-    md, cmps = write_corners_report(libs, Path(args.out))
-    over = [c for c in cmps if worst_kind_median(c) > SHIPPED_MEDIAN["extracted"]]
-    for c in cmps:
-        print(f"{c.library.name}: worst median per cell and table kind {worst_kind_median(c):.2%}")
-    print(f"wrote {md}")
-    return 1 if over else 0
+    from .jobs.corners import run_corners
+    from .report.corners import worst_kind_median
+    result = run_corners([Path(p) for p in args.libs], Path(args.out))
+    for c in result.cmps:
+        print(f"{c.library.name}: worst median per cell and table kind {worst_kind_median(c):.2%}; "
+              f"{result.tools[c.library.name].line()}")
+    for line in result.failures():
+        print(f"FAIL {line}")
+    print(f"wrote {result.md}")
+    return 1 if result.failures() else 0
 
 
 def cmd_read(args) -> int:
     from .verify.opensta import read_liberty
+    for p in args.libs:
+        if not Path(p).is_file():
+            raise DialLoadError(f"no such library: {p}")
     run = read_liberty([Path(p) for p in args.libs])
     for p in run.problems:
         print(p)
@@ -122,30 +99,15 @@ def cmd_read(args) -> int:
 
 
 def cmd_drive(args) -> int:
-    from .sim.drive import simulate_many
-    from .verify.drive_report import write_outputs
-
-    cells, flavours = _split(args.cells), _split(args.flavours)
-    if not cells or not flavours:
-        raise DialLoadError("give --cells A,B and --flavours R,L,SL")
-    if args.stages < 5:
-        raise DialLoadError(f"--stages must be at least 5 (got {args.stages})")
-    _check_kit(cells, flavours, args.corner)
-    start = time.time()
-    runs = simulate_many(cells, flavours, args.corner, args.stages, Path(args.build) / "drive", args.jobs,
-                         resume=args.resume)
-    for path in write_outputs(runs, Path(args.out), args.corner, args.stages):
+    from .jobs.drive import drive
+    for path in drive(_split(args.cells), _split(args.flavours), args.corner, args.stages, Path(args.out),
+                      Path(args.build), args.jobs, args.resume):
         print(f"wrote {path}")
-    print(f"{len(runs)} arcs, {sum(r.points for r in runs)} transients, "
-          f"{time.time() - start:.1f} s with {args.jobs} jobs")
     return 0
 
 
 def cmd_drive_report(args) -> int:
-    from .sim.drive import load_runs
-    from .verify.drive_report import write_outputs, write_summary
-
-    runs = load_runs(Path(args.results), args.corner)
+    from .jobs.drive import drive_report
     plots = []
     for item in _split(args.plots):
         try:
@@ -153,18 +115,16 @@ def cmd_drive_report(args) -> int:
         except ValueError:
             raise DialLoadError(f"bad --plots item '{item}' (want CELL:FLAVOUR:ARC)") from None
         plots.append((cell, flavour, arc))
-    header = Path(args.header).read_text().splitlines() if args.header else ["# dial-load drive model", ""]
-    n_fit = max(k for r in runs for k, _ in r.stages)
-    if args.out:      # the same files `drive --out` writes, for runs made in several parts
-        for path in write_outputs(runs, Path(args.out), args.corner, n_fit):
-            print(f"wrote {path}")
-    print(f"wrote {write_summary(runs, Path(args.md), args.corner, n_fit, header, plots)} from {len(runs)} arcs")
+    header = _read_text(args.header, "--header").splitlines() if args.header else ["# dial-load drive model", ""]
+    for path in drive_report(Path(args.results), Path(args.md), args.corner, plots, header,
+                             Path(args.out) if args.out else None):
+        print(f"wrote {path}")
     return 0
 
 
 def cmd_wire(args) -> int:
-    from .verify.wire import WireConfig, ccs_fallbacks, check_inputs, failures, in_table_range, run_wire
-    from .verify.wire_report import write_paths_csv, write_wire_report
+    from .jobs.wire import wire
+    from .models.wirenet import WireConfig
 
     try:
         lengths = [float(x) * 1e-6 for x in _split(args.lengths)]
@@ -179,41 +139,24 @@ def cmd_wire(args) -> int:
     cfg = WireConfig(_split(args.layers), lengths, drivers, fanouts, paths.check_flavour(args.flavour),
                      paths.check_corner(args.corner), tuple(_split(args.shapes)), args.slew * 1e-12,
                      args.load * 1e-15, vias=not args.no_vias)
-    out = Path(args.out)
-    set_rc, spef = (Path(args.setrc) if args.setrc else None), (Path(args.spef) if args.spef else None)
-    check_inputs(cfg, set_rc, spef)
-    notes = []
-    if args.lib:
-        lib = Path(args.lib)
-    else:
-        from .verify.wire_lib import characterize_wire_library
-        made = characterize_wire_library(cfg, out, Path(args.build), args.jobs, set_rc, ccs=not args.no_ccs)
-        lib, notes = made.path, [f"Library characterised for this run: {n}." for n in made.notes()] + [""]
-        print(f"wrote {lib}")
-    result = run_wire(cfg, lib, out, Path(args.build), args.jobs, set_rc, spef)
-    trusted = result.trusted
-    if trusted != "prima":
-        notes += [f"{lib.name} has no CCS tables: prima would fall back to NLDM, so the bound is judged with "
-                  f"{trusted}.", ""]
-    if spef:
-        notes += [f"OpenSTA timed the given SPEF {spef}, not the one written here.", ""]
-    md = write_wire_report(result, out / "wire.md", f"dial-load wire check ({lib.name})", notes)
-    csv = write_paths_csv(result, out / "wire_paths.csv")
-    print(f"wrote {', '.join(str(p) for p in result.files.values())}, {md}, {csv}")
-    outside = [r for r in result.rows[trusted] if not in_table_range(result, r)]
-    if outside:
-        print(f"note: {len(outside)} of {len(result.rows[trusted])} paths fall past the library's last index "
-              "(OpenSTA extrapolates them)")
-    fallen = ccs_fallbacks(result, trusted) if trusted == "prima" else []
-    if fallen:
-        print(f"note: on {len(fallen)} nets prima timed the driver as dmp_ceff_elmore does (NLDM fallback): "
-              + ", ".join(fallen))
-    if trusted != "prima":
-        print(f"note: {lib.name} has no CCS tables; judged with {trusted}")
-    over = failures(result.rows[trusted])
-    for line in over:
-        print(f"{trusted}: {line}")
+    over = wire(cfg, Path(args.out), Path(args.build), args.jobs,
+                Path(args.lib) if args.lib else None, Path(args.setrc) if args.setrc else None,
+                Path(args.spef) if args.spef else None, ccs=not args.no_ccs)
     return 1 if over else 0
+
+
+def cmd_figures(args) -> int:
+    from .figures import read_figures
+    rows = read_figures(Path(args.file) if args.file else None)
+    print(f"figures not yet met: {len(rows)}")
+    for r in rows:
+        print(r.line())
+    if args.release_check and rows:
+        print(f"release check: FAIL, {len(rows)} figure(s) not yet met; no release is cut until the list is empty")
+        return 1
+    if args.release_check:
+        print("release check: pass, no figure open")
+    return 0
 
 
 def build_parser() -> argparse.ArgumentParser:
@@ -248,9 +191,10 @@ def build_parser() -> argparse.ArgumentParser:
 
     v = sub.add_parser("verify", help="every check on the libraries in DIR; DIR/verify/summary.md")
     v.add_argument("dir")
-    v.add_argument("--design", default=str(Path(__file__).resolve().parents[2] / "tests" / "cases" / "ks_adder8.v"),
-                   help="Verilog design for the Yosys check (default: the 8-bit Kogge-Stone adder)")
+    v.add_argument("--design", help="Verilog design for the Yosys check (default: the package's 8-bit "
+                   "Kogge-Stone adder, designs/ks_adder8.v)")
     v.add_argument("--top", default="ks_adder8")
+    v.add_argument("--build", help="scratch folder for the fresh ngspice runs (default DIR/verify/build)")
     v.set_defaults(func=cmd_verify)
 
     rp = sub.add_parser("report", help="corner summary: libraries of several corners vs their shipped tables")
@@ -306,6 +250,14 @@ def build_parser() -> argparse.ArgumentParser:
     w.add_argument("--build", default="build", help="scratch folder for decks and waveforms")
     w.add_argument("--out", required=True)
     w.set_defaults(func=cmd_wire)
+
+    f = sub.add_parser("figures", help="the list of figures not yet met (FIGURES.md)")
+    f.add_argument("--file", help="the list (default: FIGURES.md at the top of the checkout)")
+    f.add_argument("--release-check", action="store_true", help="exit non-zero while the list holds a row")
+    f.set_defaults(func=cmd_figures)
+    r2 = sub.add_parser("release-check", help="exit non-zero while FIGURES.md holds a row (no release then)")
+    r2.add_argument("--file", help="the list (default: FIGURES.md at the top of the checkout)")
+    r2.set_defaults(func=cmd_figures, release_check=True)
     return p
 
 

@@ -14,7 +14,7 @@ link_design $design
 read_sdc $sdc
 if {$spef ne ""} {
   read_spef $spef
-  report_parasitic_annotation
+  report_parasitic_annotation -report_unannotated
 }
 if {$sdf ne ""} {
   read_sdf $sdf

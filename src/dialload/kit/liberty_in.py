@@ -82,6 +82,42 @@ class Header:
         return float(self.simple.get("slew_derate_from_library", 1.0))
 
 
+@dataclass(frozen=True)
+class Thresholds:
+    """Trip points as fractions of VDD and the slew derate, from one library header: the one
+    definition every measurement (sweep, chains, wire nets, paths) and the Ceff model use."""
+    vdd: float
+    delay_in_rise: float
+    delay_in_fall: float
+    delay_out_rise: float
+    delay_out_fall: float
+    slew_lo_rise: float
+    slew_hi_rise: float
+    slew_lo_fall: float
+    slew_hi_fall: float
+    derate: float
+
+    @classmethod
+    def from_header(cls, h: "Header") -> "Thresholds":
+        return cls(h.voltage, h.pct("input_threshold_pct_rise"), h.pct("input_threshold_pct_fall"),
+                   h.pct("output_threshold_pct_rise"), h.pct("output_threshold_pct_fall"),
+                   h.pct("slew_lower_threshold_pct_rise"), h.pct("slew_upper_threshold_pct_rise"),
+                   h.pct("slew_lower_threshold_pct_fall"), h.pct("slew_upper_threshold_pct_fall"),
+                   h.derate)
+
+    def delay_in(self, rising: bool) -> float:
+        """Input delay trip point, V."""
+        return self.vdd * (self.delay_in_rise if rising else self.delay_in_fall)
+
+    def delay_out(self, rising: bool) -> float:
+        """Output delay trip point, V."""
+        return self.vdd * (self.delay_out_rise if rising else self.delay_out_fall)
+
+    def slew_band(self, rising: bool) -> tuple[float, float]:
+        """Lower and upper slew trip points as fractions of VDD."""
+        return (self.slew_lo_rise, self.slew_hi_rise) if rising else (self.slew_lo_fall, self.slew_hi_fall)
+
+
 @dataclass
 class ShippedArc:
     pin: str
@@ -101,17 +137,26 @@ class ShippedCell:
     arcs: list[ShippedArc]
 
 
-@lru_cache(maxsize=16)
 def read_library(path: Path):
+    """The one place that parses Liberty text (shipped, ours, or a faulty copy of ours).
+    Cached by path and modification, so a copy rewritten at the same path is read afresh."""
+    path = Path(path)
     if not path.is_file():
-        raise KitError(f"missing kit file: shipped Liberty {path}")
+        raise KitError(f"missing Liberty file {path}")
+    st = path.stat()
+    return _parse(path.resolve(), st.st_mtime_ns, st.st_size)
+
+
+@lru_cache(maxsize=32)
+def _parse(path: Path, mtime_ns: int, size: int):
     opener = gzip.open if path.suffix == ".gz" else open
-    with opener(path, "rt") as handle:
-        text = handle.read()
     try:
+        with opener(path, "rt") as handle:
+            text = handle.read()
         return parse_liberty(text)
     except Exception as exc:  # the parser raises bare exceptions on bad text
-        raise KitError(f"cannot parse Liberty {path}: {exc}") from None
+        first = str(exc).strip().splitlines()[0] if str(exc).strip() else type(exc).__name__
+        raise KitError(f"cannot parse Liberty {path.name}: {first}") from None
 
 
 def _waveforms(lib) -> dict[str, DriverWaveform]:
@@ -162,10 +207,17 @@ def read_header(flavour: str, corner: str, family: str = "SIMPLE") -> Header:
         templates=templates, waveforms=_waveforms(lib))
 
 
-def _table(group) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
-    return (np.ravel(np.array(group.get_array("index_1"))),
-            np.ravel(np.array(group.get_array("index_2"))),
-            np.array(group.get_array("values")))
+def table_arrays(group, where: str) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    """index_1, index_2 and values of one Liberty table group, checked for shape."""
+    try:
+        i1 = np.ravel(np.array(group.get_array("index_1"), dtype=float))
+        i2 = np.ravel(np.array(group.get_array("index_2"), dtype=float))
+        values = np.array(group.get_array("values"), dtype=float)
+    except (ValueError, TypeError, AttributeError) as exc:
+        raise KitError(f"{where}: malformed table ({str(exc).splitlines()[0][:80]})") from None
+    if values.shape != (len(i1), len(i2)):
+        raise KitError(f"{where}: values {values.shape} do not fit index_1 x index_2 ({len(i1)} x {len(i2)})")
+    return i1, i2, values
 
 
 def _float_or(value, default):
@@ -200,7 +252,7 @@ def read_cell(cell: str, flavour: str, corner: str) -> ShippedCell:
             for kind in TABLE_KINDS:
                 tables = timing.get_groups(kind)
                 if tables:
-                    arc.tables[kind] = _table(tables[0])
+                    arc.tables[kind] = table_arrays(tables[0], f"{path.name}: {kit_cell}/{name} {kind}")
             arcs.append(arc)
     return ShippedCell(kit_cell, float(group["area"]), functions, caps, maxcap, arcs)
 

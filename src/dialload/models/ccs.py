@@ -10,7 +10,9 @@ both time -> voltage and voltage -> current. So a vector here:
   EPS of it before the 50 % crossing: after any Miller overshoot) and ends where it is
   within EPS of the far rail;
 - has currents of one sign only (positive rising, negative falling), so the integrated
-  voltage is strictly monotonic;
+  voltage is strictly monotonic: samples below FLOOR x peak (a Miller dip inside the
+  window) are raised to it, and the charge that adds is recorded (`floored`, a fraction of
+  C x swing) and must stay under FLOOR_CHARGE_MAX, or the point fails;
 - is scaled (by a factor close to 1, recorded) so that its trapezoid integral is exactly
   the charge C x (swing between the first and last point): the voltage OpenSTA rebuilds
   matches the simulated one at every point;
@@ -32,6 +34,8 @@ N_TIMES = 24         # evenly spaced times added
 REFINE = 0.01        # points added until the current is linear between points within this x peak
 MAX_POINTS = 160
 SETTLED = 0.02       # the window must end within this x VDD of the far rail (as the NLDM check)
+FLOOR = 1e-4         # smallest current kept, x peak (one sign only, see above)
+FLOOR_CHARGE_MAX = 1e-3   # the floor may add at most this fraction of the edge's charge
 
 
 class CcsError(ValueError):
@@ -45,6 +49,7 @@ class CurrentVector:
     currents: np.ndarray       # A, >0 rising, <0 falling
     reference_time: float      # s, input 50 % crossing on the same time axis
     scale: float               # factor applied so the trapezoid charge is exact
+    floored: float = 0.0       # charge the FLOOR added, as a fraction of C x swing
 
 
 def _crossing_before(t, u, level, t_stop):
@@ -104,7 +109,13 @@ def output_current(t: np.ndarray, v: np.ndarray, load: float, vdd: float, rising
     peak = float(np.max(i_f))
     if peak <= 0:
         raise CcsError("no output current")
-    i_f = np.maximum(i_f, 1e-4 * peak)
+    raised = np.maximum(i_f, FLOOR * peak)
+    q_edge = load * vdd * (1.0 - 2 * EPS)
+    floored = float(np.trapezoid(raised - i_f, tf)) / q_edge
+    if floored > FLOOR_CHARGE_MAX:
+        raise CcsError(f"the output current dips below {FLOOR:g} x its peak for {floored:.2%} of the "
+                       f"edge's charge (more than {FLOOR_CHARGE_MAX:.1%}): not one edge")
+    i_f = raised
 
     # Sample times: evenly spaced voltage levels (on the monotonic envelope), evenly spaced
     # times, then the simulator points where linear interpolation of the current is worst,
@@ -125,11 +136,9 @@ def output_current(t: np.ndarray, v: np.ndarray, load: float, vdd: float, rising
     idx = np.array(sorted(chosen))
     times, i_abs = tf[idx], i_f[idx]
 
-    q_trap = float(np.trapezoid(i_abs, times))
-    q_true = load * vdd * (1.0 - 2 * EPS)
-    scale = q_true / q_trap
+    scale = q_edge / float(np.trapezoid(i_abs, times))
     i_abs = i_abs * scale
-    return CurrentVector(times - t_origin, i_abs if rising else -i_abs, t_ref - t_origin, scale)
+    return CurrentVector(times - t_origin, i_abs if rising else -i_abs, t_ref - t_origin, scale, floored)
 
 
 def rebuild_voltage(vec: CurrentVector, load: float, vdd: float, rising: bool) -> np.ndarray:

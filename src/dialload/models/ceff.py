@@ -16,16 +16,9 @@ import math
 from dataclasses import dataclass
 
 from ..errors import DialLoadError
+from ..kit.liberty_in import Thresholds
 from .pi import PiModel
 from .tables import TimingArc
-
-
-@dataclass(frozen=True)
-class Thresholds:
-    delay: float = 0.5
-    lower: float = 0.1
-    upper: float = 0.9
-    derate: float = 1.0
 
 
 @dataclass(frozen=True)
@@ -53,18 +46,20 @@ def ceff_for_ramp(pi: PiModel, tr: float, fa: float, fb: float) -> float:
 
 
 def effective_capacitance(pi: PiModel, arc: TimingArc, out_rising: bool, slew_in: float,
-                          th: Thresholds = Thresholds(), match: str = "delay",
+                          th: Thresholds, match: str = "delay",
                           tol: float = 1e-6, max_iter: int = 100) -> CeffResult:
+    """th: the library's thresholds; the output edge's delay and slew trip points are used."""
+    lower, upper = th.slew_band(out_rising)
     if match == "delay":
-        fa, fb = 0.0, th.delay
+        fa, fb = 0.0, th.delay_out(out_rising) / th.vdd
     elif match == "slew":
-        fa, fb = th.lower, th.upper
+        fa, fb = lower, upper
     else:
         raise DialLoadError(f"unknown Ceff match '{match}' (delay or slew)")
     c = pi.total
     for it in range(1, max_iter + 1):
         slew = arc.slew(out_rising, slew_in, c)
-        tr = slew * th.derate / (th.upper - th.lower)
+        tr = slew * th.derate / (upper - lower)
         if not tr > 0:
             raise DialLoadError(f"Ceff: table slew {slew:g} s at {c:g} F is not positive")
         new = ceff_for_ramp(pi, tr, fa, fb)

@@ -31,6 +31,26 @@ from ..errors import SimulationError
 PS, FF = 1e-12, 1e-15
 
 
+@dataclass(frozen=True)
+class PlaybackChain:
+    """A fresh chain the model is played back on (never used in a fit): eight stages of the
+    arc's cell, fan-outs 1 to 4 at chosen stages (the successor counts as one gate; the
+    others are identical gates with the same side inputs and unloaded outputs) and
+    wire-like extra capacitors. Stage 1 is driven by the ideal ramp, which the model
+    (stages 2..5) does not describe, so stages FIRST_PREDICTED..8 are predicted."""
+    name: str
+    fanouts: tuple[int, ...]        # identical gates on each stage's output, successor included
+    extra: tuple[float, ...]        # F, extra capacitor on each stage's output
+
+
+PLAYBACKS = (
+    PlaybackChain("fanout", (1, 2, 3, 4, 1, 3, 2, 1), (0.0,) * 8),
+    PlaybackChain("wire", (2, 1, 4, 1, 2, 1, 3, 1),
+                  tuple(c * FF for c in (0.5, 1.0, 0.25, 2.0, 0.5, 1.5, 0.25, 1.0))),
+)
+FIRST_PREDICTED = 2
+
+
 # ---- pure functions -----------------------------------------------------------------------
 
 def drive_line(c_load, alpha, t_d0):

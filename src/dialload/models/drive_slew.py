@@ -39,11 +39,18 @@ OPPOSITE = {"rise": "fall", "fall": "rise"}
 
 
 def _interp(x, xs, ys) -> float:
+    """Piecewise linear on the measured points, held at the end values outside them: a
+    prediction that needs that is counted (SlewEdgeModel.outside), never silent."""
     return float(np.interp(x, xs, ys))
 
 
+def _beyond(x: float, xs) -> bool:
+    return bool(x < xs[0] * (1 - 1e-9) - 1e-30 or x > xs[-1] * (1 + 1e-9) + 1e-30)
+
+
 def bilinear(x: float, y: float, xs, ys, table) -> float:
-    """table[i, j] at (xs[i], ys[j]), both axes ascending; clamped outside."""
+    """table[i, j] at (xs[i], ys[j]), both axes ascending; held at the edges outside (the
+    cross residual is 0 on both axes' first point by construction)."""
     xs, ys, table = np.asarray(xs, float), np.asarray(ys, float), np.asarray(table, float)
     col = np.array([np.interp(y, ys, row) for row in table])
     return float(np.interp(x, xs, col))
@@ -86,21 +93,35 @@ class SlewEdgeModel:
              + bilinear(s_in, c_s, self.cross_slew, self.cross_load, self.cross_slew_out))
         return d, s
 
+    def outside(self, fanout: int, extra_c: float, s_in: float) -> tuple[str, ...]:
+        """The measured curves a stage's prediction has to leave (held at their end value
+        there): 'own load' (C past the fitted loads) or 'input slew' (past the slews the
+        driver's load sweep gave)."""
+        c_d = (fanout - 1) * self.c_eq + extra_c
+        c_s = (fanout - 1) * self.c_eq_slew + extra_c
+        out = []
+        if _beyond(c_d, self.loads) or _beyond(c_s, self.loads):
+            out.append("own load")
+        if _beyond(s_in, self.in_slew):
+            out.append("input slew")
+        return tuple(out)
+
     def first_stage_slew(self, fanout: int, extra_c: float) -> float:
         return _interp((fanout - 1) * self.c_eq_slew + extra_c, self.loads, self.first_slew_out)
 
 
 def predict_chain(models: dict[str, SlewEdgeModel], fanouts, extras, first_edge: str, inverting: bool
-                  ) -> dict[tuple[int, str], tuple[float, float, float]]:
-    """(stage, output edge) -> (delay, input slew, output slew) for stages 2..N of a chain
-    whose stage 1 puts out `first_edge`."""
+                  ) -> dict[tuple[int, str], tuple[float, float, float, tuple[str, ...]]]:
+    """(stage, output edge) -> (delay, input slew, output slew, curves left) for stages 2..N
+    of a chain whose stage 1 puts out `first_edge`."""
     edge = first_edge
     s = models[edge].first_stage_slew(fanouts[0], extras[0])
     out = {}
     for k in range(2, len(fanouts) + 1):
         edge = OPPOSITE[edge] if inverting else edge
-        d, s_out = models[edge].stage(fanouts[k - 1], extras[k - 1], s, fanouts[k - 2])
-        out[(k, edge)] = (d, s, s_out)
+        m = models[edge]
+        d, s_out = m.stage(fanouts[k - 1], extras[k - 1], s, fanouts[k - 2])
+        out[(k, edge)] = (d, s, s_out, m.outside(fanouts[k - 1], extras[k - 1], s))
         s = s_out
     return out
 

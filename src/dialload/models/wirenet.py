@@ -3,14 +3,17 @@ the test design around it. Shared by the SPEF/Verilog/SDC/SDF writers, the ngspi
 playback and the OpenSTA check, so all of them name the same pins."""
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
+from pathlib import Path
 
 from ..errors import DialLoadError
 from ..kit.layer_rc import RCTable
+from ..kit.liberty_in import Thresholds
 from .ladder import MAX_SEGMENT, MIN_SEGMENTS, NetSpec, RCNetwork, build_ladder
-from .ceff import CeffResult, Thresholds, effective_capacitance
+from .ceff import CeffResult, effective_capacitance
 from .pi import PiModel, d2m, elmore, reduce_to_pi
-from .tables import LibCell
+from .tables import LibCell, read_cells
 
 TIE_LO, TIE_HI = "tie_lo", "tie_hi"
 RECEIVER_CYCLE = ("INVx1", "NAND2xp33")
@@ -126,3 +129,46 @@ def reduce_net(w: WireNet, slew_in: float, th: Thresholds) -> dict[bool, Reducti
             effective_capacitance(pi, arc, out_rising, slew_in, th, "slew"),
             elmore(net), d2m(net))
     return found
+
+
+@dataclass
+class WireConfig:
+    layers: list[str]
+    lengths: list[float]             # m
+    drivers: list[str]
+    fanouts: list[int]
+    flavour: str = "R"
+    corner: str = "TT"
+    shapes: tuple[str, ...] = ("line", "tree")
+    slew: float = 20e-12             # input transition, s
+    rcv_load: float = 2.88e-15       # load on every receiver output, F
+    vias: bool = True
+    max_segment: float = MAX_SEGMENT
+    min_segments: int = MIN_SEGMENTS
+    stimulus: str = "linear"
+
+
+def receiver_slew(drv_slew: float, elmore_delay: float) -> float:
+    """Slew at a receiver pin: the driver's ramp and the wire's own 10-90 % step response
+    (ln 9 times its Elmore constant), combined in quadrature (PERI-style)."""
+    return math.hypot(drv_slew, math.log(9) * elmore_delay)
+
+
+def grid(cfg: WireConfig, rc: RCTable) -> list[NetSpec]:
+    for layer in cfg.layers:
+        rc.layer(layer)           # unknown or placeholder layers stop here, before any simulation
+    specs = []
+    for layer in cfg.layers:
+        for length in cfg.lengths:
+            for driver in cfg.drivers:
+                for fanout in cfg.fanouts:
+                    if fanout < 1:
+                        raise DialLoadError(f"fan-out must be at least 1 (got {fanout})")
+                    for shape in (cfg.shapes if fanout > 1 else ("line",)):
+                        specs.append(NetSpec(driver, layer, length, receivers_for(fanout), shape, cfg.vias))
+    return specs
+
+
+def build_nets(specs: list[NetSpec], rc: RCTable, lib: Path, cfg: WireConfig) -> list[WireNet]:
+    cells = read_cells(lib)
+    return [build_wire_net(s, rc, cells, cfg.max_segment, cfg.min_segments) for s in specs]

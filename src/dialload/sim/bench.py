@@ -7,8 +7,11 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from ..kit.liberty_in import DriverWaveform
+from ..errors import SimulationError
+from ..kit.liberty_in import DriverWaveform, Header
 from ..kit.netlist import Subckt, instance_line
+
+STIMULI = ("driver_waveform", "linear")
 
 
 @dataclass
@@ -27,6 +30,17 @@ def linear_ramp(lower: float, upper: float, derate: float) -> Stimulus:
 
 def driver_waveform(wave: DriverWaveform) -> Stimulus:
     return Stimulus("driver_waveform", wave.voltages, wave.k)
+
+
+def make_stimulus(name: str, header: Header) -> Stimulus:
+    if name == "driver_waveform":
+        if "rise" not in header.waveforms:
+            raise SimulationError(f"{header.source.name} has no normalized_driver_waveform to use")
+        return driver_waveform(header.waveforms["rise"])
+    if name == "linear":
+        return linear_ramp(header.pct("slew_lower_threshold_pct_rise"),
+                           header.pct("slew_upper_threshold_pct_rise"), header.derate)
+    raise SimulationError(f"unknown stimulus '{name}' (known: {', '.join(STIMULI)})")
 
 
 def pwl_source(pin: str, stim: Stimulus) -> str:

@@ -13,18 +13,17 @@ from __future__ import annotations
 
 import sys
 from dataclasses import dataclass, field
-from pathlib import Path
-
-import numpy as np
 
 from ..decks import render
 from ..errors import SessionNotFinished, SimulationError
+from ..kit.liberty_in import Thresholds
 from ..kit.netlist import Subckt, instance_line
 from ..models.logic import Arc, TruthTable
 from . import results
-from .bench import Stimulus, pwl_source
+from .bench import pwl_source
+from .context import RunContext, Window, with_retry
+from .measure import PointError, input_time, output_edge
 from .ngspice import run_deck, vector
-from .sweep import Thresholds, Window
 
 R_ON, R_OFF = 1e-3, 1e15      # series resistor of a switched fan-out gate: wired / open
 SETTLE_STAGE = 30e-12         # window allowance per stage in the chain
@@ -111,20 +110,20 @@ def probe_params(sub: Subckt, arc: Arc, table: TruthTable, n: int, stage: int | 
     return values
 
 
-def chain_circuit(sub: Subckt, model_file: str, vdd: float, temp: float, stim: Stimulus, slew: float,
-                  arc: Arc, table: TruthTable, loads: list[StageLoad], terminal: bool,
-                  params: dict[str, float], probe: int = 0) -> tuple[str, list[str]]:
+def chain_circuit(ctx: RunContext, slew: float, arc: Arc, table: TruthTable, loads: list[StageLoad],
+                  terminal: bool, params: dict[str, float], probe: int = 0) -> tuple[str, list[str]]:
     """The chain's circuit text and the stage output nets n1..nN (N = len(loads)).
 
     probe > 0 adds one more identical gate (the probe) whose related input reaches each of
     stages 1..probe through a series resistor {rp<k>} (R_ON or R_OFF), with its .ic set by
     params (probe_params): one gate serves every stage's fan-out point."""
+    sub, vdd = ctx.sub, ctx.vdd
     n = len(loads)
     lv = stage_levels(sub, arc, table, n + 1)
     head = [f"vdd={vdd:g}", f"slew={slew:.6g}", "td1=100p", "tw=1n", "in_lo=0", f"in_hi={vdd:g}"]
     head += [f"{k}={v:.6g}" for k, v in params.items()]
-    lines = [sub.text, f".include {model_file}", f".temp {temp:g}", ".param " + " ".join(head),
-             "Vdd VDD 0 {vdd}", "Vss VSS 0 0", pwl_source("in", stim)]
+    lines = [sub.text, f".include {ctx.model}", f".temp {ctx.header.temperature:g}", ".param " + " ".join(head),
+             "Vdd VDD 0 {vdd}", "Vss VSS 0 0", pwl_source("in", ctx.stim)]
     ic = []
 
     def outs(prefix: str, k: int) -> dict[str, str]:
@@ -160,17 +159,15 @@ def chain_circuit(sub: Subckt, model_file: str, vdd: float, temp: float, stim: S
     return "\n".join(lines), [f"n{k}" for k in range(1, n + 1)]
 
 
-def chain_deck(sub: Subckt, circuit_text: str, nets: list[str], stim: Stimulus, slew: float,
-               points: list[Point], window: Window, label: str, flavour: str, corner: str,
-               arc: Arc, options: str = "") -> str:
+def chain_deck(ctx: RunContext, circuit_text: str, nets: list[str], slew: float, points: list[Point],
+               window: Window, label: str, options: str = "") -> str:
     n = len(nets)
-    kmax = float(np.max(stim.k))
     tw, tstop, tm = [], [], []
     for p in points:
-        half = window.half(kmax, slew, p.extra) + n * SETTLE_STAGE
+        half = window.half(ctx.kmax, slew, p.extra) + n * SETTLE_STAGE
         tw.append(window.td1 + half)
         tstop.append(window.td1 + 2 * half)
-        tm.append(min(max(half / window.steps, window.tmax), window.tmax_cap))
+        tm.append(window.max_step(half))
     vectors = [vector("point_id", [p.id for p in points]), vector("tw_v", tw), vector("tstop_v", tstop),
                vector("tm_v", tm)]
     alter = []
@@ -179,28 +176,17 @@ def chain_deck(sub: Subckt, circuit_text: str, nets: list[str], stim: Stimulus, 
         alter += [f"  let x = {name}_v[ip]", f"  alterparam {name} = $&x"]
     alter.append(f"  alterparam td1 = {window.td1:.6g}")
     save = " ".join(["v(in)"] + [f"v({x})" for x in nets])
-    return render("chain.sp", CELL=sub.name, FLAVOUR=flavour, CORNER=corner, ARC=label,
+    return render("chain.sp", CELL=ctx.sub.name, FLAVOUR=ctx.flavour, CORNER=ctx.corner, ARC=label,
                   NSTAGE=n, SLEW=f"{slew:.4g}", CIRCUIT=circuit_text, OPTIONS=options,
                   VECTORS="\n".join(vectors), NPOINT=len(points), ALTER_POINT="\n".join(alter),
                   TSTEP=f"{window.tstep:.6g}", TD1=f"{window.td1:.6g}", RESULTS="results.txt", SAVE=save)
-
-
-class ChainPointError(Exception):
-    pass
-
-
-def _cross(t, v, level, rising, t_from, t_to, what):
-    x = results.last_crossing(t, v, level, rising, t_from, t_to)
-    if x is None:
-        raise ChainPointError(f"{what} {'rise' if rising else 'fall'} not found")
-    return x
 
 
 def measure_chain(block: results.Block, n: int, inverting: bool, th: Thresholds
                   ) -> dict[tuple[int, str], EdgeTiming]:
     """Every stage's delay and slews on both edges of one transient."""
     if not block.columns:
-        raise ChainPointError("transient failed (no waveform written)")
+        raise PointError("transient failed (no waveform written)")
     t = block.columns["time"]
     tw, td1 = block.marker[1], block.marker[2]
     t_end = t[-1] + 1e-15
@@ -211,74 +197,63 @@ def measure_chain(block: results.Block, n: int, inverting: bool, th: Thresholds
             vin = block.columns["v(in)" if k == 1 else f"v(n{k - 1})"]
             vout = block.columns[f"v(n{k})"]
             out_rising = in_rising != inverting
-            t_in = _cross(t, vin, th.vdd * (th.delay_in_rise if in_rising else th.delay_in_fall),
-                          in_rising, t_from, t_to, f"stage {k} input")
-            t_out = _cross(t, vout, th.vdd * (th.delay_out_rise if out_rising else th.delay_out_fall),
-                           out_rising, t_from, t_to, f"stage {k} output")
-            slews = []
-            for v, rising in ((vin, in_rising), (vout, out_rising)):
-                lo, hi = (th.slew_lo_rise, th.slew_hi_rise) if rising else (th.slew_lo_fall, th.slew_hi_fall)
-                a = _cross(t, v, th.vdd * lo, rising, t_from, t_to, f"stage {k} slew threshold")
-                b = _cross(t, v, th.vdd * hi, rising, t_from, t_to, f"stage {k} slew threshold")
-                slews.append(abs(b - a) / th.derate)
-            end = vout[t < t_to][-1]
-            if abs(end - (th.vdd if out_rising else 0.0)) > 0.02 * th.vdd:
-                raise ChainPointError(f"stage {k} output not settled ({end:.3f} V) before the next edge")
-            found[(k, "rise" if out_rising else "fall")] = EdgeTiming(t_out - t_in, slews[0], slews[1])
+            t_in = input_time(t, vin, th, in_rising, t_from, t_to, f"stage {k} input")
+            # the stage's input slew: the ramp (stage 1) or the driving stage's output edge
+            _, in_slew = output_edge(t, vin, th, in_rising, t_from, t_to, f"stage {k} input")
+            t_out, out_slew = output_edge(t, vout, th, out_rising, t_from, t_to, f"stage {k} output")
+            found[(k, "rise" if out_rising else "fall")] = EdgeTiming(t_out - t_in, in_slew, out_slew)
             in_rising = out_rising
     return found
 
 
-def run_points(sub: Subckt, circuit_text: str, nets: list[str], stim: Stimulus, slew: float,
-               points: list[Point], window: Window, inverting: bool, th: Thresholds, workdir: Path,
-               label: str, flavour: str, corner: str, arc: Arc, describe) -> ChainRun:
-    """One ngspice session over `points`; a point that fails is rerun alone with half the
-    max step and three times the window, and if it still fails the run stops with an error
-    naming cell, arc and point (`describe(point)`)."""
+def run_points(ctx: RunContext, circuit_text: str, nets: list[str], slew: float, points: list[Point],
+               inverting: bool, label: str, describe) -> ChainRun:
+    """One ngspice session over `points` in ctx.workdir; a point that fails gets the retry
+    rule (sim/context.py) alone, and if it still fails the run stops with an error naming
+    cell, arc and point (`describe(point)`). A session that stalls is run once more with
+    STALL_OPTIONS."""
     options = ""
     try:
-        _session(sub, circuit_text, nets, stim, slew, points, window, workdir, label, flavour, corner, arc,
-                 describe, options)
+        _session(ctx, circuit_text, nets, slew, points, label, describe, options)
     except SessionNotFinished as exc:
         options = STALL_OPTIONS
         print(f"note: {exc}; running it again with .option {options}", file=sys.stderr, flush=True)
-        _session(sub, circuit_text, nets, stim, slew, points, window, workdir, label, flavour, corner, arc,
-                 describe, options)
-    blocks = {int(b.marker[0]): b for b in results.read_blocks(workdir / "results.txt")}
+        _session(ctx, circuit_text, nets, slew, points, label, describe, options)
+    blocks = {int(b.marker[0]): b for b in results.read_blocks(ctx.workdir / "results.txt")}
     run = ChainRun(len(nets), options=options)
     for p in points:
-        try:
+        def first(p=p):
             if p.id not in blocks:
-                raise ChainPointError("transient failed (no output)")
-            run.timings[p.id] = measure_chain(blocks[p.id], len(nets), inverting, th)
-        except ChainPointError as first:
-            retry = Window(window.td1, window.settle0 * 3, window.settle_s * 3, window.settle_c * 3,
-                           window.tstep / 2, window.tmax / 2, window.tmax_cap / 2, window.steps * 2)
-            rdir = workdir / f"retry_{p.id}"
+                raise PointError("transient failed (no output)")
+            return measure_chain(blocks[p.id], len(nets), inverting, ctx.th)
+
+        def again(p=p):
+            rdir = ctx.workdir / f"retry_{p.id}"
+            rdir.mkdir(parents=True, exist_ok=True)
             (rdir / "results.txt").unlink(missing_ok=True)
-            run_deck(chain_deck(sub, circuit_text, nets, stim, slew, [p], retry, label, flavour, corner, arc,
-                                options), rdir, f"{sub.name} {label} retry")
+            run_deck(chain_deck(ctx, circuit_text, nets, slew, [p], ctx.window.retry(), label, options), rdir,
+                     f"{ctx.sub.name} {label} retry")
             rblocks = results.read_blocks(rdir / "results.txt")
-            try:
-                if not rblocks:
-                    raise ChainPointError("transient failed (no output)")
-                run.timings[p.id] = measure_chain(rblocks[0], len(nets), inverting, th)
-            except ChainPointError as second:
-                raise SimulationError(f"{sub.name} arc {label} {describe(p)}: {second} "
-                                      f"(first try: {first})") from None
+            if not rblocks:
+                raise PointError("transient failed (no output)")
+            return measure_chain(rblocks[0], len(nets), inverting, ctx.th)
+
+        run.timings[p.id] = with_retry(first, again, f"{ctx.sub.name} arc {label} {describe(p)}")
     return run
 
 
-def _session(sub, circuit_text, nets, stim, slew, points, window, workdir, label, flavour, corner, arc,
-             describe, options):
+def _session(ctx: RunContext, circuit_text, nets, slew, points, label, describe, options):
     """One ngspice session over every point; a session that stops names the point it was on."""
-    (workdir / "results.txt").unlink(missing_ok=True)
+    ctx.workdir.mkdir(parents=True, exist_ok=True)
+    (ctx.workdir / "results.txt").unlink(missing_ok=True)
     try:
-        run_deck(chain_deck(sub, circuit_text, nets, stim, slew, points, window, label, flavour, corner, arc,
-                            options), workdir, f"{sub.name} {label} chain", stall=STALL_SECONDS)
+        run_deck(chain_deck(ctx, circuit_text, nets, slew, points, ctx.window, label, options), ctx.workdir,
+                 f"{ctx.sub.name} {label} chain", stall=STALL_SECONDS)
     except SimulationError as exc:
-        done = {int(b.marker[0]) for b in results.read_blocks(workdir / "results.txt")} \
-            if (workdir / "results.txt").exists() else set()
+        try:
+            done = {int(b.marker[0]) for b in results.read_blocks(ctx.workdir / "results.txt")}
+        except SimulationError:     # a session killed mid-row leaves a truncated last row
+            done = set()
         stuck = next((p for p in points if p.id not in done), None)
         where = f" at {describe(stuck)} ({len(done)} of {len(points)} points written)" if stuck else ""
         raise type(exc)(f"{exc}{where}") from None

@@ -16,10 +16,10 @@ from ..errors import SimulationError
 from ..kit import liberty_in, netlist, paths
 from ..models import logic
 from ..models.logic import Arc, TruthTable
-from ..verify.playback import PLAYBACKS
+from ..models.drive import PLAYBACKS
 from ..writers import write_pickle
 from .chain import Point, StageLoad, chain_circuit, probe_params, run_points
-from .sweep import Thresholds, Window, make_stimulus
+from .context import RunContext, Window
 from .truth import truth_table
 
 FIT_SLEW = 20.0            # lib units (ps): the ramp into stage 1, a point of the shipped grid
@@ -67,18 +67,19 @@ class ArcRun:
     options: dict[str, str] = field(default_factory=dict)
 
 
-def _setup(cell: str, flavour: str, corner: str):
-    sub = netlist.load_subckt(cell, flavour)
-    header = liberty_in.read_header(flavour, corner)
-    return sub, header, paths.model_file(corner), make_stimulus(STIMULUS, header), Thresholds.from_header(header)
+def _context(cell: str, flavour: str, corner: str, workdir: Path) -> RunContext:
+    # Stage outputs settle (to 2 %) within about delay + 1.5 x slew, 36 ps/fF at the top of
+    # FAx1's and XOR2xp5's R grids; 45 ps/fF keeps a margin and saves a third of the
+    # largest windows. A point that does not settle gets the retry rule.
+    return RunContext.open(cell, flavour, corner, workdir, stimulus=STIMULUS,
+                           window=Window(settle_c=CHAIN_SETTLE_C))
 
 
 def cell_arcs(cell: str, flavour: str, corner: str, workroot: Path) -> tuple[TruthTable, list[Arc]]:
-    sub, header, model, stim, _ = _setup(cell, flavour, corner)
-    workdir = workroot / f"{cell}_{flavour}_{corner}" / "truth"
-    workdir.mkdir(parents=True, exist_ok=True)
-    table = truth_table(sub, str(model), header.voltage, header.temperature, stim, workdir)
-    return table, logic.arcs(sub.inputs, sub.outputs, table)
+    ctx = _context(cell, flavour, corner, workroot / f"{cell}_{flavour}_{corner}" / "truth")
+    ctx.workdir.mkdir(parents=True, exist_ok=True)
+    table = truth_table(ctx.sub, str(ctx.model), ctx.vdd, ctx.header.temperature, ctx.stim, ctx.workdir)
+    return table, logic.arcs(ctx.sub.inputs, ctx.sub.outputs, table)
 
 
 def fit_grid_index(grid: list[float]) -> list[int]:
@@ -106,26 +107,22 @@ def simulate_arc(cell: str, flavour: str, corner: str, arc: Arc, table: TruthTab
     start = time.time()
     if n_fit < 5:
         raise SimulationError(f"a drive chain needs at least five stages (got {n_fit})")
-    sub, header, model, stim, th = _setup(cell, flavour, corner)
+    workdir = workroot / f"{cell}_{flavour}_{corner}" / arc_tag(arc)
+    ctx = _context(cell, flavour, corner, workdir)
+    sub, header = ctx.sub, ctx.header
     slews, grid = liberty_in.cell_grid(cell, flavour, corner, arc.pin)
     if FIT_SLEW not in slews:
         raise SimulationError(f"{sub.name}: slew {FIT_SLEW:g} is not on the shipped grid {slews}")
     slew = FIT_SLEW * header.time_scale
     loads = [0.0] + [grid[i] * header.cap_scale for i in fit_grid_index(grid)]
     inverting = arc.timing_sense == "negative_unate"
-    workdir = workroot / f"{cell}_{flavour}_{corner}" / arc_tag(arc)
-    # Stage outputs settle (to 2 %) within about delay + 1.5 x slew, 36 ps/fF at the top of
-    # FAx1's and XOR2xp5's R grids; 45 ps/fF keeps a margin and saves a third of the
-    # largest windows. A point that does not settle is rerun with three times the window.
-    window = Window(settle_c=CHAIN_SETTLE_C)
 
     # Fitting chain: n_fit stages, each with a capacitor, then one more stage so that stage
     # n_fit drives a successor as the others do; one probe gate switches onto any stage.
     stage_loads = [StageLoad(0, f"{{cl{k}}}") for k in range(1, n_fit + 1)] + [StageLoad()]
     base = {**{f"cl{k}": 0.0 for k in range(1, n_fit + 1)},
             **probe_params(sub, arc, table, n_fit, None, header.voltage)}
-    text, nets = chain_circuit(sub, str(model), header.voltage, header.temperature, stim, slew, arc, table,
-                               stage_loads, False, base, probe=n_fit)
+    text, nets = chain_circuit(ctx, slew, arc, table, stage_loads, False, base, probe=n_fit)
     points = [Point(0, base, 0.0)]
     for k in range(1, n_fit + 1):
         for j, c in enumerate(loads[1:], start=1):
@@ -159,8 +156,7 @@ def simulate_arc(cell: str, flavour: str, corner: str, arc: Arc, table: TruthTab
             return f"stage {k}, fan-out gate"
         return f"stage {k}, C_L {loads[j] / 1e-15:g} fF"
 
-    run = run_points(sub, text, nets, stim, slew, points, window, inverting, th, workdir / "fit",
-                     arc.name, flavour, corner, arc, describe)
+    run = run_points(ctx.at(workdir / "fit"), text, nets, slew, points, inverting, arc.name, describe)
     stages = {}
     for k in range(1, n_fit + 1):
         for edge in ("rise", "fall"):
@@ -178,12 +174,10 @@ def simulate_arc(cell: str, flavour: str, corner: str, arc: Arc, table: TruthTab
 
     for pb in PLAYBACKS:
         loads_pb = [StageLoad(f - 1, f"{c:.6g}" if c else None) for f, c in zip(pb.fanouts, pb.extra)]
-        text, nets = chain_circuit(sub, str(model), header.voltage, header.temperature, stim, slew, arc,
-                                   table, loads_pb, True, {})
+        text, nets = chain_circuit(ctx, slew, arc, table, loads_pb, True, {})
         extra = float(max(pb.extra)) + float(max(pb.fanouts)) * 1e-15
-        prun = run_points(sub, text, nets, stim, slew, [Point(0, {}, extra)], window, inverting, th,
-                          workdir / f"playback_{pb.name}", f"{arc.name} playback {pb.name}", flavour, corner,
-                          arc, lambda p: f"playback chain {pb.name}")
+        prun = run_points(ctx.at(workdir / f"playback_{pb.name}"), text, nets, slew, [Point(0, {}, extra)],
+                          inverting, f"{arc.name} playback {pb.name}", lambda p: f"playback chain {pb.name}")
         if prun.options:
             result.options[f"playback {pb.name}"] = prun.options
         result.playback[pb.name] = {key: t.delay for key, t in prun.timings[0].items()}

@@ -1,13 +1,16 @@
 """Parse the one results file a sweep deck writes, and measure crossings on it.
 
 Block format: a '#point ...' marker line, a wrdata header (time v(a) time v(y) ...),
-then rows. A marker with no rows is a transient that failed."""
+then rows. A marker with no rows is a transient that failed; a row that cannot be read (a
+truncated file) is an error naming file and line, never dropped."""
 from __future__ import annotations
 
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+
+from ..errors import SimulationError
 
 
 @dataclass
@@ -34,17 +37,24 @@ def read_blocks(path: Path) -> list[Block]:
     if not path.exists():
         return blocks
     with open(path) as handle:
-        for line in handle:
+        for n, line in enumerate(handle, 1):
             if line.startswith("#point"):
                 flush()
-                marker, names, rows = [float(x) for x in line.split()[1:]], None, []
+                try:
+                    marker, names, rows = [float(x) for x in line.split()[1:]], None, []
+                except ValueError:
+                    raise SimulationError(f"{path}:{n}: unreadable point marker {line.strip()[:60]!r}") from None
             elif names is None and line.strip().startswith("time"):
                 names = line.split()
             elif line.strip():
                 try:
-                    rows.append([float(x) for x in line.split()])
+                    row = [float(x) for x in line.split()]
                 except ValueError:
-                    pass
+                    row = None
+                if row is None or marker is None or (names and len(row) != len(names)):
+                    raise SimulationError(f"{path}:{n}: unreadable results row after point {marker}: "
+                                          f"{line.strip()[:60]!r}")
+                rows.append(row)
     flush()
     return blocks
 
@@ -67,6 +77,12 @@ def last_crossing(t, v, level, rising, t_from, t_to) -> float | None:
 
 
 def charge(t: np.ndarray, i: np.ndarray, t_from: float, t_to: float) -> float:
-    """Charge delivered by a source between two times (ngspice's i(v) flows into +)."""
-    keep = (t >= t_from) & (t <= t_to)
-    return float(-np.trapezoid(i[keep], t[keep]))
+    """Charge delivered by a source between two times (ngspice's i(v) flows into +): the
+    trapezoid over the samples inside, plus the parts of the end intervals the window cuts
+    (interpolated at t_from and t_to, so no edge current is lost at a window boundary)."""
+    t_to = min(t_to, float(t[-1]))
+    t_from = max(t_from, float(t[0]))
+    inside = (t > t_from) & (t < t_to)
+    ts = np.concatenate([[t_from], t[inside], [t_to]])
+    cur = np.concatenate([[np.interp(t_from, t, i)], i[inside], [np.interp(t_to, t, i)]])
+    return float(-np.trapezoid(cur, ts))

@@ -1,7 +1,7 @@
 """ngspice playback of one net (decks/wire_net.sp): the driver at transistor level with
 (a) the full RC ladder and the receivers at transistor level, (b) the pi model, (c) one
 Ceff (delay- and slew-matched), all in one session. Measured in Python on the waveforms;
-a point that fails is rerun once with a finer step and a longer window, then stops the
+a net whose measurement fails gets the one retry rule (sim/context.py), then stops the
 run with an error naming the net, the load model and the edge."""
 from __future__ import annotations
 
@@ -11,14 +11,14 @@ from pathlib import Path
 import numpy as np
 
 from ..decks import render
-from ..errors import SimulationError
 from ..kit import liberty_in, netlist, paths
-from ..models.ceff import Thresholds as CeffThresholds
+from ..kit.liberty_in import Thresholds
 from ..models.wirenet import Reduction, WireNet, reduce_net
 from . import results
-from .bench import Stimulus, pwl_source
+from .bench import Stimulus, make_stimulus, pwl_source
+from .context import RETRY_FINER, RETRY_SETTLE, with_retry
+from .measure import PointError, input_time, output_edge, stopped_early
 from .ngspice import run_deck, vector
-from .sweep import Thresholds, make_stimulus
 
 # copy prefix -> (kind, output edge it measures: None = both)
 COPIES = {"f": ("ladder", None), "pr": ("pi", True), "pf": ("pi", False),
@@ -26,7 +26,7 @@ COPIES = {"f": ("ladder", None), "pr": ("pi", True), "pf": ("pi", False),
           "csr": ("ceff_slew", True), "csf": ("ceff_slew", False)}
 
 
-@dataclass
+@dataclass(frozen=True)
 class WireWindow:
     td1: float
     half: float          # s, besides kmax*slew + settle_s*slew
@@ -35,6 +35,12 @@ class WireWindow:
     tmax: float = 1e-12
     tmax_cap: float = 4e-12
     steps: int = 600
+
+    def retry(self) -> "WireWindow":
+        """The retry rule (sim/context.py): the whole window longer, the steps finer."""
+        return WireWindow(self.td1 * RETRY_SETTLE, self.half * RETRY_SETTLE, self.settle_s * RETRY_SETTLE,
+                          self.tstep / RETRY_FINER, self.tmax / RETRY_FINER, self.tmax_cap / RETRY_FINER,
+                          self.steps * RETRY_FINER)
 
 
 @dataclass
@@ -49,24 +55,11 @@ class Edge:
 
 
 @dataclass
-class Playback:
+class NetPlayback:
     net: str
     slew: float
     edges: dict[bool, Edge]            # input rising -> Edge
     reductions: dict[bool, Reduction]
-
-
-class PointError(Exception):
-    pass
-
-
-def thresholds(header: liberty_in.Header) -> Thresholds:
-    return Thresholds.from_header(header)
-
-
-def ceff_thresholds(th: Thresholds, rising: bool = True) -> CeffThresholds:
-    lo, hi = (th.slew_lo_rise, th.slew_hi_rise) if rising else (th.slew_lo_fall, th.slew_hi_fall)
-    return CeffThresholds(th.delay_out_rise if rising else th.delay_out_fall, lo, hi, th.derate)
 
 
 def circuits(w: WireNet, reductions: dict[bool, Reduction], flavour: str, corner: str, header,
@@ -143,30 +136,10 @@ def _deck(w, n_circuits: int, slews, win: WireWindow, stim, flavour, corner) -> 
                   TMAXCAP=f"{win.tmax_cap:.6g}", STEPS=win.steps, RESULTS="results.txt")
 
 
-def _cross(t, v, level, rising, t_from, t_to, what):
-    x = results.last_crossing(t, v, level, rising, t_from, t_to)
-    if x is None:
-        raise PointError(f"{what} does not cross {level:.3f} V {'rising' if rising else 'falling'}")
-    return x
-
-
 def _node(block, t, name, th: Thresholds, rising, t_from, t_to, t_in, what):
-    """50 % time after t_in and 10-90 % slew of one node, with settle checks at both ends."""
-    v = block.columns[f"v({name})"]
-    vdd = th.vdd
-    start, end = (0.0, vdd) if rising else (vdd, 0.0)
-    before = v[(t >= t_from) & (t <= t_in)]
-    if len(before) and abs(before[0] - start) > 0.02 * vdd:
-        raise PointError(f"{what} not settled ({before[0]:.3f} V) before the edge")
-    after = v[(t < t_to)][-1]
-    if abs(after - end) > 0.02 * vdd:
-        raise PointError(f"{what} not settled ({after:.3f} V) before the next edge")
-    mid = th.delay_out_rise if rising else th.delay_out_fall
-    lo, hi = (th.slew_lo_rise, th.slew_hi_rise) if rising else (th.slew_lo_fall, th.slew_hi_fall)
-    t50 = _cross(t, v, vdd * mid, rising, t_from, t_to, what)
-    t_lo = _cross(t, v, vdd * lo, rising, t_from, t_to, what)
-    t_hi = _cross(t, v, vdd * hi, rising, t_from, t_to, what)
-    return t50 - t_in, abs(t_hi - t_lo) / th.derate
+    """50 % time after t_in and slew of one node, settled at both ends."""
+    t50, slew = output_edge(t, block.columns[f"v({name})"], th, rising, t_from, t_to, what, t_start=t_in)
+    return t50 - t_in, slew
 
 
 def _windows(block):
@@ -174,15 +147,8 @@ def _windows(block):
         raise PointError("transient failed (no waveform written)")
     tw, td1 = block.marker[2], block.marker[3]
     t = block.columns["time"]
-    t_stop = 2 * tw - td1                  # the deck's tstop = tw + half, tw = td1 + half
-    if t[-1] < 0.999 * t_stop:
-        raise PointError(f"transient stopped at {t[-1] * 1e12:.1f} ps of {t_stop * 1e12:.1f} ps")
+    stopped_early(t, 2 * tw - td1)         # the deck's tstop = tw + half, tw = td1 + half
     return t, {True: (0.5 * td1, tw), False: (tw, t[-1] + 1e-15)}
-
-
-def _t_in(block, t, th: Thresholds, in_rising, t_from, t_to) -> float:
-    level = th.vdd * (th.delay_in_rise if in_rising else th.delay_in_fall)
-    return _cross(t, block.columns["v(in)"], level, in_rising, t_from, t_to, "input")
 
 
 def measure(blocks: dict[int, object], w: WireNet, reductions: dict[bool, Reduction],
@@ -203,7 +169,7 @@ def measure(blocks: dict[int, object], w: WireNet, reductions: dict[bool, Reduct
             block = blocks[i]
             t, windows = _windows(block)
             t_from, t_to = windows[in_rising]
-            t_in = _t_in(block, t, th, in_rising, t_from, t_to)
+            t_in = input_time(t, block.columns["v(in)"], th, in_rising, t_from, t_to)
             d, s = _node(block, t, f"{prefix}_0", th, up, t_from, t_to, t_in, f"{what}: driver output ({edge})")
             e.drv_delay[kind], e.drv_slew[kind] = d, s
             if kind != "ladder":
@@ -225,34 +191,24 @@ def measure(blocks: dict[int, object], w: WireNet, reductions: dict[bool, Reduct
 
 
 def play_net(w: WireNet, flavour: str, corner: str, slew: float, rcv_load: float, workdir: Path,
-             stimulus: str = "linear", netlist_kind: str = "extracted") -> Playback:
+             stimulus: str = "linear", netlist_kind: str = "extracted") -> NetPlayback:
     """Play one net back at one input slew; every number from this net's own ngspice session."""
     header = liberty_in.read_header(flavour, corner)
-    th = thresholds(header)
+    th = Thresholds.from_header(header)
     stim = make_stimulus(stimulus, header)
-    reductions = reduce_net(w, slew, ceff_thresholds(th))
+    reductions = reduce_net(w, slew, th)
     texts = circuits(w, reductions, flavour, corner, header, stim, rcv_load, netlist_kind)
     win = window_for(w, reductions, rcv_load)
     workdir = Path(workdir)
-    first = None
-    for attempt in (0, 1):
-        # The retry: three times the window, half the steps' size.
-        scale, fine = (1.0, 1) if attempt == 0 else (3.0, 2)
-        win_try = WireWindow(win.td1 * scale, win.half * scale, win.settle_s * scale, win.tstep / fine,
-                             win.tmax / fine, win.tmax_cap / fine, win.steps * fine)
-        rdir = workdir if attempt == 0 else workdir / "retry"
+
+    def run(rdir: Path, window: WireWindow) -> NetPlayback:
         rdir.mkdir(parents=True, exist_ok=True)
         for i, (_, text) in enumerate(texts):
             (rdir / f"c{i}.cir").write_text(text)
         (rdir / "results.txt").unlink(missing_ok=True)
-        run_deck(_deck(w, len(texts), [slew], win_try, stim, flavour, corner), rdir, f"net {w.name}")
+        run_deck(_deck(w, len(texts), [slew], window, stim, flavour, corner), rdir, f"net {w.name}")
         blocks = {int(b.marker[0]): b for b in results.read_blocks(rdir / "results.txt")}
-        try:
-            return Playback(w.name, slew, measure(blocks, w, reductions, th), reductions)
-        except PointError as exc:
-            if first is None:
-                first = exc
-                continue
-            raise SimulationError(f"net {w.name} at input slew {slew * 1e12:g} ps: {exc} "
-                                  f"(first try: {first})") from None
-    raise AssertionError("unreachable")
+        return NetPlayback(w.name, slew, measure(blocks, w, reductions, th), reductions)
+
+    return with_retry(lambda: run(workdir, win), lambda: run(workdir / "retry", win.retry()),
+                      f"net {w.name} at input slew {slew * 1e12:g} ps")

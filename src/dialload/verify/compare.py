@@ -1,4 +1,6 @@
-"""Compare a dial-load Liberty with the shipped ASAP7 tables, table for table."""
+"""Compare a dial-load Liberty with the shipped ASAP7 tables, table for table. Arcs the
+shipped library has and we do not (or the other way) are listed; a table missing on one
+side of a matched arc, or on another grid, is a problem that fails the check."""
 from __future__ import annotations
 
 import re
@@ -9,7 +11,8 @@ import numpy as np
 
 from ..errors import DialLoadError
 from ..kit import liberty_in, paths
-from ..kit.liberty_in import TABLE_KINDS, read_library, unquote
+from ..kit.liberty_in import TABLE_KINDS
+from ..models.tables import LibCell, read_liberty, when_key
 
 
 @dataclass
@@ -40,17 +43,12 @@ class Comparison:
     errors: list[TableError] = field(default_factory=list)
     arc_differences: list[str] = field(default_factory=list)
     cap_errors: list[tuple[str, str, float, float]] = field(default_factory=list)  # cell, pin, ours, shipped
+    problems: list[str] = field(default_factory=list)     # tables missing on one side, other grids
 
     def all_rel(self, kind: str | None = None, cell: str | None = None) -> np.ndarray:
         parts = [e.rel.ravel() for e in self.errors
                  if (kind is None or e.kind == kind) and (cell is None or e.cell == cell)]
         return np.concatenate(parts) if parts else np.array([])
-
-
-def when_key(when: str | None) -> frozenset[str] | None:
-    if when is None:
-        return None
-    return frozenset(t.strip() for t in re.sub(r"[()]", "", when).split("*") if t.strip())
 
 
 def flavour_corner(path: Path) -> tuple[str, str]:
@@ -60,63 +58,53 @@ def flavour_corner(path: Path) -> tuple[str, str]:
     return paths.check_flavour(m.group(1)), paths.check_corner(m.group(2))
 
 
-def _our_arcs(cell_group):
-    arcs = {}
-    for pin in cell_group.get_groups("pin"):
-        for timing in pin.get_groups("timing"):
-            when = timing["when"]
-            key = (str(pin.args[0]), unquote(timing["related_pin"]), when_key(unquote(when) if when else None))
-            arcs[key] = (timing, unquote(when) if when else None)
-    return arcs
-
-
 def compare_library(lib_path: Path) -> Comparison:
+    """Every table of our library against the shipped table of the same cell, arc and kind,
+    both in SI (each converted with its own file's units), point by point."""
     lib_path = Path(lib_path)
     if not lib_path.is_file():
         raise DialLoadError(f"no such library: {lib_path}")
     flavour, corner = flavour_corner(lib_path)
-    ours = read_library(lib_path.resolve())
+    ours = read_liberty(lib_path, strict=False)
+    header = liberty_in.read_header(flavour, corner)
     result = Comparison(lib_path, flavour, corner)
-    for cell_group in ours.get_groups("cell"):
-        kit_name = str(cell_group.args[0])
-        cell = kit_name.split("_ASAP7")[0]
-        shipped = liberty_in.read_cell(cell, flavour, corner)
-        _compare_cell(result, cell, cell_group, shipped)
+    for libcell in ours.cells.values():
+        shipped = liberty_in.read_cell(libcell.cell, flavour, corner)
+        _compare_cell(result, libcell, shipped, header)
     return result
 
 
-def _compare_cell(result: Comparison, cell: str, ours_group, shipped) -> None:
-    ours = _our_arcs(ours_group)
+def _compare_cell(result: Comparison, ours: LibCell, shipped, header) -> None:
+    cell = ours.cell
+    mine = {a.key: a for a in ours.arcs}
     theirs = {(a.pin, a.related_pin, when_key(a.when)): a for a in shipped.arcs}
-    inputs = {str(p.args[0]) for p in ours_group.get_groups("pin") if p["direction"] == "input"}
     for key, arc in theirs.items():
-        if key not in ours:
-            why = " (related pin is an output: not written)" if arc.related_pin not in inputs else ""
+        if key not in mine:
+            why = " (related pin is an output: not written)" if arc.related_pin not in ours.inputs else ""
             result.arc_differences.append(f"{cell}: shipped arc {arc.related_pin}->{arc.pin} "
                                           f"when {arc.when or '(default)'} is not in ours{why}")
-    for key, (timing, when) in ours.items():
+    ts, cs = header.time_scale, header.cap_scale
+    for key, arc in mine.items():
         if key not in theirs:
-            result.arc_differences.append(f"{cell}: our arc {key[1]}->{key[0]} when {when or '(default)'} "
-                                          "is not in the shipped library")
+            result.arc_differences.append(f"{cell}: our arc {arc.name} is not in the shipped library")
             continue
         ref = theirs[key]
         for kind in TABLE_KINDS:
-            groups = timing.get_groups(kind)
-            if not groups or kind not in ref.tables:
+            # A table on one side only, or on another grid, is a problem the check counts.
+            if kind not in arc.tables or kind not in ref.tables:
+                side = "ours" if kind not in arc.tables else "the shipped arc"
+                result.problems.append(f"{cell}: {arc.name} has no {kind} in {side}")
                 continue
-            i1, i2, mine = (np.ravel(groups[0].get_array("index_1")), np.ravel(groups[0].get_array("index_2")),
-                            np.array(groups[0].get_array("values")))
+            table = arc.tables[kind]
             r1, r2, their = ref.tables[kind]
-            if mine.shape != their.shape or not (np.allclose(i1, r1) and np.allclose(i2, r2)):
-                result.arc_differences.append(f"{cell}: {kind} of {key[1]}->{key[0]} is on another grid")
+            their = np.asarray(their, float) * ts
+            r1, r2 = np.asarray(r1, float) * ts, np.asarray(r2, float) * cs
+            if (table.values.shape != their.shape or not table.slew_first
+                    or not (np.allclose(table.index_1, r1, rtol=1e-6) and np.allclose(table.index_2, r2, rtol=1e-6))):
+                result.problems.append(f"{cell}: {kind} of {arc.name} is on another grid than the shipped table")
                 continue
-            result.errors.append(TableError(cell, key[0], key[1], when, kind, (mine - their) / their, i1, i2))
-    for pin in ours_group.get_groups("pin"):
-        name = str(pin.args[0])
-        if pin["direction"] == "input" and name in shipped.capacitance:
-            result.cap_errors.append((cell, name, float(pin["capacitance"]), shipped.capacitance[name][0]))
-
-
-def stats(rel: np.ndarray) -> tuple[float, float, float]:
-    a = np.abs(rel)
-    return float(np.median(a)), float(np.percentile(a, 95)), float(np.max(a))
+            result.errors.append(TableError(cell, arc.pin, arc.related_pin, arc.when, kind,
+                                            (table.values - their) / their, r1 / ts, r2 / cs))
+    for pin, cap in ours.capacitance.items():
+        if pin in shipped.capacitance:
+            result.cap_errors.append((cell, pin, cap / cs, shipped.capacitance[pin][0]))

@@ -1,6 +1,6 @@
 """The drive line against the shipped NLDM delay table of the same arc (issue 4, step 4).
 
-The shipped table row is interpolated (linearly in slew) at the input slew the chain's
+The shipped table row is looked up (models/tables.py, as OpenSTA) at the input slew the chain's
 stages 2..5 actually saw, and a line is fitted over its loads: slope vs alpha, intercept
 vs our zero-load intercept. The table is the arc's own when-table, or the default one
 where the kit writes no when (a pin pair with a single sensitising state). The table's
@@ -16,7 +16,7 @@ from ..errors import SimulationError
 from ..kit import liberty_in
 from ..models.drive import fit_line
 from ..models.logic import Arc
-from .compare import when_key
+from ..models.tables import table_value, when_key
 
 
 @dataclass
@@ -43,7 +43,7 @@ def shipped_line(cell: str, flavour: str, corner: str, arc: Arc, edge: str, in_s
     if not i1[0] <= slew_lib <= i1[-1]:
         raise SimulationError(f"{shipped.name} arc {arc.name} {edge}: input slew {slew_lib:.3g} "
                               f"is outside the shipped grid")
-    row = np.array([np.interp(slew_lib, i1, values[:, j]) for j in range(len(i2))])
+    row = np.array([table_value(i1, i2, values, slew_lib, c) for c in i2])
     fit = fit_line(np.array(i2) * header.cap_scale, row * header.time_scale,
                    f"{shipped.name} shipped {kind} of {arc.name}")
     return LibertyLine(in_slew, fit.alpha, fit.t_d0, table.when)

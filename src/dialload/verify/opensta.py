@@ -21,6 +21,21 @@ class StaRun:
     def clean(self) -> bool:
         return not self.problems
 
+    def unannotated(self) -> set[str]:
+        """Driver pins `report_parasitic_annotation -report_unannotated` lists as unannotated
+        or partially unannotated (OpenSTA 3.1: "Found N ... drivers." then one pin a line)."""
+        found, inside = set(), False
+        for line in self.stdout.splitlines():
+            m = re.match(r"Found (\d+) (partially )?unannotated drivers\.", line)
+            if m:
+                inside = True
+                continue
+            if inside and line.startswith(" ") and line.strip():
+                found.add(line.strip())
+            else:
+                inside = False
+        return found
+
 
 def run_sta(script: str, timeout: float = 600) -> StaRun:
     exe = shutil.which("sta")

@@ -1,271 +1,36 @@
 """Playback of a Liberty library on off-grid points (issue 3, item 4).
 
-For each cell of the library under test, seeded random input slews and loads inside the
-cell's grid span but on no grid value are simulated afresh in ngspice (one session per
-cell, `characterize_cell` with `slews=`/`loads=`), and the library's own tables, read with
-ITS OWN time_unit and capacitive_load_unit and looked up as OpenSTA does (verify/interp.py),
-are compared with them: relative error per arc, table kind and point. The library's
-timing_sense is checked by a value too: the simulated output swing (+1 rising, -1 falling)
-for a rising input against the sense the library states.
-
-The points come from the kit's grid of the cell (not from the library under test), so one
-simulation serves any number of libraries, faulty copies included; it is cached under
-build/playback/ and can be passed in again (`sims=`).
+For each cell of the library under test, the fresh ngspice runs of sim/points.py are
+compared with the library's own tables, read with ITS OWN time_unit and
+capacitive_load_unit and looked up as OpenSTA does (models/tables.py): relative error per
+arc, table kind and point. The library's timing_sense is checked by a value too: the
+simulated output swing (+1 rising, -1 falling) for a rising input against the sense the
+library states. Simulations can be passed in again (`sims=`), so faulty copies of a
+library are checked against the same runs.
 """
 from __future__ import annotations
 
-import pickle
 import re
-import zlib
-from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
-from liberty.parser import parse_liberty
 
-from ..errors import DialLoadError, SimulationError
+from ..errors import DialLoadError
 from ..kit import liberty_in, paths
-from ..kit.liberty_in import TABLE_KINDS, unit_scale, unquote
-from ..models.nldm import CellTiming
-from ..sim import results as results_io
-from .compare import when_key
-from .interp import Table, axis_index
-from .tolerances import PLAYBACK_WORST as PLAYBACK_REL
+from ..kit.liberty_in import TABLE_KINDS
+from ..models.tables import Library, axis_index, read_liberty
+from ..sim.points import MAX_JOBS, CellPoints, SimArc, simulate_many
+from ..sim.sweep import characterize_cell
+from .tolerances import GRID_CORNER_MATCH, PLAYBACK_WORST
 
 SENSE_SIGN = {"positive_unate": 1, "negative_unate": -1, "non_unate": 0}
-MAX_JOBS = 3            # ngspice processes at once (shared machine)
-
-
-# ---------------------------------------------------------------- simulated points
-
-@dataclass
-class SimArc:
-    """One simulated arc at the playback points (SI units)."""
-    pin: str
-    related_pin: str
-    when: str | None                 # Liberty when text, None for a single-input cell
-    direction: int                   # measured output swing for a rising input: +1 / -1
-    values: dict[str, np.ndarray]    # kind -> [slew, load], seconds
-    corner: dict[str, float] = field(default_factory=dict)   # kind -> s at the grid's largest point
-
-    @property
-    def key(self):
-        return (self.pin, self.related_pin, when_key(self.when))
-
-
-@dataclass
-class CellPoints:
-    """A cell's playback simulation: every arc at slews x loads (SI)."""
-    cell: str
-    flavour: str
-    corner: str
-    netlist: str
-    stimulus: str
-    seed: int
-    slews: np.ndarray
-    loads: np.ndarray
-    arcs: list[SimArc]
-    seconds: float = 0.0
-
-    @property
-    def n_points(self) -> int:
-        return len(self.slews) * len(self.loads) * len(self.arcs)
-
-
-def off_grid(grid: list[float], n: int, rng: np.random.Generator) -> list[float]:
-    """`n` values inside the grid span, on no grid value: distinct intervals where
-    possible, each value between 15 % and 85 % of its interval."""
-    grid = sorted(grid)
-    n_int = len(grid) - 1
-    if n_int < 1:
-        raise DialLoadError("a grid of one value has no span to play back")
-    picks = list(rng.choice(n_int, size=min(n, n_int), replace=False))
-    while len(picks) < n:
-        picks.append(int(rng.integers(n_int)))
-    out = []
-    for i in picks:
-        frac = rng.uniform(0.15, 0.85)
-        out.append(float(f"{grid[i] + frac * (grid[i + 1] - grid[i]):.4g}"))
-    out = sorted(set(out))
-    if any(v in grid for v in out) or len(out) < n:
-        raise DialLoadError("off-grid point generation collided with the grid; change the seed")
-    return out
-
-
-def choose_points(cell: str, flavour: str, corner: str, seed: int, n_slew: int, n_load: int
-                  ) -> tuple[list[float], list[float]]:
-    """Off-grid slews and loads (kit Liberty units) for one cell; the seed is mixed
-    with the cell and flavour so every cell gets its own draw."""
-    sub_seed = zlib.crc32(f"{seed}:{cell}:{flavour}:{corner}".encode())
-    rng = np.random.default_rng(sub_seed)
-    out_pin = _first_output(cell, flavour, corner)
-    g1, g2 = liberty_in.cell_grid(cell, flavour, corner, out_pin)
-    return off_grid(g1, n_slew, rng), off_grid(g2, n_load, rng)
-
-
-def _first_output(cell: str, flavour: str, corner: str) -> str:
-    shipped = liberty_in.read_cell(cell, flavour, corner)
-    for arc in shipped.arcs:
-        if "cell_rise" in arc.tables:
-            return arc.pin
-    raise DialLoadError(f"shipped {shipped.name} has no timing table")
-
-
-def _directions(timing: CellTiming, workdir: Path, vdd: float) -> list[int]:
-    """Measured output swing per arc for the rising input edge: the output just before
-    the falling input edge minus the output before the rising edge, over VDD."""
-    swings: dict[int, list[float]] = {}
-    for block in results_io.read_blocks(workdir / "results.txt"):
-        if not block.columns:
-            continue
-        ia, tw, td1 = int(block.marker[0]), block.marker[3], block.marker[4]
-        arc = timing.arcs[ia].arc
-        t, v = block.columns["time"], block.columns[f"v({arc.pin.lower()})"]
-        before = v[t <= 0.5 * td1][-1]
-        after = v[t < tw][-1]
-        swings.setdefault(ia, []).append((after - before) / vdd)
-    out = []
-    for ia, at in enumerate(timing.arcs):
-        if ia not in swings:
-            raise SimulationError(f"{timing.kit_name} arc {at.arc.name}: no waveform to read the "
-                                  "output direction from")
-        s = float(np.median(swings[ia]))
-        out.append(1 if s > 0.5 else -1 if s < -0.5 else 0)
-    return out
-
-
-def simulate_points(cell: str, flavour: str, corner: str = "TT", build: Path = Path("build"),
-                    seed: int = 1, n_slew: int = 5, n_load: int = 4, netlist: str = "extracted",
-                    stimulus: str = "linear", refresh: bool = False) -> CellPoints:
-    """Simulate (or load from build/playback/) one cell's playback points."""
-    from ..sim.sweep import characterize_cell
-
-    build = Path(build)
-    tag = f"{cell}_{flavour}_{corner}_{netlist}_{stimulus}_s{seed}_{n_slew}x{n_load}_v2"
-    cache = build / "playback" / f"{tag}.pkl"
-    if cache.exists() and not refresh:
-        return pickle.loads(cache.read_bytes())
-    slews, loads = choose_points(cell, flavour, corner, seed, n_slew, n_load)
-    workroot = build / "playback" / "sim" / tag
-    timing = characterize_cell(cell, flavour, corner, netlist, stimulus, workroot, slews=slews, loads=loads)
-    header = liberty_in.read_header(flavour, corner)
-    workdir = workroot / f"{cell}_{flavour}_{corner}_{netlist}_{stimulus}"
-    dirs = _directions(timing, workdir, header.voltage)
-    # The grid's largest (slew, load) point, where the writer picks the state behind each
-    # unconditional arc (models/nldm.default_arcs); one more point per arc.
-    g1, g2 = liberty_in.cell_grid(cell, flavour, corner, _first_output(cell, flavour, corner))
-    top = characterize_cell(cell, flavour, corner, netlist, stimulus, workroot / "grid_corner",
-                            slews=[g1[-1]], loads=[g2[-1]])
-    if [x.arc for x in top.arcs] != [x.arc for x in timing.arcs]:
-        raise SimulationError(f"{cell} {flavour}: the grid-corner run found other arcs than the playback run")
-    arcs = [SimArc(at.arc.pin, at.arc.related_pin, at.arc.when or None, d,
-                   {k: at.tables[k] for k in TABLE_KINDS},
-                   {k: float(tp.tables[k][0, 0]) for k in TABLE_KINDS})
-            for at, tp, d in zip(timing.arcs, top.arcs, dirs)]
-    pts = CellPoints(cell, flavour, corner, netlist, stimulus, seed, timing.index_1, timing.index_2,
-                     arcs, timing.seconds)
-    cache.parent.mkdir(parents=True, exist_ok=True)
-    tmp = cache.with_suffix(".tmp")
-    tmp.write_bytes(pickle.dumps(pts))
-    tmp.replace(cache)
-    return pts
-
-
-def simulate_many(cells: list[tuple[str, str]], corner: str = "TT", build: Path = Path("build"),
-                  jobs: int = MAX_JOBS, **kw) -> dict[tuple[str, str], CellPoints]:
-    """Playback points for (cell, flavour) pairs, at most `jobs` (<= 3) ngspice sessions at once."""
-    jobs = max(1, min(jobs, MAX_JOBS))
-    if jobs == 1 or len(cells) == 1:
-        return {(c, f): simulate_points(c, f, corner, build, **kw) for c, f in cells}
-    with ProcessPoolExecutor(max_workers=jobs) as pool:
-        futs = {(c, f): pool.submit(simulate_points, c, f, corner, build, **kw) for c, f in cells}
-        return {k: fut.result() for k, fut in futs.items()}
-
-
-# ---------------------------------------------------------------- library under test
-
-@dataclass
-class LibTiming:
-    """One timing group of the library under test, tables converted to SI with the
-    library's own units."""
-    cell: str
-    kit_name: str
-    flavour: str
-    pin: str
-    related_pin: str
-    when: str | None
-    timing_sense: str | None
-    tables: dict[str, Table]
-
-    @property
-    def key(self):
-        return (self.pin, self.related_pin, when_key(self.when))
-
-    @property
-    def name(self) -> str:
-        return f"{self.related_pin}->{self.pin}[{self.when or 'default'}]"
-
-
-@dataclass
-class LibUnderTest:
-    path: Path
-    time_scale: float
-    cap_scale: float
-    timings: list[LibTiming]
-
-
-def read_library_under_test(path: Path) -> LibUnderTest:
-    """Parse afresh (no cache: a faulty copy may reuse a path) and convert to SI with the
-    library's own time_unit and capacitive_load_unit."""
-    path = Path(path)
-    if not path.is_file():
-        raise DialLoadError(f"no such library: {path}")
-    try:
-        lib = parse_liberty(path.read_text())
-    except Exception as exc:
-        raise DialLoadError(f"cannot parse Liberty {path}: {exc}") from None
-    if lib["time_unit"] is None or lib["capacitive_load_unit"] is None:
-        raise DialLoadError(f"{path.name}: no time_unit or capacitive_load_unit")
-    ts = unit_scale(lib["time_unit"])
-    cl = lib["capacitive_load_unit"]
-    cs = float(cl[0]) * unit_scale(f"1{cl[1]}")
-    slew_first = {}
-    for g in lib.get_groups("lu_table_template"):
-        slew_first[str(g.args[0])] = str(g["variable_1"]) != "total_output_net_capacitance"
-    timings = []
-    for cg in lib.get_groups("cell"):
-        kit_name = str(cg.args[0])
-        m = re.fullmatch(r"(.+)_ASAP7_75t_([A-Z]+)", kit_name)
-        if not m:
-            raise DialLoadError(f"{path.name}: cell {kit_name} is not an ASAP7 kit name")
-        for pg in cg.get_groups("pin"):
-            for tg in pg.get_groups("timing"):
-                when = tg["when"]
-                tables = {}
-                for kind in TABLE_KINDS:
-                    groups = tg.get_groups(kind)
-                    if not groups:
-                        continue
-                    g = groups[0]
-                    sf = slew_first.get(str(g.args[0]) if g.args else "", True)
-                    i1 = np.ravel(np.array(g.get_array("index_1"), dtype=float))
-                    i2 = np.ravel(np.array(g.get_array("index_2"), dtype=float))
-                    vals = np.array(g.get_array("values"), dtype=float) * ts
-                    s1, s2 = (ts, cs) if sf else (cs, ts)
-                    tables[kind] = Table(i1 * s1, i2 * s2, vals, sf)
-                sense = tg["timing_sense"]
-                timings.append(LibTiming(m.group(1), kit_name, m.group(2), str(pg.args[0]),
-                                         unquote(tg["related_pin"]),
-                                         unquote(when) if when is not None else None,
-                                         str(sense) if sense is not None else None, tables))
-    return LibUnderTest(path, ts, cs, timings)
 
 
 # ---------------------------------------------------------------- comparison
 
 @dataclass
-class PointError:
+class PointDiff:
     slew: float          # s
     load: float          # F
     library: float      # s, the library's value at the point
@@ -282,7 +47,7 @@ class ArcCheck:
     cell: str
     arc: str                 # A->Y[B], A->Y[default]
     kind: str                # cell_rise ... or timing_sense
-    points: list[PointError]
+    points: list[PointDiff]
     bound: float
     stated: int | None = None      # timing_sense only: library's sign
     measured: int | None = None    # timing_sense only: simulated swing sign
@@ -300,7 +65,7 @@ class ArcCheck:
         return float(np.median([abs(p.rel) for p in self.points]))
 
     @property
-    def worst_point(self) -> PointError | None:
+    def worst_point(self) -> PointDiff | None:
         return max(self.points, key=lambda p: abs(p.rel)) if self.points else None
 
     @property
@@ -354,7 +119,7 @@ class LibraryCheck:
         a = self.all_rel()
         return float(np.median(a)) if len(a) else float("nan")
 
-    def worst_points(self, n: int = 5) -> list[tuple[ArcCheck, PointError]]:
+    def worst_points(self, n: int = 5) -> list[tuple[ArcCheck, PointDiff]]:
         pairs = [(c, p) for c in self.tables for p in c.points]
         return sorted(pairs, key=lambda cp: -abs(cp[1].rel))[:n]
 
@@ -399,14 +164,15 @@ def _default_expected(members: list[SimArc]) -> tuple[dict[str, np.ndarray], int
     return values, (dirs.pop() if len(dirs) == 1 else 0)
 
 
-def compare(lut: LibUnderTest, sims: dict[tuple[str, str], CellPoints],
-            bound: float = PLAYBACK_REL) -> LibraryCheck:
+def compare(lut: Library, sims: dict[tuple[str, str], CellPoints],
+            bound: float = PLAYBACK_WORST) -> LibraryCheck:
     """Compare a parsed library with simulated playback points (no simulation here)."""
     result = LibraryCheck(lut.path, bound)
-    by_cell: dict[tuple[str, str], list[LibTiming]] = {}
-    for t in lut.timings:
-        by_cell.setdefault((t.cell, t.flavour), []).append(t)
-    for (cell, flavour), timings in by_cell.items():
+    for libcell in lut.cells.values():
+        if not libcell.flavour:
+            result.problems.append(f"{libcell.kit_name}: not an ASAP7 kit cell name")
+            continue
+        cell, flavour, timings = libcell.cell, libcell.flavour, libcell.arcs
         pts = sims.get((cell, flavour))
         if pts is None:
             result.problems.append(f"{cell} {flavour}: no playback simulation given")
@@ -432,7 +198,7 @@ def compare(lut: LibUnderTest, sims: dict[tuple[str, str], CellPoints],
                 if kind not in t.tables:
                     result.problems.append(f"{t.kit_name}: {t.name} has no {kind} table")
                     continue
-                errs = [PointError(float(s), float(c), t.tables[kind].at(s, c), float(expected[kind][i, j]))
+                errs = [PointDiff(float(s), float(c), t.tables[kind].at(s, c), float(expected[kind][i, j]))
                         for i, s in enumerate(pts.slews) for j, c in enumerate(pts.loads)]
                 result.checks.append(ArcCheck(t.kit_name, t.name, kind, errs, bound))
             stated = SENSE_SIGN.get(t.timing_sense or "", None)
@@ -449,8 +215,8 @@ def compare(lut: LibUnderTest, sims: dict[tuple[str, str], CellPoints],
     return result
 
 
-def library_cells(lut: LibUnderTest) -> list[tuple[str, str]]:
-    return sorted({(t.cell, t.flavour) for t in lut.timings})
+def library_cells(lut: Library) -> list[tuple[str, str]]:
+    return sorted({(c.cell, c.flavour) for c in lut.cells.values() if c.flavour})
 
 
 def corner_of(path: Path, default: str = "TT") -> str:
@@ -461,10 +227,10 @@ def corner_of(path: Path, default: str = "TT") -> str:
 def check_library(lib: Path, build: Path = Path("build"), sims: dict | None = None,
                   corner: str | None = None, seed: int = 1, n_slew: int = 5, n_load: int = 4,
                   netlist: str = "extracted", stimulus: str = "linear", jobs: int = MAX_JOBS,
-                  bound: float = PLAYBACK_REL) -> LibraryCheck:
+                  bound: float = PLAYBACK_WORST) -> LibraryCheck:
     """Play a library back: simulate (or reuse) off-grid points for each of its cells and
     compare. `sims` (from a previous result's `.sims` or `simulate_many`) skips ngspice."""
-    lut = read_library_under_test(lib)
+    lut = read_liberty(lib, strict=False)
     corner = corner or corner_of(lib)
     needed = library_cells(lut)
     have = dict(sims or {})
@@ -482,7 +248,7 @@ def check_library(lib: Path, build: Path = Path("build"), sims: dict | None = No
 @dataclass
 class Diagnosis:
     check: ArcCheck
-    point: PointError
+    point: PointDiff
     corners: list[tuple[float, float, float, float]]   # (slew s, load F, library s, ngspice s)
     cause: str
 
@@ -503,9 +269,7 @@ def explain(result: LibraryCheck, build: Path = Path("build"), n: int = 3, corne
     (one short ngspice session per point) and look the library up there. If the library
     equals ngspice at the corners, the error arises between grid points (NLDM's bilinear
     interpolation of a curved surface); otherwise the table values themselves are off."""
-    from ..sim.sweep import characterize_cell
-
-    lut = read_library_under_test(result.library)
+    lut = read_liberty(result.library, strict=False)
     corner = corner or corner_of(result.library)
     found, seen, runs = [], set(), {}
     for check, p in result.worst_points(10 * n):
@@ -514,31 +278,35 @@ def explain(result: LibraryCheck, build: Path = Path("build"), n: int = 3, corne
         if (check.cell, check.arc, check.kind, p.slew, p.load) in seen:
             continue
         seen.add((check.cell, check.arc, check.kind, p.slew, p.load))
-        t = next(t for t in lut.timings if t.kit_name == check.cell and t.name == check.arc)
+        libcell = lut.cells[check.cell]
+        t = next(t for t in libcell.arcs if t.name == check.arc)
         table = t.tables[check.kind]
-        i1, i2 = (table.index_1, table.index_2) if table.slew_first else (table.index_2, table.index_1)
+        i1, i2 = table.slews, table.loads
         a, b = axis_index(i1, p.slew), axis_index(i2, p.load)
-        header = liberty_in.read_header(t.flavour, corner)
+        cell, flavour = libcell.cell, libcell.flavour
+        header = liberty_in.read_header(flavour, corner)
         slews = [float(f"{x / header.time_scale:.6g}") for x in i1[a:a + 2]]
         loads = [float(f"{x / header.cap_scale:.6g}") for x in i2[b:b + 2]]
-        key = (t.cell, t.flavour, a, b)
+        key = (cell, flavour, a, b)
         if key not in runs:
-            work = Path(build) / "playback" / "explain" / f"{t.cell}_{t.flavour}_{a}_{b}"
-            runs[key] = characterize_cell(t.cell, t.flavour, corner, netlist, stimulus, work,
+            work = Path(build) / "playback" / "explain" / f"{cell}_{flavour}_{a}_{b}"
+            runs[key] = characterize_cell(cell, flavour, corner, netlist, stimulus, work,
                                           slews=slews, loads=loads)
         timing = runs[key]
-        grid_corner = {a.key: a.corner for a in result.sims[(t.cell, t.flavour)].arcs}
+        grid_corner = {a.key: a.corner for a in result.sims[(cell, flavour)].arcs}
         arcs = [SimArc(x.arc.pin, x.arc.related_pin, x.arc.when or None, 0,
                        {k: x.tables[k] for k in TABLE_KINDS}) for x in timing.arcs]
         for a in arcs:
             a.corner = grid_corner[a.key]
-        sims = {(t.cell, t.flavour): CellPoints(t.cell, t.flavour, corner, netlist, stimulus, -1,
-                                                 timing.index_1, timing.index_2, arcs)}
-        sub = compare(LibUnderTest(lut.path, lut.time_scale, lut.cap_scale, [t]), sims, result.bound)
+        sims = {(cell, flavour): CellPoints(cell, flavour, corner, netlist, stimulus, -1,
+                                             timing.index_1, timing.index_2, arcs)}
+        alone = Library(lut.path, lut.time_scale, lut.cap_scale,
+                        {libcell.kit_name: replace(libcell, arcs=[t])})
+        sub = compare(alone, sims, result.bound)
         c = next(c for c in sub.tables if c.kind == check.kind)
         corners = [(q.slew, q.load, q.library, q.simulated) for q in c.points]
         d = Diagnosis(check, p, corners, "")
-        if d.corner_worst <= 0.01:
+        if d.corner_worst <= GRID_CORNER_MATCH:
             d.cause = (f"library = ngspice at the 4 grid corners (worst {d.corner_worst:.2%}): NLDM "
                        "bilinear interpolation error between grid points")
             if abs(p.simulated) < max(2e-12, 0.1 * max(abs(x[3]) for x in corners)):

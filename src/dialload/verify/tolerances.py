@@ -1,13 +1,63 @@
-"""Every bound the checks use, in one place, each with its reason. A bound is never
-widened to pass; a wider one needs a measured reason written here and in the report."""
+"""Every bound and goal the checks and tests use, in one place, each with where it comes
+from. A bound is never widened to pass; a wider one needs a measured reason written here
+and in the report. A bound or goal missed on a measurement has a row in FIGURES.md (the
+one list of figures not yet met); tests/test_figures.py ties each row to its test.
 
-# Median |relative error| per cell and table kind against the shipped NLDM tables:
-# the request's bounds (extracted netlists carry the parasitics the shipped tables saw;
-# plain netlists do not, hence the wider bound).
+bound: a check fails above it. goal: reported, and a miss is a row in FIGURES.md."""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+
+@dataclass(frozen=True)
+class Limit:
+    value: float
+    kind: str        # "bound" or "goal"
+    source: str      # who set it
+    what: str        # what is measured against it
+
+    def __float__(self) -> float:
+        return self.value
+
+
+# ---- against the kit's shipped tables (request) -------------------------------------------
+# Median |relative error| per cell and table kind: extracted netlists carry the parasitics
+# the shipped tables saw; plain netlists do not, hence the wider bound.
 SHIPPED_MEDIAN = {"extracted": 0.10, "plain": 0.25}
+SHIPPED_MEDIAN_GOAL = 0.02          # issue 6: per corner, the goal beside the 10 % bound
 
-# Worst |relative error| against fresh transistor-level runs at points no table saw.
-PLAYBACK_WORST = 0.05
+# ---- against fresh transistor-level runs (request) -----------------------------------------
+PLAYBACK_WORST = 0.05               # worst |relative error| at points no table was built from
+PATH_WORST = 0.10                   # worst |relative error| of a whole timed path
 
-# Worst |relative error| of a whole timed path, OpenSTA against ngspice.
-PATH_WORST = 0.10
+# ---- drive model (issue 4) -------------------------------------------------------------------
+DRIVE_PLAYBACK_GOAL = 0.05          # worst |relative error| of a predicted stage delay
+
+# ---- wire (issue 5, issue 17) ----------------------------------------------------------------
+WIRE_PATH_BOUND = 0.10              # worst |OpenSTA - ngspice| / ngspice per net, full ladder
+WIRE_PATH_GOAL = 0.05               # the goal on the same nets
+PI_LADDER_GOAL = 0.05               # driver delay into the pi model vs into the full ladder
+
+# ---- diagnosis thresholds (not bounds: they say why a point failed) --------------------------
+# explain(): the library counts as equal to ngspice at the grid corners around a failing
+# point within this, so the error is interpolation between grid points.
+GRID_CORNER_MATCH = 0.01
+# corners report: points over this count as "over the bound" in the worst-table lines.
+POINT_OVER = 0.10
+
+LIMITS = {
+    "shipped median (extracted)": Limit(SHIPPED_MEDIAN["extracted"], "bound", "request",
+                                        "median |rel err| per cell and table kind vs shipped NLDM"),
+    "shipped median (plain)": Limit(SHIPPED_MEDIAN["plain"], "bound", "request",
+                                    "the same, plain netlists"),
+    "shipped median goal": Limit(SHIPPED_MEDIAN_GOAL, "goal", "issue 6", "the same, per corner"),
+    "playback worst": Limit(PLAYBACK_WORST, "bound", "request",
+                            "worst |rel err| of the library at off-grid points vs ngspice"),
+    "path worst": Limit(PATH_WORST, "bound", "request", "worst |rel err| of a whole timed path"),
+    "drive playback goal": Limit(DRIVE_PLAYBACK_GOAL, "goal", "issue 4",
+                                 "worst |rel err| of a drive-model stage delay on fresh chains"),
+    "wire path bound": Limit(WIRE_PATH_BOUND, "bound", "issue 5", "worst |rel err| per wire net"),
+    "wire path goal": Limit(WIRE_PATH_GOAL, "goal", "issue 5, issue 17", "the same"),
+    "pi vs ladder goal": Limit(PI_LADDER_GOAL, "goal", "issue 5",
+                               "driver delay into the pi model vs the full ladder, whole grid"),
+}

@@ -23,7 +23,7 @@ class StaCheckError(DialLoadError):
 
 
 @dataclass(frozen=True)
-class StaPath:
+class WirePathTiming:
     total: float        # s, input port 50 % to receiver output 50 %
     drv_arrival: float  # s, at the driver output pin
     drv_slew: float
@@ -47,7 +47,7 @@ def path_list(nets: list[WireNet]) -> list[tuple]:
 
 def run_wire_sta(nets: list[WireNet], lib: Path, verilog: Path, sdc: Path, design: str, workdir: Path,
                  calc: str = "dmp_ceff_elmore", spef: Path | None = None, sdf: Path | None = None,
-                 time_unit: float = 1e-12) -> tuple[StaRun, dict[tuple[str, int, str], StaPath]]:
+                 time_unit: float = 1e-12) -> tuple[StaRun, dict[tuple[str, int, str], WirePathTiming]]:
     if calc not in CALCULATORS + CCS_CALCULATORS:
         raise StaCheckError(f"unknown delay calculator '{calc}' (known: {', '.join(CALCULATORS + CCS_CALCULATORS)})")
     workdir = Path(workdir)
@@ -64,10 +64,17 @@ def run_wire_sta(nets: list[WireNet], lib: Path, verilog: Path, sdc: Path, desig
         f"set calc {calc}", f"set paths {_tcl_list(path_list(nets))}", ""]))
     run = run_sta(render("wire_sta.tcl", VARS=str(vars_tcl.resolve())))
     (workdir / f"sta_{tag}_{Path(label).stem}.log").write_text(run.stdout)
+    if spef is not None:
+        # Every wire net's driver must be annotated from the SPEF, or OpenSTA times it as a bare pin.
+        missing = run.unannotated()
+        bare = [w.name for w in nets if f"{w.driver.inst}/{w.driver.out}" in missing]
+        if bare:
+            raise StaCheckError(f"OpenSTA on {label}: net {bare[0]} is not annotated from the SPEF"
+                                + (f" (+{len(bare) - 1} more: {', '.join(bare[1:4])})" if len(bare) > 1 else ""))
     if not run.clean:
         raise StaCheckError(f"OpenSTA on {label} ({calc}): {run.problems[0]}"
                             + (f" (+{len(run.problems) - 1} more)" if len(run.problems) > 1 else ""))
-    found: dict[tuple[str, int, str], StaPath] = {}
+    found: dict[tuple[str, int, str], WirePathTiming] = {}
     reductions: dict[tuple[str, int, str], StaReduction] = {}
     for line in run.stdout.splitlines():
         t = line.split()
@@ -76,7 +83,7 @@ def run_wire_sta(nets: list[WireNet], lib: Path, verilog: Path, sdc: Path, desig
                                 f"receiver {int(t[3]) + 1} ({t[4]} input)")
         if t[:2] == ["dialload:", "path"]:
             v = [float(x) * time_unit for x in t[5:10]]
-            found[(t[2], int(t[3]), t[4])] = StaPath(*v, "rise" if t[10] == "^" else "fall")
+            found[(t[2], int(t[3]), t[4])] = WirePathTiming(*v, "rise" if t[10] == "^" else "fall")
         if t[:2] == ["dialload:", "reduction"]:
             c_near, r, c_far, elm = (float(x) for x in t[5:9])
             reductions[(t[2], int(t[3]), t[4])] = StaReduction(c_near, r, c_far, elm)

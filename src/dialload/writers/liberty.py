@@ -6,7 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
+from ..errors import DialLoadError
 from ..kit.liberty_in import Header
+from ..models.ccs import FLOOR
 from ..models.nldm import TABLE_KINDS, ArcTables, CellTiming, default_arcs
 from . import write_atomic
 
@@ -28,7 +30,7 @@ def delay_template(h: Header) -> str:
     for name, (v1, v2, _, _) in sorted(h.templates.items()):
         if (v1, v2) == DELAY_VARIABLES:
             return name
-    raise KeyError(f"{h.source.name} has no lu_table_template over {' x '.join(DELAY_VARIABLES)}")
+    raise DialLoadError(f"{h.source.name} has no lu_table_template over {' x '.join(DELAY_VARIABLES)}")
 
 
 def _header(name: str, h: Header, made: str, notes: list[str] = (), ccs: bool = False) -> list[str]:
@@ -86,10 +88,10 @@ def _check_times(waves, ts: float, where: str) -> None:
         for vec in row:
             written = [float(f"{x:.6g}") for x in vec.times / ts]
             if any(b <= a for a, b in zip(written, written[1:])):
-                raise ValueError(f"{where}: CCS time points not increasing at 6 digits")
+                raise DialLoadError(f"{where}: CCS time points not increasing at 6 digits")
 
 
-def _timing(at: ArcTables, i1, i2, ts: float, template: str, h: Header | None = None) -> list[str]:
+def _timing(at: ArcTables, i1, i2, ts: float, template: str, h: Header | None = None, kit_name: str = "") -> list[str]:
     out = ["      timing () {", f'        related_pin : "{at.arc.related_pin}";']
     if at.when:
         out.append(f'        sdf_cond : "{at.arc.sdf_cond}";')
@@ -100,7 +102,7 @@ def _timing(at: ArcTables, i1, i2, ts: float, template: str, h: Header | None = 
         out += _table(kind, at.tables[kind], i1, i2, ts, template)
     if at.ccs is not None and h is not None:
         for edge in ("rise", "fall"):
-            _check_times(at.ccs[edge], ts, f"{at.arc.name} {edge}")
+            _check_times(at.ccs[edge], ts, f"{kit_name} {at.arc.name} {edge}")
             out += _current(edge, at.ccs[edge], i1, i2, h)
     out.append("      }")
     return out
@@ -126,19 +128,34 @@ def _cell(t: CellTiming, h: Header) -> list[str]:
                 f"      max_capacitance : {i2[-1]:.6g};"]
         for at in sorted((a for a in arcs if a.arc.pin == pin),
                          key=lambda a: (a.arc.related_pin, a.when is None, a.when or "")):
-            out += _timing(at, i1, i2, ts, template, h)
+            out += _timing(at, i1, i2, ts, template, h, t.kit_name)
         out.append("    }")
     out.append("  }")
     return out
+
+
+def ccs_note(vectors) -> str:
+    """What the CCS vectors are and what was done to them, measured over this library."""
+    scales = [v.scale for v in vectors]
+    floored = max(v.floored for v in vectors)
+    return (f"CCS output currents (output_current_rise/fall) from the same runs, {len(vectors)} vectors: "
+            f"current into the load, samples below {FLOOR:g} x peak raised to it (adds at most "
+            f"{floored:.2e} of an edge's charge), each vector scaled by {min(scales):.4f}..{max(scales):.4f} "
+            "so its trapezoid charge is exactly C x swing")
 
 
 def liberty_text(cells: list[CellTiming], header: Header, flavour: str, corner: str,
                  notes: list[str] = ()) -> str:
     """notes: extra clauses for the library comment (e.g. which grids were extended)."""
     made = ", ".join(sorted({f"netlist {t.netlist}, stimulus {t.stimulus}" for t in cells}))
-    if any('"' in n for n in notes):
-        raise ValueError("a Liberty comment note cannot hold a double quote")
-    ccs = any(at.ccs is not None for t in cells for at in t.arcs)
+    quoted = [n for n in notes if '"' in n]
+    if quoted:
+        raise DialLoadError(f"a Liberty comment note cannot hold a double quote: {quoted[0]}")
+    vectors = [v for t in cells for at in t.arcs if at.ccs is not None
+               for edge in at.ccs.values() for row in edge for v in row]
+    ccs = bool(vectors)
+    if ccs:
+        notes = list(notes) + [ccs_note(vectors)]
     lines = _header(library_name(flavour, corner), header, made, notes, ccs)
     for t in sorted(cells, key=lambda c: c.cell):
         lines += _cell(t, header)

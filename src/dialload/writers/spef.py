@@ -49,6 +49,15 @@ class SpefDesign:
                             [(a, b, r * res) for a, b, r in n.res])
         return SpefDesign(self.design, list(self.ports), nets)
 
+    def renamed(self, net: str, new: str) -> "SpefDesign":
+        """A copy with one D_NET under another name (planted fault: a net the design lacks)."""
+        if net not in self.nets:
+            raise SpefError(f"no net {net} in the SPEF")
+        n = self.nets[net]
+        nets = {(new if k == net else k): v for k, v in self.nets.items()}
+        nets[new] = SpefNet(new, list(n.conns), list(n.caps), list(n.res))
+        return SpefDesign(self.design, list(self.ports), nets)
+
 
 def spef_net(net: RCNetwork, conns: list[tuple[str, str, str]]) -> SpefNet:
     caps = [(net.nodes[i], float(c)) for i, c in enumerate(net.cap) if c > 0]

@@ -7,7 +7,8 @@ import numpy as np
 
 from ..kit.liberty_in import TABLE_KINDS
 from ..writers import save_figure, write_atomic
-from .compare import Comparison, stats
+from ..verify.compare import Comparison
+from ..verify.stats import stats
 
 
 def summary_rows(cmp: Comparison) -> list[tuple[str, str, float, float, float, str]]:

@@ -7,8 +7,10 @@ from pathlib import Path
 import numpy as np
 
 from ..writers import save_figure, write_atomic
-from .wire import PATH_BOUND, PATH_GOAL, ConvergencePoint, PathRow, WireResult, failures, in_table_range, stats
-from .wire_units import UnitCheck
+from ..verify.stats import stats
+from ..verify.tolerances import WIRE_PATH_BOUND, WIRE_PATH_GOAL
+from ..verify.wire import ConvergencePoint, PathRow, WireResult, failures, in_table_range
+from ..verify.wire_units import UnitCheck
 
 LOAD_MODELS = ("pi", "ceff_delay", "ceff_slew")
 
@@ -46,7 +48,7 @@ def sta_histogram(result: WireResult, png: Path) -> Path:
                 label=["inside the tables", "extrapolated"])
         ax.legend(fontsize=7)
         rel = np.array([r.rel for r in rows]) * 100
-        for b in (PATH_BOUND, -PATH_BOUND):
+        for b in (WIRE_PATH_BOUND, -WIRE_PATH_BOUND):
             ax.axvline(b * 100, color="#b33", lw=0.8)
         med, _, worst = stats(rel / 100)
         ax.set_title(f"{'SDF' if kind == 'sdf' else kind}\nmedian |e| {med:.1%}, worst {worst:.1%}", fontsize=9)
@@ -108,8 +110,8 @@ def sta_table(result: WireResult, subset: str = "all") -> list[str]:
             continue
         med, p95, worst = stats([r.rel for r in rows])
         w = _worst(rows)
-        inside5 = np.mean([abs(r.rel) <= PATH_GOAL for r in rows])
-        inside10 = np.mean([abs(r.rel) <= PATH_BOUND for r in rows])
+        inside5 = np.mean([abs(r.rel) <= WIRE_PATH_GOAL for r in rows])
+        inside10 = np.mean([abs(r.rel) <= WIRE_PATH_BOUND for r in rows])
         label = "SDF (our IOPATH + INTERCONNECT)" if kind == "sdf" else f"SPEF, {kind}"
         nets = len({r.net for r in rows})
         out.append(f"| {label} | {len(rows)} | {med:.2%} | {p95:.2%} | {worst:.2%} | {inside5:.0%} | {inside10:.0%} | "
@@ -202,7 +204,7 @@ def write_wire_report(result: WireResult, md: Path, title: str, extra: list[str]
                        f"{p.pi_r:.1f} ohm ({p.pi_r / last.pi_r - 1:+.3%}) |")
         out += ["", f"![convergence]({rel_dir / cpng.name})", ""]
     out += ["## OpenSTA vs ngspice (full ladder, every cell at transistor level)", "",
-            f"Bound: worst {PATH_BOUND:.0%} over the grid (goal {PATH_GOAL:.0%}).", ""]
+            f"Bound: worst {WIRE_PATH_BOUND:.0%} over the grid (goal {WIRE_PATH_GOAL:.0%}).", ""]
     out += ["All paths:", ""] + sta_table(result)
     rows = next(iter(result.rows.values()), [])
     n_out = sum(not in_table_range(result, r) for r in rows)
@@ -218,7 +220,7 @@ def write_wire_report(result: WireResult, md: Path, title: str, extra: list[str]
         out += [f"Worst |error| per layer and length, {kind}:", ""] + by_length_table(result, kind) + [""]
     if list_over and result.trusted in result.rows:
         lines = failures(result.rows[result.trusted])
-        out += [f"Nets over {PATH_BOUND:.0%} with {result.trusted} ({len(lines)} of {len(result.nets)}; worst path "
+        out += [f"Nets over {WIRE_PATH_BOUND:.0%} with {result.trusted} ({len(lines)} of {len(result.nets)}; worst path "
                 "per net):", ""] + [f"- {x}" for x in lines] + [""]
     out += ["## pi and Ceff against the full ladder (ngspice, driver at transistor level)", ""]
     out += reduced_table(result)

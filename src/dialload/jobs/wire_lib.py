@@ -19,7 +19,6 @@ After playback, `out_of_range` names the paths whose measured receiver slew or d
 still falls past the library's last index (the estimate was short), so it shows in the report."""
 from __future__ import annotations
 
-import math
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -28,7 +27,7 @@ from ..errors import DialLoadError
 from ..kit.layer_rc import read_set_rc
 from ..kit.liberty_in import cell_grid, read_header
 from ..models.pi import elmore
-from ..models.wirenet import RECEIVER_CYCLE, WireNet
+from ..models.wirenet import RECEIVER_CYCLE, WireNet, build_nets, grid, receiver_slew
 from ..sim.pool import characterize_many
 from ..writers.liberty import library_name, write_liberty
 
@@ -77,12 +76,6 @@ class Need:
         if load > self.load:
             self.load, self.load_net = load, net
         self.load_min = min(self.load_min, load)
-
-
-def receiver_slew(drv_slew: float, elmore_delay: float) -> float:
-    """Slew at a receiver pin: the driver's ramp and the wire's own 10-90 % step response
-    (ln 9 times its Elmore constant), combined in quadrature (PERI-style)."""
-    return math.hypot(drv_slew, math.log(9) * elmore_delay)
 
 
 def estimate_needs(nets: list[WireNet], in_slew: float, rcv_load: float) -> dict[str, Need]:
@@ -137,12 +130,10 @@ def wire_cells(drivers: list[str]) -> list[str]:
 
 def characterize_wire_library(cfg, out: Path, build: Path, jobs: int = 4, set_rc: Path | None = None,
                               quiet: bool = False, ccs: bool = False) -> WireLibrary:
-    """Characterise the drivers and receivers for `cfg` (a verify.wire.WireConfig) on grids
+    """Characterise the drivers and receivers for `cfg` (a models.wirenet.WireConfig) on grids
     that cover its nets; write OUT/dialload_asap7_<flavour>_<corner>.lib. ccs: the library
     also carries CCS output currents (output_current_rise/fall) from the same runs, for
     OpenSTA's prima and ccs_ceff calculators."""
-    from .wire import build_nets, grid
-
     build, out = Path(build), Path(out)
     cells = wire_cells(cfg.drivers)
     header = read_header(cfg.flavour, cfg.corner)
@@ -179,7 +170,7 @@ def characterize_wire_library(cfg, out: Path, build: Path, jobs: int = 4, set_rc
     seconds["characterise, extended grid"] = time.time() - start
     timings = [t for t in first if t.cell not in extended] + again
     lib = WireLibrary(Path(), grids, extended, needs, seconds)
-    notes = lib.notes() + (["CCS output currents (output_current_rise/fall) from the same runs"] if ccs else [])
+    notes = lib.notes()
     lib.path = write_liberty(out / f"{library_name(cfg.flavour, cfg.corner)}.lib", timings, header,
                              cfg.flavour, cfg.corner, notes)
     return lib

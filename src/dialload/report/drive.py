@@ -1,95 +1,23 @@
-"""Drive model per arc from the raw chain runs: stage fits, averages, spreads, equation-2
-index, playback errors, shipped-table lines; then the JSON per flavour, a Markdown report
-and one delay-versus-load PNG per arc (both output edges, five stage lines each)."""
+"""The drive model's outputs, from the analysed arcs (verify/drive.py): the JSON per
+flavour, a Markdown report and one delay-versus-load PNG per arc (both output edges, five
+stage lines each), and the short committed report with the playback scatter and ablation."""
 from __future__ import annotations
 
 import json
-from dataclasses import dataclass, field
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
-from ..errors import SimulationError
-from ..models.drive import FF, PS, ArcModel, StageModel, arc_model, fit_line, stage_model
-from ..models.drive_slew import SlewEdgeModel, edge_model
+from ..errors import DialLoadError
+from ..models.drive import FF, PLAYBACKS, PS
+from ..models.drive_slew import SlewEdgeModel
 from ..sim.drive import ArcRun, arc_tag
+from ..verify.drive import EDGES, ArcDrive, EdgeDrive, StageError, analyse, rank_cells, slew_stage_errors, summary
+from ..verify.tolerances import DRIVE_PLAYBACK_GOAL
 from ..writers import save_figure, write_atomic
-from .drive_liberty import LibertyLine, shipped_line
-from .playback import PLAYBACK_WORST, PLAYBACKS, StageError, slew_stage_errors, stage_errors, summary
 
-EDGES = ("rise", "fall")
 PS_FF = PS / FF
-
-
-@dataclass
-class EdgeDrive:
-    stages: list[StageModel]
-    successor_slope: list[float]      # s/F: the successor's delay per farad on this stage
-    model: ArcModel
-    liberty: LibertyLine
-
-
-@dataclass
-class ArcDrive:
-    run: ArcRun
-    edges: dict[str, EdgeDrive]
-    playback: list[StageError] = field(default_factory=list)          # the paper's model
-    slew: dict[str, SlewEdgeModel] = field(default_factory=dict)      # slew-aware extension
-    playback_slew: list[StageError] = field(default_factory=list)
-
-    @property
-    def name(self) -> str:
-        return self.run.arc.name
-
-    @property
-    def index(self) -> float:
-        """The slower edge's equation-2 index (the paper keeps the slower state)."""
-        return max(e.model.index for e in self.edges.values())
-
-
-def analyse(run: ArcRun) -> ArcDrive:
-    where = f"{run.kit_name} arc {run.arc.name}"
-    n_fit = max(k for k, _ in run.stages)
-    edges = {}
-    for edge in EDGES:
-        stages, succ = [], []
-        for k in range(1, n_fit + 1):
-            raw = run.stages[(k, edge)]
-            at = f"{where} {edge} stage {k}"
-            stages.append(stage_model(k, run.loads, raw.delays, raw.t_d1, raw.in_slew, at))
-            # A reported slope only (it can be <= 0: stage n+1 of the fitting chain drives
-            # nothing), so a plain least-squares line, not the checked drive-line fit.
-            succ.append(float(np.polyfit(run.loads, raw.next_delays, 1)[0]))
-        model = arc_model(stages, f"{where} {edge}")
-        slew = float(np.mean([s.in_slew for s in stages if s.stage >= 2]))
-        edges[edge] = EdgeDrive(stages, succ, model,
-                                shipped_line(run.cell, run.flavour, run.corner, run.arc, edge, slew))
-    drive = ArcDrive(run, edges)
-    models = {e: d.model for e, d in edges.items()}
-    inverting = run.arc.timing_sense == "negative_unate"
-    if not getattr(run, "cross", None) or not getattr(run, "fit_timings", None):
-        raise SimulationError(f"{where}: the run has no cross points or slews (made before the "
-                              "slew-aware extension); simulate it again")
-    drive.slew = {e: edge_model(run.fit_timings, run.loads, n_fit, run.cross, e, inverting, where)
-                  for e in EDGES}
-    for pb in PLAYBACKS:
-        if pb.name not in run.playback:
-            raise SimulationError(f"{where}: no playback chain {pb.name} was simulated")
-        drive.playback += stage_errors(pb, run.playback[pb.name], models)
-        try:
-            drive.playback_slew += slew_stage_errors(pb, run.playback[pb.name], drive.slew, inverting)
-        except KeyError as exc:
-            raise SimulationError(f"{where}: {exc}") from None
-    return drive
-
-
-def rank_cells(drives: list[ArcDrive]) -> list[tuple[str, float, str]]:
-    """Cells by their slowest arc's equation-2 index, best first."""
-    worst: dict[str, ArcDrive] = {}
-    for d in drives:
-        if d.run.cell not in worst or d.index > worst[d.run.cell].index:
-            worst[d.run.cell] = d
-    return sorted(((c, d.index, d.name) for c, d in worst.items()), key=lambda x: x[1])
 
 
 # ---- JSON ---------------------------------------------------------------------------------
@@ -135,7 +63,9 @@ def _errors_json(errors: list[StageError]) -> list[dict]:
     return [{"chain": e.playback, "stage": e.stage, "edge": e.edge, "fanout": e.fanout,
              "extra_fF": _r(e.extra / FF), "simulated_ps": _r(e.simulated / PS),
              "predicted_ps": _r(e.predicted / PS), "rel": _r(e.rel),
-             "driver_fanout": e.prev_fanout, "driver_extra_fF": _r(e.prev_extra / FF)} for e in errors]
+             "driver_fanout": e.prev_fanout, "driver_extra_fF": _r(e.prev_extra / FF),
+             "outside_measured": list(e.outside),
+             **({"predicted_input_slew_ps": _r(e.in_slew / PS)} if np.isfinite(e.in_slew) else {})} for e in errors]
 
 
 def to_json(drives: list[ArcDrive], flavour: str, corner: str, n_fit: int) -> dict:
@@ -165,7 +95,7 @@ def to_json(drives: list[ArcDrive], flavour: str, corner: str, n_fit: int) -> di
                  "C_eq = load where the measured delay curve reaches t_d1; averages and spreads over stages 2..n",
         "playback_chains": [{"name": p.name, "fanouts": list(p.fanouts), "extra_fF": [_r(c / FF) for c in p.extra]}
                             for p in PLAYBACKS],
-        "playback_goal_worst_rel": PLAYBACK_WORST,
+        "playback_goal_worst_rel": DRIVE_PLAYBACK_GOAL,
         "playback_worst_rel": _r(worst), "playback_median_rel": _r(med),
         "playback_driver_as_fitted": {"worst_rel": _r(w_fit), "median_rel": _r(m_fit)},
         "playback_driver_loaded": {"worst_rel": _r(w_other), "median_rel": _r(m_other)},
@@ -173,6 +103,7 @@ def to_json(drives: list[ArcDrive], flavour: str, corner: str, n_fit: int) -> di
                             "driver's load sweep, cross residual, C_eq_slew and gate-shape excess, slew "
                             "carried down the chain from stage 1",
         "playback_slew_aware_worst_rel": _r(s_worst), "playback_slew_aware_median_rel": _r(s_med),
+        "playback_slew_aware_outside_measured": sum(1 for d in drives for e in d.playback_slew if e.outside),
         "ranking": [{"rank": i + 1, "cell": c, "eq2_index_ps": _r(x / PS), "arc": n}
                     for i, (c, x, n) in enumerate(rank_cells(drives))],
         "arcs": arcs,
@@ -182,7 +113,6 @@ def to_json(drives: list[ArcDrive], flavour: str, corner: str, n_fit: int) -> di
 # ---- what each part of the extension does ---------------------------------------------------
 
 def _without(m: SlewEdgeModel, part: str) -> SlewEdgeModel:
-    from dataclasses import replace
     if part == "cross residual":
         return replace(m, cross_delay=m.cross_delay * 0, cross_slew_out=m.cross_slew_out * 0)
     if part == "gate-shape excess":
@@ -279,8 +209,8 @@ def plot_playback(drives: list[ArcDrive], png: Path, title: str) -> Path:
                 x, y = zip(*pts)
                 ax.plot(x, y, "o", ms=2.5, color=colour, label=f"{label} ({len(pts)})")
         ax.plot([0, top], [0, top], "k-", lw=0.8)
-        ax.fill_between([0, top], [0, top * (1 - PLAYBACK_WORST)], [0, top * (1 + PLAYBACK_WORST)],
-                        color="0.85", label=f"±{PLAYBACK_WORST:.0%}")
+        ax.fill_between([0, top], [0, top * (1 - DRIVE_PLAYBACK_GOAL)], [0, top * (1 + DRIVE_PLAYBACK_GOAL)],
+                        color="0.85", label=f"±{DRIVE_PLAYBACK_GOAL:.0%}")
         ax.set_xlabel("simulated stage delay (ps)", fontsize=8)
         ax.set_ylabel("predicted (ps)", fontsize=8)
         ax.tick_params(labelsize=7)
@@ -352,11 +282,12 @@ def playback_line(drives: list[ArcDrive]) -> str:
     slew = [e for d in drives for e in d.playback_slew]
     (sw, sm), (swf, smf), (swl, sml) = (summary(slew), summary([e for e in slew if e.driver_as_fitted]),
                                         summary([e for e in slew if not e.driver_as_fitted]))
-    return (f"Playback, {len(every)} stage delays (goal: worst <= {PLAYBACK_WORST:.0%}). Paper's model: "
+    return (f"Playback, {len(every)} stage delays (goal: worst <= {DRIVE_PLAYBACK_GOAL:.0%}). Paper's model: "
             f"worst |error| {w:.1%}, median {m:.1%}; driving stage loaded as in the fit (fan-out 1, no "
             f"extra C), {len(as_fit)}: worst {wf:.1%}, median {mf:.1%}; otherwise, {len(loaded)}: "
             f"worst {wl:.1%}, median {ml:.1%}. Slew-aware extension: worst {sw:.1%}, median {sm:.1%} "
-            f"(driver as fitted: worst {swf:.1%}; otherwise: worst {swl:.1%}, median {sml:.1%}).")
+            f"(driver as fitted: worst {swf:.1%}; otherwise: worst {swl:.1%}, median {sml:.1%}); "
+            f"{sum(1 for e in slew if e.outside)} of {len(slew)} stages predicted outside the measured curves.")
 
 
 def stall_lines(drives: list[ArcDrive]) -> list[str]:
@@ -413,7 +344,9 @@ def write_summary(runs: list[ArcRun], md: Path, corner: str, n_fit: int, header:
                 f"![playback {f}]({rel})", "", *slew_diagnosis(drives), "", *abl, ""]
     out += ["## Delay versus load per stage (as the paper's figure 16)", ""]
     for cell, flavour, name in arc_plots:
-        d = next(x for x in drives_all if x.run.cell == cell and x.run.flavour == flavour and x.name == name)
+        d = next((x for x in drives_all if x.run.cell == cell and x.run.flavour == flavour and x.name == name), None)
+        if d is None:
+            raise DialLoadError(f"--plots {cell}:{flavour}:{name}: no such arc among the saved runs")
         rel = f"{png_dir.name}/{png_name(d)}"
         plot_arc(d, md.parent / rel)
         out += [f"![{cell} {flavour} {name}]({rel})", ""]

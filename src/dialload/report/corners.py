@@ -3,18 +3,17 @@ own corner. Rows cell x flavour, columns corner; the time each library took."""
 from __future__ import annotations
 
 import csv
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from ..errors import DialLoadError
 from ..kit.liberty_in import TABLE_KINDS
+from ..verify.compare import Comparison
+from ..verify.stats import stats
+from ..verify.tolerances import POINT_OVER, SHIPPED_MEDIAN, SHIPPED_MEDIAN_GOAL
 from ..writers import write_atomic
-from .compare import Comparison, compare_library, stats
-from .report import histogram
-from .tolerances import SHIPPED_MEDIAN
+from .compare import histogram
 
 CORNER_ORDER = ("TT", "FF", "SS")
 
@@ -72,7 +71,7 @@ def drivers(cmp: Comparison) -> str:
     slew and the smallest load (near-zero delays), and the mean signed error (bias)."""
     big = small_delay = 0
     for e in cmp.errors:
-        mask = np.abs(e.rel) > 0.10
+        mask = np.abs(e.rel) > POINT_OVER
         big += int(mask.sum())
         small_delay += int(mask[-2:, :2].sum())
     bias = {k: float(np.median(cmp.all_rel(k))) for k in TABLE_KINDS}
@@ -81,21 +80,7 @@ def drivers(cmp: Comparison) -> str:
     return share + "; median signed error " + ", ".join(f"{k} {v:+.1%}" for k, v in bias.items())
 
 
-def tool_checks(lib: Path, work: Path) -> str:
-    """OpenSTA reads the library with no warning; Yosys maps the test adder onto it."""
-    from .opensta import read_liberty
-    from .yosys import map_design
-    design = Path(__file__).resolve().parents[3] / "tests" / "cases" / "ks_adder8.v"
-    run = read_liberty([lib])
-    sta = "clean" if run.clean else f"{len(run.problems)} warnings/errors"
-    if not design.is_file():
-        return f"OpenSTA {sta}; Yosys not run (no {design.name})"
-    m = map_design(Path(lib).resolve(), design, "ks_adder8", work)
-    yosys = (f"{sum(m.cells.values())} cells, SAT-equivalent" if m.ok else "**FAIL**")
-    return f"OpenSTA {sta}; Yosys {yosys}"
-
-
-def corners_markdown(cmps: list[Comparison], pngs: dict[str, str], tools: dict[str, str] | None = None) -> str:
+def corners_markdown(cmps: list[Comparison], pngs: dict[str, str], tools: dict | None = None) -> str:
     by = {(c.flavour, c.corner): c for c in cmps}
     corners = [k for k in CORNER_ORDER if any(c.corner == k for c in cmps)]
     flavours = sorted({c.flavour for c in cmps}, key=["R", "L", "SL"].index)
@@ -104,7 +89,9 @@ def corners_markdown(cmps: list[Comparison], pngs: dict[str, str], tools: dict[s
            "Every library made by `dial-load characterize --all --corner C` from the same deck templates "
            "(models, supply and temperature from the corner's model file and shipped header), compared "
            "with the shipped tables of the same corner and flavour. Bound: median |error| per cell and "
-           f"table kind at most {bound:.0%} (extracted netlists), goal 2%.", "",
+           f"table kind at most {bound:.0%} (extracted netlists), goal {SHIPPED_MEDIAN_GOAL:.0%}. A library "
+           "passes when its medians are within the bound, OpenSTA reads it clean and Yosys maps the adder "
+           "onto it (SAT-equivalent).", "",
            "## Per library", "",
            "| library | cells | worst median per cell and kind | " +
            " | ".join(f"{k} median / p95 / worst" for k in TABLE_KINDS) + " | ngspice time | tools | result |",
@@ -121,9 +108,11 @@ def corners_markdown(cmps: list[Comparison], pngs: dict[str, str], tools: dict[s
             rec = read_run_record(cmp.library)
             took = f"{rec.total:.0f} s in {len(rec.seconds)} cell runs" if rec else "not recorded"
             wk = worst_kind_median(cmp)
+            tool = (tools or {}).get(cmp.library.name)
+            ok = wk <= bound and not cmp.problems and (tool is None or tool.passed)
             out.append(f"| {cmp.library.name} | {len({e.cell for e in cmp.errors})} | {wk:.2%} | "
-                       + " | ".join(kinds) + f" | {took} | {(tools or {}).get(cmp.library.name, '-')} | "
-                       f"{'pass' if wk <= bound else '**FAIL**'} |")
+                       + " | ".join(kinds) + f" | {took} | {tool.line() if tool else '-'} | "
+                       f"{'pass' if ok else '**FAIL**'} |")
     out += ["", "ngspice time is the sum of the cell runs' own times (cells ran in parallel).", "",
             "## Per cell: median / worst |error| over all four table kinds (worst kind's median)", "",
             "| cell | flavour | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
@@ -158,16 +147,12 @@ def corners_markdown(cmps: list[Comparison], pngs: dict[str, str], tools: dict[s
     return "\n".join(out) + "\n"
 
 
-def write_corners_report(libs: list[Path], md: Path) -> tuple[Path, list[Comparison]]:
-    if not libs:
-        raise DialLoadError("no libraries given for the corner report")
-    cmps = [compare_library(Path(p)) for p in libs]
+def write_corners_report(cmps: list[Comparison], tools: dict, md: Path) -> Path:
+    """tools: library name -> its ToolCheck (jobs/corners.py)."""
     md = Path(md)
     pngs = {}
     for cmp in cmps:
         png = histogram(cmp, md.parent / md.stem / f"{cmp.library.stem}_errors.png")
         pngs[cmp.library.name] = f"{md.stem}/{png.name}"
-    with tempfile.TemporaryDirectory() as tmp:
-        tools = {c.library.name: tool_checks(c.library, Path(tmp) / c.library.stem) for c in cmps}
     write_atomic(md, corners_markdown(cmps, pngs, tools))
-    return md, cmps
+    return md

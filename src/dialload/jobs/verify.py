@@ -1,5 +1,5 @@
-"""`dial-load verify DIR`: every check on every library (and SPEF/SDF) in DIR, one line
-each in DIR/verify/summary.md: what was measured, the bound, pass or fail."""
+"""The verify job (`dial-load verify DIR`): every check on every library (and SPEF/SDF) in
+DIR, one line each in DIR/verify/summary.md: what was measured, the bound, pass or fail."""
 from __future__ import annotations
 
 import re
@@ -8,9 +8,16 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..designs import ADDER, design_file
 from ..kit.liberty_in import TABLE_KINDS, read_library, unquote
+from ..report.compare import write_report
+from ..verify import paths, tolerances as tol
+from ..verify.compare import compare_library
+from ..verify.opensta import read_liberty
+from ..verify.stats import stats
+from ..verify.table_playback import check_library
+from ..verify.yosys import map_design
 from ..writers import write_atomic
-from . import tolerances as tol
 
 
 @dataclass
@@ -45,14 +52,12 @@ def _timed(fn, name: str = "check"):
 
 
 def check_sta_read(lib: Path) -> Check:
-    from .opensta import read_liberty
     run = read_liberty([lib])
     return Check(f"OpenSTA reads {lib.name}", f"{len(run.problems)} warnings/errors"
                  + (f": {run.problems[0]}" if run.problems else ""), "0", run.clean)
 
 
 def check_yosys(lib: Path, design: Path, top: str, work: Path) -> Check:
-    from .yosys import map_design
     r = map_design(lib, design, top, work)
     cells = ", ".join(f"{k.split('_ASAP7')[0]} x{v}" for k, v in sorted(r.cells.items()))
     measured = (f"{r.script}: {sum(r.cells.values())} cells ({cells}); foreign {len(r.foreign)}; "
@@ -62,24 +67,23 @@ def check_yosys(lib: Path, design: Path, top: str, work: Path) -> Check:
 
 
 def check_compare(lib: Path, report_dir: Path) -> Check:
-    from .compare import compare_library, stats
-    from .report import write_report
     cmp = compare_library(lib)
     bound = tol.SHIPPED_MEDIAN[netlist_kind(lib)]
-    parts, ok = [], bool(cmp.errors)
+    parts, ok = [], bool(cmp.errors) and not cmp.problems
     for kind in TABLE_KINDS:
         worst_cell = max({e.cell for e in cmp.errors}, key=lambda c: stats(cmp.all_rel(kind, c))[0])
         med = stats(cmp.all_rel(kind, worst_cell))[0]
         ok &= med <= bound
         parts.append(f"{kind} {stats(cmp.all_rel(kind))[0]:.1%} (worst cell {worst_cell} {med:.1%})")
+    if cmp.problems:
+        parts.append(f"{len(cmp.problems)} problems: {cmp.problems[0]}")
     write_report([cmp], report_dir, f"{lib.name} vs shipped tables", name=lib.stem)
     return Check(f"{lib.name} vs shipped tables, median |error| per cell and table kind",
                  "; ".join(parts), f"<= {bound:.0%} per cell and kind", ok)
 
 
-def check_playback(lib: Path, out: Path) -> Check:
-    from .table_playback import check_library
-    r = check_library(lib, build=out / "playback")
+def check_playback(lib: Path, build: Path) -> Check:
+    r = check_library(lib, build=build)
     worst = r.worst_points(1)
     where = f"; worst {worst[0][0].name} at {worst[0][1].slew * 1e12:.4g} ps / {worst[0][1].load * 1e15:.4g} fF" \
         if worst else ""
@@ -89,12 +93,11 @@ def check_playback(lib: Path, out: Path) -> Check:
                  f"worst <= {r.bound:.0%}", r.passed)
 
 
-def check_paths(lib: Path, out: Path) -> Check:
-    from . import paths
+def check_paths(lib: Path, out: Path, build: Path) -> Check:
     mapped = out / "yosys" / lib.stem / "mapped.v"
-    r = paths.check_paths(lib, mapped)
+    r = paths.check_paths(lib, mapped, build=build)
     # The unconditional arcs' envelope, for the record: OpenSTA's worst path with them on.
-    envelope, _ = paths.sta_paths(lib, mapped, "ks_adder8", r.slew, r.load, 1, default_arcs=True)
+    envelope, _ = paths.sta_paths(lib, mapped, ADDER, r.slew, r.load, 1, default_arcs=True)
     when_arcs = max(c.path.arrival for c in r.checks)
     measured = (f"{r.summary_line()}; timed with the when-arcs (sta_cond_default_arcs_enabled 0); "
                 f"with the unconditional arcs too, the worst path is {envelope[0].arrival * 1e12:.1f} ps "
@@ -103,8 +106,14 @@ def check_paths(lib: Path, out: Path) -> Check:
                  f"worst <= {r.bound:.0%} per path", r.passed)
 
 
-def run_verify(folder: Path, design: Path, top: str) -> list[Check]:
+def run_verify(folder: Path, design: Path | None = None, top: str = ADDER, build: Path | None = None
+               ) -> list[Check]:
+    """design: a Verilog file for the Yosys check (default: the package's adder); build: the
+    scratch folder for the fresh ngspice runs (default DIR/verify/build; one given again
+    reuses the off-grid playback runs cached there)."""
     folder = Path(folder)
+    design = design or design_file(top)
+    build = Path(build) if build else folder / "verify" / "build"
     libs = sorted(folder.glob("dialload_asap7_*.lib"))
     out = folder / "verify"
     checks: list[Check] = []
@@ -113,9 +122,9 @@ def run_verify(folder: Path, design: Path, top: str) -> list[Check]:
         checks.append(_timed(lambda: check_sta_read(lib)))
         checks.append(_timed(lambda: check_yosys(lib, design, top, out / "yosys" / lib.stem)))
         checks.append(_timed(lambda: check_compare(lib, out)))
-        checks.append(_timed(lambda: check_playback(lib, out), f"{lib.name} off-grid playback"))
-        if top == "ks_adder8":
-            checks.append(_timed(lambda: check_paths(lib, out), f"whole timed paths, {lib.name}"))
+        checks.append(_timed(lambda: check_playback(lib, build), f"{lib.name} off-grid playback"))
+        if top == ADDER:
+            checks.append(_timed(lambda: check_paths(lib, out, build), f"whole timed paths, {lib.name}"))
     return checks
 
 

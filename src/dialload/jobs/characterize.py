@@ -1,0 +1,52 @@
+"""The characterize job (`dial-load characterize`): check the kit, simulate every (cell,
+flavour) in a process pool, write one Liberty per flavour and its run record."""
+from __future__ import annotations
+
+import time
+from pathlib import Path
+
+from ..errors import DialLoadError
+from ..kit import paths
+from ..kit.liberty_in import read_header
+from ..sim.bench import STIMULI
+from ..sim.pool import characterize_many
+from ..writers.liberty import library_name, write_liberty, write_run_record
+
+
+def check_kit(cells: list[str], flavours: list[str], corner: str, netlist_kind: str = "extracted") -> None:
+    """Names first, then every kit file, before any simulation starts."""
+    for c in cells:
+        paths.check_cell(c)
+    for f in flavours:
+        paths.check_flavour(f)
+    paths.check_corner(corner)
+    paths.model_file(corner)
+    paths.osdi_file()
+    for f in flavours:
+        paths.netlist_file(f, netlist_kind)
+        for c in cells:
+            paths.shipped_liberty(c, f, corner)
+
+
+def characterize(cells: list[str], flavours: list[str], corner: str, out: Path, build: Path,
+                 netlist_kind: str = "extracted", stimulus: str = "linear", jobs: int = 1,
+                 ccs: bool = False) -> list[Path]:
+    if not cells:
+        raise DialLoadError("no cells given (use --cells A,B or --all)")
+    if stimulus not in STIMULI:
+        raise DialLoadError(f"unknown stimulus '{stimulus}' (known: {', '.join(STIMULI)})")
+    check_kit(cells, flavours, corner, netlist_kind)
+    headers = {f: read_header(f, corner) for f in flavours}
+    start = time.time()
+    runs = [(c, f) for f in flavours for c in cells]
+    results = characterize_many(runs, corner, netlist_kind, stimulus, Path(build) / "sim", jobs, ccs=ccs)
+    written = []
+    for f in flavours:
+        mine = [t for t in results if t.flavour == f]
+        path = write_liberty(Path(out) / f"{library_name(f, corner)}.lib", mine, headers[f], f, corner)
+        write_run_record(path, mine, jobs)
+        print(f"wrote {path} ({len(mine)} cells)")
+        written.append(path)
+    print(f"{len(runs)} cell runs, {sum(t.points for t in results)} points, "
+          f"{time.time() - start:.1f} s with {jobs} jobs")
+    return written

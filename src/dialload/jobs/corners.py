@@ -1,0 +1,73 @@
+"""The corner report (`dial-load report corners`): each library against the shipped tables
+of its own corner, read by OpenSTA and mapped by Yosys; the Markdown is report/corners.py.
+A library fails on a median over the bound, a comparison problem, an OpenSTA warning or
+a Yosys failure."""
+from __future__ import annotations
+
+import tempfile
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..designs import ADDER, design_file
+from ..errors import DialLoadError
+from ..report.corners import worst_kind_median, write_corners_report
+from ..verify.compare import Comparison, compare_library
+from ..verify.opensta import read_liberty
+from ..verify.tolerances import SHIPPED_MEDIAN
+from ..verify.yosys import map_design
+
+
+@dataclass
+class ToolCheck:
+    sta_problems: list[str]
+    yosys_ok: bool
+    yosys_cells: int
+
+    @property
+    def passed(self) -> bool:
+        return not self.sta_problems and self.yosys_ok
+
+    def line(self) -> str:
+        sta = "clean" if not self.sta_problems else f"**{len(self.sta_problems)} warnings/errors**"
+        yosys = f"{self.yosys_cells} cells, SAT-equivalent" if self.yosys_ok else "**FAIL**"
+        return f"OpenSTA {sta}; Yosys {yosys}"
+
+
+def tool_checks(lib: Path, work: Path) -> ToolCheck:
+    """OpenSTA reads the library with no warning; Yosys maps the test adder onto it."""
+    run = read_liberty([lib])
+    m = map_design(Path(lib).resolve(), design_file(), ADDER, work)
+    return ToolCheck(run.problems, m.ok, sum(m.cells.values()) if m.ok else 0)
+
+
+@dataclass
+class CornersResult:
+    md: Path
+    cmps: list[Comparison]
+    tools: dict[str, ToolCheck] = field(default_factory=dict)
+
+    def failures(self) -> list[str]:
+        out = []
+        for c in self.cmps:
+            name = c.library.name
+            wk = worst_kind_median(c)
+            if wk > SHIPPED_MEDIAN["extracted"]:
+                out.append(f"{name}: worst median per cell and table kind {wk:.2%} > {SHIPPED_MEDIAN['extracted']:.0%}")
+            out += [f"{name}: {p}" for p in c.problems]
+            t = self.tools[name]
+            out += [f"{name}: OpenSTA: {p}" for p in t.sta_problems]
+            if not t.yosys_ok:
+                out.append(f"{name}: Yosys did not map {ADDER} onto it (or the result is not equivalent)")
+        return out
+
+
+def run_corners(libs: list[Path], md: Path) -> CornersResult:
+    if not libs:
+        raise DialLoadError("no libraries given for the corner report")
+    for lib in libs:
+        if not Path(lib).is_file():
+            raise DialLoadError(f"no such library: {lib}")
+    cmps = [compare_library(Path(p)) for p in libs]
+    with tempfile.TemporaryDirectory() as tmp:
+        tools = {c.library.name: tool_checks(c.library, Path(tmp) / c.library.stem) for c in cmps}
+    return CornersResult(write_corners_report(cmps, tools, md), cmps, tools)

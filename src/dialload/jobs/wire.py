@@ -1,0 +1,197 @@
+"""The wire job (`dial-load wire`): build a grid of nets from the platform's layer RC, play
+each back in ngspice (driver, full ladder and receivers at transistor level, its pi and
+Ceff), write Verilog / SDC / SPEF / SDF, time them in OpenSTA with every delay calculator,
+and hand the rows to the check (verify/wire.py)."""
+from __future__ import annotations
+
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from ..errors import DialLoadError
+from ..kit.layer_rc import RCTable, read_set_rc
+from ..models.ladder import NetSpec
+from ..models.tables import read_cells
+from ..models.wirenet import WireConfig, WireNet, build_nets, build_wire_net, grid, receiver_slew
+from ..sim.wire import NetPlayback, play_net
+from ..verify.wire import NLDM_TRUSTED, TRUSTED, ConvergencePoint, WireResult, compare, has_ccs
+from ..verify.wire_sta import CALCULATORS, CCS_CALCULATORS, run_wire_sta
+from ..writers.sdc import write_sdc
+from ..writers.sdf import Interconnect, IoPath, write_sdf
+from ..writers.spef import SpefDesign, read_spef, spef_net, write_spef
+from ..writers.verilog import tie_ports, write_verilog
+from .wire_lib import characterize_wire_library
+
+DESIGN = "wire_grid"
+MAX_JOBS = 4           # ngspice processes at once (the machine is shared)
+
+
+def _play(args) -> NetPlayback:
+    w, cfg, workdir = args
+    return play_net(w, cfg.flavour, cfg.corner, cfg.slew, cfg.rcv_load, workdir, cfg.stimulus)
+
+
+def play_all(nets: list[WireNet], cfg: WireConfig, build: Path, jobs: int = MAX_JOBS,
+             quiet: bool = False) -> dict[str, NetPlayback]:
+    jobs = max(1, min(jobs, MAX_JOBS))
+    work = [(w, cfg, Path(build) / "wire" / w.name) for w in nets]
+    done: dict[str, NetPlayback] = {}
+    start = time.time()
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        for pb in pool.map(_play, work):
+            done[pb.net] = pb
+            if not quiet:
+                print(f"[{len(done):>3}/{len(nets)}] {pb.net:<28} (elapsed {time.time() - start:6.1f} s)",
+                      file=sys.stderr, flush=True)
+    return done
+
+
+def spef_design(nets: list[WireNet]) -> SpefDesign:
+    ports = [(p, "I") for p in tie_ports(nets)]
+    for w in nets:
+        ports.append((w.in_port, "I"))
+        ports += [(w.out_port(k), "O") for k in range(len(w.receivers))]
+    return SpefDesign(DESIGN, ports, {w.name: spef_net(w.network, w.conns()) for w in nets})
+
+
+def sdf_delays(nets: list[WireNet], playbacks: dict[str, NetPlayback], cfg: WireConfig):
+    """IOPATH and INTERCONNECT from our own numbers: driver = NLDM at Ceff (delay variant),
+    wire = Elmore, receiver = NLDM at the estimated pin slew and the output load."""
+    iopaths, wires = [], []
+    for w in nets:
+        reds = playbacks[w.name].reductions
+        by_out = {r.out_rising: r for r in reds.values()}
+        iopaths.append(IoPath(w.driver.inst, w.driver.kit_name, w.driver.inp, w.driver.out,
+                              by_out[True].ceff_delay.delay, by_out[False].ceff_delay.delay))
+        for k, r in enumerate(w.receivers):
+            wires.append(Interconnect(f"{w.driver.inst}/{w.driver.out}", f"{r.inst}/{r.inp}",
+                                      by_out[True].elmore[k], by_out[False].elmore[k]))
+            rarc = r.arc()
+            delay = {}
+            for pin_rising, red in by_out.items():
+                s = receiver_slew(red.ceff_slew.slew, red.elmore[k])
+                out_rising = pin_rising == r.positive
+                delay[out_rising] = rarc.delay(out_rising, s, cfg.rcv_load)
+            iopaths.append(IoPath(r.inst, r.kit_name, r.inp, r.out, delay[True], delay[False]))
+    return iopaths, wires
+
+
+def write_design(nets: list[WireNet], playbacks: dict[str, NetPlayback], cfg: WireConfig, out: Path) -> dict[str, Path]:
+    out = Path(out)
+    files = {"verilog": out / f"{DESIGN}.v", "sdc": out / f"{DESIGN}.sdc", "spef": out / f"{DESIGN}.spef",
+             "sdf": out / f"{DESIGN}.sdf"}
+    write_verilog(files["verilog"], nets, DESIGN)
+    write_sdc(files["sdc"], nets, cfg.slew, cfg.rcv_load)
+    write_spef(files["spef"], spef_design(nets))
+    iopaths, wires = sdf_delays(nets, playbacks, cfg)
+    write_sdf(files["sdf"], DESIGN, iopaths, wires)
+    return files
+
+
+def run_sta_all(result: WireResult, lib: Path, workdir: Path, calcs=CALCULATORS, spef: Path | None = None,
+                sdf: bool = True) -> None:
+    f = result.files
+    for calc in calcs:
+        start = time.time()
+        run, found = run_wire_sta(result.nets, lib, f["verilog"], f["sdc"], DESIGN, workdir, calc,
+                                  spef=spef or f["spef"])
+        result.sta[calc] = found
+        result.sta_reductions[calc] = run.reductions
+        result.rows[calc] = compare(result.nets, result.playbacks, found)
+        result.seconds[f"sta {calc}"] = time.time() - start
+    if sdf:
+        _, found = run_wire_sta(result.nets, lib, f["verilog"], f["sdc"], DESIGN, workdir, CALCULATORS[0],
+                                sdf=f["sdf"])
+        result.sta["sdf"] = found
+        result.rows["sdf"] = compare(result.nets, result.playbacks, found)
+
+
+def check_inputs(cfg: WireConfig, set_rc: Path | None = None, spef: Path | None = None) -> list[NetSpec]:
+    """Everything that can be wrong with the input, found before any simulation: the layer RC
+    file, the layers, lengths and fan-outs, and a given SPEF (which must hold every net)."""
+    rc = read_set_rc(set_rc, cfg.flavour, cfg.corner)
+    specs = grid(cfg, rc)
+    if spef is not None:
+        given = read_spef(spef)
+        missing = [s.name for s in specs if s.name not in given.nets]
+        if missing:
+            raise DialLoadError(f"{Path(spef).name} has no D_NET for net {missing[0]}")
+    return specs
+
+
+def run_wire(cfg: WireConfig, lib: Path, out: Path, build: Path, jobs: int = MAX_JOBS,
+             set_rc: Path | None = None, spef: Path | None = None, quiet: bool = False) -> WireResult:
+    """Time with every calculator; prima and ccs_ceff (and the trusted prima) only when the
+    library carries CCS tables, else the bound is judged with dmp_ceff_elmore."""
+    check_inputs(cfg, set_rc, spef)
+    rc = read_set_rc(set_rc, cfg.flavour, cfg.corner)
+    nets = build_nets(grid(cfg, rc), rc, lib, cfg)
+    start = time.time()
+    playbacks = play_all(nets, cfg, build, jobs, quiet)
+    result = WireResult(cfg, nets, playbacks, write_design(nets, playbacks, cfg, out))
+    result.seconds["ngspice"] = time.time() - start
+    ccs = has_ccs(lib)
+    result.trusted = TRUSTED if ccs else NLDM_TRUSTED
+    calcs = CALCULATORS + (CCS_CALCULATORS if ccs else ())
+    run_sta_all(result, lib, Path(build) / "wire_sta", calcs=calcs, spef=spef)
+    return result
+
+
+def convergence(spec: NetSpec, rc: RCTable, lib: Path, cfg: WireConfig, build: Path,
+                segments=(1, 2, 4, 8, 16, 32, 64, 128), jobs: int = MAX_JOBS) -> list[ConvergencePoint]:
+    """The same net with N pi sections per wire, N doubling: ngspice path delay and the pi
+    model's R, to show where results stop changing."""
+    from ..models.pi import elmore, reduce_to_pi
+    cells = read_cells(lib)
+    nets = [build_wire_net(spec, rc, cells, max_segment=1.0, min_segments=n) for n in segments]
+    work = [(w, cfg, Path(build) / "wire_convergence" / f"{w.name}_N{n}") for w, n in zip(nets, segments)]
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs, MAX_JOBS))) as pool:
+        pbs = list(pool.map(_play, work))
+    points = []
+    for n, w, pb in zip(segments, nets, pbs):
+        loaded = w.loaded(True)
+        points.append(ConvergencePoint(n, len(w.network.nodes),
+                                       {"rise": pb.edges[True].path[-1], "fall": pb.edges[False].path[-1]},
+                                       elmore(loaded)[-1], reduce_to_pi(loaded).r))
+    return points
+
+
+def wire(cfg: WireConfig, out: Path, build: Path, jobs: int = MAX_JOBS, lib: Path | None = None,
+         set_rc: Path | None = None, spef: Path | None = None, ccs: bool = True) -> list[str]:
+    """The whole job: characterise the library (unless given), run the grid, write the
+    report and the per-path CSV; returns the nets over the bound (one line each)."""
+    from ..report.wire import write_paths_csv, write_wire_report
+    from ..verify.wire import ccs_fallbacks, failures, in_table_range
+
+    check_inputs(cfg, set_rc, spef)
+    notes = []
+    if lib is None:
+        made = characterize_wire_library(cfg, out, build, jobs, set_rc, ccs=ccs)
+        lib, notes = made.path, [f"Library characterised for this run: {n}." for n in made.notes()] + [""]
+        print(f"wrote {lib}")
+    result = run_wire(cfg, lib, out, build, jobs, set_rc, spef)
+    trusted = result.trusted
+    if trusted != TRUSTED:
+        notes += [f"{lib.name} has no CCS tables: prima would fall back to NLDM, so the bound is judged with "
+                  f"{trusted}.", ""]
+    if spef:
+        notes += [f"OpenSTA timed the given SPEF {spef}, not the one written here.", ""]
+    md = write_wire_report(result, out / "wire.md", f"dial-load wire check ({lib.name})", notes)
+    csv = write_paths_csv(result, out / "wire_paths.csv")
+    print(f"wrote {', '.join(str(p) for p in result.files.values())}, {md}, {csv}")
+    outside = [r for r in result.rows[trusted] if not in_table_range(result, r)]
+    if outside:
+        print(f"note: {len(outside)} of {len(result.rows[trusted])} paths fall past the library's last index "
+              "(OpenSTA extrapolates them)")
+    if trusted == TRUSTED:
+        fallen = ccs_fallbacks(result, trusted)
+        if fallen:
+            print(f"note: on {len(fallen)} nets prima timed the driver as dmp_ceff_elmore does (NLDM fallback): "
+                  + ", ".join(fallen))
+    else:
+        print(f"note: {lib.name} has no CCS tables; judged with {trusted}")
+    over = failures(result.rows[trusted])
+    for line in over:
+        print(f"{trusted}: {line}")
+    return over

@@ -1,0 +1,64 @@
+"""A timed path as OpenSTA reported it, and the design as OpenSTA linked it: the data the
+path check (verify/paths.py) and its transistor-level rebuild (sim/path.py) share. SI."""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from .tables import KIT_NAME
+
+
+@dataclass
+class Stage:
+    inst: str
+    ref: str                 # kit cell name
+    in_pin: str
+    out_pin: str
+    in_rise: bool
+    out_rise: bool
+    in_net: str
+    out_net: str
+    delay: float             # s, OpenSTA's stage delay
+    in_slew: float           # s
+    out_slew: float          # s
+    load: float              # F, OpenSTA's total load on the output net
+    when: str | None = None  # arc state chosen for the side inputs
+    side: dict[str, int] = field(default_factory=dict)
+
+    @property
+    def arc(self) -> str:
+        return f"{self.in_pin}->{self.out_pin}[{self.when or 'default'}]"
+
+
+@dataclass
+class StaPath:
+    index: int
+    start: str               # input port
+    end: str                 # output port
+    start_rise: bool
+    end_rise: bool
+    arrival: float           # s, OpenSTA's data arrival time = path delay
+    stages: list[Stage]
+
+    @property
+    def name(self) -> str:
+        e = lambda r: "^" if r else "v"
+        return f"{self.start}{e(self.start_rise)}->{self.end}{e(self.end_rise)}"
+
+    @property
+    def kinds(self) -> list[str]:
+        return sorted({KIT_NAME.match(s.ref).group(1) for s in self.stages})
+
+
+@dataclass
+class Design:
+    """Connectivity as OpenSTA linked it."""
+    refs: dict[str, str]                               # instance -> kit cell name
+    pins: dict[str, dict[str, tuple[str, str]]]        # instance -> pin -> (direction, net)
+    ports: dict[str, tuple[str, str]]                  # port -> (direction, net)
+
+    def loads(self, net: str) -> list[tuple[str, str]]:
+        return sorted((inst, pin) for inst, ps in self.pins.items() for pin, (d, n) in ps.items()
+                      if n == net and d == "input")
+
+    def port_on(self, net: str, direction: str) -> str | None:
+        return next((p for p, (d, n) in self.ports.items() if n == net and d == direction), None)

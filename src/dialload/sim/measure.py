@@ -1,0 +1,57 @@
+"""Measurements on a simulated waveform, shared by every deck (cell sweep, drive chains,
+wire nets, whole paths): one crossing rule, one 50 % / slew / settle rule, one error for
+a point whose measurement fails. The caller names cell, arc and point."""
+from __future__ import annotations
+
+import numpy as np
+
+from ..kit.liberty_in import Thresholds
+from .results import last_crossing
+
+SETTLED = 0.02      # a node counts as settled within 2 % of VDD of its end level
+
+
+class PointError(Exception):
+    """A measurement failed at one simulated point (no crossing, not settled, no waveform)."""
+
+
+def cross(t: np.ndarray, v: np.ndarray, level: float, rising: bool, t_from: float, t_to: float,
+          what: str) -> float:
+    """The last time in [t_from, t_to) where v crosses `level` (V) in the given direction."""
+    x = last_crossing(t, v, level, rising, t_from, t_to)
+    if x is None:
+        raise PointError(f"{what} does not cross {level:.3f} V {'rising' if rising else 'falling'}")
+    return x
+
+
+def input_time(t, v, th: Thresholds, rising: bool, t_from: float, t_to: float, what: str = "input") -> float:
+    """The input's delay trip point crossing."""
+    return cross(t, v, th.delay_in(rising), rising, t_from, t_to, what)
+
+
+def output_edge(t, v, th: Thresholds, rising: bool, t_from: float, t_to: float, what: str,
+                t_start: float | None = None) -> tuple[float, float]:
+    """An output edge: (time of its delay trip point, slew between the slew trip points over
+    the derate). It must have settled to its end level before t_to, and (with t_start) have
+    sat at its start level at t_start, or the window was too short."""
+    vdd = th.vdd
+    start, end = (0.0, vdd) if rising else (vdd, 0.0)
+    if t_start is not None:
+        before = v[(t >= t_from) & (t <= t_start)]
+        if len(before) and abs(before[0] - start) > SETTLED * vdd:
+            raise PointError(f"{what} not settled ({before[0]:.3f} V) before the edge")
+    inside = v[t < t_to]
+    if not len(inside) or abs(inside[-1] - end) > SETTLED * vdd:
+        last = f"{inside[-1]:.3f} V" if len(inside) else "no sample"
+        raise PointError(f"{what} not settled ({last}) before the next edge")
+    lo, hi = th.slew_band(rising)
+    t50 = cross(t, v, th.delay_out(rising), rising, t_from, t_to, what)
+    t_lo = cross(t, v, vdd * lo, rising, t_from, t_to, what)
+    t_hi = cross(t, v, vdd * hi, rising, t_from, t_to, what)
+    return t50, abs(t_hi - t_lo) / th.derate
+
+
+def stopped_early(t: np.ndarray, t_stop: float) -> None:
+    """A transient that stopped short of its end time (time step too small) still leaves rows."""
+    if t[-1] < 0.999 * t_stop:
+        raise PointError(f"transient stopped at {t[-1] * 1e12:.1f} ps of {t_stop * 1e12:.1f} ps")

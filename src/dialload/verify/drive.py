@@ -1,0 +1,149 @@
+"""The drive-model check (issue 4): per arc, the stage fits, averages, spreads and
+equation-2 index from the raw chain runs, the shipped table's line beside them, and the
+playback of the model on fresh chains (models/drive.py PLAYBACKS): each predicted stage
+delay against the transistor-level transient of the same chain."""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from ..errors import SimulationError
+from ..models.drive import FIRST_PREDICTED, PLAYBACKS, ArcModel, PlaybackChain, StageModel, arc_model, stage_model
+from ..models.drive_slew import SlewEdgeModel, edge_model
+from ..sim.drive import ArcRun
+from .drive_liberty import LibertyLine, shipped_line
+
+EDGES = ("rise", "fall")
+
+
+@dataclass
+class StageError:
+    playback: str
+    stage: int
+    edge: str
+    fanout: int
+    extra: float
+    simulated: float        # s
+    predicted: float        # s
+    prev_fanout: int        # what the stage's driver (stage k-1) carries: the model
+    prev_extra: float       # assumes fan-out 1 and no extra C there
+    outside: tuple[str, ...] = ()   # slew-aware model: measured curves the prediction left
+    in_slew: float = float("nan")   # slew-aware model: the input slew it predicted for the stage, s
+
+    @property
+    def driver_as_fitted(self) -> bool:
+        """The driving stage is loaded as in the fitting chain, so the input slew matches."""
+        return self.prev_fanout == 1 and self.prev_extra == 0.0
+
+    @property
+    def rel(self) -> float:
+        return (self.predicted - self.simulated) / self.simulated
+
+
+def stage_errors(pb: PlaybackChain, simulated: dict[tuple[int, str], float],
+                 models: dict[str, ArcModel]) -> list[StageError]:
+    """Prediction vs simulation for stages 2..8 of one playback chain; `models` by output edge."""
+    out = []
+    for (k, edge), sim in sorted(simulated.items()):
+        if k < FIRST_PREDICTED or k > len(pb.fanouts):
+            continue
+        pred = models[edge].predict(pb.fanouts[k - 1], pb.extra[k - 1])
+        out.append(StageError(pb.name, k, edge, pb.fanouts[k - 1], pb.extra[k - 1], sim, pred,
+                              pb.fanouts[k - 2], pb.extra[k - 2]))
+    return out
+
+
+def summary(errors: list[StageError]) -> tuple[float, float]:
+    """Worst and median |relative error| (nan, nan for none)."""
+    if not errors:
+        return float("nan"), float("nan")
+    a = np.abs([e.rel for e in errors])
+    return float(np.max(a)), float(np.median(a))
+
+
+def slew_stage_errors(pb: PlaybackChain, simulated: dict[tuple[int, str], float], models: dict,
+                      inverting: bool) -> list[StageError]:
+    """The slew-aware extension (models/drive_slew.py) on the same chain: each stage's input
+    slew is carried down the chain from stage 1, as predicted, never as simulated."""
+    from ..models.drive_slew import predict_chain
+    out = []
+    for first in ("rise", "fall"):
+        for (k, edge), (pred, s_in, _, outside) in predict_chain(models, pb.fanouts, pb.extra, first,
+                                                                 inverting).items():
+            if (k, edge) not in simulated:
+                raise KeyError(f"playback chain {pb.name}: stage {k} {edge} was not simulated")
+            out.append(StageError(pb.name, k, edge, pb.fanouts[k - 1], pb.extra[k - 1], simulated[(k, edge)],
+                                  pred, pb.fanouts[k - 2], pb.extra[k - 2], outside, s_in))
+    return sorted(out, key=lambda e: (e.stage, e.edge))
+
+
+@dataclass
+class EdgeDrive:
+    stages: list[StageModel]
+    successor_slope: list[float]      # s/F: the successor's delay per farad on this stage
+    model: ArcModel
+    liberty: LibertyLine
+
+
+@dataclass
+class ArcDrive:
+    run: ArcRun
+    edges: dict[str, EdgeDrive]
+    playback: list[StageError] = field(default_factory=list)          # the paper's model
+    slew: dict[str, SlewEdgeModel] = field(default_factory=dict)      # slew-aware extension
+    playback_slew: list[StageError] = field(default_factory=list)
+
+    @property
+    def name(self) -> str:
+        return self.run.arc.name
+
+    @property
+    def index(self) -> float:
+        """The slower edge's equation-2 index (the paper keeps the slower state)."""
+        return max(e.model.index for e in self.edges.values())
+
+
+def analyse(run: ArcRun) -> ArcDrive:
+    where = f"{run.kit_name} arc {run.arc.name}"
+    n_fit = max(k for k, _ in run.stages)
+    edges = {}
+    for edge in EDGES:
+        stages, succ = [], []
+        for k in range(1, n_fit + 1):
+            raw = run.stages[(k, edge)]
+            at = f"{where} {edge} stage {k}"
+            stages.append(stage_model(k, run.loads, raw.delays, raw.t_d1, raw.in_slew, at))
+            # A reported slope only (it can be <= 0: stage n+1 of the fitting chain drives
+            # nothing), so a plain least-squares line, not the checked drive-line fit.
+            succ.append(float(np.polyfit(run.loads, raw.next_delays, 1)[0]))
+        model = arc_model(stages, f"{where} {edge}")
+        slew = float(np.mean([s.in_slew for s in stages if s.stage >= 2]))
+        edges[edge] = EdgeDrive(stages, succ, model,
+                                shipped_line(run.cell, run.flavour, run.corner, run.arc, edge, slew))
+    drive = ArcDrive(run, edges)
+    models = {e: d.model for e, d in edges.items()}
+    inverting = run.arc.timing_sense == "negative_unate"
+    if not getattr(run, "cross", None) or not getattr(run, "fit_timings", None):
+        raise SimulationError(f"{where}: the run has no cross points or slews (made before the "
+                              "slew-aware extension); simulate it again")
+    drive.slew = {e: edge_model(run.fit_timings, run.loads, n_fit, run.cross, e, inverting, where)
+                  for e in EDGES}
+    for pb in PLAYBACKS:
+        if pb.name not in run.playback:
+            raise SimulationError(f"{where}: no playback chain {pb.name} was simulated")
+        drive.playback += stage_errors(pb, run.playback[pb.name], models)
+        try:
+            drive.playback_slew += slew_stage_errors(pb, run.playback[pb.name], drive.slew, inverting)
+        except KeyError as exc:
+            raise SimulationError(f"{where}: {exc}") from None
+    return drive
+
+
+def rank_cells(drives: list[ArcDrive]) -> list[tuple[str, float, str]]:
+    """Cells by their slowest arc's equation-2 index, best first."""
+    worst: dict[str, ArcDrive] = {}
+    for d in drives:
+        if d.run.cell not in worst or d.index > worst[d.run.cell].index:
+            worst[d.run.cell] = d
+    return sorted(((c, d.index, d.name) for c, d in worst.items()), key=lambda x: x[1])

@@ -1,0 +1,97 @@
+"""The one list of figures not yet met (FIGURES.md): every strict xfail in the suite is tied
+to a row, every row has its test, the release check refuses while rows remain, and the
+figures measured only on full runs are asserted on the committed report of that run (each
+a strict xfail of its row while the report shows the miss: a report that meets the figure
+fails the suite until the row is removed)."""
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from dialload.figures import read_figures
+from dialload.verify.tolerances import (DRIVE_PLAYBACK_GOAL, PI_LADDER_GOAL, SHIPPED_MEDIAN_GOAL,
+                                        WIRE_PATH_BOUND, WIRE_PATH_GOAL)
+
+from figures import open_figure
+
+TESTS = Path(__file__).parent
+REPORTS = TESTS.parent / "reports"
+
+
+def _sources() -> dict[Path, str]:
+    return {p: p.read_text() for p in sorted(TESTS.glob("*.py"))}
+
+
+def test_every_xfail_is_tied_to_a_row():
+    """Nothing is skipped, and xfail appears only through open_figure (tests/figures.py)."""
+    for path, text in _sources().items():
+        if path.name in ("figures.py", "test_figures.py"):
+            continue
+        assert not re.search(r"\bskip(if)?\b", text), f"{path.name} skips a test"
+        assert "xfail" not in text, f"{path.name}: an xfail not made by open_figure"
+
+
+def test_every_row_has_its_test_and_every_tie_a_row():
+    rows = {r.id: r for r in read_figures()}
+    ties: dict[str, list[str]] = {}
+    for path, text in _sources().items():
+        for fid in re.findall(r'open_figure\("(F\d+)"\)', text):
+            ties.setdefault(fid, []).append(path.name)
+        if path.name == "test_figures.py":
+            ties.update({fid: [path.name] for fid in FULL_RUN})
+    assert set(ties) <= set(rows), f"open_figure ids without a row: {set(ties) - set(rows)}"
+    assert set(rows) <= set(ties), f"rows without a test: {set(rows) - set(ties)}"
+    for fid, r in rows.items():
+        m = re.fullmatch(r"(tests/\w+\.py)::(\w+)(\[[\w-]+\])?", r.test)
+        assert m, f"{fid}: test column must be tests/FILE.py::NAME, got {r.test}"
+        source = (TESTS.parent / m.group(1)).read_text()
+        assert f"def {m.group(2)}(" in source, f"{fid}: {r.test} does not exist"
+        assert Path(m.group(1)).name in ties[fid], f"{fid}: {r.test} is not where open_figure(\"{fid}\") is"
+
+
+def test_release_check_refuses_while_rows_remain(tmp_path):
+    def run(*args):
+        return subprocess.run([sys.executable, "-m", "dialload.cli", "release-check", *args],
+                              capture_output=True, text=True)
+    now = run()
+    assert now.returncode == 1 and f"{len(read_figures())} figure(s) not yet met" in now.stdout, now.stdout
+    empty = tmp_path / "FIGURES.md"
+    head = (TESTS.parent / "FIGURES.md").read_text().split("|---|")[0].rstrip()
+    empty.write_text(head + "\n|---|---|---|---|---|---|\n")
+    assert run("--file", str(empty)).returncode == 0
+    bad = tmp_path / "BAD.md"
+    bad.write_text(head + "\n|---|---|---|---|---|---|\n| F9 | only two | cells |\n")
+    out = run("--file", str(bad))
+    assert out.returncode == 2 and out.stderr.count("\n") == 1 and "F<n>" in out.stderr, out.stderr
+
+
+# ---- figures measured on full runs, asserted on the committed report of that run ----------
+
+# row -> (report, what the report states, how many values it states, bound or goal)
+FULL_RUN = {
+    "F3": ("drive_TT.md", r"Slew-aware extension: worst (\d+\.\d+)%", 3, DRIVE_PLAYBACK_GOAL),
+    "F4": ("wire_TT.md", r"prima median \d+\.\d+%, worst (\d+\.\d+)%", 1, WIRE_PATH_GOAL),
+    "F5": ("wire_TT.md", r"SDF median \d+\.\d+%, worst (\d+\.\d+)%", 1, WIRE_PATH_BOUND),
+    "F6": ("wire_TT.md", r"\| pi \| driver delay \| [\d.]+% \| [\d.]+% \| ([\d.]+)% \|", 1, PI_LADDER_GOAL),
+    "F7": ("corners.md", r"\| dialload_asap7_\w+\.lib \| \d+ \| (\d+\.\d+)% \|", 9, SHIPPED_MEDIAN_GOAL),
+}
+
+
+@pytest.mark.parametrize("fid", [pytest.param(f, marks=open_figure(f)) for f in FULL_RUN])
+def test_full_run_figure(fid):
+    report, pattern, count, limit = FULL_RUN[fid]
+    found = [float(x) / 100 for x in re.findall(pattern, (REPORTS / report).read_text())]
+    assert len(found) == count, f"{report} no longer states {pattern!r} {count} times: {found}"
+    assert max(found) <= limit, found
+
+
+def test_every_bound_is_defined_once_in_tolerances():
+    """No module but verify/tolerances.py defines a bound or goal (they were defined again in
+    verify/playback.py and verify/wire.py)."""
+    src = TESTS.parent / "src" / "dialload"
+    pattern = re.compile(r"^\s*[A-Z_]*(BOUND|GOAL|WORST|MEDIAN)[A-Z_]*\s*=", re.M)
+    found = [f"{p.relative_to(src)}: {m.group().strip()}" for p in src.rglob("*.py")
+             if p.name != "tolerances.py" for m in pattern.finditer(p.read_text())]
+    assert not found, found

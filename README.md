@@ -25,15 +25,30 @@ setRC.tcl), and `ngspice`, `sta` and `yosys` on PATH.
 | `dial-load report corners LIB... [--out reports/corners.md]` | rows cell x flavour, columns corner: median and worst error against the shipped tables of the library's own corner, the time each library took, the worst tables per corner and what drives them, histograms; non-zero exit if a median bound is missed |
 | `dial-load compare LIB... [--report DIR]` | median, p95 and worst relative error per cell, arc and table kind against the shipped tables; `compare.md` and PNG histograms |
 | `dial-load read LIB...` | OpenSTA reads the libraries; any `Warning`/`Error` fails |
-| `dial-load verify DIR` | every check on the libraries in DIR (OpenSTA reading, Yosys mapping of `tests/cases/ks_adder8.v` with SAT equivalence, errors against the shipped tables, transistor-level playback, whole paths: OpenSTA's worst paths of the mapped adder rebuilt at transistor level with every side input held in the state OpenSTA's arc assumes, timed with the when-arcs, `sta_cond_default_arcs_enabled 0`); one line per check in `DIR/verify/summary.md`; non-zero exit if any fails |
+| `dial-load verify DIR [--build BUILD]` | every check on the libraries in DIR (OpenSTA reading, Yosys mapping of the package's `designs/ks_adder8.v` with SAT equivalence, errors against the shipped tables, transistor-level playback, whole paths: OpenSTA's worst paths of the mapped adder rebuilt at transistor level with every side input held in the state OpenSTA's arc assumes, timed with the when-arcs, `sta_cond_default_arcs_enabled 0`); one line per check in `DIR/verify/summary.md`; non-zero exit if any fails |
 | `dial-load drive --cells XOR2xp5,INVx1 --flavours R,L,SL --stages 5 [--corner TT] [--jobs N] [--resume] --out DIR` | chains of identical stages per arc: per-stage `delay = α·C_L + t_d0` and `C_eq`, averages and spreads Δ over stages 2..5, equation-2 ranking, playback on fresh 8-stage chains with the paper's model and with the slew-aware extension (`models/drive_slew.py`); `DIR/drive_<flavour>_<corner>.json`, `DIR/drive_<corner>.md` and a PNG per arc; raw runs in `BUILD/drive_results/` (`--resume` reads those instead of simulating them again) |
 | `dial-load drive-report BUILD/drive_results --md FILE [--plots CELL:FLAVOUR:ARC,...] [--header FILE] [--out DIR]` | the short committed report (per flavour: playback line, cell table, playback plot, ablation of the extension) from saved runs, no simulation |
 | `dial-load wire --layers M2,M4 --lengths 5,20,100,400 --drivers BUFx4f,XOR2xp5 --fanouts 1,2,4 --flavour R [--lib LIB] [--spef FILE] [--no-ccs] --out DIR` | nets (driver, wire from `setRC.tcl` as a distributed RC ladder with vias, INVx1/NAND2xp33 receivers) played back in ngspice with the full ladder, its pi model and Ceff; `DIR/wire_grid.{v,sdc,spef,sdf}` timed in OpenSTA (`dmp_ceff_elmore`, `dmp_ceff_two_pole`, `arnoldi`, and, when the library has CCS tables, `prima` and `ccs_ceff`; SDF) against the ladder; `DIR/wire.md` with error histograms. Without `--lib` it first characterises the drivers and receivers itself, with CCS driver tables (`output_current_rise/fall`, unless `--no-ccs`), on their shipped grids extended past the last index where the nets need it (and, for the drivers, below the first load: OpenSTA does not extrapolate CCS waveforms; said in the Liberty comment), and writes `DIR/dialload_asap7_<flavour>_<corner>.lib`; non-zero exit if a net misses the 10 % bound with `prima` (with `dmp_ceff_elmore` on a library without CCS tables) |
 
-Bad input (unknown cell, flavour or corner, a missing kit file, a simulation or
-measurement that fails) gives a one-line `dial-load: error: ...` and a non-zero exit; a
-library is written to a temporary file and renamed, so an earlier good one is never
-half-overwritten.
+| `dial-load figures` | the list of figures not yet met (`FIGURES.md`), one line per row |
+| `dial-load release-check` | exits non-zero while `FIGURES.md` holds a row |
+
+Bad input (unknown cell, flavour or corner, a missing or malformed kit file, a malformed
+netlist, Liberty, SPEF or results file, a simulation or measurement that fails) gives a
+one-line `dial-load: error: ...` and a non-zero exit; a library is written to a temporary
+file and renamed, so an earlier good one is never half-overwritten.
+
+## Figures not yet met, and releases
+
+`FIGURES.md` is the one list of bounds and goals a measurement misses: what is measured, the
+bound or goal and who set it, the value measured now and on what run, the measured reason,
+and the test that shows it. Each row's test is a strict xfail tied to the row
+(`open_figure("F1")`, tests/figures.py); an xfail without a row, or a row without its test,
+fails the suite, and nothing is skipped. `.ci/run` prints the list at the end of every run.
+**No release (version bump, tag) is cut while the list holds a row: `dial-load
+release-check` must pass first.** A row leaves the list only when a measurement meets the
+figure (its test then passes, and the strict xfail fails the suite until the row goes).
+Every bound and goal is defined once, in `src/dialload/verify/tolerances.py`.
 
 ## How a library is made
 
@@ -62,17 +77,22 @@ half-overwritten.
    (1 to 4 ps). A transient that stops short of its end time is a failed point. Cells run
    in parallel in a process pool; ngspice runs with one OpenMP thread (its idle libgomp
    thread otherwise spins a whole core).
-4. **Measure** (`sim/results.py`, `sim/sweep.py`): 50 % delays and 10-90 % slews (thresholds
-   and derate from the header) are measured in Python on the waveforms; input capacitance is
+4. **Measure** (`sim/results.py`, `sim/measure.py`): 50 % delays and 10-90 % slews (thresholds
+   and derate from the header) are measured in Python on the waveforms, with the same rule
+   for every deck (sweep, chains, wire nets, paths); input capacitance is
    the charge the input source delivers over an edge divided by VDD (median over the pin's
    arcs and slews at the smallest load; `capacitance` = max of rise and fall). A point whose
-   measurement fails is rerun with half the max step and three times the window; if it still
-   fails the run stops with an error naming cell, arc, slew and load.
+   measurement fails gets the one retry rule (`sim/context.py`: three times the settle
+   window, half the max step); if it still fails the run stops with an error naming cell,
+   arc, slew and load. A results row that cannot be read is an error, never dropped.
 5. **CCS** (optional, `characterize_cell(..., ccs=True)`, `models/ccs.py`): from the same
    waveforms, each point's current into the load capacitor (i = C dV/dt of the output), from
    where the output leaves its starting level to within 0.2 % of the far one, sampled where
    it bends; written as `output_current_rise/fall` vectors for OpenSTA's `prima`/`ccs_ceff`.
-   Off by default for `characterize` (`--ccs` turns it on); the wire check turns it on.
+   Samples below 1e-4 of the peak (a Miller dip inside the window) are raised to it so a
+   vector has one sign; the charge that adds is measured and must stay under 0.1 % of the
+   edge's, and each vector is scaled so its trapezoid charge is exactly C x swing. The
+   Liberty comment states the largest added charge and the range of scales. Off by default for `characterize` (`--ccs` turns it on); the wire check turns it on.
 6. **Write** (`writers/liberty.py`): one library per flavour and corner, atomic.
 
 ## Notes on tools
@@ -104,13 +124,21 @@ half-overwritten.
 
 ## Layout
 
+Folders follow the data; each imports only from the folders above it in this list.
+
 ```
-src/dialload/kit       kit paths, netlist cutting, shipped Liberty reading, LEF area
+src/dialload/kit       kit paths, netlist cutting, the one Liberty parser, header and thresholds, LEF area
 src/dialload/decks     SPICE and Tcl templates (package data)
-src/dialload/sim       ngspice runs, truth table, sweep, measurements, process pool
-src/dialload/models    logic/arcs, NLDM tables
-src/dialload/writers   Liberty
-src/dialload/verify    comparison with shipped tables, OpenSTA, reports
+src/dialload/designs   designs the checks map and time (the 8-bit Kogge-Stone adder; package data)
+src/dialload/sim       ngspice runs: the run context and the one retry rule (context.py), the one
+                       measurement rule (measure.py), cell sweep, chains, wire nets, paths, off-grid points
+src/dialload/models    logic/arcs, NLDM tables and the one table lookup (tables.py), drive model, CCS, wire
+src/dialload/writers   Liberty, SPEF, SDF, Verilog, SDC
+src/dialload/verify    checks only: against the shipped tables, playback, paths, wire, drive, faults;
+                       tolerances.py (every bound); stats.py
+src/dialload/report    Markdown and PNG reports of what the checks measured
+src/dialload/jobs      one thin orchestrator per command: characterize, drive, wire, corners, verify
+FIGURES.md             the one list of figures not yet met
 tests/cases            inputs the project writes itself
 tests/fixtures         files from elsewhere (each with its source)
 benchmarks             side-by-side speed ratios (not tests)

@@ -1,0 +1,19 @@
+# Figures not yet met
+
+The one list of bounds and goals an issue (or the request) set that a measurement misses.
+Each row keeps its measured value and its measured reason; its test is a strict xfail tied
+to the row by id (`open_figure("F1")` in tests/figures.py), so a measurement that meets the
+figure fails the suite until the row is removed. `tests/test_figures.py` fails on an xfail
+without a row and on a row without its test. `.ci/run` prints this list on every run, and
+`dial-load release-check` exits non-zero while it holds a row: no release (version bump,
+tag) is cut until it is empty. The bounds themselves live in src/dialload/verify/tolerances.py.
+
+| id | figure | bound or goal (set by) | measured now (run) | measured reason | test |
+|---|---|---|---|---|---|
+| F1 | off-grid playback of the SL library against fresh ngspice, worst over the points | bound 5 % (request; issue 3) | 141 % worst, 10 of 415 tables over (reports/verify_TT.md, full TT run); CI: NAND3xp33 SL 14.6 % | the library equals ngspice at every grid corner (within 1 %); SL cell_fall bends through zero between the shipped 160 and 320 ps slews, so bilinear interpolation misses by up to 0.88 ps (FAx1 CI->SN, 14.27 vs 13.39 ps); a denser slew grid still misses 46.5 % at -0.31 ps. The shipped grid stays the default; the group chooses a denser grid or an absolute floor | tests/test_faults.py::test_good_library_passes[good_sl] |
+| F2 | the paper's drive model (delay = alpha*C_L + t_d0, C_eq) played back on fresh chains, worst stage delay | goal 5 % (issue 4) | 43.0 / 34.9 / 30.4 % worst R / L / SL (reports/drive_TT.md, all 168 arcs); CI: XOR2xp5 R 35 % | the model predicts each stage as if its input edge were the fitting chain's; a stage whose driver carries fan-out 2 to 4 or wire sees a 1.5 to 2.9x slower edge and is 10 to 35 % slower (driver as fitted: worst 9.6 %) | tests/test_drive.py::test_xor2_playback_within_bound |
+| F3 | the slew-aware drive extension played back on fresh chains, worst stage delay per flavour | goal 5 % (issue 4) | 9.6 / 7.4 / 10.7 % worst R / L / SL, 40 of 168 arcs over (reports/drive_TT.md); CI cell XOR2xp5 R meets it (4.2 %) | the worst stages sit behind a fan-out-4 driver: the gate-shape excess is scaled linearly per extra gate, fitted on one extra gate only | tests/test_figures.py::test_full_run_figure[F3] |
+| F4 | OpenSTA prima with our SPEF and CCS tables against ngspice on the full ladder, worst per net over the 80-net grid | goal 5 % (issue 5, issue 17) | 9.7 % worst, p95 5.2 %, 0 nets over the 10 % bound (reports/wire_TT.md) | the error sits in the receiver stage: INVx1 NLDM at a pin slew near 1 ns whose waveform rises fast and then creeps (no CCS receiver model yet, issue 17) | tests/test_figures.py::test_full_run_figure[F4] |
+| F5 | SDF (INTERCONNECT and IOPATH) timed by OpenSTA against ngspice, worst per net over the 80-net grid | bound 10 % (issue 5) | 82.5 % worst, 16 nets over (reports/wire_TT.md) | the SDF INTERCONNECT delays are Elmore: the near taps of 400 um lines get 309 ps against 119 ps measured | tests/test_figures.py::test_full_run_figure[F5] |
+| F6 | driver delay into the pi model against the full ladder, over the whole wire grid | goal 5 % (issue 5) | 37.8 % worst (reports/wire_TT.md) | measured: within 5 % on every net up to 100 um (CI sample), over it only on 400 um lines (p95 32.7 %); why a single pi misses the long lines' driver delay is not yet measured | tests/test_figures.py::test_full_run_figure[F6] |
+| F7 | median absolute error per cell and table kind against the shipped tables, per corner | goal 2 % (issue 6) | worst median per library 4.4 / 3.9 / 3.3 % TT, 3.0 / 3.4 / 3.7 % FF, 6.8 / 6.1 / 5.0 % SS (R / L / SL; reports/corners.md) | at SS our cells are slower than the shipped tables (median signed error +2.4 to +6 %); most points over 10 % sit at the two largest slews and two smallest loads, where delays are a few ps | tests/test_figures.py::test_full_run_figure[F7] |
