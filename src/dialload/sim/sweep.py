@@ -5,6 +5,7 @@ slew and load. No default is ever written."""
 from __future__ import annotations
 
 import time
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -85,7 +86,10 @@ def _arc_vectors(sub, arcs, vdd: float) -> tuple[list[str], list[str]]:
     return vectors, setup
 
 
-def _deck(ctx: RunContext, arcs, slews, loads, window: Window, options: str = "") -> str:
+def _deck(ctx: RunContext, arcs, slews, loads, window: Window, options: str = "",
+          other_load: float | None = None) -> str:
+    """other_load (F): what the outputs other than the arc's own carry (multi-output cells);
+    None: the arc's own load on every output, as the shipped tables are made."""
     sub = ctx.sub
     vectors = [vector("arc_id", range(len(arcs))), vector("slews", slews), vector("loads", loads)]
     vectors += [vector(f"pwl_{k.lower()}", v) for k, v in pwl_basis(ctx.stim).items()]
@@ -95,7 +99,13 @@ def _deck(ctx: RunContext, arcs, slews, loads, window: Window, options: str = ""
     for pin in sub.inputs:
         point += [f"      let pwl = tpart + lv_{pin}", f"      alter @v{pin.lower()}[pwl] = pwl"]
     for out in sub.outputs:
-        point.append(f"      alter @cload_{out.lower()}[capacitance] = $&c")
+        if other_load is None or len(sub.outputs) == 1:
+            point.append(f"      alter @cload_{out.lower()}[capacitance] = $&c")
+            continue
+        vectors.append(vector(f"{out}_own_v", [1.0 if a.pin == out else 0.0 for a in arcs]))
+        point += [f"      let w = {out}_own_v[ia]",
+                  f"      let co = c*w + {other_load:.6g}*(1-w)",
+                  f"      alter @cload_{out.lower()}[capacitance] = $&co"]
     save = " ".join([f"v({p.lower()})" for p in sub.inputs + sub.outputs] +
                     [f"i(v{p.lower()})" for p in sub.inputs])
     return render("cell_sweep.sp", CELL=sub.name, FLAVOUR=ctx.flavour, CORNER=ctx.corner, STIMULUS=ctx.stimulus,
@@ -115,14 +125,15 @@ def characterize_cell(cell: str, flavour: str, corner: str = "TT", netlist_kind:
                       length_scale: dict[str, float] | None = None,
                       slews: list[float] | None = None, loads: list[float] | None = None,
                       cap_slew_max: float | None = None, ccs: bool = False,
-                      cap_load_min: float | None = None) -> CellTiming:
+                      cap_load_min: float | None = None, other_load: float | None = None) -> CellTiming:
     """Simulate `cell` and return its NLDM tables. `slews`/`loads` (lib units) override the
     shipped grid (off-grid checks, grids extended past the last index); `cap_slew_max` (lib
     units) keeps the input capacitance to the slews up to it, so extending a grid does not
     move the pin capacitances; `cap_load_min` (lib units) likewise takes them at the first
     load not below it, for grids extended below their first load. `ccs`: also keep each
     point's output current into the load (models.ccs), for Liberty output_current_rise/fall;
-    the same runs, no extra simulation."""
+    the same runs, no extra simulation. `other_load` (lib units): the load on a multi-output
+    cell's other outputs; None (default) loads every output alike, as the shipped tables."""
     start = time.time()
     ctx = RunContext.open(cell, flavour, corner, workroot / f"{cell}_{flavour}_{corner}_{netlist_kind}_{stimulus}",
                           netlist_kind, stimulus, length_scale=length_scale)
@@ -146,7 +157,10 @@ def characterize_cell(cell: str, flavour: str, corner: str = "TT", netlist_kind:
                               "to take the pin capacitances at")
 
     (ctx.workdir / "results.txt").unlink(missing_ok=True)
-    run_deck(_deck(ctx, arcs, s_si, c_si, ctx.window), ctx.workdir, f"{sub.name} sweep")
+    other = None if other_load is None else other_load * header.cap_scale
+    if other:   # the other outputs must settle too before the next edge
+        ctx.window = replace(ctx.window, settle0=ctx.window.settle0 + ctx.window.settle_c * other)
+    run_deck(_deck(ctx, arcs, s_si, c_si, ctx.window, other_load=other), ctx.workdir, f"{sub.name} sweep")
     blocks = {(int(b.marker[0]), int(b.marker[1]), int(b.marker[2])): b
               for b in results.read_blocks(ctx.workdir / "results.txt")}
 
@@ -155,7 +169,7 @@ def characterize_cell(cell: str, flavour: str, corner: str = "TT", netlist_kind:
         for i, s in enumerate(s_si):
             for j, c in enumerate(c_si):
                 values[(ia, i, j)] = _measure_or_retry(ctx, blocks.get((ia, i, j)), arc, s, c,
-                                                       grid_1[i], grid_2[j], ccs)
+                                                       grid_1[i], grid_2[j], ccs, other)
 
     arc_tables = []
     for ia, arc in enumerate(arcs):
@@ -178,7 +192,7 @@ def characterize_cell(cell: str, flavour: str, corner: str = "TT", netlist_kind:
     return timing
 
 
-def _measure_or_retry(ctx: RunContext, block, arc, s, c, s_lib, c_lib, ccs=False):
+def _measure_or_retry(ctx: RunContext, block, arc, s, c, s_lib, c_lib, ccs=False, other_load=None):
     """The point as the session measured it; if that fails, the retry rule (sim/context.py)."""
     load = c if ccs else None
 
@@ -191,7 +205,8 @@ def _measure_or_retry(ctx: RunContext, block, arc, s, c, s_lib, c_lib, ccs=False
         rdir = ctx.workdir / f"retry_{arc.related_pin}_{arc.pin}_{len(arc.side)}_{s_lib}_{c_lib}"
         rdir.mkdir(parents=True, exist_ok=True)
         (rdir / "results.txt").unlink(missing_ok=True)
-        run_deck(_deck(ctx, [arc], [s], [c], ctx.window.retry()), rdir, f"{ctx.sub.name} retry")
+        run_deck(_deck(ctx, [arc], [s], [c], ctx.window.retry(), other_load=other_load), rdir,
+                 f"{ctx.sub.name} retry")
         blocks = results.read_blocks(rdir / "results.txt")
         if not blocks:
             raise PointError("transient failed (no output)")

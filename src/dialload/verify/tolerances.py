@@ -61,3 +61,10 @@ LIMITS = {
     "pi vs ladder goal": Limit(PI_LADDER_GOAL, "goal", "issue 5",
                                "driver delay into the pi model vs the full ladder, whole grid"),
 }
+
+# ---- multi-output cells (issue 15) -----------------------------------------------------------
+# An arc depends on another output's load when its delay moves by more than this between that
+# output open and loaded like its own (or at the top of the grid). Measured on FAx1 R: the six
+# SN arcs whose input toggle also switches CON move by 26 to 773 %, every other arc by at most
+# 2.8 %, so the line sits in that gap.
+RELATED_OUTPUT_LINE = 0.05

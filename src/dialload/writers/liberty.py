@@ -33,7 +33,7 @@ def delay_template(h: Header) -> str:
     raise DialLoadError(f"{h.source.name} has no lu_table_template over {' x '.join(DELAY_VARIABLES)}")
 
 
-def _header(name: str, h: Header, made: str, notes: list[str] = (), ccs: bool = False) -> list[str]:
+def library_header(name: str, h: Header, made: str, notes: list[str] = (), ccs: bool = False) -> list[str]:
     extra = "".join(f"; {n}" for n in notes)
     out = [f"library ({name}) {{",
            f'  comment : "dial-load: tables from ngspice (BSIM-CMG), {made}; header read from {h.source.name}{extra}";']
@@ -156,7 +156,7 @@ def liberty_text(cells: list[CellTiming], header: Header, flavour: str, corner: 
     ccs = bool(vectors)
     if ccs:
         notes = list(notes) + [ccs_note(vectors)]
-    lines = _header(library_name(flavour, corner), header, made, notes, ccs)
+    lines = library_header(library_name(flavour, corner), header, made, notes, ccs)
     for t in sorted(cells, key=lambda c: c.cell):
         lines += _cell(t, header)
     lines.append("}")

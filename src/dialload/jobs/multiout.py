@@ -1,0 +1,64 @@
+"""Multi-output cells (issue 15): which arcs depend on another output's load. Every arc of
+the cell is swept three times on a few grid points in one ngspice session each: every
+output loaded alike (as the shipped tables), the other outputs open, and the other outputs
+at the top of the load grid; an arc whose delay moves by more than RELATED_OUTPUT_LINE
+between those depends on the other output."""
+from __future__ import annotations
+
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from ..kit import liberty_in
+from ..models.nldm import CellTiming
+from ..sim.sweep import characterize_cell
+from ..verify.tolerances import RELATED_OUTPUT_LINE
+
+SETTINGS = ("equal", "open", "top")
+
+
+@dataclass
+class ArcDependence:
+    arc: str                         # A->SN[B1CI0]
+    pin: str
+    other: str                       # the other output(s)
+    change: dict[str, tuple[float, float]]   # setting -> (smallest, largest) delay change vs equal
+
+    @property
+    def worst(self) -> float:
+        return max(abs(x) for lo_hi in self.change.values() for x in lo_hi)
+
+    @property
+    def depends(self) -> bool:
+        return self.worst > RELATED_OUTPUT_LINE
+
+
+def _run(args) -> CellTiming:
+    cell, flavour, corner, slews, loads, other, workroot = args
+    return characterize_cell(cell, flavour, corner, workroot=workroot, slews=slews, loads=loads, other_load=other)
+
+
+def probe(cell: str, flavour: str, corner: str, build: Path, slews_idx=(2, 4), loads_idx=(1, 4),
+          jobs: int = 3) -> tuple[list[ArcDependence], dict]:
+    """The cell's arcs at the grid points slews_idx x loads_idx under the three settings."""
+    outputs = liberty_in.read_cell(cell, flavour, corner).functions
+    g1, g2 = liberty_in.cell_grid(cell, flavour, corner, sorted(outputs)[0])
+    slews, loads = [g1[i] for i in slews_idx], [g2[i] for i in loads_idx]
+    others = {"equal": None, "open": 0.0, "top": g2[-1]}
+    work = [(cell, flavour, corner, slews, loads, others[s], Path(build) / f"{cell}_{flavour}_{corner}_{s}")
+            for s in SETTINGS]
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs, 3))) as pool:
+        runs = dict(zip(SETTINGS, pool.map(_run, work)))
+    eq = {a.arc.name: a for a in runs["equal"].arcs}
+    found = []
+    for name, a in eq.items():
+        change = {}
+        for s in ("open", "top"):
+            b = next(x for x in runs[s].arcs if x.arc.name == name)
+            rel = np.concatenate([(b.tables[k] / a.tables[k] - 1).ravel() for k in ("cell_rise", "cell_fall")])
+            change[s] = (float(rel.min()), float(rel.max()))
+        found.append(ArcDependence(name, a.arc.pin, ",".join(o for o in runs["equal"].outputs if o != a.arc.pin),
+                                   change))
+    return found, {"slews": slews, "loads": loads, "top": g2[-1], "runs": runs}

@@ -118,6 +118,10 @@ Every bound and goal is defined once, in `src/dialload/verify/tolerances.py`.
   tables of its corner, with the time each library took.
 - `reports/drive_TT.md`: the drive model (issue 4) of the ten cells in R, L, SL, all 168 arcs: α,
   t_d0, C_eq, their spreads, the equation-2 ranking and the playback of both models on fresh chains.
+- `reports/multiout_TT.md` (`python3 reports/multiout_TT/make.py`): which FAx1 arcs depend on the
+  other output's load (R, L, SL), and the measurement that OpenSTA 3.1 reads a 3-D table's
+  `related_out_total_output_net_capacitance` as 0, so the library keeps 2-D tables with every output
+  loaded alike (`characterize_cell(other_load=...)` makes another fixed load).
 - `reports/wire_TT.md`: the wire grid, OpenSTA (five delay calculators, `prima` on our CCS
   tables trusted) and SDF against ngspice on the full ladder; pi and Ceff against the ladder;
   the layer-RC unit proof.
