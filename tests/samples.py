@@ -41,3 +41,19 @@ def sample_library(tmp_path_factory, name: str) -> Path:
 
 def build_dir(lib: Path) -> Path:
     return lib.parent / "build"
+
+
+# FAx1 R for the multi-output chains (issue 15): only the shipped grid points the chains'
+# stages fall between (input slews 20-69 ps, loads 1.24-2 fF), so the tables there are the
+# full grid's; the pin capacitances are medians over these three slews only. Not compared
+# with the shipped tables (another grid); the full-grid libraries are in reports/multiout_TT.md.
+FAX1_GRID = {"slews": [20.0, 40.0, 80.0], "loads": [0.72, 1.44, 2.88]}
+
+
+def fax1_library(tmp_path_factory, flavour: str = "R") -> Path:
+    from dialload.jobs.multiout import fixed_other_library
+    out = tmp_path_factory.getbasetemp() / f"sample_fax1_{flavour}"
+    lib = out / f"dialload_asap7_{flavour}_TT.lib"
+    if not lib.exists():
+        fixed_other_library(flavour, None, out, out / "build", jobs=1, grid=FAX1_GRID)
+    return lib

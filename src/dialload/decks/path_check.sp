@@ -12,7 +12,7 @@ Vss VSS 0 0
 @SOURCE@
 @INSTANCES@
 @LOADS@
-.option method=gear
+.option method=gear @OPTIONS@
 .control
 set noaskquit
 set wr_vecnames

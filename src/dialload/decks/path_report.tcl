@@ -4,8 +4,10 @@
 # path's data arrival time is its delay.
 # @COND_DEFAULT@ is OpenSTA's sta_cond_default_arcs_enabled: 1 (its default) times the
 # unconditional arcs beside the conditional ones; 0 leaves them out where a when-arc exists.
+# @READ_SDC@ is empty, or `read_sdc FILE` with the design's own constraints (the FAx1 chains'
+# set_case_analysis on the side inputs), read after the common ones.
 # Filled in: @LIB@ @NETLIST@ @TOP@ @PERIOD@ @SLEW@ @LOAD@ (library units) @NPATHS@ @PER_ENDPOINT@
-# @COND_DEFAULT@
+# @COND_DEFAULT@ @READ_SDC@
 set sta_cond_default_arcs_enabled @COND_DEFAULT@
 read_liberty {@LIB@}
 read_verilog {@NETLIST@}
@@ -15,6 +17,7 @@ set_input_delay 0 -clock dialload_vclk [all_inputs]
 set_output_delay 0 -clock dialload_vclk [all_outputs]
 set_input_transition @SLEW@ [all_inputs]
 set_load @LOAD@ [all_outputs]
+@READ_SDC@
 puts "dialload_paths_begin"
 report_checks -path_delay max -group_path_count @NPATHS@ -endpoint_path_count @PER_ENDPOINT@ \
   -fields {slew cap input_pins} -digits 5
@@ -23,7 +26,8 @@ foreach inst [get_cells *] {
   puts "dialload_inst [get_full_name $inst] [get_name [get_lib_cells -of_objects $inst]]"
   foreach pin [get_pins -of_objects $inst] {
     set net [get_nets -quiet -of_objects $pin]
-    set name [expr {$net eq "" ? "-" : [get_full_name $net]}]
+    # a pin the netlist leaves out of the instance (FAx1's CON left open) has net NULL
+    set name [expr {$net eq "" || $net eq "NULL" ? "-" : [get_full_name $net]}]
     puts "dialload_pin [get_full_name $inst] [get_name $pin] [get_property $pin direction] $name"
   }
 }

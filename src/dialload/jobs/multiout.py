@@ -62,3 +62,53 @@ def probe(cell: str, flavour: str, corner: str, build: Path, slews_idx=(2, 4), l
         found.append(ArcDependence(name, a.arc.pin, ",".join(o for o in runs["equal"].outputs if o != a.arc.pin),
                                    change))
     return found, {"slews": slews, "loads": loads, "top": g2[-1], "runs": runs}
+
+
+# ---------------------------------------------------------------- chains through FAx1 (issue 15, item 3)
+
+CHAINS = "fax1_chains"
+
+
+def chains_design(flavour: str, workdir: Path) -> tuple[Path, Path]:
+    """designs/fax1_chains.v (written for R) with the cell of `flavour`, and its SDC."""
+    from ..designs import design_file
+    from ..kit.paths import cell_name, check_flavour
+    from ..writers import write_atomic
+
+    src = design_file(CHAINS)
+    text = src.read_text().replace(cell_name("FAx1", "R") + " ", cell_name("FAx1", check_flavour(flavour)) + " ")
+    return write_atomic(Path(workdir) / f"{CHAINS}_{flavour}.v", text), src.with_suffix(".sdc")
+
+
+def check_chains(lib: Path, flavour: str, build: Path, slew: float = 20e-12, load: float = 2e-15,
+                 jobs: int = 1):
+    """The FAx1 chains timed by OpenSTA on `lib` against the same paths rebuilt in ngspice
+    (verify/paths.py, sim/path.py): every chain's end port and every other-output port."""
+    from ..verify.paths import check_paths
+
+    build = Path(build)
+    verilog, sdc = chains_design(flavour, build)
+    return check_paths(lib, verilog, CHAINS, slew=slew, load=load, build=build, n_paths=24, sdc=sdc, jobs=jobs)
+
+
+def fixed_other_library(flavour: str, other_load: float | None, out: Path, build: Path, corner: str = "TT",
+                        jobs: int = 1, grid: dict | None = None) -> Path:
+    """FAx1 alone, its tables made with the other output at `other_load` (lib units; None:
+    every output alike, the shipped convention), written to out/dialload_asap7_<fl>_<corner>.lib.
+    `grid`: slews/loads (lib units) when not the shipped grid (the CI sample)."""
+    from ..kit.liberty_in import read_header
+    from ..sim.pool import characterize_many
+    from ..writers.liberty import library_name, write_liberty
+
+    kwargs = dict(grid or {})
+    if other_load is not None:
+        kwargs["other_load"] = other_load
+    timings = characterize_many([("FAx1", flavour)], corner, "extracted", "linear", Path(build) / "sim", jobs,
+                                quiet=True, grids={"FAx1": kwargs})
+    note = ("every output loaded alike (the shipped convention)" if other_load is None else
+            f"the output an arc does not drive held at {other_load:g} fF")
+    notes = [f"FAx1 tables made with {note}"]
+    if grid:
+        notes.append("reduced grid: " + ", ".join(f"{k} {v}" for k, v in grid.items()))
+    return write_liberty(Path(out) / f"{library_name(flavour, corner)}.lib", timings, read_header(flavour, corner),
+                         flavour, corner, notes)

@@ -26,6 +26,9 @@ CELL_FAMILY = {
 MISSION_CELLS = ("XOR2xp5", "XNOR2xp5", "FAx1", "MAJIxp5", "AOI22xp5",
                  "OAI21xp5", "NAND3xp33", "BUFx4f")
 ALL_CELLS = tuple(CELL_FAMILY)
+# The kit's other multi-output cell, probed for issue 15 (jobs/multiout.py); not part of
+# --all until the whole-library issue takes every cell.
+CELL_FAMILY["HAxp5"] = "SIMPLE"
 
 
 def _env(name: str) -> Path:

@@ -6,6 +6,8 @@ from dataclasses import dataclass, field
 
 from .tables import KIT_NAME
 
+NO_NET = "-"         # the net of a pin left unconnected, as decks/path_report.tcl prints it
+
 
 @dataclass
 class Stage:
@@ -55,6 +57,10 @@ class Design:
     refs: dict[str, str]                               # instance -> kit cell name
     pins: dict[str, dict[str, tuple[str, str]]]        # instance -> pin -> (direction, net)
     ports: dict[str, tuple[str, str]]                  # port -> (direction, net)
+
+    def net_of(self, inst: str, pin: str) -> str:
+        """The net on a pin; "-" for a pin left unconnected (or left out of the instance)."""
+        return self.pins[inst].get(pin, ("", NO_NET))[1]
 
     def loads(self, net: str) -> list[tuple[str, str]]:
         return sorted((inst, pin) for inst, ps in self.pins.items() for pin, (d, n) in ps.items()

@@ -8,6 +8,8 @@ netlists, for the path check (verify/paths.py):
   follows that input (the state under which its pin capacitance was measured), its outputs
   loaded by the library capacitance of their own fan-out pins (and set_load on a port);
   a path net that is an output port carries set_load too;
+- a path cell's other outputs (FAx1's CON beside SN) likewise: left open when unconnected,
+  their fan-out gates as transistor-level copies, set_load where they are an output port;
 - the start pin is an ideal ramp with the same slew (the linear stimulus characterisation
   uses), so cells beside the path on the start net do not matter and are left out.
 
@@ -24,10 +26,11 @@ from ..errors import DialLoadError, SimulationError
 from ..kit import liberty_in, netlist, paths
 from ..kit.liberty_in import Thresholds
 from ..kit.netlist import instance_line
-from ..models.path import Design, StaPath
+from ..models.path import NO_NET, Design, StaPath
 from ..models.tables import KIT_NAME, Library, when_key
 from . import results
 from .bench import make_stimulus, pwl_source
+from .chain import STALL_OPTIONS
 from .context import Window
 from .measure import PointError, input_time, output_edge
 from .ngspice import run_deck
@@ -49,6 +52,14 @@ def _pin_cap(lut: Library, ref: str, pin: str) -> float:
     if cell is None or pin not in cell.capacitance:
         raise DialLoadError(f"{lut.path.name}: {ref}/{pin} has no capacitance to load a rebuilt net with")
     return cell.capacitance[pin]
+
+
+# Path decks run at the current tolerance the chain decks fall back to after a stall
+# (sim/chain.py STALL_OPTIONS): from the DC operating point, a path through FAx1 crawls at
+# 1 pA (measured, FAx1 R sum chain: 89 ps of 1.15 ns simulated in 20 min) and finishes in
+# 3 s at 100 pA. Path decks write their waveforms only at the end, so a stall cannot be
+# told from a long run there; the setting is used from the start on every path.
+PATH_OPTIONS = STALL_OPTIONS
 
 
 @dataclass
@@ -77,6 +88,8 @@ def path_deck(path: StaPath, design: Design, lut: Library, header, stim, load: f
 
     def net_load(net: str) -> float:
         """Library load on a net that is not rebuilt: its input pins' capacitance + set_load."""
+        if net == NO_NET:
+            return 0.0
         c = sum(_pin_cap(lut, design.refs[i], p) for i, p in design.loads(net))
         return c + (load if design.port_on(net, "output") else 0.0)
 
@@ -89,6 +102,29 @@ def path_deck(path: StaPath, design: Design, lut: Library, header, stim, load: f
             nets.setdefault(q, "VSS")
         lines.append(instance_line(sub, name, nets))
 
+    def fan_out(net: str, node: str, skip: tuple[str, str] | None = None) -> None:
+        """The cells `net` drives (but `skip`), as transistor-level copies on `node`, and
+        set_load where the net is an output port."""
+        nonlocal n_copy
+        if net == NO_NET:
+            return
+        for inst, pin in design.loads(net):
+            if (inst, pin) == skip:
+                continue
+            ref = design.refs[inst]
+            fsub = sub_of(ref)
+            state = _follow_state(lut, ref, pin)
+            finputs = {q: rail[state.get(q, 0)] for q in fsub.inputs if q != pin}
+            finputs[pin] = node
+            foutputs = {}
+            for o in fsub.outputs:
+                foutputs[o] = f"f{n_copy}_{o.lower()}"
+                loads.append((foutputs[o], net_load(design.net_of(inst, o))))
+            place(f"Xf{n_copy}", ref, finputs, foutputs)
+            n_copy += 1
+        if design.port_on(net, "output"):
+            loads.append((node, load))
+
     for k, s in enumerate(path.stages):
         sub = sub_of(s.ref)
         inputs = {q: rail[s.side.get(q, 0)] for q in sub.inputs if q != s.in_pin}
@@ -97,32 +133,15 @@ def path_deck(path: StaPath, design: Design, lut: Library, header, stim, load: f
             raise DialLoadError(f"path {path.name}: {s.inst} ({s.ref}) side inputs {missing} have no "
                                 "state (no conditional arc matched)")
         inputs[s.in_pin] = nodes[k]
-        outputs = {}
-        for o in sub.outputs:
-            if o == s.out_pin:
-                outputs[o] = nodes[k + 1]
-            else:                      # another output of a multi-output cell: its own load
-                outputs[o] = f"x{k}_{o.lower()}"
-                loads.append((outputs[o], net_load(design.pins[s.inst][o][1])))
+        outputs = {o: nodes[k + 1] if o == s.out_pin else f"x{k}_{o.lower()}" for o in sub.outputs}
         place(f"Xp{k}", s.ref, inputs, outputs)
+        # another output of a multi-output cell (FAx1's CON beside SN): its own fan-out
+        for o in sub.outputs:
+            if o != s.out_pin:
+                fan_out(design.net_of(s.inst, o), outputs[o])
         # fan-out of the stage's output net, beside the next path stage
         nxt = path.stages[k + 1] if k + 1 < len(path.stages) else None
-        for inst, pin in design.loads(s.out_net):
-            if nxt is not None and (inst, pin) == (nxt.inst, nxt.in_pin):
-                continue
-            ref = design.refs[inst]
-            fsub = sub_of(ref)
-            state = _follow_state(lut, ref, pin)
-            finputs = {q: rail[state.get(q, 0)] for q in fsub.inputs if q != pin}
-            finputs[pin] = nodes[k + 1]
-            foutputs = {}
-            for o in fsub.outputs:
-                foutputs[o] = f"f{n_copy}_{o.lower()}"
-                loads.append((foutputs[o], net_load(design.pins[inst][o][1])))
-            place(f"Xf{n_copy}", ref, finputs, foutputs)
-            n_copy += 1
-        if design.port_on(s.out_net, "output"):
-            loads.append((nodes[k + 1], load))
+        fan_out(s.out_net, nodes[k + 1], (nxt.inst, nxt.in_pin) if nxt is not None else None)
     load_lines = [f"Cl{j} {node} 0 {c:.6g}" for j, (node, c) in enumerate(loads) if c > 0]
     subckt_text = "\n".join(s.text for s in subs.values())
     # Each edge gets the ramp, 1.5x OpenSTA's path delay and 200 ps to settle (the
@@ -138,7 +157,7 @@ def path_deck(path: StaPath, design: Design, lut: Library, header, stim, load: f
                   VDD=f"{header.voltage:g}", TD1=f"{td1:.6g}", TW=f"{tw:.6g}",
                   SOURCE=pwl_source("in", stim), INSTANCES="\n".join(lines), LOADS="\n".join(load_lines),
                   TSTEP="1e-12", TSTOP=f"{tw + half:.6g}", TMAX=f"{tmax:.6g}", RESULTS="results.txt",
-                  SAVE=" ".join(f"v({n})" for n in nodes))
+                  SAVE=" ".join(f"v({n})" for n in nodes), OPTIONS=PATH_OPTIONS)
     return PathDeck(deck, nodes, td1, tw)
 
 

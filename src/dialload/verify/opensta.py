@@ -37,22 +37,31 @@ class StaRun:
         return found
 
 
-def run_sta(script: str, timeout: float = 600) -> StaRun:
-    exe = shutil.which("sta")
+# The OpenSTA builds on the machine: `sta` (OpenSTA 3.1) and the one OpenROAD embeds (26Q2,
+# same Tcl commands; its design must be read with a LEF first). OpenROAD prints its messages
+# as "[WARNING STA-1212] ..." / "[ERROR ORD-2010] ...".
+TOOLS = ("sta", "openroad")
+_PROBLEM = re.compile(r"\s*((Warning|Error)\b|\[(WARNING|ERROR) )")
+
+
+def run_sta(script: str, timeout: float = 600, tool: str = "sta") -> StaRun:
+    if tool not in TOOLS:
+        raise DialLoadError(f"unknown OpenSTA build '{tool}' (known: {', '.join(TOOLS)})")
+    exe = shutil.which(tool)
     if not exe:
-        raise DialLoadError("OpenSTA (sta) is not on PATH")
+        raise DialLoadError(f"OpenSTA ({tool}) is not on PATH")
     with tempfile.TemporaryDirectory(prefix="dialload_sta_") as tmp:
         tcl = Path(tmp) / "check.tcl"
         tcl.write_text(script)
         proc = subprocess.run([exe, "-no_init", "-no_splash", "-exit", str(tcl)],
                               capture_output=True, text=True, timeout=timeout)
     out = proc.stdout + proc.stderr
-    problems = [line for line in out.splitlines() if re.match(r"\s*(Warning|Error)\b", line)]
+    problems = [line for line in out.splitlines() if _PROBLEM.match(line)]
     if proc.returncode != 0 and not problems:
-        problems.append(f"sta exited {proc.returncode}")
+        problems.append(f"{tool} exited {proc.returncode}")
     return StaRun(out, problems)
 
 
-def read_liberty(libs: list[Path]) -> StaRun:
+def read_liberty(libs: list[Path], tool: str = "sta") -> StaRun:
     quoted = " ".join("{" + str(Path(p).resolve()) + "}" for p in libs)
-    return run_sta(render("read_liberty.tcl", LIBS=quoted))
+    return run_sta(render("read_liberty.tcl", LIBS=quoted), tool=tool)

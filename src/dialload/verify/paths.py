@@ -86,14 +86,17 @@ def _stages(rows: list[dict], design: Design, index: int) -> StaPath:
 
 
 def sta_paths(lib: Path, mapped: Path, top: str, slew: float, load: float, n_paths: int = 9,
-              per_endpoint: int = 1, default_arcs: bool = True) -> tuple[list[StaPath], Design]:
-    """OpenSTA's worst paths (slew in s, load in F, converted with the library's own units)."""
+              per_endpoint: int = 1, default_arcs: bool = True,
+              sdc: Path | None = None) -> tuple[list[StaPath], Design]:
+    """OpenSTA's worst paths (slew in s, load in F, converted with the library's own units).
+    `sdc`: the design's own constraints (set_case_analysis), read after the common ones."""
     lut = read_liberty(lib)
     ts, cs = lut.time_scale, lut.cap_scale
     run = run_sta(render("path_report.tcl", LIB=Path(lib).resolve(), NETLIST=Path(mapped).resolve(),
                          TOP=top, PERIOD=f"{1e-6 / ts:.6g}", SLEW=f"{slew / ts:.6g}",
                          LOAD=f"{load / cs:.6g}", NPATHS=n_paths, PER_ENDPOINT=per_endpoint,
-                         COND_DEFAULT=int(default_arcs)))
+                         COND_DEFAULT=int(default_arcs),
+                         READ_SDC="" if sdc is None else f"read_sdc {{{Path(sdc).resolve()}}}"))
     if not run.clean:
         raise DialLoadError(f"OpenSTA on {Path(mapped).name} with {Path(lib).name}: {run.problems[:3]}")
     design = parse_design(run.stdout)
@@ -163,6 +166,7 @@ class PathsResult:
     load: float
     bound: float
     checks: list[PathCheck]
+    design: Design | None = None      # the connectivity as OpenSTA linked it
 
     @property
     def passed(self) -> bool:
@@ -194,7 +198,8 @@ class PathsResult:
 def check_paths(lib: Path, mapped: Path, top: str = "ks_adder8", slew: float = 20e-12,
                 load: float = 2e-15, build: Path = Path("build"), n_paths: int = 9,
                 per_endpoint: int = 1, corner: str | None = None, jobs: int = MAX_JOBS,
-                bound: float = PATH_WORST, default_arcs: bool = False) -> PathsResult:
+                bound: float = PATH_WORST, default_arcs: bool = False,
+                sdc: Path | None = None) -> PathsResult:
     """OpenSTA's worst paths of `mapped` (a Yosys netlist on `lib`'s cells) against ngspice.
     `slew` (s) on every input, `load` (F) on every output.
 
@@ -209,7 +214,7 @@ def check_paths(lib: Path, mapped: Path, top: str = "ks_adder8", slew: float = 2
 
     lib, mapped = Path(lib), Path(mapped)
     corner = corner or corner_of(lib)
-    found, design = sta_paths(lib, mapped, top, slew, load, n_paths, per_endpoint, default_arcs)
+    found, design = sta_paths(lib, mapped, top, slew, load, n_paths, per_endpoint, default_arcs, sdc)
     lut = read_liberty(lib)
     root = Path(build) / "paths" / f"{lib.stem}_{mapped.stem}{'' if default_arcs else '_nodefault'}"
 
@@ -218,5 +223,5 @@ def check_paths(lib: Path, mapped: Path, top: str = "ks_adder8", slew: float = 2
 
     with ThreadPoolExecutor(max_workers=max(1, min(jobs, MAX_JOBS))) as pool:
         checks = list(pool.map(one, found))
-    return PathsResult(lib, mapped, slew, load, bound, checks)
+    return PathsResult(lib, mapped, slew, load, bound, checks, design)
 

@@ -29,6 +29,7 @@ SHIPPED_MEDIAN_GOAL = 0.02          # issue 6: per corner, the goal beside the 1
 # ---- against fresh transistor-level runs (request) -----------------------------------------
 PLAYBACK_WORST = 0.05               # worst |relative error| at points no table was built from
 PATH_WORST = 0.10                   # worst |relative error| of a whole timed path
+PATH_GOAL = 0.05                    # issue 15: the goal beside it on the chains through FAx1
 
 # ---- drive model (issue 4) -------------------------------------------------------------------
 DRIVE_PLAYBACK_GOAL = 0.05          # worst |relative error| of a predicted stage delay
@@ -54,6 +55,7 @@ LIMITS = {
     "playback worst": Limit(PLAYBACK_WORST, "bound", "request",
                             "worst |rel err| of the library at off-grid points vs ngspice"),
     "path worst": Limit(PATH_WORST, "bound", "request", "worst |rel err| of a whole timed path"),
+    "path goal": Limit(PATH_GOAL, "goal", "issue 15", "the same, on the chains through FAx1"),
     "drive playback goal": Limit(DRIVE_PLAYBACK_GOAL, "goal", "issue 4",
                                  "worst |rel err| of a drive-model stage delay on fresh chains"),
     "wire path bound": Limit(WIRE_PATH_BOUND, "bound", "issue 5", "worst |rel err| per wire net"),

@@ -101,6 +101,9 @@ Every bound and goal is defined once, in `src/dialload/verify/tolerances.py`.
   with the shipped ASAP7 libraries as well; `abc -liberty` runs the classic mapper instead
   (`strash; dch -f; map -M 1; topo`). A library without INV and NAND2 (e.g. NAND3xp33 alone)
   maps through `abc -g NAND` and a techmap onto NAND3 with spare inputs tied high.
+- Path decks (the whole-path checks) run at `.option abstol=1e-10`, the setting the drive chains
+  fall back to after a stall: from the DC operating point a path through FAx1 crawls at the
+  default 1 pA (89 ps of 1.15 ns in 20 min, measured) and takes 3 s at 100 pA.
 - ngspice stalls on BUFx4f R's drive chains at the default tolerances (its step collapses to
   femtoseconds once every stage has settled). A drive-chain session that writes no point for
   1,200 s is killed and run once more with `.option abstol=1e-10`; the arc records it and the
@@ -118,10 +121,14 @@ Every bound and goal is defined once, in `src/dialload/verify/tolerances.py`.
   tables of its corner, with the time each library took.
 - `reports/drive_TT.md`: the drive model (issue 4) of the ten cells in R, L, SL, all 168 arcs: α,
   t_d0, C_eq, their spreads, the equation-2 ranking and the playback of both models on fresh chains.
-- `reports/multiout_TT.md` (`python3 reports/multiout_TT/make.py`): which FAx1 arcs depend on the
-  other output's load (R, L, SL), and the measurement that OpenSTA 3.1 reads a 3-D table's
-  `related_out_total_output_net_capacitance` as 0, so the library keeps 2-D tables with every output
-  loaded alike (`characterize_cell(other_load=...)` makes another fixed load).
+- `reports/multiout_TT.md` (`python3 reports/multiout_TT/make.py`, about 1 h with 2 jobs): which
+  arcs of the multi-output cells (FAx1, HAxp5) depend on the other output's load (R, L, SL); that
+  neither OpenSTA on the machine (`sta` 3.1, the one in `openroad` 26Q2) uses a
+  `related_output_pin`'s load (a 3-D table is timed at related load 0), so the library keeps 2-D
+  tables with every output loaded alike, and that is what the shipped-table comparison compares;
+  the chains through FAx1 (`designs/fax1_chains.v`: CON or SN open, into one gate, on a port)
+  timed by OpenSTA against ngspice, on that library and, as the ablation, on libraries made with
+  the other output open or at one gate (`jobs.multiout.fixed_other_library`).
 - `reports/wire_TT.md`: the wire grid, OpenSTA (five delay calculators, `prima` on our CCS
   tables trusted) and SDF against ngspice on the full ladder; pi and Ceff against the ladder;
   the layer-RC unit proof.
