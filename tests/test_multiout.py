@@ -89,6 +89,17 @@ def test_carry_chains_within_path_bound(chains):
     assert max(abs(c.rel) for c in carry) <= PATH_WORST, [c.line() for c in carry]
 
 
+def test_rebuild_loads_the_other_output(chains):
+    """The path rebuild gives a path cell's other output its own fan-out (sim/path.py): the
+    same sum chain in ngspice is slowest with CON on the 2 fF port, then with CON into one
+    FAx1 CI (about 1.2 fF), fastest with CON open; OpenSTA gives all three one delay."""
+    by_end = {c.path.end: c for c in chains.checks}
+    sims = [by_end[e].simulated for e in ("y_s_open", "y_s_gate", "y_s_cap")]
+    print([f"{x * 1e12:.1f} ps" for x in sims])
+    assert sims[0] < 0.8 * sims[1] and sims[1] < 0.97 * sims[2], sims
+    assert len({round(by_end[e].path.arrival * 1e15) for e in ("y_s_open", "y_s_gate", "y_s_cap")}) == 1
+
+
 @open_figure("F8")
 def test_fax1_chains_within_path_goal(chains):
     """Issue 15 item 3: every chain through FAx1 (CON and SN open, into one gate, into a

@@ -16,15 +16,17 @@ from pathlib import Path
 
 import numpy as np
 
-from dialload.jobs.multiout import check_chains, fixed_other_library, probe
+from dialload.jobs.multiout import chains_design, check_chains, fixed_other_library, probe
 from dialload.kit.liberty_in import TABLE_KINDS
 from dialload.kit.paths import cell_name
 from dialload.models.tables import read_liberty
 from dialload.verify.compare import compare_library
 from dialload.verify.opensta import TOOLS
+from dialload.verify.opensta import read_liberty as read_with
 from dialload.verify.related_out import RELATED, opensta_related_load, shipped_output_arcs
 from dialload.verify.stats import stats
 from dialload.verify.tolerances import PATH_GOAL, PATH_WORST, RELATED_OUTPUT_LINE
+from dialload.verify.yosys import read_netlist
 from dialload.writers import write_atomic
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -91,7 +93,7 @@ def chain_rows(results: dict) -> list[str]:
             cells.append(f"{o.path.arrival * 1e12:.1f} / {o.simulated * 1e12:.1f}, **{o.rel:+.1%}**"
                          if abs(o.rel) > PATH_WORST else f"{o.path.arrival * 1e12:.1f} / {o.simulated * 1e12:.1f}, "
                          f"{o.rel:+.1%}")
-        what = CHAIN_ENDS.get(c.path.end, f"{c.path.end} (other output's port)")
+        what = CHAIN_ENDS.get(c.path.end, "other output's port")
         arcs = " ".join(s.arc for s in c.path.stages)
         out.append(f"| {c.path.name} ({what}) | {arcs} | " + " | ".join(cells) + " |")
     return out
@@ -110,6 +112,11 @@ def state_name(pin: str, related_pin: str, when: str | None) -> str:
     """A->SN[B1CI0] from a Liberty arc: related pin, pin and its when string (B * !CI)."""
     lits = [w.strip("() ") for w in (when or "").split("*") if w.strip("() ")]
     return f"{related_pin}->{pin}[" + "".join(f"{w.lstrip('!')}{int(not w.startswith('!'))}" for w in lits) + "]"
+
+
+def signed(r) -> tuple[float, float]:
+    """Most negative (OpenSTA optimistic) and most positive path error."""
+    return min(c.rel for c in r.checks), max(c.rel for c in r.checks)
 
 
 def compare_rows(fl: str, libs: dict[str, Path], dependent: set[str]) -> list[str]:
@@ -193,6 +200,8 @@ def main() -> int:
         "- So the library keeps **2-D tables made with every output loaded alike** (the shipped convention): a 3-D "
         "table would be timed as if CON were always open. The tables compared with the shipped ones are these 2-D "
         "tables at equal loads, so the shipped-table comparison is unchanged (table below).")
+    over = [fl for fl in flavours if wk[fl]["equal"]["sum, CON open"] > PATH_WORST]
+    carry = max(wk[fl]["equal"]["carry (SN open / gate / port)"] for fl in flavours)
     findings.append(
         f"- **Chains through FAx1** (OpenSTA on our equal-load library against ngspice, 20 ps input, 2 fF on every "
         f"port): " + "; ".join(
@@ -200,13 +209,27 @@ def main() -> int:
             f"CON into one gate {wk[fl]['equal']['sum, CON one gate']:.1%}, carry chains "
             f"{wk[fl]['equal']['carry (SN open / gate / port)']:.1%})" for fl in flavours)
         + f". Bound {PATH_WORST:.0%}, goal {PATH_GOAL:.0%} per path: the sum chains with CON open miss the bound in "
-        "every flavour (FIGURES.md), the carry chains (ORFS gcd's case: CON used, SN dangling) meet it.")
+        + (", ".join(over) if over else "no flavour") + " (FIGURES.md); the carry chains (ORFS gcd's case: CON used, "
+        f"SN dangling) {'meet' if carry <= PATH_WORST else 'miss'} it (worst {carry:.1%}).")
+    sign = {fl: {s: signed(chains[fl][s]) for s in LIBS} for fl in flavours}
+    safest = {fl: max(LIBS, key=lambda s: sign[fl][s][0]) for fl in flavours}
     findings.append(
-        "- **Ablation, one fixed load for the other output**: " + "; ".join(
-            f"{fl}: worst per library equal {chains[fl]['equal'].worst:.1%}, open {chains[fl]['open'].worst:.1%}, "
-            f"one gate ({gate[fl]:.3g} fF) {chains[fl]['gate'].worst:.1%}" for fl in flavours)
-        + ". Each fixed load is right only for designs that load the other output so; the table below gives the "
-        "worst per kind of chain.")
+        "- **Ablation, one fixed load for the other output** (most optimistic / most pessimistic path error per "
+        "library): " + "; ".join(
+            f"{fl}: " + ", ".join(f"{s} {sign[fl][s][0]:+.1%} / {sign[fl][s][1]:+.1%}" for s in LIBS)
+            for fl in flavours)
+        + ". Each fixed load is right only where a design loads the other output so (table below). For ORFS gcd, "
+        "whose FAs use CON and leave SN dangling, the choice does not matter: CON's arcs do not depend on SN's "
+        "load, and the carry chains come out alike on all three (" + "; ".join(
+            f"{fl} " + " / ".join(f"{wk[fl][s]['carry (SN open / gate / port)']:.1%}" for s in LIBS)
+            for fl in flavours)
+        + "). Where SN is used, the CON-open and one-gate tables are optimistic (by up to "
+        + f"{-min(sign[fl]['open'][0] for fl in flavours):.0%} and {-min(sign[fl]['gate'][0] for fl in flavours):.0%}) "
+        "wherever CON carries more than they assume, which a sign-off cannot accept; the equal-load tables err on "
+        "the pessimistic side except where CON carries more than SN. Least optimistic per flavour: "
+        + ", ".join(f"{fl} {safest[fl]}" for fl in flavours)
+        + (": the library keeps equal loads." if set(safest.values()) == {"equal"} else
+           ": not the equal-load library everywhere, so the default is the group's call."))
     findings.append(
         "- **What OpenSTA does take**: the shipped library's FAx1 also has CON -> SN arcs (an output as related "
         "pin). Both builds warn on reading them (" + ", ".join(
@@ -274,10 +297,21 @@ def main() -> int:
         cmp += compare_rows(fl, libs[fl], fa_dep[fl])
     cmp.append("")
 
+    rd = ["## Reading the library", ""]
+    for fl in flavours:
+        lib = libs[fl]["equal"]
+        said = {tool: read_with([lib], tool).problems for tool in TOOLS}
+        verilog, _ = chains_design(fl, BUILD / fl / "yosys")
+        said["yosys"] = read_netlist(lib, verilog, "fax1_chains", BUILD / fl / "yosys")
+        rd.append(f"- {fl} (equal loads, 2-D): " + ", ".join(
+            f"{tool} {'no warning' if not p else f'{len(p)} problems: {p[0]}'}" for tool, p in said.items())
+            + " (yosys: the library and the chains' netlist on it).")
+    rd.append("")
+
     timing["total"] = time.time() - start
     tail = ["## Run", "", "With " + f"{args.jobs} ngspice jobs: " +
             ", ".join(f"{k} {v:.0f} s" for k, v in timing.items()) + ".", ""]
-    text = "\n".join(intro + findings + dep + st + ch + cmp + tail)
+    text = "\n".join(intro + findings + dep + st + ch + cmp + rd + tail)
     write_atomic(ROOT / "reports" / "multiout_TT.md", text)
     print(f"wrote reports/multiout_TT.md in {time.time() - start:.0f} s")
     return 0

@@ -90,3 +90,16 @@ def map_design(lib: Path, design: Path, top: str, workdir: Path | None = None,
     rc_eq, log_eq = _yosys(render("equiv.ys", **dict(common, LIB=str(model))), work)
     equivalent = rc_eq == 0 and "SAT proof finished - no model found: SUCCESS!" in log_eq
     return MapResult(lib, how, cells, foreign, equivalent, "\n".join(log_eq.splitlines()[-5:]))
+
+
+def read_netlist(lib: Path, netlist: Path, top: str, workdir: Path) -> list[str]:
+    """Yosys reads `lib` (cells as blackboxes) and a gate-level netlist on it; its warning and
+    error lines (none is clean)."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    rc, log = _yosys(f"read_liberty -lib {Path(lib).resolve()}\nread_verilog {Path(netlist).resolve()}\n"
+                     f"hierarchy -check -top {top}\n", workdir)
+    problems = [line.strip() for line in log.splitlines() if re.match(r"\s*(Warning|ERROR)\b", line)]
+    if rc != 0 and not problems:
+        problems.append(f"yosys exited {rc}")
+    return problems
