@@ -242,6 +242,12 @@ Each FAx1 library (full shipped grid) against the shipped FAx1 tables: median / 
 | SL | open | 2.5% / 104% | 5.5% / 379% | 4.1% / 262% | 3.4% / 252% | 47.0% |
 | SL | gate | 2.6% / 104% | 3.7% / 380% | 3.4% / 262% | 2.9% / 252% | 33.6% |
 
+## Reading the library
+
+- R (equal loads, 2-D): sta no warning, openroad no warning, yosys no warning (yosys: the library and the chains' netlist on it).
+- L (equal loads, 2-D): sta no warning, openroad no warning, yosys no warning (yosys: the library and the chains' netlist on it).
+- SL (equal loads, 2-D): sta no warning, openroad no warning, yosys no warning (yosys: the library and the chains' netlist on it).
+
 ## Run
 
-With 2 ngspice jobs: dependence probes 390 s, libraries (cached ones not counted) 2261 s, chain checks 209 s, total 2860 s.
+With 2 ngspice jobs: dependence probes 554 s, libraries (cached ones not counted) 0 s, chain checks 203 s, total 760 s.
