@@ -134,11 +134,13 @@ def cmd_wire(args) -> int:
     if any(x <= 0 for x in lengths):
         raise DialLoadError(f"wire length must be positive (got {args.lengths} um)")
     drivers = _split(args.drivers)
-    for c in drivers:
+    receivers = tuple(_split(args.receivers))
+    for c in drivers + list(receivers):
         paths.check_cell(c)
     cfg = WireConfig(_split(args.layers), lengths, drivers, fanouts, paths.check_flavour(args.flavour),
                      paths.check_corner(args.corner), tuple(_split(args.shapes)), args.slew * 1e-12,
-                     args.load * 1e-15, vias=not args.no_vias)
+                     args.load * 1e-15, vias=not args.no_vias, receivers=receivers,
+                     rotate=args.rotate_receivers, seed=args.seed)
     over = wire(cfg, Path(args.out), Path(args.build), args.jobs,
                 Path(args.lib) if args.lib else None, Path(args.setrc) if args.setrc else None,
                 Path(args.spef) if args.spef else None, ccs=not args.no_ccs)
@@ -233,12 +235,17 @@ def build_parser() -> argparse.ArgumentParser:
     w.add_argument("--lengths", default="5,20,100,400", help="um, driver to the farthest receiver")
     w.add_argument("--drivers", default="BUFx4f,XOR2xp5")
     w.add_argument("--fanouts", default="1,2,4")
-    w.add_argument("--shapes", default="line,tree", help="for fan-out > 1")
+    w.add_argument("--shapes", default="line,tree",
+                   help="for fan-out > 1: line, tree (symmetric), rtree (branching, seeded random branch lengths)")
+    w.add_argument("--receivers", default="INVx1,NAND2xp33", help="receiver cells, cycled over each net's fan-out")
+    w.add_argument("--rotate-receivers", action="store_true",
+                   help="start each net's receiver cycle one cell further, so every kind also receives alone")
+    w.add_argument("--seed", type=int, default=0, help="rtree nets: net k draws its branch lengths from SEED + k")
     w.add_argument("--flavour", default="R")
     w.add_argument("--corner", default="TT")
     w.add_argument("--slew", type=float, default=20.0, help="input transition, ps")
     w.add_argument("--load", type=float, default=2.88, help="load on each receiver output, fF")
-    w.add_argument("--lib", help="time with this Liberty (drivers, INVx1, NAND2xp33); default: characterise "
+    w.add_argument("--lib", help="time with this Liberty (drivers and receivers); default: characterise "
                    "them here on the shipped grids extended to cover the nets")
     w.add_argument("--no-ccs", action="store_true",
                    help="characterise without CCS output currents (then prima and ccs_ceff are not timed and the "

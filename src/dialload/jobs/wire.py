@@ -4,6 +4,7 @@ Ceff), write Verilog / SDC / SPEF / SDF, time them in OpenSTA with every delay c
 and hand the rows to the check (verify/wire.py)."""
 from __future__ import annotations
 
+import pickle
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -20,6 +21,7 @@ from ..verify.wire_sta import CALCULATORS, CCS_CALCULATORS, run_wire_sta
 from ..writers.sdc import write_sdc
 from ..writers.sdf import Interconnect, IoPath, write_sdf
 from ..writers.spef import SpefDesign, read_spef, spef_net, write_spef
+from ..writers import write_pickle
 from ..writers.verilog import tie_ports, write_verilog
 from .wire_lib import characterize_wire_library
 
@@ -32,19 +34,48 @@ def _play(args) -> NetPlayback:
     return play_net(w, cfg.flavour, cfg.corner, cfg.slew, cfg.rcv_load, workdir, cfg.stimulus)
 
 
+def _key(w: WireNet, cfg: WireConfig) -> tuple:
+    """What a saved playback must match to be reused: the net (cells, layer, length, shape,
+    the ladder itself) and the stimulus."""
+    net = w.network
+    return (w.spec, cfg.flavour, cfg.corner, cfg.slew, cfg.rcv_load, cfg.stimulus, len(net.nodes),
+            float(net.total_cap), float(net.total_res))
+
+
+def _saved(w: WireNet, cfg: WireConfig, workdir: Path) -> NetPlayback | None:
+    path = workdir / "playback.pkl"
+    if path.exists():
+        key, pb = pickle.loads(path.read_bytes())
+        if key == _key(w, cfg):
+            return pb
+    return None
+
+
 def play_all(nets: list[WireNet], cfg: WireConfig, build: Path, jobs: int = MAX_JOBS,
-             quiet: bool = False) -> dict[str, NetPlayback]:
+             quiet: bool = False, resume: bool = False) -> dict[str, NetPlayback]:
+    """Every net played back, `jobs` ngspice sessions at once. Each net's playback is saved
+    beside its decks (build only); resume: a net whose saved playback matches it (same net,
+    same stimulus) is read, not simulated again."""
     jobs = max(1, min(jobs, MAX_JOBS))
     work = [(w, cfg, Path(build) / "wire" / w.name) for w in nets]
     done: dict[str, NetPlayback] = {}
+    if resume:
+        for w, _, workdir in work:
+            pb = _saved(w, cfg, workdir)
+            if pb is not None:
+                done[w.name] = pb
+        if done and not quiet:
+            print(f"read {len(done)} of {len(nets)} nets played back before", file=sys.stderr, flush=True)
+    todo = [x for x in work if x[0].name not in done]
     start = time.time()
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        for pb in pool.map(_play, work):
+        for (w, _, workdir), pb in zip(todo, pool.map(_play, todo)):
+            write_pickle(workdir / "playback.pkl", (_key(w, cfg), pb))
             done[pb.net] = pb
             if not quiet:
                 print(f"[{len(done):>3}/{len(nets)}] {pb.net:<28} (elapsed {time.time() - start:6.1f} s)",
                       file=sys.stderr, flush=True)
-    return done
+    return {w.name: done[w.name] for w in nets}
 
 
 def spef_design(nets: list[WireNet]) -> SpefDesign:
@@ -120,21 +151,36 @@ def check_inputs(cfg: WireConfig, set_rc: Path | None = None, spef: Path | None 
     return specs
 
 
-def run_wire(cfg: WireConfig, lib: Path, out: Path, build: Path, jobs: int = MAX_JOBS,
-             set_rc: Path | None = None, spef: Path | None = None, quiet: bool = False) -> WireResult:
-    """Time with every calculator; prima and ccs_ceff (and the trusted prima) only when the
-    library carries CCS tables, else the bound is judged with dmp_ceff_elmore."""
-    check_inputs(cfg, set_rc, spef)
+def simulate_wire(cfg: WireConfig, lib: Path, build: Path, jobs: int = MAX_JOBS, set_rc: Path | None = None,
+                  quiet: bool = False, resume: bool = False) -> tuple[list[WireNet], dict[str, NetPlayback], float]:
+    """The grid's nets built on `lib` and played back in ngspice: (nets, playbacks, seconds)."""
     rc = read_set_rc(set_rc, cfg.flavour, cfg.corner)
     nets = build_nets(grid(cfg, rc), rc, lib, cfg)
     start = time.time()
-    playbacks = play_all(nets, cfg, build, jobs, quiet)
+    playbacks = play_all(nets, cfg, build, jobs, quiet, resume)
+    return nets, playbacks, time.time() - start
+
+
+def time_wire(cfg: WireConfig, lib: Path, nets: list[WireNet], playbacks: dict[str, NetPlayback], out: Path,
+              build: Path, spef: Path | None = None) -> WireResult:
+    """Write the design files and time them in OpenSTA with every calculator; prima and
+    ccs_ceff (and the trusted prima) only when the library carries CCS tables, else the
+    bound is judged with dmp_ceff_elmore."""
     result = WireResult(cfg, nets, playbacks, write_design(nets, playbacks, cfg, out))
-    result.seconds["ngspice"] = time.time() - start
     ccs = has_ccs(lib)
     result.trusted = TRUSTED if ccs else NLDM_TRUSTED
     calcs = CALCULATORS + (CCS_CALCULATORS if ccs else ())
     run_sta_all(result, lib, Path(build) / "wire_sta", calcs=calcs, spef=spef)
+    return result
+
+
+def run_wire(cfg: WireConfig, lib: Path, out: Path, build: Path, jobs: int = MAX_JOBS,
+             set_rc: Path | None = None, spef: Path | None = None, quiet: bool = False) -> WireResult:
+    """Play the grid back and time it (simulate_wire, then time_wire)."""
+    check_inputs(cfg, set_rc, spef)
+    nets, playbacks, seconds = simulate_wire(cfg, lib, build, jobs, set_rc, quiet)
+    result = time_wire(cfg, lib, nets, playbacks, out, build, spef)
+    result.seconds = {"ngspice": seconds, **result.seconds}
     return result
 
 

@@ -101,6 +101,8 @@ class WireLibrary:
     extended: dict[str, tuple[list[float], list[float]]] = field(default_factory=dict)  # the cells re-run
     needs: dict[str, Need] = field(default_factory=dict)
     seconds: dict[str, float] = field(default_factory=dict)
+    # With CCS: the same library without its receiver capacitances, to time it with and without.
+    no_receiver: Path | None = None
 
     def notes(self) -> list[str]:
         """One clause per extended cell, for the Liberty comment and the report."""
@@ -124,8 +126,8 @@ def _span(axis) -> str:
     return f"{axis[0]:g}..{axis[-1]:g}"
 
 
-def wire_cells(drivers: list[str]) -> list[str]:
-    return list(dict.fromkeys(list(drivers) + list(RECEIVER_CYCLE)))
+def wire_cells(drivers: list[str], receivers=RECEIVER_CYCLE) -> list[str]:
+    return list(dict.fromkeys(list(drivers) + list(receivers)))
 
 
 def characterize_wire_library(cfg, out: Path, build: Path, jobs: int = 4, set_rc: Path | None = None,
@@ -135,7 +137,7 @@ def characterize_wire_library(cfg, out: Path, build: Path, jobs: int = 4, set_rc
     also carries CCS output currents (output_current_rise/fall) from the same runs, for
     OpenSTA's prima and ccs_ceff calculators."""
     build, out = Path(build), Path(out)
-    cells = wire_cells(cfg.drivers)
+    cells = wire_cells(cfg.drivers, cfg.receivers)
     header = read_header(cfg.flavour, cfg.corner)
     ts, cs = header.time_scale, header.cap_scale
     jobs = max(1, min(jobs, 4))
@@ -171,6 +173,9 @@ def characterize_wire_library(cfg, out: Path, build: Path, jobs: int = 4, set_rc
     timings = [t for t in first if t.cell not in extended] + again
     lib = WireLibrary(Path(), grids, extended, needs, seconds)
     notes = lib.notes()
-    lib.path = write_liberty(out / f"{library_name(cfg.flavour, cfg.corner)}.lib", timings, header,
-                             cfg.flavour, cfg.corner, notes)
+    name = library_name(cfg.flavour, cfg.corner)
+    lib.path = write_liberty(out / f"{name}.lib", timings, header, cfg.flavour, cfg.corner, notes)
+    if ccs:
+        lib.no_receiver = write_liberty(build / "lib_wire_grid" / f"{name}.no_receiver.lib", timings, header,
+                                        cfg.flavour, cfg.corner, notes, receiver=False)
     return lib

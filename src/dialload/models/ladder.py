@@ -2,7 +2,9 @@
 
 A net is a tree of wires. `line`: the receivers tap one wire at L/n, 2L/n, ... L.
 `tree`: a trunk of L/2 to a junction, then one branch of L/2 per receiver. Either way the
-last (line) or every (tree) receiver is `length` of wire from the driver. Each wire is cut
+last (line) or every (tree) receiver is `length` of wire from the driver. `rtree`: a
+branching tree with seeded random branch lengths (`random_tree`), scaled so that its
+farthest receiver is `length` of wire from the driver. Each wire is cut
 into pi sections (R between nodes, C/2 at each end); a via stack (V1 .. V(k-1) from the M1
 pin to layer Mk) is one resistor between a pin and the wire end. Pin capacitances are not
 in the ladder (SPEF leaves them to the Liberty); `with_caps` adds them for reductions.
@@ -18,7 +20,7 @@ import numpy as np
 from ..errors import DialLoadError
 from ..kit.layer_rc import RCTable
 
-SHAPES = ("line", "tree")
+SHAPES = ("line", "tree", "rtree")
 # Default discretisation: a pi section per 10 um, at least 16 per wire. Convergence on the most
 # resistive net (400 um of M2, reports/wire_TT.md): ngspice path delay within 0.04 % of 256
 # sections at 16, within 0.01 % at 32; the pi model's R within 0.3 % at 16.
@@ -38,6 +40,7 @@ class NetSpec:
     receivers: tuple[str, ...]   # receiver cells, one per fan-out
     shape: str = "line"
     vias: bool = True
+    seed: int = 0                # rtree only: the branch lengths are drawn from this seed
 
     def __post_init__(self):
         if not self.length > 0:
@@ -59,6 +62,8 @@ class NetSpec:
     def name(self) -> str:
         length = f"{self.length_um:g}".replace(".", "p")
         shape = self.shape if self.fanout > 1 else "line"
+        if shape == "rtree":
+            shape = f"rtree{self.seed}"
         return f"{self.layer}_L{length}_{self.driver}_f{self.fanout}_{shape}"
 
     def wires(self) -> list[tuple[str, str, float]]:
@@ -67,7 +72,38 @@ class NetSpec:
         if n == 1 or self.shape == "line":
             ends = ["d"] + [f"t{k}" for k in range(1, n + 1)]
             return [(ends[k], ends[k + 1], L / n) for k in range(n)]
+        if self.shape == "rtree":
+            return random_tree(n, L, self.seed)
         return [("d", "j", L / 2)] + [("j", f"t{k}", L / 2) for k in range(1, n + 1)]
+
+
+def random_tree(n: int, length: float, seed: int) -> list[tuple[str, str, float]]:
+    """A branching tree to n receivers, drawn from `seed` (numpy's default generator): a trunk,
+    then the receivers split into two groups at each junction (sizes drawn), each group's
+    wire of a drawn length, down to one receiver per branch. Every wire's length is drawn
+    uniform in [0.2, 1] of a unit, then all are scaled so that the farthest receiver is
+    `length` from the driver. Wires listed parent first; junctions 'j1', 'j2', ..."""
+    rng = np.random.default_rng(seed)
+    wires: list[tuple[str, str, float]] = []
+    count = [0]
+
+    def grow(parent: str, tips: list[str]) -> None:
+        if len(tips) == 1:
+            wires.append((parent, tips[0], rng.uniform(0.2, 1.0)))
+            return
+        count[0] += 1
+        j = f"j{count[0]}"
+        wires.append((parent, j, rng.uniform(0.2, 1.0)))
+        cut = int(rng.integers(1, len(tips)))
+        grow(j, tips[:cut])
+        grow(j, tips[cut:])
+
+    grow("d", [f"t{k}" for k in range(1, n + 1)])
+    depth = {"d": 0.0}
+    for a, b, x in wires:
+        depth[b] = depth[a] + x
+    far = max(depth[f"t{k}"] for k in range(1, n + 1))
+    return [(a, b, x * length / far) for a, b, x in wires]
 
 
 @dataclass

@@ -8,6 +8,9 @@ import numpy as np
 from .logic import Arc
 
 TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+# Liberty's two-segment CCS receiver model; rise/fall is the edge of the input pin itself.
+RECEIVER_KINDS = ("receiver_capacitance1_rise", "receiver_capacitance1_fall",
+                  "receiver_capacitance2_rise", "receiver_capacitance2_fall")
 
 
 @dataclass
@@ -19,6 +22,9 @@ class ArcTables:
     # CCS driver waveforms, if characterised: out edge ('rise'/'fall') -> [slew][load] of
     # models.ccs.CurrentVector on the same grid as the tables.
     ccs: dict[str, list] | None = None
+    # CCS receiver capacitances of the related pin, if characterised: RECEIVER_KINDS name ->
+    # [slew, load] in F, on the same grid (the output's load changes the Miller charge).
+    receiver: dict[str, np.ndarray] | None = None
 
     def __post_init__(self):
         if self.timing_sense is None:
@@ -44,6 +50,19 @@ class CellTiming:
     seconds: float = 0.0
     points: int = 0
     notes: list[str] = field(default_factory=list)
+    # Pin-level CCS receiver capacitances: pin -> RECEIVER_KINDS name -> [slew] in F.
+    receiver: dict[str, dict[str, np.ndarray]] | None = None
+
+
+def pin_receiver_caps(inputs: list[str], arcs: list[ArcTables], j_load: int = 0) -> dict[str, dict[str, np.ndarray]]:
+    """Pin-level receiver capacitances per input slew: the median over the pin's arcs at load
+    index j_load (the load the pin capacitances are taken at)."""
+    found = {}
+    for pin in inputs:
+        mine = [a for a in arcs if a.arc.related_pin == pin and a.receiver is not None]
+        if mine:
+            found[pin] = {k: np.median([a.receiver[k][:, j_load] for a in mine], axis=0) for k in RECEIVER_KINDS}
+    return found
 
 
 def default_arcs(timing: CellTiming) -> list[ArcTables]:
@@ -66,5 +85,9 @@ def default_arcs(timing: CellTiming) -> list[ArcTables]:
         ccs = None
         if rise.ccs is not None and fall.ccs is not None:
             ccs = {"rise": rise.ccs["rise"], "fall": fall.ccs["fall"]}
-        result.append(ArcTables(members[0].arc, tables, when=None, timing_sense=sense, ccs=ccs))
+        receiver = None
+        if all(m.receiver is not None for m in members):
+            receiver = {k: np.median([m.receiver[k] for m in members], axis=0) for k in RECEIVER_KINDS}
+        result.append(ArcTables(members[0].arc, tables, when=None, timing_sense=sense, ccs=ccs,
+                                receiver=receiver))
     return result

@@ -88,8 +88,9 @@ def stage(inst: str, cell: str, cells: dict[str, LibCell]) -> Stage:
     return Stage(inst, cell, lib, inp, lib.outputs[0], side, positive)
 
 
-def receivers_for(fanout: int) -> tuple[str, ...]:
-    return tuple(RECEIVER_CYCLE[k % len(RECEIVER_CYCLE)] for k in range(fanout))
+def receivers_for(fanout: int, cycle: tuple[str, ...] = RECEIVER_CYCLE, start: int = 0) -> tuple[str, ...]:
+    """The receiver cells of a net: `cycle` repeated, starting at its entry `start`."""
+    return tuple(cycle[(start + k) % len(cycle)] for k in range(fanout))
 
 
 def build_wire_net(spec: NetSpec, rc: RCTable, cells: dict[str, LibCell],
@@ -146,6 +147,9 @@ class WireConfig:
     max_segment: float = MAX_SEGMENT
     min_segments: int = MIN_SEGMENTS
     stimulus: str = "linear"
+    receivers: tuple[str, ...] = RECEIVER_CYCLE   # receiver kinds, cycled over each net's fan-out
+    rotate: bool = False             # start each net's cycle one receiver further (every kind on every fan-out)
+    seed: int = 0                    # rtree nets: net k of the grid draws its branch lengths from seed + k
 
 
 def receiver_slew(drv_slew: float, elmore_delay: float) -> float:
@@ -165,7 +169,9 @@ def grid(cfg: WireConfig, rc: RCTable) -> list[NetSpec]:
                     if fanout < 1:
                         raise DialLoadError(f"fan-out must be at least 1 (got {fanout})")
                     for shape in (cfg.shapes if fanout > 1 else ("line",)):
-                        specs.append(NetSpec(driver, layer, length, receivers_for(fanout), shape, cfg.vias))
+                        k = len(specs)
+                        rcv = receivers_for(fanout, tuple(cfg.receivers), k if cfg.rotate else 0)
+                        specs.append(NetSpec(driver, layer, length, rcv, shape, cfg.vias, cfg.seed + k))
     return specs
 
 

@@ -6,7 +6,7 @@ from __future__ import annotations
 import numpy as np
 
 from ..kit.liberty_in import Thresholds
-from .results import last_crossing
+from .results import charge, last_crossing
 
 SETTLED = 0.02      # a node counts as settled within 2 % of VDD of its end level
 
@@ -55,3 +55,24 @@ def stopped_early(t: np.ndarray, t_stop: float) -> None:
     """A transient that stopped short of its end time (time step too small) still leaves rows."""
     if t[-1] < 0.999 * t_stop:
         raise PointError(f"transient stopped at {t[-1] * 1e12:.1f} ps of {t_stop * 1e12:.1f} ps")
+
+
+def receiver_capacitance(t, v, i, th: Thresholds, rising: bool, t_from: float, t_to: float,
+                         what: str = "input") -> tuple[float, float]:
+    """Liberty's two-segment receiver capacitance of one input edge (receiver_capacitance1/2):
+    the charge the pin takes while its voltage moves from the edge's first slew trip point to
+    the delay trip point, over that voltage step (C1), and from the delay trip point to the
+    far slew trip point (C2). v: the pin's voltage; i: ngspice's i(v<pin>) of the source that
+    drives it (current into its + terminal, so the pin takes -i). Both edges give C > 0."""
+    lo, hi = th.slew_band(rising)
+    first, last = (lo, hi) if rising else (hi, lo)
+    levels = (th.vdd * first, th.delay_in(rising), th.vdd * last)
+    times = [cross(t, v, x, rising, t_from, t_to, what) for x in levels]
+    if not times[0] < times[1] < times[2]:
+        raise PointError(f"{what} crosses its trip points out of order")
+    caps = []
+    for (ta, va), (tb, vb) in zip(zip(times, levels), zip(times[1:], levels[1:])):
+        caps.append(charge(t, i, ta, tb) / (vb - va))
+    if min(caps) <= 0:
+        raise PointError(f"{what} takes no charge over a segment of its edge (C1, C2 = {caps[0]:.3g}, {caps[1]:.3g} F)")
+    return caps[0], caps[1]

@@ -16,11 +16,11 @@ from ..kit import lef, liberty_in, paths
 from ..kit.liberty_in import Thresholds
 from ..models import logic
 from ..models.ccs import CcsError, output_current
-from ..models.nldm import ArcTables, CellTiming
+from ..models.nldm import RECEIVER_KINDS, ArcTables, CellTiming, pin_receiver_caps
 from . import results
 from .bench import pwl_basis, sweep_circuit
 from .context import RunContext, Window, with_retry
-from .measure import PointError, input_time, output_edge, stopped_early
+from .measure import PointError, input_time, output_edge, receiver_capacitance, stopped_early
 from .ngspice import run_deck, vector
 from .truth import truth_table
 
@@ -33,20 +33,24 @@ def _edge(block, arc, th: Thresholds, t_from, t_to, input_rising: bool, load: fl
     out_rising = input_rising == (arc.timing_sense == "positive_unate")
     t_in = input_time(t, vin, th, input_rising, t_from, t_to)
     t_out, slew = output_edge(t, vout, th, out_rising, t_from, t_to, f"output {'rise' if out_rising else 'fall'}")
-    q = abs(results.charge(t, block.columns[f"i(v{arc.related_pin.lower()})"], t_from, t_to))
-    ccs = None
+    i_in = block.columns[f"i(v{arc.related_pin.lower()})"]
+    q = abs(results.charge(t, i_in, t_from, t_to))
+    ccs = rcv = None
     if load is not None:
         window = (t >= t_from) & (t < t_to)
         try:
             ccs = output_current(t[window], vout[window], load, th.vdd, out_rising, t_origin, t_in)
         except CcsError as exc:
             raise PointError(f"CCS waveform: {exc}") from None
-    return out_rising, t_out - t_in, slew, q / th.vdd, ccs
+        rcv = receiver_capacitance(t, vin, i_in, th, input_rising, t_from, t_to,
+                                   f"input {arc.related_pin} {'rise' if input_rising else 'fall'} (receiver capacitance)")
+    return out_rising, t_out - t_in, slew, q / th.vdd, ccs, rcv
 
 
 def measure_point(block, arc, th: Thresholds, ccs_load: float | None = None) -> dict[str, float]:
     """Delays, slews and input charge of both edges; with ccs_load (the load capacitor, F)
-    also each output edge's CCS current vector (key ccs_rise / ccs_fall)."""
+    also each output edge's CCS current vector (key ccs_rise / ccs_fall) and each input
+    edge's receiver capacitances (keys receiver_capacitance1_rise ... 2_fall, F)."""
     if not block.columns:
         raise PointError("transient failed (no waveform written)")
     tw = block.marker[3]
@@ -56,10 +60,13 @@ def measure_point(block, arc, th: Thresholds, ccs_load: float | None = None) -> 
     found = {}
     td1 = block.marker[4]
     for input_rising, (t_from, t_to), origin in ((True, (0.5 * td1, tw), td1), (False, (tw, t_end + 1e-15), tw)):
-        out_rising, delay, slew, cap, ccs = _edge(block, arc, th, t_from, t_to, input_rising, ccs_load, origin)
+        out_rising, delay, slew, cap, ccs, rcv = _edge(block, arc, th, t_from, t_to, input_rising, ccs_load, origin)
         edge = "rise" if out_rising else "fall"
         if ccs is not None:
             found[f"ccs_{edge}"] = ccs
+        if rcv is not None:     # keyed by the input's edge, as Liberty's receiver_capacitance<k>_<edge>
+            in_edge = "rise" if input_rising else "fall"
+            found[f"receiver_capacitance1_{in_edge}"], found[f"receiver_capacitance2_{in_edge}"] = rcv
         found[f"cell_{edge}"] = delay
         found[f"{edge}_transition"] = slew
         found["cap_" + ("rise" if input_rising else "fall")] = cap
@@ -177,16 +184,20 @@ def characterize_cell(cell: str, flavour: str, corner: str = "TT", netlist_kind:
         for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
             tables[kind] = np.array([[values[(ia, i, j)][kind] for j in range(len(c_si))]
                                      for i in range(len(s_si))])
-        waves = None
+        waves = receiver = None
         if ccs:
             waves = {edge: [[values[(ia, i, j)][f"ccs_{edge}"] for j in range(len(c_si))]
                             for i in range(len(s_si))] for edge in ("rise", "fall")}
-        arc_tables.append(ArcTables(arc, tables, when=arc.when, ccs=waves))
+            receiver = {name: np.array([[values[(ia, i, j)][name] for j in range(len(c_si))]
+                                        for i in range(len(s_si))]) for name in RECEIVER_KINDS}
+        arc_tables.append(ArcTables(arc, tables, when=arc.when, ccs=waves, receiver=receiver))
 
     caps = _pin_caps(sub.name, sub.inputs, arcs, values, max(1, n_cap), j_cap)
     timing = CellTiming(cell, sub.name, flavour, corner, sub.inputs, sub.outputs, functions,
                         s_si, c_si, arc_tables, caps,
                         lef.cell_area(paths.lef_file(flavour), sub.name), stimulus, netlist_kind)
+    if ccs:
+        timing.receiver = pin_receiver_caps(sub.inputs, arc_tables, j_cap)
     timing.seconds = time.time() - start
     timing.points = len(values)
     return timing

@@ -9,11 +9,12 @@ import numpy as np
 from ..errors import DialLoadError
 from ..kit.liberty_in import Header
 from ..models.ccs import FLOOR
-from ..models.nldm import TABLE_KINDS, ArcTables, CellTiming, default_arcs
+from ..models.nldm import RECEIVER_KINDS, TABLE_KINDS, ArcTables, CellTiming, default_arcs
 from . import write_atomic
 
 DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
 CCS_TEMPLATE = "ccs_output_current"     # output_current_template written when a cell has CCS vectors
+RECEIVER_TEMPLATE = "ccs_receiver_slew"  # 1-D template (input_net_transition) of pin-level receiver_capacitance
 
 
 def library_name(flavour: str, corner: str) -> str:
@@ -33,7 +34,8 @@ def delay_template(h: Header) -> str:
     raise DialLoadError(f"{h.source.name} has no lu_table_template over {' x '.join(DELAY_VARIABLES)}")
 
 
-def library_header(name: str, h: Header, made: str, notes: list[str] = (), ccs: bool = False) -> list[str]:
+def library_header(name: str, h: Header, made: str, notes: list[str] = (), ccs: bool = False,
+                   receiver: bool = False) -> list[str]:
     extra = "".join(f"; {n}" for n in notes)
     out = [f"library ({name}) {{",
            f'  comment : "dial-load: tables from ngspice (BSIM-CMG), {made}; header read from {h.source.name}{extra}";']
@@ -55,6 +57,10 @@ def library_header(name: str, h: Header, made: str, notes: list[str] = (), ccs: 
         # Axes only: every vector carries its own index_1 (slew), index_2 (load), index_3 (time).
         out += [f"  output_current_template ({CCS_TEMPLATE}) {{", "    variable_1 : input_net_transition;",
                 "    variable_2 : total_output_net_capacitance;", "    variable_3 : time;", "  }"]
+    if receiver:
+        # Pin-level receiver_capacitance tables carry their own index_1; the template gives the axis.
+        out += [f"  lu_table_template ({RECEIVER_TEMPLATE}) {{", "    variable_1 : input_net_transition;",
+                f'    index_1 ("{_nums(i1)}");', "  }"]
     return out
 
 
@@ -91,7 +97,8 @@ def _check_times(waves, ts: float, where: str) -> None:
                 raise DialLoadError(f"{where}: CCS time points not increasing at 6 digits")
 
 
-def _timing(at: ArcTables, i1, i2, ts: float, template: str, h: Header | None = None, kit_name: str = "") -> list[str]:
+def _timing(at: ArcTables, i1, i2, ts: float, template: str, h: Header | None = None, kit_name: str = "",
+            receiver: bool = True) -> list[str]:
     out = ["      timing () {", f'        related_pin : "{at.arc.related_pin}";']
     if at.when:
         out.append(f'        sdf_cond : "{at.arc.sdf_cond}";')
@@ -100,6 +107,10 @@ def _timing(at: ArcTables, i1, i2, ts: float, template: str, h: Header | None = 
         out.append(f'        when : "{at.when}";')
     for kind in TABLE_KINDS:
         out += _table(kind, at.tables[kind], i1, i2, ts, template)
+    if receiver and at.receiver is not None and h is not None:
+        # The related pin's receiver capacitances under this arc, indexed as the delay tables.
+        for kind in RECEIVER_KINDS:
+            out += _table(kind, at.receiver[kind], i1, i2, h.cap_scale, template)
     if at.ccs is not None and h is not None:
         for edge in ("rise", "fall"):
             _check_times(at.ccs[edge], ts, f"{kit_name} {at.arc.name} {edge}")
@@ -108,7 +119,16 @@ def _timing(at: ArcTables, i1, i2, ts: float, template: str, h: Header | None = 
     return out
 
 
-def _cell(t: CellTiming, h: Header) -> list[str]:
+def _receiver_pin(caps: dict[str, np.ndarray], i1, cs: float) -> list[str]:
+    """A pin's receiver_capacitance group: the two segments of each input edge per input slew."""
+    out = ["      receiver_capacitance () {"]
+    for kind in RECEIVER_KINDS:
+        out += [f"        {kind} ({RECEIVER_TEMPLATE}) {{", f'          index_1 ("{_nums(i1)}");',
+                f'          values ("{_nums(caps[kind] / cs)}");', "        }"]
+    return out + ["      }"]
+
+
+def _cell(t: CellTiming, h: Header, receiver: bool = True) -> list[str]:
     ts, cs, template = h.time_scale, h.cap_scale, delay_template(h)
     i1, i2 = t.index_1 / ts, t.index_2 / cs
     out = [f"  cell ({t.kit_name}) {{", f"    area : {t.area:g};",
@@ -119,7 +139,10 @@ def _cell(t: CellTiming, h: Header) -> list[str]:
         out += [f"    pin ({pin}) {{", "      direction : input;",
                 f"      capacitance : {max(rise, fall) / cs:.6g};",
                 f"      rise_capacitance : {rise / cs:.6g};", f"      fall_capacitance : {fall / cs:.6g};",
-                "      related_power_pin : VDD;", "      related_ground_pin : VSS;", "    }"]
+                "      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
+        if receiver and t.receiver and pin in t.receiver:
+            out += _receiver_pin(t.receiver[pin], i1, cs)
+        out.append("    }")
     arcs = t.arcs + default_arcs(t)
     for pin in t.outputs:
         out += [f"    pin ({pin}) {{", "      direction : output;",
@@ -128,7 +151,7 @@ def _cell(t: CellTiming, h: Header) -> list[str]:
                 f"      max_capacitance : {i2[-1]:.6g};"]
         for at in sorted((a for a in arcs if a.arc.pin == pin),
                          key=lambda a: (a.arc.related_pin, a.when is None, a.when or "")):
-            out += _timing(at, i1, i2, ts, template, h, t.kit_name)
+            out += _timing(at, i1, i2, ts, template, h, t.kit_name, receiver)
         out.append("    }")
     out.append("  }")
     return out
@@ -144,9 +167,21 @@ def ccs_note(vectors) -> str:
             "so its trapezoid charge is exactly C x swing")
 
 
+def receiver_note(cells: list[CellTiming]) -> str:
+    """What the receiver capacitances are, with their measured range over this library."""
+    values = [v for t in cells for pins in (t.receiver or {}).values() for a in pins.values() for v in a]
+    lo, hi = min(values), max(values)
+    return ("CCS receiver capacitances (receiver_capacitance1/2_rise/fall, per pin over the input slew and per "
+            "arc over slew and load) from the input source's current in the same runs: charge from the edge's "
+            f"first slew trip point to the delay trip point over that voltage (C1), then to the far slew trip point "
+            f"(C2); pin-level {lo * 1e15:.3g}..{hi * 1e15:.3g} fF")
+
+
 def liberty_text(cells: list[CellTiming], header: Header, flavour: str, corner: str,
-                 notes: list[str] = ()) -> str:
-    """notes: extra clauses for the library comment (e.g. which grids were extended)."""
+                 notes: list[str] = (), receiver: bool = True) -> str:
+    """notes: extra clauses for the library comment (e.g. which grids were extended).
+    receiver: write the CCS receiver capacitances the cells carry (False leaves them out,
+    to time the same library without them)."""
     made = ", ".join(sorted({f"netlist {t.netlist}, stimulus {t.stimulus}" for t in cells}))
     quoted = [n for n in notes if '"' in n]
     if quoted:
@@ -156,16 +191,19 @@ def liberty_text(cells: list[CellTiming], header: Header, flavour: str, corner: 
     ccs = bool(vectors)
     if ccs:
         notes = list(notes) + [ccs_note(vectors)]
-    lines = library_header(library_name(flavour, corner), header, made, notes, ccs)
+    receiver = receiver and any(t.receiver for t in cells)
+    if receiver:
+        notes = list(notes) + [receiver_note(cells)]
+    lines = library_header(library_name(flavour, corner), header, made, notes, ccs, receiver)
     for t in sorted(cells, key=lambda c: c.cell):
-        lines += _cell(t, header)
+        lines += _cell(t, header, receiver)
     lines.append("}")
     return "\n".join(lines) + "\n"
 
 
 def write_liberty(path: Path, cells: list[CellTiming], header: Header, flavour: str, corner: str,
-                  notes: list[str] = ()) -> Path:
-    return write_atomic(path, liberty_text(cells, header, flavour, corner, notes))
+                  notes: list[str] = (), receiver: bool = True) -> Path:
+    return write_atomic(path, liberty_text(cells, header, flavour, corner, notes, receiver))
 
 
 def write_run_record(lib: Path, cells: list[CellTiming], jobs: int) -> Path:
