@@ -99,6 +99,40 @@ def test_tree_shape_and_bad_specs():
         build_ladder(NetSpec("BUFx4f", "M9", 5 * UM, ("INVx1",)), rc, "d:Y", ["r:A"])
 
 
+def test_random_tree_is_seeded_branching_and_as_long_as_asked():
+    """rtree: the same seed gives the same tree, another seed another one; every receiver hangs
+    off a junction, the tree branches (some junction has two children besides the trunk), and
+    the farthest receiver is exactly `length` of wire from the driver."""
+    rc = small_rc()
+    a = NetSpec("BUFx4f", "M2", 40 * UM, ("INVx1",) * 4, "rtree", seed=5)
+    assert a.name == "M2_L40_BUFx4f_f4_rtree5"
+    assert a.wires() == NetSpec("BUFx4f", "M2", 40 * UM, ("INVx1",) * 4, "rtree", seed=5).wires()
+    assert a.wires() != NetSpec("BUFx4f", "M2", 40 * UM, ("INVx1",) * 4, "rtree", seed=6).wires()
+    depth = {"d": 0.0}
+    kids: dict[str, int] = {}
+    for start, end, length in a.wires():
+        depth[end] = depth[start] + length
+        kids[start] = kids.get(start, 0) + 1
+    assert max(depth[f"t{k}"] for k in range(1, 5)) == pytest.approx(40 * UM)
+    assert len({round(depth[f"t{k}"] * 1e9) for k in range(1, 5)}) > 1         # drawn, not symmetric
+    assert all(n == 2 for j, n in kids.items() if j != "d") and kids["d"] == 1
+    net = build_ladder(a, rc, "d:Y", [f"r{k}:A" for k in range(4)], min_segments=2)
+    wire = sum(length for *_, length in a.wires())
+    assert net.total_cap == pytest.approx(0.2 * FF * wire / UM)
+
+
+def test_receiver_cycle_rotates_per_net():
+    from dialload.kit.layer_rc import read_set_rc as platform_rc
+    from dialload.models.wirenet import WireConfig, grid
+    kinds = ("INVx1", "NAND2xp33", "AOI22xp5")
+    specs = grid(WireConfig(["M2"], [5 * UM], ["BUFx4f"], [1, 2], shapes=("rtree",), receivers=kinds,
+                            rotate=True, seed=3), platform_rc())
+    assert [s.receivers for s in specs] == [("INVx1",), ("NAND2xp33", "AOI22xp5")]
+    assert [s.seed for s in specs] == [3, 4] and specs[1].name.endswith("_f2_rtree4")
+    plain = grid(WireConfig(["M2"], [5 * UM], ["BUFx4f"], [1, 2]), platform_rc())
+    assert [s.receivers for s in plain] == [("INVx1",), ("INVx1", "NAND2xp33"), ("INVx1", "NAND2xp33")]
+
+
 def _lumped_pi(c1, r, c2) -> RCNetwork:
     return RCNetwork("pi", ["d", "n"], np.array([c1, c2]), [(0, 1, r)], [1])
 

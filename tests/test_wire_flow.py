@@ -1,14 +1,16 @@
 """Wire layer end to end, run afresh as `dial-load wire` runs it by default: our Liberty for
 BUFx4f, INVx1 and NAND2xp33 (R, TT) with CCS driver tables, characterised by the wire check
 itself on the shipped grids extended to cover the nets, a fixed sample of nets (M2 and M4;
-5, 20, 100 and 400 um; fan-out 1, and 4 as a line and a tree) played back in ngspice, timed
-by OpenSTA from our SPEF and SDF.
+5, 20, 100 and 400 um; fan-out 1, and 4 as a line and as a branching tree with seeded random
+branch lengths) played back in ngspice, timed by OpenSTA from our SPEF and from the SDFs
+(ours with D2M and with Elmore wires, and the one OpenSTA writes under prima).
 
 Bound (issue 5): OpenSTA path delay with our SPEF against ngspice on the full ladder, worst
 10 % per net, for the calculator the report recommends (prima, on our CCS tables), on every
 net of the sample including the near taps; the other calculators are printed. The first
 receiver of a 400 um four-receiver line is where dmp_ceff_elmore (single-pole Elmore) misses
-(reports/wire_TT.md): that miss is asserted too, so the sample keeps the hard case."""
+(reports/wire_TT.md): that miss is asserted too, so the sample keeps the hard case. The goal
+(5 %) with prima is tied to FIGURES.md row F4 (open_figure) while the sample misses it."""
 
 import re
 
@@ -18,10 +20,13 @@ from dialload.jobs.wire import run_wire
 from dialload.jobs.wire_lib import characterize_wire_library
 from dialload.models.wirenet import WireConfig
 from dialload.verify.stats import stats
-from dialload.verify.tolerances import PI_LADDER_GOAL, WIRE_PATH_BOUND
-from dialload.verify.wire import NLDM_TRUSTED, TRUSTED, ccs_fallbacks, compare, failures, in_table_range
+from dialload.verify.tolerances import PI_LADDER_GOAL, WIRE_PATH_BOUND, WIRE_PATH_GOAL
+from dialload.verify.wire import (NLDM_TRUSTED, SDF_PRIMA, TRUSTED, ccs_fallbacks, compare, failures,
+                                  in_table_range, judged_sdf)
 from dialload.verify.wire_sta import StaCheckError, run_wire_sta
 from dialload.writers.spef import read_spef, write_spef
+
+from figures import open_figure
 
 FAULT_NET = "M4_L20_BUFx4f_f1_line"
 NEAR_TAP = {("M2_L400_BUFx4f_f4_line", 0), ("M4_L400_BUFx4f_f4_line", 0)}   # (net, receiver)
@@ -30,7 +35,8 @@ NEAR_TAP = {("M2_L400_BUFx4f_f4_line", 0), ("M4_L400_BUFx4f_f4_line", 0)}   # (n
 @pytest.fixture(scope="session")
 def wire_run(tmp_path_factory):
     root = tmp_path_factory.mktemp("wire")
-    cfg = WireConfig(["M2", "M4"], [5e-6, 20e-6, 100e-6, 400e-6], ["BUFx4f"], [1, 4])
+    cfg = WireConfig(["M2", "M4"], [5e-6, 20e-6, 100e-6, 400e-6], ["BUFx4f"], [1, 4], shapes=("line", "rtree"),
+                     seed=17)
     made = characterize_wire_library(cfg, root, root / "build", jobs=2, quiet=True, ccs=True)
     result = run_wire(cfg, made.path, root / "out", root / "build", jobs=2, quiet=True)
     return result, made, root
@@ -64,6 +70,45 @@ def test_opensta_spef_path_within_bound(wire_run):
     near = [r for r in result.rows[TRUSTED] if (r.net, r.receiver) in NEAR_TAP]
     assert len(near) == 2 * len(NEAR_TAP)
     print("\n".join(f"{TRUSTED} near tap {r.net} r{r.receiver + 1} {r.edge}: {r.rel:+.1%}" for r in near))
+
+
+@open_figure("F4")
+def test_prima_within_goal(wire_run):
+    """The goal (issue 5, issue 17): prima with our CCS tables within 5 % on every net."""
+    result, _, _ = wire_run
+    over = failures(result.rows[TRUSTED], WIRE_PATH_GOAL)
+    assert not over, "\n".join(over)
+
+
+def test_library_carries_receiver_caps_and_prima_does_not_use_them(wire_run):
+    """The check's library has CCS receiver capacitances on every receiver input pin and arc; the
+    same library without them gives prima's path delays unchanged (OpenSTA 3.1 does not use them)."""
+    result, made, root = wire_run
+    text = made.path.read_text()
+    assert text.count("receiver_capacitance () {") == 1 + 2 + 1          # INVx1 A, NAND2xp33 A B, BUFx4f A
+    assert made.no_receiver is not None and "receiver_capacitance" not in made.no_receiver.read_text()
+    f = result.files
+    _, found = run_wire_sta(result.nets, made.no_receiver, f["verilog"], f["sdc"], "wire_grid",
+                            root / "build" / "no_receiver", TRUSTED, spef=f["spef"])
+    delta = max(abs(found[k].total - t.total) for k, t in result.sta[TRUSTED].items())
+    print(f"prima with vs without receiver capacitances: largest |path difference| {delta * 1e12:.4f} ps")
+    assert delta < 1e-15
+
+
+def test_sdf_timed_back(wire_run):
+    """The SDF OpenSTA writes under prima, read back alone, gives prima's path delays (within the
+    4 digits written), and is the SDF judged: within the bound on every net of the sample. Ours
+    (D2M, Elmore) are timed too and printed."""
+    result, _, _ = wire_run
+    assert judged_sdf(result) == SDF_PRIMA and result.files["sdf_prima"].exists()
+    worst = max(abs(result.sta[SDF_PRIMA][k].total / t.total - 1) for k, t in result.sta[TRUSTED].items())
+    assert worst < 1e-3, worst
+    for kind in ("sdf_elmore", "sdf", SDF_PRIMA):
+        med, p95, w = stats([r.rel for r in result.rows[kind]])
+        print(f"{kind:<11} median {med:.2%} p95 {p95:.2%} worst {w:.2%}, nets over 10 %: "
+              f"{len(failures(result.rows[kind]))}")
+    over = failures(result.rows[SDF_PRIMA], WIRE_PATH_BOUND)
+    assert not over, "\n".join(over)
 
 
 def test_prima_simulates_every_driver(wire_run):

@@ -13,11 +13,20 @@ import sys
 import time
 from pathlib import Path
 
-from dialload.jobs.wire import convergence, simulate_wire
+import numpy as np
+
+from dialload.jobs.wire import DESIGN, convergence, simulate_wire, time_wire
 from dialload.jobs.wire_lib import characterize_wire_library
 from dialload.kit.layer_rc import read_set_rc
 from dialload.models.ladder import NetSpec
-from dialload.models.wirenet import WireConfig
+from dialload.models.wirenet import WireConfig, build_nets, grid
+from dialload.report.wire import stage_table, write_paths_csv, write_wire_report
+from dialload.verify.stats import stats
+from dialload.verify.tolerances import WIRE_PATH_BOUND, WIRE_PATH_GOAL
+from dialload.verify.wire import (NLDM_TRUSTED, SDF_LABELS, SDF_PRIMA, TRUSTED, ccs_fallbacks, failures,
+                                  in_table_range, judged_sdf, reduction_agreement)
+from dialload.verify.wire_sta import CALCULATORS, CCS_CALCULATORS, run_wire_sta
+from dialload.verify.wire_units import check_units
 from dialload.writers import write_pickle
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -63,12 +72,183 @@ def cached(jobs: int) -> dict:
     return simulate(jobs)
 
 
+def pct(x):
+    return f"{x:.1%}"
+
+
+def name_of(kind):
+    return "SDF" if kind == judged_sdf_kind[0] else SDF_LABELS.get(kind, kind)
+
+
+judged_sdf_kind = [SDF_PRIMA]
+
+
+def _parts(res, kind, key):
+    """(driver pin, wire, receiver stage) in s for one path and timing kind ('ngspice' = the ladder)."""
+    net, k, edge = key
+    if kind == "ngspice":
+        e = res.playbacks[net].edges[edge == "rise"]
+        d, r, p = e.drv_delay["ladder"], e.rcv_arrival["ladder"][k], e.path[k]
+    else:
+        t = res.sta[kind][key]
+        d, r, p = t.drv_arrival, t.rcv_arrival, t.total
+    return d, r - d, p - r
+
+
+def where_error_sits(res, kind=TRUSTED, goal=WIRE_PATH_GOAL):
+    """For the paths over the goal: which stage (driver pin, wire, receiver stage) carries the
+    largest share of the error, and the receiver-stage error the NLDM table alone makes: the
+    receiver's own table at the slew measured on its pin (ngspice) against the receiver stage
+    measured on the ladder, same load."""
+    over = [r for r in res.rows[kind] if abs(r.rel) > goal]
+    count = {"driver pin": 0, "wire": 0, "receiver stage": 0}
+    table_err = []
+    nets = {w.name: w for w in res.nets}
+    for r in over:
+        key = (r.net, r.receiver, r.edge)
+        ng, st = _parts(res, "ngspice", key), _parts(res, kind, key)
+        d = [b - a for a, b in zip(ng, st)]
+        count[list(count)[int(np.argmax(np.abs(d)))]] += 1
+        w = nets[r.net]
+        rcv = w.receivers[r.receiver]
+        e = res.playbacks[r.net].edges[r.edge == "rise"]
+        out_rising = e.out_rising == rcv.positive
+        ramp = rcv.arc().delay(out_rising, e.rcv_slew[r.receiver], res.config.rcv_load)
+        table_err.append((ramp - ng[2]) / e.path[r.receiver])
+    return over, count, table_err
+
+
+def receiver_effect(res, made, build):
+    """Every calculator on the same library without its receiver capacitances: largest
+    |difference| in path delay against the library with them, per calculator."""
+    f = res.files
+    out = {}
+    for calc in CALCULATORS + CCS_CALCULATORS:
+        _, found = run_wire_sta(res.nets, made.no_receiver, f["verilog"], f["sdc"], DESIGN, build / "sta_no_receiver",
+                                calc, spef=f["spef"])
+        out[calc] = max(abs(found[k].total - t.total) for k, t in res.sta[calc].items())
+    return out
+
+
+def summary(res, made, done, rcv_delta, units):
+    cfg = res.config
+    sdf = judged_sdf(res)
+    judged_sdf_kind[0] = sdf
+    lines = [f"Made by `python3 reports/wire_TT/make.py` (simulation cached by `make.py sim`); the grid, library and "
+             f"timing are those of `{COMMAND}` (no `--lib`: the check characterises its own library, with CCS driver "
+             "and receiver tables).", "", "## Summary", ""]
+    per_calc = []
+    for kind, rows in res.rows.items():
+        med, p95, worst = stats([r.rel for r in rows])
+        per_calc.append(f"{name_of(kind)} median {pct(med)}, p95 {pct(p95)}, worst {pct(worst)}, "
+                        f"{len(failures(rows))} nets over 10 %, {len(failures(rows, WIRE_PATH_GOAL))} over 5 %")
+    trusted = res.rows[TRUSTED]
+    over10, over5 = failures(trusted), failures(trusted, WIRE_PATH_GOAL)
+    tmed, tp95, tworst = stats([r.rel for r in trusted])
+    verdict = ("**Goal met: " if not over5 else "**Goal not met: ") + (
+        f"{TRUSTED} with our CCS tables is within {WIRE_PATH_GOAL:.0%} on {len(res.nets) - len(over5)} of "
+        f"{len(res.nets)} nets** (worst {pct(tworst)}, bound {WIRE_PATH_BOUND:.0%}: {len(over10)} nets over).")
+    lines.append(f"- {verdict} OpenSTA with our Liberty (NLDM + CCS) and our SPEF against ngspice on the full "
+                 "ladder (driver, wire and receivers at transistor level), worst |error| per net: " +
+                 "; ".join(per_calc) + ". No bound is widened and no net is dropped.")
+    n_drv = len(cfg.drivers)
+    lines.append(f"- **The grid** ({len(res.nets)} nets, {len(trusted)} paths): every driver kind we characterise "
+                 f"({', '.join(cfg.drivers)}), receivers of {len(cfg.receivers)} kinds ({', '.join(cfg.receivers)}; "
+                 "each net's cycle starts one receiver further, so every kind is also the lone receiver of fan-out-1 "
+                 f"nets), fan-out 1 and 4, lines and branching trees (`rtree`: at each junction the receivers split "
+                 "in two groups of drawn sizes, every wire length drawn uniform in [0.2, 1] and the tree scaled so its "
+                 f"farthest receiver is the net's length; net k draws from seed {cfg.seed} + k), layers "
+                 f"{', '.join(cfg.layers)} with the RC setRC.tcl gives them, {', '.join(f'{x * 1e6:g}' for x in cfg.lengths)} um. "
+                 f"{n_drv} drivers x {len(cfg.layers)} layers x {len(cfg.lengths)} lengths x 3 shapes.")
+    fallen = ccs_fallbacks(res)
+    lines.append(f"- **{TRUSTED}** fell back to NLDM (driver pin timed exactly as {NLDM_TRUSTED} does) on "
+                 f"{len(fallen)} of {len(res.nets)} nets" + (": " + ", ".join(fallen[:6]) + (" ..." if len(fallen) > 6 else "")
+                                                             if fallen else "") + ".")
+    over, count, table_err = where_error_sits(res)
+    if over:
+        tmed_t, _, tworst_t = stats(table_err)
+        lines.append(f"- **Where {TRUSTED}'s remaining error sits.** Of the {len(over)} paths over {WIRE_PATH_GOAL:.0%}, "
+                     f"the largest part of the error is in the driver pin on {count['driver pin']}, the wire on "
+                     f"{count['wire']}, the receiver stage on {count['receiver stage']}. On those paths the receiver's "
+                     "own NLDM table, read at the 10-90 % slew ngspice measured on its pin, misses the receiver stage "
+                     f"ngspice measured by median {pct(tmed_t)} and up to {pct(tworst_t)} of the path (a ramp of that slew "
+                     "is not the pin's waveform), without any error from OpenSTA.")
+    lines.append("- **CCS receiver model** (`sim/measure.py: receiver_capacitance`, from the input source's current "
+                 "`i(v<pin>)` of the same sweep runs): per input edge, C1 = the charge the pin takes from the edge's "
+                 "first slew trip point to the delay trip point over that voltage step, C2 = the same from the delay "
+                 "trip point to the far slew trip point (Liberty's two-segment model); written per pin "
+                 "(`receiver_capacitance () { receiver_capacitance1_rise ... }`, over the input slew, median over the "
+                 "pin's arcs at the load the pin capacitances are taken at) and per arc (over slew x load, the delay "
+                 "tables' template). OpenSTA 3.1 reads the library with no warning and parses the per-arc tables (a "
+                 "misnamed template in one is a warning on its line, tests/test_receiver.py); it does not check the "
+                 "pin-level group. **Measured with and without them** (the same library written without the tables, "
+                 "same SPEF): largest |path difference| " +
+                 ", ".join(f"{c} {v * 1e12:.4f} ps" for c, v in rcv_delta.items()) +
+                 ". No delay calculator of OpenSTA 3.1 uses the receiver model: prima stamps each load pin's Liberty "
+                 "pin capacitance, the others reduce to pi/Elmore with it. So the receiver tables cannot move prima's "
+                 "error here.")
+    sdf_rows = [(k, res.rows[k]) for k in ("sdf_elmore", "sdf", SDF_PRIMA) if k in res.rows]
+    lines.append("- **SDF**, nets over 10 % (over 5 %) against ngspice on the same grid: " +
+                 "; ".join(f"{SDF_LABELS[k]} {len(failures(r))} ({len(failures(r, WIRE_PATH_GOAL))}), worst "
+                           f"{pct(stats([x.rel for x in r])[2])}" for k, r in sdf_rows) +
+                 f". Before issue 17 the SDF was ours with Elmore wires; the SDF judged now is {SDF_LABELS[sdf]}: "
+                 "`write_sdf` after timing with prima on our SPEF and CCS tables, read back alone (no SPEF). Ours "
+                 "with D2M (`jobs/wire.py: sdf_delays`, ln 2 m1^2/sqrt(m2) on our ladder) is kept beside it.")
+    grid_note = made.notes()[0]
+    lines.append(f"- **Library made by the check** (our ngspice runs, extracted netlists, linear ramps, CCS driver and "
+                 f"receiver tables): every cell on its shipped grid, then the axes the nets need continued at their own "
+                 f"ratio; the Liberty comment says so: *{grid_note}*. Largest receiver-pin slew measured in ngspice: "
+                 f"{max(s for pb in res.playbacks.values() for e in pb.edges.values() for s in e.rcv_slew) * 1e12:.0f} ps; "
+                 f"{sum(not in_table_range(res, r) for r in trusted)} of {len(trusted)} paths fall past the grid. "
+                 "Time: " + ", ".join(f"{k} {v:.0f} s" for k, v in done["seconds"].items()) + ".")
+    pi_d, el_d, n = reduction_agreement(res)
+    lines.append(f"- **OpenSTA sees our SPEF as we wrote it**: its own pi and Elmore (`sta::find_pi_elmore`, "
+                 f"`sta::find_elmore`) on all {n} paths agree with ours from the same ladder within {pi_d:.1e} (pi) and "
+                 f"{el_d:.1e} (Elmore), relative.")
+    if units:
+        worst_u = max(max(abs(u.ours_r_per_um / u.r_per_um - 1), abs(u.ours_c_per_um / u.c_per_um - 1)) for u in units)
+        lines.append(f"- setRC.tcl units: OpenROAD's estimate_parasitics per um equals ours on {', '.join(u.layer for u in units)} "
+                     f"within {worst_u:.1e} (table below).")
+    return lines
+
+
+def worst_paths(res, n=6):
+    """The worst prima paths of the grid, one per net, split per stage."""
+    worst = {}
+    for r in res.rows[TRUSTED]:
+        if r.net not in worst or abs(r.rel) > abs(worst[r.net].rel):
+            worst[r.net] = r
+    top = sorted(worst.values(), key=lambda r: -abs(r.rel))[:n]
+    keys = [(r.net, r.receiver, r.edge) for r in top]
+    text = [f"## The worst {TRUSTED} nets", "",
+            f"Each net's worst path, split into driver pin, wire and receiver stage (ps, from the input's 50 %), for "
+            "every timing:", ""]
+    return text + stage_table(res, keys) + [""]
+
+
+def report(done, root, build):
+    start = time.time()
+    cfg, made, playbacks = done["cfg"], done["made"], done["playbacks"]
+    rc = read_set_rc()
+    nets = build_nets(grid(cfg, rc), rc, made.path, cfg)
+    res = time_wire(cfg, made.path, nets, playbacks, build / "out", build)
+    rcv_delta = receiver_effect(res, made, build)
+    units = [check_units(rc, made.path, build / "units", layer) for layer in cfg.layers]
+    res.seconds = {"report (OpenSTA, all timings)": time.time() - start}
+    md = write_wire_report(res, root / "reports" / "wire_TT.md",
+                           "Wire layer, TT (R): OpenSTA and reduced loads vs ngspice, widened grid",
+                           summary(res, made, done, rcv_delta, units) + [""] + worst_paths(res),
+                           (CONVERGENCE_NET.name, done["conv"]), units, root / "reports" / "wire_TT")
+    write_paths_csv(res, build / "wire_paths.csv")
+    print(f"wrote {md}")
+    return res
+
+
 if __name__ == "__main__":
     args = sys.argv[1:]
     if args and args[0] == "sim":
         jobs = int(args[1]) if len(args) > 1 else 2
         simulate(jobs)
     else:
-        from report_wide import report       # noqa: E402  (the timing and report stage, beside this file)
         jobs = int(args[0]) if args else 2
         report(cached(jobs), ROOT, BUILD)

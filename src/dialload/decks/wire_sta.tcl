@@ -1,7 +1,8 @@
 # dial-load wire check: OpenSTA reads our Liberty, the wire test netlist and SDC, then our
 # SPEF (timed with one delay calculator) or our SDF, and prints every path from a net's
 # input port through driver, wire and receiver to the receiver's output port.
-# Filled in: @VARS@ (a Tcl file setting lib, verilog, design, sdc, spef, sdf, calc, paths).
+# Filled in: @VARS@ (a Tcl file setting lib, verilog, design, sdc, spef, sdf, calc, paths, and
+# sdf_out: where to write the delays as timed, as SDF, or "").
 source {@VARS@}
 # ngspice holds each cell's side inputs at one state (tie_lo / tie_hi, set_case_analysis in
 # the SDC), so only that state's conditional arc may time the path, not the unconditional one.
@@ -62,5 +63,10 @@ foreach p $paths {
       puts "dialload: reduction $net $k $e [sta::find_pi_elmore $dp $rf max] [sta::find_elmore $dp [get_pins $rcv_in] $rf max]"
     }
   }
+}
+if {$sdf_out ne ""} {
+  # The delays this calculator found, as SDF (IOPATH per arc, INTERCONNECT per driver -> load pin).
+  write_sdf -digits 4 -no_timestamp -no_version -divider / $sdf_out
+  puts "dialload: wrote sdf"
 }
 puts "dialload: done"

@@ -16,12 +16,12 @@ from ..models.ladder import NetSpec
 from ..models.tables import read_cells
 from ..models.wirenet import WireConfig, WireNet, build_nets, build_wire_net, grid, receiver_slew
 from ..sim.wire import NetPlayback, play_net
-from ..verify.wire import NLDM_TRUSTED, TRUSTED, ConvergencePoint, WireResult, compare, has_ccs
+from ..verify.wire import NLDM_TRUSTED, SDF_PRIMA, TRUSTED, ConvergencePoint, WireResult, compare, has_ccs
 from ..verify.wire_sta import CALCULATORS, CCS_CALCULATORS, run_wire_sta
 from ..writers.sdc import write_sdc
 from ..writers.sdf import Interconnect, IoPath, write_sdf
 from ..writers.spef import SpefDesign, read_spef, spef_net, write_spef
-from ..writers import write_pickle
+from ..writers import write_atomic, write_pickle
 from ..writers.verilog import tie_ports, write_verilog
 from .wire_lib import characterize_wire_library
 
@@ -86,22 +86,30 @@ def spef_design(nets: list[WireNet]) -> SpefDesign:
     return SpefDesign(DESIGN, ports, {w.name: spef_net(w.network, w.conns()) for w in nets})
 
 
-def sdf_delays(nets: list[WireNet], playbacks: dict[str, NetPlayback], cfg: WireConfig):
+SDF_METRICS = ("d2m", "elmore")
+
+
+def sdf_delays(nets: list[WireNet], playbacks: dict[str, NetPlayback], cfg: WireConfig, metric: str = "d2m"):
     """IOPATH and INTERCONNECT from our own numbers: driver = NLDM at Ceff (delay variant),
-    wire = Elmore, receiver = NLDM at the estimated pin slew and the output load."""
+    wire = the two-moment D2M metric on our ladder (metric 'd2m', ln 2 m1^2 / sqrt(m2)) or its
+    Elmore delay ('elmore', the first moment), receiver = NLDM at the estimated pin slew
+    (receiver_slew on the same metric) and the output load."""
+    if metric not in SDF_METRICS:
+        raise DialLoadError(f"unknown SDF wire metric '{metric}' (known: {', '.join(SDF_METRICS)})")
     iopaths, wires = [], []
     for w in nets:
         reds = playbacks[w.name].reductions
         by_out = {r.out_rising: r for r in reds.values()}
+        wire = {up: (red.d2m if metric == "d2m" else red.elmore) for up, red in by_out.items()}
         iopaths.append(IoPath(w.driver.inst, w.driver.kit_name, w.driver.inp, w.driver.out,
                               by_out[True].ceff_delay.delay, by_out[False].ceff_delay.delay))
         for k, r in enumerate(w.receivers):
             wires.append(Interconnect(f"{w.driver.inst}/{w.driver.out}", f"{r.inst}/{r.inp}",
-                                      by_out[True].elmore[k], by_out[False].elmore[k]))
+                                      wire[True][k], wire[False][k]))
             rarc = r.arc()
             delay = {}
             for pin_rising, red in by_out.items():
-                s = receiver_slew(red.ceff_slew.slew, red.elmore[k])
+                s = receiver_slew(red.ceff_slew.slew, wire[pin_rising][k])
                 out_rising = pin_rising == r.positive
                 delay[out_rising] = rarc.delay(out_rising, s, cfg.rcv_load)
             iopaths.append(IoPath(r.inst, r.kit_name, r.inp, r.out, delay[True], delay[False]))
@@ -111,31 +119,47 @@ def sdf_delays(nets: list[WireNet], playbacks: dict[str, NetPlayback], cfg: Wire
 def write_design(nets: list[WireNet], playbacks: dict[str, NetPlayback], cfg: WireConfig, out: Path) -> dict[str, Path]:
     out = Path(out)
     files = {"verilog": out / f"{DESIGN}.v", "sdc": out / f"{DESIGN}.sdc", "spef": out / f"{DESIGN}.spef",
-             "sdf": out / f"{DESIGN}.sdf"}
+             "sdf": out / f"{DESIGN}.sdf", "sdf_elmore": out / f"{DESIGN}.elmore.sdf"}
     write_verilog(files["verilog"], nets, DESIGN)
     write_sdc(files["sdc"], nets, cfg.slew, cfg.rcv_load)
     write_spef(files["spef"], spef_design(nets))
-    iopaths, wires = sdf_delays(nets, playbacks, cfg)
-    write_sdf(files["sdf"], DESIGN, iopaths, wires)
+    for key, metric in (("sdf", "d2m"), ("sdf_elmore", "elmore")):
+        iopaths, wires = sdf_delays(nets, playbacks, cfg, metric)
+        write_sdf(files[key], DESIGN, iopaths, wires)
     return files
+
+
+# SDF files timed back (rows key -> file key); "sdf_prima" is written by OpenSTA under prima.
+SDF_KINDS = {"sdf": "sdf", "sdf_elmore": "sdf_elmore", SDF_PRIMA: "sdf_prima"}
 
 
 def run_sta_all(result: WireResult, lib: Path, workdir: Path, calcs=CALCULATORS, spef: Path | None = None,
                 sdf: bool = True) -> None:
+    """Time with each calculator; with sdf, also time every SDF back (ours with D2M and with
+    Elmore wires, and, when prima is among the calculators, the SDF OpenSTA writes under prima,
+    kept beside ours as <design>.prima.sdf)."""
     f = result.files
     for calc in calcs:
         start = time.time()
+        sdf_out = None
+        if sdf and calc == TRUSTED and "sdf" in f:
+            sdf_out = Path(workdir) / f"{DESIGN}.prima.sdf"
         run, found = run_wire_sta(result.nets, lib, f["verilog"], f["sdc"], DESIGN, workdir, calc,
-                                  spef=spef or f["spef"])
+                                  spef=spef or f["spef"], sdf_out=sdf_out)
+        if sdf_out is not None:
+            f["sdf_prima"] = write_atomic(Path(f["sdf"]).with_name(f"{DESIGN}.prima.sdf"), sdf_out.read_text())
         result.sta[calc] = found
         result.sta_reductions[calc] = run.reductions
         result.rows[calc] = compare(result.nets, result.playbacks, found)
         result.seconds[f"sta {calc}"] = time.time() - start
     if sdf:
-        _, found = run_wire_sta(result.nets, lib, f["verilog"], f["sdc"], DESIGN, workdir, CALCULATORS[0],
-                                sdf=f["sdf"])
-        result.sta["sdf"] = found
-        result.rows["sdf"] = compare(result.nets, result.playbacks, found)
+        for kind, key in SDF_KINDS.items():
+            if key not in f:
+                continue
+            _, found = run_wire_sta(result.nets, lib, f["verilog"], f["sdc"], DESIGN, workdir, CALCULATORS[0],
+                                    sdf=f[key])
+            result.sta[kind] = found
+            result.rows[kind] = compare(result.nets, result.playbacks, found)
 
 
 def check_inputs(cfg: WireConfig, set_rc: Path | None = None, spef: Path | None = None) -> list[NetSpec]:

@@ -9,7 +9,7 @@ import numpy as np
 from ..writers import save_figure, write_atomic
 from ..verify.stats import stats
 from ..verify.tolerances import WIRE_PATH_BOUND, WIRE_PATH_GOAL
-from ..verify.wire import ConvergencePoint, PathRow, WireResult, failures, in_table_range
+from ..verify.wire import SDF_LABELS, ConvergencePoint, PathRow, WireResult, failures, in_table_range
 from ..verify.wire_units import UnitCheck
 
 LOAD_MODELS = ("pi", "ceff_delay", "ceff_slew")
@@ -51,7 +51,7 @@ def sta_histogram(result: WireResult, png: Path) -> Path:
         for b in (WIRE_PATH_BOUND, -WIRE_PATH_BOUND):
             ax.axvline(b * 100, color="#b33", lw=0.8)
         med, _, worst = stats(rel / 100)
-        ax.set_title(f"{'SDF' if kind == 'sdf' else kind}\nmedian |e| {med:.1%}, worst {worst:.1%}", fontsize=9)
+        ax.set_title(f"{SDF_LABELS.get(kind, kind)}\nmedian |e| {med:.1%}, worst {worst:.1%}", fontsize=9)
         ax.set_xlabel("OpenSTA vs ngspice path, % (clipped ±40)")
     fig.tight_layout()
     path = save_figure(fig, png)
@@ -101,8 +101,8 @@ def _worst(rows: list[PathRow]) -> PathRow:
 
 def sta_table(result: WireResult, subset: str = "all") -> list[str]:
     """subset: all, inside or outside the library's characterised range (in_table_range)."""
-    out = ["| timing | paths | median | p95 | worst | within 5 % | within 10 % | nets over 10 % | worst path |",
-           "|---|---|---|---|---|---|---|---|---|"]
+    out = ["| timing | paths | median | p95 | worst | within 5 % | within 10 % | nets over 10 % | nets over 5 % | "
+           "worst path |", "|---|---|---|---|---|---|---|---|---|---|"]
     for kind, rows in result.rows.items():
         if subset != "all":
             rows = [r for r in rows if in_table_range(result, r) == (subset == "inside")]
@@ -112,10 +112,10 @@ def sta_table(result: WireResult, subset: str = "all") -> list[str]:
         w = _worst(rows)
         inside5 = np.mean([abs(r.rel) <= WIRE_PATH_GOAL for r in rows])
         inside10 = np.mean([abs(r.rel) <= WIRE_PATH_BOUND for r in rows])
-        label = "SDF (our IOPATH + INTERCONNECT)" if kind == "sdf" else f"SPEF, {kind}"
+        label = SDF_LABELS.get(kind, f"SPEF, {kind}")
         nets = len({r.net for r in rows})
         out.append(f"| {label} | {len(rows)} | {med:.2%} | {p95:.2%} | {worst:.2%} | {inside5:.0%} | {inside10:.0%} | "
-                   f"{len(failures(rows))} of {nets} | "
+                   f"{len(failures(rows))} of {nets} | {len(failures(rows, WIRE_PATH_GOAL))} of {nets} | "
                    f"{w.net} r{w.receiver + 1} {w.edge}: {w.sta * 1e12:.1f} vs {w.spice * 1e12:.1f} ps |")
     return out
 
@@ -159,8 +159,8 @@ def stage_table(result: WireResult, keys: list[tuple[str, int, str]]) -> list[st
                    f"{(path - rcv) * 1e12:.1f} | {path * 1e12:.1f} | |")
         for kind, found in result.sta.items():
             s = found[(net, k, edge)]
-            name = "SDF" if kind == "sdf" else kind
-            slew = "n/a" if kind == "sdf" else f"{s.rcv_slew * 1e12:.0f}"
+            name = SDF_LABELS.get(kind, kind)
+            slew = "n/a" if kind in SDF_LABELS else f"{s.rcv_slew * 1e12:.0f}"
             out.append(f"| | {name} | {s.drv_arrival * 1e12:.1f} | {(s.rcv_arrival - s.drv_arrival) * 1e12:.1f} | "
                        f"{slew} | {(s.total - s.rcv_arrival) * 1e12:.1f} | {s.total * 1e12:.1f} | "
                        f"{s.total / path - 1:+.1%} |")
@@ -180,7 +180,8 @@ def write_wire_report(result: WireResult, md: Path, title: str, extra: list[str]
     n_paths = len(next(iter(result.rows.values()))) if result.rows else 0
     out = [f"# {title}", "",
            f"{len(result.nets)} nets ({', '.join(cfg.layers)}; {', '.join(f'{x * 1e6:g}' for x in cfg.lengths)} um; "
-           f"drivers {', '.join(cfg.drivers)}; fan-out {', '.join(map(str, cfg.fanouts))}, "
+           f"drivers {', '.join(cfg.drivers)}; receivers {', '.join(cfg.receivers)}"
+           f"{' (cycle started one further on each net)' if cfg.rotate else ''}; fan-out {', '.join(map(str, cfg.fanouts))}, "
            f"{' and '.join(cfg.shapes)} for fan-out > 1), {n_paths} paths (each receiver, rise and fall input). "
            f"Input slew {cfg.slew * 1e12:g} ps ({cfg.stimulus} ramp), {cfg.rcv_load * 1e15:g} fF on every receiver "
            f"output, flavour {cfg.flavour}, {cfg.corner}.", ""]

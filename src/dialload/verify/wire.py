@@ -16,6 +16,16 @@ TRUSTED = "prima"             # the calculator reports/wire_TT.md recommends; th
 # prima needs CCS tables; on a library without them (--lib, --no-ccs) it falls back to
 # dmp_ceff_elmore, so that one is judged instead (and misses the near taps, reports/wire_TT.md).
 NLDM_TRUSTED = "dmp_ceff_elmore"
+# The SDF OpenSTA writes (write_sdf) under prima, timed back: the SDF judged against the bound
+# when the library has CCS tables; without them, ours ("sdf", D2M wires). "sdf_elmore" is ours
+# with Elmore wires, the SDF before issue 17.
+SDF_PRIMA = "sdf_prima"
+SDF_LABELS = {"sdf": "SDF (ours, D2M wires)", "sdf_elmore": "SDF (ours, Elmore wires)",
+              SDF_PRIMA: "SDF (OpenSTA write_sdf under prima)"}
+
+
+def judged_sdf(result: "WireResult") -> str:
+    return SDF_PRIMA if SDF_PRIMA in result.rows else "sdf"
 
 
 @dataclass

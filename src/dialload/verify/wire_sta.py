@@ -47,7 +47,9 @@ def path_list(nets: list[WireNet]) -> list[tuple]:
 
 def run_wire_sta(nets: list[WireNet], lib: Path, verilog: Path, sdc: Path, design: str, workdir: Path,
                  calc: str = "dmp_ceff_elmore", spef: Path | None = None, sdf: Path | None = None,
-                 time_unit: float = 1e-12) -> tuple[StaRun, dict[tuple[str, int, str], WirePathTiming]]:
+                 time_unit: float = 1e-12, sdf_out: Path | None = None
+                 ) -> tuple[StaRun, dict[tuple[str, int, str], WirePathTiming]]:
+    """sdf_out: also write the delays as timed to this SDF (OpenSTA write_sdf)."""
     if calc not in CALCULATORS + CCS_CALCULATORS:
         raise StaCheckError(f"unknown delay calculator '{calc}' (known: {', '.join(CALCULATORS + CCS_CALCULATORS)})")
     workdir = Path(workdir)
@@ -61,7 +63,8 @@ def run_wire_sta(nets: list[WireNet], lib: Path, verilog: Path, sdc: Path, desig
         f"set lib {{{Path(lib).resolve()}}}", f"set verilog {{{Path(verilog).resolve()}}}",
         f"set design {design}", f"set sdc {{{Path(sdc).resolve()}}}",
         f"set spef {{{Path(spef).resolve() if spef else ''}}}", f"set sdf {{{Path(sdf).resolve() if sdf else ''}}}",
-        f"set calc {calc}", f"set paths {_tcl_list(path_list(nets))}", ""]))
+        f"set calc {calc}", f"set paths {_tcl_list(path_list(nets))}",
+        f"set sdf_out {{{Path(sdf_out).resolve() if sdf_out else ''}}}", ""]))
     run = run_sta(render("wire_sta.tcl", VARS=str(vars_tcl.resolve())))
     (workdir / f"sta_{tag}_{Path(label).stem}.log").write_text(run.stdout)
     if spef is not None:
@@ -87,6 +90,8 @@ def run_wire_sta(nets: list[WireNet], lib: Path, verilog: Path, sdc: Path, desig
         if t[:2] == ["dialload:", "reduction"]:
             c_near, r, c_far, elm = (float(x) for x in t[5:9])
             reductions[(t[2], int(t[3]), t[4])] = StaReduction(c_near, r, c_far, elm)
+    if sdf_out is not None and "dialload: wrote sdf" not in run.stdout:
+        raise StaCheckError(f"OpenSTA on {label} ({calc}) did not write {Path(sdf_out).name}")
     if "dialload: done" not in run.stdout:
         raise StaCheckError(f"OpenSTA on {label} ({calc}) stopped early: {run.stdout.splitlines()[-1:]}")
     run.reductions = reductions
