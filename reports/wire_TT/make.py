@@ -130,6 +130,86 @@ def receiver_effect(res, made, build):
     return out
 
 
+def receiver1_library(made, build):
+    """The check's library with each input pin's rise/fall capacitance replaced by its receiver
+    C1 (receiver_capacitance1_rise/fall of the pin, median over the shipped slews, the same
+    slews and load the pin capacitances are taken at): the receiver model's number for the
+    charge a driver delivers up to its delay trip point, put where OpenSTA does read it. The
+    same cells and runs (their saved tables), nothing simulated again."""
+    import pickle as pk
+    from dialload.kit.liberty_in import read_header
+    from dialload.writers.liberty import write_liberty
+    cfg = CFG
+    timings = []
+    for cell in dict.fromkeys(list(cfg.drivers) + list(cfg.receivers)):
+        folder = BUILD / ("lib_wire_grid" if cell in made.extended else "lib_shipped_grid") / "results"
+        found = sorted(folder.glob(f"{cell}_ASAP7_75t_{cfg.flavour}_{cfg.corner}_*.pkl"))
+        if len(found) != 1:
+            raise RuntimeError(f"{folder}: expected one saved table set of {cell}, found {len(found)}")
+        t = pk.loads(found[0].read_bytes())
+        n = sum(1 for x in t.index_1 if x <= made.grids[cell][0][-1] * read_header(cfg.flavour, cfg.corner).time_scale * 1.0001)
+        for pin, caps in t.receiver.items():
+            t.capacitance[pin] = (float(np.median(caps["receiver_capacitance1_rise"][:n])),
+                                  float(np.median(caps["receiver_capacitance1_fall"][:n])))
+        timings.append(t)
+    return write_liberty(build / "lib_receiver1" / made.path.name, timings, read_header(cfg.flavour, cfg.corner),
+                         cfg.flavour, cfg.corner, made.notes() + ["what-if: input pin capacitances = receiver C1"])
+
+
+def pin_cap_experiment(res, made, build):
+    """Every calculator on the receiver-C1 library (same SPEF, netlist, ngspice reference)."""
+    from dialload.verify.wire import compare
+    lib = receiver1_library(made, build)
+    f = res.files
+    rows, sta = {}, {}
+    for calc in CALCULATORS + CCS_CALCULATORS:
+        _, found = run_wire_sta(res.nets, lib, f["verilog"], f["sdc"], DESIGN, build / "sta_receiver1", calc,
+                                spef=f["spef"])
+        rows[calc], sta[calc] = compare(res.nets, res.playbacks, found), found
+    table = ["| timing | pin capacitance | median | p95 | worst | nets over 10 % | nets over 5 % |",
+             "|---|---|---|---|---|---|---|"]
+    for calc in rows:
+        for label, r in (("whole-edge charge (ours)", res.rows[calc]), ("receiver C1", rows[calc])):
+            med, p95, worst = stats([x.rel for x in r])
+            table.append(f"| {calc} | {label} | {pct(med)} | {pct(p95)} | {pct(worst)} | {len(failures(r))} | "
+                         f"{len(failures(r, WIRE_PATH_GOAL))} |")
+    return rows, sta, table
+
+
+def stage_errors(res, found):
+    """|relative error| of the driver-pin arrival and of the receiver-pin slew, every path."""
+    drv, slew = [], []
+    for (net, k, edge), t in found.items():
+        e = res.playbacks[net].edges[edge == "rise"]
+        drv.append(t.drv_arrival / e.drv_delay["ladder"] - 1)
+        slew.append(t.rcv_slew / e.rcv_slew[k] - 1)
+    return stats(drv), stats(slew)
+
+
+def pin_cap_section(res, made, build):
+    rows, sta, table = pin_cap_experiment(res, made, build)
+    (d0, _, d0w), (s0, _, s0w) = stage_errors(res, res.sta[TRUSTED])
+    (d1, _, d1w), (s1, _, s1w) = stage_errors(res, sta[TRUSTED])
+    r0, r1 = res.rows[TRUSTED], rows[TRUSTED]
+    text = ["## The receiver model where OpenSTA reads it", "",
+            "OpenSTA 3.1 uses one number of a load pin: its rise/fall capacitance. Ours is the charge the input "
+            "source delivers over the whole edge divided by VDD (README, step 4), which includes the Miller charge "
+            "a receiver takes after its output has switched, mostly after the driver's own 50 % point. The receiver "
+            "model's C1 is the charge per volt up to the delay trip point. The same library with every input pin's "
+            "capacitance set to its C1 (median over the shipped slews, as the pin capacitances; the cells' saved "
+            "tables, nothing simulated again), timed on the same SPEF against the same ngspice runs:", ""] + table + [
+            "", f"- {TRUSTED}, driver-pin arrival against ngspice: median |error| {pct(d0)} (worst {pct(d0w)}) with our "
+            f"pin capacitances, {pct(d1)} (worst {pct(d1w)}) with C1; receiver-pin slew: median {pct(s0)} (worst "
+            f"{pct(s0w)}) with ours, {pct(s1)} (worst {pct(s1w)}) with C1. Nets over {WIRE_PATH_GOAL:.0%}: "
+            f"{len(failures(r0, WIRE_PATH_GOAL))} -> {len(failures(r1, WIRE_PATH_GOAL))}; over {WIRE_PATH_BOUND:.0%}: "
+            f"{len(failures(r0))} -> {len(failures(r1))}.",
+            "- One number cannot be both: C1 gives the driver's delay, the larger C2 (after the delay trip point) "
+            "shapes the slew the receiver then sees. The library the check writes keeps the whole-edge pin "
+            "capacitance (the definition every other check and the shipped comparison use); this table is the "
+            "measurement of what Liberty's receiver model would buy a calculator that used it.", ""]
+    return text
+
+
 def summary(res, made, done, rcv_delta, units):
     cfg = res.config
     sdf = judged_sdf(res)
@@ -212,6 +292,31 @@ def summary(res, made, done, rcv_delta, units):
     return lines
 
 
+def pi_vs_wire_speed(res):
+    """Driver delay into the pi model against into the full ladder, per net and edge, binned by
+    how fast the driver is against the wire: x = driver delay into the ladder / (R_wire C_wire),
+    the wire's own time constant (driver pin to farthest receiver, total wire capacitance)."""
+    from dialload.models.pi import elmore
+    rows = []
+    for w in res.nets:
+        net = w.network
+        tau = max(elmore(net)) if net.total_res > 0 else 0.0
+        for e in res.playbacks[w.name].edges.values():
+            rows.append((e.drv_delay["ladder"] / tau if tau > 0 else np.inf,
+                         abs(e.drv_delay["pi"] / e.drv_delay["ladder"] - 1), w.spec.length_um))
+    x = np.array([r[0] for r in rows])
+    err = np.array([r[1] for r in rows])
+    edges = [0, 0.03, 0.1, 0.3, 1, 3, np.inf]
+    out = ["| driver delay / wire Elmore delay | edges | median pi error | worst pi error | over 5 % |",
+           "|---|---|---|---|---|"]
+    for lo, hi in zip(edges, edges[1:]):
+        pick = (x >= lo) & (x < hi)
+        if pick.any():
+            out.append(f"| {lo:g} .. {hi:g} | {pick.sum()} | {pct(np.median(err[pick]))} | {pct(err[pick].max())} | "
+                       f"{int((err[pick] > 0.05).sum())} |")
+    return out, x, err
+
+
 def worst_paths(res, n=6):
     """The worst prima paths of the grid, one per net, split per stage."""
     worst = {}
@@ -223,22 +328,36 @@ def worst_paths(res, n=6):
     text = [f"## The worst {TRUSTED} nets", "",
             f"Each net's worst path, split into driver pin, wire and receiver stage (ps, from the input's 50 %), for "
             "every timing:", ""]
-    return text + stage_table(res, keys) + [""]
+    text += stage_table(res, keys) + [""]
+    table, x, err = pi_vs_wire_speed(res)
+    over = err > 0.05
+    text += ["## Why one pi misses the driver delay of long lines (FIGURES.md F6)", "",
+             "The driver delay into our pi model (three admittance moments of the ladder) against into the full "
+             "ladder, both at transistor level in ngspice, binned by how fast the driver switches against the wire's "
+             "own Elmore time constant (driver pin to its farthest receiver):", ""] + table + [
+             "", f"The {int(over.sum())} edges over 5 % all have a driver delay below "
+             f"{x[over].max():.2g} of the wire's Elmore delay" if over.any() else "", ""]
+    return text
 
 
-def report(done, root, build):
+def report(done, root, build, md=None, only=None):
+    """md: where to write (default reports/wire_TT.md); only: time just these nets (a trial)."""
     start = time.time()
     cfg, made, playbacks = done["cfg"], done["made"], done["playbacks"]
     rc = read_set_rc()
     nets = build_nets(grid(cfg, rc), rc, made.path, cfg)
+    if only is not None:
+        nets = [w for w in nets if w.name in only]
     res = time_wire(cfg, made.path, nets, playbacks, build / "out", build)
     rcv_delta = receiver_effect(res, made, build)
+    pin_caps = pin_cap_section(res, made, build)
     units = [check_units(rc, made.path, build / "units", layer) for layer in cfg.layers]
     res.seconds = {"report (OpenSTA, all timings)": time.time() - start}
-    md = write_wire_report(res, root / "reports" / "wire_TT.md",
-                           "Wire layer, TT (R): OpenSTA and reduced loads vs ngspice, widened grid",
-                           summary(res, made, done, rcv_delta, units) + [""] + worst_paths(res),
-                           (CONVERGENCE_NET.name, done["conv"]), units, root / "reports" / "wire_TT")
+    md = Path(md or root / "reports" / "wire_TT.md")
+    md = write_wire_report(res, md, "Wire layer, TT (R): OpenSTA and reduced loads vs ngspice, widened grid",
+                           summary(res, made, done, rcv_delta, units) + [""] + pin_caps + worst_paths(res),
+                           (CONVERGENCE_NET.name, done["conv"]) if done.get("conv") else None, units,
+                           md.parent / md.stem)
     write_paths_csv(res, build / "wire_paths.csv")
     print(f"wrote {md}")
     return res

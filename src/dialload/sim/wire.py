@@ -122,7 +122,11 @@ def window_for(w: WireNet, reductions: dict[bool, Reduction], rcv_load: float) -
     rcv = max(max(a.delay(e, rcv_slew, rcv_load) + a.slew(e, rcv_slew, rcv_load) for e in (True, False))
               for a in (r.arc() for r in w.receivers))
     half = 60e-12 + 1.5 * drv + 4 * wire + 1.5 * max(rcv, 0.0)
-    return WireWindow(td1=100e-12 + 3 * wire, half=half)
+    # Before the first edge every node must recover from the uic start (internal nodes of the
+    # cells start at 0 V and kick the driver's output through the receivers' gates): a weak
+    # driver on heavy receivers (NAND2xp33 on MAJIxp5, BUFx4f, XOR2xp5 pins) took over 170 ps
+    # to come back within 2 % of VDD, so the quiet lead-in scales with the driver's own edge.
+    return WireWindow(td1=100e-12 + 3 * wire + 4 * drv, half=half)
 
 
 def _deck(w, n_circuits: int, slews, win: WireWindow, stim, flavour, corner) -> str:

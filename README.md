@@ -19,7 +19,7 @@ setRC.tcl), and `ngspice`, `sta` and `yosys` on PATH.
 
 | command | what it does |
 |---|---|
-| `dial-load characterize --cells XOR2xp5,BUFx4f --flavours R,L,SL --corner TT [--netlist extracted\|plain] [--stimulus linear\|driver_waveform] [--ccs] [--jobs N] --out DIR` | writes `DIR/dialload_asap7_<flavour>_<corner>.lib`; with `--ccs` also CCS driver tables (`output_current_rise/fall`) from the same runs |
+| `dial-load characterize --cells XOR2xp5,BUFx4f --flavours R,L,SL --corner TT [--netlist extracted\|plain] [--stimulus linear\|driver_waveform] [--ccs] [--jobs N] --out DIR` | writes `DIR/dialload_asap7_<flavour>_<corner>.lib`; with `--ccs` also CCS driver tables (`output_current_rise/fall`) and CCS receiver capacitances (`receiver_capacitance1/2_rise/fall`, per input pin and per arc) from the same runs |
 | `dial-load characterize --all --out DIR` | the ten cells (XOR2xp5, XNOR2xp5, FAx1, MAJIxp5, AOI22xp5, OAI21xp5, NAND3xp33, BUFx4f, INVx1, NAND2xp33) in R, L and SL |
 | `dial-load characterize --all --corner FF --out DIR` | the same at FF or SS: model card `7nm_<corner>.pm`, supply, temperature and header from the corner's own model file and shipped Liberty; the same deck templates serve every corner. Beside each library, `<lib>.run.csv` records each cell's points and ngspice seconds |
 | `dial-load report corners LIB... [--out reports/corners.md]` | rows cell x flavour, columns corner: median and worst error against the shipped tables of the library's own corner, the time each library took, the worst tables per corner and what drives them, histograms; non-zero exit if a median bound is missed |
@@ -28,7 +28,7 @@ setRC.tcl), and `ngspice`, `sta` and `yosys` on PATH.
 | `dial-load verify DIR [--build BUILD]` | every check on the libraries in DIR (OpenSTA reading, Yosys mapping of the package's `designs/ks_adder8.v` with SAT equivalence, errors against the shipped tables, transistor-level playback, whole paths: OpenSTA's worst paths of the mapped adder rebuilt at transistor level with every side input held in the state OpenSTA's arc assumes, timed with the when-arcs, `sta_cond_default_arcs_enabled 0`); one line per check in `DIR/verify/summary.md`; non-zero exit if any fails |
 | `dial-load drive --cells XOR2xp5,INVx1 --flavours R,L,SL --stages 5 [--corner TT] [--jobs N] [--resume] --out DIR` | chains of identical stages per arc: per-stage `delay = α·C_L + t_d0` and `C_eq`, averages and spreads Δ over stages 2..5, equation-2 ranking, playback on fresh 8-stage chains with the paper's model and with the slew-aware extension (`models/drive_slew.py`); `DIR/drive_<flavour>_<corner>.json`, `DIR/drive_<corner>.md` and a PNG per arc; raw runs in `BUILD/drive_results/` (`--resume` reads those instead of simulating them again) |
 | `dial-load drive-report BUILD/drive_results --md FILE [--plots CELL:FLAVOUR:ARC,...] [--header FILE] [--out DIR]` | the short committed report (per flavour: playback line, cell table, playback plot, ablation of the extension) from saved runs, no simulation |
-| `dial-load wire --layers M2,M4 --lengths 5,20,100,400 --drivers BUFx4f,XOR2xp5 --fanouts 1,2,4 --flavour R [--lib LIB] [--spef FILE] [--no-ccs] --out DIR` | nets (driver, wire from `setRC.tcl` as a distributed RC ladder with vias, INVx1/NAND2xp33 receivers) played back in ngspice with the full ladder, its pi model and Ceff; `DIR/wire_grid.{v,sdc,spef,sdf}` timed in OpenSTA (`dmp_ceff_elmore`, `dmp_ceff_two_pole`, `arnoldi`, and, when the library has CCS tables, `prima` and `ccs_ceff`; SDF) against the ladder; `DIR/wire.md` with error histograms. Without `--lib` it first characterises the drivers and receivers itself, with CCS driver tables (`output_current_rise/fall`, unless `--no-ccs`), on their shipped grids extended past the last index where the nets need it (and, for the drivers, below the first load: OpenSTA does not extrapolate CCS waveforms; said in the Liberty comment), and writes `DIR/dialload_asap7_<flavour>_<corner>.lib`; non-zero exit if a net misses the 10 % bound with `prima` (with `dmp_ceff_elmore` on a library without CCS tables) |
+| `dial-load wire --layers M2,M4 --lengths 5,20,100,400 --drivers BUFx4f,XOR2xp5 --fanouts 1,2,4 [--shapes line,tree,rtree] [--receivers INVx1,NAND2xp33,...] [--rotate-receivers] [--seed N] --flavour R [--lib LIB] [--spef FILE] [--no-ccs] --out DIR` | nets (driver, wire from `setRC.tcl` as a distributed RC ladder with vias, receivers cycled from `--receivers`, default INVx1/NAND2xp33; `rtree`: a branching tree with seeded random branch lengths, net k of the grid drawn from seed N + k) played back in ngspice with the full ladder, its pi model and Ceff; `DIR/wire_grid.{v,sdc,spef}` timed in OpenSTA (`dmp_ceff_elmore`, `dmp_ceff_two_pole`, `arnoldi`, and, when the library has CCS tables, `prima` and `ccs_ceff`) against the ladder, and three SDFs timed back alone: `wire_grid.sdf` (ours: IOPATH from Ceff and NLDM, INTERCONNECT from the two-moment D2M metric on our ladder), `wire_grid.elmore.sdf` (the same with Elmore wires) and, with CCS, `wire_grid.prima.sdf` (OpenSTA's `write_sdf` after timing with prima, the SDF judged); `DIR/wire.md` with error histograms. Without `--lib` it first characterises the drivers and receivers itself, with CCS driver tables (`output_current_rise/fall`, unless `--no-ccs`), on their shipped grids extended past the last index where the nets need it (and, for the drivers, below the first load: OpenSTA does not extrapolate CCS waveforms; said in the Liberty comment), and writes `DIR/dialload_asap7_<flavour>_<corner>.lib`; non-zero exit if a net misses the 10 % bound with `prima` (with `dmp_ceff_elmore` on a library without CCS tables) |
 
 | `dial-load figures` | the list of figures not yet met (`FIGURES.md`), one line per row |
 | `dial-load release-check` | exits non-zero while `FIGURES.md` holds a row |
@@ -92,7 +92,15 @@ Every bound and goal is defined once, in `src/dialload/verify/tolerances.py`.
    Samples below 1e-4 of the peak (a Miller dip inside the window) are raised to it so a
    vector has one sign; the charge that adds is measured and must stay under 0.1 % of the
    edge's, and each vector is scaled so its trapezoid charge is exactly C x swing. The
-   Liberty comment states the largest added charge and the range of scales. Off by default for `characterize` (`--ccs` turns it on); the wire check turns it on.
+   Liberty comment states the largest added charge and the range of scales. With them, the
+   CCS receiver capacitances from the input source's current on the same runs (Liberty's
+   two-segment model, `sim/measure.py: receiver_capacitance`): per input edge, C1 = the charge
+   the pin takes from the edge's first slew trip point to the delay trip point over that
+   voltage step, C2 from the delay trip point to the far slew trip point; written per arc
+   (`receiver_capacitance1_rise` ... over slew x load) and per pin (`receiver_capacitance ()`
+   over the input slew, median over the pin's arcs at the load the pin capacitances are taken
+   at). OpenSTA 3.1 reads them with no warning but none of its delay calculators uses them
+   (measured, `reports/wire_TT.md`). Off by default for `characterize` (`--ccs` turns it on); the wire check turns it on.
 6. **Write** (`writers/liberty.py`): one library per flavour and corner, atomic.
 
 ## Notes on tools
