@@ -72,8 +72,8 @@ def test_release_check_refuses_while_rows_remain(tmp_path):
 # row -> (report, what the report states, how many values it states, bound or goal)
 FULL_RUN = {
     "F3": ("drive_TT.md", r"Slew-aware extension: worst (\d+\.\d+)%", 3, DRIVE_PLAYBACK_GOAL),
-    "F4": ("wire_TT.md", r"prima median \d+\.\d+%, worst (\d+\.\d+)%", 1, WIRE_PATH_GOAL),
-    "F5": ("wire_TT.md", r"SDF median \d+\.\d+%, worst (\d+\.\d+)%", 1, WIRE_PATH_BOUND),
+    "F4": ("wire_TT.md", r"prima median \d+\.\d+%, p95 \d+\.\d+%, worst (\d+\.\d+)%", 1, WIRE_PATH_GOAL),
+    "F5": ("wire_TT.md", r"SDF median \d+\.\d+%, p95 \d+\.\d+%, worst (\d+\.\d+)%", 1, WIRE_PATH_BOUND),
     "F6": ("wire_TT.md", r"\| pi \| driver delay \| [\d.]+% \| [\d.]+% \| ([\d.]+)% \|", 1, PI_LADDER_GOAL),
     "F7": ("corners.md", r"\| dialload_asap7_\w+\.lib \| \d+ \| (\d+\.\d+)% \|", 9, SHIPPED_MEDIAN_GOAL),
 }

@@ -317,6 +317,8 @@ def test_needs_cover_the_driver_load_and_the_receiver_slew():
     (["--layers", "M2,M12"], "unknown layer 'M12'"),
     (["--lengths", "-5"], "must be positive"),
     (["--spef", str(CASES / "bad.spef")], "bad.spef:21"),
+    (["--no-ccs", "--pin-cap", "receiver1"], "receiver1 with CCS"),
+    (["--receivers", "INVx1,NOPEx9"], "NOPEx9"),
 ])
 def test_wire_cli_bad_input_stops_before_characterising(tmp_path, args, needle):
     """Without --lib the check characterises its own library; bad input must stop before that."""

@@ -3,7 +3,7 @@ BUFx4f, INVx1 and NAND2xp33 (R, TT) with CCS driver tables, characterised by the
 itself on the shipped grids extended to cover the nets, a fixed sample of nets (M2 and M4;
 5, 20, 100 and 400 um; fan-out 1, and 4 as a line and as a branching tree with seeded random
 branch lengths) played back in ngspice, timed by OpenSTA from our SPEF and from the SDFs
-(ours with D2M and with Elmore wires, and the one OpenSTA writes under prima).
+(ours with Elmore and with D2M wires, and the one OpenSTA writes under prima).
 
 Bound (issue 5): OpenSTA path delay with our SPEF against ngspice on the full ladder, worst
 10 % per net, for the calculator the report recommends (prima, on our CCS tables), on every
@@ -37,7 +37,7 @@ def wire_run(tmp_path_factory):
     root = tmp_path_factory.mktemp("wire")
     cfg = WireConfig(["M2", "M4"], [5e-6, 20e-6, 100e-6, 400e-6], ["BUFx4f"], [1, 4], shapes=("line", "rtree"),
                      seed=17)
-    made = characterize_wire_library(cfg, root, root / "build", jobs=2, quiet=True, ccs=True)
+    made = characterize_wire_library(cfg, root, root / "build", jobs=2, quiet=True, ccs=True, pin_cap="receiver1")
     result = run_wire(cfg, made.path, root / "out", root / "build", jobs=2, quiet=True)
     return result, made, root
 
@@ -81,11 +81,19 @@ def test_prima_within_goal(wire_run):
 
 
 def test_library_carries_receiver_caps_and_prima_does_not_use_them(wire_run):
-    """The check's library has CCS receiver capacitances on every receiver input pin and arc; the
-    same library without them gives prima's path delays unchanged (OpenSTA 3.1 does not use them)."""
+    """The check's library has CCS receiver capacitances on every input pin and arc, and each input
+    pin's capacitance is its receiver C1 (as `dial-load wire` writes it with CCS); the same library
+    without the receiver tables gives prima's path delays unchanged (OpenSTA 3.1 does not use them)."""
     result, made, root = wire_run
     text = made.path.read_text()
     assert text.count("receiver_capacitance () {") == 1 + 2 + 1          # INVx1 A, NAND2xp33 A B, BUFx4f A
+    assert "receiver C1" in text.splitlines()[1] and made.pin_cap == "receiver1"
+    edge = made.edge_caps.read_text()
+    for cell_pin in ("INVx1_ASAP7_75t_R", "NAND2xp33_ASAP7_75t_R", "BUFx4f_ASAP7_75t_R"):
+        c1 = float(re.search(r"rise_capacitance : ([\d.]+);", text[text.index(cell_pin):]).group(1))
+        whole = float(re.search(r"rise_capacitance : ([\d.]+);", edge[edge.index(cell_pin):]).group(1))
+        print(f"{cell_pin} first pin rise_capacitance: C1 {c1} fF, whole edge {whole} fF")
+        assert 0.5 * whole < c1 < whole
     assert made.no_receiver is not None and "receiver_capacitance" not in made.no_receiver.read_text()
     f = result.files
     _, found = run_wire_sta(result.nets, made.no_receiver, f["verilog"], f["sdc"], "wire_grid",
@@ -98,12 +106,12 @@ def test_library_carries_receiver_caps_and_prima_does_not_use_them(wire_run):
 def test_sdf_timed_back(wire_run):
     """The SDF OpenSTA writes under prima, read back alone, gives prima's path delays (within the
     4 digits written), and is the SDF judged: within the bound on every net of the sample. Ours
-    (D2M, Elmore) are timed too and printed."""
+    (Elmore, D2M) are timed too and printed."""
     result, _, _ = wire_run
     assert judged_sdf(result) == SDF_PRIMA and result.files["sdf_prima"].exists()
     worst = max(abs(result.sta[SDF_PRIMA][k].total / t.total - 1) for k, t in result.sta[TRUSTED].items())
     assert worst < 1e-3, worst
-    for kind in ("sdf_elmore", "sdf", SDF_PRIMA):
+    for kind in ("sdf", "sdf_d2m", SDF_PRIMA):
         med, p95, w = stats([r.rel for r in result.rows[kind]])
         print(f"{kind:<11} median {med:.2%} p95 {p95:.2%} worst {w:.2%}, nets over 10 %: "
               f"{len(failures(result.rows[kind]))}")

@@ -6,6 +6,7 @@ driver and receiver tables). Scratch under build/wire_TT/ (git-ignored). Every n
 computed here.
 
     python3 reports/wire_TT/make.py sim [JOBS]   # library + ngspice playback, cached in build/wire_TT/grid.pkl
+    python3 reports/wire_TT/make.py sim-edge [JOBS]   # the pi/Ceff copies again with whole-edge pin caps (F6)
     python3 reports/wire_TT/make.py [JOBS]       # OpenSTA timing and the report (simulates first if not cached)
 """
 import pickle
@@ -16,7 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from dialload.jobs.wire import DESIGN, convergence, simulate_wire, time_wire
-from dialload.jobs.wire_lib import characterize_wire_library
+from dialload.jobs.wire_lib import characterize_wire_library, write_wire_library
 from dialload.kit.layer_rc import read_set_rc
 from dialload.models.ladder import NetSpec
 from dialload.models.wirenet import WireConfig, build_nets, grid
@@ -40,6 +41,19 @@ COMMAND = ("dial-load wire --layers M2,M3,M4,M5,M6,M7 --lengths 5,20,100,400 --d
            " --receivers " + ",".join(RECEIVERS) + " --rotate-receivers --fanouts 1,4 --shapes line,rtree "
            "--seed 17 --flavour R --out DIR")
 CONVERGENCE_NET = NetSpec("BUFx4f", "M2", 400e-6, ("INVx1",))
+PIN_CAP = "receiver1"        # the check's default with CCS (dial-load wire --pin-cap)
+
+
+def saved_timings(made) -> list:
+    """The cells' tables as the characterisation saved them (build only)."""
+    timings = []
+    for cell in dict.fromkeys(list(CFG.drivers) + list(CFG.receivers)):
+        folder = BUILD / ("lib_wire_grid" if cell in made.extended else "lib_shipped_grid") / "results"
+        found = sorted(folder.glob(f"{cell}_ASAP7_75t_{CFG.flavour}_{CFG.corner}_*.pkl"))
+        if len(found) != 1:
+            raise RuntimeError(f"{folder}: expected one saved table set of {cell}, found {len(found)}")
+        timings.append(pickle.loads(found[0].read_bytes()))
+    return timings
 
 
 def simulate(jobs: int) -> dict:
@@ -52,7 +66,11 @@ def simulate(jobs: int) -> dict:
         if cfg != CFG or not made.path.exists():
             made = None
     if made is None:
-        made = characterize_wire_library(CFG, BUILD / "out", BUILD, jobs, ccs=True)
+        made = characterize_wire_library(CFG, BUILD / "out", BUILD, jobs, ccs=True, pin_cap=PIN_CAP)
+        write_pickle(lib_cache, (CFG, made))
+    elif getattr(made, "pin_cap", "edge") != PIN_CAP:
+        # the same cells' saved tables, written again with the check's pin capacitances
+        made = write_wire_library(CFG, made, saved_timings(made), BUILD / "out", BUILD, True, PIN_CAP)
         write_pickle(lib_cache, (CFG, made))
     print(f"library {made.path}", flush=True)
     nets, playbacks, seconds = simulate_wire(CFG, made.path, BUILD, jobs, resume=True)
@@ -62,6 +80,21 @@ def simulate(jobs: int) -> dict:
             "seconds": {**made.seconds, "ngspice": seconds, "simulation, all steps": time.time() - start}}
     write_pickle(CACHE, done)
     return done
+
+
+EDGE_CACHE = BUILD / "grid_edge_pin_caps.pkl"
+
+
+def simulate_edge(jobs: int) -> dict:
+    """The same nets played back once more with the library's whole-edge pin capacitances: the
+    ladder copy is the same circuit, the pi and Ceff copies take the other pin capacitances (for
+    the pi-vs-ladder comparison, F6)."""
+    done = cached(jobs)
+    made = done["made"]
+    _, playbacks, seconds = simulate_wire(CFG, made.edge_caps, BUILD / "edge_pin_caps", jobs, resume=True)
+    edge = {"cfg": CFG, "playbacks": playbacks, "seconds": seconds}
+    write_pickle(EDGE_CACHE, edge)
+    return edge
 
 
 def cached(jobs: int) -> dict:
@@ -130,46 +163,21 @@ def receiver_effect(res, made, build):
     return out
 
 
-def receiver1_library(made, build):
-    """The check's library with each input pin's rise/fall capacitance replaced by its receiver
-    C1 (receiver_capacitance1_rise/fall of the pin, median over the shipped slews, the same
-    slews and load the pin capacitances are taken at): the receiver model's number for the
-    charge a driver delivers up to its delay trip point, put where OpenSTA does read it. The
-    same cells and runs (their saved tables), nothing simulated again."""
-    import pickle as pk
-    from dialload.kit.liberty_in import read_header
-    from dialload.writers.liberty import write_liberty
-    cfg = CFG
-    timings = []
-    for cell in dict.fromkeys(list(cfg.drivers) + list(cfg.receivers)):
-        folder = BUILD / ("lib_wire_grid" if cell in made.extended else "lib_shipped_grid") / "results"
-        found = sorted(folder.glob(f"{cell}_ASAP7_75t_{cfg.flavour}_{cfg.corner}_*.pkl"))
-        if len(found) != 1:
-            raise RuntimeError(f"{folder}: expected one saved table set of {cell}, found {len(found)}")
-        t = pk.loads(found[0].read_bytes())
-        n = sum(1 for x in t.index_1 if x <= made.grids[cell][0][-1] * read_header(cfg.flavour, cfg.corner).time_scale * 1.0001)
-        for pin, caps in t.receiver.items():
-            t.capacitance[pin] = (float(np.median(caps["receiver_capacitance1_rise"][:n])),
-                                  float(np.median(caps["receiver_capacitance1_fall"][:n])))
-        timings.append(t)
-    return write_liberty(build / "lib_receiver1" / made.path.name, timings, read_header(cfg.flavour, cfg.corner),
-                         cfg.flavour, cfg.corner, made.notes() + ["what-if: input pin capacitances = receiver C1"])
-
-
 def pin_cap_experiment(res, made, build):
-    """Every calculator on the receiver-C1 library (same SPEF, netlist, ngspice reference)."""
+    """Every calculator on the same library with the whole-edge pin capacitances (same SPEF,
+    netlist and ngspice reference)."""
     from dialload.verify.wire import compare
-    lib = receiver1_library(made, build)
+    lib = made.edge_caps
     f = res.files
     rows, sta = {}, {}
     for calc in CALCULATORS + CCS_CALCULATORS:
-        _, found = run_wire_sta(res.nets, lib, f["verilog"], f["sdc"], DESIGN, build / "sta_receiver1", calc,
+        _, found = run_wire_sta(res.nets, lib, f["verilog"], f["sdc"], DESIGN, build / "sta_edge_pin_caps", calc,
                                 spef=f["spef"])
         rows[calc], sta[calc] = compare(res.nets, res.playbacks, found), found
     table = ["| timing | pin capacitance | median | p95 | worst | nets over 10 % | nets over 5 % |",
              "|---|---|---|---|---|---|---|"]
     for calc in rows:
-        for label, r in (("whole-edge charge (ours)", res.rows[calc]), ("receiver C1", rows[calc])):
+        for label, r in (("whole-edge charge", rows[calc]), ("receiver C1 (the check's library)", res.rows[calc])):
             med, p95, worst = stats([x.rel for x in r])
             table.append(f"| {calc} | {label} | {pct(med)} | {pct(p95)} | {pct(worst)} | {len(failures(r))} | "
                          f"{len(failures(r, WIRE_PATH_GOAL))} |")
@@ -188,25 +196,27 @@ def stage_errors(res, found):
 
 def pin_cap_section(res, made, build):
     rows, sta, table = pin_cap_experiment(res, made, build)
-    (d0, _, d0w), (s0, _, s0w) = stage_errors(res, res.sta[TRUSTED])
-    (d1, _, d1w), (s1, _, s1w) = stage_errors(res, sta[TRUSTED])
-    r0, r1 = res.rows[TRUSTED], rows[TRUSTED]
-    text = ["## The receiver model where OpenSTA reads it", "",
-            "OpenSTA 3.1 uses one number of a load pin: its rise/fall capacitance. Ours is the charge the input "
-            "source delivers over the whole edge divided by VDD (README, step 4), which includes the Miller charge "
-            "a receiver takes after its output has switched, mostly after the driver's own 50 % point. The receiver "
-            "model's C1 is the charge per volt up to the delay trip point. The same library with every input pin's "
-            "capacitance set to its C1 (median over the shipped slews, as the pin capacitances; the cells' saved "
-            "tables, nothing simulated again), timed on the same SPEF against the same ngspice runs:", ""] + table + [
-            "", f"- {TRUSTED}, driver-pin arrival against ngspice: median |error| {pct(d0)} (worst {pct(d0w)}) with our "
-            f"pin capacitances, {pct(d1)} (worst {pct(d1w)}) with C1; receiver-pin slew: median {pct(s0)} (worst "
-            f"{pct(s0w)}) with ours, {pct(s1)} (worst {pct(s1w)}) with C1. Nets over {WIRE_PATH_GOAL:.0%}: "
-            f"{len(failures(r0, WIRE_PATH_GOAL))} -> {len(failures(r1, WIRE_PATH_GOAL))}; over {WIRE_PATH_BOUND:.0%}: "
-            f"{len(failures(r0))} -> {len(failures(r1))}.",
-            "- One number cannot be both: C1 gives the driver's delay, the larger C2 (after the delay trip point) "
-            "shapes the slew the receiver then sees. The library the check writes keeps the whole-edge pin "
-            "capacitance (the definition every other check and the shipped comparison use); this table is the "
-            "measurement of what Liberty's receiver model would buy a calculator that used it.", ""]
+    (d0, _, d0w), (s0, _, s0w) = stage_errors(res, sta[TRUSTED])           # whole-edge pin capacitances
+    (d1, _, d1w), (s1, _, s1w) = stage_errors(res, res.sta[TRUSTED])       # receiver C1 (the check's)
+    r0, r1 = rows[TRUSTED], res.rows[TRUSTED]
+    text = ["## The receiver model where OpenSTA reads it: pin capacitance = C1", "",
+            "OpenSTA 3.1 reads one number of a load pin: its rise/fall capacitance. `characterize` writes the charge "
+            "the input source delivers over the whole edge divided by VDD (README, step 4); that includes the Miller "
+            "charge a receiver takes once its own output switches, mostly after the driver has passed its 50 % "
+            "point. The receiver model's C1 is the charge per volt up to the delay trip point, which is what the "
+            "driver's delay sees. The check's library therefore carries each input pin's C1 (median over the "
+            "shipped slews at the load the pin capacitances are taken at; `dial-load wire --pin-cap receiver1`, "
+            "its default with CCS, said in the Liberty comment). The same library with the whole-edge pin "
+            "capacitances (`--pin-cap edge`, the same cells' tables, nothing simulated again), timed on the same "
+            "SPEF against the same ngspice runs:", ""] + table + [
+            "", f"- {TRUSTED}, driver-pin arrival against ngspice: median |error| {pct(d0)} (worst {pct(d0w)}) with "
+            f"whole-edge pin capacitances, {pct(d1)} (worst {pct(d1w)}) with C1; receiver-pin slew: median {pct(s0)} "
+            f"(worst {pct(s0w)}) whole-edge, {pct(s1)} (worst {pct(s1w)}) C1. Nets over {WIRE_PATH_GOAL:.0%}: "
+            f"{len(failures(r0, WIRE_PATH_GOAL))} -> {len(failures(r1, WIRE_PATH_GOAL))}; over "
+            f"{WIRE_PATH_BOUND:.0%}: {len(failures(r0))} -> {len(failures(r1))} (whole-edge -> C1).",
+            "- One number cannot be both: C1 gives the driver's delay, while the larger C2 (after the delay trip "
+            "point) still shapes the slew the receiver then sees, which a calculator using the two-segment model "
+            "would follow and OpenSTA 3.1's do not.", ""]
     return text
 
 
@@ -267,7 +277,7 @@ def summary(res, made, done, rcv_delta, units):
                  ". No delay calculator of OpenSTA 3.1 uses the receiver model: prima stamps each load pin's Liberty "
                  "pin capacitance, the others reduce to pi/Elmore with it. So the receiver tables cannot move prima's "
                  "error here.")
-    sdf_rows = [(k, res.rows[k]) for k in ("sdf_elmore", "sdf", SDF_PRIMA) if k in res.rows]
+    sdf_rows = [(k, res.rows[k]) for k in ("sdf", "sdf_d2m", SDF_PRIMA) if k in res.rows]
     lines.append("- **SDF**, nets over 10 % (over 5 %) against ngspice on the same grid: " +
                  "; ".join(f"{SDF_LABELS[k]} {len(failures(r))} ({len(failures(r, WIRE_PATH_GOAL))}), worst "
                            f"{pct(stats([x.rel for x in r])[2])}" for k, r in sdf_rows) +
@@ -292,16 +302,17 @@ def summary(res, made, done, rcv_delta, units):
     return lines
 
 
-def pi_vs_wire_speed(res):
+def pi_vs_wire_speed(res, playbacks=None):
     """Driver delay into the pi model against into the full ladder, per net and edge, binned by
-    how fast the driver is against the wire: x = driver delay into the ladder / (R_wire C_wire),
-    the wire's own time constant (driver pin to farthest receiver, total wire capacitance)."""
+    how fast the driver is against the wire: x = driver delay into the ladder / the wire's own
+    Elmore delay to its farthest receiver (wire capacitance only)."""
     from dialload.models.pi import elmore
+    playbacks = playbacks or res.playbacks
     rows = []
     for w in res.nets:
         net = w.network
         tau = max(elmore(net)) if net.total_res > 0 else 0.0
-        for e in res.playbacks[w.name].edges.values():
+        for e in playbacks[w.name].edges.values():
             rows.append((e.drv_delay["ladder"] / tau if tau > 0 else np.inf,
                          abs(e.drv_delay["pi"] / e.drv_delay["ladder"] - 1), w.spec.length_um))
     x = np.array([r[0] for r in rows])
@@ -329,14 +340,36 @@ def worst_paths(res, n=6):
             f"Each net's worst path, split into driver pin, wire and receiver stage (ps, from the input's 50 %), for "
             "every timing:", ""]
     text += stage_table(res, keys) + [""]
+    return text
+
+
+def pi_section(res):
+    """F6: where a single pi misses the driver delay, with the check's pin capacitances and (when
+    `make.py sim-edge` has run) with the whole-edge ones."""
     table, x, err = pi_vs_wire_speed(res)
-    over = err > 0.05
-    text += ["## Why one pi misses the driver delay of long lines (FIGURES.md F6)", "",
-             "The driver delay into our pi model (three admittance moments of the ladder) against into the full "
-             "ladder, both at transistor level in ngspice, binned by how fast the driver switches against the wire's "
-             "own Elmore time constant (driver pin to its farthest receiver):", ""] + table + [
-             "", f"The {int(over.sum())} edges over 5 % all have a driver delay below "
-             f"{x[over].max():.2g} of the wire's Elmore delay" if over.any() else "", ""]
+    fast, slow = (x < 0.3), (x >= 3)
+    text = ["## Where one pi misses the driver delay (FIGURES.md F6)", "",
+            "The driver delay into our pi model (the ladder's first three admittance moments, receiver pins at their "
+            "Liberty capacitance) against into the full ladder (receivers at transistor level), both in ngspice, "
+            "binned by how fast the driver switches against the wire's own Elmore delay to its farthest receiver "
+            "(check's library, pin capacitances = C1):", ""] + table + [""]
+    text.append(f"- Edges over 5 %: {int((err > 0.05).sum())} of {len(err)}; {int((fast & (err > 0.05)).sum())} with the "
+                f"driver faster than 0.3 x the wire's Elmore delay (long resistive lines: median error there "
+                f"{pct(np.median(err[fast])) if fast.any() else '-'}), {int((slow & (err > 0.05)).sum())} with the "
+                f"driver slower than 3 x it (short wires, the load mostly receiver pins: median "
+                f"{pct(np.median(err[slow])) if slow.any() else '-'}).")
+    if EDGE_CACHE.exists():
+        edge = pickle.loads(EDGE_CACHE.read_bytes())
+        if edge["cfg"] == res.config:
+            t2, x2, e2 = pi_vs_wire_speed(res, edge["playbacks"])
+            slow2 = x2 >= 3
+            text += ["", "The same nets with the whole-edge pin capacitances in the pi (the ladder copy is the same "
+                     "circuit; `make.py sim-edge`):", ""] + t2 + [""]
+            text.append(f"- Short wires (driver slower than 3 x the wire's Elmore delay): edges over 5 % "
+                        f"{int((slow2 & (e2 > 0.05)).sum())} with whole-edge pin capacitances -> "
+                        f"{int((slow & (err > 0.05)).sum())} with C1; there the pi's miss is the receivers' pin "
+                        "capacitance, not the pi. What remains over 5 % sits on the long lines with fast drivers.")
+    return text + [""]
     return text
 
 
@@ -355,7 +388,8 @@ def report(done, root, build, md=None, only=None):
     res.seconds = {"report (OpenSTA, all timings)": time.time() - start}
     md = Path(md or root / "reports" / "wire_TT.md")
     md = write_wire_report(res, md, "Wire layer, TT (R): OpenSTA and reduced loads vs ngspice, widened grid",
-                           summary(res, made, done, rcv_delta, units) + [""] + pin_caps + worst_paths(res),
+                           summary(res, made, done, rcv_delta, units) + [""] + pin_caps + worst_paths(res)
+                           + pi_section(res),
                            (CONVERGENCE_NET.name, done["conv"]) if done.get("conv") else None, units,
                            md.parent / md.stem)
     write_paths_csv(res, build / "wire_paths.csv")
@@ -368,6 +402,9 @@ if __name__ == "__main__":
     if args and args[0] == "sim":
         jobs = int(args[1]) if len(args) > 1 else 2
         simulate(jobs)
+    elif args and args[0] == "sim-edge":
+        jobs = int(args[1]) if len(args) > 1 else 2
+        simulate_edge(jobs)
     else:
         jobs = int(args[0]) if args else 2
         report(cached(jobs), ROOT, BUILD)

@@ -143,7 +143,7 @@ def cmd_wire(args) -> int:
                      rotate=args.rotate_receivers, seed=args.seed)
     over = wire(cfg, Path(args.out), Path(args.build), args.jobs,
                 Path(args.lib) if args.lib else None, Path(args.setrc) if args.setrc else None,
-                Path(args.spef) if args.spef else None, ccs=not args.no_ccs)
+                Path(args.spef) if args.spef else None, ccs=not args.no_ccs, pin_cap=args.pin_cap)
     return 1 if over else 0
 
 
@@ -250,6 +250,10 @@ def build_parser() -> argparse.ArgumentParser:
     w.add_argument("--no-ccs", action="store_true",
                    help="characterise without CCS output currents (then prima and ccs_ceff are not timed and the "
                         "bound is judged with dmp_ceff_elmore); with --lib, CCS is used if the library has it")
+    w.add_argument("--pin-cap", choices=("edge", "receiver1"),
+                   help="input pin capacitances of the library characterised here: receiver1 (default with CCS) = "
+                        "each pin's receiver C1, the charge per volt up to the delay trip point; edge (default with "
+                        "--no-ccs) = the charge over the whole edge, as `characterize` writes them")
     w.add_argument("--setrc", help="layer RC file (default: the platform's setRC.tcl)")
     w.add_argument("--spef", help="time this SPEF in OpenSTA instead of the one written")
     w.add_argument("--no-vias", action="store_true", help="no via stacks between pins (M1) and the wire")

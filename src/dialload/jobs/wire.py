@@ -39,7 +39,9 @@ def _key(w: WireNet, cfg: WireConfig) -> tuple:
     the ladder itself) and the stimulus."""
     net = w.network
     return (w.spec, cfg.flavour, cfg.corner, cfg.slew, cfg.rcv_load, cfg.stimulus, len(net.nodes),
-            float(net.total_cap), float(net.total_res))
+            float(net.total_cap), float(net.total_res),
+            # the reduced loads (pi, Ceff) take the receivers' Liberty pin capacitances
+            float(w.loaded(True).total_cap), float(w.loaded(False).total_cap))
 
 
 def _saved(w: WireNet, cfg: WireConfig, workdir: Path) -> NetPlayback | None:
@@ -86,13 +88,13 @@ def spef_design(nets: list[WireNet]) -> SpefDesign:
     return SpefDesign(DESIGN, ports, {w.name: spef_net(w.network, w.conns()) for w in nets})
 
 
-SDF_METRICS = ("d2m", "elmore")
+SDF_METRICS = ("elmore", "d2m")
 
 
-def sdf_delays(nets: list[WireNet], playbacks: dict[str, NetPlayback], cfg: WireConfig, metric: str = "d2m"):
+def sdf_delays(nets: list[WireNet], playbacks: dict[str, NetPlayback], cfg: WireConfig, metric: str = "elmore"):
     """IOPATH and INTERCONNECT from our own numbers: driver = NLDM at Ceff (delay variant),
-    wire = the two-moment D2M metric on our ladder (metric 'd2m', ln 2 m1^2 / sqrt(m2)) or its
-    Elmore delay ('elmore', the first moment), receiver = NLDM at the estimated pin slew
+    wire = the Elmore delay of our ladder (metric 'elmore', its first moment) or the two-moment
+    D2M metric ('d2m', ln 2 m1^2 / sqrt(m2)), receiver = NLDM at the estimated pin slew
     (receiver_slew on the same metric) and the output load."""
     if metric not in SDF_METRICS:
         raise DialLoadError(f"unknown SDF wire metric '{metric}' (known: {', '.join(SDF_METRICS)})")
@@ -119,24 +121,24 @@ def sdf_delays(nets: list[WireNet], playbacks: dict[str, NetPlayback], cfg: Wire
 def write_design(nets: list[WireNet], playbacks: dict[str, NetPlayback], cfg: WireConfig, out: Path) -> dict[str, Path]:
     out = Path(out)
     files = {"verilog": out / f"{DESIGN}.v", "sdc": out / f"{DESIGN}.sdc", "spef": out / f"{DESIGN}.spef",
-             "sdf": out / f"{DESIGN}.sdf", "sdf_elmore": out / f"{DESIGN}.elmore.sdf"}
+             "sdf": out / f"{DESIGN}.sdf", "sdf_d2m": out / f"{DESIGN}.d2m.sdf"}
     write_verilog(files["verilog"], nets, DESIGN)
     write_sdc(files["sdc"], nets, cfg.slew, cfg.rcv_load)
     write_spef(files["spef"], spef_design(nets))
-    for key, metric in (("sdf", "d2m"), ("sdf_elmore", "elmore")):
+    for key, metric in (("sdf", "elmore"), ("sdf_d2m", "d2m")):
         iopaths, wires = sdf_delays(nets, playbacks, cfg, metric)
         write_sdf(files[key], DESIGN, iopaths, wires)
     return files
 
 
 # SDF files timed back (rows key -> file key); "sdf_prima" is written by OpenSTA under prima.
-SDF_KINDS = {"sdf": "sdf", "sdf_elmore": "sdf_elmore", SDF_PRIMA: "sdf_prima"}
+SDF_KINDS = {"sdf": "sdf", "sdf_d2m": "sdf_d2m", SDF_PRIMA: "sdf_prima"}
 
 
 def run_sta_all(result: WireResult, lib: Path, workdir: Path, calcs=CALCULATORS, spef: Path | None = None,
                 sdf: bool = True) -> None:
-    """Time with each calculator; with sdf, also time every SDF back (ours with D2M and with
-    Elmore wires, and, when prima is among the calculators, the SDF OpenSTA writes under prima,
+    """Time with each calculator; with sdf, also time every SDF back (ours with Elmore and with
+    D2M wires, and, when prima is among the calculators, the SDF OpenSTA writes under prima,
     kept beside ours as <design>.prima.sdf)."""
     f = result.files
     for calc in calcs:
@@ -228,7 +230,8 @@ def convergence(spec: NetSpec, rc: RCTable, lib: Path, cfg: WireConfig, build: P
 
 
 def wire(cfg: WireConfig, out: Path, build: Path, jobs: int = MAX_JOBS, lib: Path | None = None,
-         set_rc: Path | None = None, spef: Path | None = None, ccs: bool = True) -> list[str]:
+         set_rc: Path | None = None, spef: Path | None = None, ccs: bool = True,
+         pin_cap: str | None = None) -> list[str]:
     """The whole job: characterise the library (unless given), run the grid, write the
     report and the per-path CSV; returns the nets over the bound (one line each)."""
     from ..report.wire import write_paths_csv, write_wire_report
@@ -237,7 +240,8 @@ def wire(cfg: WireConfig, out: Path, build: Path, jobs: int = MAX_JOBS, lib: Pat
     check_inputs(cfg, set_rc, spef)
     notes = []
     if lib is None:
-        made = characterize_wire_library(cfg, out, build, jobs, set_rc, ccs=ccs)
+        made = characterize_wire_library(cfg, out, build, jobs, set_rc, ccs=ccs,
+                                         pin_cap=pin_cap or ("receiver1" if ccs else "edge"))
         lib, notes = made.path, [f"Library characterised for this run: {n}." for n in made.notes()] + [""]
         print(f"wrote {lib}")
     result = run_wire(cfg, lib, out, build, jobs, set_rc, spef)

@@ -19,6 +19,7 @@ After playback, `out_of_range` names the paths whose measured receiver slew or d
 still falls past the library's last index (the estimate was short), so it shows in the report."""
 from __future__ import annotations
 
+import copy
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -28,11 +29,17 @@ from ..kit.layer_rc import read_set_rc
 from ..kit.liberty_in import cell_grid, read_header
 from ..models.pi import elmore
 from ..models.wirenet import RECEIVER_CYCLE, WireNet, build_nets, grid, receiver_slew
+from ..models.nldm import receiver1_pin_caps
 from ..sim.pool import characterize_many
 from ..writers.liberty import library_name, write_liberty
 
 MARGIN = 1.25       # the estimate is an estimate: cover 25 % more than it
 NETLIST = "extracted"
+# Input pin capacitances the library carries: "edge" = the charge over the whole input edge
+# per volt (README, step 4, as `characterize` writes them); "receiver1" = each pin's receiver
+# C1, the charge per volt up to the delay trip point (needs CCS), the receiver model's number
+# in the one place OpenSTA's calculators read a load pin (reports/wire_TT.md, measured).
+PIN_CAPS = ("edge", "receiver1")
 
 
 def extend_axis(axis: list[float], need: float, margin: float = MARGIN) -> list[float]:
@@ -103,6 +110,9 @@ class WireLibrary:
     seconds: dict[str, float] = field(default_factory=dict)
     # With CCS: the same library without its receiver capacitances, to time it with and without.
     no_receiver: Path | None = None
+    pin_cap: str = "edge"            # the input pin capacitances written (PIN_CAPS)
+    # With pin_cap receiver1: the same library with the whole-edge pin capacitances, to compare.
+    edge_caps: Path | None = None
 
     def notes(self) -> list[str]:
         """One clause per extended cell, for the Liberty comment and the report."""
@@ -131,11 +141,14 @@ def wire_cells(drivers: list[str], receivers=RECEIVER_CYCLE) -> list[str]:
 
 
 def characterize_wire_library(cfg, out: Path, build: Path, jobs: int = 4, set_rc: Path | None = None,
-                              quiet: bool = False, ccs: bool = False) -> WireLibrary:
+                              quiet: bool = False, ccs: bool = False, pin_cap: str = "edge") -> WireLibrary:
     """Characterise the drivers and receivers for `cfg` (a models.wirenet.WireConfig) on grids
     that cover its nets; write OUT/dialload_asap7_<flavour>_<corner>.lib. ccs: the library
     also carries CCS output currents (output_current_rise/fall) from the same runs, for
-    OpenSTA's prima and ccs_ceff calculators."""
+    OpenSTA's prima and ccs_ceff calculators, and the receiver capacitances. pin_cap: which
+    input pin capacitances the library carries (PIN_CAPS; receiver1 needs ccs)."""
+    if pin_cap not in PIN_CAPS or (pin_cap == "receiver1" and not ccs):
+        raise DialLoadError(f"pin capacitance '{pin_cap}' needs one of {', '.join(PIN_CAPS)} (receiver1 with CCS)")
     build, out = Path(build), Path(out)
     cells = wire_cells(cfg.drivers, cfg.receivers)
     header = read_header(cfg.flavour, cfg.corner)
@@ -172,10 +185,30 @@ def characterize_wire_library(cfg, out: Path, build: Path, jobs: int = 4, set_rc
     seconds["characterise, extended grid"] = time.time() - start
     timings = [t for t in first if t.cell not in extended] + again
     lib = WireLibrary(Path(), grids, extended, needs, seconds)
-    notes = lib.notes()
+    return write_wire_library(cfg, lib, timings, out, build, ccs, pin_cap)
+
+
+def write_wire_library(cfg, lib: WireLibrary, timings, out: Path, build: Path, ccs: bool,
+                       pin_cap: str = "edge") -> WireLibrary:
+    """Write the check's library (OUT/<name>.lib) from the cells' tables; with CCS also the
+    same without receiver capacitances, and with pin_cap receiver1 the same with the whole-edge
+    pin capacitances (both under BUILD/lib_wire_grid/, to time the check's library against)."""
+    header = read_header(cfg.flavour, cfg.corner)
     name = library_name(cfg.flavour, cfg.corner)
-    lib.path = write_liberty(out / f"{name}.lib", timings, header, cfg.flavour, cfg.corner, notes)
+    notes = lib.notes()
+    lib.pin_cap = pin_cap
+    if pin_cap == "receiver1":
+        edge = copy.deepcopy(timings)
+        lib.edge_caps = write_liberty(Path(build) / "lib_wire_grid" / f"{name}.edge_pin_caps.lib", edge, header,
+                                      cfg.flavour, cfg.corner, notes)
+        timings = copy.deepcopy(timings)
+        for t in timings:
+            last = lib.grids[t.cell][0][-1] * header.time_scale * (1 + 1e-9)
+            t.capacitance = receiver1_pin_caps(t, int(sum(x <= last for x in t.index_1)))
+        notes = notes + ["input pin capacitances: each pin's receiver C1 (charge per volt up to the delay trip "
+                         "point, median over the shipped slews), not the whole-edge charge"]
+    lib.path = write_liberty(Path(out) / f"{name}.lib", timings, header, cfg.flavour, cfg.corner, notes)
     if ccs:
-        lib.no_receiver = write_liberty(build / "lib_wire_grid" / f"{name}.no_receiver.lib", timings, header,
+        lib.no_receiver = write_liberty(Path(build) / "lib_wire_grid" / f"{name}.no_receiver.lib", timings, header,
                                         cfg.flavour, cfg.corner, notes, receiver=False)
     return lib

@@ -91,3 +91,13 @@ def default_arcs(timing: CellTiming) -> list[ArcTables]:
         result.append(ArcTables(members[0].arc, tables, when=None, timing_sense=sense, ccs=ccs,
                                 receiver=receiver))
     return result
+
+
+def receiver1_pin_caps(t: CellTiming, n_slew: int) -> dict[str, tuple[float, float]]:
+    """Input pin capacitances from the receiver model: each pin's C1 (receiver_capacitance1
+    rise and fall, the charge per volt up to the delay trip point, at the load the pin
+    capacitances are taken at), median over the first n_slew input slews."""
+    if not t.receiver:
+        raise ValueError(f"{t.kit_name} carries no receiver capacitances")
+    return {pin: (float(np.median(c["receiver_capacitance1_rise"][:n_slew])),
+                  float(np.median(c["receiver_capacitance1_fall"][:n_slew]))) for pin, c in t.receiver.items()}

@@ -17,10 +17,10 @@ TRUSTED = "prima"             # the calculator reports/wire_TT.md recommends; th
 # dmp_ceff_elmore, so that one is judged instead (and misses the near taps, reports/wire_TT.md).
 NLDM_TRUSTED = "dmp_ceff_elmore"
 # The SDF OpenSTA writes (write_sdf) under prima, timed back: the SDF judged against the bound
-# when the library has CCS tables; without them, ours ("sdf", D2M wires). "sdf_elmore" is ours
-# with Elmore wires, the SDF before issue 17.
+# when the library has CCS tables; without them, ours ("sdf", Elmore wires, the SDF before
+# issue 17). "sdf_d2m" is ours with the two-moment D2M metric on the wires.
 SDF_PRIMA = "sdf_prima"
-SDF_LABELS = {"sdf": "SDF (ours, D2M wires)", "sdf_elmore": "SDF (ours, Elmore wires)",
+SDF_LABELS = {"sdf": "SDF (ours, Elmore wires)", "sdf_d2m": "SDF (ours, D2M wires)",
               SDF_PRIMA: "SDF (OpenSTA write_sdf under prima)"}
 
 
