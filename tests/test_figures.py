@@ -73,7 +73,6 @@ def test_release_check_refuses_while_rows_remain(tmp_path):
 FULL_RUN = {
     "F3": ("drive_TT.md", r"Slew-aware extension: worst (\d+\.\d+)%", 3, DRIVE_PLAYBACK_GOAL),
     "F4": ("wire_TT.md", r"prima median \d+\.\d+%, p95 \d+\.\d+%, worst (\d+\.\d+)%", 1, WIRE_PATH_GOAL),
-    "F5": ("wire_TT.md", r"SDF median \d+\.\d+%, p95 \d+\.\d+%, worst (\d+\.\d+)%", 1, WIRE_PATH_BOUND),
     "F6": ("wire_TT.md", r"\| pi \| driver delay \| [\d.]+% \| [\d.]+% \| ([\d.]+)% \|", 1, PI_LADDER_GOAL),
     "F7": ("corners.md", r"\| dialload_asap7_\w+\.lib \| \d+ \| (\d+\.\d+)% \|", 9, SHIPPED_MEDIAN_GOAL),
 }
@@ -85,6 +84,18 @@ def test_full_run_figure(fid):
     found = [float(x) / 100 for x in re.findall(pattern, (REPORTS / report).read_text())]
     assert len(found) == count, f"{report} no longer states {pattern!r} {count} times: {found}"
     assert max(found) <= limit, found
+
+
+def test_sdf_meets_the_bound_on_the_full_run():
+    """Former row F5 (issue 5, issue 17): the SDF judged (OpenSTA's write_sdf under prima on our SPEF
+    and CCS tables, timed back alone) within 10 % on every net of the full wire grid, as the
+    committed report states it; and the report still counts the Elmore SDF it replaced."""
+    text = (REPORTS / "wire_TT.md").read_text()
+    m = re.search(r"SDF median [\d.]+%, p95 [\d.]+%, worst (\d+\.\d+)%, (\d+) nets over 10 %", text)
+    assert m, "wire_TT.md no longer states the judged SDF"
+    worst, over = float(m.group(1)) / 100, int(m.group(2))
+    assert worst <= WIRE_PATH_BOUND and over == 0, (worst, over)
+    assert re.search(r"SDF \(ours, Elmore wires\) \d+ \(\d+\), worst", text)
 
 
 def test_every_bound_is_defined_once_in_tolerances():

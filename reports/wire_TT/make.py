@@ -217,10 +217,10 @@ def pin_cap_section(res, made, build):
             "- One number cannot be both: C1 gives the driver's delay, while the larger C2 (after the delay trip "
             "point) still shapes the slew the receiver then sees, which a calculator using the two-segment model "
             "would follow and OpenSTA 3.1's do not.", ""]
-    return text
+    return text, r0
 
 
-def summary(res, made, done, rcv_delta, units):
+def summary(res, made, done, rcv_delta, units, edge_rows):
     cfg = res.config
     sdf = judged_sdf(res)
     judged_sdf_kind[0] = sdf
@@ -238,7 +238,8 @@ def summary(res, made, done, rcv_delta, units):
     verdict = ("**Goal met: " if not over5 else "**Goal not met: ") + (
         f"{TRUSTED} with our CCS tables is within {WIRE_PATH_GOAL:.0%} on {len(res.nets) - len(over5)} of "
         f"{len(res.nets)} nets** (worst {pct(tworst)}, bound {WIRE_PATH_BOUND:.0%}: {len(over10)} nets over).")
-    lines.append(f"- {verdict} OpenSTA with our Liberty (NLDM + CCS) and our SPEF against ngspice on the full "
+    lines.append(f"- {verdict} OpenSTA with our Liberty (NLDM + CCS driver and receiver tables, input pin "
+                 "capacitances = receiver C1, the check's default) and our SPEF against ngspice on the full "
                  "ladder (driver, wire and receivers at transistor level), worst |error| per net: " +
                  "; ".join(per_calc) + ". No bound is widened and no net is dropped.")
     n_drv = len(cfg.drivers)
@@ -257,12 +258,17 @@ def summary(res, made, done, rcv_delta, units):
     over, count, table_err = where_error_sits(res)
     if over:
         tmed_t, _, tworst_t = stats(table_err)
-        lines.append(f"- **Where {TRUSTED}'s remaining error sits.** Of the {len(over)} paths over {WIRE_PATH_GOAL:.0%}, "
-                     f"the largest part of the error is in the driver pin on {count['driver pin']}, the wire on "
-                     f"{count['wire']}, the receiver stage on {count['receiver stage']}. On those paths the receiver's "
-                     "own NLDM table, read at the 10-90 % slew ngspice measured on its pin, misses the receiver stage "
-                     f"ngspice measured by median {pct(tmed_t)} and up to {pct(tworst_t)} of the path (a ramp of that slew "
-                     "is not the pin's waveform), without any error from OpenSTA.")
+        early = sum(r.rel < 0 for r in over)
+        lines.append(f"- **Where {TRUSTED}'s remaining error sits.** Of the {len(over)} paths over {WIRE_PATH_GOAL:.0%} "
+                     f"({early} of them early), the largest part of the error is in the driver pin on "
+                     f"{count['driver pin']}, the wire on {count['wire']}, the receiver stage on "
+                     f"{count['receiver stage']}. On those paths the receiver's own NLDM table, read at the 10-90 % slew "
+                     "ngspice measured on its pin, misses the receiver stage ngspice measured by median "
+                     f"{pct(tmed_t)} and up to {pct(tworst_t)} of the path, with no OpenSTA in the loop: the table was "
+                     "made with a linear ramp of that slew, and the pin's waveform (a cell's output through the wire, "
+                     "into receivers whose capacitance grows after the delay trip point) is not one. That is the "
+                     "error left for the 5 % goal; the receiver's NLDM input is a slew, and OpenSTA 3.1 has no "
+                     "calculator that propagates the waveform itself.")
     lines.append("- **CCS receiver model** (`sim/measure.py: receiver_capacitance`, from the input source's current "
                  "`i(v<pin>)` of the same sweep runs): per input edge, C1 = the charge the pin takes from the edge's "
                  "first slew trip point to the delay trip point over that voltage step, C2 = the same from the delay "
@@ -274,9 +280,11 @@ def summary(res, made, done, rcv_delta, units):
                  "pin-level group. **Measured with and without them** (the same library written without the tables, "
                  "same SPEF): largest |path difference| " +
                  ", ".join(f"{c} {v * 1e12:.4f} ps" for c, v in rcv_delta.items()) +
-                 ". No delay calculator of OpenSTA 3.1 uses the receiver model: prima stamps each load pin's Liberty "
-                 "pin capacitance, the others reduce to pi/Elmore with it. So the receiver tables cannot move prima's "
-                 "error here.")
+                 ". No delay calculator of OpenSTA 3.1 uses the receiver tables: prima stamps each load pin's Liberty "
+                 "pin capacitance, the others reduce to pi/Elmore with it. The receiver model's C1 moves prima's "
+                 "error only where OpenSTA reads a number, as the pin capacitance (next section: nets over 5 % "
+                 f"{len(failures(edge_rows, WIRE_PATH_GOAL))} -> {len(over5)}, over 10 % {len(failures(edge_rows))} -> "
+                 f"{len(over10)}, whole-edge -> C1).")
     sdf_rows = [(k, res.rows[k]) for k in ("sdf", "sdf_d2m", SDF_PRIMA) if k in res.rows]
     lines.append("- **SDF**, nets over 10 % (over 5 %) against ngspice on the same grid: " +
                  "; ".join(f"{SDF_LABELS[k]} {len(failures(r))} ({len(failures(r, WIRE_PATH_GOAL))}), worst "
@@ -353,7 +361,9 @@ def pi_section(res):
             "Liberty capacitance) against into the full ladder (receivers at transistor level), both in ngspice, "
             "binned by how fast the driver switches against the wire's own Elmore delay to its farthest receiver "
             "(check's library, pin capacitances = C1):", ""] + table + [""]
-    text.append(f"- Edges over 5 %: {int((err > 0.05).sum())} of {len(err)}; {int((fast & (err > 0.05)).sum())} with the "
+    worst_x = f"; all of them with the driver delay below {x[err > 0.05].max():.2f} x the wire's Elmore delay" \
+        if (err > 0.05).any() else ""
+    text.append(f"- Edges over 5 %: {int((err > 0.05).sum())} of {len(err)}{worst_x}; {int((fast & (err > 0.05)).sum())} with the "
                 f"driver faster than 0.3 x the wire's Elmore delay (long resistive lines: median error there "
                 f"{pct(np.median(err[fast])) if fast.any() else '-'}), {int((slow & (err > 0.05)).sum())} with the "
                 f"driver slower than 3 x it (short wires, the load mostly receiver pins: median "
@@ -383,12 +393,12 @@ def report(done, root, build, md=None, only=None):
         nets = [w for w in nets if w.name in only]
     res = time_wire(cfg, made.path, nets, playbacks, build / "out", build)
     rcv_delta = receiver_effect(res, made, build)
-    pin_caps = pin_cap_section(res, made, build)
+    pin_caps, edge_rows = pin_cap_section(res, made, build)
     units = [check_units(rc, made.path, build / "units", layer) for layer in cfg.layers]
     res.seconds = {"report (OpenSTA, all timings)": time.time() - start}
     md = Path(md or root / "reports" / "wire_TT.md")
     md = write_wire_report(res, md, "Wire layer, TT (R): OpenSTA and reduced loads vs ngspice, widened grid",
-                           summary(res, made, done, rcv_delta, units) + [""] + pin_caps + worst_paths(res)
+                           summary(res, made, done, rcv_delta, units, edge_rows) + [""] + pin_caps + worst_paths(res)
                            + pi_section(res),
                            (CONVERGENCE_NET.name, done["conv"]) if done.get("conv") else None, units,
                            md.parent / md.stem)

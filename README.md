@@ -137,9 +137,11 @@ Every bound and goal is defined once, in `src/dialload/verify/tolerances.py`.
   the chains through FAx1 (`designs/fax1_chains.v`: CON or SN open, into one gate, on a port)
   timed by OpenSTA against ngspice, on that library and, as the ablation, on libraries made with
   the other output open or at one gate (`jobs.multiout.fixed_other_library`).
-- `reports/wire_TT.md`: the wire grid, OpenSTA (five delay calculators, `prima` on our CCS
-  tables trusted) and SDF against ngspice on the full ladder; pi and Ceff against the ladder;
-  the layer-RC unit proof.
+- `reports/wire_TT.md` (`python3 reports/wire_TT/make.py sim`, then `make.py`): the widened wire
+  grid (504 nets: every driver kind, seven receiver kinds, lines and seeded random trees, M2 to
+  M7), OpenSTA (five delay calculators, `prima` on our CCS tables trusted) and three SDFs against
+  ngspice on the full ladder; the CCS receiver tables timed with and without, and pin capacitance =
+  receiver C1 against the whole-edge charge; pi and Ceff against the ladder; the layer-RC unit proof.
 
 ## Layout
 
