@@ -7,11 +7,13 @@ computed here.
 
     python3 reports/wire_TT/make.py sim [JOBS]   # library + ngspice playback, cached in build/wire_TT/grid.pkl
     python3 reports/wire_TT/make.py sim-edge [JOBS]   # the pi/Ceff copies again with whole-edge pin caps (F6)
+    python3 reports/wire_TT/make.py sim-dw [JOBS]     # the grid again, the kit's driver waveform as input edge
     python3 reports/wire_TT/make.py [JOBS]       # OpenSTA timing and the report (simulates first if not cached)
 """
 import pickle
 import sys
 import time
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -44,42 +46,49 @@ CONVERGENCE_NET = NetSpec("BUFx4f", "M2", 400e-6, ("INVx1",))
 PIN_CAP = "receiver1"        # the check's default with CCS (dial-load wire --pin-cap)
 
 
-def saved_timings(made) -> list:
+def saved_timings(made, cfg=CFG, build=BUILD) -> list:
     """The cells' tables as the characterisation saved them (build only)."""
     timings = []
-    for cell in dict.fromkeys(list(CFG.drivers) + list(CFG.receivers)):
-        folder = BUILD / ("lib_wire_grid" if cell in made.extended else "lib_shipped_grid") / "results"
-        found = sorted(folder.glob(f"{cell}_ASAP7_75t_{CFG.flavour}_{CFG.corner}_*.pkl"))
+    for cell in dict.fromkeys(list(cfg.drivers) + list(cfg.receivers)):
+        folder = build / ("lib_wire_grid" if cell in made.extended else "lib_shipped_grid") / "results"
+        found = sorted(folder.glob(f"{cell}_ASAP7_75t_{cfg.flavour}_{cfg.corner}_*.pkl"))
         if len(found) != 1:
             raise RuntimeError(f"{folder}: expected one saved table set of {cell}, found {len(found)}")
         timings.append(pickle.loads(found[0].read_bytes()))
     return timings
 
 
-def simulate(jobs: int) -> dict:
+def simulate(jobs: int, cfg=CFG, build=BUILD, cache=CACHE, conv: bool = True) -> dict:
     """The expensive part, cached: the library, every net's ngspice playback, ladder convergence."""
     start = time.time()
-    lib_cache = BUILD / "library.pkl"
+    lib_cache = build / "library.pkl"
     made = None
     if lib_cache.exists():
-        cfg, made = pickle.loads(lib_cache.read_bytes())
-        if cfg != CFG or not made.path.exists():
+        was, made = pickle.loads(lib_cache.read_bytes())
+        if was != cfg or not made.path.exists():
             made = None
     if made is None:
-        made = characterize_wire_library(CFG, BUILD / "out", BUILD, jobs, ccs=True, pin_cap=PIN_CAP)
-        write_pickle(lib_cache, (CFG, made))
+        made = characterize_wire_library(cfg, build / "out", build, jobs, ccs=True, pin_cap=PIN_CAP)
+        write_pickle(lib_cache, (cfg, made))
     elif getattr(made, "pin_cap", "edge") != PIN_CAP:
         # the same cells' saved tables, written again with the check's pin capacitances
-        made = write_wire_library(CFG, made, saved_timings(made), BUILD / "out", BUILD, True, PIN_CAP)
-        write_pickle(lib_cache, (CFG, made))
+        made = write_wire_library(cfg, made, saved_timings(made, cfg, build), build / "out", build, True, PIN_CAP)
+        write_pickle(lib_cache, (cfg, made))
     print(f"library {made.path}", flush=True)
-    nets, playbacks, seconds = simulate_wire(CFG, made.path, BUILD, jobs, resume=True)
-    conv = convergence(CONVERGENCE_NET, read_set_rc(), made.path, CFG, BUILD,
-                       segments=(1, 2, 4, 8, 16, 32, 64, 128, 256), jobs=jobs)
-    done = {"cfg": CFG, "made": made, "playbacks": playbacks, "conv": conv,
+    nets, playbacks, seconds = simulate_wire(cfg, made.path, build, jobs, resume=True)
+    points = convergence(CONVERGENCE_NET, read_set_rc(), made.path, cfg, build,
+                         segments=(1, 2, 4, 8, 16, 32, 64, 128, 256), jobs=jobs) if conv else None
+    done = {"cfg": cfg, "made": made, "playbacks": playbacks, "conv": points,
             "seconds": {**made.seconds, "ngspice": seconds, "simulation, all steps": time.time() - start}}
-    write_pickle(CACHE, done)
+    write_pickle(cache, done)
     return done
+
+
+# The same grid with the kit's normalized_driver_waveform as the input edge, for the library's
+# tables and for the nets' input alike (`dial-load wire --stimulus driver_waveform`).
+DW_CFG = replace(CFG, stimulus="driver_waveform")
+DW_BUILD = ROOT / "build" / "wire_TT_driver_waveform"
+DW_CACHE = DW_BUILD / "grid.pkl"
 
 
 EDGE_CACHE = BUILD / "grid_edge_pin_caps.pkl"
@@ -351,6 +360,41 @@ def worst_paths(res, n=6):
     return text
 
 
+def stimulus_section(res, build):
+    """The grid again with the kit's normalized_driver_waveform (a cell output's shape, soft start
+    and slow tail) as the input edge, for the library's characterisation and the nets' input alike
+    (`make.py sim-dw`): every calculator against its own ngspice runs."""
+    if not DW_CACHE.exists():
+        return []
+    dw = pickle.loads(DW_CACHE.read_bytes())
+    if dw["cfg"] != DW_CFG:
+        return []
+    rc = read_set_rc()
+    nets = build_nets(grid(DW_CFG, rc), rc, dw["made"].path, DW_CFG)
+    other = time_wire(DW_CFG, dw["made"].path, nets, dw["playbacks"], build / "driver_waveform" / "out",
+                      build / "driver_waveform")
+    table = ["| timing | input edge (library and nets) | median | p95 | worst | nets over 10 % | nets over 5 % |",
+             "|---|---|---|---|---|---|---|"]
+    for calc in CALCULATORS + CCS_CALCULATORS:
+        for label, r in (("linear ramp (the check's default)", res.rows[calc]), ("driver waveform", other.rows[calc])):
+            med, p95, worst = stats([x.rel for x in r])
+            table.append(f"| {calc} | {label} | {pct(med)} | {pct(p95)} | {pct(worst)} | {len(failures(r))} | "
+                         f"{len(failures(r, WIRE_PATH_GOAL))} |")
+    over, count, table_err = where_error_sits(other)
+    text = ["## The input edge: linear ramps against the kit's driver waveform", "",
+            "The receiver stage's NLDM table is made with one input shape and read at one number, the pin's slew. "
+            "The same grid once more with the kit's `normalized_driver_waveform` (the ASAP7 header's PreDriver shape: "
+            "soft start, slow tail) as the input edge, both for every point of the library's characterisation and "
+            "for the nets' input (`dial-load wire --stimulus driver_waveform`), each against its own ngspice runs:",
+            ""] + table + [""]
+    if over:
+        tmed, _, tworst = stats(table_err)
+        text.append(f"- With the driver waveform, {TRUSTED}'s paths over {WIRE_PATH_GOAL:.0%}: {len(over)}, the error in "
+                    f"the receiver stage on {count['receiver stage']}; there the receiver's table read at the measured "
+                    f"pin slew misses the measured stage by median {pct(tmed)}, up to {pct(tworst)} of the path.")
+    return text + [""]
+
+
 def pi_section(res):
     """F6: where a single pi misses the driver delay, with the check's pin capacitances and (when
     `make.py sim-edge` has run) with the whole-edge ones."""
@@ -399,7 +443,7 @@ def report(done, root, build, md=None, only=None):
     md = Path(md or root / "reports" / "wire_TT.md")
     md = write_wire_report(res, md, "Wire layer, TT (R): OpenSTA and reduced loads vs ngspice, widened grid",
                            summary(res, made, done, rcv_delta, units, edge_rows) + [""] + pin_caps + worst_paths(res)
-                           + pi_section(res),
+                           + stimulus_section(res, build) + pi_section(res),
                            (CONVERGENCE_NET.name, done["conv"]) if done.get("conv") else None, units,
                            md.parent / md.stem)
     write_paths_csv(res, build / "wire_paths.csv")
@@ -412,6 +456,9 @@ if __name__ == "__main__":
     if args and args[0] == "sim":
         jobs = int(args[1]) if len(args) > 1 else 2
         simulate(jobs)
+    elif args and args[0] == "sim-dw":
+        jobs = int(args[1]) if len(args) > 1 else 2
+        simulate(jobs, DW_CFG, DW_BUILD, DW_CACHE, conv=False)
     elif args and args[0] == "sim-edge":
         jobs = int(args[1]) if len(args) > 1 else 2
         simulate_edge(jobs)

@@ -140,7 +140,7 @@ def cmd_wire(args) -> int:
     cfg = WireConfig(_split(args.layers), lengths, drivers, fanouts, paths.check_flavour(args.flavour),
                      paths.check_corner(args.corner), tuple(_split(args.shapes)), args.slew * 1e-12,
                      args.load * 1e-15, vias=not args.no_vias, receivers=receivers,
-                     rotate=args.rotate_receivers, seed=args.seed)
+                     rotate=args.rotate_receivers, seed=args.seed, stimulus=args.stimulus)
     over = wire(cfg, Path(args.out), Path(args.build), args.jobs,
                 Path(args.lib) if args.lib else None, Path(args.setrc) if args.setrc else None,
                 Path(args.spef) if args.spef else None, ccs=not args.no_ccs, pin_cap=args.pin_cap)
@@ -241,6 +241,8 @@ def build_parser() -> argparse.ArgumentParser:
     w.add_argument("--rotate-receivers", action="store_true",
                    help="start each net's receiver cycle one cell further, so every kind also receives alone")
     w.add_argument("--seed", type=int, default=0, help="rtree nets: net k draws its branch lengths from SEED + k")
+    w.add_argument("--stimulus", default="linear", choices=("linear", "driver_waveform"),
+                   help="input edge of the library's characterisation and of the nets alike")
     w.add_argument("--flavour", default="R")
     w.add_argument("--corner", default="TT")
     w.add_argument("--slew", type=float, default=20.0, help="input transition, ps")
