@@ -1,6 +1,7 @@
 """Wire layer end to end, run afresh as `dial-load wire` runs it by default: our Liberty for
 BUFx4f, INVx1 and NAND2xp33 (R, TT) with CCS driver tables, characterised by the wire check
-itself on the shipped grids extended to cover the nets, a fixed sample of nets (M2 and M4;
+itself on the shipped grids extended to cover the nets (the kit's driver waveform as the
+input edge, as `dial-load wire` does by default), a fixed sample of nets (M2 and M4;
 5, 20, 100 and 400 um; fan-out 1, and 4 as a line and as a branching tree with seeded random
 branch lengths) played back in ngspice, timed by OpenSTA from our SPEF and from the SDFs
 (ours with Elmore and with D2M wires, and the one OpenSTA writes under prima).
@@ -36,7 +37,7 @@ NEAR_TAP = {("M2_L400_BUFx4f_f4_line", 0), ("M4_L400_BUFx4f_f4_line", 0)}   # (n
 def wire_run(tmp_path_factory):
     root = tmp_path_factory.mktemp("wire")
     cfg = WireConfig(["M2", "M4"], [5e-6, 20e-6, 100e-6, 400e-6], ["BUFx4f"], [1, 4], shapes=("line", "rtree"),
-                     seed=17)
+                     seed=17, stimulus="driver_waveform")
     made = characterize_wire_library(cfg, root, root / "build", jobs=2, quiet=True, ccs=True, pin_cap="receiver1")
     result = run_wire(cfg, made.path, root / "out", root / "build", jobs=2, quiet=True)
     return result, made, root

@@ -5,9 +5,9 @@ here as `dial-load wire` does by default (shipped grids extended to cover the ne
 driver and receiver tables). Scratch under build/wire_TT/ (git-ignored). Every number is
 computed here.
 
-    python3 reports/wire_TT/make.py sim [JOBS]   # library + ngspice playback, cached in build/wire_TT/grid.pkl
+    python3 reports/wire_TT/make.py sim [JOBS]   # library + ngspice playback, cached in build/wire_TT_driver_waveform/
     python3 reports/wire_TT/make.py sim-edge [JOBS]   # the pi/Ceff copies again with whole-edge pin caps (F6)
-    python3 reports/wire_TT/make.py sim-dw [JOBS]     # the grid again, the kit's driver waveform as input edge
+    python3 reports/wire_TT/make.py sim-linear [JOBS] # the grid again with linear ramps as the input edge
     python3 reports/wire_TT/make.py [JOBS]       # OpenSTA timing and the report (simulates first if not cached)
 """
 import pickle
@@ -33,12 +33,12 @@ from dialload.verify.wire_units import check_units
 from dialload.writers import write_pickle
 
 ROOT = Path(__file__).resolve().parents[2]
-BUILD = ROOT / "build" / "wire_TT"
+BUILD = ROOT / "build" / "wire_TT_driver_waveform"
 CACHE = BUILD / "grid.pkl"
 DRIVERS = ["INVx1", "NAND2xp33", "AOI22xp5", "OAI21xp5", "MAJIxp5", "XOR2xp5", "BUFx4f"]
 RECEIVERS = ("INVx1", "NAND2xp33", "AOI22xp5", "OAI21xp5", "XOR2xp5", "MAJIxp5", "BUFx4f")
 CFG = WireConfig(["M2", "M3", "M4", "M5", "M6", "M7"], [5e-6, 20e-6, 100e-6, 400e-6], DRIVERS, [1, 4],
-                 shapes=("line", "rtree"), receivers=RECEIVERS, rotate=True, seed=17)
+                 shapes=("line", "rtree"), receivers=RECEIVERS, rotate=True, seed=17, stimulus="driver_waveform")
 COMMAND = ("dial-load wire --layers M2,M3,M4,M5,M6,M7 --lengths 5,20,100,400 --drivers " + ",".join(DRIVERS) +
            " --receivers " + ",".join(RECEIVERS) + " --rotate-receivers --fanouts 1,4 --shapes line,rtree "
            "--seed 17 --flavour R --out DIR")
@@ -84,11 +84,11 @@ def simulate(jobs: int, cfg=CFG, build=BUILD, cache=CACHE, conv: bool = True) ->
     return done
 
 
-# The same grid with the kit's normalized_driver_waveform as the input edge, for the library's
-# tables and for the nets' input alike (`dial-load wire --stimulus driver_waveform`).
-DW_CFG = replace(CFG, stimulus="driver_waveform")
-DW_BUILD = ROOT / "build" / "wire_TT_driver_waveform"
-DW_CACHE = DW_BUILD / "grid.pkl"
+# The same grid with linear ramps as the input edge, for the library's tables and for the nets'
+# input alike (`dial-load wire --stimulus linear`).
+LIN_CFG = replace(CFG, stimulus="linear")
+LIN_BUILD = ROOT / "build" / "wire_TT"
+LIN_CACHE = LIN_BUILD / "grid.pkl"
 
 
 EDGE_CACHE = BUILD / "grid_edge_pin_caps.pkl"
@@ -112,6 +112,9 @@ def cached(jobs: int) -> dict:
         if done["cfg"] == CFG:
             return done
     return simulate(jobs)
+
+
+EDGE_WORDS = {"linear": "linear ramps", "driver_waveform": "the kit's normalized_driver_waveform"}
 
 
 def pct(x):
@@ -248,8 +251,9 @@ def summary(res, made, done, rcv_delta, units, edge_rows):
         f"{TRUSTED} with our CCS tables is within {WIRE_PATH_GOAL:.0%} on {len(res.nets) - len(over5)} of "
         f"{len(res.nets)} nets** (worst {pct(tworst)}, bound {WIRE_PATH_BOUND:.0%}: {len(over10)} nets over).")
     lines.append(f"- {verdict} OpenSTA with our Liberty (NLDM + CCS driver and receiver tables, input pin "
-                 "capacitances = receiver C1, the check's default) and our SPEF against ngspice on the full "
-                 "ladder (driver, wire and receivers at transistor level), worst |error| per net: " +
+                 f"capacitances = receiver C1, {EDGE_WORDS[cfg.stimulus]} as the input edge: the check's defaults) and "
+                 "our SPEF against ngspice on the full ladder (driver, wire and receivers at transistor level), worst "
+                 "|error| per net: " +
                  "; ".join(per_calc) + ". No bound is widened and no net is dropped.")
     n_drv = len(cfg.drivers)
     lines.append(f"- **The grid** ({len(res.nets)} nets, {len(trusted)} paths): every driver kind we characterise "
@@ -274,10 +278,10 @@ def summary(res, made, done, rcv_delta, units, edge_rows):
                      f"{count['receiver stage']}. On those paths the receiver's own NLDM table, read at the 10-90 % slew "
                      "ngspice measured on its pin, misses the receiver stage ngspice measured by median "
                      f"{pct(tmed_t)} and up to {pct(tworst_t)} of the path, with no OpenSTA in the loop: the table was "
-                     "made with a linear ramp of that slew, and the pin's waveform (a cell's output through the wire, "
-                     "into receivers whose capacitance grows after the delay trip point) is not one. That is the "
-                     "error left for the 5 % goal; the receiver's NLDM input is a slew, and OpenSTA 3.1 has no "
-                     "calculator that propagates the waveform itself.")
+                     f"made with {EDGE_WORDS[cfg.stimulus]} of that slew, and the pin's waveform (a cell's output "
+                     "through the wire, into receivers whose capacitance grows after the delay trip point) is not one. "
+                     "That is the error left for the 5 % goal; a receiver's NLDM input is one slew, and OpenSTA 3.1 has "
+                     "no calculator that propagates the waveform itself.")
     lines.append("- **CCS receiver model** (`sim/measure.py: receiver_capacitance`, from the input source's current "
                  "`i(v<pin>)` of the same sweep runs): per input edge, C1 = the charge the pin takes from the edge's "
                  "first slew trip point to the delay trip point over that voltage step, C2 = the same from the delay "
@@ -302,7 +306,8 @@ def summary(res, made, done, rcv_delta, units, edge_rows):
                  "`write_sdf` after timing with prima on our SPEF and CCS tables, read back alone (no SPEF). Ours "
                  "with D2M (`jobs/wire.py: sdf_delays`, ln 2 m1^2/sqrt(m2) on our ladder) is kept beside it.")
     grid_note = made.notes()[0]
-    lines.append(f"- **Library made by the check** (our ngspice runs, extracted netlists, linear ramps, CCS driver and "
+    lines.append(f"- **Library made by the check** (our ngspice runs, extracted netlists, {EDGE_WORDS[cfg.stimulus]} "
+                 "as the input edge, CCS driver and "
                  f"receiver tables): every cell on its shipped grid, then the axes the nets need continued at their own "
                  f"ratio; the Liberty comment says so: *{grid_note}*. Largest receiver-pin slew measured in ngspice: "
                  f"{max(s for pb in res.playbacks.values() for e in pb.edges.values() for s in e.rcv_slew) * 1e12:.0f} ps; "
@@ -361,37 +366,39 @@ def worst_paths(res, n=6):
 
 
 def stimulus_section(res, build):
-    """The grid again with the kit's normalized_driver_waveform (a cell output's shape, soft start
-    and slow tail) as the input edge, for the library's characterisation and the nets' input alike
-    (`make.py sim-dw`): every calculator against its own ngspice runs."""
-    if not DW_CACHE.exists():
+    """The grid again with linear ramps as the input edge, for the library's characterisation
+    and the nets' input alike (`make.py sim-linear`): every calculator against its own ngspice
+    runs, beside the check's default (the kit's normalized_driver_waveform)."""
+    if not LIN_CACHE.exists():
         return []
-    dw = pickle.loads(DW_CACHE.read_bytes())
-    if dw["cfg"] != DW_CFG:
+    lin = pickle.loads(LIN_CACHE.read_bytes())
+    if lin["cfg"] != LIN_CFG:
         return []
     rc = read_set_rc()
-    nets = build_nets(grid(DW_CFG, rc), rc, dw["made"].path, DW_CFG)
-    other = time_wire(DW_CFG, dw["made"].path, nets, dw["playbacks"], build / "driver_waveform" / "out",
-                      build / "driver_waveform")
+    nets = build_nets(grid(LIN_CFG, rc), rc, lin["made"].path, LIN_CFG)
+    other = time_wire(LIN_CFG, lin["made"].path, nets, lin["playbacks"], build / "linear" / "out", build / "linear")
     table = ["| timing | input edge (library and nets) | median | p95 | worst | nets over 10 % | nets over 5 % |",
              "|---|---|---|---|---|---|---|"]
     for calc in CALCULATORS + CCS_CALCULATORS:
-        for label, r in (("linear ramp (the check's default)", res.rows[calc]), ("driver waveform", other.rows[calc])):
+        for label, r in (("linear ramp", other.rows[calc]), ("driver waveform (the check's default)", res.rows[calc])):
             med, p95, worst = stats([x.rel for x in r])
             table.append(f"| {calc} | {label} | {pct(med)} | {pct(p95)} | {pct(worst)} | {len(failures(r))} | "
                          f"{len(failures(r, WIRE_PATH_GOAL))} |")
+    text = ["## The input edge: the kit's driver waveform against linear ramps", "",
+            "A receiver's NLDM table is made with one input shape and read at one number, the pin's slew; on a wire "
+            "every receiver is driven by a cell, whose output has a soft start and a slow tail. The check "
+            "characterises its library, and drives its nets' inputs, with the kit's `normalized_driver_waveform` "
+            "(the ASAP7 header's PreDriver shape; `dial-load wire --stimulus driver_waveform`, its default). The same "
+            "grid with linear ramps for both (`--stimulus linear`), each against its own ngspice runs:", ""] + table
     over, count, table_err = where_error_sits(other)
-    text = ["## The input edge: linear ramps against the kit's driver waveform", "",
-            "The receiver stage's NLDM table is made with one input shape and read at one number, the pin's slew. "
-            "The same grid once more with the kit's `normalized_driver_waveform` (the ASAP7 header's PreDriver shape: "
-            "soft start, slow tail) as the input edge, both for every point of the library's characterisation and "
-            "for the nets' input (`dial-load wire --stimulus driver_waveform`), each against its own ngspice runs:",
-            ""] + table + [""]
+    r_lin = other.rows[TRUSTED]
     if over:
         tmed, _, tworst = stats(table_err)
-        text.append(f"- With the driver waveform, {TRUSTED}'s paths over {WIRE_PATH_GOAL:.0%}: {len(over)}, the error in "
-                    f"the receiver stage on {count['receiver stage']}; there the receiver's table read at the measured "
-                    f"pin slew misses the measured stage by median {pct(tmed)}, up to {pct(tworst)} of the path.")
+        text += ["", f"- With linear ramps, {TRUSTED} has {len(failures(r_lin, WIRE_PATH_GOAL))} nets over "
+                 f"{WIRE_PATH_GOAL:.0%} (against {len(failures(res.rows[TRUSTED], WIRE_PATH_GOAL))}); of its {len(over)} "
+                 f"paths over, {count['receiver stage']} carry the error in the receiver stage, where the receiver's "
+                 f"ramp-made table read at the slew ngspice measures on its pin misses the measured stage by median "
+                 f"{pct(tmed)}, up to {pct(tworst)} of the path: the shape, not OpenSTA."]
     return text + [""]
 
 
@@ -456,9 +463,9 @@ if __name__ == "__main__":
     if args and args[0] == "sim":
         jobs = int(args[1]) if len(args) > 1 else 2
         simulate(jobs)
-    elif args and args[0] == "sim-dw":
+    elif args and args[0] == "sim-linear":
         jobs = int(args[1]) if len(args) > 1 else 2
-        simulate(jobs, DW_CFG, DW_BUILD, DW_CACHE, conv=False)
+        simulate(jobs, LIN_CFG, LIN_BUILD, LIN_CACHE)
     elif args and args[0] == "sim-edge":
         jobs = int(args[1]) if len(args) > 1 else 2
         simulate_edge(jobs)

@@ -241,8 +241,9 @@ def build_parser() -> argparse.ArgumentParser:
     w.add_argument("--rotate-receivers", action="store_true",
                    help="start each net's receiver cycle one cell further, so every kind also receives alone")
     w.add_argument("--seed", type=int, default=0, help="rtree nets: net k draws its branch lengths from SEED + k")
-    w.add_argument("--stimulus", default="linear", choices=("linear", "driver_waveform"),
-                   help="input edge of the library's characterisation and of the nets alike")
+    w.add_argument("--stimulus", default="driver_waveform", choices=("linear", "driver_waveform"),
+                   help="input edge of the library's characterisation and of the nets alike: the kit's "
+                        "normalized_driver_waveform (default) or linear ramps")
     w.add_argument("--flavour", default="R")
     w.add_argument("--corner", default="TT")
     w.add_argument("--slew", type=float, default=20.0, help="input transition, ps")
