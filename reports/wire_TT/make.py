@@ -79,7 +79,8 @@ def simulate(jobs: int, cfg=CFG, build=BUILD, cache=CACHE, conv: bool = True) ->
     points = convergence(CONVERGENCE_NET, read_set_rc(), made.path, cfg, build,
                          segments=(1, 2, 4, 8, 16, 32, 64, 128, 256), jobs=jobs) if conv else None
     done = {"cfg": cfg, "made": made, "playbacks": playbacks, "conv": points,
-            "seconds": {**made.seconds, "ngspice": seconds, "simulation, all steps": time.time() - start}}
+            "seconds": {**made.seconds, "ngspice playback (this run; nets played back before are read)": seconds,
+                        "simulation, all steps (this run)": time.time() - start}}
     write_pickle(cache, done)
     return done
 
