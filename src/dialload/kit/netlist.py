@@ -80,7 +80,8 @@ def _scaled_length(token: str, scale: float) -> str:
 
 
 def _pin_directions(plain_lines: list[str], ports: list[str]) -> tuple[list[str], list[str]]:
-    """A port seen only on gates is an input; one on a drain/source is an output."""
+    """A port seen only on gates is an input; one on a drain/source is an output. A cell whose
+    only signal port is on a drain (TIEHI, TIELO) has no input."""
     gate, diff = set(), set()
     for line in plain_lines:
         t = line.split()
@@ -90,6 +91,8 @@ def _pin_directions(plain_lines: list[str], ports: list[str]) -> tuple[list[str]
     signals = [p for p in ports if p.upper() not in SUPPLY_PORTS]
     outputs = [p for p in signals if p in diff]
     inputs = [p for p in signals if p in gate and p not in diff]
+    if len(signals) == 1 and outputs == signals:
+        return [], outputs          # a tie cell: its one pin drives a constant (and gates its keeper)
     if not outputs or not inputs:
         raise KitError(f"cannot tell inputs from outputs in the plain netlist (ports {ports})")
     return inputs, outputs

@@ -143,6 +143,13 @@ def characterize_cell(cell: str, flavour: str, corner: str = "TT", netlist_kind:
     table = truth_table(sub, str(ctx.model), ctx.vdd, header.temperature, ctx.stim, ctx.workdir)
     functions = logic.functions(sub.inputs, sub.outputs, table)
     arcs = logic.arcs(sub.inputs, sub.outputs, table)
+    if not sub.inputs:
+        # A tie cell: its function is the level the simulated output settles at; no arc, no table.
+        timing = CellTiming(cell, sub.name, flavour, corner, [], sub.outputs, functions, np.array([]),
+                            np.array([]), [], {}, lef.cell_area(paths.lef_file(flavour), sub.name),
+                            stimulus, netlist_kind)
+        timing.seconds = time.time() - start
+        return timing
 
     grid_1, grid_2 = liberty_in.cell_grid(cell, flavour, corner, sub.outputs[0])
     grid_1 = slews if slews is not None else grid_1

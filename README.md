@@ -20,6 +20,7 @@ setRC.tcl), and `ngspice`, `sta` and `yosys` on PATH.
 | command | what it does |
 |---|---|
 | `dial-load characterize --cells XOR2xp5,BUFx4f --flavours R,L,SL --corner TT [--netlist extracted\|plain] [--stimulus linear\|driver_waveform] [--ccs] [--jobs N] --out DIR` | writes `DIR/dialload_asap7_<flavour>_<corner>.lib`; with `--ccs` also CCS driver tables (`output_current_rise/fall`) from the same runs |
+| `dial-load characterize --cells TIEHIx1,TIELOx1 ...` | tie cells: the function is the level the simulated output settles at (checked against the shipped cell's), no arc and no table (what a flow's TIEHI/TIELO cells need) |
 | `dial-load characterize --all --out DIR` | the ten cells (XOR2xp5, XNOR2xp5, FAx1, MAJIxp5, AOI22xp5, OAI21xp5, NAND3xp33, BUFx4f, INVx1, NAND2xp33) in R, L and SL |
 | `dial-load characterize --all --corner FF --out DIR` | the same at FF or SS: model card `7nm_<corner>.pm`, supply, temperature and header from the corner's own model file and shipped Liberty; the same deck templates serve every corner. Beside each library, `<lib>.run.csv` records each cell's points and ngspice seconds |
 | `dial-load report corners LIB... [--out reports/corners.md]` | rows cell x flavour, columns corner: median and worst error against the shipped tables of the library's own corner, the time each library took, the worst tables per corner and what drives them, histograms; non-zero exit if a median bound is missed |
