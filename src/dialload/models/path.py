@@ -25,6 +25,8 @@ class Stage:
     load: float              # F, OpenSTA's total load on the output net
     when: str | None = None  # arc state chosen for the side inputs
     side: dict[str, int] = field(default_factory=dict)
+    in_time: float | None = None    # s, OpenSTA's arrival at the input pin (routed designs)
+    out_time: float | None = None   # s, and at the output pin
 
     @property
     def arc(self) -> str:
@@ -40,11 +42,25 @@ class StaPath:
     end_rise: bool
     arrival: float           # s, OpenSTA's data arrival time = path delay
     stages: list[Stage]
+    # A path of a routed, clocked design (dial-load signoff); the defaults are a port-to-port
+    # path on an ideal clock (the whole-path check), whose arrival is its delay.
+    kind: str = "max"                  # max (setup) or min (hold)
+    start_time: float = 0.0            # s, arrival at the start pin: a launching flop's clock pin, or a port
+    start_slew: float = 0.0            # s, slew there (the clock tree's, at a flop)
+    launch: str | None = None          # the launching flop's instance (stage 0 is its clock-to-output arc)
+    slack: float | None = None
+    label: str = ""                    # e.g. setup03
+
+    @property
+    def delay(self) -> float:
+        """s, start pin to end pin: what a transistor-level rebuild from the start pin measures."""
+        return self.arrival - self.start_time
 
     @property
     def name(self) -> str:
         e = lambda r: "^" if r else "v"
-        return f"{self.start}{e(self.start_rise)}->{self.end}{e(self.end_rise)}"
+        text = f"{self.start}{e(self.start_rise)}->{self.end}{e(self.end_rise)}"
+        return f"{self.label} {text}" if self.label else text
 
     @property
     def kinds(self) -> list[str]:

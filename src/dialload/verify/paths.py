@@ -115,10 +115,11 @@ def _choose_states(found: list[StaPath], lut: Library) -> None:
     for p in found:
         for s in p.stages:
             sense = "positive_unate" if s.in_rise == s.out_rise else "negative_unate"
-            cands = [t for t in by_arc.get((s.ref, s.out_pin, s.in_pin), []) if t.timing_sense == sense]
-            if not cands:
-                continue        # a single-input cell: no side inputs
             kind = "cell_rise" if s.out_rise else "cell_fall"
+            cands = [t for t in by_arc.get((s.ref, s.out_pin, s.in_pin), [])
+                     if t.timing_sense == sense and kind in t.tables]
+            if not cands:
+                continue        # a single-input cell (or a flop's clock pin): no side inputs
             best = min(cands, key=lambda t: abs(t.tables[kind].at(s.in_slew, s.load) - s.delay))
             s.when, s.side = best.when, literals(best.when)
 

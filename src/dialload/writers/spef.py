@@ -1,7 +1,12 @@
 """SPEF (IEEE 1481) for our nets: header with units, NAME_MAP, PORTS, and one D_NET per
 net with CONN, CAP and RES. SI inside; written in PS, FF and OHM. The reader takes back
 what the writer writes (and checks it), so a SPEF can be edited as data, e.g. the x1000
-capacitance fault, and a malformed one stops with a one-line error."""
+capacitance fault, and a malformed one stops with a one-line error.
+
+It also reads an extractor's SPEF (OpenRCX in the ORFS flow): coupling capacitors (a CAP
+line with two nodes) are kept as such, names are kept as written (escaped: `dpath\.a\[0\]`)
+and `SpefDesign.net()` finds a net by the design's own (unescaped) name; `cut()` keeps the
+named nets, so a sample of a routed design can be written back and read again."""
 from __future__ import annotations
 
 import re
@@ -21,16 +26,27 @@ class SpefError(DialLoadError):
     """A SPEF file that cannot be read."""
 
 
+def unescape(name: str) -> str:
+    """A SPEF name as the design spells it (SPEF escapes . $ [ ] / in names with a backslash)."""
+    return re.sub(r"\\(.)", r"\1", name)
+
+
 @dataclass
 class SpefNet:
     name: str
     conns: list[tuple[str, str, str]]            # (inst:pin or port, I/O/B, cell or '')
     caps: list[tuple[str, float]]                 # (node, F) to ground
     res: list[tuple[str, str, float]]             # (node, node, ohm)
+    coupling: list[tuple[str, str, float]] = field(default_factory=list)   # (node here, other net's node, F)
 
     @property
     def total_cap(self) -> float:
-        return sum(c for _, c in self.caps)
+        """Ground and coupling capacitance, as a D_NET's header states it."""
+        return sum(c for _, c in self.caps) + sum(c for _, _, c in self.coupling)
+
+    def owns(self, node: str) -> bool:
+        """A node of this net: one of its pins, or `net:k`."""
+        return node.split(":", 1)[0] == self.name or any(node == p for p, _, _ in self.conns)
 
 
 @dataclass
@@ -46,8 +62,26 @@ class SpefDesign:
         nets = dict(self.nets)
         n = nets[net]
         nets[net] = SpefNet(n.name, list(n.conns), [(a, c * cap) for a, c in n.caps],
-                            [(a, b, r * res) for a, b, r in n.res])
+                            [(a, b, r * res) for a, b, r in n.res], [(a, b, c * cap) for a, b, c in n.coupling])
         return SpefDesign(self.design, list(self.ports), nets)
+
+    def net(self, name: str) -> SpefNet:
+        """A net by its name as written or as the design spells it (unescaped)."""
+        if name in self.nets:
+            return self.nets[name]
+        found = [n for k, n in self.nets.items() if unescape(k) == name]
+        if not found:
+            raise SpefError(f"no net {name} in the SPEF")
+        return found[0]
+
+    def cut(self, names: list[str]) -> "SpefDesign":
+        """A copy holding only the named nets (design or written names), with the ports they touch."""
+        nets = {}
+        for name in names:
+            n = self.net(name)
+            nets[n.name] = n
+        pins = {unescape(p) for n in nets.values() for p, _, _ in n.conns}
+        return SpefDesign(self.design, [(p, d) for p, d in self.ports if unescape(p) in pins], nets)
 
     def renamed(self, net: str, new: str) -> "SpefDesign":
         """A copy with one D_NET under another name (planted fault: a net the design lacks)."""
@@ -55,7 +89,7 @@ class SpefDesign:
             raise SpefError(f"no net {net} in the SPEF")
         n = self.nets[net]
         nets = {(new if k == net else k): v for k, v in self.nets.items()}
-        nets[new] = SpefNet(new, list(n.conns), list(n.caps), list(n.res))
+        nets[new] = SpefNet(new, list(n.conns), list(n.caps), list(n.res), list(n.coupling))
         return SpefDesign(self.design, list(self.ports), nets)
 
 
@@ -85,6 +119,7 @@ def spef_text(design: SpefDesign) -> str:
             body.append(f"{kind} {node(pin)} {direction}" + (f" *D {cell}" if cell else ""))
         body += ["", "*CAP"]
         body += [f"{k} {node(a)} {c / 1e-15:.6g}" for k, (a, c) in enumerate(net.caps, 1)]
+        body += [f"{k} {node(a)} {node(b)} {c / 1e-15:.6g}" for k, (a, b, c) in enumerate(net.coupling, len(net.caps) + 1)]
         body += ["", "*RES"]
         body += [f"{k} {node(a)} {node(b)} {r:.6g}" for k, (a, b, r) in enumerate(net.res, 1)]
         body += ["*END", ""]
@@ -177,9 +212,17 @@ def parse_spef(text: str, label: str = "SPEF") -> SpefDesign:
             cell = t[t.index("*D") + 1] if "*D" in t and t.index("*D") + 1 < len(t) else ""
             net.conns.append((name(t[1]), t[2], cell))
         elif section == "*CAP":
-            if len(t) != 3:
-                fail(f"bad CAP line '{line}' (coupling caps are not written by dial-load)")
-            net.caps.append((name(t[1]), number(t[2]) * units["C"]))
+            if len(t) == 3:
+                net.caps.append((name(t[1]), number(t[2]) * units["C"]))
+            elif len(t) == 4:          # coupling: one node is this net's, the other another net's
+                a, b = name(t[1]), name(t[2])
+                if not net.owns(a) and net.owns(b):
+                    a, b = b, a
+                if not net.owns(a):
+                    fail(f"coupling capacitor '{line}' touches no node of net {net.name}")
+                net.coupling.append((a, b, number(t[3]) * units["C"]))
+            else:
+                fail(f"bad CAP line '{line}'")
         elif section == "*RES":
             if len(t) != 4:
                 fail(f"bad RES line '{line}'")
