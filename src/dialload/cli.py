@@ -145,6 +145,39 @@ def cmd_wire(args) -> int:
     return 1 if over else 0
 
 
+def cmd_signoff(args) -> int:
+    from .jobs.signoff import load_rows, signoff
+    from .report.signoff import write_signoff_report
+    from .verify.signoff import failures
+
+    if not args.lib and not args.flow:
+        raise DialLoadError("give --lib (our Liberty files) or --flow (an earlier run's folder)")
+    result = signoff([Path(p) for p in args.lib], paths.check_flavour(args.flavour), paths.check_corner(args.corner),
+                     Path(args.out), Path(args.build), args.design, Path(args.flow) if args.flow else None,
+                     args.jobs, args.paths, args.cores)
+    data, rows = load_rows(result)
+    md = write_signoff_report(data, rows, Path(args.report) if args.report else Path(args.out) / "signoff.md")
+    print(f"wrote {result}, {md}")
+    over = failures(rows, data["trusted"])
+    for line in over:
+        print(f"FAIL {line}")
+    return 1 if over else 0
+
+
+def cmd_signoff_report(args) -> int:
+    from .jobs.signoff import load_rows
+    from .report.signoff import write_signoff_report
+    data, rows = load_rows(Path(args.results))
+    print(f"wrote {write_signoff_report(data, rows, Path(args.md), _read_text(args.header, '--header'))}")
+    return 0
+
+
+def cmd_signoff_sample(args) -> int:
+    from .jobs.signoff import write_sample
+    print(f"wrote {write_sample(Path(args.results), _split(args.paths), Path(args.out))}")
+    return 0
+
+
 def cmd_figures(args) -> int:
     from .figures import read_figures
     rows = read_figures(Path(args.file) if args.file else None)
@@ -250,6 +283,33 @@ def build_parser() -> argparse.ArgumentParser:
     w.add_argument("--build", default="build", help="scratch folder for decks and waveforms")
     w.add_argument("--out", required=True)
     w.set_defaults(func=cmd_wire)
+
+    so = sub.add_parser("signoff", help="ORFS on a design with our library, its SPEF, OpenSTA's worst paths vs ngspice")
+    so.add_argument("--lib", action="append", default=[],
+                    help="our Liberty (repeat for several); the flow's cells are merged from them into one file")
+    so.add_argument("--flavour", default="R")
+    so.add_argument("--corner", default="TT")
+    so.add_argument("--design", help="ORFS design config (default designs/asap7/gcd/config.mk of $FLOW_HOME)")
+    so.add_argument("--flow", help="skip the flow: the folder of an earlier run (its flow_run.json)")
+    so.add_argument("--paths", type=int, default=20, help="worst setup paths and worst hold paths (each)")
+    so.add_argument("--jobs", type=int, default=2, help="ngspice processes at once (at most 2)")
+    so.add_argument("--cores", type=int, default=2, help="the flow's NUM_CORES")
+    so.add_argument("--build", default="build", help="scratch folder: the flow's copy, decks, waveforms")
+    so.add_argument("--report", help="Markdown report (default OUT/signoff.md)")
+    so.add_argument("--out", required=True)
+    so.set_defaults(func=cmd_signoff)
+
+    sr = sub.add_parser("signoff-report", help="the signoff report from a saved signoff.json (no simulation)")
+    sr.add_argument("results")
+    sr.add_argument("--md", required=True)
+    sr.add_argument("--header", help="Markdown file put at the top")
+    sr.set_defaults(func=cmd_signoff_report)
+
+    ss = sub.add_parser("signoff-sample", help="cut paths of a signoff run into a small replayable sample")
+    ss.add_argument("results", help="OUT/signoff.json of a signoff run")
+    ss.add_argument("--paths", required=True, help="path labels, e.g. setup01,hold01,hold02")
+    ss.add_argument("--out", required=True)
+    ss.set_defaults(func=cmd_signoff_sample)
 
     f = sub.add_parser("figures", help="the list of figures not yet met (FIGURES.md)")
     f.add_argument("--file", help="the list (default: FIGURES.md at the top of the checkout)")

@@ -26,6 +26,9 @@ CELL_FAMILY = {
 # Tie cells: a constant output, no input, so a function and no timing (the flow's
 # TIEHI_CELL_AND_PORT / TIELO_CELL_AND_PORT); kept apart so `--all` stays the ten cells.
 TIE_CELLS = {"TIEHIx1": "SIMPLE", "TIELOx1": "SIMPLE"}
+# The flop a routed design's paths start and end at (netlist only here; its characterisation
+# comes with the sequential cells).
+SEQ_NETLIST_CELLS = {"DFFHQNx1": "SEQ"}
 MISSION_CELLS = ("XOR2xp5", "XNOR2xp5", "FAx1", "MAJIxp5", "AOI22xp5",
                  "OAI21xp5", "NAND3xp33", "BUFx4f")
 ALL_CELLS = tuple(CELL_FAMILY)
@@ -62,8 +65,9 @@ def check_corner(corner: str) -> str:
 
 
 def check_cell(cell: str) -> str:
-    if cell not in CELL_FAMILY and cell not in TIE_CELLS:
-        raise KitError(f"unknown cell '{cell}' (known: {', '.join([*CELL_FAMILY, *TIE_CELLS])})")
+    known = [*CELL_FAMILY, *TIE_CELLS, *SEQ_NETLIST_CELLS]
+    if cell not in known:
+        raise KitError(f"unknown cell '{cell}' (known: {', '.join(known)})")
     return cell
 
 
@@ -96,7 +100,8 @@ def osdi_file() -> Path:
 
 
 def shipped_liberty(cell_or_family: str, flavour: str, corner: str) -> Path:
-    family = CELL_FAMILY.get(cell_or_family) or TIE_CELLS.get(cell_or_family, cell_or_family)
+    family = (CELL_FAMILY.get(cell_or_family) or TIE_CELLS.get(cell_or_family)
+              or SEQ_NETLIST_CELLS.get(cell_or_family, cell_or_family))
     pattern = (flow_platform() / "lib" / "NLDM" /
                f"asap7sc7p5t_{family}_{FLAVOURS[check_flavour(flavour)]}_{check_corner(corner)}_nldm_*.lib*")
     found = sorted(glob.glob(str(pattern)))

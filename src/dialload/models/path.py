@@ -84,3 +84,27 @@ class Design:
 
     def port_on(self, net: str, direction: str) -> str | None:
         return next((p for p, (d, n) in self.ports.items() if n == net and d == direction), None)
+
+
+def path_to_dict(p: StaPath) -> dict:
+    from dataclasses import asdict
+    return asdict(p)
+
+
+def path_from_dict(d: dict) -> StaPath:
+    d = dict(d)
+    d["stages"] = [Stage(**s) for s in d["stages"]]
+    return StaPath(**d)
+
+
+def design_to_dict(design: Design, nets: set[str] | None = None) -> dict:
+    """The design as JSON; with `nets`, only the instances with a pin on one of them."""
+    keep = [i for i, ps in design.pins.items() if nets is None or any(n in nets for _, n in ps.values())]
+    return {"refs": {i: design.refs[i] for i in keep},
+            "pins": {i: {p: list(v) for p, v in design.pins[i].items()} for i in keep},
+            "ports": {p: list(v) for p, v in design.ports.items() if nets is None or v[1] in nets}}
+
+
+def design_from_dict(d: dict) -> Design:
+    return Design(dict(d["refs"]), {i: {p: tuple(v) for p, v in ps.items()} for i, ps in d["pins"].items()},
+                  {p: tuple(v) for p, v in d["ports"].items()})

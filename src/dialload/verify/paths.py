@@ -119,7 +119,14 @@ def _choose_states(found: list[StaPath], lut: Library) -> None:
             cands = [t for t in by_arc.get((s.ref, s.out_pin, s.in_pin), [])
                      if t.timing_sense == sense and kind in t.tables]
             if not cands:
-                continue        # a single-input cell (or a flop's clock pin): no side inputs
+                # no when-arc: a single-input cell, a flop's clock pin, or a cell whose output
+                # follows this input in one state only (the shipped NAND2xp33): that state
+                cell = lut.cells.get(s.ref)
+                fn = cell.functions.get(s.out_pin, "") if cell else ""
+                names = set(re.findall(r"[A-Za-z_]\w*", fn))
+                if cell and len(cell.inputs) > 1 and names and names <= set(cell.inputs):
+                    s.side, _ = cell.sensitize(s.in_pin, s.out_pin)
+                continue
             best = min(cands, key=lambda t: abs(t.tables[kind].at(s.in_slew, s.load) - s.delay))
             s.when, s.side = best.when, literals(best.when)
 

@@ -1,4 +1,4 @@
-"""SPEF (IEEE 1481) for our nets: header with units, NAME_MAP, PORTS, and one D_NET per
+r"""SPEF (IEEE 1481) for our nets: header with units, NAME_MAP, PORTS, and one D_NET per
 net with CONN, CAP and RES. SI inside; written in PS, FF and OHM. The reader takes back
 what the writer writes (and checks it), so a SPEF can be edited as data, e.g. the x1000
 capacitance fault, and a malformed one stops with a one-line error.
