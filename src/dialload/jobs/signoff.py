@@ -54,6 +54,38 @@ def merged_library(libs: list[Path], flavour: str, corner: str, out: Path, cells
     return lib
 
 
+LOAD_FLOOR = 0.36      # fF: every load axis continued below its first point down to this (the shipped grids' smallest)
+
+
+def characterize_library(flavour: str, corner: str, out: Path, build: Path, cells: list[str], jobs: int = MAX_JOBS,
+                         quiet: bool = False) -> Path:
+    """Our library for a routed design, with CCS driver tables (for prima): each cell on its
+    shipped grid, the load axis continued below its first point at its own ratio down to
+    LOAD_FLOOR (OpenSTA does not extrapolate CCS waveforms: a lighter net would be timed
+    from NLDM), pin capacitances still taken at the shipped first load; tie cells as they are."""
+    from ..kit.liberty_in import cell_grid, read_header
+    from ..sim.pool import characterize_many
+    from ..writers.liberty import library_name, write_liberty
+    from .wire_lib import extend_axis_down
+
+    grids, notes = {}, []
+    for c in cells:
+        if c in paths.TIE_CELLS:
+            continue
+        sub_out = "CON" if c == "FAx1" else "Y"
+        slews, loads = cell_grid(c, flavour, corner, sub_out)
+        low = extend_axis_down(loads, LOAD_FLOOR, margin=1.0)
+        if low != loads:
+            grids[c] = {"loads": low, "cap_load_min": loads[0]}
+            notes.append(f"{c} {loads[0]:g}..{loads[-1]:g} extended to {low[0]:g}..{low[-1]:g} fF")
+    timings = characterize_many([(c, flavour) for c in cells], corner, "extracted", "linear",
+                                Path(build) / "sim", max(1, min(jobs, MAX_JOBS)), quiet, grids=grids, ccs=True)
+    note = ("signoff grid: shipped load index continued below its first point for CCS (pin capacitances at the "
+            "shipped first load): " + ", ".join(notes)) if notes else "signoff grid: the shipped grids"
+    return write_liberty(Path(out) / f"{library_name(flavour, corner)}.lib", timings, read_header(flavour, corner),
+                         flavour, corner, [note])
+
+
 def shipped_libraries(flavour: str, corner: str) -> list[Path]:
     """The shipped Liberty files of the flavour and corner that hold the flow's cells."""
     found = []

@@ -108,7 +108,7 @@ def write_signoff_report(data: dict, rows: list[PathRow], md: Path, header: str 
         "arrival at the start pin is OpenSTA's on both sides.", "",
         "## Summary", "",
         f"- **Bound (10 % per path, our library, {trusted}): "
-        + ("met on every path.**" if not over else f"missed on {len(over)} of {len(rows)} paths.**"),
+        + ("met on every path.**" if not over else f"missed on {len(over)} of {len(rows)} paths.**"), "",
         *summary_table(data, rows), "",
         f"- Library: `{Path(data['library']).name}`; flow: ORFS in a copy of `$FLOW_HOME`, design config "
         f"`{Path(flow['config']).name}` over the design's own, stages "

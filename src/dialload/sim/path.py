@@ -214,6 +214,11 @@ def simulate_path(path: StaPath, design: Design, lut: Library, slew: float, load
 # transistor level, its inputs held, and its receivers' pin capacitances at their nodes.
 
 R_FLOOR = 1e-3          # ohm: a 0-ohm SPEF resistor (a pin on its via) as a short
+# The window follows OpenSTA's path delay; where a net's SPEF capacitance is more than twice
+# the load OpenSTA timed that stage with (a SPEF edited after timing, the planted x1000
+# fault), the window also gets that excess times R_GUARD, a weak driver's resistance, so the
+# node settles and the check sees a value, not a window too short.
+R_GUARD = 2e3
 SETTLE = 250e-12        # s, after the uic start and after the first clock edge
 MIN_RAMP = 1e-12        # s, an ideal source's slew when OpenSTA's is 0 (a port without a driver)
 
@@ -509,7 +514,12 @@ def routed_deck(path: StaPath, design: Design, facts: CellFacts, spef, header, s
             wires.append(f"Cc{k}_{j} {a} 0 {c:.6g}")
 
     load_lines = [f"Cl{j} {node} 0 {c:.6g}" for j, (node, c) in enumerate(loads) if c > 0]
-    t_stop = t_edge + 1.5 * max(path.delay, 0.0) + 2 * SETTLE * window
+    excess = 0.0
+    for s in path.stages:
+        c = spef_net(s.out_net).total_cap
+        if c > 2 * s.load:
+            excess += (c - s.load) * R_GUARD
+    t_stop = t_edge + 1.5 * max(path.delay, 0.0) + window * (2 * SETTLE + 2 * excess)
     nodes = [start] + [n for n in stage_in if n] + stage_out + [end]
     deck = render("signoff_path.sp", PATH=f"{path.name} ({len(path.stages)} stages: "
                   + " ".join(f"{s.inst}:{s.ref}:{s.arc}" for s in path.stages) + ")",

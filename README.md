@@ -30,6 +30,9 @@ setRC.tcl), and `ngspice`, `sta` and `yosys` on PATH.
 | `dial-load drive --cells XOR2xp5,INVx1 --flavours R,L,SL --stages 5 [--corner TT] [--jobs N] [--resume] --out DIR` | chains of identical stages per arc: per-stage `delay = α·C_L + t_d0` and `C_eq`, averages and spreads Δ over stages 2..5, equation-2 ranking, playback on fresh 8-stage chains with the paper's model and with the slew-aware extension (`models/drive_slew.py`); `DIR/drive_<flavour>_<corner>.json`, `DIR/drive_<corner>.md` and a PNG per arc; raw runs in `BUILD/drive_results/` (`--resume` reads those instead of simulating them again) |
 | `dial-load drive-report BUILD/drive_results --md FILE [--plots CELL:FLAVOUR:ARC,...] [--header FILE] [--out DIR]` | the short committed report (per flavour: playback line, cell table, playback plot, ablation of the extension) from saved runs, no simulation |
 | `dial-load wire --layers M2,M4 --lengths 5,20,100,400 --drivers BUFx4f,XOR2xp5 --fanouts 1,2,4 --flavour R [--lib LIB] [--spef FILE] [--no-ccs] --out DIR` | nets (driver, wire from `setRC.tcl` as a distributed RC ladder with vias, INVx1/NAND2xp33 receivers) played back in ngspice with the full ladder, its pi model and Ceff; `DIR/wire_grid.{v,sdc,spef,sdf}` timed in OpenSTA (`dmp_ceff_elmore`, `dmp_ceff_two_pole`, `arnoldi`, and, when the library has CCS tables, `prima` and `ccs_ceff`; SDF) against the ladder; `DIR/wire.md` with error histograms. Without `--lib` it first characterises the drivers and receivers itself, with CCS driver tables (`output_current_rise/fall`, unless `--no-ccs`), on their shipped grids extended past the last index where the nets need it (and, for the drivers, below the first load: OpenSTA does not extrapolate CCS waveforms; said in the Liberty comment), and writes `DIR/dialload_asap7_<flavour>_<corner>.lib`; non-zero exit if a net misses the 10 % bound with `prima` (with `dmp_ceff_elmore` on a library without CCS tables) |
+| `dial-load signoff --lib LIB [--lib LIB2] --flavour R --corner TT [--design CONFIG] [--flow DIR] [--paths 20] [--jobs 2] [--cores 2] --out DIR [--report FILE]` | a real design placed and routed on our library (issue 16): the flow's cells (the ten, DFFHQNx1, TIEHIx1, TIELOx1) merged from LIB... into one Liberty, which OpenSTA must read with no warning; OpenROAD-flow-scripts on `designs/asap7/gcd/config.mk` (or CONFIG) in a copy of `$FLOW_HOME` with that Liberty as LIB_FILES (a progress line per stage; a failed stage is one error naming the stage and its log), its final netlist, SDC and OpenRCX SPEF copied to DIR with the tool versions (`flow_run.json`); OpenSTA's worst setup and hold paths (one per endpoint) with our library and `prima` on our CCS tables, the same paths with `dmp_ceff_elmore` and with the shipped library; each path replayed in ngspice from its start pin (the launching flop's clock pin with the clock tree's slew, or the start port) to its capture pin, every path net's SPEF RC network in full, coupling capacitors grounded (one path also with its aggressors rebuilt and held quiet); `DIR/signoff.json`, the report; non-zero exit if a path misses the 10 % bound with our library. `--flow DIR` reuses an earlier run's flow files |
+| `dial-load signoff-report DIR/signoff.json --md FILE` | the report again from saved results, no simulation |
+| `dial-load signoff-sample DIR/signoff.json --paths setup01,hold01,hold02 --out tests/cases/NAME` | cuts those paths out of a run (their nets of the SPEF, the instances on them, OpenSTA's timing, what the replay takes from the library) into a sample CI replays without the flow |
 
 | `dial-load figures` | the list of figures not yet met (`FIGURES.md`), one line per row |
 | `dial-load release-check` | exits non-zero while `FIGURES.md` holds a row |
@@ -130,6 +133,9 @@ Every bound and goal is defined once, in `src/dialload/verify/tolerances.py`.
   the chains through FAx1 (`designs/fax1_chains.v`: CON or SN open, into one gate, on a port)
   timed by OpenSTA against ngspice, on that library and, as the ablation, on libraries made with
   the other output open or at one gate (`jobs.multiout.fixed_other_library`).
+- `reports/signoff_gcd_TT.md` (`dial-load signoff`): gcd placed and routed by ORFS on our library, its
+  worst setup and hold paths from OpenSTA (our library with prima and dmp_ceff_elmore, and the shipped
+  library) against ngspice on the routed nets, with where the error sits.
 - `reports/wire_TT.md`: the wire grid, OpenSTA (five delay calculators, `prima` on our CCS
   tables trusted) and SDF against ngspice on the full ladder; pi and Ceff against the ladder;
   the layer-RC unit proof.
