@@ -93,3 +93,29 @@ def test_spef_coupling_and_escaped_names():
     back = parse_spef(spef_text(cut))
     assert list(back.nets) == [r"a\.b\[0\]"] and back.net("a.b[0]").total_cap == pytest.approx(3e-15)
     assert d.scaled(a.name, cap=1000).net("a.b[0]").total_cap == pytest.approx(3e-12)
+
+
+def test_timed_paths_are_read_stage_by_stage():
+    """OpenSTA's full_clock_expanded report of a routed design: a path launched by a flop starts
+    at its clock pin with the clock tree's arrival and slew and makes the flop stage 0; a path
+    from a port starts at the port; both are pinned back edge by edge for another timing."""
+    from dialload.verify.paths import parse_design
+    from dialload.verify.signoff_sta import _blocks, parse_paths, pinned
+    text = (CASES / "signoff_report.txt").read_text()
+    design = parse_design(text)
+    (kind_a, setup), (kind_b, hold) = _blocks(text)
+    s = parse_paths(setup, kind_a, design, 1e-12, 1e-15)[0]
+    h = parse_paths(hold, kind_b, design, 1e-12, 1e-15)[0]
+    assert s.kind == "max" and s.launch == "dpath.b_reg.out[0]$_DFFE_PP_" and s.end == "resp_msg[15]"
+    assert s.start == s.launch + "/CLK" and s.start_time == pytest.approx(42.78598e-12)
+    assert s.start_slew == pytest.approx(20.28520e-12)
+    assert (s.stages[0].ref, s.stages[0].in_pin, s.stages[0].out_pin) == ("DFFHQNx1_ASAP7_75t_R", "CLK", "QN")
+    assert s.stages[0].out_time == pytest.approx(99.30906e-12) and not s.stages[0].out_rise
+    assert len(s.stages) == 28 and s.stages[-1].ref.startswith("BUFx4f")
+    assert s.delay == pytest.approx(s.arrival - 42.78598e-12) and s.slack < 0
+    assert h.kind == "min" and h.launch is None and h.start == "req_msg[15]" and h.end.endswith("/D")
+    assert h.start_time == pytest.approx(62e-12) and len(h.stages) == 3
+    kind, edge, start, through, end_edge, end = pinned(s)
+    assert (kind, edge, start, end) == ("max", "rise", s.start, "resp_msg[15]")
+    assert through[0] == ("fall", s.launch + "/QN") and len(through) == 2 * 28 - 1
+    assert pinned(h)[3][0] == ("fall", "input33/A")

@@ -154,7 +154,7 @@ def cmd_signoff(args) -> int:
         raise DialLoadError("give --lib (our Liberty files) or --flow (an earlier run's folder)")
     result = signoff([Path(p) for p in args.lib], paths.check_flavour(args.flavour), paths.check_corner(args.corner),
                      Path(args.out), Path(args.build), args.design, Path(args.flow) if args.flow else None,
-                     args.jobs, args.paths, args.cores)
+                     args.jobs, args.paths, args.cores, command=" ".join(["dial-load", *sys.argv[1:]]))
     data, rows = load_rows(result)
     md = write_signoff_report(data, rows, Path(args.report) if args.report else Path(args.out) / "signoff.md")
     print(f"wrote {result}, {md}")

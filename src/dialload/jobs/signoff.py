@@ -134,7 +134,7 @@ def replay_all(paths_: list, design: Design, facts: CellFacts, spef: SpefDesign,
 
 def signoff(libs: list[Path], flavour: str, corner: str, out: Path, build: Path, design_config: str | None = None,
             flow_dir: Path | None = None, jobs: int = MAX_JOBS, npaths: int = 20, cores: int = 2,
-            quiet_path: str | None = None) -> Path:
+            quiet_path: str | None = None, command: str = "") -> Path:
     """The whole job; returns OUT/signoff.json (rows for the report and the check)."""
     out, build = Path(out).resolve(), Path(build).resolve()
     out.mkdir(parents=True, exist_ok=True)
@@ -174,7 +174,7 @@ def signoff(libs: list[Path], flavour: str, corner: str, out: Path, build: Path,
     t0 = time.time()
     sims, quiet = replay_all(found, design, facts, spef, build, corner, jobs, quiet_path)
     seconds["ngspice"] = time.time() - t0
-    data = {"design": record.design, "flavour": flavour, "corner": corner, "library": str(lib),
+    data = {"command": command, "design": record.design, "flavour": flavour, "corner": corner, "library": str(lib),
             "flow": asdict(record), "trusted": trusted, "quiet_path": quiet_path, "seconds": seconds,
             "design_pins": design_to_dict(design),
             "facts": facts.to_dict(),
@@ -221,7 +221,7 @@ class _Asked:
 
 SAMPLE_README = """# A sample of a routed design for the signoff replay (made by dial-load, not taken from elsewhere)
 
-Paths {labels} of `dial-load signoff` on {design} ({flavour}, {corner}), cut by
+Paths {labels} of `{run}` on {design} ({flavour}, {corner}), cut by
 `dial-load signoff-sample {results} --paths {labels_csv} --out {dest}`:
 
 - `sample.spef`: the D_NETs those paths' transistor-level rebuilds read, cut from the flow's
@@ -271,7 +271,7 @@ def write_sample(results: Path, labels: list[str], dest: Path, corner: str | Non
               "design_pins": design_to_dict(design, nets),
               "paths": [{k: by_label[x][k] for k in ("label", "timed", "sim")} for x in labels]}
     write_atomic(dest / "paths.json", json.dumps(sample, indent=1) + "\n")
-    readme = SAMPLE_README.format(labels=", ".join(labels), labels_csv=",".join(labels), design=data["design"],
+    readme = SAMPLE_README.format(run=data.get("command") or "dial-load signoff", labels=", ".join(labels), labels_csv=",".join(labels), design=data["design"],
                                   flavour=data["flavour"], corner=corner, results=Path(results).name, dest=dest,
                                   nnets=len(asked.asked), timings=", ".join(by_label[labels[0]]["timed"]),
                                   tools=", ".join(f"{k} {v}" for k, v in data["flow"]["versions"].items()),

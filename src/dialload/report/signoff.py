@@ -117,6 +117,13 @@ def write_signoff_report(data: dict, rows: list[PathRow], md: Path, header: str 
         f"- Times: " + ", ".join(f"{k} {v:.0f} s" for k, v in data["seconds"].items()) + ".",
         "",
         f"![error per path]({png_dir.name}/{png.name})", ""]
+    if "prima" in ts and "dmp_ceff_elmore" in ts:
+        stages = [(r, k) for r in rows for k in range(len(r.path.stages))]
+        same = [f"{r.path.label} {r.timed['prima'].stages[k].inst}" for r, k in stages
+                if abs(r.timed["prima"].stages[k].delay - r.timed["dmp_ceff_elmore"].stages[k].delay) < 1e-16]
+        lines += [f"- prima timed {len(same)} of {len(stages)} cell stages exactly as dmp_ceff_elmore does (its NLDM "
+                  "fallback: no CCS waveform for that arc, or a slew or load off the CCS axes, which OpenSTA does not "
+                  "extrapolate)" + (f", e.g. {', '.join(same[:4])}." if same else "."), ""]
     quiet = next((r for r in rows if r.quiet is not None), None)
     if quiet is not None:
         d = quiet.quiet.total - quiet.sim.total
