@@ -62,28 +62,50 @@ def characterize_library(flavour: str, corner: str, out: Path, build: Path, cell
     """Our library for a routed design, with CCS driver tables (for prima): each cell on its
     shipped grid, the load axis continued below its first point at its own ratio down to
     LOAD_FLOOR (OpenSTA does not extrapolate CCS waveforms: a lighter net would be timed
-    from NLDM), pin capacitances still taken at the shipped first load; tie cells as they are."""
+    from NLDM), pin capacitances still taken at the shipped first load; tie cells as they are.
+    A cell whose CCS vectors models/ccs.py refuses (a point whose output current is not one
+    edge) is characterised again without CCS, on its shipped grid, and the Liberty comment
+    gives the measured reason: prima then times it from NLDM (the report counts those stages)."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from ..errors import SimulationError
     from ..kit.liberty_in import cell_grid, read_header
     from ..sim.pool import characterize_many
     from ..writers.liberty import library_name, write_liberty
     from .wire_lib import extend_axis_down
 
-    grids, notes = {}, []
+    heavy = ("FAx1", "AOI22xp5", "MAJIxp5", "XOR2xp5", "XNOR2xp5", "OAI21xp5", "NAND3xp33")
+    cells = sorted(cells, key=lambda c: heavy.index(c) if c in heavy else len(heavy))
+    grids, notes, no_ccs = {}, [], []
     for c in cells:
         if c in paths.TIE_CELLS:
             continue
-        sub_out = "CON" if c == "FAx1" else "Y"
-        slews, loads = cell_grid(c, flavour, corner, sub_out)
+        slews, loads = cell_grid(c, flavour, corner, "CON" if c == "FAx1" else "Y")
         low = extend_axis_down(loads, LOAD_FLOOR, margin=1.0)
         if low != loads:
             grids[c] = {"loads": low, "cap_load_min": loads[0]}
-            notes.append(f"{c} {loads[0]:g}..{loads[-1]:g} extended to {low[0]:g}..{low[-1]:g} fF")
-    timings = characterize_many([(c, flavour) for c in cells], corner, "extracted", "linear",
-                                Path(build) / "sim", max(1, min(jobs, MAX_JOBS)), quiet, grids=grids, ccs=True)
+
+    def one(c: str):
+        root = Path(build) / "sim"
+        try:
+            return characterize_many([(c, flavour)], corner, "extracted", "linear", root, 1, quiet,
+                                     grids=grids, ccs=True)[0]
+        except SimulationError as exc:
+            if "CCS waveform" not in str(exc):
+                raise
+            no_ccs.append(f"{c} has no CCS tables ({str(exc).split(' (first try')[0]})")
+            return characterize_many([(c, flavour)], corner, "extracted", "linear", root / "no_ccs", 1, quiet)[0]
+
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, MAX_JOBS))) as pool:
+        timings = list(pool.map(one, cells))
+    for t in timings:
+        if t.cell in grids and not any(f"{t.cell} has no CCS" in n for n in no_ccs):
+            low = grids[t.cell]["loads"]
+            notes.append(f"{t.cell} {grids[t.cell]['cap_load_min']:g}.. extended to {low[0]:g}..{low[-1]:g} fF")
     note = ("signoff grid: shipped load index continued below its first point for CCS (pin capacitances at the "
             "shipped first load): " + ", ".join(notes)) if notes else "signoff grid: the shipped grids"
     return write_liberty(Path(out) / f"{library_name(flavour, corner)}.lib", timings, read_header(flavour, corner),
-                         flavour, corner, [note])
+                         flavour, corner, [note, *[n.replace('"', "'") for n in no_ccs]])
 
 
 def shipped_libraries(flavour: str, corner: str) -> list[Path]:

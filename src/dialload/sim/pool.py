@@ -25,14 +25,16 @@ def default_jobs() -> int:
 def characterize_many(jobs: list[tuple[str, str]], corner: str, netlist_kind: str, stimulus: str,
                       workroot: Path, n_jobs: int, quiet: bool = False,
                       grids: dict[str, dict] | None = None, ccs: bool = False) -> list[CellTiming]:
-    """grids: cell -> characterize_cell keyword arguments (slews, loads, cap_slew_max) for
-    cells not on their shipped grid. ccs: keep CCS output currents too."""
+    """grids: cell -> characterize_cell keyword arguments (slews, loads, cap_slew_max; ccs to
+    override `ccs` for that cell) for cells not on their shipped grid. ccs: keep CCS output
+    currents too."""
     start = time.time()
     grids = grids or {}
     done: list[CellTiming] = []
     with ProcessPoolExecutor(max_workers=n_jobs) as pool:
         futures = {pool.submit(characterize_cell, cell, flavour, corner, netlist_kind, stimulus,
-                               workroot, ccs=ccs, **grids.get(cell, {})): (cell, flavour) for cell, flavour in jobs}
+                               workroot, **{"ccs": ccs, **grids.get(cell, {})}): (cell, flavour)
+                   for cell, flavour in jobs}
         pending = set(futures)
         while pending:
             finished, pending = wait(pending, return_when=FIRST_COMPLETED)
