@@ -39,7 +39,12 @@ def characterize(cells: list[str], flavours: list[str], corner: str, out: Path, 
     headers = {f: read_header(f, corner) for f in flavours}
     start = time.time()
     runs = [(c, f) for f in flavours for c in cells]
-    results = characterize_many(runs, corner, netlist_kind, stimulus, Path(build) / "sim", jobs, ccs=ccs)
+    # a sequential cell's constraint searches split over the jobs no other cell holds (at most 4)
+    n_seq = sum(1 for c, _ in runs if paths.is_sequential(c))
+    spare = max(1, (jobs - (len(runs) - n_seq)) // n_seq) if n_seq else 1
+    sessions = {c: min(4, spare) for c, _ in runs if paths.is_sequential(c)}
+    results = characterize_many(runs, corner, netlist_kind, stimulus, Path(build) / "sim", jobs, ccs=ccs,
+                                sessions=sessions)
     written = []
     for f in flavours:
         mine = [t for t in results if t.flavour == f]

@@ -68,6 +68,9 @@ class Header:
     cap_scale: float                            # farads per Liberty cap unit
     templates: dict[str, tuple[str, str, list[float], list[float]]]
     waveforms: dict[str, DriverWaveform]        # 'rise' / 'fall'
+    # constraint templates (setup/hold: constrained x related pin transition; min_pulse_width:
+    # constrained pin transition only): name -> (variables, indices)
+    constraint_templates: dict[str, tuple[tuple[str, ...], tuple[list[float], ...]]] = field(default_factory=dict)
 
     def pct(self, name: str) -> float:
         return float(self.simple[name]) / 100.0
@@ -125,6 +128,31 @@ class ShippedArc:
     when: str | None
     timing_sense: str | None
     tables: dict[str, tuple[np.ndarray, np.ndarray, np.ndarray]] = field(default_factory=dict)
+    timing_type: str = "combinational"
+
+
+CONSTRAINT_KINDS = ("rise_constraint", "fall_constraint")
+
+
+@dataclass
+class ShippedConstraint:
+    """A constraint timing group (setup/hold/recovery/removal/min_pulse_width/non_seq ...) of
+    an input pin; tables as (index_1, index_2 or None for 1-D, values) in the file's units."""
+    pin: str
+    related_pin: str
+    timing_type: str
+    when: str | None
+    tables: dict[str, tuple[np.ndarray, np.ndarray | None, np.ndarray]] = field(default_factory=dict)
+
+
+@dataclass
+class ShippedStorage:
+    """The cell's ff / latch / statetable group and clock pins, as written."""
+    group: str                       # ff, latch, statetable or ''
+    variables: tuple[str, ...]
+    attributes: dict[str, str]       # next_state, clocked_on, clear, preset, enable, data_in, ...
+    clock_pins: list[str]
+    clock_gating: str | None         # clock_gating_integrated_cell
 
 
 @dataclass
@@ -135,6 +163,8 @@ class ShippedCell:
     capacitance: dict[str, tuple[float, float, float]]    # pin -> (cap, rise, fall)
     max_capacitance: dict[str, float]
     arcs: list[ShippedArc]
+    constraints: list[ShippedConstraint] = field(default_factory=list)
+    storage: ShippedStorage | None = None
 
 
 def read_library(path: Path):
@@ -177,6 +207,16 @@ def _waveforms(lib) -> dict[str, DriverWaveform]:
     return found
 
 
+def _constraint_templates(lib) -> dict:
+    found = {}
+    for group in lib.get_groups("lu_table_template"):
+        if group["variable_1"] == "constrained_pin_transition":
+            names = tuple(str(group[f"variable_{n}"]) for n in (1, 2) if group[f"variable_{n}"] is not None)
+            found[str(group.args[0])] = (names, tuple([float(x) for x in np.ravel(group.get_array(f"index_{n}"))]
+                                                      for n in range(1, len(names) + 1)))
+    return found
+
+
 def read_header(flavour: str, corner: str, family: str = "SIMPLE") -> Header:
     path = paths.shipped_liberty(family, flavour, corner)
     lib = read_library(path)
@@ -196,6 +236,10 @@ def read_header(flavour: str, corner: str, family: str = "SIMPLE") -> Header:
                 "input_net_transition", "total_output_net_capacitance",
                 [float(x) for x in np.ravel(group.get_array("index_1"))],
                 [float(x) for x in np.ravel(group.get_array("index_2"))])
+    constraint_templates = _constraint_templates(lib)
+    if not constraint_templates and family != "SEQ":
+        # the FF SIMPLE library has none; the SEQ library of the same flavour and corner has
+        constraint_templates = _constraint_templates(read_library(paths.shipped_liberty("SEQ", flavour, corner)))
     return Header(
         source=path, simple=simple, voltage_map=vmap,
         operating_conditions=str(cond.args[0]),
@@ -204,7 +248,7 @@ def read_header(flavour: str, corner: str, family: str = "SIMPLE") -> Header:
         capacitive_load_unit=(float(cl_unit[0]), str(cl_unit[1])),
         time_scale=unit_scale(simple["time_unit"]),
         cap_scale=float(cl_unit[0]) * unit_scale(f"1{cl_unit[1]}"),
-        templates=templates, waveforms=_waveforms(lib))
+        templates=templates, waveforms=_waveforms(lib), constraint_templates=constraint_templates)
 
 
 def table_arrays(group, where: str) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
@@ -220,6 +264,32 @@ def table_arrays(group, where: str) -> tuple[np.ndarray, np.ndarray, np.ndarray]
     return i1, i2, values
 
 
+def constraint_arrays(group, where: str) -> tuple[np.ndarray, np.ndarray | None, np.ndarray]:
+    """index_1, index_2 (None for a 1-D table) and values of a constraint table."""
+    try:
+        i1 = np.ravel(np.array(group.get_array("index_1"), dtype=float))
+        i2 = None
+        if group["index_2"] is not None:
+            i2 = np.ravel(np.array(group.get_array("index_2"), dtype=float))
+        values = np.array(group.get_array("values"), dtype=float)
+    except (ValueError, TypeError, AttributeError) as exc:
+        raise KitError(f"{where}: malformed table ({str(exc).splitlines()[0][:80]})") from None
+    want = (len(i1),) if i2 is None else (len(i1), len(i2))
+    if values.size != int(np.prod(want)):
+        raise KitError(f"{where}: values {values.shape} do not fit the indices {want}")
+    return i1, i2, values.reshape(want)
+
+
+def _storage(group) -> ShippedStorage | None:
+    for kind in ("ff", "latch", "statetable"):
+        found = group.get_groups(kind)
+        if found:
+            g = found[0]
+            attrs = {a.name: unquote(a.value) for a in g.attributes}
+            return ShippedStorage(kind, tuple(unquote(x) for x in g.args), attrs, [], None)
+    return None
+
+
 def _float_or(value, default):
     return default if value is None else float(value)
 
@@ -232,13 +302,31 @@ def read_cell(cell: str, flavour: str, corner: str) -> ShippedCell:
         group = lib.get_group("cell", kit_cell)
     except Exception:
         raise KitError(f"cell {kit_cell} not in shipped Liberty {path.name}") from None
-    functions, caps, maxcap, arcs = {}, {}, {}, []
+    functions, caps, maxcap, arcs, constraints = {}, {}, {}, [], []
+    storage = _storage(group)
+    gating = group["clock_gating_integrated_cell"]
+    if gating is not None:
+        storage = storage or ShippedStorage("", (), {}, [], None)
+        storage.clock_gating = unquote(gating)
     for pin in group.get_groups("pin"):
         name = str(pin.args[0])
         if pin["direction"] == "input":
             caps[name] = (_float_or(pin["capacitance"], np.nan),
                           _float_or(pin["rise_capacitance"], np.nan),
                           _float_or(pin["fall_capacitance"], np.nan))
+            if storage is not None and str(pin["clock"]) == "true":
+                storage.clock_pins.append(name)
+            for timing in pin.get_groups("timing"):
+                when = timing["when"]
+                con = ShippedConstraint(name, unquote(timing["related_pin"]), str(timing["timing_type"]),
+                                        unquote(when) if when is not None else None)
+                for kind in CONSTRAINT_KINDS:
+                    tables = timing.get_groups(kind)
+                    if tables:
+                        con.tables[kind] = constraint_arrays(tables[0], f"{path.name}: {kit_cell}/{name} {kind}")
+                constraints.append(con)
+            continue
+        if pin["direction"] == "internal":
             continue
         if pin["function"] is not None:
             functions[name] = unquote(pin["function"])
@@ -246,15 +334,17 @@ def read_cell(cell: str, flavour: str, corner: str) -> ShippedCell:
             maxcap[name] = float(pin["max_capacitance"])
         for timing in pin.get_groups("timing"):
             when = timing["when"]
+            ttype = timing["timing_type"]
             arc = ShippedArc(name, unquote(timing["related_pin"]),
                              unquote(when) if when is not None else None,
-                             timing["timing_sense"] and str(timing["timing_sense"]))
+                             timing["timing_sense"] and str(timing["timing_sense"]),
+                             timing_type=str(ttype) if ttype is not None else "combinational")
             for kind in TABLE_KINDS:
                 tables = timing.get_groups(kind)
                 if tables:
                     arc.tables[kind] = table_arrays(tables[0], f"{path.name}: {kit_cell}/{name} {kind}")
             arcs.append(arc)
-    return ShippedCell(kit_cell, float(group["area"]), functions, caps, maxcap, arcs)
+    return ShippedCell(kit_cell, float(group["area"]), functions, caps, maxcap, arcs, constraints, storage)
 
 
 def cell_grid(cell: str, flavour: str, corner: str, pin: str) -> tuple[list[float], list[float]]:
@@ -265,3 +355,32 @@ def cell_grid(cell: str, flavour: str, corner: str, pin: str) -> tuple[list[floa
             i1, i2, _ = arc.tables["cell_rise"]
             return [float(x) for x in i1], [float(x) for x in i2]
     raise KitError(f"shipped Liberty has no cell_rise table on {shipped.name}/{pin} to take the grid from")
+
+
+@dataclass
+class SeqGrid:
+    """A sequential cell's shipped grids, lib units: clock-to-output (slews x loads),
+    setup/hold (constrained pin slews x related pin slews), min_pulse_width (clock slews)."""
+    slews: list[float]
+    loads: list[float]
+    constrained: list[float]
+    related: list[float]
+    pulse: list[float]
+
+
+def seq_grid(cell: str, flavour: str, corner: str) -> SeqGrid:
+    shipped = read_cell(cell, flavour, corner)
+    edge = next((a for a in shipped.arcs if a.timing_type.endswith("_edge") and "cell_rise" in a.tables), None)
+    if edge is None:
+        raise KitError(f"shipped Liberty has no clock-to-output table on {shipped.name} to take the grid from")
+    i1, i2, _ = edge.tables["cell_rise"]
+    con = next((c for c in shipped.constraints if c.timing_type.startswith(("setup", "hold"))
+                and "rise_constraint" in c.tables), None)
+    mpw = next((c for c in shipped.constraints if c.timing_type == "min_pulse_width"
+                and "rise_constraint" in c.tables), None)
+    if con is None or con.tables["rise_constraint"][1] is None:
+        raise KitError(f"shipped Liberty has no setup/hold table on {shipped.name} to take the grid from")
+    c1, c2, _ = con.tables["rise_constraint"]
+    pulse = mpw.tables["rise_constraint"][0] if mpw is not None else c2
+    f = lambda a: [float(x) for x in a]   # noqa: E731
+    return SeqGrid(f(i1), f(i2), f(c1), f(c2), f(pulse))

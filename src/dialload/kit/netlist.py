@@ -131,8 +131,12 @@ def load_subckt(cell: str, flavour: str, kind: str = "extracted",
     if missing:
         raise KitError(f"malformed netlist: {kit_cell} has no {missing[0]} port")
     inputs, outputs = _pin_directions(plain, _plain_ports(plain, kit_cell))
-    if sorted(inputs + outputs) != sorted(p for p in ports if p.upper() not in SUPPLY_PORTS):
+    # The plain netlist may spell a port in another case (DFFASRHQNx1: RESETn / RESETN);
+    # the extracted netlist's spelling is the one Liberty uses.
+    spelled = {p.upper(): p for p in ports if p.upper() not in SUPPLY_PORTS}
+    if sorted(p.upper() for p in inputs + outputs) != sorted(spelled):
         raise KitError(f"malformed netlist: ports of {kit_cell} differ between {kind} and plain netlists")
+    inputs, outputs = [spelled[p.upper()] for p in inputs], [spelled[p.upper()] for p in outputs]
     return Subckt(kit_cell, ports, inputs, outputs, "\n".join(body) + "\n", devices)
 
 

@@ -26,15 +26,28 @@ CELL_FAMILY = {
 # Tie cells: a constant output, no input, so a function and no timing (the flow's
 # TIEHI_CELL_AND_PORT / TIELO_CELL_AND_PORT); kept apart so `--all` stays the ten cells.
 TIE_CELLS = {"TIEHIx1": "SIMPLE", "TIELOx1": "SIMPLE"}
-# The flop a routed design's paths start and end at (netlist only here; its characterisation
-# comes with the sequential cells).
-SEQ_NETLIST_CELLS = {"DFFHQNx1": "SEQ"}
+# The kit's sequential cells (issue 12): flip-flops, latches, clock gates, scan flops and the
+# flop with asynchronous set and reset, all in asap7sc7p5t_SEQ_<vt>_<corner>_nldm_*.lib.
+SEQ_CELLS = (
+    "DFFHQNx1", "DFFHQNx2", "DFFHQNx3", "DFFHQx4", "DFFLQNx1", "DFFLQNx2", "DFFLQNx3", "DFFLQx4",
+    "DHLx1", "DHLx2", "DHLx3", "DLLx1", "DLLx2", "DLLx3",
+    "ICGx1", "ICGx2", "ICGx2p67DC", "ICGx3", "ICGx4", "ICGx4DC", "ICGx5", "ICGx5p33DC", "ICGx6p67DC", "ICGx8DC",
+    "SDFHx1", "SDFHx2", "SDFHx3", "SDFHx4", "SDFLx1", "SDFLx2", "SDFLx3", "SDFLx4",
+    "DFFASRHQNx1",
+)
+CELL_FAMILY.update({c: "SEQ" for c in SEQ_CELLS})
 MISSION_CELLS = ("XOR2xp5", "XNOR2xp5", "FAx1", "MAJIxp5", "AOI22xp5",
                  "OAI21xp5", "NAND3xp33", "BUFx4f")
+COMB_CELLS = tuple(c for c in CELL_FAMILY if c not in SEQ_CELLS)
 ALL_CELLS = tuple(CELL_FAMILY)
 # The kit's other multi-output cell, probed for issue 15 (jobs/multiout.py); not part of
 # --all until the whole-library issue takes every cell.
 CELL_FAMILY["HAxp5"] = "SIMPLE"
+
+
+def is_sequential(cell: str) -> bool:
+    """A cell of the kit's SEQ library (storage recognised by simulation, not by this list's word)."""
+    return CELL_FAMILY.get(cell) == "SEQ"
 
 
 def _env(name: str) -> Path:
@@ -65,7 +78,7 @@ def check_corner(corner: str) -> str:
 
 
 def check_cell(cell: str) -> str:
-    known = [*CELL_FAMILY, *TIE_CELLS, *SEQ_NETLIST_CELLS]
+    known = [*CELL_FAMILY, *TIE_CELLS]
     if cell not in known:
         raise KitError(f"unknown cell '{cell}' (known: {', '.join(known)})")
     return cell
@@ -100,8 +113,7 @@ def osdi_file() -> Path:
 
 
 def shipped_liberty(cell_or_family: str, flavour: str, corner: str) -> Path:
-    family = (CELL_FAMILY.get(cell_or_family) or TIE_CELLS.get(cell_or_family)
-              or SEQ_NETLIST_CELLS.get(cell_or_family, cell_or_family))
+    family = CELL_FAMILY.get(cell_or_family) or TIE_CELLS.get(cell_or_family, cell_or_family)
     pattern = (flow_platform() / "lib" / "NLDM" /
                f"asap7sc7p5t_{family}_{FLAVOURS[check_flavour(flavour)]}_{check_corner(corner)}_nldm_*.lib*")
     found = sorted(glob.glob(str(pattern)))

@@ -8,6 +8,7 @@ import numpy as np
 from .logic import Arc
 
 TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CONSTRAINT_KINDS = ("rise_constraint", "fall_constraint")
 
 
 @dataclass
@@ -19,10 +20,34 @@ class ArcTables:
     # CCS driver waveforms, if characterised: out edge ('rise'/'fall') -> [slew][load] of
     # models.ccs.CurrentVector on the same grid as the tables.
     ccs: dict[str, list] | None = None
+    timing_type: str = "combinational"       # rising_edge / falling_edge for clock-to-output arcs
 
     def __post_init__(self):
         if self.timing_sense is None:
             self.timing_sense = self.arc.timing_sense
+
+
+@dataclass
+class ConstraintTables:
+    """One constraint timing group (issue 12): setup/hold/recovery/removal (2-D: constrained
+    pin slew x related pin slew) or min_pulse_width (1-D: the clock pin's slew), values in s.
+    rise_constraint is the constrained pin rising (for min_pulse_width: the high pulse)."""
+    pin: str                                 # constrained pin (the clock itself for min_pulse_width)
+    related_pin: str
+    timing_type: str                         # setup_rising, hold_rising, min_pulse_width, ...
+    tables: dict[str, np.ndarray]            # rise_constraint / fall_constraint -> values
+    index_1: np.ndarray                      # constrained pin slews, s
+    index_2: np.ndarray | None = None        # related pin slews, s (None: 1-D)
+    when: str | None = None
+    sdf_cond: str | None = None
+    # per table kind, the points (i, j) where the value is set by the stimulus, not by the cell
+    # (a full-swing pulse cannot be narrower than its own edges): recorded, and said in the report
+    floor: dict[str, list] = field(default_factory=dict)
+    tries: dict[str, np.ndarray] = field(default_factory=dict)   # simulations per point
+
+    @property
+    def name(self) -> str:
+        return f"{self.related_pin}->{self.pin} {self.timing_type}" + (f"[{self.when}]" if self.when else "")
 
 
 @dataclass
@@ -44,6 +69,11 @@ class CellTiming:
     seconds: float = 0.0
     points: int = 0
     notes: list[str] = field(default_factory=list)
+    # sequential cells (issue 12): what the walk recognised (models.storage.Storage), the
+    # constraint groups, and the pushout the constraints were found with
+    storage: object | None = None
+    constraints: list[ConstraintTables] = field(default_factory=list)
+    pushout: float | None = None
 
 
 def default_arcs(timing: CellTiming) -> list[ArcTables]:
@@ -66,5 +96,6 @@ def default_arcs(timing: CellTiming) -> list[ArcTables]:
         ccs = None
         if rise.ccs is not None and fall.ccs is not None:
             ccs = {"rise": rise.ccs["rise"], "fall": fall.ccs["fall"]}
-        result.append(ArcTables(members[0].arc, tables, when=None, timing_sense=sense, ccs=ccs))
+        result.append(ArcTables(members[0].arc, tables, when=None, timing_sense=sense, ccs=ccs,
+                                timing_type=members[0].timing_type))
     return result

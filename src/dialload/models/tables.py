@@ -10,9 +10,10 @@ from pathlib import Path
 import numpy as np
 
 from ..errors import DialLoadError
-from ..kit.liberty_in import read_library, table_arrays, unit_scale, unquote
+from ..kit.liberty_in import constraint_arrays, read_library, table_arrays, unit_scale, unquote
 
 KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CONSTRAINT_KINDS = ("rise_constraint", "fall_constraint")
 
 
 # ---- the one table lookup: as OpenSTA's table model does it ------------------------------
@@ -103,6 +104,7 @@ class TimingArc:
     timing_sense: str | None
     tables: dict[str, Table]
     kit_name: str = ""                # the cell it belongs to
+    timing_type: str = "combinational"
 
     @property
     def key(self):
@@ -119,6 +121,32 @@ class TimingArc:
         return self.tables["rise_transition" if out_rising else "fall_transition"](slew, load)
 
 
+@dataclass
+class ConstraintArc:
+    """A constraint timing group of an input pin (setup/hold/recovery/removal/non_seq: 2-D over
+    the constrained and the related pin's slews; min_pulse_width: 1-D over the pin's slew,
+    held as a table with one related slew). Values in s."""
+    pin: str
+    related_pin: str
+    timing_type: str
+    when: str | None
+    tables: dict[str, Table]
+    kit_name: str = ""
+
+    @property
+    def key(self):
+        return (self.pin, self.related_pin, self.timing_type, when_key(self.when))
+
+    @property
+    def name(self) -> str:
+        return f"{self.related_pin}->{self.pin} {self.timing_type}[{self.when or 'default'}]"
+
+    def value(self, kind: str, constrained_slew: float, related_slew: float = 0.0) -> float:
+        """The constraint OpenSTA looks up (the one table lookup)."""
+        t = self.tables[kind]
+        return table_value(t.index_1, t.index_2, t.values, constrained_slew, related_slew)
+
+
 KIT_NAME = re.compile(r"(.+)_ASAP7_75t_([A-Z]+)$")
 
 
@@ -131,6 +159,13 @@ class LibCell:
     pin_cap: dict[str, tuple[float, float]]     # pin -> (rise, fall), F
     arcs: list[TimingArc] = field(default_factory=list)
     capacitance: dict[str, float] = field(default_factory=dict)   # pin -> `capacitance`, F
+    constraints: list[ConstraintArc] = field(default_factory=list)
+    clocks: list[str] = field(default_factory=list)               # pins with `clock : true`
+    storage: dict[str, str] = field(default_factory=dict)         # ff/latch group: its attributes, 'group'
+
+    @property
+    def sequential(self) -> bool:
+        return bool(self.storage) or bool(self.constraints)
 
     @property
     def cell(self) -> str:
@@ -294,6 +329,10 @@ def read_liberty(lib_path: Path, strict: bool = True) -> Library:
                 cell.pin_cap[pname] = (float(pin["rise_capacitance"]) * cs, float(pin["fall_capacitance"]) * cs)
                 if pin["capacitance"] is not None:
                     cell.capacitance[pname] = float(pin["capacitance"]) * cs
+                if str(pin["clock"]) == "true":
+                    cell.clocks.append(pname)
+                for timing in pin.get_groups("timing"):
+                    cell.constraints.append(_constraint(timing, name, pname, lib_path, ts))
                 continue
             cell.outputs.append(pname)
             if pin["function"] is not None:
@@ -310,12 +349,36 @@ def read_liberty(lib_path: Path, strict: bool = True) -> Library:
                     s1, s2 = (ts, cs) if sf else (cs, ts)
                     i1, i2, values = table_arrays(g[0], f"{lib_path.name}: {name}/{pname} {kind}")
                     tables[kind] = Table(i1 * s1, i2 * s2, values * ts, sf)
-                when, sense = timing["when"], timing["timing_sense"]
+                when, sense, ttype = timing["when"], timing["timing_sense"], timing["timing_type"]
                 cell.arcs.append(TimingArc(unquote(timing["related_pin"]), pname,
                                            unquote(when) if when is not None else None,
-                                           str(sense) if sense is not None else None, tables, name))
+                                           str(sense) if sense is not None else None, tables, name,
+                                           str(ttype) if ttype is not None else "combinational"))
+        for kind in ("ff", "latch"):
+            for g in group.get_groups(kind):
+                cell.storage = {a.name: unquote(a.value) for a in g.attributes}
+                cell.storage["group"] = kind
         cells[name] = cell
     return Library(lib_path, ts, cs, cells)
+
+
+def _constraint(timing, cell: str, pin: str, lib_path: Path, ts: float) -> ConstraintArc:
+    """A constraint group, both axes in s (a 1-D table gets one related slew, 0)."""
+    tables = {}
+    for kind in CONSTRAINT_KINDS:
+        g = timing.get_groups(kind)
+        if not g:
+            continue
+        i1, i2, values = constraint_arrays(g[0], f"{lib_path.name}: {cell}/{pin} {kind}")
+        if i2 is None:
+            i2, values = np.array([0.0]), values.reshape(-1, 1)
+        tables[kind] = Table(i1 * ts, i2 * ts, values * ts, True)
+    when = timing["when"]
+    ttype = timing["timing_type"]
+    if ttype is None:
+        raise DialLoadError(f"{lib_path.name}: {cell}/{pin} timing group without timing_type in an input pin")
+    return ConstraintArc(pin, unquote(timing["related_pin"]), str(ttype),
+                         unquote(when) if when is not None else None, tables, cell)
 
 
 def read_cells(lib_path: Path) -> dict[str, LibCell]:

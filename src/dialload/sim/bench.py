@@ -77,18 +77,26 @@ def circuit(sub: Subckt, model_file: str, vdd: float, temp: float, stim: Stimulu
     return "\n".join(lines)
 
 
-def sweep_circuit(sub: Subckt, model_file: str, vdd: float, temp: float) -> str:
+def sweep_circuit(sub: Subckt, model_file: str, vdd: float, temp: float, split: tuple[str, ...] = ()) -> str:
     """The same bench for the sweep deck, shaped for `alter` without `reset`: the input
     PWLs and the load capacitances (value and initial condition) are altered in place,
-    so the netlist is parsed once per session, not once per point."""
+    so the netlist is parsed once per session, not once per point. An input in `split`
+    is driven by two PWL sources in series (V<pin> from ground, V<pin>_b on top of it), so
+    two edges can overlap and add up (a narrow pulse at a slow slew)."""
     nets = {p: p for p in sub.ports}
+    sources = []
+    for p in sub.inputs:
+        if p in split:
+            sources += [f"V{p} {p}_a 0 PWL(0 0 1n 0)", f"V{p}_b {p} {p}_a PWL(0 0 1n 0)"]
+        else:
+            sources.append(f"V{p} {p} 0 PWL(0 0 1n 0)")
     lines = [
         sub.text,
         f".include {model_file}",
         f".temp {temp:g}",
         f"Vdd VDD 0 {vdd:g}",
         "Vss VSS 0 0",
-        *[f"V{p} {p} 0 PWL(0 0 1n 0)" for p in sub.inputs],
+        *sources,
         instance_line(sub, "Xdut", nets),
         *[f"Cload_{o} {o} 0 1f ic=0" for o in sub.outputs],
     ]
@@ -110,3 +118,30 @@ def pwl_basis(stim: Stimulus) -> dict[str, np.ndarray]:
         basis["LO"][rise + 1], basis["HI"][rise + 1] = 1 - v, v
         basis["LO"][fall + 1], basis["HI"][fall + 1] = v, 1 - v
     return basis
+
+
+def k_at(stim: Stimulus, fraction: float) -> float:
+    """Where (in units of slew from the edge's start) the stimulus reaches `fraction` of its swing."""
+    return float(np.interp(fraction, stim.v, stim.k))
+
+
+def edge_points(stim: Stimulus, t_mid: float, slew: float, v_from: float, v_to: float,
+                mid: float = 0.5) -> list[tuple[float, float]]:
+    """One input edge as PWL points, its `mid` fraction (the delay trip point) at t_mid."""
+    k0 = k_at(stim, mid)
+    return [(t_mid + (k - k0) * slew, v_from + (v_to - v_from) * v) for k, v in zip(stim.k, stim.v)]
+
+
+def fixed_circuit(sub: Subckt, model_file: str, vdd: float, temp: float,
+                  sources: dict[str, list[tuple[float, float]]], loads: dict[str, float]) -> str:
+    """A bench with fixed PWL inputs (no .control alteration): supplies, one source per input,
+    the cell, a capacitor on every output."""
+    lines = [sub.text, f".include {model_file}", f".temp {temp:g}", f"Vdd VDD 0 {vdd:g}", "Vss VSS 0 0"]
+    for pin in sub.inputs:
+        pts = sources[pin]
+        if any(b[0] <= a[0] for a, b in zip(pts, pts[1:])):
+            raise SimulationError(f"{sub.name}: PWL times of {pin} do not increase")
+        lines.append(f"V{pin} {pin} 0 PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in pts) + ")")
+    lines.append(instance_line(sub, "Xdut", {p: p for p in sub.ports}))
+    lines += [f"Cload_{o} {o} 0 {loads[o]:.6g}" for o in sub.outputs]
+    return "\n".join(lines)

@@ -55,3 +55,17 @@ def stopped_early(t: np.ndarray, t_stop: float) -> None:
     """A transient that stopped short of its end time (time step too small) still leaves rows."""
     if t[-1] < 0.999 * t_stop:
         raise PointError(f"transient stopped at {t[-1] * 1e12:.1f} ps of {t_stop * 1e12:.1f} ps")
+
+
+def logic_level(t: np.ndarray, v: np.ndarray, at: float, vdd: float, what: str) -> int:
+    """The logic level (0/1) of a node at time `at` (interpolated): it must sit within the
+    slew band's outer 10 % of a rail, or the node has not settled (PointError)."""
+    x = float(np.interp(at, t, v))
+    if 0.1 * vdd < x < 0.9 * vdd:
+        raise PointError(f"{what} at {x:.3f} V at {at * 1e12:.0f} ps: not a logic level")
+    return int(x > 0.5 * vdd)
+
+
+def level_progress(t: np.ndarray, v: np.ndarray, at: float, v_from: float, v_to: float) -> float:
+    """How far a node has gone from v_from towards v_to at time `at`: 0 at v_from, 1 at v_to."""
+    return (float(np.interp(at, t, v)) - v_from) / (v_to - v_from)

@@ -27,7 +27,8 @@ def vector(name: str, values) -> str:
     values = [float(v) for v in values]
     if len(values) == 1:
         values = values * 2
-    return f"compose {name} values " + " ".join(f"{v:.6g}" for v in values)
+    # A negative value in parentheses: "0 -3e-12" would be read as one subtraction.
+    return f"compose {name} values " + " ".join(f"({v:.6g})" if v < 0 else f"{v:.6g}" for v in values)
 
 
 def run_deck(deck: str, workdir: Path, label: str, timeout: float = 3600.0,

@@ -7,9 +7,25 @@ import time
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from pathlib import Path
 
+from ..errors import SimulationError
+from ..kit import paths
 from ..models.nldm import CellTiming
 from ..writers import write_pickle
+from .seq import characterize_seq_cell
 from .sweep import characterize_cell
+
+
+def characterize_any(cell: str, flavour: str, corner: str, netlist_kind: str, stimulus: str, workroot: Path,
+                     ccs: bool = False, sessions: int = 1, **grid) -> CellTiming:
+    """A cell of the kit's SEQ library goes to the sequential flow (sim/seq.py: storage
+    recognised by simulation, clock-to-output arcs, constraints); any other to the
+    combinational sweep (sim/sweep.py)."""
+    if paths.is_sequential(cell):
+        if ccs:
+            raise SimulationError(f"{cell}: CCS tables are not made for sequential cells")
+        return characterize_seq_cell(cell, flavour, corner, netlist_kind, stimulus, workroot,
+                                     sessions=sessions, **grid)
+    return characterize_cell(cell, flavour, corner, netlist_kind, stimulus, workroot, ccs=ccs, **grid)
 
 
 def save_timing(t: CellTiming, folder: Path) -> Path:
@@ -24,16 +40,19 @@ def default_jobs() -> int:
 
 def characterize_many(jobs: list[tuple[str, str]], corner: str, netlist_kind: str, stimulus: str,
                       workroot: Path, n_jobs: int, quiet: bool = False,
-                      grids: dict[str, dict] | None = None, ccs: bool = False) -> list[CellTiming]:
+                      grids: dict[str, dict] | None = None, ccs: bool = False,
+                      sessions: dict[str, int] | None = None) -> list[CellTiming]:
     """grids: cell -> characterize_cell keyword arguments (slews, loads, cap_slew_max; ccs to
     override `ccs` for that cell) for cells not on their shipped grid. ccs: keep CCS output
-    currents too."""
+    currents too. sessions: sequential cell -> ngspice sessions its constraint searches are
+    split over (default 1)."""
     start = time.time()
     grids = grids or {}
     done: list[CellTiming] = []
     with ProcessPoolExecutor(max_workers=n_jobs) as pool:
-        futures = {pool.submit(characterize_cell, cell, flavour, corner, netlist_kind, stimulus,
-                               workroot, **{"ccs": ccs, **grids.get(cell, {})}): (cell, flavour)
+        futures = {pool.submit(characterize_any, cell, flavour, corner, netlist_kind, stimulus, workroot,
+                               **{"ccs": ccs, **({"sessions": sessions.get(cell, 1)} if sessions and cell in sessions
+                                                 else {}), **grids.get(cell, {})}): (cell, flavour)
                    for cell, flavour in jobs}
         pending = set(futures)
         while pending:

@@ -86,3 +86,33 @@ def charge(t: np.ndarray, i: np.ndarray, t_from: float, t_to: float) -> float:
     ts = np.concatenate([[t_from], t[inside], [t_to]])
     cur = np.concatenate([[np.interp(t_from, t, i)], i[inside], [np.interp(t_to, t, i)]])
     return float(-np.trapezoid(cur, ts))
+
+
+def read_table(path: Path) -> dict[str, np.ndarray]:
+    """A single wrdata table (header line of names, then rows) as columns; wrdata repeats the
+    time column before each vector, which is kept once as 'time'."""
+    if not path.exists():
+        return {}
+    names, rows = None, []
+    with open(path) as handle:
+        for n, line in enumerate(handle, 1):
+            if not line.strip():
+                continue
+            if names is None:
+                names = line.split()
+                continue
+            try:
+                row = [float(x) for x in line.split()]
+            except ValueError:
+                row = None
+            if row is None or len(row) != len(names):
+                raise SimulationError(f"{path}:{n}: unreadable results row {line.strip()[:60]!r}")
+            rows.append(row)
+    if not names or not rows:
+        return {}
+    data = np.array(rows, dtype=float)
+    cols = {"time": data[:, 0]}
+    for j, name in enumerate(names):
+        if name != "time":
+            cols[name] = data[:, j]
+    return cols

@@ -36,6 +36,36 @@ class TableError:
 
 
 @dataclass
+class ConstraintError:
+    """One constraint table against the shipped one: signed difference per point, s."""
+    cell: str
+    pin: str
+    related_pin: str
+    timing_type: str
+    when: str | None
+    kind: str                # rise_constraint / fall_constraint
+    diff: np.ndarray         # ours - shipped, s, [constrained slew, related slew] (1-D: [slew, 1])
+    ours: np.ndarray         # s
+    shipped: np.ndarray      # s
+    index_1: np.ndarray      # lib units
+    index_2: np.ndarray | None
+
+    @property
+    def table_kind(self) -> str:
+        """What the bounds are per: min_pulse_width rise_constraint, setup_rising fall_constraint ..."""
+        return f"{self.timing_type} {self.kind}"
+
+    @property
+    def arc(self) -> str:
+        return f"{self.related_pin}->{self.pin} {self.timing_type}[{self.when or 'default'}]"
+
+    def worst_point(self) -> tuple[float, float, float | None]:
+        i, j = np.unravel_index(np.argmax(np.abs(self.diff)), self.diff.shape)
+        return float(self.diff[i, j]), float(self.index_1[i]), (float(self.index_2[j]) if self.index_2 is not None
+                                                                  else None)
+
+
+@dataclass
 class Comparison:
     library: Path
     flavour: str
@@ -44,6 +74,21 @@ class Comparison:
     arc_differences: list[str] = field(default_factory=list)
     cap_errors: list[tuple[str, str, float, float]] = field(default_factory=list)  # cell, pin, ours, shipped
     problems: list[str] = field(default_factory=list)     # tables missing on one side, other grids
+    constraint_errors: list[ConstraintError] = field(default_factory=list)
+    function_differences: list[str] = field(default_factory=list)   # recognised vs shipped storage
+
+    def all_diff(self, table_kind: str | None = None, cell: str | None = None) -> np.ndarray:
+        """Constraint differences (s), per table kind ('setup_rising rise_constraint') and cell."""
+        parts = [e.diff.ravel() for e in self.constraint_errors
+                 if (table_kind is None or e.table_kind == table_kind) and (cell is None or e.cell == cell)]
+        return np.concatenate(parts) if parts else np.array([])
+
+    @property
+    def constraint_kinds(self) -> list[str]:
+        return sorted({e.table_kind for e in self.constraint_errors})
+
+    def delay_kinds(self, cell: str | None = None) -> list[str]:
+        return [k for k in TABLE_KINDS if any(e.kind == k and (cell is None or e.cell == cell) for e in self.errors)]
 
     def all_rel(self, kind: str | None = None, cell: str | None = None) -> np.ndarray:
         parts = [e.rel.ravel() for e in self.errors
@@ -108,3 +153,38 @@ def _compare_cell(result: Comparison, ours: LibCell, shipped, header) -> None:
     for pin, cap in ours.capacitance.items():
         if pin in shipped.capacitance:
             result.cap_errors.append((cell, pin, cap / cs, shipped.capacitance[pin][0]))
+    if ours.constraints or shipped.constraints:
+        _compare_constraints(result, ours, shipped, header)
+
+
+def _compare_constraints(result: Comparison, ours: LibCell, shipped, header) -> None:
+    """Constraint tables point by point, in s: they cross zero, so a difference, not a ratio."""
+    cell, ts = ours.cell, header.time_scale
+    theirs = {(c.pin, c.related_pin, c.timing_type, when_key(c.when)): c for c in shipped.constraints}
+    mine = {c.key: c for c in ours.constraints}
+    for key, c in theirs.items():
+        if key not in mine:
+            result.arc_differences.append(f"{cell}: shipped {c.timing_type} {c.related_pin}->{c.pin} when "
+                                          f"{c.when or '(default)'} is not in ours")
+    for key, c in mine.items():
+        if key not in theirs:
+            result.arc_differences.append(f"{cell}: our {c.name} is not in the shipped library")
+            continue
+        ref = theirs[key]
+        for kind in ("rise_constraint", "fall_constraint"):
+            if kind not in c.tables or kind not in ref.tables:
+                side = "ours" if kind not in c.tables else "the shipped group"
+                result.problems.append(f"{cell}: {c.name} has no {kind} in {side}")
+                continue
+            t = c.tables[kind]
+            r1, r2, rv = ref.tables[kind]
+            rv = np.asarray(rv, float).reshape(len(r1), -1) * ts
+            two_d = r2 is not None
+            same = (t.values.shape == rv.shape and np.allclose(t.index_1, np.asarray(r1) * ts, rtol=1e-6)
+                    and (not two_d or np.allclose(t.index_2, np.asarray(r2) * ts, rtol=1e-6)))
+            if not same:
+                result.problems.append(f"{cell}: {kind} of {c.name} is on another grid than the shipped table")
+                continue
+            result.constraint_errors.append(ConstraintError(
+                cell, c.pin, c.related_pin, c.timing_type, c.when, kind, t.values - rv, t.values, rv,
+                np.asarray(r1, float), np.asarray(r2, float) if two_d else None))

@@ -9,7 +9,7 @@ import numpy as np
 from ..errors import DialLoadError
 from ..kit.liberty_in import Header
 from ..models.ccs import FLOOR
-from ..models.nldm import TABLE_KINDS, ArcTables, CellTiming, default_arcs
+from ..models.nldm import CONSTRAINT_KINDS, TABLE_KINDS, ArcTables, CellTiming, ConstraintTables, default_arcs
 from . import write_atomic
 
 DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
@@ -33,7 +33,20 @@ def delay_template(h: Header) -> str:
     raise DialLoadError(f"{h.source.name} has no lu_table_template over {' x '.join(DELAY_VARIABLES)}")
 
 
-def library_header(name: str, h: Header, made: str, notes: list[str] = (), ccs: bool = False) -> list[str]:
+CONSTRAINT_2D = ("constrained_pin_transition", "related_pin_transition")
+CONSTRAINT_1D = ("constrained_pin_transition",)
+
+
+def constraint_template(h: Header, variables: tuple[str, ...]) -> str:
+    """The header's constraint template over `variables` (setup/hold: 2-D, pulse width: 1-D)."""
+    for name, (names, _) in sorted(h.constraint_templates.items()):
+        if names == variables:
+            return name
+    raise DialLoadError(f"{h.source.name} has no lu_table_template over {' x '.join(variables)}")
+
+
+def library_header(name: str, h: Header, made: str, notes: list[str] = (), ccs: bool = False,
+                   seq: bool = False) -> list[str]:
     extra = "".join(f"; {n}" for n in notes)
     out = [f"library ({name}) {{",
            f'  comment : "dial-load: tables from ngspice (BSIM-CMG), {made}; header read from {h.source.name}{extra}";']
@@ -51,6 +64,14 @@ def library_header(name: str, h: Header, made: str, notes: list[str] = (), ccs: 
     v1, v2, i1, i2 = h.templates[template]
     out += [f"  lu_table_template ({template}) {{", f"    variable_1 : {v1};", f"    variable_2 : {v2};",
             f'    index_1 ("{_nums(i1)}");', f'    index_2 ("{_nums(i2)}");', "  }"]
+    if seq:
+        for variables in (CONSTRAINT_2D, CONSTRAINT_1D):
+            cname = constraint_template(h, variables)
+            names, indices = h.constraint_templates[cname]
+            out.append(f"  lu_table_template ({cname}) {{")
+            out += [f"    variable_{n + 1} : {v};" for n, v in enumerate(names)]
+            out += [f'    index_{n + 1} ("{_nums(ix)}");' for n, ix in enumerate(indices)]
+            out.append("  }")
     if ccs:
         # Axes only: every vector carries its own index_1 (slew), index_2 (load), index_3 (time).
         out += [f"  output_current_template ({CCS_TEMPLATE}) {{", "    variable_1 : input_net_transition;",
@@ -95,7 +116,7 @@ def _timing(at: ArcTables, i1, i2, ts: float, template: str, h: Header | None = 
     out = ["      timing () {", f'        related_pin : "{at.arc.related_pin}";']
     if at.when:
         out.append(f'        sdf_cond : "{at.arc.sdf_cond}";')
-    out += [f"        timing_sense : {at.timing_sense};", "        timing_type : combinational;"]
+    out += [f"        timing_sense : {at.timing_sense};", f"        timing_type : {at.timing_type};"]
     if at.when:
         out.append(f'        when : "{at.when}";')
     for kind in TABLE_KINDS:
@@ -108,18 +129,69 @@ def _timing(at: ArcTables, i1, i2, ts: float, template: str, h: Header | None = 
     return out
 
 
+def _constraint(g: ConstraintTables, h: Header) -> list[str]:
+    """One constraint timing group (in the constrained pin), values in the header's time unit."""
+    ts = h.time_scale
+    out = ["      timing () {", f'        related_pin : "{g.related_pin}";']
+    if g.sdf_cond:
+        out.append(f'        sdf_cond : "{g.sdf_cond}";')
+    out.append(f"        timing_type : {g.timing_type};")
+    if g.when:
+        out.append(f'        when : "{g.when}";')
+    two_d = g.index_2 is not None
+    template = constraint_template(h, CONSTRAINT_2D if two_d else CONSTRAINT_1D)
+    for kind in CONSTRAINT_KINDS:
+        if kind not in g.tables:
+            continue
+        values = np.atleast_2d(g.tables[kind])
+        if not np.all(np.isfinite(values)):
+            raise DialLoadError(f"{g.name} {kind}: a point has no value")
+        out += [f"        {kind} ({template}) {{", f'          index_1 ("{_nums(g.index_1 / ts)}");']
+        if two_d:
+            out.append(f'          index_2 ("{_nums(g.index_2 / ts)}");')
+        rows = ", \\\n".join(f'            "{_nums(r / ts)}"' for r in values)
+        out += ["          values ( \\", rows + " \\", "          );", "        }"]
+    out.append("      }")
+    return out
+
+
+def _storage(st) -> list[str]:
+    """The ff / latch / clock-gate latch group of a recognised storage element (models.storage)."""
+    if st.kind == "ff":
+        out = ["    ff (IQ,IQN) {", f'      clocked_on : "{st.clocked_on}";', f'      next_state : "{st.next_state_expr}";']
+        if st.clear:
+            out.append(f'      clear : "{st.clear}";')
+        if st.preset:
+            out.append(f'      preset : "{st.preset}";')
+        both = st.both_active()
+        if both and st.clear and st.preset:
+            out += [f"      clear_preset_var1 : {both[0]};", f"      clear_preset_var2 : {both[1]};"]
+    else:
+        enable = st.clocked_on if st.kind == "latch" else f"!{st.clock}"
+        out = ["    latch (IQ,IQN) {", f'      enable : "{enable}";', f'      data_in : "{st.next_state_expr}";']
+    out.append("    }")
+    return out
+
+
 def _cell(t: CellTiming, h: Header) -> list[str]:
     ts, cs, template = h.time_scale, h.cap_scale, delay_template(h)
     i1, i2 = t.index_1 / ts, t.index_2 / cs
     out = [f"  cell ({t.kit_name}) {{", f"    area : {t.area:g};",
            "    pg_pin (VDD) {", "      pg_type : primary_power;", '      voltage_name : "VDD";', "    }",
            "    pg_pin (VSS) {", "      pg_type : primary_ground;", '      voltage_name : "VSS";', "    }"]
+    clock = t.storage.clock if t.storage is not None else None
     for pin in t.inputs:
         rise, fall = t.capacitance[pin]
-        out += [f"    pin ({pin}) {{", "      direction : input;",
-                f"      capacitance : {max(rise, fall) / cs:.6g};",
+        out += [f"    pin ({pin}) {{", "      direction : input;"]
+        if pin == clock:
+            out.append("      clock : true;")
+        out += [f"      capacitance : {max(rise, fall) / cs:.6g};",
                 f"      rise_capacitance : {rise / cs:.6g};", f"      fall_capacitance : {fall / cs:.6g};",
-                "      related_power_pin : VDD;", "      related_ground_pin : VSS;", "    }"]
+                "      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
+        for g in sorted((g for g in t.constraints if g.pin == pin),
+                        key=lambda g: (g.related_pin, g.timing_type, g.when or "")):
+            out += _constraint(g, h)
+        out.append("    }")
     arcs = t.arcs + default_arcs(t)
     for pin in t.outputs:
         out += [f"    pin ({pin}) {{", "      direction : output;",
@@ -131,6 +203,8 @@ def _cell(t: CellTiming, h: Header) -> list[str]:
                          key=lambda a: (a.arc.related_pin, a.when is None, a.when or "")):
             out += _timing(at, i1, i2, ts, template, h, t.kit_name)
         out.append("    }")
+    if t.storage is not None:
+        out += _storage(t.storage)
     out.append("  }")
     return out
 
@@ -157,7 +231,14 @@ def liberty_text(cells: list[CellTiming], header: Header, flavour: str, corner: 
     ccs = bool(vectors)
     if ccs:
         notes = list(notes) + [ccs_note(vectors)]
-    lines = library_header(library_name(flavour, corner), header, made, notes, ccs)
+    seq = [t for t in cells if t.storage is not None]
+    if seq:
+        pushouts = sorted({t.pushout for t in seq})
+        notes = list(notes) + [
+            "constraints (setup, hold, min_pulse_width) found by a search in ngspice: the capturing edge must "
+            "bring the output half way to its new level within " + ", ".join(f"{(1 + x) * 100:g} %" for x in pushouts)
+            + " of its clock-to-output delay with the data far away, and keep it there"]
+    lines = library_header(library_name(flavour, corner), header, made, notes, ccs, seq=bool(seq))
     for t in sorted(cells, key=lambda c: c.cell):
         lines += _cell(t, header)
     lines.append("}")
