@@ -46,8 +46,12 @@ def flow_cells(flavour: str) -> list[str]:
 def merged_library(libs: list[Path], flavour: str, corner: str, out: Path, cells: list[str] | None = None) -> Path:
     """One Liberty of the flow's cells from our libraries; OpenSTA must read it clean."""
     cells = cells or flow_cells(flavour)
-    lib = merge_liberty(libs, cells, f"dialload_asap7_{flavour}_{corner}_signoff", out / f"dialload_asap7_{flavour}_{corner}_signoff.lib",
-                        f"dial-load signoff: {len(cells)} cells merged from {', '.join(Path(p).name for p in libs)}")
+    from ..kit.liberty_in import read_library, unquote
+    said = "; ".join(f"{Path(p).parent.name}/{Path(p).name}: {unquote(read_library(Path(p))['comment'] or '')}"
+                     for p in libs).replace('"', "'")
+    lib = merge_liberty(libs, cells, f"dialload_asap7_{flavour}_{corner}_signoff",
+                        out / f"dialload_asap7_{flavour}_{corner}_signoff.lib",
+                        f"dial-load signoff: {len(cells)} cells, each from the first of these that holds it: {said}")
     run = sta_read([lib])
     if not run.clean:
         raise DialLoadError(f"OpenSTA does not read {lib.name} clean: {run.problems[0]}")
@@ -82,8 +86,9 @@ def characterize_library(flavour: str, corner: str, out: Path, build: Path, cell
             continue
         slews, loads = cell_grid(c, flavour, corner, "CON" if c == "FAx1" else "Y")
         low = extend_axis_down(loads, LOAD_FLOOR, margin=1.0)
+        grids[c] = {"ccs_optional": True}
         if low != loads:
-            grids[c] = {"loads": low, "cap_load_min": loads[0]}
+            grids[c].update(loads=low, cap_load_min=loads[0])
 
     def one(c: str):
         root = Path(build) / "sim"
@@ -104,8 +109,9 @@ def characterize_library(flavour: str, corner: str, out: Path, build: Path, cell
             notes.append(f"{t.cell} {grids[t.cell]['cap_load_min']:g}.. extended to {low[0]:g}..{low[-1]:g} fF")
     note = ("signoff grid: shipped load index continued below its first point for CCS (pin capacitances at the "
             "shipped first load): " + ", ".join(notes)) if notes else "signoff grid: the shipped grids"
+    arc_notes = [f"{t.cell} {n}" for t in timings for n in t.notes if n.startswith("no CCS")]
     return write_liberty(Path(out) / f"{library_name(flavour, corner)}.lib", timings, read_header(flavour, corner),
-                         flavour, corner, [note, *[n.replace('"', "'") for n in no_ccs]])
+                         flavour, corner, [note, *[n.replace('"', "'") for n in no_ccs + arc_notes]])
 
 
 def shipped_libraries(flavour: str, corner: str) -> list[Path]:

@@ -125,14 +125,17 @@ def characterize_cell(cell: str, flavour: str, corner: str = "TT", netlist_kind:
                       length_scale: dict[str, float] | None = None,
                       slews: list[float] | None = None, loads: list[float] | None = None,
                       cap_slew_max: float | None = None, ccs: bool = False,
-                      cap_load_min: float | None = None, other_load: float | None = None) -> CellTiming:
+                      cap_load_min: float | None = None, other_load: float | None = None,
+                      ccs_optional: bool = False) -> CellTiming:
     """Simulate `cell` and return its NLDM tables. `slews`/`loads` (lib units) override the
     shipped grid (off-grid checks, grids extended past the last index); `cap_slew_max` (lib
     units) keeps the input capacitance to the slews up to it, so extending a grid does not
     move the pin capacitances; `cap_load_min` (lib units) likewise takes them at the first
     load not below it, for grids extended below their first load. `ccs`: also keep each
     point's output current into the load (models.ccs), for Liberty output_current_rise/fall;
-    the same runs, no extra simulation. `other_load` (lib units): the load on a multi-output
+    the same runs, no extra simulation; with `ccs_optional`, an arc whose CCS vector fails
+    at some point (models/ccs.py: not one edge) keeps its NLDM tables without CCS, and the
+    cell's notes say which and why. `other_load` (lib units): the load on a multi-output
     cell's other outputs; None (default) loads every output alike, as the shipped tables."""
     start = time.time()
     ctx = RunContext.open(cell, flavour, corner, workroot / f"{cell}_{flavour}_{corner}_{netlist_kind}_{stimulus}",
@@ -171,12 +174,20 @@ def characterize_cell(cell: str, flavour: str, corner: str = "TT", netlist_kind:
     blocks = {(int(b.marker[0]), int(b.marker[1]), int(b.marker[2])): b
               for b in results.read_blocks(ctx.workdir / "results.txt")}
 
-    values = {}
+    values, no_ccs = {}, {}
     for ia, arc in enumerate(arcs):
         for i, s in enumerate(s_si):
             for j, c in enumerate(c_si):
-                values[(ia, i, j)] = _measure_or_retry(ctx, blocks.get((ia, i, j)), arc, s, c,
-                                                       grid_1[i], grid_2[j], ccs, other)
+                try:
+                    values[(ia, i, j)] = _measure_or_retry(ctx, blocks.get((ia, i, j)), arc, s, c,
+                                                           grid_1[i], grid_2[j], ccs and ia not in no_ccs, other)
+                except SimulationError as exc:
+                    if not (ccs and ccs_optional and "CCS waveform" in str(exc)):
+                        raise
+                    # this arc keeps its NLDM tables, measured on the same waveforms, and no CCS
+                    no_ccs[ia] = str(exc).split(" (first try")[0]
+                    values[(ia, i, j)] = _measure_or_retry(ctx, blocks.get((ia, i, j)), arc, s, c,
+                                                           grid_1[i], grid_2[j], False, other)
 
     arc_tables = []
     for ia, arc in enumerate(arcs):
@@ -185,7 +196,7 @@ def characterize_cell(cell: str, flavour: str, corner: str = "TT", netlist_kind:
             tables[kind] = np.array([[values[(ia, i, j)][kind] for j in range(len(c_si))]
                                      for i in range(len(s_si))])
         waves = None
-        if ccs:
+        if ccs and ia not in no_ccs:
             waves = {edge: [[values[(ia, i, j)][f"ccs_{edge}"] for j in range(len(c_si))]
                             for i in range(len(s_si))] for edge in ("rise", "fall")}
         arc_tables.append(ArcTables(arc, tables, when=arc.when, ccs=waves))
@@ -196,6 +207,7 @@ def characterize_cell(cell: str, flavour: str, corner: str = "TT", netlist_kind:
                         lef.cell_area(paths.lef_file(flavour), sub.name), stimulus, netlist_kind)
     timing.seconds = time.time() - start
     timing.points = len(values)
+    timing.notes += [f"no CCS on {why}" for why in no_ccs.values()]
     return timing
 
 
