@@ -58,7 +58,8 @@ def test_failed_stage_is_named_with_its_log(tmp_path):
 
 
 def test_signoff_bad_input_is_one_line(tmp_path):
-    for args in ([], ["--lib", str(tmp_path / "missing.lib")], ["--lib", str(CASES / "nldm_table.lib"), "--flavour", "X"]):
+    for args in (["--lib", str(tmp_path / "missing.lib")], ["--lib", str(CASES / "nldm_table.lib"), "--flavour", "X"],
+                 ["--flow", str(tmp_path)]):
         proc = subprocess.run([sys.executable, "-m", "dialload.cli", "signoff", *args, "--out", str(tmp_path / "o"),
                                "--build", str(tmp_path / "b")], capture_output=True, text=True)
         assert proc.returncode == 2 and proc.stderr.startswith("dial-load: error: "), (args, proc.stderr)

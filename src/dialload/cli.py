@@ -150,8 +150,9 @@ def cmd_signoff(args) -> int:
     from .report.signoff import write_signoff_report
     from .verify.signoff import failures
 
-    if not args.lib and not args.flow:
-        raise DialLoadError("give --lib (our Liberty files) or --flow (an earlier run's folder)")
+    for p in args.lib:
+        if not Path(p).is_file():
+            raise DialLoadError(f"no such library: {p}")
     result = signoff([Path(p) for p in args.lib], paths.check_flavour(args.flavour), paths.check_corner(args.corner),
                      Path(args.out), Path(args.build), args.design, Path(args.flow) if args.flow else None,
                      args.jobs, args.paths, args.cores, command=" ".join(["dial-load", *sys.argv[1:]]))
@@ -286,7 +287,8 @@ def build_parser() -> argparse.ArgumentParser:
 
     so = sub.add_parser("signoff", help="ORFS on a design with our library, its SPEF, OpenSTA's worst paths vs ngspice")
     so.add_argument("--lib", action="append", default=[],
-                    help="our Liberty (repeat for several); the flow's cells are merged from them into one file")
+                    help="our Liberty (repeat for several; each cell from the first that holds it), merged into one "
+                         "file for the flow; default: characterise the flow's cells here (CCS where it holds)")
     so.add_argument("--flavour", default="R")
     so.add_argument("--corner", default="TT")
     so.add_argument("--design", help="ORFS design config (default designs/asap7/gcd/config.mk of $FLOW_HOME)")

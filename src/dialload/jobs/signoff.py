@@ -92,6 +92,19 @@ def characterize_library(flavour: str, corner: str, out: Path, build: Path, cell
 
     def one(c: str):
         root = Path(build) / "sim"
+        saved = root.parent / "results" / f"{paths.cell_name(c, flavour)}_{corner}_extracted_linear.pkl"
+        if saved.is_file():        # an earlier run of this job: read back, not simulated again
+            import pickle
+            import dataclasses
+            t = pickle.loads(saved.read_bytes())
+            for f in dataclasses.fields(t):          # saved before a field was added: its default
+                if not hasattr(t, f.name) and f.default_factory is not dataclasses.MISSING:
+                    setattr(t, f.name, f.default_factory())
+                elif not hasattr(t, f.name) and f.default is not dataclasses.MISSING:
+                    setattr(t, f.name, f.default)
+            want = grids.get(c, {}).get("loads")
+            if want is None or [f"{x:.6g}" for x in t.index_2 / 1e-15] == [f"{x:.6g}" for x in want]:
+                return t
         try:
             return characterize_many([(c, flavour)], corner, "extracted", "linear", root, 1, quiet,
                                      grids=grids, ccs=True)[0]
@@ -174,6 +187,11 @@ def signoff(libs: list[Path], flavour: str, corner: str, out: Path, build: Path,
         record = FlowRun.load(Path(flow_dir) / "flow_run.json")
         lib = Path(record.library)
     else:
+        if not libs:
+            t0 = time.time()
+            libs = [characterize_library(flavour, corner, build / "lib", build / "lib" / "build",
+                                         [*paths.COMB_CELLS, FLOP, *TIES], jobs)]
+            seconds["characterise"] = time.time() - t0
         lib = merged_library([Path(p) for p in libs], flavour, corner, out)
         print(f"wrote {lib}", file=sys.stderr)
         record = run_flow(lib, flavour, corner, build / "flow", out, design_config, cores)

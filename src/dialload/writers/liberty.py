@@ -173,8 +173,18 @@ def _storage(st) -> list[str]:
     return out
 
 
+def shaped_template(t: CellTiming, h: Header) -> str:
+    """The delay template of a cell's tables: the header's, or, for a grid of another size
+    (an axis extended past the shipped grid), one named for its size, which liberty_text
+    defines: yosys-abc's Liberty reader requires a table's index sizes to match its template's."""
+    template = delay_template(h)
+    _, _, i1, i2 = h.templates[template]
+    shape = (len(t.index_1), len(t.index_2))
+    return template if shape == (len(i1), len(i2)) else f"dialload_delay_{shape[0]}x{shape[1]}"
+
+
 def _cell(t: CellTiming, h: Header) -> list[str]:
-    ts, cs, template = h.time_scale, h.cap_scale, delay_template(h)
+    ts, cs, template = h.time_scale, h.cap_scale, shaped_template(t, h)
     i1, i2 = t.index_1 / ts, t.index_2 / cs
     out = [f"  cell ({t.kit_name}) {{", f"    area : {t.area:g};",
            "    pg_pin (VDD) {", "      pg_type : primary_power;", '      voltage_name : "VDD";', "    }",
@@ -239,6 +249,17 @@ def liberty_text(cells: list[CellTiming], header: Header, flavour: str, corner: 
             "bring the output half way to its new level within " + ", ".join(f"{(1 + x) * 100:g} %" for x in pushouts)
             + " of its clock-to-output delay with the data far away, and keep it there"]
     lines = library_header(library_name(flavour, corner), header, made, notes, ccs, seq=bool(seq))
+    shaped = {}
+    for t in sorted(cells, key=lambda c: c.cell):
+        name = shaped_template(t, header)
+        if len(t.index_2) and name != delay_template(header) and name not in shaped:
+            shaped[name] = t
+    for name, t in shaped.items():
+        v1, v2, _, _ = header.templates[delay_template(header)]
+        at = next(k for k, line in enumerate(lines) if line.startswith("  lu_table_template (")) + 5
+        lines[at + 1:at + 1] = [f"  lu_table_template ({name}) {{", f"    variable_1 : {v1};", f"    variable_2 : {v2};",
+                                f'    index_1 ("{_nums(t.index_1 / header.time_scale)}");',
+                                f'    index_2 ("{_nums(t.index_2 / header.cap_scale)}");', "  }"]
     for t in sorted(cells, key=lambda c: c.cell):
         lines += _cell(t, header)
     lines.append("}")
