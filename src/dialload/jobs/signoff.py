@@ -312,6 +312,9 @@ def write_sample(results: Path, labels: list[str], dest: Path, corner: str | Non
     from ..writers.spef import unescape
     nets = {unescape(n) for n in asked.asked}
     comment = unquote(read_library(lib)["comment"] or "")
+    import subprocess
+    ng = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
+    ng = next((line.strip("* ").strip() for line in ng.splitlines() if "ngspice-" in line), "ngspice (version not read)")
     sample = {"design": data["design"], "flavour": data["flavour"], "corner": corner, "trusted": data["trusted"],
               "library": lib.name, "tools": data["flow"]["versions"], "facts": facts.to_dict(),
               "design_pins": design_to_dict(design, nets),
@@ -320,7 +323,7 @@ def write_sample(results: Path, labels: list[str], dest: Path, corner: str | Non
     readme = SAMPLE_README.format(run=data.get("command") or "dial-load signoff", labels=", ".join(labels), labels_csv=",".join(labels), design=data["design"],
                                   flavour=data["flavour"], corner=corner, results=Path(results).name, dest=dest,
                                   nnets=len(asked.asked), timings=", ".join(by_label[labels[0]]["timed"]),
-                                  tools=", ".join(f"{k} {v}" for k, v in data["flow"]["versions"].items()),
+                                  tools=", ".join([*(f"{k} {v}" for k, v in data["flow"]["versions"].items()), ng]),
                                   library=lib.name, comment=comment[:300], command=data["flow"]["command"])
     write_atomic(dest / "README.md", readme)
     return dest

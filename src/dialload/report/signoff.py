@@ -78,11 +78,16 @@ def path_table(data: dict, rows: list[PathRow]) -> list[str]:
 
 def stage_table(row: PathRow, ts: list[str]) -> list[str]:
     splits = {t: row.split(t) for t in ts}
-    out = ["| where | kind | ngspice (ps) | " + " | ".join(f"{'shipped' if t == SHIPPED else t} (ps)" for t in ts) + " |",
-           "|" + "---|" * (3 + len(ts))]
+    slews = iter(row.slews(ts[0]))
+    out = ["| where | kind | ngspice (ps) | " + " | ".join(f"{'shipped' if t == SHIPPED else t} (ps)" for t in ts)
+           + f" | output slew ngspice / {ts[0]} (ps) |", "|" + "---|" * (4 + len(ts))]
     for k, (where, kind, _, ng) in enumerate(splits[ts[0]]):
         cells = " | ".join(f"{splits[t][k][2]:.2f} ({splits[t][k][2] - ng:+.2f})" for t in ts)
-        out.append(f"| {where} | {kind} | {ng:.2f} | {cells} |")
+        slew = ""
+        if kind == "driver":
+            sta, sim = next(slews)
+            slew = f"{sim:.1f} / {sta:.1f}"
+        out.append(f"| {where} | {kind} | {ng:.2f} | {cells} | {slew} |")
     return out
 
 

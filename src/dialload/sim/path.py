@@ -388,9 +388,15 @@ def routed_deck(path: StaPath, design: Design, facts: CellFacts, spef, header, s
     for net in path_nets:
         build(net)
 
+    excess = 0.0
+    for s in path.stages:
+        c = spef_net(s.out_net).total_cap
+        if c > 2 * s.load:
+            excess += (c - s.load) * R_GUARD
+
     # -- the start
     t1 = SETTLE * window                       # first clock edge (sets the launching flop)
-    t_edge = t1 + 2 * SETTLE * window if path.launch else t1
+    t_edge = t1 + (2 * SETTLE + 2 * excess) * window if path.launch else t1
     lo, hi = (0.0, vdd) if path.start_rise else (vdd, 0.0)
     if path.launch:
         start = "ck0"
@@ -513,12 +519,14 @@ def routed_deck(path: StaPath, design: Design, facts: CellFacts, spef, header, s
         for k, a, b, c, j in coupling:
             wires.append(f"Cc{k}_{j} {a} 0 {c:.6g}")
 
+    # every node of a path net starts (uic) at its level before the timed edge
+    levels = {} if path.launch else {built[first.in_net]: not path.start_rise}
+    levels.update({built[s.out_net]: not s.out_rise for s in path.stages})
+    for key, node in node_of.items():
+        k = int(key.split("|", 1)[0])
+        if k in levels:
+            wires.append(f".ic v({node})={vdd * levels[k]:g}")
     load_lines = [f"Cl{j} {node} 0 {c:.6g}" for j, (node, c) in enumerate(loads) if c > 0]
-    excess = 0.0
-    for s in path.stages:
-        c = spef_net(s.out_net).total_cap
-        if c > 2 * s.load:
-            excess += (c - s.load) * R_GUARD
     t_stop = t_edge + 1.5 * max(path.delay, 0.0) + window * (2 * SETTLE + 2 * excess)
     nodes = [start] + [n for n in stage_in if n] + stage_out + [end]
     deck = render("signoff_path.sp", PATH=f"{path.name} ({len(path.stages)} stages: "

@@ -37,6 +37,10 @@ class PathRow:
                 f"OpenSTA {timing} {p.delay * 1e12:.2f} ps, ngspice {self.sim.total * 1e12:.2f} ps, "
                 f"{self.rel(timing):+.2%}")
 
+    def slews(self, timing: str) -> list[tuple[float, float]]:
+        """Per stage, the output pin's slew (ps): OpenSTA, ngspice."""
+        return [(s.out_slew * 1e12, n * 1e12) for s, n in zip(self.timed[timing].stages, self.sim.out_slews)]
+
     def split(self, timing: str) -> list[tuple[str, str, float, float]]:
         """Per stage (where, what, OpenSTA ps, ngspice ps): the cell's delay (the driver of its
         net) and the wire's (its output pin to the next cell's input pin, or to the end pin)."""
