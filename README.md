@@ -112,6 +112,13 @@ Every bound and goal is defined once, in `src/dialload/verify/tolerances.py`.
   femtoseconds once every stage has settled). A drive-chain session that writes no point for
   1,200 s is killed and run once more with `.option abstol=1e-10`; the arc records it and the
   drive report names it (on points where both settings finish, delays differ by at most 0.32 %).
+- OpenSTA 3.1's `sta_cond_default_arcs_enabled 0` also disables a flop's clock-to-output arc (the shipped
+  DFFHQNx1's CLK->QN has no `when` arc beside it; measured: no path is found), so the signoff timing disables
+  an arc without `when` only where `when` arcs join the same two pins, instance by instance
+  (`decks/signoff_sta.tcl`).
+- yosys-abc (the ORFS synthesis) asserts that a table's index sizes match its template's
+  (`sclLiberty.c`, `Scl_LibertyScanTable`); a cell on a grid extended past the shipped one therefore gets a
+  template of its own size (`dialload_delay_<n1>x<n2>`, writers/liberty.py).
 - All Python dependencies are served by PyPI under their own names (liberty-parser is
   imported as `liberty`).
 
