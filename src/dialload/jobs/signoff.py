@@ -40,7 +40,7 @@ SHIPPED_SUPPRESS = (1212,)   # the shipped FAx1/HAxp5 timing groups from an outp
 
 
 def flow_cells(flavour: str) -> list[str]:
-    return [paths.cell_name(c, flavour) for c in (*paths.ALL_CELLS, FLOP, *TIES)]
+    return [paths.cell_name(c, flavour) for c in (*paths.COMB_CELLS, FLOP, *TIES)]
 
 
 def merged_library(libs: list[Path], flavour: str, corner: str, out: Path, cells: list[str] | None = None) -> Path:
@@ -84,6 +84,9 @@ def characterize_library(flavour: str, corner: str, out: Path, build: Path, cell
     for c in cells:
         if c in paths.TIE_CELLS:
             continue
+        if paths.is_sequential(c):
+            grids[c] = {"ccs": False}      # sim/seq.py makes no CCS tables: prima times the flop from NLDM
+            continue
         slews, loads = cell_grid(c, flavour, corner, "CON" if c == "FAx1" else "Y")
         low = extend_axis_down(loads, LOAD_FLOOR, margin=1.0)
         grids[c] = {"ccs_optional": True}
@@ -117,7 +120,7 @@ def characterize_library(flavour: str, corner: str, out: Path, build: Path, cell
     with ThreadPoolExecutor(max_workers=max(1, min(jobs, MAX_JOBS))) as pool:
         timings = list(pool.map(one, cells))
     for t in timings:
-        if t.cell in grids and not any(f"{t.cell} has no CCS" in n for n in no_ccs):
+        if "loads" in grids.get(t.cell, {}) and not any(f"{t.cell} has no CCS" in n for n in no_ccs):
             low = grids[t.cell]["loads"]
             notes.append(f"{t.cell} {grids[t.cell]['cap_load_min']:g}.. extended to {low[0]:g}..{low[-1]:g} fF")
     note = ("signoff grid: shipped load index continued below its first point for CCS (pin capacitances at the "
@@ -130,7 +133,7 @@ def characterize_library(flavour: str, corner: str, out: Path, build: Path, cell
 def shipped_libraries(flavour: str, corner: str) -> list[Path]:
     """The shipped Liberty files of the flavour and corner that hold the flow's cells."""
     found = []
-    for c in (*paths.ALL_CELLS, FLOP, *TIES):
+    for c in (*paths.COMB_CELLS, FLOP, *TIES):
         p = paths.shipped_liberty(c, flavour, corner)
         if p not in found:
             found.append(p)
