@@ -11,6 +11,7 @@ TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 # Liberty's two-segment CCS receiver model; rise/fall is the edge of the input pin itself.
 RECEIVER_KINDS = ("receiver_capacitance1_rise", "receiver_capacitance1_fall",
                   "receiver_capacitance2_rise", "receiver_capacitance2_fall")
+CONSTRAINT_KINDS = ("rise_constraint", "fall_constraint")
 
 
 @dataclass
@@ -25,10 +26,34 @@ class ArcTables:
     # CCS receiver capacitances of the related pin, if characterised: RECEIVER_KINDS name ->
     # [slew, load] in F, on the same grid (the output's load changes the Miller charge).
     receiver: dict[str, np.ndarray] | None = None
+    timing_type: str = "combinational"       # rising_edge / falling_edge for clock-to-output arcs
 
     def __post_init__(self):
         if self.timing_sense is None:
             self.timing_sense = self.arc.timing_sense
+
+
+@dataclass
+class ConstraintTables:
+    """One constraint timing group (issue 12): setup/hold/recovery/removal (2-D: constrained
+    pin slew x related pin slew) or min_pulse_width (1-D: the clock pin's slew), values in s.
+    rise_constraint is the constrained pin rising (for min_pulse_width: the high pulse)."""
+    pin: str                                 # constrained pin (the clock itself for min_pulse_width)
+    related_pin: str
+    timing_type: str                         # setup_rising, hold_rising, min_pulse_width, ...
+    tables: dict[str, np.ndarray]            # rise_constraint / fall_constraint -> values
+    index_1: np.ndarray                      # constrained pin slews, s
+    index_2: np.ndarray | None = None        # related pin slews, s (None: 1-D)
+    when: str | None = None
+    sdf_cond: str | None = None
+    # per table kind, the points (i, j) where the value is set by the stimulus, not by the cell
+    # (a full-swing pulse cannot be narrower than its own edges): recorded, and said in the report
+    floor: dict[str, list] = field(default_factory=dict)
+    tries: dict[str, np.ndarray] = field(default_factory=dict)   # simulations per point
+
+    @property
+    def name(self) -> str:
+        return f"{self.related_pin}->{self.pin} {self.timing_type}" + (f"[{self.when}]" if self.when else "")
 
 
 @dataclass
@@ -50,6 +75,11 @@ class CellTiming:
     seconds: float = 0.0
     points: int = 0
     notes: list[str] = field(default_factory=list)
+    # sequential cells (issue 12): what the walk recognised (models.storage.Storage), the
+    # constraint groups, and the pushout the constraints were found with
+    storage: object | None = None
+    constraints: list[ConstraintTables] = field(default_factory=list)
+    pushout: float | None = None
     # Pin-level CCS receiver capacitances: pin -> RECEIVER_KINDS name -> [slew] in F.
     receiver: dict[str, dict[str, np.ndarray]] | None = None
 
@@ -89,7 +119,7 @@ def default_arcs(timing: CellTiming) -> list[ArcTables]:
         if all(m.receiver is not None for m in members):
             receiver = {k: np.median([m.receiver[k] for m in members], axis=0) for k in RECEIVER_KINDS}
         result.append(ArcTables(members[0].arc, tables, when=None, timing_sense=sense, ccs=ccs,
-                                receiver=receiver))
+                                receiver=receiver, timing_type=members[0].timing_type))
     return result
 
 

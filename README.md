@@ -20,6 +20,7 @@ setRC.tcl), and `ngspice`, `sta` and `yosys` on PATH.
 | command | what it does |
 |---|---|
 | `dial-load characterize --cells XOR2xp5,BUFx4f --flavours R,L,SL --corner TT [--netlist extracted\|plain] [--stimulus linear\|driver_waveform] [--ccs] [--jobs N] --out DIR` | writes `DIR/dialload_asap7_<flavour>_<corner>.lib`; with `--ccs` also CCS driver tables (`output_current_rise/fall`) and CCS receiver capacitances (`receiver_capacitance1/2_rise/fall`, per input pin and per arc) from the same runs |
+| `dial-load characterize --cells TIEHIx1,TIELOx1 ...` | tie cells: the function is the level the simulated output settles at (checked against the shipped cell's), no arc and no table (what a flow's TIEHI/TIELO cells need) |
 | `dial-load characterize --all --out DIR` | the ten cells (XOR2xp5, XNOR2xp5, FAx1, MAJIxp5, AOI22xp5, OAI21xp5, NAND3xp33, BUFx4f, INVx1, NAND2xp33) in R, L and SL |
 | `dial-load characterize --all --corner FF --out DIR` | the same at FF or SS: model card `7nm_<corner>.pm`, supply, temperature and header from the corner's own model file and shipped Liberty; the same deck templates serve every corner. Beside each library, `<lib>.run.csv` records each cell's points and ngspice seconds |
 | `dial-load report corners LIB... [--out reports/corners.md]` | rows cell x flavour, columns corner: median and worst error against the shipped tables of the library's own corner, the time each library took, the worst tables per corner and what drives them, histograms; non-zero exit if a median bound is missed |
@@ -29,6 +30,9 @@ setRC.tcl), and `ngspice`, `sta` and `yosys` on PATH.
 | `dial-load drive --cells XOR2xp5,INVx1 --flavours R,L,SL --stages 5 [--corner TT] [--jobs N] [--resume] --out DIR` | chains of identical stages per arc: per-stage `delay = α·C_L + t_d0` and `C_eq`, averages and spreads Δ over stages 2..5, equation-2 ranking, playback on fresh 8-stage chains with the paper's model and with the slew-aware extension (`models/drive_slew.py`); `DIR/drive_<flavour>_<corner>.json`, `DIR/drive_<corner>.md` and a PNG per arc; raw runs in `BUILD/drive_results/` (`--resume` reads those instead of simulating them again) |
 | `dial-load drive-report BUILD/drive_results --md FILE [--plots CELL:FLAVOUR:ARC,...] [--header FILE] [--out DIR]` | the short committed report (per flavour: playback line, cell table, playback plot, ablation of the extension) from saved runs, no simulation |
 | `dial-load wire --layers M2,M4 --lengths 5,20,100,400 --drivers BUFx4f,XOR2xp5 --fanouts 1,2,4 [--shapes line,tree,rtree] [--receivers INVx1,NAND2xp33,...] [--rotate-receivers] [--seed N] [--stimulus driver_waveform\|linear] --flavour R [--lib LIB] [--spef FILE] [--no-ccs] [--pin-cap receiver1\|edge] --out DIR` | nets (driver, wire from `setRC.tcl` as a distributed RC ladder with vias, receivers cycled from `--receivers`, default INVx1/NAND2xp33; `rtree`: a branching tree with seeded random branch lengths, net k of the grid drawn from seed N + k) played back in ngspice with the full ladder, its pi model and Ceff; `DIR/wire_grid.{v,sdc,spef}` timed in OpenSTA (`dmp_ceff_elmore`, `dmp_ceff_two_pole`, `arnoldi`, and, when the library has CCS tables, `prima` and `ccs_ceff`) against the ladder, and three SDFs timed back alone: `wire_grid.sdf` (ours: IOPATH from Ceff and NLDM, INTERCONNECT the Elmore delay of our ladder), `wire_grid.d2m.sdf` (the same with the two-moment D2M metric) and, with CCS, `wire_grid.prima.sdf` (OpenSTA's `write_sdf` after timing with prima, the SDF judged); `DIR/wire.md` with error histograms. The input edge of the nets and of the library's characterisation is the kit's `normalized_driver_waveform` (`--stimulus linear`: linear ramps; reports/wire_TT.md compares both). Without `--lib` it first characterises the drivers and receivers itself, with CCS driver and receiver tables (unless `--no-ccs`) and, with them, each input pin's capacitance set to its receiver C1, the charge per volt up to the delay trip point (`--pin-cap edge` keeps the whole-edge charge `characterize` writes; said in the Liberty comment), on their shipped grids extended past the last index where the nets need it (and, for the drivers, below the first load: OpenSTA does not extrapolate CCS waveforms; said in the Liberty comment), and writes `DIR/dialload_asap7_<flavour>_<corner>.lib`; non-zero exit if a net misses the 10 % bound with `prima` (with `dmp_ceff_elmore` on a library without CCS tables) |
+| `dial-load signoff --lib LIB [--lib LIB2] --flavour R --corner TT [--design CONFIG] [--flow DIR] [--paths 20] [--jobs 2] [--cores 2] --out DIR [--report FILE]` | a real design placed and routed on our library (issue 16): the flow's cells (the ten, DFFHQNx1, TIEHIx1, TIELOx1) merged from LIB... into one Liberty, which OpenSTA must read with no warning; OpenROAD-flow-scripts on `designs/asap7/gcd/config.mk` (or CONFIG) in a copy of `$FLOW_HOME` with that Liberty as LIB_FILES (a progress line per stage; a failed stage is one error naming the stage and its log), its final netlist, SDC and OpenRCX SPEF copied to DIR with the tool versions (`flow_run.json`); OpenSTA's worst setup and hold paths (one per endpoint) with our library and `prima` on our CCS tables, the same paths with `dmp_ceff_elmore` and with the shipped library; each path replayed in ngspice from its start pin (the launching flop's clock pin with the clock tree's slew, or the start port) to its capture pin, every path net's SPEF RC network in full, coupling capacitors grounded (one path also with its aggressors rebuilt and held quiet); `DIR/signoff.json`, the report; non-zero exit if a path misses the 10 % bound with our library. `--flow DIR` reuses an earlier run's flow files |
+| `dial-load signoff-report DIR/signoff.json --md FILE` | the report again from saved results, no simulation |
+| `dial-load signoff-sample DIR/signoff.json --paths setup01,hold01,hold02 --out tests/cases/NAME` | cuts those paths out of a run (their nets of the SPEF, the instances on them, OpenSTA's timing, what the replay takes from the library) into a sample CI replays without the flow |
 
 | `dial-load figures` | the list of figures not yet met (`FIGURES.md`), one line per row |
 | `dial-load release-check` | exits non-zero while `FIGURES.md` holds a row |
@@ -116,6 +120,13 @@ Every bound and goal is defined once, in `src/dialload/verify/tolerances.py`.
   femtoseconds once every stage has settled). A drive-chain session that writes no point for
   1,200 s is killed and run once more with `.option abstol=1e-10`; the arc records it and the
   drive report names it (on points where both settings finish, delays differ by at most 0.32 %).
+- OpenSTA 3.1's `sta_cond_default_arcs_enabled 0` also disables a flop's clock-to-output arc (the shipped
+  DFFHQNx1's CLK->QN has no `when` arc beside it; measured: no path is found), so the signoff timing disables
+  an arc without `when` only where `when` arcs join the same two pins, instance by instance
+  (`decks/signoff_sta.tcl`).
+- yosys-abc (the ORFS synthesis) asserts that a table's index sizes match its template's
+  (`sclLiberty.c`, `Scl_LibertyScanTable`); a cell on a grid extended past the shipped one therefore gets a
+  template of its own size (`dialload_delay_<n1>x<n2>`, writers/liberty.py).
 - All Python dependencies are served by PyPI under their own names (liberty-parser is
   imported as `liberty`).
 
@@ -137,6 +148,9 @@ Every bound and goal is defined once, in `src/dialload/verify/tolerances.py`.
   the chains through FAx1 (`designs/fax1_chains.v`: CON or SN open, into one gate, on a port)
   timed by OpenSTA against ngspice, on that library and, as the ablation, on libraries made with
   the other output open or at one gate (`jobs.multiout.fixed_other_library`).
+- `reports/signoff_gcd_TT.md` (`dial-load signoff`): gcd placed and routed by ORFS on our library, its
+  worst setup and hold paths from OpenSTA (our library with prima and dmp_ceff_elmore, and the shipped
+  library) against ngspice on the routed nets, with where the error sits.
 - `reports/wire_TT.md` (`python3 reports/wire_TT/make.py sim`, then `make.py`): the widened wire
   grid (504 nets: every driver kind, seven receiver kinds, lines and seeded random trees, M2 to
   M7), OpenSTA (five delay calculators, `prima` on our CCS tables trusted) and three SDFs against
