@@ -54,6 +54,36 @@ def _pin_cap(lut: Library, ref: str, pin: str) -> float:
     return cell.capacitance[pin]
 
 
+class CellCopies:
+    """The transistor-level cells a path deck places: each kit subckt cut once, and one
+    instance line per copy (supplies by name, an input not given tied to VSS)."""
+
+    def __init__(self):
+        self.subs: dict[str, netlist.Subckt] = {}
+        self.lines: list[str] = []
+
+    def sub(self, ref: str) -> netlist.Subckt:
+        if ref not in self.subs:
+            m = KIT_NAME.match(ref)
+            if not m:
+                raise DialLoadError(f"{ref} is not an ASAP7 kit cell")
+            self.subs[ref] = netlist.load_subckt(m.group(1), m.group(2))
+        return self.subs[ref]
+
+    def place(self, name: str, ref: str, nets: dict[str, str]) -> netlist.Subckt:
+        sub = self.sub(ref)
+        full = {p: p for p in sub.ports if p.upper() in ("VDD", "VSS")}
+        full.update(nets)
+        for q in sub.inputs:
+            full.setdefault(q, "VSS")
+        self.lines.append(instance_line(sub, name, full))
+        return sub
+
+    @property
+    def subckt_text(self) -> str:
+        return "\n".join(s.text for s in self.subs.values())
+
+
 # Path decks run at the current tolerance the chain decks fall back to after a stall
 # (sim/chain.py STALL_OPTIONS): from the DC operating point, a path through FAx1 crawls at
 # 1 pA (measured, FAx1 R sum chain: 89 ps of 1.15 ns simulated in 20 min) and finishes in
@@ -72,19 +102,11 @@ class PathDeck:
 
 def path_deck(path: StaPath, design: Design, lut: Library, header, stim, load: float,
               slew: float, model: Path) -> PathDeck:
-    subs: dict[str, netlist.Subckt] = {}
-
-    def sub_of(ref: str) -> netlist.Subckt:
-        if ref not in subs:
-            m = KIT_NAME.match(ref)
-            if not m:
-                raise DialLoadError(f"{ref} is not an ASAP7 kit cell")
-            subs[ref] = netlist.load_subckt(m.group(1), m.group(2))
-        return subs[ref]
-
+    cells = CellCopies()
+    sub_of, lines = cells.sub, cells.lines
     rail = {1: "VDD", 0: "VSS"}
     nodes = ["in"] + [f"p{k + 1}" for k in range(len(path.stages))]
-    lines, loads, n_copy = [], [], 0
+    loads, n_copy = [], 0
 
     def net_load(net: str) -> float:
         """Library load on a net that is not rebuilt: its input pins' capacitance + set_load."""
@@ -94,13 +116,7 @@ def path_deck(path: StaPath, design: Design, lut: Library, header, stim, load: f
         return c + (load if design.port_on(net, "output") else 0.0)
 
     def place(name: str, ref: str, inputs: dict[str, str], outputs: dict[str, str]) -> None:
-        sub = sub_of(ref)
-        nets = {p: p for p in sub.ports if p.upper() in ("VDD", "VSS")}
-        nets.update(inputs)
-        nets.update(outputs)
-        for q in sub.inputs:
-            nets.setdefault(q, "VSS")
-        lines.append(instance_line(sub, name, nets))
+        cells.place(name, ref, {**inputs, **outputs})
 
     def fan_out(net: str, node: str, skip: tuple[str, str] | None = None) -> None:
         """The cells `net` drives (but `skip`), as transistor-level copies on `node`, and
@@ -143,7 +159,7 @@ def path_deck(path: StaPath, design: Design, lut: Library, header, stim, load: f
         nxt = path.stages[k + 1] if k + 1 < len(path.stages) else None
         fan_out(s.out_net, nodes[k + 1], (nxt.inst, nxt.in_pin) if nxt is not None else None)
     load_lines = [f"Cl{j} {node} 0 {c:.6g}" for j, (node, c) in enumerate(loads) if c > 0]
-    subckt_text = "\n".join(s.text for s in subs.values())
+    subckt_text = cells.subckt_text
     # Each edge gets the ramp, 1.5x OpenSTA's path delay and 200 ps to settle (the
     # measurement checks that every net settled); max step as the sweep's Window.
     kmax = float(np.max(stim.k))
@@ -305,18 +321,10 @@ def routed_deck(path: StaPath, design: Design, facts: CellFacts, spef, header, s
     from ..writers.spef import SpefError, unescape
 
     vdd = header.voltage
-    subs: dict[str, netlist.Subckt] = {}
-
-    def sub_of(ref: str) -> netlist.Subckt:
-        if ref not in subs:
-            m = KIT_NAME.match(ref)
-            if not m:
-                raise DialLoadError(f"{ref} is not an ASAP7 kit cell")
-            subs[ref] = netlist.load_subckt(m.group(1), m.group(2))
-        return subs[ref]
-
+    cells = CellCopies()
+    sub_of, place, lines = cells.sub, cells.place, cells.lines
     rail = {1: "VDD", 0: "VSS"}
-    lines, wires, loads, sources = [], [], [], []
+    wires, loads, sources = [], [], []
     node_of: dict[str, str] = {}        # unescaped SPEF node name -> spice node
     built: dict[str, int] = {}          # net -> index of its rebuilt RC network
 
@@ -371,15 +379,6 @@ def routed_deck(path: StaPath, design: Design, facts: CellFacts, spef, header, s
                 coupling.append((k, spice(a), b, c, j))
 
     coupling: list[tuple[int, str, str, float, int]] = []
-
-    def place(name: str, ref: str, nets: dict[str, str]) -> netlist.Subckt:
-        sub = sub_of(ref)
-        full = {p: p for p in sub.ports if p.upper() in ("VDD", "VSS")}
-        full.update(nets)
-        for q in sub.inputs:
-            full.setdefault(q, "VSS")
-        lines.append(instance_line(sub, name, full))
-        return sub
 
     # -- the path nets
     first = path.stages[0]
@@ -533,7 +532,7 @@ def routed_deck(path: StaPath, design: Design, facts: CellFacts, spef, header, s
                   + " ".join(f"{s.inst}:{s.ref}:{s.arc}" for s in path.stages) + ")",
                   COUPLING="coupling capacitors to the quiet aggressor nets" if quiet else
                   "coupling capacitors to ground, as OpenSTA reads them",
-                  SUBCKTS="\n".join(s.text for s in subs.values()), MODEL=model,
+                  SUBCKTS=cells.subckt_text, MODEL=model,
                   TEMP=f"{header.temperature:g}", VDD=f"{vdd:g}", SOURCES="\n".join(sources),
                   INSTANCES="\n".join(lines), WIRES="\n".join(wires), LOADS="\n".join(load_lines),
                   TSTEP="1e-12", TSTOP=f"{t_stop:.6g}", TMAX=f"{Window().tmax / (RETRY_FINER if retry else 1):.6g}",
