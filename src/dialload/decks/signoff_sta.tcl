@@ -64,17 +64,6 @@ if {[llength $retime] == 0} {
     incr k
   }
 }
-foreach inst [get_cells *] {
-  puts "dialload_inst [get_full_name $inst] [get_name [get_lib_cells -of_objects $inst]]"
-  foreach pin [get_pins -of_objects $inst] {
-    set net [get_nets -quiet -of_objects $pin]
-    set name [expr {$net eq "" || $net eq "NULL" ? "-" : [get_full_name $net]}]
-    puts "dialload_pin [get_full_name $inst] [get_name $pin] [get_property $pin direction] $name"
-  }
-}
-foreach net [get_nets *] {
-  foreach port [get_ports -quiet -of_objects $net] {
-    puts "dialload_port [get_full_name $port] [get_property $port direction] [get_full_name $net]"
-  }
-}
+source {@DESIGN_DUMP@}
+dialload_dump_design
 puts "dialload: done"

@@ -16,7 +16,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..decks import render
+from ..decks import deck_path, render
 from ..errors import DialLoadError
 from ..models.path import Design, Stage, StaPath
 from ..models.tables import Library, read_liberty
@@ -96,7 +96,8 @@ def sta_paths(lib: Path, mapped: Path, top: str, slew: float, load: float, n_pat
                          TOP=top, PERIOD=f"{1e-6 / ts:.6g}", SLEW=f"{slew / ts:.6g}",
                          LOAD=f"{load / cs:.6g}", NPATHS=n_paths, PER_ENDPOINT=per_endpoint,
                          COND_DEFAULT=int(default_arcs),
-                         READ_SDC="" if sdc is None else f"read_sdc {{{Path(sdc).resolve()}}}"))
+                         READ_SDC="" if sdc is None else f"read_sdc {{{Path(sdc).resolve()}}}",
+                         DESIGN_DUMP=deck_path("design_dump.tcl")))
     if not run.clean:
         raise DialLoadError(f"OpenSTA on {Path(mapped).name} with {Path(lib).name}: {run.problems[:3]}")
     design = parse_design(run.stdout)

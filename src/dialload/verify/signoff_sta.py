@@ -15,7 +15,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..decks import render
+from ..decks import deck_path, render
 from ..errors import DialLoadError
 from ..models.path import Design, Stage, StaPath
 from ..models.tables import read_liberty
@@ -64,7 +64,8 @@ def _run(setup: StaSetup, workdir: Path, npaths: int, retime: list[tuple], tag: 
         f"set calc {setup.calc}", f"set npaths {npaths}",
         "set suppress {" + " ".join(str(i) for i in setup.suppress) + "}",
         "set retime {" + " ".join(items) + "}", ""]))
-    run = run_sta(render("signoff_sta.tcl", VARS=str(vars_tcl.resolve())), timeout=1800)
+    run = run_sta(render("signoff_sta.tcl", VARS=str(vars_tcl.resolve()),
+                                DESIGN_DUMP=deck_path("design_dump.tcl")), timeout=1800)
     (workdir / f"sta_{tag}.log").write_text(run.stdout)
     design = parse_design(run.stdout)
 
