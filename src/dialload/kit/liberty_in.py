@@ -149,14 +149,90 @@ def read_library(path: Path):
 
 @lru_cache(maxsize=32)
 def _parse(path: Path, mtime_ns: int, size: int):
-    opener = gzip.open if path.suffix == ".gz" else open
+    return _parse_text(_text(path, mtime_ns, size), path.name)
+
+
+def _parse_text(text: str, name: str):
     try:
-        with opener(path, "rt") as handle:
-            text = handle.read()
         return parse_liberty(text)
     except Exception as exc:  # the parser raises bare exceptions on bad text
         first = str(exc).strip().splitlines()[0] if str(exc).strip() else type(exc).__name__
-        raise KitError(f"cannot parse Liberty {path.name}: {first}") from None
+        raise KitError(f"cannot parse Liberty {name}: {first}") from None
+
+
+@lru_cache(maxsize=16)
+def _text(path: Path, mtime_ns: int, size: int) -> str:
+    opener = gzip.open if path.suffix == ".gz" else open
+    try:
+        with opener(path, "rt") as handle:
+            return handle.read()
+    except (OSError, EOFError, UnicodeDecodeError) as exc:
+        raise KitError(f"cannot read Liberty {path.name}: {exc}") from None
+
+
+def library_text(path: Path) -> str:
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"missing Liberty file {path}")
+    st = path.stat()
+    return _text(path.resolve(), st.st_mtime_ns, st.st_size)
+
+
+_CELL_HEAD = re.compile(r'^\s*cell\s*\(\s*"?([^"\s)]+)"?\s*\)\s*\{', re.M)
+
+
+def cell_names(path: Path) -> list[str]:
+    """Names of the cell groups of a Liberty file, in file order. A file whose braces do not
+    balance (cut short) is an error, not a shorter list."""
+    text = library_text(path)
+    if text.count("{") != text.count("}"):
+        raise KitError(f"cannot parse Liberty {Path(path).name}: its braces do not balance (cut short?)")
+    return _CELL_HEAD.findall(text)
+
+
+def cell_block(path: Path, name: str) -> str | None:
+    """The text of one cell group (from `cell (` to its closing brace), or None. Lets a cell
+    of a large library (AO, OA: 15 s to parse whole) be parsed alone."""
+    text = library_text(path)
+    for m in _CELL_HEAD.finditer(text):
+        if m.group(1) != name:
+            continue
+        depth, i = 0, m.end() - 1
+        while i < len(text):
+            ch = text[i]
+            if ch == "{":
+                depth += 1
+            elif ch == "}":
+                depth -= 1
+                if depth == 0:
+                    return text[m.start():i + 1]
+            elif ch == '"':
+                i = text.index('"', i + 1)
+            i += 1
+        raise KitError(f"{Path(path).name}: cell {name} has no closing brace")
+    return None
+
+
+@lru_cache(maxsize=64)
+def _cell_group(path: Path, mtime_ns: int, name: str):
+    block = cell_block(path, name)
+    if block is None:
+        return None
+    lib = _parse_text(f"library (one_cell) {{\n{block}\n}}\n", f"{path.name} ({name})")
+    return lib.get_groups("cell")[0]
+
+
+@lru_cache(maxsize=8)
+def shipped_cells(flavour: str, corner: str) -> dict[str, str]:
+    """Every cell of the shipped combinational libraries (paths.FAMILIES) of a flavour and
+    corner: base name (e.g. AO21x1) -> family (AO)."""
+    suffix = paths.cell_name("", flavour)
+    found: dict[str, str] = {}
+    for family in paths.FAMILIES:
+        for name in cell_names(paths.shipped_liberty(family, flavour, corner)):
+            base = name[:-len(suffix)] if name.endswith(suffix) else name
+            found.setdefault(base, family)
+    return found
 
 
 def _waveforms(lib) -> dict[str, DriverWaveform]:
@@ -226,12 +302,10 @@ def _float_or(value, default):
 
 def read_cell(cell: str, flavour: str, corner: str) -> ShippedCell:
     path = paths.shipped_liberty(cell, flavour, corner)
-    lib = read_library(path)
     kit_cell = paths.cell_name(cell, flavour)
-    try:
-        group = lib.get_group("cell", kit_cell)
-    except Exception:
-        raise KitError(f"cell {kit_cell} not in shipped Liberty {path.name}") from None
+    group = _cell_group(path.resolve(), path.stat().st_mtime_ns, kit_cell)
+    if group is None:
+        raise KitError(f"cell {kit_cell} not in shipped Liberty {path.name}")
     functions, caps, maxcap, arcs = {}, {}, {}, []
     for pin in group.get_groups("pin"):
         name = str(pin.args[0])

@@ -90,7 +90,7 @@ def _pin_directions(plain_lines: list[str], ports: list[str]) -> tuple[list[str]
     signals = [p for p in ports if p.upper() not in SUPPLY_PORTS]
     outputs = [p for p in signals if p in diff]
     inputs = [p for p in signals if p in gate and p not in diff]
-    if not outputs or not inputs:
+    if not outputs:   # a cell with no input is a tie cell (TIEHI, TIELO): an output, no arcs
         raise KitError(f"cannot tell inputs from outputs in the plain netlist (ports {ports})")
     return inputs, outputs
 
@@ -139,6 +139,27 @@ def _plain_ports(plain: list[str], kit_cell: str) -> list[str]:
         if t and t[0].lower() == ".subckt" and t[1] == kit_cell:
             return t[2:]
     raise KitError(f"cell {kit_cell} has no .subckt line in the plain netlist")
+
+
+def has_cell(cell: str, flavour: str, kind: str = "extracted") -> bool:
+    """Whether the kit's netlist of `flavour` has a .subckt for `cell`."""
+    return paths.cell_name(cell, flavour) in _subckt_ports(paths.netlist_file(flavour, kind))
+
+
+def physical_only(cell: str, flavour: str) -> bool:
+    """A cell with no signal port (filler, decap, tap): nothing to characterise."""
+    ports = _subckt_ports(paths.netlist_file(flavour, "plain")).get(paths.cell_name(cell, flavour), [])
+    return not [p for p in ports if p.upper() not in SUPPLY_PORTS]
+
+
+@lru_cache(maxsize=8)
+def _subckt_ports(path: Path) -> dict[str, list[str]]:
+    found = {}
+    for line in _read(path):
+        t = line.split()
+        if len(t) >= 2 and t[0].lower() == ".subckt":
+            found[t[1]] = t[2:]
+    return found
 
 
 def instance_line(sub: Subckt, name: str, nets: dict[str, str]) -> str:

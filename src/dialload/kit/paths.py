@@ -10,25 +10,15 @@ from ..errors import KitError
 FLAVOURS = {"R": "RVT", "L": "LVT", "SL": "SLVT"}
 CORNERS = ("TT", "FF", "SS")
 
-# Shipped Liberty family that holds each cell (asap7sc7p5t_<family>_<vt>_<corner>_nldm_*.lib.gz).
-CELL_FAMILY = {
-    "XOR2xp5": "SIMPLE",
-    "XNOR2xp5": "SIMPLE",
-    "FAx1": "SIMPLE",
-    "MAJIxp5": "SIMPLE",
-    "AOI22xp5": "AO",
-    "OAI21xp5": "OA",
-    "NAND3xp33": "SIMPLE",
-    "BUFx4f": "INVBUF",
-    "INVx1": "INVBUF",
-    "NAND2xp33": "SIMPLE",
-}
+# The shipped combinational libraries (asap7sc7p5t_<family>_<vt>_<corner>_nldm_*.lib.gz); which
+# cells they hold is read from the libraries themselves (kit/liberty_in.shipped_cells).
+FAMILIES = ("SIMPLE", "INVBUF", "AO", "OA")
+
+# The ten-cell sample the first issues worked on (reports/drivers_TT, corners, drive).
+SAMPLE_CELLS = ("XOR2xp5", "XNOR2xp5", "FAx1", "MAJIxp5", "AOI22xp5", "OAI21xp5", "NAND3xp33", "BUFx4f",
+                "INVx1", "NAND2xp33")
 MISSION_CELLS = ("XOR2xp5", "XNOR2xp5", "FAx1", "MAJIxp5", "AOI22xp5",
                  "OAI21xp5", "NAND3xp33", "BUFx4f")
-ALL_CELLS = tuple(CELL_FAMILY)
-# The kit's other multi-output cell, probed for issue 15 (jobs/multiout.py); not part of
-# --all until the whole-library issue takes every cell.
-CELL_FAMILY["HAxp5"] = "SIMPLE"
 
 
 def _env(name: str) -> Path:
@@ -58,9 +48,19 @@ def check_corner(corner: str) -> str:
     return corner
 
 
+def cell_family(cell: str, flavour: str = "R", corner: str = "TT") -> str | None:
+    """The shipped library family that holds `cell` (e.g. AO for AO21x1), or None."""
+    from .liberty_in import shipped_cells   # liberty_in imports this module
+    return shipped_cells(flavour, corner).get(cell)
+
+
 def check_cell(cell: str) -> str:
-    if cell not in CELL_FAMILY:
-        raise KitError(f"unknown cell '{cell}' (known: {', '.join(CELL_FAMILY)})")
+    if cell_family(cell) is None:
+        from .liberty_in import shipped_cells
+        known = shipped_cells("R", "TT")
+        close = [c for c in known if c.lower().startswith(cell[:3].lower())][:8]
+        hint = f"e.g. {', '.join(close)}" if close else f"{len(known)} cells of {', '.join(FAMILIES)}"
+        raise KitError(f"unknown cell '{cell}' (not in the shipped {'/'.join(FAMILIES)} libraries; {hint})")
     return cell
 
 
@@ -93,7 +93,9 @@ def osdi_file() -> Path:
 
 
 def shipped_liberty(cell_or_family: str, flavour: str, corner: str) -> Path:
-    family = CELL_FAMILY.get(cell_or_family, cell_or_family)
+    family = cell_or_family if cell_or_family in FAMILIES else cell_family(cell_or_family, flavour, corner)
+    if family is None:
+        raise KitError(f"unknown cell '{cell_or_family}' (not in the shipped {'/'.join(FAMILIES)} libraries)")
     pattern = (flow_platform() / "lib" / "NLDM" /
                f"asap7sc7p5t_{family}_{FLAVOURS[check_flavour(flavour)]}_{check_corner(corner)}_nldm_*.lib*")
     found = sorted(glob.glob(str(pattern)))

@@ -44,33 +44,57 @@ def _literal(name: str, value: int) -> str:
 
 
 def _prime_implicants(ones: set[tuple[int, ...]], n: int) -> list[tuple[int | None, ...]]:
-    """All cubes (None = don't care) that cover only ones and are not inside a bigger one."""
-    cubes = []
-    for cube in itertools.product((0, 1, None), repeat=n):
-        covered = [m for m in itertools.product((0, 1), repeat=n)
-                   if all(c is None or c == b for c, b in zip(cube, m))]
-        if all(m in ones for m in covered):
-            cubes.append((cube, frozenset(covered)))
-    return [c for c, cov in cubes if not any(cov < other for _, other in cubes)]
+    """All cubes (None = don't care) that cover only ones and are not inside a bigger one
+    (Quine-McCluskey: merge cubes that differ in one cared-for literal until none merge)."""
+    current = {tuple(m) for m in ones}
+    primes: set[tuple[int | None, ...]] = set()
+    while current:
+        merged, used = set(), set()
+        for cube in current:
+            for k, v in enumerate(cube):
+                if v is None:
+                    continue
+                other = cube[:k] + (1 - v,) + cube[k + 1:]
+                if other in current:
+                    merged.add(cube[:k] + (None,) + cube[k + 1:])
+                    used.update((cube, other))
+        primes |= current - used
+        current = merged
+    order = {None: 2, 0: 0, 1: 1}   # the order itertools.product((0, 1, None)) gives
+    return sorted(primes, key=lambda c: [order[x] for x in c])
+
+
+def _covers(cube, m) -> bool:
+    return all(c is None or c == b for c, b in zip(cube, m))
 
 
 def sop(inputs: list[str], ones: set[tuple[int, ...]]) -> str:
-    """Minimal sum of products (exact cover by brute force: cells have <= 4 inputs)."""
+    """Minimal sum of products: the essential prime implicants, then the smallest set of
+    the other primes that covers what is left (exact, by increasing size)."""
     n = len(inputs)
     if not ones:
         return "0"
     if len(ones) == 2 ** n:
         return "1"
     primes = _prime_implicants(ones, n)
-    cover_of = {p: {m for m in ones if all(c is None or c == b for c, b in zip(p, m))} for p in primes}
-    for size in range(1, len(primes) + 1):
-        for choice in itertools.combinations(primes, size):
-            if set().union(*(cover_of[p] for p in choice)) == ones:
-                terms = ["(" + " * ".join(_literal(inputs[i], c) for i, c in enumerate(p) if c is not None) + ")"
-                         for p in choice]
-                terms = [t[1:-1] if len(choice) == 1 else t for t in terms]
-                return " + ".join(sorted(terms, key=lambda t: (t.count("!"), t)))
-    raise AssertionError("no cover found")
+    cover_of = {p: {m for m in ones if _covers(p, m)} for p in primes}
+    essential = [p for p in primes if any(sum(1 for q in primes if m in cover_of[q]) == 1 for m in cover_of[p])]
+    left = set(ones).difference(*(cover_of[p] for p in essential)) if essential else set(ones)
+    rest = [p for p in primes if p not in essential and cover_of[p] & left]
+    choice = None
+    for size in range(0, len(rest) + 1):
+        for extra in itertools.combinations(rest, size):
+            if left <= set().union(*(cover_of[p] for p in extra)):
+                choice = essential + list(extra)
+                break
+        if choice is not None:
+            break
+    if choice is None:
+        raise AssertionError("no cover found")
+    terms = ["(" + " * ".join(_literal(inputs[i], c) for i, c in enumerate(p) if c is not None) + ")"
+             for p in choice]
+    terms = [t[1:-1] if len(choice) == 1 else t for t in terms]
+    return " + ".join(sorted(terms, key=lambda t: (t.count("!"), t)))
 
 
 def functions(inputs: list[str], outputs: list[str], table: TruthTable) -> dict[str, str]:

@@ -211,6 +211,8 @@ def evaluate(expr: str, values: dict[str, int]) -> int:
                 raise DialLoadError(f"unbalanced parentheses in function '{expr}'")
             take()
             return v
+        if t in ("0", "1"):     # a tie cell's constant function
+            return int(t)
         if t is None or not re.fullmatch(r"[A-Za-z_]\w*", t) or t not in values:
             raise DialLoadError(f"cannot evaluate function '{expr}' at {t!r}")
         return int(values[t])

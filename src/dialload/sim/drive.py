@@ -198,8 +198,9 @@ def load_runs(folder: Path, corner: str) -> list[ArcRun]:
     runs = [pickle.loads(p.read_bytes()) for p in sorted(folder.glob(f"*_{corner}_*.pkl"))]
     if not runs:
         raise SimulationError(f"no saved drive runs for {corner} under {folder}")
-    cells, flavours = list(paths.ALL_CELLS), list(paths.FLAVOURS)
-    return sorted(runs, key=lambda r: (flavours.index(r.flavour), cells.index(r.cell), r.arc.name))
+    cells, flavours = list(paths.SAMPLE_CELLS), list(paths.FLAVOURS)
+    order = {c: i for i, c in enumerate(cells)}
+    return sorted(runs, key=lambda r: (flavours.index(r.flavour), order.get(r.cell, len(cells)), r.cell, r.arc.name))
 
 
 def _first_error(futures, pending):

@@ -12,7 +12,7 @@ import numpy as np
 from ..errors import DialLoadError
 from ..kit import liberty_in, paths
 from ..kit.liberty_in import TABLE_KINDS
-from ..models.tables import LibCell, read_liberty, when_key
+from ..models.tables import LibCell, evaluate, read_liberty, when_key
 
 
 @dataclass
@@ -44,6 +44,7 @@ class Comparison:
     arc_differences: list[str] = field(default_factory=list)
     cap_errors: list[tuple[str, str, float, float]] = field(default_factory=list)  # cell, pin, ours, shipped
     problems: list[str] = field(default_factory=list)     # tables missing on one side, other grids
+    cells: list[str] = field(default_factory=list)        # every cell compared (tie cells have no table)
 
     def all_rel(self, kind: str | None = None, cell: str | None = None) -> np.ndarray:
         parts = [e.rel.ravel() for e in self.errors
@@ -70,25 +71,53 @@ def compare_library(lib_path: Path) -> Comparison:
     result = Comparison(lib_path, flavour, corner)
     for libcell in ours.cells.values():
         shipped = liberty_in.read_cell(libcell.cell, flavour, corner)
+        result.cells.append(libcell.cell)
         _compare_cell(result, libcell, shipped, header)
     return result
 
 
+def _compare_functions(result: Comparison, ours: LibCell, shipped) -> None:
+    """Our function strings (found from the simulated truth table) and the shipped ones
+    must agree on every input combination; a tie cell is checked by its function alone."""
+    import itertools
+    for pin, theirs in shipped.functions.items():
+        mine = ours.functions.get(pin)
+        if mine is None:
+            result.problems.append(f"{ours.cell}: output {pin} has no function in ours")
+            continue
+        for combo in itertools.product((0, 1), repeat=len(ours.inputs)):
+            values = dict(zip(ours.inputs, combo))
+            if evaluate(mine, values) != evaluate(theirs, values):
+                result.problems.append(f"{ours.cell}: function of {pin} '{mine}' differs from the shipped "
+                                       f"'{theirs}' at {values}")
+                break
+
+
+def when_terms(when: str | None) -> list[frozenset[str] | None]:
+    """The states a `when` covers, each as when_key gives it: the shipped libraries write
+    some states that time alike as one arc, `(A2 * !B1 * C2) + (A2 * !B1 * C3)`."""
+    if when is None:
+        return [None]
+    return [when_key(term) for term in when.split("+")]
+
+
 def _compare_cell(result: Comparison, ours: LibCell, shipped, header) -> None:
+    """Each of our arcs against the shipped arc of the same pins whose `when` covers its
+    state (one shipped arc may cover several of our states, see when_terms)."""
     cell = ours.cell
     mine = {a.key: a for a in ours.arcs}
-    theirs = {(a.pin, a.related_pin, when_key(a.when)): a for a in shipped.arcs}
-    for key, arc in theirs.items():
-        if key not in mine:
-            why = " (related pin is an output: not written)" if arc.related_pin not in ours.inputs else ""
-            result.arc_differences.append(f"{cell}: shipped arc {arc.related_pin}->{arc.pin} "
-                                          f"when {arc.when or '(default)'} is not in ours{why}")
+    theirs = {}
+    for a in shipped.arcs:
+        for term in when_terms(a.when):
+            theirs[(a.pin, a.related_pin, term)] = a
+    matched = set()
     ts, cs = header.time_scale, header.cap_scale
     for key, arc in mine.items():
         if key not in theirs:
             result.arc_differences.append(f"{cell}: our arc {arc.name} is not in the shipped library")
             continue
         ref = theirs[key]
+        matched.add(id(ref))
         for kind in TABLE_KINDS:
             # A table on one side only, or on another grid, is a problem the check counts.
             if kind not in arc.tables or kind not in ref.tables:
@@ -105,6 +134,12 @@ def _compare_cell(result: Comparison, ours: LibCell, shipped, header) -> None:
                 continue
             result.errors.append(TableError(cell, arc.pin, arc.related_pin, arc.when, kind,
                                             (table.values - their) / their, r1 / ts, r2 / cs))
+    for arc in shipped.arcs:
+        if id(arc) not in matched:
+            why = " (related pin is an output: not written)" if arc.related_pin not in ours.inputs else ""
+            result.arc_differences.append(f"{cell}: shipped arc {arc.related_pin}->{arc.pin} "
+                                          f"when {arc.when or '(default)'} is not in ours{why}")
+    _compare_functions(result, ours, shipped)
     for pin, cap in ours.capacitance.items():
         if pin in shipped.capacitance:
             result.cap_errors.append((cell, pin, cap / cs, shipped.capacitance[pin][0]))

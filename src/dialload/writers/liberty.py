@@ -124,8 +124,9 @@ def _cell(t: CellTiming, h: Header) -> list[str]:
     for pin in t.outputs:
         out += [f"    pin ({pin}) {{", "      direction : output;",
                 f'      function : "{t.functions[pin]}";',
-                "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
-                f"      max_capacitance : {i2[-1]:.6g};"]
+                "      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
+        if len(i2):   # a tie cell has no arcs and so no load grid
+            out.append(f"      max_capacitance : {i2[-1]:.6g};")
         for at in sorted((a for a in arcs if a.arc.pin == pin),
                          key=lambda a: (a.arc.related_pin, a.when is None, a.when or "")):
             out += _timing(at, i1, i2, ts, template, h, t.kit_name)
