@@ -37,6 +37,13 @@ while ia lt narc
       if tm gt @TMAXCAP@
         let tm = @TMAXCAP@
       end
+      * and the output's own time scale: settle0 + settle_c*load over the edge steps (0: off)
+      if @EDGE_STEPS@ gt 0
+        let te = (@SETTLE0@ + @SETTLE_C@*c)/@EDGE_STEPS@
+        if tm gt te
+          let tm = te
+        end
+      end
       let tpart = pwl_t0*td1 + pwl_ts*s + pwl_tw*tw
 @SETUP_POINT@
       tran @TSTEP@ $&tstop 0 $&tm uic

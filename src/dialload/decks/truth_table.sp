@@ -2,7 +2,7 @@
 * after the cell settles. A transient from uic avoids a DC operating point, which
 * leakage-only stack nodes (FAx1) can make fail or hang.
 @CIRCUIT@
-.option method=gear
+.option method=gear @OPTIONS@
 .control
 set noaskquit
 @VECTORS@

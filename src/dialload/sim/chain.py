@@ -21,17 +21,14 @@ from ..kit.netlist import Subckt, instance_line
 from ..models.logic import Arc, TruthTable
 from . import results
 from .bench import pwl_source
-from .context import RunContext, Window, with_retry
+from .context import STALL_OPTIONS, RunContext, Window, with_retry
 from .measure import PointError, input_time, output_edge
 from .ngspice import run_deck, vector
 
 R_ON, R_OFF = 1e-3, 1e15      # series resistor of a switched fan-out gate: wired / open
 SETTLE_STAGE = 30e-12         # window allowance per stage in the chain
-# A session that stalls (ngspice's step collapses to femtoseconds once every stage has
-# settled: BUFx4f R, measured) is run once more with a current tolerance of 100 pA instead
-# of 1 pA. On the BUFx4f R points both settings finish, delays differ by at most 0.32 %;
-# on FAx1 R by 1e-5. The arc records it (ChainRun.options) and the report says so.
-STALL_OPTIONS = "abstol=1e-10"
+# A session that stalls is run once more with STALL_OPTIONS (the stall rule, sim/context.py);
+# the arc records it (ChainRun.options) and the report says so.
 STALL_SECONDS = 1200.0        # no point written for this long: stalled (a whole BUFx4f L
                               # arc, 37 points, took 1540 s under load)
 

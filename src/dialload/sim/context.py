@@ -18,6 +18,12 @@ from .measure import PointError
 # 1/RETRY_FINER of the max step; a point that still fails stops the run with an error.
 RETRY_SETTLE = 3.0
 RETRY_FINER = 2
+# The stall rule, for every session: ngspice's step can collapse to femtoseconds once a
+# circuit has settled (BUFx4f R chains; AND3x4 R's truth table, measured); a session that
+# writes nothing for the caller's stall time is run once more with a current tolerance of
+# 100 pA instead of 1 pA. On the BUFx4f R chain points both settings finish, delays differ by
+# at most 0.32 %; on FAx1 R by 1e-5. The run records it and the report says so.
+STALL_OPTIONS = "abstol=1e-10"
 
 
 @dataclass(frozen=True)
@@ -31,20 +37,64 @@ class Window:
     tmax: float = 1e-12       # smallest max step
     tmax_cap: float = 4e-12   # largest max step (coarser steps skip PWL corners altered in place)
     steps: int = 600          # max step = half window / steps, within [tmax, tmax_cap]
+    # Local truncation error control (ngspice .option chgtol, trtol); None: ngspice's default.
+    # ngspice's default chgtol (1e-14 C) is larger than any charge in these cells (< 1e-15 C),
+    # so without a smaller one the step is set by the max step alone.
+    chgtol: float | None = None
+    trtol: float | None = None
+    # Settle per unit load scaled to the cell's drive: the load grid of a cell grows with its
+    # drive (0.36-23 fF for xp33 cells, 23-1475 fF for BUFx24), so the settle allowed at the
+    # grid's largest load is at most settle_at_max (None: settle_c per F for every cell).
+    settle_at_max: float | None = None
+    # Max step also at most (settle0 + settle_c * load) / edge_steps: the output's own time
+    # scale, so a fast output edge inside a long window (the largest input slew into a small
+    # load) is resolved too (None: the window rule alone).
+    edge_steps: int | None = None
+
+    def for_loads(self, max_load: float) -> "Window":
+        """This window for a cell whose largest grid load is max_load (F)."""
+        if self.settle_at_max is None or max_load <= 0:
+            return self
+        return replace(self, settle_c=min(self.settle_c, self.settle_at_max / max_load))
+
+    def spice_options(self) -> str:
+        """The .option words this window's step control needs."""
+        words = []
+        if self.chgtol is not None:
+            words.append(f"chgtol={self.chgtol:.6g}")
+        if self.trtol is not None:
+            words.append(f"trtol={self.trtol:.6g}")
+        return " ".join(words)
 
     def half(self, kmax: float, slew: float, load: float) -> float:
         return kmax * slew + self.settle0 + self.settle_s * slew + self.settle_c * load
 
-    def max_step(self, half: float) -> float:
-        return min(max(half / self.steps, self.tmax), self.tmax_cap)
+    def max_step(self, half: float, load: float | None = None) -> float:
+        step = min(max(half / self.steps, self.tmax), self.tmax_cap)
+        if self.edge_steps and load is not None:
+            step = min(step, (self.settle0 + self.settle_c * load) / self.edge_steps)
+        return step
 
     def retry(self) -> "Window":
         """The retry rule's window: longer settle, finer steps."""
         return replace(self, settle0=self.settle0 * RETRY_SETTLE, settle_s=self.settle_s * RETRY_SETTLE,
                        settle_c=self.settle_c * RETRY_SETTLE, tstep=self.tstep / RETRY_FINER,
                        tmax=self.tmax / RETRY_FINER, tmax_cap=self.tmax_cap / RETRY_FINER,
-                       steps=self.steps * RETRY_FINER)
+                       steps=self.steps * RETRY_FINER,
+                       edge_steps=None if self.edge_steps is None else self.edge_steps * RETRY_FINER,
+                       trtol=None if self.trtol is None else self.trtol / RETRY_FINER)
 
+
+# The cell sweep's step control (decks/cell_sweep.sp), chosen by accuracy: the fastest of the
+# settings measured whose delays, slews and pin capacitances stay within 0.2 % of a reference
+# with 4x finer steps on one arc of 16 cells of every kind (benchmarks/step_control.py,
+# reports/library_TT.md): max step half/400 and at most the output's own time scale / 200,
+# truncation error control on (chgtol 1e-18, trtol 1). The settle per fF is the deck's first
+# (60 ps/fF) up to grids of 46 fF (the x1 cells) and scaled down for stronger cells, so the
+# settle at a grid's largest load is at most 2.76 ns (BUFx24's was 88 ns). The deck's first
+# settings (Window()) miss the bound: 1.5 % delay, 2.6 % slew, 2.8 % capacitance.
+SWEEP_WINDOW = Window(tmax=0.02e-12, tmax_cap=100e-12, steps=400, edge_steps=200, chgtol=1e-18, trtol=1.0,
+                      settle_at_max=60e-12 / 1e-15 * 46.08e-15)
 
 T = TypeVar("T")
 

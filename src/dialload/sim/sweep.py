@@ -4,14 +4,15 @@ every arc over the cell's own (slew, load) grid. A failed point gets the one ret
 slew and load. No default is ever written."""
 from __future__ import annotations
 
+import sys
 import time
-from dataclasses import replace
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
 from ..decks import render
-from ..errors import SimulationError
+from ..errors import SessionNotFinished, SimulationError
 from ..kit import lef, liberty_in, paths
 from ..kit.liberty_in import Thresholds
 from ..models import logic
@@ -19,7 +20,7 @@ from ..models.ccs import CcsError, output_current
 from ..models.nldm import ArcTables, CellTiming
 from . import results
 from .bench import pwl_basis, sweep_circuit
-from .context import RunContext, Window, with_retry
+from .context import STALL_OPTIONS, SWEEP_WINDOW, RunContext, Window, with_retry
 from .measure import PointError, input_time, output_edge, stopped_early
 from .ngspice import run_deck, vector
 from .truth import truth_table
@@ -87,11 +88,14 @@ def _arc_vectors(sub, arcs, vdd: float) -> tuple[list[str], list[str]]:
 
 
 def _deck(ctx: RunContext, arcs, slews, loads, window: Window, options: str = "",
-          other_load: float | None = None) -> str:
+          other_load: float | None = None, arc_ids=None) -> str:
     """other_load (F): what the outputs other than the arc's own carry (multi-output cells);
-    None: the arc's own load on every output, as the shipped tables are made."""
+    None: the arc's own load on every output, as the shipped tables are made. arc_ids: the
+    number each arc's points carry in the results file (default 0, 1, ...)."""
     sub = ctx.sub
-    vectors = [vector("arc_id", range(len(arcs))), vector("slews", slews), vector("loads", loads)]
+    ids = range(len(arcs)) if arc_ids is None else arc_ids
+    options = " ".join(x for x in (window.spice_options(), options) if x)
+    vectors = [vector("arc_id", ids), vector("slews", slews), vector("loads", loads)]
     vectors += [vector(f"pwl_{k.lower()}", v) for k, v in pwl_basis(ctx.stim).items()]
     arc_vectors, setup = _arc_vectors(sub, arcs, ctx.vdd)
     vectors += arc_vectors
@@ -115,9 +119,178 @@ def _deck(ctx: RunContext, arcs, slews, loads, window: Window, options: str = ""
                   KMAX=f"{ctx.kmax:.6g}", SETTLE0=f"{window.settle0:.6g}",
                   SETTLE_S=f"{window.settle_s:.6g}", SETTLE_C=f"{window.settle_c:.6g}",
                   TD1=f"{window.td1:.6g}", TSTEP=f"{window.tstep:.6g}", TMAX=f"{window.tmax:.6g}",
-                  TMAXCAP=f"{window.tmax_cap:.6g}", STEPS=window.steps,
+                  TMAXCAP=f"{window.tmax_cap:.6g}", STEPS=window.steps, EDGE_STEPS=window.edge_steps or 0,
                   RESULTS="results.txt", SAVE=save,
                   NARC=len(arcs), NSLEW=len(slews), NLOAD=len(loads))
+
+
+@dataclass
+class CellPlan:
+    """What a cell's sweep needs, found once: its logic (truth table, functions, arcs) and
+    its grid. Sessions over parts of its arcs (sweep_arcs) can then run anywhere, in any
+    order; assemble() puts their points back together. Plain data, so it pickles."""
+    cell: str
+    flavour: str
+    corner: str
+    netlist_kind: str
+    stimulus: str
+    kit_name: str
+    inputs: list[str]
+    outputs: list[str]
+    functions: dict[str, str]
+    arcs: list
+    grid_1: list[float]            # slews, lib units
+    grid_2: list[float]            # loads, lib units
+    s_si: np.ndarray
+    c_si: np.ndarray
+    n_cap: int                     # slews (from the first) the pin capacitances are taken over
+    j_cap: int                     # the load index they are taken at
+    other: float | None            # load on the other outputs, F (None: every output alike)
+    ccs: bool
+    window: Window
+    length_scale: dict[str, float] | None
+    workroot: Path
+    seconds: float = 0.0           # the truth-table session
+
+    @property
+    def points_per_arc(self) -> int:
+        return len(self.s_si) * len(self.c_si)
+
+    @property
+    def points(self) -> int:
+        return len(self.arcs) * self.points_per_arc
+
+    @property
+    def tag(self) -> str:
+        return f"{self.cell}_{self.flavour}_{self.corner}_{self.netlist_kind}_{self.stimulus}"
+
+    def context(self, workdir: Path) -> RunContext:
+        ctx = RunContext.open(self.cell, self.flavour, self.corner, workdir, self.netlist_kind, self.stimulus,
+                              window=self.window, length_scale=self.length_scale)
+        if self.other:   # the other outputs must settle too before the next edge
+            ctx.window = replace(ctx.window, settle0=ctx.window.settle0 + ctx.window.settle_c * self.other)
+        return ctx
+
+
+@dataclass
+class ArcPoints:
+    """Measured points of some of a cell's arcs: (arc index, slew index, load index) -> values.
+    options: what the session ran with after the stall rule (sim/context.py), else ''."""
+    arc_ids: list[int]
+    values: dict[tuple[int, int, int], dict]
+    seconds: float
+    options: str = ""
+
+
+SWEEP_STALL = 900.0     # s without a point written: stalled (a point takes seconds)
+
+
+def plan_cell(cell: str, flavour: str, corner: str = "TT", netlist_kind: str = "extracted",
+              stimulus: str = "linear", workroot: Path = Path("build/sim"),
+              length_scale: dict[str, float] | None = None,
+              slews: list[float] | None = None, loads: list[float] | None = None,
+              cap_slew_max: float | None = None, ccs: bool = False,
+              cap_load_min: float | None = None, other_load: float | None = None,
+              window: Window | None = None) -> CellPlan:
+    """Truth table and arcs of `cell` (one short ngspice session) and its grid."""
+    start = time.time()
+    window = SWEEP_WINDOW if window is None else window
+    workroot = Path(workroot)
+    ctx = RunContext.open(cell, flavour, corner, workroot / f"{cell}_{flavour}_{corner}_{netlist_kind}_{stimulus}",
+                          netlist_kind, stimulus, window=window, length_scale=length_scale)
+    sub, header = ctx.sub, ctx.header
+    ctx.workdir.mkdir(parents=True, exist_ok=True)
+    table = truth_table(sub, str(ctx.model), ctx.vdd, header.temperature, ctx.stim, ctx.workdir)
+    functions = logic.functions(sub.inputs, sub.outputs, table)
+    arcs = logic.arcs(sub.inputs, sub.outputs, table)
+
+    grid_1, grid_2 = liberty_in.cell_grid(cell, flavour, corner, sub.outputs[0]) if arcs else ([], [])
+    grid_1 = slews if slews is not None else grid_1
+    grid_2 = loads if loads is not None else grid_2
+    s_si = np.array(grid_1, dtype=float) * header.time_scale
+    c_si = np.array(grid_2, dtype=float) * header.cap_scale
+    n_cap = len(s_si) if cap_slew_max is None else sum(1 for x in grid_1 if x <= cap_slew_max * (1 + 1e-9))
+    j_cap = 0 if cap_load_min is None else next(
+        (j for j, x in enumerate(grid_2) if x >= cap_load_min * (1 - 1e-9)), None)
+    if j_cap is None:
+        raise SimulationError(f"{sub.name}: no load of {grid_2} fF is at or above {cap_load_min:g} fF "
+                              "to take the pin capacitances at")
+    other = None if other_load is None else other_load * header.cap_scale
+    if len(c_si):
+        window = window.for_loads(float(np.max(c_si)))
+    return CellPlan(cell, flavour, corner, netlist_kind, stimulus, sub.name, list(sub.inputs), list(sub.outputs),
+                    functions, arcs, list(grid_1), list(grid_2), s_si, c_si, max(1, n_cap), j_cap, other, ccs,
+                    window, length_scale, workroot, time.time() - start)
+
+
+def sweep_arcs(plan: CellPlan, arc_ids: list[int] | None = None, workdir: Path | None = None,
+               keep_waves: bool = True) -> ArcPoints:
+    """One ngspice session over the arcs `arc_ids` (default: all) of a planned cell, every
+    point measured (the retry rule for a point that fails). keep_waves=False deletes the
+    session's results file once every point is measured (bulk runs)."""
+    start = time.time()
+    ids = list(range(len(plan.arcs))) if arc_ids is None else list(arc_ids)
+    workdir = Path(workdir) if workdir is not None else plan.workroot / plan.tag
+    ctx = plan.context(workdir)
+    ctx.workdir.mkdir(parents=True, exist_ok=True)
+    arcs = [plan.arcs[i] for i in ids]
+    values: dict[tuple[int, int, int], dict] = {}
+    options = ""
+    if arcs:
+        waves = ctx.workdir / "results.txt"
+        label = f"{plan.kit_name} sweep of arcs {ids[0]}-{ids[-1]}"
+        try:
+            waves.unlink(missing_ok=True)
+            run_deck(_deck(ctx, arcs, plan.s_si, plan.c_si, ctx.window, other_load=plan.other, arc_ids=ids),
+                     ctx.workdir, label, stall=SWEEP_STALL)
+        except SessionNotFinished as exc:     # the stall rule (sim/context.py)
+            options = STALL_OPTIONS
+            print(f"note: {exc}; running it again with .option {options}", file=sys.stderr, flush=True)
+            waves.unlink(missing_ok=True)
+            run_deck(_deck(ctx, arcs, plan.s_si, plan.c_si, ctx.window, options, plan.other, ids),
+                     ctx.workdir, label, stall=SWEEP_STALL)
+        blocks = {(int(b.marker[0]), int(b.marker[1]), int(b.marker[2])): b for b in results.read_blocks(waves)}
+        for ia in ids:
+            arc = plan.arcs[ia]
+            for i, s in enumerate(plan.s_si):
+                for j, c in enumerate(plan.c_si):
+                    values[(ia, i, j)] = _measure_or_retry(ctx, blocks.get((ia, i, j)), arc, s, c, plan.grid_1[i],
+                                                           plan.grid_2[j], plan.ccs, plan.other, options)
+        del blocks
+        if not keep_waves:
+            waves.unlink(missing_ok=True)
+    return ArcPoints(ids, values, time.time() - start, options)
+
+
+def assemble(plan: CellPlan, parts: list[ArcPoints]) -> CellTiming:
+    """The cell's tables from the points of every arc (each arc in exactly one part)."""
+    values: dict[tuple[int, int, int], dict] = {}
+    for part in parts:
+        values.update(part.values)
+    missing = [plan.arcs[ia].name for ia in range(len(plan.arcs)) if (ia, 0, 0) not in values]
+    if missing:
+        raise SimulationError(f"{plan.kit_name}: no points for arcs {', '.join(missing[:4])}")
+    n1, n2 = len(plan.s_si), len(plan.c_si)
+    arc_tables = []
+    for ia, arc in enumerate(plan.arcs):
+        tables = {kind: np.array([[values[(ia, i, j)][kind] for j in range(n2)] for i in range(n1)])
+                  for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+        waves = None
+        if plan.ccs:
+            waves = {edge: [[values[(ia, i, j)][f"ccs_{edge}"] for j in range(n2)] for i in range(n1)]
+                     for edge in ("rise", "fall")}
+        arc_tables.append(ArcTables(arc, tables, when=arc.when, ccs=waves))
+    caps = _pin_caps(plan.kit_name, plan.inputs, plan.arcs, values, plan.n_cap, plan.j_cap) if plan.arcs else {}
+    timing = CellTiming(plan.cell, plan.kit_name, plan.flavour, plan.corner, plan.inputs, plan.outputs,
+                        plan.functions, plan.s_si, plan.c_si, arc_tables, caps,
+                        lef.cell_area(paths.lef_file(plan.flavour), plan.kit_name), plan.stimulus, plan.netlist_kind)
+    timing.seconds = plan.seconds + sum(p.seconds for p in parts)
+    timing.points = len(values)
+    for part in parts:
+        if part.options:
+            timing.notes.append(f"arcs {part.arc_ids[0]}-{part.arc_ids[-1]} run again with .option {part.options} "
+                                "after the session stalled")
+    return timing
 
 
 def characterize_cell(cell: str, flavour: str, corner: str = "TT", netlist_kind: str = "extracted",
@@ -125,7 +298,8 @@ def characterize_cell(cell: str, flavour: str, corner: str = "TT", netlist_kind:
                       length_scale: dict[str, float] | None = None,
                       slews: list[float] | None = None, loads: list[float] | None = None,
                       cap_slew_max: float | None = None, ccs: bool = False,
-                      cap_load_min: float | None = None, other_load: float | None = None) -> CellTiming:
+                      cap_load_min: float | None = None, other_load: float | None = None,
+                      window: Window | None = None) -> CellTiming:
     """Simulate `cell` and return its NLDM tables. `slews`/`loads` (lib units) override the
     shipped grid (off-grid checks, grids extended past the last index); `cap_slew_max` (lib
     units) keeps the input capacitance to the slews up to it, so extending a grid does not
@@ -133,66 +307,15 @@ def characterize_cell(cell: str, flavour: str, corner: str = "TT", netlist_kind:
     load not below it, for grids extended below their first load. `ccs`: also keep each
     point's output current into the load (models.ccs), for Liberty output_current_rise/fall;
     the same runs, no extra simulation. `other_load` (lib units): the load on a multi-output
-    cell's other outputs; None (default) loads every output alike, as the shipped tables."""
-    start = time.time()
-    ctx = RunContext.open(cell, flavour, corner, workroot / f"{cell}_{flavour}_{corner}_{netlist_kind}_{stimulus}",
-                          netlist_kind, stimulus, length_scale=length_scale)
-    sub, header = ctx.sub, ctx.header
-    ctx.workdir.mkdir(parents=True, exist_ok=True)
-
-    table = truth_table(sub, str(ctx.model), ctx.vdd, header.temperature, ctx.stim, ctx.workdir)
-    functions = logic.functions(sub.inputs, sub.outputs, table)
-    arcs = logic.arcs(sub.inputs, sub.outputs, table)
-
-    grid_1, grid_2 = liberty_in.cell_grid(cell, flavour, corner, sub.outputs[0])
-    grid_1 = slews if slews is not None else grid_1
-    grid_2 = loads if loads is not None else grid_2
-    s_si = np.array(grid_1) * header.time_scale
-    c_si = np.array(grid_2) * header.cap_scale
-    n_cap = len(s_si) if cap_slew_max is None else sum(1 for x in grid_1 if x <= cap_slew_max * (1 + 1e-9))
-    j_cap = 0 if cap_load_min is None else next(
-        (j for j, x in enumerate(grid_2) if x >= cap_load_min * (1 - 1e-9)), None)
-    if j_cap is None:
-        raise SimulationError(f"{sub.name}: no load of {grid_2} fF is at or above {cap_load_min:g} fF "
-                              "to take the pin capacitances at")
-
-    (ctx.workdir / "results.txt").unlink(missing_ok=True)
-    other = None if other_load is None else other_load * header.cap_scale
-    if other:   # the other outputs must settle too before the next edge
-        ctx.window = replace(ctx.window, settle0=ctx.window.settle0 + ctx.window.settle_c * other)
-    run_deck(_deck(ctx, arcs, s_si, c_si, ctx.window, other_load=other), ctx.workdir, f"{sub.name} sweep")
-    blocks = {(int(b.marker[0]), int(b.marker[1]), int(b.marker[2])): b
-              for b in results.read_blocks(ctx.workdir / "results.txt")}
-
-    values = {}
-    for ia, arc in enumerate(arcs):
-        for i, s in enumerate(s_si):
-            for j, c in enumerate(c_si):
-                values[(ia, i, j)] = _measure_or_retry(ctx, blocks.get((ia, i, j)), arc, s, c,
-                                                       grid_1[i], grid_2[j], ccs, other)
-
-    arc_tables = []
-    for ia, arc in enumerate(arcs):
-        tables = {}
-        for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-            tables[kind] = np.array([[values[(ia, i, j)][kind] for j in range(len(c_si))]
-                                     for i in range(len(s_si))])
-        waves = None
-        if ccs:
-            waves = {edge: [[values[(ia, i, j)][f"ccs_{edge}"] for j in range(len(c_si))]
-                            for i in range(len(s_si))] for edge in ("rise", "fall")}
-        arc_tables.append(ArcTables(arc, tables, when=arc.when, ccs=waves))
-
-    caps = _pin_caps(sub.name, sub.inputs, arcs, values, max(1, n_cap), j_cap)
-    timing = CellTiming(cell, sub.name, flavour, corner, sub.inputs, sub.outputs, functions,
-                        s_si, c_si, arc_tables, caps,
-                        lef.cell_area(paths.lef_file(flavour), sub.name), stimulus, netlist_kind)
-    timing.seconds = time.time() - start
-    timing.points = len(values)
-    return timing
+    cell's other outputs; None (default) loads every output alike, as the shipped tables.
+    window: the step control and settle window (default SWEEP_WINDOW). One session over
+    every arc; the library job splits a cell's arcs over several (sim/pool.py)."""
+    plan = plan_cell(cell, flavour, corner, netlist_kind, stimulus, workroot, length_scale, slews, loads,
+                     cap_slew_max, ccs, cap_load_min, other_load, window)
+    return assemble(plan, [sweep_arcs(plan)])
 
 
-def _measure_or_retry(ctx: RunContext, block, arc, s, c, s_lib, c_lib, ccs=False, other_load=None):
+def _measure_or_retry(ctx: RunContext, block, arc, s, c, s_lib, c_lib, ccs=False, other_load=None, options=""):
     """The point as the session measured it; if that fails, the retry rule (sim/context.py)."""
     load = c if ccs else None
 
@@ -205,7 +328,7 @@ def _measure_or_retry(ctx: RunContext, block, arc, s, c, s_lib, c_lib, ccs=False
         rdir = ctx.workdir / f"retry_{arc.related_pin}_{arc.pin}_{len(arc.side)}_{s_lib}_{c_lib}"
         rdir.mkdir(parents=True, exist_ok=True)
         (rdir / "results.txt").unlink(missing_ok=True)
-        run_deck(_deck(ctx, [arc], [s], [c], ctx.window.retry(), other_load=other_load), rdir,
+        run_deck(_deck(ctx, [arc], [s], [c], ctx.window.retry(), options, other_load), rdir,
                  f"{ctx.sub.name} retry")
         blocks = results.read_blocks(rdir / "results.txt")
         if not blocks:

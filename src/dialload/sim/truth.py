@@ -9,7 +9,10 @@ from ..errors import SimulationError
 from ..kit.netlist import Subckt
 from ..models.logic import TruthTable
 from .bench import Stimulus, circuit
+from .context import STALL_OPTIONS
 from .ngspice import run_deck, vector
+
+TRUTH_STALL = 120.0    # s without a combination written: stalled (one takes well under a second)
 
 
 def truth_table(sub: Subckt, model_file: str, vdd: float, temp: float, stim: Stimulus,
@@ -25,10 +28,15 @@ def truth_table(sub: Subckt, model_file: str, vdd: float, temp: float, stim: Sti
     for o in sub.outputs:
         prints += [f"  let y = v({o.lower()})[length(v({o.lower()}))-1]",
                    f"  echo \"{o} $&i $&y\" >> {out_file}"]
-    deck = render("truth_table.sp", CELL=sub.name, CIRCUIT=circuit(sub, model_file, vdd, temp, stim),
-                  VECTORS="\n".join(vectors), ALTER="\n".join(alter), PRINT="\n".join(prints), NCOMBO=len(combos))
+    def deck(options: str) -> str:
+        return render("truth_table.sp", CELL=sub.name, CIRCUIT=circuit(sub, model_file, vdd, temp, stim),
+                      VECTORS="\n".join(vectors), ALTER="\n".join(alter), PRINT="\n".join(prints),
+                      NCOMBO=len(combos), OPTIONS=options)
     (workdir / out_file).unlink(missing_ok=True)
-    run_deck(deck, workdir, f"{sub.name} truth table")
+    # Logic levels need no finer current than the stall rule's (sim/context.py), and with the
+    # default one ngspice's step collapses on some settled cells (AND3x4 R: no combination in
+    # 120 s; 4 s with it), so the truth table always runs with it.
+    run_deck(deck(STALL_OPTIONS), workdir, f"{sub.name} truth table", stall=TRUTH_STALL, progress=out_file)
     values: dict[tuple[str, int], float] = {}
     path = workdir / out_file
     if path.exists():

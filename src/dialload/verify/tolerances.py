@@ -39,6 +39,13 @@ WIRE_PATH_BOUND = 0.10              # worst |OpenSTA - ngspice| / ngspice per ne
 WIRE_PATH_GOAL = 0.05               # the goal on the same nets
 PI_LADDER_GOAL = 0.05               # driver delay into the pi model vs into the full ladder
 
+# ---- the whole library (issue 13) -----------------------------------------------------------
+# Step control: delays, slews and pin capacitances within this of a reference with 4x finer
+# steps (benchmarks/step_control.py); the default is the fastest setting measured that holds it.
+STEP_CONTROL_BOUND = 0.002
+# The whole TT library in R, L and SL: wall time on 8 dedicated cores.
+LIBRARY_WALL_GOAL = 3600.0          # s
+
 # ---- diagnosis thresholds (not bounds: they say why a point failed) --------------------------
 # explain(): the library counts as equal to ngspice at the grid corners around a failing
 # point within this, so the error is interpolation between grid points.
@@ -62,6 +69,10 @@ LIMITS = {
     "wire path goal": Limit(WIRE_PATH_GOAL, "goal", "issue 5, issue 17", "the same"),
     "pi vs ladder goal": Limit(PI_LADDER_GOAL, "goal", "issue 5",
                                "driver delay into the pi model vs the full ladder, whole grid"),
+    "step control bound": Limit(STEP_CONTROL_BOUND, "bound", "issue 13",
+                                "worst |rel err| of delays, slews, pin caps vs 4x finer steps"),
+    "library wall goal": Limit(LIBRARY_WALL_GOAL, "goal", "issue 13",
+                               "s wall for the whole TT library in R, L, SL on 8 dedicated cores"),
 }
 
 # ---- multi-output cells (issue 15) -----------------------------------------------------------
