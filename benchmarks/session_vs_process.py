@@ -1,13 +1,20 @@
-"""Benchmark: points per second of one ngspice session per cell (the .control loop)
-against one ngspice process per point, on the same points, measured side by side.
+"""Benchmark, side by side in one run on the same points: points per second and core-seconds
+per point of (1) one ngspice session per cell with the sweep's default step control
+(sim/context.SWEEP_WINDOW), (2) the same session with the deck's first step control (max step
+half/600 within 1-4 ps), (3) one ngspice process per point with the default step control.
+Then where a point's time goes in the default session: ngspice's own account (transient:
+device evaluation, step control (truncation error), matrix factor and solve; start-up),
+writing the waveforms (the same deck without wrdata), reading them and measuring in Python.
 
-    python benchmarks/session_vs_process.py [--cell XOR2xp5] [--flavour R] [--full --jobs N]
+    python benchmarks/session_vs_process.py [--cell XOR2xp5] [--flavour R] [--grid 3]
 
---full also times the whole ten-cell, three-flavour library with N jobs."""
+Core-seconds are the CPU time of the ngspice processes (user + system, from the kernel),
+so they do not depend on what else the machine runs; points/s are wall clock."""
 from __future__ import annotations
 
 import argparse
-import subprocess
+import re
+import resource
 import sys
 import tempfile
 import time
@@ -15,64 +22,109 @@ from pathlib import Path
 
 import numpy as np
 
-from dialload.kit import liberty_in
-from dialload.models import logic
-from dialload.sim.context import RunContext
+from dialload.sim import results
+from dialload.sim.context import SWEEP_WINDOW, Window
 from dialload.sim.ngspice import run_deck
-from dialload.sim.results import read_blocks
-from dialload.sim.sweep import _deck, measure_point
-from dialload.sim.truth import truth_table
+from dialload.sim.sweep import _deck, measure_point, plan_cell
+
+OLD = Window()
+
+
+def child_cpu() -> float:
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
+def session(plan, arcs, slews, loads, window, workdir: Path, rusage: bool = False, write: bool = True):
+    ctx = plan.context(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / "results.txt").unlink(missing_ok=True)
+    deck = _deck(ctx, [plan.arcs[i] for i in arcs], slews, loads, window, arc_ids=arcs)
+    if rusage:
+        deck = deck.replace("\nquit\n.endc", "\nrusage all\nquit\n.endc")
+    if not write:
+        deck = re.sub(r"^\s*wrdata .*$", "", deck, flags=re.M)
+    cpu, t0 = child_cpu(), time.perf_counter()
+    log = run_deck(deck, workdir, "bench")
+    return time.perf_counter() - t0, child_cpu() - cpu, log, ctx
+
+
+def measure_all(path: Path, plan, ctx):
+    t0 = time.perf_counter()
+    blocks = results.read_blocks(path)
+    t_read = time.perf_counter() - t0
+    t0 = time.perf_counter()
+    vals = {(int(b.marker[0]), int(b.marker[1]), int(b.marker[2])): measure_point(b, plan.arcs[int(b.marker[0])], ctx.th)
+            for b in blocks}
+    return vals, t_read, time.perf_counter() - t0
+
+
+def rusage_numbers(log: str) -> dict[str, float]:
+    keys = {"analysis": "Total analysis time", "load": "Transient load time", "trunc": "Transient trunc time",
+            "factor": "Transient factor time", "solve": "Transient solve time",
+            "points": "Transient timepoints", "rejected": "Rejected timepoints", "elapsed": "Total elapsed time"}
+    out = {}
+    for k, label in keys.items():
+        m = re.search(rf"{label}[^=]*= *([\d.eE+-]+)", log)
+        out[k] = float(m.group(1)) if m else float("nan")
+    return out
 
 
 def main() -> int:
     ap = argparse.ArgumentParser()
     ap.add_argument("--cell", default="XOR2xp5")
     ap.add_argument("--flavour", default="R")
-    ap.add_argument("--full", action="store_true")
-    ap.add_argument("--jobs", type=int, default=8)
+    ap.add_argument("--grid", type=int, default=3, help="slews and loads taken evenly from the 7 (3: 1st, 4th, 7th)")
     args = ap.parse_args()
-
     root = Path(tempfile.mkdtemp(prefix="dialload_bench_"))
-    ctx = RunContext.open(args.cell, args.flavour, "TT", root)
-    sub, header, th = ctx.sub, ctx.header, ctx.th
-    (root / "truth").mkdir()
-    table = truth_table(sub, str(ctx.model), header.voltage, header.temperature, ctx.stim, root / "truth")
-    arcs = logic.arcs(sub.inputs, sub.outputs, table)
-    i1, i2 = liberty_in.cell_grid(args.cell, args.flavour, "TT", sub.outputs[0])
-    slews = np.array(i1)[[0, 3, 6]] * header.time_scale
-    loads = np.array(i2)[[0, 3, 6]] * header.cap_scale
+    plan = plan_cell(args.cell, args.flavour, workroot=root)
+    pick = np.linspace(0, len(plan.s_si) - 1, args.grid).round().astype(int)
+    slews, loads = plan.s_si[pick], plan.c_si[pick]
+    arcs = list(range(len(plan.arcs)))
     n = len(arcs) * len(slews) * len(loads)
+    new = SWEEP_WINDOW.for_loads(float(max(plan.c_si)))
 
-    t0 = time.perf_counter()
-    run_deck(_deck(ctx, arcs, slews, loads, ctx.window), root / "session", "bench")
-    session = time.perf_counter() - t0
-    one = read_blocks(root / "session" / "results.txt")
+    rows = []
+    wall, cpu, log_new, ctx = session(plan, arcs, slews, loads, new, root / "new", rusage=True)
+    vals_new, t_read, t_meas = measure_all(root / "new" / "results.txt", plan, ctx)
+    rows.append(("one session, default step control", wall, cpu))
+    wall, cpu, _, ctx_old = session(plan, arcs, slews, loads, OLD, root / "old")
+    rows.append(("one session, old max step 1-4 ps", wall, cpu))
+    wall_pp = cpu_pp = 0.0
+    vals_pp = {}
+    for ia in arcs:
+        for i, s in enumerate(slews):
+            for j, c in enumerate(loads):
+                d = root / f"pp_{ia}_{i}_{j}"
+                w, u, _, c2 = session(plan, [ia], [s], [c], new, d)
+                wall_pp, cpu_pp = wall_pp + w, cpu_pp + u
+                b = results.read_blocks(d / "results.txt")[0]
+                vals_pp[(ia, i, j)] = measure_point(b, plan.arcs[ia], c2.th)
+    rows.append(("one process per point, default step control", wall_pp, cpu_pp))
+    wall_nw, cpu_nw, _, _ = session(plan, arcs, slews, loads, new, root / "nowrite", write=False)
 
-    t0 = time.perf_counter()
-    per_point = []
-    for arc in arcs:
-        for s in slews:
-            for c in loads:
-                d = root / f"pp_{len(per_point)}"
-                run_deck(_deck(ctx, [arc], [s], [c], ctx.window), d, "bench")
-                per_point.append(read_blocks(d / "results.txt")[0])
-    process = time.perf_counter() - t0
+    print(f"{plan.kit_name}: {n} points ({len(arcs)} arcs x {len(slews)} slews x {len(loads)} loads), "
+          f"one ngspice process at a time")
+    print(f"  {'':<46} {'wall s':>7} {'points/s':>9} {'core-s/point':>13} {'vs default':>11}")
+    for name, w, u in rows:
+        print(f"  {name:<46} {w:7.2f} {n / w:9.2f} {u / n:13.4f} {rows[0][1] / w:10.2f}x")
+    diff = max(abs(vals_new[k][q] / vals_pp[k][q] - 1) for k in vals_new for q in vals_new[k])
+    print(f"  largest difference, session vs process per point, same points and steps: {diff:.2e} (relative)")
 
-    # Same points must give the same numbers either way.
-    diffs = [abs(measure_point(a, arcs[int(a.marker[0])], th)["cell_rise"] -
-                 measure_point(b, arcs[k // (len(slews) * len(loads))], th)["cell_rise"])
-             for k, (a, b) in enumerate(zip(one[::1], per_point))]
-    print(f"{args.cell}_{args.flavour}: {n} points ({len(arcs)} arcs x {len(slews)} slews x {len(loads)} loads)")
-    print(f"  one session per cell : {session:7.2f} s  {n / session:6.2f} points/s")
-    print(f"  one process per point: {process:7.2f} s  {n / process:6.2f} points/s")
-    print(f"  ratio (session / process, points per second): {process / session:.2f}x")
-    print(f"  largest cell_rise difference between the two: {max(diffs) * 1e12:.4f} ps")
-    if args.full:
-        out = root / "full"
-        t0 = time.perf_counter()
-        subprocess.run([sys.executable, "-m", "dialload.cli", "characterize", "--all", "--jobs",
-                        str(args.jobs), "--out", str(out), "--build", str(root / "build")], check=True)
-        print(f"  whole library (10 cells x R, L, SL, TT): {time.perf_counter() - t0:.0f} s with {args.jobs} jobs")
+    r = rusage_numbers(log_new)
+    total = rows[0][1] + t_read + t_meas
+    print(f"where a point's time goes (default session, {r['points']:.0f} time points, {r['rejected']:.0f} rejected):")
+    parts = [("ngspice transient: device evaluation (matrix load)", r["load"]),
+             ("ngspice transient: step control (truncation error)", r["trunc"]),
+             ("ngspice transient: matrix factor and solve", r["factor"] + r["solve"]),
+             ("ngspice transient: the rest (control loop, alter, bookkeeping)",
+              r["analysis"] - r["load"] - r["trunc"] - r["factor"] - r["solve"]),
+             ("I/O: writing the waveforms (deck with vs without wrdata)", max(0.0, rows[0][1] - wall_nw)),
+             ("ngspice start, netlist and model load, the rest", rows[0][1] - r["analysis"] - max(0.0, rows[0][1] - wall_nw)),
+             ("Python: reading the waveforms", t_read),
+             ("Python: measuring (delays, slews, charges)", t_meas)]
+    for name, t in parts:
+        print(f"  {name:<66} {t:7.3f} s  {1000 * t / n:8.2f} ms/point  {t / total:6.1%}")
     return 0
 
 

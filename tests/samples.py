@@ -14,8 +14,14 @@ CORNER_RUNS = {
     "FF": (("XOR2xp5", "INVx1", "NAND2xp33"), "R", "extracted", "FF"),
     "SS": (("NAND3xp33",), "L", "extracted", "SS"),
 }
+# Six kinds the first sample did not hold (issue 13), afresh in R with the shipped bound;
+# HAxp5 is a multi-output cell handled as FAx1 is (arcs whose related pin is an output are
+# not written). DASK_CELLS: the two of them the dask test runs again on a LocalCluster.
+NEW_KINDS = ("NOR2xp33", "AND2x2", "AO21x1", "OA211x2", "AOI21xp5", "HAxp5")
+DASK_CELLS = ("NOR2xp33", "AND2x2")
 SAMPLE_RUNS = {
     "R": (("XOR2xp5", "INVx1", "NAND2xp33"), "R", "extracted", "TT"),
+    "R_kinds": (NEW_KINDS, "R", "extracted", "TT"),
     "SL": (("NAND3xp33",), "SL", "extracted", "TT"),
     "R_plain": (("XOR2xp5",), "R", "plain", "TT"),
     **CORNER_RUNS,

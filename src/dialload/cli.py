@@ -25,10 +25,13 @@ def _read_text(path: str | None, what: str) -> str:
 
 def cmd_characterize(args) -> int:
     from .jobs.characterize import characterize
-    cells = list(paths.ALL_CELLS) if args.all else _split(args.cells or "")
-    flavours = list(paths.FLAVOURS) if args.all and not args.flavours else _split(args.flavours or "R")
+    if sum(bool(x) for x in (args.all, args.sample, args.cells)) > 1:
+        raise DialLoadError("give one of --cells, --all, --sample")
+    cells = None if args.all else list(paths.SAMPLE_CELLS) if args.sample else _split(args.cells or "")
+    whole = args.all or args.sample
+    flavours = list(paths.FLAVOURS) if whole and not args.flavours else _split(args.flavours or "R")
     characterize(cells, flavours, args.corner, Path(args.out), Path(args.build), args.netlist, args.stimulus,
-                 args.jobs, args.ccs)
+                 args.jobs, args.ccs, args.resume, args.scheduler)
     return 0
 
 
@@ -74,12 +77,26 @@ def cmd_verify(args) -> int:
 
 
 def cmd_report(args) -> int:
+    if args.kind == "library":
+        return _report_library(args)
     from .jobs.corners import run_corners
     from .report.corners import worst_kind_median
-    result = run_corners([Path(p) for p in args.libs], Path(args.out))
+    result = run_corners([Path(p) for p in args.libs], Path(args.out or "reports/corners.md"))
     for c in result.cmps:
         print(f"{c.library.name}: worst median per cell and table kind {worst_kind_median(c):.2%}; "
               f"{result.tools[c.library.name].line()}")
+    for line in result.failures():
+        print(f"FAIL {line}")
+    print(f"wrote {result.md}")
+    return 1 if result.failures() else 0
+
+
+def _report_library(args) -> int:
+    from .jobs.library import run_library
+    result = run_library([Path(p) for p in args.libs], Path(args.out or "reports/library_TT.md"),
+                         _read_text(args.note, "--note"))
+    for c in result.cmps:
+        print(f"{c.library.name}: {len(c.cells)} cells; {result.tools[c.library.name].line()}")
     for line in result.failures():
         print(f"FAIL {line}")
     print(f"wrote {result.md}")
@@ -166,7 +183,16 @@ def build_parser() -> argparse.ArgumentParser:
 
     c = sub.add_parser("characterize", help="simulate cells and write NLDM Liberty")
     c.add_argument("--cells", help="comma-separated, e.g. XOR2xp5,BUFx4f")
-    c.add_argument("--all", action="store_true", help="every cell in R, L and SL")
+    c.add_argument("--all", action="store_true",
+                   help="every cell of the shipped SIMPLE, INVBUF, AO, OA libraries with a netlist (R, L and SL "
+                        "unless --flavours)")
+    c.add_argument("--sample", action="store_true", help="the ten-cell sample of the first reports (R, L and SL)")
+    c.add_argument("--resume", action="store_true",
+                   help="read back the cells and sessions an earlier run with the same settings saved under "
+                        "BUILD/results instead of simulating them again")
+    c.add_argument("--scheduler", metavar="ADDRESS",
+                   help="run the sessions on a dask.distributed scheduler (e.g. tcp://host:8786) instead of the "
+                        "local pool; results are the same")
     c.add_argument("--flavours", help="comma-separated of R,L,SL (default R, or all with --all)")
     c.add_argument("--corner", default="TT")
     c.add_argument("--netlist", default="extracted", choices=["extracted", "plain"])
@@ -197,10 +223,12 @@ def build_parser() -> argparse.ArgumentParser:
     v.add_argument("--build", help="scratch folder for the fresh ngspice runs (default DIR/verify/build)")
     v.set_defaults(func=cmd_verify)
 
-    rp = sub.add_parser("report", help="corner summary: libraries of several corners vs their shipped tables")
-    rp.add_argument("kind", choices=["corners"])
+    rp = sub.add_parser("report", help="corners: libraries of several corners vs their shipped tables; "
+                        "library: whole libraries per cell kind")
+    rp.add_argument("kind", choices=["corners", "library"])
     rp.add_argument("libs", nargs="+", help="dialload_asap7_<flavour>_<corner>.lib files")
-    rp.add_argument("--out", default="reports/corners.md")
+    rp.add_argument("--out", help="Markdown file (default reports/corners.md or reports/library_TT.md)")
+    rp.add_argument("--note", help="library: a Markdown file whose text heads the report")
     rp.set_defaults(func=cmd_report)
 
     r = sub.add_parser("read", help="check that OpenSTA reads libraries with no warning")

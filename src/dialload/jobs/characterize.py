@@ -7,6 +7,7 @@ from pathlib import Path
 
 from ..errors import DialLoadError
 from ..kit import paths
+from ..kit.cells import all_cells
 from ..kit.liberty_in import read_header
 from ..sim.bench import STIMULI
 from ..sim.pool import characterize_many
@@ -28,18 +29,26 @@ def check_kit(cells: list[str], flavours: list[str], corner: str, netlist_kind: 
             paths.shipped_liberty(c, f, corner)
 
 
-def characterize(cells: list[str], flavours: list[str], corner: str, out: Path, build: Path,
+def characterize(cells: list[str] | None, flavours: list[str], corner: str, out: Path, build: Path,
                  netlist_kind: str = "extracted", stimulus: str = "linear", jobs: int = 1,
-                 ccs: bool = False) -> list[Path]:
-    if not cells:
+                 ccs: bool = False, resume: bool = False, scheduler: str | None = None) -> list[Path]:
+    """cells None: every cell of the flavour's shipped combinational libraries (kit/cells.py).
+    resume: cells and sessions an earlier run with the same settings saved under BUILD/results
+    are read back. scheduler: a dask.distributed scheduler address instead of the local pool."""
+    for f in flavours:
+        paths.check_flavour(f)
+    per_flavour = {f: (list(cells) if cells is not None else all_cells(f, corner)) for f in flavours}
+    if not any(per_flavour.values()):
         raise DialLoadError("no cells given (use --cells A,B or --all)")
     if stimulus not in STIMULI:
         raise DialLoadError(f"unknown stimulus '{stimulus}' (known: {', '.join(STIMULI)})")
-    check_kit(cells, flavours, corner, netlist_kind)
+    check_kit(sorted({c for v in per_flavour.values() for c in v}), flavours, corner, netlist_kind)
     headers = {f: read_header(f, corner) for f in flavours}
     start = time.time()
-    runs = [(c, f) for f in flavours for c in cells]
-    results = characterize_many(runs, corner, netlist_kind, stimulus, Path(build) / "sim", jobs, ccs=ccs)
+    runs = [(c, f) for f in flavours for c in per_flavour[f]]
+    results = characterize_many(runs, corner, netlist_kind, stimulus, Path(build) / "sim", jobs, ccs=ccs,
+                                scheduler=scheduler, resume=resume)
+    wall = time.time() - start
     written = []
     for f in flavours:
         mine = [t for t in results if t.flavour == f]
@@ -47,6 +56,7 @@ def characterize(cells: list[str], flavours: list[str], corner: str, out: Path, 
         write_run_record(path, mine, jobs)
         print(f"wrote {path} ({len(mine)} cells)")
         written.append(path)
-    print(f"{len(runs)} cell runs, {sum(t.points for t in results)} points, "
-          f"{time.time() - start:.1f} s with {jobs} jobs")
+    print(f"{len(runs)} cell runs, {sum(t.points for t in results)} points, {wall:.1f} s wall, "
+          f"{sum(t.seconds for t in results):.0f} core-s, with {jobs if not scheduler else scheduler} "
+          f"{'jobs' if not scheduler else ''}".rstrip())
     return written

@@ -20,8 +20,10 @@ setRC.tcl), and `ngspice`, `sta` and `yosys` on PATH.
 | command | what it does |
 |---|---|
 | `dial-load characterize --cells XOR2xp5,BUFx4f --flavours R,L,SL --corner TT [--netlist extracted\|plain] [--stimulus linear\|driver_waveform] [--ccs] [--jobs N] --out DIR` | writes `DIR/dialload_asap7_<flavour>_<corner>.lib`; with `--ccs` also CCS driver tables (`output_current_rise/fall`) from the same runs |
-| `dial-load characterize --all --out DIR` | the ten cells (XOR2xp5, XNOR2xp5, FAx1, MAJIxp5, AOI22xp5, OAI21xp5, NAND3xp33, BUFx4f, INVx1, NAND2xp33) in R, L and SL |
-| `dial-load characterize --all --corner FF --out DIR` | the same at FF or SS: model card `7nm_<corner>.pm`, supply, temperature and header from the corner's own model file and shipped Liberty; the same deck templates serve every corner. Beside each library, `<lib>.run.csv` records each cell's points and ngspice seconds |
+| `dial-load characterize --all [--flavours R,L,SL] [--resume] [--scheduler ADDRESS] --out DIR` | every cell of the flavour's shipped SIMPLE, INVBUF, AO, OA libraries that has a netlist (169 per flavour: every INV/BUF size, NAND/NOR/AND/OR, XOR/XNOR, AO*/OA*/AOI*/OAI* up to AO333/OA333, MAJ, FA/HA, and the tie cells TIEHIx1/TIELOx1 with their function and no arcs), R, L and SL unless `--flavours`. A cell's arcs are cut into sessions of at most 392 points, the largest first, so every worker has work while few cells remain; a progress line on stderr gives points done and the time left. `--resume` reads back every cell and session an earlier run with the same settings saved under `BUILD/results` (a killed run restarts where it stopped). `--scheduler tcp://host:8786` runs the same sessions on dask.distributed (`pip install 'dialload[dask]'`; its workers need this package, ngspice, the kit and the build folder), with results identical to the local pool |
+| `dial-load characterize --sample --out DIR` | the ten cells of the first reports (XOR2xp5, XNOR2xp5, FAx1, MAJIxp5, AOI22xp5, OAI21xp5, NAND3xp33, BUFx4f, INVx1, NAND2xp33) in R, L and SL (`--all` before issue 13) |
+| `dial-load characterize --sample --corner FF --out DIR` | the same at FF or SS: model card `7nm_<corner>.pm`, supply, temperature and header from the corner's own model file and shipped Liberty; the same deck templates serve every corner. Beside each library, `<lib>.run.csv` records each cell's points and ngspice core-seconds |
+| `dial-load report library LIB... [--out reports/library_TT.md] [--note FILE]` | whole libraries per cell kind (INV, BUF, NAND, NOR, AND, OR, XOR/XNOR, AO, OA, AOI, OAI, MAJ, FA/HA, tie): median, p95 and worst error against the shipped tables, every missing or extra arc, histograms; OpenSTA reads all the libraries together with no warning, Yosys maps the adder onto each; non-zero exit if a cell and table kind misses the median bound |
 | `dial-load report corners LIB... [--out reports/corners.md]` | rows cell x flavour, columns corner: median and worst error against the shipped tables of the library's own corner, the time each library took, the worst tables per corner and what drives them, histograms; non-zero exit if a median bound is missed |
 | `dial-load compare LIB... [--report DIR]` | median, p95 and worst relative error per cell, arc and table kind against the shipped tables; `compare.md` and PNG histograms |
 | `dial-load read LIB...` | OpenSTA reads the libraries; any `Warning`/`Error` fails |
@@ -73,10 +75,17 @@ Every bound and goal is defined once, in `src/dialload/verify/tolerances.py`.
    rebuilt by vector arithmetic and set with `alter @v<pin>[pwl]`, the loads with
    `alter @cload_<pin>[capacitance]`. Transients start from `uic` with the load capacitors'
    `ic` at the outputs' known levels, which avoids the DC operating point that hangs on
-   FAx1's leakage-only stack nodes. Gear integration; max step scaled to the window
-   (1 to 4 ps). A transient that stops short of its end time is a failed point. Cells run
-   in parallel in a process pool; ngspice runs with one OpenMP thread (its idle libgomp
-   thread otherwise spins a whole core).
+   FAx1's leakage-only stack nodes. Gear integration. Step control chosen by accuracy
+   (`sim/context.SWEEP_WINDOW`, `benchmarks/step_control.py`, reports/library_TT.md): max
+   step half the window / 400 and at most the output's own time scale (settle0 + settle_c x
+   load) / 200, with ngspice's truncation error control made to act (`chgtol=1e-18`,
+   `trtol=1`; its default chgtol is larger than any charge in these cells), and the settle per
+   fF scaled to the cell's drive (at most 1.38 ns at the grid's largest load): delays, slews
+   and pin capacitances within 0.2 % of a 4x finer reference on 16 cells of every kind; the
+   deck's first settings (max step half/600 within 1 to 4 ps) missed that by up to 2.8 %. A
+   transient that stops short of its end time is a failed point. Sessions run in parallel
+   in a process pool (or on dask.distributed); ngspice runs with one OpenMP thread (its idle
+   libgomp thread otherwise spins a whole core).
 4. **Measure** (`sim/results.py`, `sim/measure.py`): 50 % delays and 10-90 % slews (thresholds
    and derate from the header) are measured in Python on the waveforms, with the same rule
    for every deck (sweep, chains, wire nets, paths); input capacitance is
