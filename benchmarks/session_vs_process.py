@@ -101,7 +101,7 @@ def main() -> int:
                 b = results.read_blocks(d / "results.txt")[0]
                 vals_pp[(ia, i, j)] = measure_point(b, plan.arcs[ia], c2.th)
     rows.append(("one process per point, default step control", wall_pp, cpu_pp))
-    wall_nw, cpu_nw, _, _ = session(plan, arcs, slews, loads, new, root / "nowrite", write=False)
+    wall_nw, cpu_nw, log_nw, _ = session(plan, arcs, slews, loads, new, root / "nowrite", rusage=True, write=False)
 
     print(f"{plan.kit_name}: {n} points ({len(arcs)} arcs x {len(slews)} slews x {len(loads)} loads), "
           f"one ngspice process at a time")
@@ -112,15 +112,20 @@ def main() -> int:
     print(f"  largest difference, session vs process per point, same points and steps: {diff:.2e} (relative)")
 
     r = rusage_numbers(log_new)
+    r_nw = rusage_numbers(log_nw)
     total = rows[0][1] + t_read + t_meas
+    # outside the transients: ngspice's elapsed time less its analysis time, with and without
+    # wrdata (the analysis time itself varies with the machine's load, this does not)
+    outside, outside_nw = r["elapsed"] - r["analysis"], r_nw["elapsed"] - r_nw["analysis"]
     print(f"where a point's time goes (default session, {r['points']:.0f} time points, {r['rejected']:.0f} rejected):")
     parts = [("ngspice transient: device evaluation (matrix load)", r["load"]),
              ("ngspice transient: step control (truncation error)", r["trunc"]),
              ("ngspice transient: matrix factor and solve", r["factor"] + r["solve"]),
              ("ngspice transient: the rest (control loop, alter, bookkeeping)",
               r["analysis"] - r["load"] - r["trunc"] - r["factor"] - r["solve"]),
-             ("I/O: writing the waveforms (deck with vs without wrdata)", max(0.0, rows[0][1] - wall_nw)),
-             ("ngspice start, netlist and model load, the rest", rows[0][1] - r["analysis"] - max(0.0, rows[0][1] - wall_nw)),
+             ("I/O: writing the waveforms (outside the transients, with vs without wrdata)", outside - outside_nw),
+             ("ngspice start, netlist and model load, control loop outside tran", outside_nw),
+             ("process start and the rest (wall less ngspice's own elapsed)", rows[0][1] - r["elapsed"]),
              ("Python: reading the waveforms", t_read),
              ("Python: measuring (delays, slews, charges)", t_meas)]
     for name, t in parts:

@@ -19,7 +19,8 @@ import re
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import replace
+import math
+from dataclasses import fields, replace
 from pathlib import Path
 
 import numpy as np
@@ -35,7 +36,8 @@ FREE = dict(tmax=0.02e-12, tmax_cap=100e-12)        # max step half/steps, no cl
 LTE = dict(chgtol=1e-18)                             # so that the truncation error control acts
 SCALED = dict(settle_at_max=OLD.settle_c * 23.04e-15)   # settle at a cell's largest load as the xp33 cells'
 # 4x finer than the default (max step half/400 and edge/200, trtol 1) in every rule
-REFERENCE = replace(OLD, steps=1600, edge_steps=800, trtol=0.25, **FREE, **LTE, **SCALED)
+REFERENCE = finer(SWEEP_WINDOW)
+assert REFERENCE.settle_at_max == SCALED["settle_at_max"]
 SETTINGS = {
     "old 1-4 ps": replace(OLD, **SCALED),
     "old x10 (10-40 ps)": replace(OLD, tmax=10e-12, tmax_cap=40e-12, steps=60, **SCALED),
@@ -53,13 +55,13 @@ SETTINGS = {
     "half/400 edge/200 + LTE 1": replace(OLD, steps=400, edge_steps=200, trtol=1.0, **FREE, **LTE, **SCALED),
     "half/300 edge/250 + LTE 1": replace(OLD, steps=300, edge_steps=250, trtol=1.0, **FREE, **LTE, **SCALED),
 }
-# The default (its settle window) against its own 4x finer reference, and what the window
+# The default against the same reference; the deck's first settings; and what the window
 # alone does (the deck's first settle, at the reference's steps).
-REFERENCE2 = finer(SWEEP_WINDOW)
 SETTINGS2 = {
     "default": SWEEP_WINDOW,
+    "default with abstol 1 pA": replace(SWEEP_WINDOW, abstol=None),
     "old window, old steps": OLD,
-    "reference steps, old window": replace(REFERENCE2, settle_at_max=None),
+    "reference steps, old window": replace(REFERENCE, settle_at_max=None),
 }
 # One cell per kind (and flavour spread); (cell, flavour, slew and load indices).
 SUB = (0, 2, 4, 6)
@@ -76,7 +78,7 @@ def run_one(args) -> dict:
     out = Path(work) / f"{cell}_{flavour}_{name.replace(' ', '_').replace('/', '-')}.pkl"
     if out.exists():
         got = pickle.loads(out.read_bytes())
-        if got.get("window") == window.for_loads(got["max_load"]):
+        if same_window(got.get("window"), window.for_loads(got["max_load"])):
             return got
     plan = plan_cell(cell, flavour, workroot=Path(work) / "sim" / name.replace(" ", "_").replace("/", "-"))
     arc = plan.arcs[0]
@@ -105,6 +107,20 @@ def run_one(args) -> dict:
                values=values, points=len(slews) * len(loads), **stat)
     out.write_bytes(pickle.dumps(got))
     return got
+
+
+def same_window(a: Window | None, b: Window) -> bool:
+    """Equal settings (floats within 1e-9 relative: a step divided by 4 and written out again)."""
+    if a is None:
+        return False
+    for f in fields(Window):
+        x, y = getattr(a, f.name), getattr(b, f.name)
+        if isinstance(x, float) and isinstance(y, float):
+            if not math.isclose(x, y, rel_tol=1e-9):
+                return False
+        elif x != y:
+            return False
+    return True
 
 
 def errors(run: dict, ref: dict) -> dict[str, np.ndarray]:
@@ -157,18 +173,18 @@ def main() -> int:
     work.mkdir(parents=True, exist_ok=True)
     names = args.settings.split(",") if args.settings else list(SETTINGS)
     sample = [s for s in SAMPLE if not args.cells or s[0] in args.cells.split(",")]
-    settings = {"reference": REFERENCE, **{n: SETTINGS[n] for n in names},
-                "default reference": REFERENCE2, **SETTINGS2}
+    settings = {"reference": REFERENCE, **{n: SETTINGS[n] for n in names}, **SETTINGS2}
     jobs = [(c, f, li, n, w, str(work)) for c, f, li in sample for n, w in settings.items()]
     jobs.sort(key=lambda j: "reference" not in j[3])       # the long ones first
     with ProcessPoolExecutor(args.jobs) as pool:
         runs = list(pool.map(run_one, jobs))
     rows: list = []
     table(runs, sample, names, "reference", "old 1-4 ps" if "old 1-4 ps" in names else None, rows,
-          "Step rules on one settle window (scaled to 1.38 ns at a grid's largest load), against 4x finer "
-          "than half/400 edge/200 + LTE 1:")
-    table(runs, sample, list(SETTINGS2), "default reference", "old window, old steps", rows,
-          "The default against its own 4x finer reference; the deck's first settings; the window alone:")
+          "Step rules on the default's settle window (at most 1.38 ns at a grid's largest load), against 4x "
+          "finer steps than the default (half/400 edge/200 + LTE 1) in every rule:")
+    table(runs, sample, list(SETTINGS2), "reference", "old window, old steps", rows,
+          "The default; the deck's first settings (its window and steps); the window alone (old settle, "
+          "reference steps):")
     path = Path(args.csv)
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as handle:

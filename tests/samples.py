@@ -17,7 +17,7 @@ CORNER_RUNS = {
 # Six kinds the first sample did not hold (issue 13), afresh in R with the shipped bound;
 # HAxp5 is a multi-output cell handled as FAx1 is (arcs whose related pin is an output are
 # not written). DASK_CELLS: the two of them the dask test runs again on a LocalCluster.
-NEW_KINDS = ("NOR2xp33", "AND2x2", "AO21x1", "OA211x2", "AOI21xp5", "HAxp5")
+NEW_KINDS = ("NOR2xp33", "AND2x2", "AO21x1", "OA21x2", "AOI21xp5", "HAxp5")
 DASK_CELLS = ("NOR2xp33", "AND2x2")
 SAMPLE_RUNS = {
     "R": (("XOR2xp5", "INVx1", "NAND2xp33"), "R", "extracted", "TT"),

@@ -222,6 +222,27 @@ def _cell_group(path: Path, mtime_ns: int, name: str):
     return lib.get_groups("cell")[0]
 
 
+def cell_functions(cell: str, flavour: str, corner: str) -> dict[str, str]:
+    """Output pin -> function of one shipped cell, read from the text (fast; no tables)."""
+    found = _functions(paths.shipped_liberty(cell, flavour, corner).resolve()).get(paths.cell_name(cell, flavour))
+    if found is None:
+        raise KitError(f"cell {paths.cell_name(cell, flavour)} not in the shipped Liberty")
+    return found
+
+
+_PIN_FUNCTION = re.compile(r'pin\s*\(\s*"?(\w+)"?\s*\)\s*\{[^{}]*?function\s*:\s*"([^"]*)"')
+
+
+@lru_cache(maxsize=16)
+def _functions(path: Path) -> dict[str, dict[str, str]]:
+    text = library_text(path)
+    heads = list(_CELL_HEAD.finditer(text))
+    out = {}
+    for m, nxt in zip(heads, heads[1:] + [None]):
+        out[m.group(1)] = dict(_PIN_FUNCTION.findall(text, m.end(), nxt.start() if nxt else len(text)))
+    return out
+
+
 @lru_cache(maxsize=8)
 def shipped_cells(flavour: str, corner: str) -> dict[str, str]:
     """Every cell of the shipped combinational libraries (paths.FAMILIES) of a flavour and

@@ -152,6 +152,11 @@ def physical_only(cell: str, flavour: str) -> bool:
     return not [p for p in ports if p.upper() not in SUPPLY_PORTS]
 
 
+def subckt_ports(cell: str, flavour: str) -> list[str]:
+    """The ports of `cell`'s .subckt in the plain netlist ([] if it has none)."""
+    return _subckt_ports(paths.netlist_file(flavour, "plain")).get(paths.cell_name(cell, flavour), [])
+
+
 @lru_cache(maxsize=8)
 def _subckt_ports(path: Path) -> dict[str, list[str]]:
     found = {}

@@ -42,6 +42,7 @@ class Window:
     # so without a smaller one the step is set by the max step alone.
     chgtol: float | None = None
     trtol: float | None = None
+    abstol: float | None = None     # ngspice's current tolerance (A); None: its default, 1 pA
     # Settle per unit load scaled to the cell's drive: the load grid of a cell grows with its
     # drive (0.36-23 fF for xp33 cells, 23-1475 fF for BUFx24), so the settle allowed at the
     # grid's largest load is at most settle_at_max (None: settle_c per F for every cell).
@@ -64,6 +65,8 @@ class Window:
             words.append(f"chgtol={self.chgtol:.6g}")
         if self.trtol is not None:
             words.append(f"trtol={self.trtol:.6g}")
+        if self.abstol is not None:
+            words.append(f"abstol={self.abstol:.6g}")
         return " ".join(words)
 
     def half(self, kmax: float, slew: float, load: float) -> float:
@@ -87,14 +90,18 @@ class Window:
 
 # The cell sweep's step control (decks/cell_sweep.sp), chosen by accuracy: the fastest of the
 # settings measured whose delays, slews and pin capacitances stay within 0.2 % of a reference
-# with 4x finer steps on one arc of 16 cells of every kind (benchmarks/step_control.py,
-# reports/library_TT.md): max step half/400 and at most the output's own time scale / 200,
-# truncation error control on (chgtol 1e-18, trtol 1). The settle per fF is the deck's first
-# (60 ps/fF) up to grids of 46 fF (the x1 cells) and scaled down for stronger cells, so the
-# settle at a grid's largest load is at most 2.76 ns (BUFx24's was 88 ns). The deck's first
-# settings (Window()) miss the bound: 1.5 % delay, 2.6 % slew, 2.8 % capacitance.
-SWEEP_WINDOW = Window(tmax=0.02e-12, tmax_cap=100e-12, steps=400, edge_steps=200, chgtol=1e-18, trtol=1.0,
-                      settle_at_max=60e-12 / 1e-15 * 46.08e-15)
+# with 4x finer steps in every rule on one arc of 16 cells of every kind
+# (benchmarks/step_control.py, reports/library_TT.md): max step half the window / 400 and at
+# most the output's own time scale (settle0 + settle_c * load) / 200, truncation error control
+# on (chgtol 1e-18, trtol 1) with the stall rule's current tolerance (abstol 100 pA: with 1 pA
+# the truncation error control crawls on settled stages, BUFx3 R: 16131 and 21344 time points
+# for two points instead of 978 and 976, values equal to 5e-6). The settle per fF is scaled to
+# the cell's drive: the settle at a grid's largest load is at most the xp33 cells' (1.38 ns;
+# BUFx24's was 88 ns). tmax and tmax_cap never bind (the steps are 0.15 ps at least, 6 ps at
+# most). The deck's first settings (Window()) miss the bound: 1.5 % delay, 2.6 % slew, 2.8 %
+# capacitance.
+SWEEP_WINDOW = Window(tmax=0.08e-12, tmax_cap=400e-12, steps=400, edge_steps=200, chgtol=1e-18, trtol=1.0,
+                      abstol=1e-10, settle_at_max=60e-12 / 1e-15 * 23.04e-15)
 
 T = TypeVar("T")
 

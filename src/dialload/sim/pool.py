@@ -1,7 +1,10 @@
 """Thin job control over an existing engine: a local process pool, or dask.distributed
 (`scheduler=ADDRESS`). Each cell is planned once (truth table, arcs, grid: sim/sweep.plan_cell),
 its arcs are cut into sessions of at most CHUNK_POINTS points (so every worker has work
-while few cells remain), the largest sessions go first, and assemble() builds the cell.
+while few cells remain), and assemble() builds the cell. Cells go smallest first, each
+cell's sessions together, so cells finish (and are saved) one after another from the start
+and a run stopped part way has whole cells of every kind; a session is minutes at most, so
+the last cell's sessions still spread over every worker.
 Finished sessions and cells are saved under build/results, so a killed run resumes where
 it stopped (`resume=True`); a progress line on stderr estimates the time left."""
 from __future__ import annotations
@@ -115,23 +118,26 @@ class Progress:
     planned: int = 0
     points_total: int = 0
     points_done: int = 0         # in this run
+    sweep_start: float | None = None   # when the first session of this run started
     points_resumed: int = 0      # read back from an earlier run
     cells_done: int = 0
     last: float = 0.0
 
+    points_unplanned: int = 0    # estimate for the cells not planned yet (their shipped function's arcs)
+
     def line(self) -> str:
         el = time.time() - self.start
         done = self.points_done + self.points_resumed
+        total = self.points_total + self.points_unplanned
+        frac = done / total if total else 1.0
+        bar = "#" * int(30 * frac) + "." * (30 - int(30 * frac))
+        head = f"[{bar}] {frac:6.1%} {done}/{total}{'~' if self.points_unplanned else ''} points"
         if self.planned < self.cells:
-            head = f"planning {self.planned}/{self.cells} cells"
-        else:
-            frac = done / self.points_total if self.points_total else 1.0
-            bar = "#" * int(30 * frac) + "." * (30 - int(30 * frac))
-            head = f"[{bar}] {frac:6.1%} {done}/{self.points_total} points"
+            head += f" ({self.planned}/{self.cells} planned)"
         left = "?"
-        if self.points_done and self.planned == self.cells:
-            rate = self.points_done / el
-            left = _clock((self.points_total - done) / rate)
+        if self.points_done:
+            rate = self.points_done / max(1e-9, time.time() - (self.sweep_start or self.start))
+            left = _clock((total - done) / rate)
         return f"{head}, {self.cells_done}/{self.cells} cells, elapsed {_clock(el)}, left ~{left}"
 
     def show(self, event: str = "", force: bool = False) -> None:
@@ -182,6 +188,9 @@ def characterize_many(jobs: list[tuple[str, str]], corner: str, netlist_kind: st
         # can be rewritten, and a killed run resumed, without simulating again (build/ only)
         return store / f"{paths.cell_name(c, f)}_{corner}_{netlist_kind}_{stimulus}.pkl"
 
+    def plan_file(c, f) -> Path:
+        return store / "plans" / f"{c}_{f}_{corner}_{netlist_kind}_{stimulus}.pkl"
+
     def part_file(plan: CellPlan, ids: list[int]) -> Path:
         return store / "sessions" / plan.tag / f"arcs_{ids[0]}-{ids[-1]}.pkl"
 
@@ -199,26 +208,76 @@ def characterize_many(jobs: list[tuple[str, str]], corner: str, netlist_kind: st
     if resume and done:
         progress.show(f"resume: {len(done)} cells read back from {store}", force=True)
 
+    def plan_key(cf) -> dict:
+        # a plan (truth table, arcs, grid) does not depend on the step control
+        return {k: v for k, v in keys[cf].items() if k != "window"}
+
+    def take_plan(cf, plan: CellPlan) -> None:
+        progress.points_unplanned -= estimate.pop(cf, 0)
+        if len(plan.c_si):
+            plan.window = window.for_loads(float(max(plan.c_si)))
+        plans[cf] = plan
+        progress.planned += 1
+        progress.points_total += plan.points
+        parts[cf] = []
+        pieces = chunks(plan, chunk_points)
+        waiting[cf] = len(pieces)
+        for piece in pieces:
+            saved = _load(part_file(plan, piece), keys[cf]) if resume else None
+            if saved is not None:
+                parts[cf].append(saved)
+                waiting[cf] -= 1
+                progress.points_resumed += len(saved.values)
+            else:
+                queue.append(((plan.points, jobs.index(cf), piece[0]), cf, piece))
+        if waiting[cf] == 0:
+            finish(cf)
+
+    def finish(cf) -> str:
+        """Assemble a cell whose sessions are all in; save it; the progress event."""
+        t = assemble(plans[cf], parts[cf])
+        write_pickle(cell_file(*cf), {"key": keys[cf], "value": t})
+        done[cf] = t
+        progress.cells_done += 1
+        event = f"{t.kit_name:<26} {len(t.arcs):>3} arcs {t.points:>6} points {t.seconds:7.1f} core-s"
+        progress.show(event)
+        return event
+
     engine = DaskEngine(scheduler) if scheduler else LocalEngine(n_jobs)
     plans: dict[tuple[str, str], CellPlan] = {}
+    estimate: dict[tuple[str, str], int] = {}
     parts: dict[tuple[str, str], list[ArcPoints]] = {}
     waiting: dict[tuple[str, str], int] = {}
-    queue: list[tuple[int, tuple[str, str], list[int]]] = []     # (points, cell, arc ids)
+    queue: list[tuple[tuple, tuple[str, str], list[int]]] = []   # (order, cell, arc ids)
     running: dict = {}
     try:
-        # Plans first (short sessions), then sessions, the largest first, never more in
+        # Plans first (short sessions; read back on resume), then sessions, never more in
         # flight than the engine has workers (+1 so none idles between two).
-        plan_queue = list(todo)
+        plan_queue = []
+        for cf in todo:
+            saved = _load(plan_file(*cf), plan_key(cf)) if resume else None
+            if saved is None:
+                plan_queue.append(cf)
+            else:
+                take_plan(cf, saved)
+        # small cells (fewest ports: fewest arcs, shortest truth table) planned first
+        plan_queue.sort(key=lambda cf: (len(signal_ports(*cf)), jobs.index(cf)))
+        for cf in plan_queue:
+            estimate[cf] = estimate_points(cf[0], cf[1], corner) if not grids.get(cf[0]) else 0
+            progress.points_unplanned += estimate[cf]
         while plan_queue or queue or running:
             while len(running) <= engine.workers and (plan_queue or queue):
-                if plan_queue:
+                # plan while fewer sessions wait than there are workers, else run one
+                if plan_queue and len(queue) < engine.workers:
                     c, f = plan_queue.pop(0)
                     fut = engine.submit(_plan, c, f, corner, netlist_kind, stimulus, workroot, ccs, window,
                                         grids.get(c, {}))
                     running[fut] = ("plan", (c, f), None)
                 else:
-                    queue.sort(key=lambda q: -q[0])
+                    queue.sort(key=lambda q: q[0])
                     _, cf, ids = queue.pop(0)
+                    if progress.sweep_start is None:
+                        progress.sweep_start = time.time()
                     plan = plans[cf]
                     fut = engine.submit(sweep_arcs, plan, ids, plan.workroot / plan.tag / f"arcs_{ids[0]}-{ids[-1]}",
                                         False)
@@ -229,21 +288,8 @@ def characterize_many(jobs: list[tuple[str, str]], corner: str, netlist_kind: st
                 if exc is not None:
                     raise exc
                 if kind == "plan":
-                    plan = fut.result()
-                    plans[cf] = plan
-                    progress.planned += 1
-                    progress.points_total += plan.points
-                    parts[cf] = []
-                    pieces = chunks(plan, chunk_points)
-                    waiting[cf] = len(pieces)
-                    for piece in pieces:
-                        saved = _load(part_file(plan, piece), keys[cf]) if resume else None
-                        if saved is not None:
-                            parts[cf].append(saved)
-                            waiting[cf] -= 1
-                            progress.points_resumed += len(saved.values)
-                        else:
-                            queue.append((len(piece) * plan.points_per_arc, cf, piece))
+                    write_pickle(plan_file(*cf), {"key": plan_key(cf), "value": fut.result()})
+                    take_plan(cf, fut.result())
                 else:
                     part = fut.result()
                     plan = plans[cf]
@@ -251,19 +297,37 @@ def characterize_many(jobs: list[tuple[str, str]], corner: str, netlist_kind: st
                     parts[cf].append(part)
                     waiting[cf] -= 1
                     progress.points_done += len(part.values)
-                event = ""
-                if waiting.get(cf) == 0 and cf not in done:
-                    t = assemble(plans[cf], parts[cf])
-                    write_pickle(cell_file(*cf), {"key": keys[cf], "value": t})
-                    done[cf] = t
-                    progress.cells_done += 1
-                    event = (f"{t.kit_name:<26} {len(t.arcs):>3} arcs {t.points:>6} points "
-                             f"{t.seconds:7.1f} core-s")
-                progress.show(event)
+                    if waiting[cf] == 0:
+                        finish(cf)
+                progress.show()
     finally:
         engine.close()
         progress.close()
     return [done[cf] for cf in jobs]
+
+
+def estimate_points(cell: str, flavour: str, corner: str) -> int:
+    """Points a cell will have before its truth table is simulated, for the progress line:
+    the arcs of the shipped function on the shipped grid (0 if that cannot be read)."""
+    import itertools
+    from ..kit import liberty_in
+    from ..models import logic
+    from ..models.tables import evaluate
+    try:
+        functions = liberty_in.cell_functions(cell, flavour, corner)
+        outs = sorted(functions)
+        ins = [p for p in signal_ports(cell, flavour) if p not in outs]
+        table = {c: {o: evaluate(functions[o], dict(zip(ins, c))) for o in outs}
+                 for c in itertools.product((0, 1), repeat=len(ins))}
+        grid = max(liberty_in.read_header(flavour, corner).templates.values(), key=lambda t: len(t[2]) * len(t[3]))
+        return len(logic.arcs(ins, outs, table)) * len(grid[2]) * len(grid[3])
+    except DialLoadError:
+        return 0
+
+
+def signal_ports(cell: str, flavour: str) -> list[str]:
+    from ..kit import netlist
+    return [p for p in netlist.subckt_ports(cell, flavour) if p.upper() not in netlist.SUPPLY_PORTS]
 
 
 def _plan(cell, flavour, corner, netlist_kind, stimulus, workroot, ccs, window, grid) -> CellPlan:

@@ -244,6 +244,8 @@ def sweep_arcs(plan: CellPlan, arc_ids: list[int] | None = None, workdir: Path |
             run_deck(_deck(ctx, arcs, plan.s_si, plan.c_si, ctx.window, other_load=plan.other, arc_ids=ids),
                      ctx.workdir, label, stall=SWEEP_STALL)
         except SessionNotFinished as exc:     # the stall rule (sim/context.py)
+            if ctx.window.abstol is not None and ctx.window.abstol >= 1e-10:
+                raise                         # it already runs with the stall rule's tolerance
             options = STALL_OPTIONS
             print(f"note: {exc}; running it again with .option {options}", file=sys.stderr, flush=True)
             waves.unlink(missing_ok=True)
