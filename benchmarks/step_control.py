@@ -35,8 +35,9 @@ OLD = Window()            # the deck's first settings: max step half/600 within 
 FREE = dict(tmax=0.02e-12, tmax_cap=100e-12)        # max step half/steps, no clamp in practice
 LTE = dict(chgtol=1e-18)                             # so that the truncation error control acts
 SCALED = dict(settle_at_max=OLD.settle_c * 23.04e-15)   # settle at a cell's largest load as the xp33 cells'
-# 4x finer than the default (max step half/400 and edge/200, trtol 1) in every rule
-REFERENCE = finer(SWEEP_WINDOW)
+# 4x finer than the default (max step half/400 and edge/200, trtol 1) in every rule, and with
+# ngspice's own current tolerance (1 pA; the default runs with 100 pA)
+REFERENCE = replace(finer(SWEEP_WINDOW), abstol=None)
 assert REFERENCE.settle_at_max == SCALED["settle_at_max"]
 SETTINGS = {
     "old 1-4 ps": replace(OLD, **SCALED),

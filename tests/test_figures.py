@@ -11,8 +11,8 @@ from pathlib import Path
 import pytest
 
 from dialload.figures import read_figures
-from dialload.verify.tolerances import (DRIVE_PLAYBACK_GOAL, PI_LADDER_GOAL, SHIPPED_MEDIAN_GOAL,
-                                        WIRE_PATH_BOUND, WIRE_PATH_GOAL)
+from dialload.verify.tolerances import (DRIVE_PLAYBACK_GOAL, LIBRARY_WALL_GOAL, PI_LADDER_GOAL,
+                                        SHIPPED_MEDIAN_GOAL, WIRE_PATH_BOUND, WIRE_PATH_GOAL)
 
 from figures import open_figure
 
@@ -69,20 +69,23 @@ def test_release_check_refuses_while_rows_remain(tmp_path):
 
 # ---- figures measured on full runs, asserted on the committed report of that run ----------
 
-# row -> (report, what the report states, how many values it states, bound or goal)
+# row -> (report, what the report states, how many values it states, bound or goal[, unit of
+# the stated value in the limit's unit: percent by default])
 FULL_RUN = {
     "F3": ("drive_TT.md", r"Slew-aware extension: worst (\d+\.\d+)%", 3, DRIVE_PLAYBACK_GOAL),
     "F4": ("wire_TT.md", r"prima median \d+\.\d+%, worst (\d+\.\d+)%", 1, WIRE_PATH_GOAL),
     "F5": ("wire_TT.md", r"SDF median \d+\.\d+%, worst (\d+\.\d+)%", 1, WIRE_PATH_BOUND),
     "F6": ("wire_TT.md", r"\| pi \| driver delay \| [\d.]+% \| [\d.]+% \| ([\d.]+)% \|", 1, PI_LADDER_GOAL),
     "F7": ("corners.md", r"\| dialload_asap7_\w+\.lib \| \d+ \| (\d+\.\d+)% \|", 9, SHIPPED_MEDIAN_GOAL),
+    "F8": ("library_TT.md", r"on 8 dedicated cores at best (\d+\.\d+) h wall", 1, LIBRARY_WALL_GOAL, 3600.0),
 }
 
 
 @pytest.mark.parametrize("fid", [pytest.param(f, marks=open_figure(f)) for f in FULL_RUN])
 def test_full_run_figure(fid):
-    report, pattern, count, limit = FULL_RUN[fid]
-    found = [float(x) / 100 for x in re.findall(pattern, (REPORTS / report).read_text())]
+    report, pattern, count, limit, *unit = FULL_RUN[fid]
+    scale = unit[0] if unit else 0.01
+    found = [float(x) * scale for x in re.findall(pattern, (REPORTS / report).read_text())]
     assert len(found) == count, f"{report} no longer states {pattern!r} {count} times: {found}"
     assert max(found) <= limit, found
 

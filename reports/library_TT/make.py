@@ -21,6 +21,7 @@ from dialload.kit.cells import KINDS, all_cells, cell_kind
 from dialload.kit.liberty_in import read_header
 from dialload.jobs.library import run_library
 from dialload.sim.context import SWEEP_WINDOW
+from dialload.sim.pool import estimate_points
 from dialload.writers.liberty import library_name, write_liberty, write_run_record
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -64,67 +65,71 @@ def step_table(path: Path) -> list[str]:
     return out
 
 
+def cost(t) -> float:
+    """A finished cell's core-seconds: the CPU time of its ngspice processes where the run
+    recorded it, else the wall time of its sessions (each on one core; an upper bound)."""
+    return t.cpu_seconds if getattr(t, "cpu_seconds", 0.0) > 0 else t.seconds
+
+
 def cost_section(store: Path, done: dict[str, list]) -> list[str]:
     """What the finished cells cost, per kind, and the whole library extrapolated from a fit of
     core-seconds per point against the cell's transistor count (devices in the netlist)."""
     xs, ys = [], []
-    per_kind = defaultdict(lambda: [0, 0.0, 0])
+    per_kind = defaultdict(lambda: [0, 0.0, 0, 0.0])
     for flavour, cells in done.items():
         for t in cells:
             if not t.points:
                 continue
-            dev = len(netlist.load_subckt(t.cell, flavour).devices)
-            xs.append(dev)
-            ys.append(t.seconds / t.points)
+            xs.append(len(netlist.load_subckt(t.cell, flavour).devices))
+            ys.append(cost(t) / t.points)
             k = per_kind[cell_kind(t.cell)]
             k[0] += t.points
-            k[1] += t.seconds
+            k[1] += cost(t)
             k[2] += 1
+            k[3] += t.seconds
     a, b = np.polyfit(xs, ys, 1)[::-1] if len(set(xs)) > 1 else (float(np.mean(ys)), 0.0)
     pred = a + b * np.array(xs)
     r2 = 1 - np.sum((np.array(ys) - pred) ** 2) / max(1e-30, np.sum((np.array(ys) - np.mean(ys)) ** 2))
-    # every cell of the three flavours: its points from the plan (truth table) if planned,
-    # else the shipped-size estimate is not used: unplanned cells are counted from R's plan
     planned = {}
     for p in (store / "plans").glob("*_TT_extracted_linear.pkl"):
-        saved = pickle.loads(p.read_bytes())
-        plan = saved["value"]
+        plan = pickle.loads(p.read_bytes())["value"]
         planned[(plan.cell, plan.flavour)] = plan.points
-    total_s = total_pts = 0.0
     finished = {(t.cell, t.flavour): t for cells in done.values() for t in cells}
-    missing_plan = 0
+    total_s = total_pts = 0.0
     for flavour in ("R", "L", "SL"):
         for cell in all_cells(flavour, "TT"):
             if (cell, flavour) in finished:
                 t = finished[(cell, flavour)]
-                total_s += t.seconds
+                total_s += cost(t)
                 total_pts += t.points
                 continue
-            pts = planned.get((cell, flavour), planned.get((cell, "R")))
+            pts = planned.get((cell, flavour))
             if pts is None:
-                missing_plan += 1
-                continue
-            dev = len(netlist.load_subckt(cell, flavour).devices)
-            total_s += pts * (a + b * dev)
+                pts = estimate_points(cell, flavour, "TT")
+            total_s += pts * (a + b * len(netlist.load_subckt(cell, flavour).devices))
             total_pts += pts
-    out = ["| kind | cells finished | points | core-s | core-s per point |", "|---|---|---|---|---|"]
+    out = ["| kind | cells finished | points | core-s | core-s per point | session wall s |",
+           "|---|---|---|---|---|---|"]
     for kind in KINDS:
         if kind in per_kind:
-            n, s, c = per_kind[kind]
-            out.append(f"| {kind} | {c} | {n} | {s:.0f} | {s / n:.2f} |")
+            n, s, c, w = per_kind[kind]
+            out.append(f"| {kind} | {c} | {n} | {s:.0f} | {s / n:.2f} | {w:.0f} |")
     n_done = sum(len(v) for v in done.values())
     pts_done = sum(t.points for v in done.values() for t in v)
-    s_done = sum(t.seconds for v in done.values() for t in v)
+    s_done = sum(cost(t) for v in done.values() for t in v)
+    cpu_cells = sum(1 for v in done.values() for t in v if getattr(t, "cpu_seconds", 0.0) > 0)
     out += ["", f"Finished: {n_done} of 507 cells (R, L, SL), {pts_done} points, {s_done:.0f} core-s "
-            f"({s_done / max(1, pts_done):.2f} core-s per point). Per point the cost grows with the cell's "
-            f"transistors: core-s per point = {a:.3f} + {b:.4f} x transistors fits the finished cells "
+            f"({s_done / max(1, pts_done):.2f} core-s per point; CPU time of ngspice for {cpu_cells} cells, "
+            "session wall time for the others, which ran before the run recorded CPU time: on this shared "
+            "machine a session's wall time is its CPU time or more). Per point the cost grows with the "
+            f"cell's transistors: core-s per point = {a:.3f} + {b:.4f} x transistors fits the finished cells "
             f"(R^2 {r2:.2f}, {len(xs)} cells, {min(xs) if xs else 0}-{max(xs) if xs else 0} transistors).",
             "",
-            f"The whole TT library in R, L and SL extrapolated with that fit (measured cells as measured, the "
-            f"others: their planned points x the fit{'; ' + str(missing_plan) + ' cells not yet planned are left out' if missing_plan else ''}): "
-            f"{total_pts:.0f} points, {total_s:.0f} core-s = {total_s / 3600:.1f} core-hours; on 8 dedicated cores "
-            f"at best {total_s / 8 / 3600:.1f} h wall (perfect packing; the sessions split a cell's arcs so the "
-            "packing is close to perfect, and on this shared machine a core gave about 0.8 of itself)."]
+            "The whole TT library in R, L and SL extrapolated with that fit (finished cells as measured, the "
+            "others: their points (from their truth table where planned, else from the shipped function's "
+            f"arcs, the same count) x the fit): {total_pts:.0f} points, {total_s:.0f} core-s = "
+            f"{total_s / 3600:.1f} core-hours; on 8 dedicated cores at best {total_s / 8 / 3600:.1f} h wall "
+            "(perfect packing: the sessions split each cell's arcs, so the last cells spread over every core)."]
     return out
 
 

@@ -22,6 +22,7 @@ class ToolCheck:
     sta_problems: list[str]
     yosys_ok: bool
     yosys_cells: int
+    yosys_why: str = ""      # why Yosys could not map at all (e.g. no INV+NAND2 in the library)
 
     @property
     def passed(self) -> bool:
@@ -29,7 +30,8 @@ class ToolCheck:
 
     def line(self) -> str:
         sta = "clean" if not self.sta_problems else f"**{len(self.sta_problems)} warnings/errors**"
-        yosys = f"{self.yosys_cells} cells, SAT-equivalent" if self.yosys_ok else "**FAIL**"
+        yosys = (f"{self.yosys_cells} cells, SAT-equivalent" if self.yosys_ok
+                 else f"**not mapped: {self.yosys_why}**" if self.yosys_why else "**FAIL**")
         return f"OpenSTA {sta}; Yosys {yosys}"
 
 

@@ -44,6 +44,11 @@ def run_library(libs: list[Path], md: Path, note: str = "") -> LibraryResult:
             raise DialLoadError(f"no such library: {lib}")
     cmps = [compare_library(Path(p)) for p in libs]
     together = read_liberty([Path(p) for p in libs])
+    tools = {}
     with tempfile.TemporaryDirectory() as tmp:
-        tools = {c.library.name: tool_checks(c.library, Path(tmp) / c.library.stem) for c in cmps}
+        for c in cmps:
+            try:
+                tools[c.library.name] = tool_checks(c.library, Path(tmp) / c.library.stem)
+            except DialLoadError as exc:      # e.g. a part of a library without INV and NAND2
+                tools[c.library.name] = ToolCheck(read_liberty([c.library]).problems, False, 0, str(exc))
     return LibraryResult(write_library_report(cmps, tools, md, note), cmps, tools, together.problems)

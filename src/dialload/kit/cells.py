@@ -7,7 +7,7 @@ from __future__ import annotations
 
 import re
 
-from . import liberty_in, netlist, paths
+from . import liberty_in, netlist
 
 # Cell kinds in report order, and the name patterns (base names, e.g. AOI21xp5) that make them.
 KINDS = ("INV", "BUF", "NAND", "NOR", "AND", "OR", "XOR/XNOR", "AO", "OA", "AOI", "OAI", "MAJ", "FA/HA", "tie")
@@ -32,7 +32,7 @@ _KIND_PATTERNS = (
 
 def cell_kind(cell: str) -> str:
     for kind, pattern in _KIND_PATTERNS:
-        if re.match(pattern + r"", cell):
+        if re.match(pattern, cell):
             return kind
     return "other"
 

@@ -41,8 +41,9 @@ class CellTiming:
     area: float
     stimulus: str
     netlist: str
-    seconds: float = 0.0
+    seconds: float = 0.0         # wall seconds of its ngspice sessions (one core each)
     points: int = 0
+    cpu_seconds: float = 0.0     # CPU seconds of those ngspice processes (0: not recorded)
     notes: list[str] = field(default_factory=list)
 
 

@@ -75,6 +75,8 @@ def kind_table(cmp: Comparison) -> list[str]:
             else:
                 row.append("no arcs")
         mine = [m for m in medians if m[0] in cells]
+        if kind == "tie":
+            row[2:] = ["function only, no arcs"] * len(TABLE_KINDS)
         if mine:
             c, tk, v = max(mine, key=lambda m: m[2])
             row.append(f"{c} {tk} {v:.1%}")
@@ -88,12 +90,15 @@ def kind_table(cmp: Comparison) -> list[str]:
     return out
 
 
-def kind_histograms(cmp: Comparison, png: Path) -> Path:
+def kind_histograms(cmp: Comparison, png: Path) -> Path | None:
+    """One panel per cell kind that has tables (None if none has)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     kinds = _kind_of_library(cmp)
     shown = [k for k in KINDS if k in kinds and any(cmp.all_rel(cell=c).size for c in kinds[k])]
+    if not shown:
+        return None
     cols = 5
     rows = -(-len(shown) // cols)
     fig, axes = plt.subplots(rows, cols, figsize=(3.2 * cols, 2.5 * rows), squeeze=False)
@@ -170,5 +175,6 @@ def write_library_report(cmps: list[Comparison], tools: dict, md: Path, note: st
     pngs = {}
     for c in cmps:
         png = kind_histograms(c, md.with_suffix("") / f"{c.library.stem}_kinds.png")
-        pngs[c.library.name] = f"{md.with_suffix('').name}/{png.name}"
+        if png is not None:
+            pngs[c.library.name] = f"{md.with_suffix('').name}/{png.name}"
     return write_atomic(md, library_markdown(cmps, tools, pngs, note))

@@ -4,6 +4,7 @@ every arc over the cell's own (slew, load) grid. A failed point gets the one ret
 slew and load. No default is ever written."""
 from __future__ import annotations
 
+import resource
 import sys
 import time
 from dataclasses import dataclass, replace
@@ -180,6 +181,12 @@ class ArcPoints:
     values: dict[tuple[int, int, int], dict]
     seconds: float
     options: str = ""
+    cpu: float = 0.0         # CPU seconds of the session's ngspice processes
+
+
+def _child_cpu() -> float:
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
 
 
 SWEEP_STALL = 900.0     # s without a point written: stalled (a point takes seconds)
@@ -228,7 +235,7 @@ def sweep_arcs(plan: CellPlan, arc_ids: list[int] | None = None, workdir: Path |
     """One ngspice session over the arcs `arc_ids` (default: all) of a planned cell, every
     point measured (the retry rule for a point that fails). keep_waves=False deletes the
     session's results file once every point is measured (bulk runs)."""
-    start = time.time()
+    start, cpu = time.time(), _child_cpu()
     ids = list(range(len(plan.arcs))) if arc_ids is None else list(arc_ids)
     workdir = Path(workdir) if workdir is not None else plan.workroot / plan.tag
     ctx = plan.context(workdir)
@@ -261,7 +268,7 @@ def sweep_arcs(plan: CellPlan, arc_ids: list[int] | None = None, workdir: Path |
         del blocks
         if not keep_waves:
             waves.unlink(missing_ok=True)
-    return ArcPoints(ids, values, time.time() - start, options)
+    return ArcPoints(ids, values, time.time() - start, options, _child_cpu() - cpu)
 
 
 def assemble(plan: CellPlan, parts: list[ArcPoints]) -> CellTiming:
@@ -287,6 +294,7 @@ def assemble(plan: CellPlan, parts: list[ArcPoints]) -> CellTiming:
                         plan.functions, plan.s_si, plan.c_si, arc_tables, caps,
                         lef.cell_area(paths.lef_file(plan.flavour), plan.kit_name), plan.stimulus, plan.netlist_kind)
     timing.seconds = plan.seconds + sum(p.seconds for p in parts)
+    timing.cpu_seconds = sum(getattr(p, "cpu", 0.0) for p in parts)
     timing.points = len(values)
     for part in parts:
         if part.options:

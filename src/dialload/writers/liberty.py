@@ -170,8 +170,10 @@ def write_liberty(path: Path, cells: list[CellTiming], header: Header, flavour: 
 
 
 def write_run_record(lib: Path, cells: list[CellTiming], jobs: int) -> Path:
-    """<lib>.run.csv beside the library: per cell, points and ngspice seconds, so reports
-    can say what each library cost without parsing logs."""
-    rows = ["kit_name,points,seconds,jobs"]
-    rows += [f"{t.kit_name},{t.points},{t.seconds:.1f},{jobs}" for t in sorted(cells, key=lambda c: c.kit_name)]
+    """<lib>.run.csv beside the library: per cell, points, the wall seconds of its ngspice
+    sessions and their CPU seconds (0: not recorded), so reports can say what each library
+    cost without parsing logs."""
+    rows = ["kit_name,points,seconds,jobs,cpu_seconds"]
+    rows += [f"{t.kit_name},{t.points},{t.seconds:.1f},{jobs},{getattr(t, 'cpu_seconds', 0.0):.1f}"
+             for t in sorted(cells, key=lambda c: c.kit_name)]
     return write_atomic(Path(lib).with_suffix(".run.csv"), "\n".join(rows) + "\n")

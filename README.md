@@ -79,8 +79,9 @@ Every bound and goal is defined once, in `src/dialload/verify/tolerances.py`.
    (`sim/context.SWEEP_WINDOW`, `benchmarks/step_control.py`, reports/library_TT.md): max
    step half the window / 400 and at most the output's own time scale (settle0 + settle_c x
    load) / 200, with ngspice's truncation error control made to act (`chgtol=1e-18`,
-   `trtol=1`; its default chgtol is larger than any charge in these cells), and the settle per
-   fF scaled to the cell's drive (at most 1.38 ns at the grid's largest load): delays, slews
+   `trtol=1`; its default chgtol is larger than any charge in these cells) at a 100 pA current
+   tolerance (with 1 pA it crawls on settled stages), and the settle per fF scaled to the
+   cell's drive (at most 1.38 ns at the grid's largest load; BUFx24's was 88 ns): delays, slews
    and pin capacitances within 0.2 % of a 4x finer reference on 16 cells of every kind; the
    deck's first settings (max step half/600 within 1 to 4 ps) missed that by up to 2.8 %. A
    transient that stops short of its end time is a failed point. Sessions run in parallel
@@ -122,6 +123,11 @@ Every bound and goal is defined once, in `src/dialload/verify/tolerances.py`.
 
 ## Reports
 
+- `reports/library_TT.md` (`python3 reports/library_TT/make.py`, issue 13): the whole combinational
+  library (`characterize --all`, R, L, SL at TT) as far as the resumable run has got, per cell kind
+  against the shipped tables, every missing or extra arc, histograms, OpenSTA and Yosys; the step
+  control study (`benchmarks/step_control.py`), where a point's time goes and the speed
+  (`benchmarks/session_vs_process.py`), and what the whole library costs.
 - `reports/drivers_TT.md`: the full ten-cell, three-flavour TT run against the shipped tables,
   with histograms, the stimulus comparison and timing.
 - `reports/verify_TT.md`: `dial-load verify` on those libraries (OpenSTA, Yosys, shipped tables,

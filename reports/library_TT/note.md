@@ -53,7 +53,61 @@ What it shows:
 
 ## Where a point's time goes, and the speed
 
-@BENCH@
+`python benchmarks/session_vs_process.py` (XOR2xp5 R, every arc at slews and loads 1, 4, 7 of 7)
+and `--cell INVx13 --grid 2` (a strong inverter: 26 transistors, loads to 737 fF), one ngspice
+process at a time, on the shared 8-core machine while the library run used two or three cores
+(so wall points/s wander; core-s per point is the CPU time of the ngspice processes):
+
+```
+XOR2xp5_ASAP7_75t_R: 36 points (4 arcs x 3 slews x 3 loads), one ngspice process at a time
+                                                  wall s  points/s  core-s/point  vs default
+  one session, default step control                15.00      2.40        0.3561       1.00x
+  one session, old max step 1-4 ps                 10.33      3.48        0.1985       1.45x
+  one process per point, default step control      21.06      1.71        0.3634       0.71x
+  largest difference, session vs process per point, same points and steps: 0.00e+00 (relative)
+where a point's time goes (default session, 63626 time points, 1191 rejected):
+  ngspice transient: device evaluation (matrix load)                  10.531 s    292.53 ms/point   67.2%
+  ngspice transient: step control (truncation error)                   0.675 s     18.76 ms/point    4.3%
+  ngspice transient: matrix factor and solve                           2.484 s     68.99 ms/point   15.8%
+  ngspice transient: the rest (control loop, alter, bookkeeping)       0.913 s     25.35 ms/point    5.8%
+  I/O: writing the waveforms (outside the transients, with vs without wrdata)   0.281 s      7.80 ms/point    1.8%
+  ngspice start, netlist and model load, control loop outside tran     0.087 s      2.41 ms/point    0.6%
+  process start and the rest (wall less ngspice's own elapsed)         0.030 s      0.84 ms/point    0.2%
+  Python: reading the waveforms                                        0.661 s     18.36 ms/point    4.2%
+  Python: measuring (delays, slews, charges)                           0.016 s      0.45 ms/point    0.1%
+```
+
+```
+INVx13_ASAP7_75t_R: 4 points (1 arcs x 2 slews x 2 loads), one ngspice process at a time
+                                                  wall s  points/s  core-s/point  vs default
+  one session, default step control                 6.07      0.66        0.9654       1.00x
+  one session, old max step 1-4 ps                 27.96      0.14        4.9950       0.22x
+  one process per point, default step control       5.03      0.79        0.9075       1.21x
+  largest difference, session vs process per point, same points and steps: 0.00e+00 (relative)
+where a point's time goes (default session, 8932 time points, 50 rejected):
+  ngspice transient: device evaluation (matrix load)                   4.044 s   1010.90 ms/point   65.6%
+  ngspice transient: step control (truncation error)                   0.191 s     47.69 ms/point    3.1%
+  ngspice transient: matrix factor and solve                           0.739 s    184.75 ms/point   12.0%
+  ngspice transient: the rest (control loop, alter, bookkeeping)       1.006 s    251.48 ms/point   16.3%
+  I/O: writing the waveforms (outside the transients, with vs without wrdata)   0.063 s     15.80 ms/point    1.0%
+  ngspice start, netlist and model load, control loop outside tran     0.021 s      5.37 ms/point    0.3%
+  process start and the rest (wall less ngspice's own elapsed)         0.011 s      2.64 ms/point    0.2%
+  Python: reading the waveforms                                        0.088 s     21.96 ms/point    1.4%
+  Python: measuring (delays, slews, charges)                           0.002 s      0.53 ms/point    0.0%
+```
+
+- Per point, BSIM-CMG device evaluation is two thirds of the time, matrix factor and solve a
+  sixth; the step control's own work (truncation error) is 3-4 %, writing the waveforms 1-2 %,
+  reading and measuring them in Python 1-4 %, ngspice's start 0.3-0.6 %. So the cost of a point is
+  its time points times its transistors, and nothing else is worth shortening.
+- The session is no faster than one ngspice process per point any more (XOR2xp5: 0.356 vs 0.363
+  core-s per point, identical values): a point costs a third of a second, the start a few ms.
+- The default costs 1.8x the first settings' CPU on a small cell (XOR2xp5: more time points at
+  the fastest edges, which the first settings got wrong by up to 2.6 %) and a fifth of it on a
+  strong one (INVx13: 0.97 vs 5.0 core-s per point; its first-settings window was 44 ns at 4 ps
+  steps). Time points per point on XOR2xp5: about 1,000-1,500, and 5,500 where the largest input
+  slew meets the smallest load (a fast output edge inside a 1.6 ns window, resolved at 0.3 ps
+  throughout because a max step is one number per transient).
 
 ## The run
 
