@@ -77,7 +77,7 @@ FULL_RUN = {
     "F5": ("wire_TT.md", r"SDF median \d+\.\d+%, worst (\d+\.\d+)%", 1, WIRE_PATH_BOUND),
     "F6": ("wire_TT.md", r"\| pi \| driver delay \| [\d.]+% \| [\d.]+% \| ([\d.]+)% \|", 1, PI_LADDER_GOAL),
     "F7": ("corners.md", r"\| dialload_asap7_\w+\.lib \| \d+ \| (\d+\.\d+)% \|", 9, SHIPPED_MEDIAN_GOAL),
-    "F8": ("library_TT.md", r"on 8 dedicated cores at best (\d+\.\d+) h wall", 1, LIBRARY_WALL_GOAL, 3600.0),
+    "F10": ("library_TT.md", r"on 8 dedicated cores at best (\d+\.\d+) h wall", 1, LIBRARY_WALL_GOAL, 3600.0),
 }
 
 
