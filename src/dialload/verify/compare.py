@@ -94,8 +94,9 @@ def _compare_functions(result: Comparison, ours: LibCell, shipped) -> None:
 
 
 def when_terms(when: str | None) -> list[frozenset[str] | None]:
-    """The states a `when` covers, each as when_key gives it: the shipped libraries write
-    some states that time alike as one arc, `(A2 * !B1 * C2) + (A2 * !B1 * C3)`."""
+    """The cubes a `when` covers, each as when_key gives it: the shipped libraries write
+    some states that time alike as one arc, `(A2 * !B1 * C2) + (A2 * !B1 * C3)`, and some
+    cubes leave a side input out."""
     if when is None:
         return [None]
     return [when_key(term) for term in when.split("+")]
@@ -113,10 +114,15 @@ def _compare_cell(result: Comparison, ours: LibCell, shipped, header) -> None:
     matched = set()
     ts, cs = header.time_scale, header.cap_scale
     for key, arc in mine.items():
-        if key not in theirs:
+        ref = theirs.get(key)
+        if ref is None and key[2] is not None:
+            # a shipped `when` may leave a side input out (A2O1A1Ixp33: C->Y when !A1 * B): it
+            # covers every state that holds its literals
+            ref = next((a for (pin, rel, term), a in theirs.items()
+                        if pin == key[0] and rel == key[1] and term and term <= key[2]), None)
+        if ref is None:
             result.arc_differences.append(f"{cell}: our arc {arc.name} is not in the shipped library")
             continue
-        ref = theirs[key]
         matched.add(id(ref))
         for kind in TABLE_KINDS:
             # A table on one side only, or on another grid, is a problem the check counts.

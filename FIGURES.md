@@ -19,4 +19,4 @@ tag) is cut until it is empty. The bounds themselves live in src/dialload/verify
 | F7 | median absolute error per cell and table kind against the shipped tables, per corner | goal 2 % (issue 6) | worst median per library 4.4 / 3.9 / 3.3 % TT, 3.0 / 3.4 / 3.7 % FF, 6.8 / 6.1 / 5.0 % SS (R / L / SL; reports/corners.md) | at SS our cells are slower than the shipped tables (median signed error +2.4 to +6 %); most points over 10 % sit at the two largest slews and two smallest loads, where delays are a few ps | tests/test_figures.py::test_full_run_figure[F7] |
 | F8 | chains through FAx1 (designs/fax1_chains.v: CON or SN open, into one gate, on a port) timed by OpenSTA on our library against ngspice, worst per path | bound 10 % (request), goal 5 % (issue 15) | 62.5 / 60.1 / 58.1 % worst R / L / SL, the sum chain with CON open; the SN arc into a port with CON into one gate 16.1 / 11.9 / 10.6 %; carry chains 7.4 / 5.2 / 4.2 % (reports/multiout_TT.md, full-grid libraries); CI sample FAx1 R 62.5 % | OpenSTA times the SN arcs whose toggle switches CON on tables made with CON loaded like SN (the shipped convention); with CON open those stages are 37-40 % faster in ngspice than the table says (R). Neither OpenSTA build on the machine passes a related_output_pin's load (3-D tables are read at 0), and no single fixed load serves every chain (ablation: CON-open tables -31 to -35 %, one-gate tables +43 to +46 %). The carry chains (CON used, SN open: ORFS gcd's case) meet the bound | tests/test_multiout.py::test_fax1_chains_within_path_goal |
 | F9 | the same FAx1 arc (A->SN, B=1, CI=0) timed by OpenSTA with CON open and with CON on 2 fF, each against its own ngspice delay | bound 5 % (issue 15) | R: OpenSTA 61.6 ps for both; ngspice 38.2 ps with CON open (+61.1 %) and 64.8 ps with CON loaded (-5.0 %) (CI sample FAx1 R; the full-grid library gives the same to 0.1 ps) | a 2-D table gives one delay whatever CON carries; the 3-D table that would give two is read at related load 0 by sta 3.1 and by openroad 26Q2 under all six delay calculators (measured, tests/test_multiout.py) | tests/test_multiout.py::test_same_instance_con_open_and_loaded |
-| F10 | the whole TT library (507 cells: R, L, SL) characterised, wall time on 8 dedicated cores | goal 60 min (issue 13) | @F10@ | per point, BSIM-CMG device evaluation is two thirds of the time (benchmarks/session_vs_process.py), and a point needs 1,000-5,500 time points to hold its delays, slews and pin capacitances within 0.2 % of 4x finer steps (benchmarks/step_control.py; the deck's first steps missed that by up to 2.8 %); 901,404 points; a max step is one number per transient, so a fast output edge inside a slow input ramp costs 0.3 ps steps over the whole 1.6 ns window | tests/test_figures.py::test_full_run_figure[F10] |
+| F10 | the whole TT library (507 cells: R, L, SL) characterised, wall time on 8 dedicated cores | goal 60 min (issue 13) | 17.6 h on 8 dedicated cores, extrapolated: 140.8 core-hours (reports/library_TT.md: 284 of 507 cells finished in 99 min wall on 2-3 cores, 38,416 points, 14,282 core-s; the rest from their points x a fit of core-s per point against transistors, R^2 0.79) | per point, BSIM-CMG device evaluation is two thirds of the time (benchmarks/session_vs_process.py), and a point needs 1,000-5,500 time points to hold its delays, slews and pin capacitances within 0.2 % of 4x finer steps (benchmarks/step_control.py; the deck's first steps missed that by up to 2.8 %); 901,404 points; a max step is one number per transient, so a fast output edge inside a slow input ramp costs 0.3 ps steps over the whole 1.6 ns window | tests/test_figures.py::test_full_run_figure[F10] |

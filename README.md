@@ -121,6 +121,19 @@ Every bound and goal is defined once, in `src/dialload/verify/tolerances.py`.
 - All Python dependencies are served by PyPI under their own names (liberty-parser is
   imported as `liberty`).
 
+## Speed
+
+`benchmarks/session_vs_process.py` prints, side by side on the same points, points per second
+and CPU core-seconds per point of the default step control in one session, of the deck's first
+step control (max step 1-4 ps) and of one ngspice process per point, and where a point's time
+goes. XOR2xp5 R (36 points): 0.356 core-s per point by default, 0.199 with the first step
+control (which was off by up to 2.6 %), 0.363 with one process per point (identical values: a
+point costs a third of a second, a session's start a few ms); INVx13 R (4 points, loads to 737
+fF): 0.97 by default, 5.0 with the first step control. Two thirds of a point is BSIM-CMG device
+evaluation, a sixth matrix factor and solve; step control 3-4 %, writing waveforms 1-2 %,
+Python 1-4 %. The whole TT library (R, L, SL: 507 cells, 901,404 points): 284 of the 507 cells were run here (38,416 points, 14,282 core-s, 0.37 core-s per point; 99 min wall on 2-3 cores of the shared machine), and the whole library extrapolates to 141 core-hours, 17.6 h wall on 8 dedicated cores at best (goal
+60 min on 8 cores: F10 in FIGURES.md; reports/library_TT.md).
+
 ## Reports
 
 - `reports/library_TT.md` (`python3 reports/library_TT/make.py`, issue 13): the whole combinational

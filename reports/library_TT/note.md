@@ -9,7 +9,11 @@ SN, are handled as FAx1 is (reports/multiout_TT.md): arcs from inputs only, ever
 alike, the CON->SN arcs listed below as not written. Arcs come from the netlist's simulated truth
 table as before; where the shipped library writes several side states as one arc (`when :
 "(A2 * A3 * B1 * !B2 * ...) + (...)"`, AO/OA 3xx cells), each of our arcs is compared with the
-shipped arc whose `when` covers its state.
+shipped arc whose `when` covers its state (a shipped `when` may also leave a side input out).
+Every shipped arc from an input is ours. Our arcs "not in the shipped library" are the `when`
+arcs of pin pairs with one sensitizing state (AND2x2 A->Y when B): we write that state's arc
+beside the unconditional one (the same tables), the shipped library writes the unconditional
+one alone.
 
 ## Step control by accuracy
 
@@ -110,5 +114,17 @@ where a point's time goes (default session, 8932 time points, 50 rejected):
   throughout because a max step is one number per transient).
 
 ## The run
+
+The run splits each cell's arcs into ngspice sessions of at most 392 points (AO333x1's 441 arcs:
+56 sessions), runs cells smallest first with each cell's sessions together (so a run stopped
+part way has whole cells of every kind that far), and saves every plan (truth table, arcs),
+session and cell under `BUILD/results` with the settings that made it: a killed run restarts
+where it stopped (`--resume`; this run was stopped and resumed three times, to free cores for the
+CI measurement and to record CPU time, losing only the sessions in flight; cells of earlier runs
+with other step settings are not read back, their key differs). The progress line
+gives points done of the total (the total counted from the shipped functions' arcs until a
+cell's truth table is simulated) and the time left at the rate so far. The same sessions run on
+dask.distributed with `--scheduler ADDRESS`; tests/test_library.py runs two cells on a
+LocalCluster of two workers and gets the local pool's tables bit for bit.
 
 @COST@
