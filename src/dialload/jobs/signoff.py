@@ -40,7 +40,7 @@ SHIPPED_SUPPRESS = (1212,)   # the shipped FAx1/HAxp5 timing groups from an outp
 
 
 def flow_cells(flavour: str) -> list[str]:
-    return [paths.cell_name(c, flavour) for c in (*paths.COMB_CELLS, FLOP, *TIES)]
+    return [paths.cell_name(c, flavour) for c in (*paths.SAMPLE_CELLS, FLOP, *TIES)]
 
 
 def merged_library(libs: list[Path], flavour: str, corner: str, out: Path, cells: list[str] | None = None) -> Path:
@@ -94,28 +94,17 @@ def characterize_library(flavour: str, corner: str, out: Path, build: Path, cell
             grids[c].update(loads=low, cap_load_min=loads[0])
 
     def one(c: str):
+        # resume: an earlier run of this job with the same settings is read back, not simulated again
         root = Path(build) / "sim"
-        saved = root.parent / "results" / f"{paths.cell_name(c, flavour)}_{corner}_extracted_linear.pkl"
-        if saved.is_file():        # an earlier run of this job: read back, not simulated again
-            import pickle
-            import dataclasses
-            t = pickle.loads(saved.read_bytes())
-            for f in dataclasses.fields(t):          # saved before a field was added: its default
-                if not hasattr(t, f.name) and f.default_factory is not dataclasses.MISSING:
-                    setattr(t, f.name, f.default_factory())
-                elif not hasattr(t, f.name) and f.default is not dataclasses.MISSING:
-                    setattr(t, f.name, f.default)
-            want = grids.get(c, {}).get("loads")
-            if want is None or [f"{x:.6g}" for x in t.index_2 / 1e-15] == [f"{x:.6g}" for x in want]:
-                return t
         try:
             return characterize_many([(c, flavour)], corner, "extracted", "linear", root, 1, quiet,
-                                     grids=grids, ccs=True)[0]
+                                     grids=grids, ccs=True, resume=True)[0]
         except SimulationError as exc:
             if "CCS waveform" not in str(exc):
                 raise
             no_ccs.append(f"{c} has no CCS tables ({str(exc).split(' (first try')[0]})")
-            return characterize_many([(c, flavour)], corner, "extracted", "linear", root / "no_ccs", 1, quiet)[0]
+            return characterize_many([(c, flavour)], corner, "extracted", "linear", root / "no_ccs", 1, quiet,
+                                     resume=True)[0]
 
     with ThreadPoolExecutor(max_workers=max(1, min(jobs, MAX_JOBS))) as pool:
         timings = list(pool.map(one, cells))
@@ -133,7 +122,7 @@ def characterize_library(flavour: str, corner: str, out: Path, build: Path, cell
 def shipped_libraries(flavour: str, corner: str) -> list[Path]:
     """The shipped Liberty files of the flavour and corner that hold the flow's cells."""
     found = []
-    for c in (*paths.COMB_CELLS, FLOP, *TIES):
+    for c in (*paths.SAMPLE_CELLS, FLOP, *TIES):
         p = paths.shipped_liberty(c, flavour, corner)
         if p not in found:
             found.append(p)
@@ -193,7 +182,7 @@ def signoff(libs: list[Path], flavour: str, corner: str, out: Path, build: Path,
         if not libs:
             t0 = time.time()
             libs = [characterize_library(flavour, corner, build / "lib", build / "lib" / "build",
-                                         [*paths.COMB_CELLS, FLOP, *TIES], jobs)]
+                                         [*paths.SAMPLE_CELLS, FLOP, *TIES], jobs)]
             seconds["characterise"] = time.time() - t0
         lib = merged_library([Path(p) for p in libs], flavour, corner, out)
         print(f"wrote {lib}", file=sys.stderr)

@@ -148,6 +148,32 @@ def _plain_ports(plain: list[str], kit_cell: str) -> list[str]:
     raise KitError(f"cell {kit_cell} has no .subckt line in the plain netlist")
 
 
+def has_cell(cell: str, flavour: str, kind: str = "extracted") -> bool:
+    """Whether the kit's netlist of `flavour` has a .subckt for `cell`."""
+    return paths.cell_name(cell, flavour) in _subckt_ports(paths.netlist_file(flavour, kind))
+
+
+def physical_only(cell: str, flavour: str) -> bool:
+    """A cell with no signal port (filler, decap, tap): nothing to characterise."""
+    ports = _subckt_ports(paths.netlist_file(flavour, "plain")).get(paths.cell_name(cell, flavour), [])
+    return not [p for p in ports if p.upper() not in SUPPLY_PORTS]
+
+
+def subckt_ports(cell: str, flavour: str) -> list[str]:
+    """The ports of `cell`'s .subckt in the plain netlist ([] if it has none)."""
+    return _subckt_ports(paths.netlist_file(flavour, "plain")).get(paths.cell_name(cell, flavour), [])
+
+
+@lru_cache(maxsize=8)
+def _subckt_ports(path: Path) -> dict[str, list[str]]:
+    found = {}
+    for line in _read(path):
+        t = line.split()
+        if len(t) >= 2 and t[0].lower() == ".subckt":
+            found[t[1]] = t[2:]
+    return found
+
+
 def instance_line(sub: Subckt, name: str, nets: dict[str, str]) -> str:
     """X line with nets mapped by port name, whatever the subckt's port order."""
     try:

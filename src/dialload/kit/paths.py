@@ -10,24 +10,13 @@ from ..errors import KitError
 FLAVOURS = {"R": "RVT", "L": "LVT", "SL": "SLVT"}
 CORNERS = ("TT", "FF", "SS")
 
-# Shipped Liberty family that holds each cell (asap7sc7p5t_<family>_<vt>_<corner>_nldm_*.lib.gz).
-CELL_FAMILY = {
-    "XOR2xp5": "SIMPLE",
-    "XNOR2xp5": "SIMPLE",
-    "FAx1": "SIMPLE",
-    "MAJIxp5": "SIMPLE",
-    "AOI22xp5": "AO",
-    "OAI21xp5": "OA",
-    "NAND3xp33": "SIMPLE",
-    "BUFx4f": "INVBUF",
-    "INVx1": "INVBUF",
-    "NAND2xp33": "SIMPLE",
-}
-# Tie cells: a constant output, no input, so a function and no timing (the flow's
-# TIEHI_CELL_AND_PORT / TIELO_CELL_AND_PORT); kept apart so `--all` stays the ten cells.
-TIE_CELLS = {"TIEHIx1": "SIMPLE", "TIELOx1": "SIMPLE"}
+# The shipped combinational libraries (asap7sc7p5t_<family>_<vt>_<corner>_nldm_*.lib.gz); which
+# cells they hold is read from the libraries themselves (kit/liberty_in.shipped_cells).
+FAMILIES = ("SIMPLE", "INVBUF", "AO", "OA")
 # The kit's sequential cells (issue 12): flip-flops, latches, clock gates, scan flops and the
-# flop with asynchronous set and reset, all in asap7sc7p5t_SEQ_<vt>_<corner>_nldm_*.lib.
+# flop with asynchronous set and reset, all in asap7sc7p5t_SEQ_<vt>_<corner>_nldm_*.lib. Their
+# storage is recognised by simulation (sim/seq.py); this list only routes them there.
+SEQ_FAMILY = "SEQ"
 SEQ_CELLS = (
     "DFFHQNx1", "DFFHQNx2", "DFFHQNx3", "DFFHQx4", "DFFLQNx1", "DFFLQNx2", "DFFLQNx3", "DFFLQx4",
     "DHLx1", "DHLx2", "DHLx3", "DLLx1", "DLLx2", "DLLx3",
@@ -35,19 +24,20 @@ SEQ_CELLS = (
     "SDFHx1", "SDFHx2", "SDFHx3", "SDFHx4", "SDFLx1", "SDFLx2", "SDFLx3", "SDFLx4",
     "DFFASRHQNx1",
 )
-CELL_FAMILY.update({c: "SEQ" for c in SEQ_CELLS})
+
+# The ten-cell sample the first issues worked on (reports/drivers_TT, corners, drive, wire, signoff).
+SAMPLE_CELLS = ("XOR2xp5", "XNOR2xp5", "FAx1", "MAJIxp5", "AOI22xp5", "OAI21xp5", "NAND3xp33", "BUFx4f",
+                "INVx1", "NAND2xp33")
 MISSION_CELLS = ("XOR2xp5", "XNOR2xp5", "FAx1", "MAJIxp5", "AOI22xp5",
                  "OAI21xp5", "NAND3xp33", "BUFx4f")
-COMB_CELLS = tuple(c for c in CELL_FAMILY if c not in SEQ_CELLS)
-ALL_CELLS = tuple(CELL_FAMILY)
-# The kit's other multi-output cell, probed for issue 15 (jobs/multiout.py); not part of
-# --all until the whole-library issue takes every cell.
-CELL_FAMILY["HAxp5"] = "SIMPLE"
+# Tie cells: a constant output, no input, so a function and no timing (the flow's
+# TIEHI_CELL_AND_PORT / TIELO_CELL_AND_PORT).
+TIE_CELLS = ("TIEHIx1", "TIELOx1")
 
 
 def is_sequential(cell: str) -> bool:
     """A cell of the kit's SEQ library (storage recognised by simulation, not by this list's word)."""
-    return CELL_FAMILY.get(cell) == "SEQ"
+    return cell in SEQ_CELLS
 
 
 def _env(name: str) -> Path:
@@ -77,10 +67,21 @@ def check_corner(corner: str) -> str:
     return corner
 
 
+def cell_family(cell: str, flavour: str = "R", corner: str = "TT") -> str | None:
+    """The shipped library family that holds `cell` (e.g. AO for AO21x1), or None."""
+    if cell in SEQ_CELLS:
+        return SEQ_FAMILY
+    from .liberty_in import shipped_cells   # liberty_in imports this module
+    return shipped_cells(flavour, corner).get(cell)
+
+
 def check_cell(cell: str) -> str:
-    known = [*CELL_FAMILY, *TIE_CELLS]
-    if cell not in known:
-        raise KitError(f"unknown cell '{cell}' (known: {', '.join(known)})")
+    if cell_family(cell) is None:
+        from .liberty_in import shipped_cells
+        known = [*shipped_cells("R", "TT"), *SEQ_CELLS]
+        close = [c for c in known if c.lower().startswith(cell[:3].lower())][:8]
+        hint = f"e.g. {', '.join(close)}" if close else f"{len(known)} cells of {', '.join((*FAMILIES, SEQ_FAMILY))}"
+        raise KitError(f"unknown cell '{cell}' (not in the shipped {'/'.join((*FAMILIES, SEQ_FAMILY))} libraries; {hint})")
     return cell
 
 
@@ -113,7 +114,10 @@ def osdi_file() -> Path:
 
 
 def shipped_liberty(cell_or_family: str, flavour: str, corner: str) -> Path:
-    family = CELL_FAMILY.get(cell_or_family) or TIE_CELLS.get(cell_or_family, cell_or_family)
+    family = (cell_or_family if cell_or_family in (*FAMILIES, SEQ_FAMILY)
+              else cell_family(cell_or_family, flavour, corner))
+    if family is None:
+        raise KitError(f"unknown cell '{cell_or_family}' (not in the shipped {'/'.join((*FAMILIES, SEQ_FAMILY))} libraries)")
     pattern = (flow_platform() / "lib" / "NLDM" /
                f"asap7sc7p5t_{family}_{FLAVOURS[check_flavour(flavour)]}_{check_corner(corner)}_nldm_*.lib*")
     found = sorted(glob.glob(str(pattern)))

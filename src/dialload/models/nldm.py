@@ -72,8 +72,9 @@ class CellTiming:
     area: float
     stimulus: str
     netlist: str
-    seconds: float = 0.0
+    seconds: float = 0.0         # wall seconds of its ngspice sessions (one core each)
     points: int = 0
+    cpu_seconds: float = 0.0     # CPU seconds of those ngspice processes (0: not recorded)
     notes: list[str] = field(default_factory=list)
     # sequential cells (issue 12): what the walk recognised (models.storage.Storage), the
     # constraint groups, and the pushout the constraints were found with
