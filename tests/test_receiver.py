@@ -79,7 +79,8 @@ def test_writer_places_both_levels_and_opensta_reads_them_clean(tmp_path):
 def test_opensta_parses_the_arc_tables(tmp_path):
     """The per-arc tables are read, not skipped: a misnamed template in one is a warning on its line."""
     text = liberty_text([_timing(True)], read_header("R", "TT"), "R", "TT")
-    first = re.search(r"receiver_capacitance2_fall \((delay_template\w*)\)", text)
+    # the arc table's template: the header's, or one of its own grid size (writers/liberty.py shaped_template)
+    first = re.search(r"receiver_capacitance2_fall \(((?:delay_template|dialload_delay_)\w*)\)", text)
     bad = text[:first.start(1)] + "no_such_template" + text[first.end(1):]
     lib = tmp_path / "bad.lib"
     lib.write_text(bad)
