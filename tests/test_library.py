@@ -116,9 +116,11 @@ def test_progress_line_estimates_the_time_left():
     assert "25.0%" in line and "1/4 cells" in line and "left ~0:05:00" in line, line
 
 
-def test_all_cells_are_the_shipped_combinational_libraries():
+def test_all_cells_are_the_shipped_libraries():
+    """--all: the 169 cells of the shipped combinational libraries, then the 33 of SEQ."""
     cells = all_cells("R", "TT")
-    assert len(cells) == 169 and {"TIEHIx1", "TIELOx1", "AO333x1", "OAI333xp33", "HAxp5", "FAx1", "BUFx24"} <= set(cells)
+    assert len(cells) == 169 + 33 and {"TIEHIx1", "TIELOx1", "AO333x1", "OAI333xp33", "HAxp5", "FAx1", "BUFx24",
+                                       "DFFHQNx1", "DHLx1", "ICGx1", "SDFHx1", "DFFASRHQNx1"} <= set(cells)
     assert {cell_kind(c) for c in cells} == set(KINDS)
     assert cell_kind("A2O1A1Ixp33") == "AOI" and cell_kind("O2A1O1Ixp33") == "OAI" and cell_kind("AO21x1") == "AO"
 
