@@ -1,9 +1,35 @@
 import os
 import shutil
+import sys
+from pathlib import Path
 
 import pytest
 
 from samples import SAMPLE_RUNS, sample_library
+
+TESTS = Path(__file__).resolve().parent
+# Every file under tests/ that this pytest process opens (the tracked-files test reads it):
+# a fixture a test reads must be committed, or a clean clone's CI misses it.
+OPENED: set[Path] = set()
+_PREFIX = str(TESTS) + os.sep
+
+
+def _audit(event: str, args) -> None:
+    if event != "open" or not args or not isinstance(args[0], (str, os.PathLike)):
+        return
+    name = os.fspath(args[0])
+    if not os.path.isabs(name):
+        try:
+            name = os.path.join(os.getcwd(), name)
+        except OSError:
+            return
+    if name.startswith(_PREFIX) and "__pycache__" not in name:
+        OPENED.add(Path(os.path.normpath(name)))
+
+
+sys.addaudithook(_audit)
+
+LAST = "test_tracked.py::test_every_file_the_tests_opened_is_tracked"
 
 
 def pytest_collection_modifyitems(config, items):
@@ -13,6 +39,9 @@ def pytest_collection_modifyitems(config, items):
     missing += [t for t in ("ngspice", "sta", "yosys") if not shutil.which(t)]
     if missing:
         raise pytest.UsageError(f"test environment lacks {missing}")
+    # the tracked-files check runs after every other test has opened what it reads
+    last = [it for it in items if it.nodeid.endswith(LAST)]
+    items[:] = [it for it in items if it not in last] + last
 
 
 @pytest.fixture(scope="session")

@@ -4,14 +4,18 @@ Rebuilds the driver side of the ASAP7 NLDM libraries from BSIM-CMG simulation in
 then checks it against the kit's shipped tables and OpenSTA.
 
 ```sh
-pip install -e . && dial-load characterize --cells XOR2xp5,NAND3xp33 --flavours R,SL --out out && dial-load compare out/dialload_asap7_R_TT.lib out/dialload_asap7_SL_TT.lib --report out/report
+python3 -m venv .venv && .venv/bin/pip install -e . && .venv/bin/dial-load characterize --cells XOR2xp5,NAND3xp33 --flavours R,SL --out out && .venv/bin/dial-load compare out/dialload_asap7_R_TT.lib out/dialload_asap7_SL_TT.lib --report out/report
 bash tests/run.sh
 ```
 
-The first command installs the package and its dependencies (numpy, scipy, lmfit,
+The first command makes a virtual environment of the checkout's own (`.venv`, not the
+machine's Python), installs the package and its dependencies there (numpy, scipy, lmfit,
 liberty-parser, matplotlib, all from PyPI), characterises a default sample and compares it
-with the shipped tables. The second installs the test dependencies (pytest) and runs the
-tests, the same command `.ci/run` calls. Both need the machine's kit: `$PDK_ROOT/asap7`
+with the shipped tables. The second makes or reuses the same `.venv`, installs the test
+dependencies (pytest, distributed) and runs the tests with pytest's temp folders in one folder
+that is removed at the end (the sample libraries and two copies of the flow: about 1.3 GB);
+`.ci/run` calls it after installing what a fresh Debian lacks (`make` and `/usr/bin/time` for
+the flow, `git` for the tracked-files test) and prints the list of figures not yet met. Both need the machine's kit: `$PDK_ROOT/asap7`
 (netlists, models, `bsimcmg.osdi`), `$FLOW_HOME/platforms/asap7` (shipped Liberty, LEF,
 setRC.tcl), and `ngspice`, `sta` and `yosys` on PATH.
 
