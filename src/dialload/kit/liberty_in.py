@@ -479,3 +479,71 @@ def seq_grid(cell: str, flavour: str, corner: str) -> SeqGrid:
     pulse = mpw.tables["rise_constraint"][0] if mpw is not None else c2
     f = lambda a: [float(x) for x in a]   # noqa: E731
     return SeqGrid(f(i1), f(i2), f(c1), f(c2), f(pulse))
+
+
+# ---------------------------------------------------------------- entry types (coverage)
+
+# What a shipped cell carries, by kind of Liberty entry, for the list of what is not built
+# (report/coverage.py): a scan of line heads, no tables parsed, so the 45 shipped files of R, L
+# and SL at three corners take seconds. Tables of a combinational timing group count by their
+# kind (cell_rise ...); any other timing group counts by its timing_type (rising_edge,
+# setup_rising, clear, min_pulse_width ...), whose tables belong to it.
+_ENTRY_HEAD = re.compile(
+    r"\n[ \t]*(cell|pin|timing|timing_type|internal_power|leakage_power|cell_leakage_power|capacitance"
+    r"|rise_capacitance_range|fall_capacitance_range|max_capacitance|max_transition|cell_rise|cell_fall"
+    r"|rise_transition|fall_transition|ff|latch|statetable|clock_gating_integrated_cell|test_cell)"
+    r"[ \t]*[(:][ \t]*\"?([^\")\s;]*)")
+_ENTRY_OF = {"cell_leakage_power": "leakage_power", "rise_capacitance_range": "capacitance_range",
+             "fall_capacitance_range": "capacitance_range"}
+
+
+def entry_types(family: str, flavour: str, corner: str) -> dict[str, frozenset[str]]:
+    """Base cell name (e.g. DFFASRHQNx1) -> the kinds of entry its shipped cell carries in the
+    family's library of that flavour and corner. Cached in memory by file; the file's text is
+    not kept (the AO and OA files are 40 MB each)."""
+    found = file_entry_types(paths.shipped_liberty(family, flavour, corner))
+    suffix = paths.cell_name("", flavour)
+    return {name[:-len(suffix)] if name.endswith(suffix) else name: kinds for name, kinds in found.items()}
+
+
+def file_entry_types(path: Path) -> dict[str, frozenset[str]]:
+    """Cell name as written -> the kinds of entry it carries, for any Liberty file."""
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"missing Liberty file {path}")
+    st = path.stat()
+    return _entry_scan(path.resolve(), st.st_mtime_ns, st.st_size)
+
+
+@lru_cache(maxsize=64)
+def _entry_scan(path: Path, mtime_ns: int, size: int) -> dict[str, frozenset[str]]:
+    text = _text.__wrapped__(path, mtime_ns, size)
+    cells: dict[str, set[str]] = {}
+    kinds: set[str] = set()
+    ttype, tables = None, []
+
+    def close_timing():
+        # a timing group ends where the next group of its level (or above) starts
+        nonlocal ttype, tables
+        if ttype is not None:
+            combinational = ttype.startswith("combinational")
+            kinds.update(tables if combinational else [ttype])
+        ttype, tables = None, []
+
+    for m in _ENTRY_HEAD.finditer(text):
+        word, arg = m.group(1), m.group(2)
+        if word in ("cell", "pin", "timing", "internal_power", "leakage_power"):
+            close_timing()
+        if word == "cell":
+            kinds = cells.setdefault(arg, set())
+        elif word == "timing":
+            ttype = "combinational"
+        elif word == "timing_type":
+            ttype = arg
+        elif word in TABLE_KINDS:
+            if ttype is not None:
+                tables.append(word)
+        elif word != "pin":
+            kinds.add(_ENTRY_OF.get(word, word))
+    close_timing()
+    return {name: frozenset(k) for name, k in cells.items()}
