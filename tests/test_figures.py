@@ -1,8 +1,9 @@
 """The one list of figures not yet met (FIGURES.md): every strict xfail in the suite is tied
-to a row, every row has its test, the release check refuses while rows remain, and the
-figures measured only on full runs are asserted on the committed report of that run (each
-a strict xfail of its row while the report shows the miss: a report that meets the figure
-fails the suite until the row is removed)."""
+to a row (a measured miss F<n> or a group not built U-<group>), every row has its test, the
+release check refuses while a row of either kind remains, and the figures measured only on
+full runs are asserted on the committed report of that run (each a strict xfail of its row
+while the report shows the miss: a report that meets the figure fails the suite until the row
+is removed)."""
 import re
 import subprocess
 import sys
@@ -10,11 +11,12 @@ from pathlib import Path
 
 import pytest
 
-from dialload.figures import read_figures
+from dialload.figures import BEGIN, END, read_figures, read_unbuilt
 from dialload.verify.tolerances import (DRIVE_PLAYBACK_GOAL, LIBRARY_WALL_GOAL, PI_LADDER_GOAL,
                                         SHIPPED_MEDIAN_GOAL, WIRE_PATH_BOUND, WIRE_PATH_GOAL)
 
 from figures import open_figure
+from test_coverage import GROUP_IDS
 
 TESTS = Path(__file__).parent
 REPORTS = TESTS.parent / "reports"
@@ -35,12 +37,15 @@ def test_every_xfail_is_tied_to_a_row():
 
 def test_every_row_has_its_test_and_every_tie_a_row():
     rows = {r.id: r for r in read_figures()}
+    rows.update({u.id: u for u in read_unbuilt()})
     ties: dict[str, list[str]] = {}
     for path, text in _sources().items():
         for fid in re.findall(r'open_figure\("(F\d+)"\)', text):
             ties.setdefault(fid, []).append(path.name)
         if path.name == "test_figures.py":
             ties.update({fid: [path.name] for fid in FULL_RUN})
+        if path.name == "test_coverage.py":     # test_group_measured, one per generated row
+            ties.update({gid: [path.name] for gid in GROUP_IDS})
     assert set(ties) <= set(rows), f"open_figure ids without a row: {set(ties) - set(rows)}"
     assert set(rows) <= set(ties), f"rows without a test: {set(rows) - set(ties)}"
     for fid, r in rows.items():
@@ -52,19 +57,43 @@ def test_every_row_has_its_test_and_every_tie_a_row():
 
 
 def test_release_check_refuses_while_rows_remain(tmp_path):
-    def run(*args):
-        return subprocess.run([sys.executable, "-m", "dialload.cli", "release-check", *args],
+    """Refused while a measured miss or a group not built stands; passes on a list with neither;
+    a malformed row of either part is one line and exit 2."""
+    def run(*args, command="release-check"):
+        return subprocess.run([sys.executable, "-m", "dialload.cli", command, *args],
                               capture_output=True, text=True)
     now = run()
-    assert now.returncode == 1 and f"{len(read_figures())} figure(s) not yet met" in now.stdout, now.stdout
+    counts = f"{len(read_figures())} figure(s) not yet met and {len(read_unbuilt())} not built"
+    assert now.returncode == 1 and counts in now.stdout, now.stdout
+    printed = run(command="figures")
+    assert printed.returncode == 0 and all(f"\n{u.id}: " in printed.stdout for u in read_unbuilt()), printed.stdout
+    text = (TESTS.parent / "FIGURES.md").read_text()
+    head = text.split("|---|")[0].rstrip()
+    part = BEGIN + text.split(BEGIN, 1)[1].split(END, 1)[0] + END + "\n"
+    no_misses = head + "\n|---|---|---|---|---|---|\n\n"
+    unbuilt_head = part.split("|---|")[0]
     empty = tmp_path / "FIGURES.md"
-    head = (TESTS.parent / "FIGURES.md").read_text().split("|---|")[0].rstrip()
-    empty.write_text(head + "\n|---|---|---|---|---|---|\n")
-    assert run("--file", str(empty)).returncode == 0
+    empty.write_text(no_misses + unbuilt_head + "|---|---|---|---|---|\n" + END + "\n")
+    out = run("--file", str(empty))
+    assert out.returncode == 0 and "0 figure(s)" not in out.stdout and "pass" in out.stdout, out.stdout
+    only_unbuilt = tmp_path / "UNBUILT.md"
+    only_unbuilt.write_text(no_misses + part)
+    out = run("--file", str(only_unbuilt))
+    assert out.returncode == 1 and f"0 figure(s) not yet met and {len(read_unbuilt())} not built" in out.stdout
+    only_misses = tmp_path / "MISSES.md"
+    only_misses.write_text(text.split(BEGIN, 1)[0])
+    out = run("--file", str(only_misses))
+    assert out.returncode == 1 and f"{len(read_figures())} figure(s) not yet met and 0 not built" in out.stdout
     bad = tmp_path / "BAD.md"
     bad.write_text(head + "\n|---|---|---|---|---|---|\n| F9 | only two | cells |\n")
     out = run("--file", str(bad))
     assert out.returncode == 2 and out.stderr.count("\n") == 1 and "F<n>" in out.stderr, out.stderr
+    bad.write_text(no_misses + unbuilt_head + "|---|---|---|---|---|\n| F3 | a | b | c | d |\n" + END + "\n")
+    out = run("--file", str(bad))
+    assert out.returncode == 2 and out.stderr.count("\n") == 1 and "U-<group>" in out.stderr, out.stderr
+    bad.write_text(no_misses + part.split(END)[0])
+    out = run("--file", str(bad))
+    assert out.returncode == 2 and "no end marker" in out.stderr, out.stderr
 
 
 # ---- figures measured on full runs, asserted on the committed report of that run ----------

@@ -199,16 +199,22 @@ def cmd_signoff_sample(args) -> int:
 
 
 def cmd_figures(args) -> int:
-    from .figures import read_figures
-    rows = read_figures(Path(args.file) if args.file else None)
-    print(f"figures not yet met: {len(rows)}")
+    from .figures import read_figures, read_unbuilt, write_generated
+    path = Path(args.file) if args.file else None
+    if getattr(args, "write", False):
+        write_generated(path)
+    rows, unbuilt = read_figures(path), read_unbuilt(path)
+    print(f"figures not yet met: {len(rows)} measured miss(es), {len(unbuilt)} not built")
     for r in rows:
         print(r.line())
-    if args.release_check and rows:
-        print(f"release check: FAIL, {len(rows)} figure(s) not yet met; no release is cut until the list is empty")
+    for u in unbuilt:
+        print(u.line())
+    if args.release_check and (rows or unbuilt):
+        print(f"release check: FAIL, {len(rows)} figure(s) not yet met and {len(unbuilt)} not built; "
+              "no release is cut until the list is empty")
         return 1
     if args.release_check:
-        print("release check: pass, no figure open")
+        print("release check: pass, no figure open and nothing left to build")
     return 0
 
 
@@ -358,8 +364,11 @@ def build_parser() -> argparse.ArgumentParser:
     f = sub.add_parser("figures", help="the list of figures not yet met (FIGURES.md)")
     f.add_argument("--file", help="the list (default: FIGURES.md at the top of the checkout)")
     f.add_argument("--release-check", action="store_true", help="exit non-zero while the list holds a row")
+    f.add_argument("--write", action="store_true",
+                   help="first write reports/coverage.csv from the committed reports and the list's generated "
+                        "part (what is not built) from it and the shipped libraries")
     f.set_defaults(func=cmd_figures)
-    r2 = sub.add_parser("release-check", help="exit non-zero while FIGURES.md holds a row (no release then)")
+    r2 = sub.add_parser("release-check", help="exit non-zero while FIGURES.md holds a row of either part (no release then)")
     r2.add_argument("--file", help="the list (default: FIGURES.md at the top of the checkout)")
     r2.set_defaults(func=cmd_figures, release_check=True)
     return p
