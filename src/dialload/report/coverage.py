@@ -284,7 +284,7 @@ def _corners(name: str, text: str) -> list[Measured]:
             continue
         for row in rows:
             for col, corner in enumerate(header[2:], 2):
-                if corner in paths.CORNERS and row[col] not in ("", "-"):
+                if corner in paths.CORNERS and col < len(row) and row[col] not in ("", "-"):
                     out += [Measured(name, row[1], corner, k, row[0], 1) for k in TABLE_KINDS]
     return out
 
@@ -311,7 +311,7 @@ def _drivers(name: str, text: str) -> list[Measured]:
 
 def _kind_entries(header: list[str], row: list[str]) -> list[str]:
     entries = []
-    for col, title in enumerate(header):
+    for col, title in enumerate(header[:len(row)]):
         kind = "capacitance" if title.startswith("pin cap") else title.split()[0] if title else ""
         if kind in (*TABLE_KINDS, "capacitance") and "%" in row[col]:
             entries.append(kind)
@@ -328,6 +328,8 @@ def _library(name: str, text: str) -> list[Measured]:
             continue
         worst = header.index("worst cell median") if "worst cell median" in header else None
         for row in rows:
+            if len(row) != len(header) or not row[1].isdigit():
+                continue
             entries = _kind_entries(header, row)
             out += [Measured(name, m.group(1), m.group(2), e, KIND + row[0], int(row[1])) for e in entries]
             cell = row[worst].split()[0] if worst is not None and row[worst] not in ("", "-") else None
@@ -484,7 +486,8 @@ def coverage_rows(measured: list[Measured], want: dict | None = None) -> list[Ro
         got = f"{done_units:,} of {units:,} cell x flavour x corner, {done_entries:,} of {entries:,} entries"
         if sources:
             got += f" ({', '.join(f'reports/{s}' for s in sorted(sources))})"
-        got += f"; left: {still}"
+        if done_units:      # where nothing is measured, everything is left
+            got += f"; left: {still}"
         rows.append(Row(f"U-{key}", what, got, ASKED_BY.get(key, "issue 30 (every entry the shipped libraries carry)"),
                         f"{TEST}[U-{key}]", done_units, units))
     return rows

@@ -38,19 +38,19 @@ Every cell x flavour x corner x entry type the shipped libraries carry (read fro
 | U-comb-tables-TT | combinational cells at TT not yet compared with the shipped tables: 167 cells (A2O1A1Ixp33, A2O1A1O1Ixp25, AND2x2, ...) in R, L, SL at TT; entry types cell_fall, cell_rise, fall_transition, rise_transition | 281 of 501 cell x flavour x corner, 1,124 of 2,004 entries (reports/corners.md, reports/drivers_TT.md, reports/library_TT.md, reports/multiout_TT.md); left: R TT 58, L TT 81, SL TT 81 | issue 28 (R to the end; L, SL as far as the run gets) | tests/test_coverage.py::test_group_measured[U-comb-tables-TT] |
 | U-comb-tables-FF-SS | combinational cells at FF and SS beyond the ten, against the shipped tables: 167 cells (A2O1A1Ixp33, A2O1A1O1Ixp25, AND2x2, ...) in R, L, SL at FF, SS; entry types cell_fall, cell_rise, fall_transition, rise_transition | 60 of 1,002 cell x flavour x corner, 240 of 4,008 entries (reports/corners.md); left: R FF 157, R SS 157, L FF 157, L SS 157, SL FF 157, SL SS 157 | issue 30 (FF and SS beyond the ten cells) | tests/test_coverage.py::test_group_measured[U-comb-tables-FF-SS] |
 | U-pin-cap-TT | pin capacitance (capacitance, rise/fall_capacitance) at TT: 200 cells (A2O1A1Ixp33, A2O1A1O1Ixp25, AND2x2, ...) in R, L, SL at TT; entry types capacitance | 281 of 600 cell x flavour x corner, 281 of 600 entries (reports/drivers_TT.md, reports/library_TT.md); left: R TT 91, L TT 114, SL TT 114 | issue 23, issue 28 | tests/test_coverage.py::test_group_measured[U-pin-cap-TT] |
-| U-pin-cap-FF-SS | pin capacitance (capacitance, rise/fall_capacitance) at FF and SS: 200 cells (A2O1A1Ixp33, A2O1A1O1Ixp25, AND2x2, ...) in R, L, SL at FF, SS; entry types capacitance | 0 of 1,200 cell x flavour x corner, 0 of 1,200 entries; left: R FF 200, R SS 200, L FF 200, L SS 200, SL FF 200, SL SS 200 | issue 23, issue 30 | tests/test_coverage.py::test_group_measured[U-pin-cap-FF-SS] |
-| U-cap-range | rise/fall_capacitance_range (min and max over the side-input states), every cell and corner: 200 cells (A2O1A1Ixp33, A2O1A1O1Ixp25, AND2x2, ...) in R, L, SL at TT, FF, SS; entry types capacitance_range | 0 of 1,800 cell x flavour x corner, 0 of 1,800 entries; left: R TT 200, R FF 200, R SS 200, L TT 200, L FF 200, L SS 200, SL TT 200, SL FF 200, SL SS 200 | issue 23 | tests/test_coverage.py::test_group_measured[U-cap-range] |
-| U-power | internal_power and leakage_power, every cell and corner: 202 cells (A2O1A1Ixp33, A2O1A1O1Ixp25, AND2x2, ...) in R, L, SL at TT, FF, SS; entry types internal_power, leakage_power | 0 of 1,818 cell x flavour x corner, 0 of 3,618 entries; left: R TT 202, R FF 202, R SS 202, L TT 202, L FF 202, L SS 202, SL TT 202, SL FF 202, SL SS 202 | issue 22 (combinational), issue 30 (every cell) | tests/test_coverage.py::test_group_measured[U-power] |
-| U-limits | max_capacitance and max_transition from our own grid, every cell and corner: 200 cells (A2O1A1Ixp33, A2O1A1O1Ixp25, AND2x2, ...) in R, L, SL at TT, FF, SS; entry types max_capacitance, max_transition | 0 of 1,800 cell x flavour x corner, 0 of 3,600 entries; left: R TT 200, R FF 200, R SS 200, L TT 200, L FF 200, L SS 200, SL TT 200, SL FF 200, SL SS 200 | issue 23 | tests/test_coverage.py::test_group_measured[U-limits] |
-| U-flop-TT | flip-flops at TT (R, L, SL): DFFHQNx1, DFFHQNx2, DFFHQNx3, DFFHQx4, DFFLQNx1, DFFLQNx2, DFFLQNx3, DFFLQx4 in R, L, SL at TT; entry types falling_edge, ff, hold_falling, hold_rising, min_pulse_width, rising_edge, setup_falling, setup_rising | 0 of 24 cell x flavour x corner, 1 of 120 entries (reports/signoff_gcd_TT.md); left: R TT 8, L TT 8, SL TT 8 | issue 21 (R), issue 26 (L, SL) | tests/test_coverage.py::test_group_measured[U-flop-TT] |
-| U-setreset-flop-TT | the set/reset flip-flop at TT: clock-to-output, setup/hold, min_pulse_width, ff group: DFFASRHQNx1 in R, L, SL at TT; entry types ff, hold_rising, min_pulse_width, rising_edge, setup_rising | 0 of 3 cell x flavour x corner, 0 of 15 entries; left: R TT 1, L TT 1, SL TT 1 | issue 21 (R), issue 26 (L, SL) | tests/test_coverage.py::test_group_measured[U-setreset-flop-TT] |
-| U-scan-flop-TT | scan flip-flops at TT (R, L, SL): SDFHx1, SDFHx2, SDFHx3, SDFHx4, SDFLx1, SDFLx2, SDFLx3, SDFLx4 in R, L, SL at TT; entry types falling_edge, ff, hold_falling, hold_rising, min_pulse_width, rising_edge, setup_falling, setup_rising | 0 of 24 cell x flavour x corner, 0 of 120 entries; left: R TT 8, L TT 8, SL TT 8 | issue 26 | tests/test_coverage.py::test_group_measured[U-scan-flop-TT] |
-| U-latch-TT | latches at TT (R, L, SL): DHLx1, DHLx2, DHLx3, DLLx1, DLLx2, DLLx3 in R, L, SL at TT; entry types cell_fall, cell_rise, fall_transition, falling_edge, hold_falling, hold_rising, latch, min_pulse_width, rise_transition, rising_edge, setup_falling, setup_rising | 0 of 18 cell x flavour x corner, 0 of 162 entries; left: R TT 6, L TT 6, SL TT 6 | issue 25 (R), issue 26 (L, SL) | tests/test_coverage.py::test_group_measured[U-latch-TT] |
-| U-clock-gate-TT | integrated clock gates at TT (R, L, SL): ICGx1, ICGx2, ICGx2p67DC, ICGx3, ICGx4, ICGx4DC, ICGx5, ICGx5p33DC, ICGx6p67DC, ICGx8DC in R, L, SL at TT; entry types cell_fall, cell_rise, clock_gating_integrated_cell, fall_transition, hold_rising, min_pulse_width, rise_transition, setup_rising, statetable | 0 of 30 cell x flavour x corner, 0 of 270 entries; left: R TT 10, L TT 10, SL TT 10 | issue 25 (R), issue 26 (L, SL) | tests/test_coverage.py::test_group_measured[U-clock-gate-TT] |
-| U-clear-preset-TT | clear and preset arcs at TT: DFFASRHQNx1 in R, L, SL at TT; entry types clear, preset | 0 of 3 cell x flavour x corner, 0 of 6 entries; left: R TT 1, L TT 1, SL TT 1 | issue 21 | tests/test_coverage.py::test_group_measured[U-clear-preset-TT] |
-| U-recovery-removal-TT | recovery_rising and removal_rising checks at TT: DFFASRHQNx1 in R, L, SL at TT; entry types recovery_rising, removal_rising | 0 of 3 cell x flavour x corner, 0 of 6 entries; left: R TT 1, L TT 1, SL TT 1 | issue 21 | tests/test_coverage.py::test_group_measured[U-recovery-removal-TT] |
-| U-non-seq-TT | non_seq_setup/hold checks (between the set and reset pins) at TT: DFFASRHQNx1 in R, L, SL at TT; entry types non_seq_hold_rising, non_seq_setup_rising | 0 of 3 cell x flavour x corner, 0 of 6 entries; left: R TT 1, L TT 1, SL TT 1 | issue 21 | tests/test_coverage.py::test_group_measured[U-non-seq-TT] |
-| U-seq-FF-SS | sequential cells at FF and SS: 33 cells (DFFASRHQNx1, DFFHQNx1, DFFHQNx2, ...) in R, L, SL at FF, SS; entry types cell_fall, cell_rise, clear, clock_gating_integrated_cell, fall_transition, falling_edge, ff, hold_falling, hold_rising, latch, min_pulse_width, non_seq_hold_rising, non_seq_setup_rising, preset, recovery_rising, removal_rising, rise_transition, rising_edge, setup_falling, setup_rising, statetable | 0 of 198 cell x flavour x corner, 0 of 1,410 entries; left: R FF 33, R SS 33, L FF 33, L SS 33, SL FF 33, SL SS 33 | issue 26 (DFFHQNx1, DHLx1, ICGx1, SDFHx1), issue 30 (the rest) | tests/test_coverage.py::test_group_measured[U-seq-FF-SS] |
+| U-pin-cap-FF-SS | pin capacitance (capacitance, rise/fall_capacitance) at FF and SS: 200 cells (A2O1A1Ixp33, A2O1A1O1Ixp25, AND2x2, ...) in R, L, SL at FF, SS; entry types capacitance | 0 of 1,200 cell x flavour x corner, 0 of 1,200 entries | issue 23, issue 30 | tests/test_coverage.py::test_group_measured[U-pin-cap-FF-SS] |
+| U-cap-range | rise/fall_capacitance_range (min and max over the side-input states), every cell and corner: 200 cells (A2O1A1Ixp33, A2O1A1O1Ixp25, AND2x2, ...) in R, L, SL at TT, FF, SS; entry types capacitance_range | 0 of 1,800 cell x flavour x corner, 0 of 1,800 entries | issue 23 | tests/test_coverage.py::test_group_measured[U-cap-range] |
+| U-power | internal_power and leakage_power, every cell and corner: 202 cells (A2O1A1Ixp33, A2O1A1O1Ixp25, AND2x2, ...) in R, L, SL at TT, FF, SS; entry types internal_power, leakage_power | 0 of 1,818 cell x flavour x corner, 0 of 3,618 entries | issue 22 (combinational), issue 30 (every cell) | tests/test_coverage.py::test_group_measured[U-power] |
+| U-limits | max_capacitance and max_transition from our own grid, every cell and corner: 200 cells (A2O1A1Ixp33, A2O1A1O1Ixp25, AND2x2, ...) in R, L, SL at TT, FF, SS; entry types max_capacitance, max_transition | 0 of 1,800 cell x flavour x corner, 0 of 3,600 entries | issue 23 | tests/test_coverage.py::test_group_measured[U-limits] |
+| U-flop-TT | flip-flops at TT (R, L, SL): DFFHQNx1, DFFHQNx2, DFFHQNx3, DFFHQx4, DFFLQNx1, DFFLQNx2, DFFLQNx3, DFFLQx4 in R, L, SL at TT; entry types falling_edge, ff, hold_falling, hold_rising, min_pulse_width, rising_edge, setup_falling, setup_rising | 0 of 24 cell x flavour x corner, 1 of 120 entries (reports/signoff_gcd_TT.md) | issue 21 (R), issue 26 (L, SL) | tests/test_coverage.py::test_group_measured[U-flop-TT] |
+| U-setreset-flop-TT | the set/reset flip-flop at TT: clock-to-output, setup/hold, min_pulse_width, ff group: DFFASRHQNx1 in R, L, SL at TT; entry types ff, hold_rising, min_pulse_width, rising_edge, setup_rising | 0 of 3 cell x flavour x corner, 0 of 15 entries | issue 21 (R), issue 26 (L, SL) | tests/test_coverage.py::test_group_measured[U-setreset-flop-TT] |
+| U-scan-flop-TT | scan flip-flops at TT (R, L, SL): SDFHx1, SDFHx2, SDFHx3, SDFHx4, SDFLx1, SDFLx2, SDFLx3, SDFLx4 in R, L, SL at TT; entry types falling_edge, ff, hold_falling, hold_rising, min_pulse_width, rising_edge, setup_falling, setup_rising | 0 of 24 cell x flavour x corner, 0 of 120 entries | issue 26 | tests/test_coverage.py::test_group_measured[U-scan-flop-TT] |
+| U-latch-TT | latches at TT (R, L, SL): DHLx1, DHLx2, DHLx3, DLLx1, DLLx2, DLLx3 in R, L, SL at TT; entry types cell_fall, cell_rise, fall_transition, falling_edge, hold_falling, hold_rising, latch, min_pulse_width, rise_transition, rising_edge, setup_falling, setup_rising | 0 of 18 cell x flavour x corner, 0 of 162 entries | issue 25 (R), issue 26 (L, SL) | tests/test_coverage.py::test_group_measured[U-latch-TT] |
+| U-clock-gate-TT | integrated clock gates at TT (R, L, SL): ICGx1, ICGx2, ICGx2p67DC, ICGx3, ICGx4, ICGx4DC, ICGx5, ICGx5p33DC, ICGx6p67DC, ICGx8DC in R, L, SL at TT; entry types cell_fall, cell_rise, clock_gating_integrated_cell, fall_transition, hold_rising, min_pulse_width, rise_transition, setup_rising, statetable | 0 of 30 cell x flavour x corner, 0 of 270 entries | issue 25 (R), issue 26 (L, SL) | tests/test_coverage.py::test_group_measured[U-clock-gate-TT] |
+| U-clear-preset-TT | clear and preset arcs at TT: DFFASRHQNx1 in R, L, SL at TT; entry types clear, preset | 0 of 3 cell x flavour x corner, 0 of 6 entries | issue 21 | tests/test_coverage.py::test_group_measured[U-clear-preset-TT] |
+| U-recovery-removal-TT | recovery_rising and removal_rising checks at TT: DFFASRHQNx1 in R, L, SL at TT; entry types recovery_rising, removal_rising | 0 of 3 cell x flavour x corner, 0 of 6 entries | issue 21 | tests/test_coverage.py::test_group_measured[U-recovery-removal-TT] |
+| U-non-seq-TT | non_seq_setup/hold checks (between the set and reset pins) at TT: DFFASRHQNx1 in R, L, SL at TT; entry types non_seq_hold_rising, non_seq_setup_rising | 0 of 3 cell x flavour x corner, 0 of 6 entries | issue 21 | tests/test_coverage.py::test_group_measured[U-non-seq-TT] |
+| U-seq-FF-SS | sequential cells at FF and SS: 33 cells (DFFASRHQNx1, DFFHQNx1, DFFHQNx2, ...) in R, L, SL at FF, SS; entry types cell_fall, cell_rise, clear, clock_gating_integrated_cell, fall_transition, falling_edge, ff, hold_falling, hold_rising, latch, min_pulse_width, non_seq_hold_rising, non_seq_setup_rising, preset, recovery_rising, removal_rising, rise_transition, rising_edge, setup_falling, setup_rising, statetable | 0 of 198 cell x flavour x corner, 0 of 1,410 entries | issue 26 (DFFHQNx1, DHLx1, ICGx1, SDFHx1), issue 30 (the rest) | tests/test_coverage.py::test_group_measured[U-seq-FF-SS] |
 | U-check | an independent check per entry type (its own deck, seeded points no table index holds): capacitance, rise/fall_capacitance in every side-input state; rise/fall_capacitance_range; receiver_capacitance1/2 (pin and arc); output_current vectors; the unconditional arc against its worst state, when-arcs against their own; DFFHQNx1 clock-to-output, setup, hold, min_pulse_width (2 ps inside and past); max_capacitance and max_transition flagged by OpenSTA past them | 4 of 11 (built: cell_rise; cell_fall; rise_transition; fall_transition) | issue 23 | tests/test_coverage.py::test_group_measured[U-check] |
 | U-fault-x2 | planted fault: the entry x2, caught by value on its arc or pin: cell_rise/cell_fall; rise/fall_transition; pin capacitance; capacitance ranges; receiver_capacitance1/2; output_current; max_capacitance/max_transition; clock-to-output; setup/hold; min_pulse_width; internal_power/leakage_power | 0 of 11 | issue 23 | tests/test_coverage.py::test_group_measured[U-fault-x2] |
 | U-fault-edge | planted fault: rise and fall swapped, caught by value on its arc or pin: rise/fall_transition; pin capacitance; capacitance ranges; receiver_capacitance1/2; output_current; clock-to-output; setup/hold; internal_power/leakage_power | 1 of 9 (built: cell_rise/cell_fall) | issue 23 | tests/test_coverage.py::test_group_measured[U-fault-edge] |
