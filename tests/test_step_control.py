@@ -7,8 +7,7 @@ outside the project) misses it."""
 from dataclasses import replace
 
 from dialload.sim.context import SWEEP_WINDOW, Window
-from dialload.verify.step_control import arc_points, finer, worst_errors
-from dialload.verify.tolerances import STEP_CONTROL_BOUND
+from dialload.verify.step_control import arc_points, finer, over_bound, worst_errors
 
 CELL, FLAVOUR = "AO21x1", "R"
 SLEWS, LOADS = [5.0, 320.0], [0.72, 46.08]
@@ -19,11 +18,11 @@ def test_default_step_control_within_bound_of_4x_finer(tmp_path):
     got = arc_points(CELL, FLAVOUR, SWEEP_WINDOW, SLEWS, LOADS, tmp_path / "default")
     worst = worst_errors(got, ref)
     print(worst)
-    assert max(worst.values()) <= STEP_CONTROL_BOUND, worst
+    assert not over_bound(worst), worst
     loose = Window(tmax=10e-12, tmax_cap=40e-12, steps=60, settle_at_max=SWEEP_WINDOW.settle_at_max)
     bad = worst_errors(arc_points(CELL, FLAVOUR, loose, SLEWS, LOADS, tmp_path / "loose"), ref)
     print(bad)
-    assert max(bad.values()) > STEP_CONTROL_BOUND, bad
+    assert over_bound(bad), bad
 
 
 def test_finer_is_four_times_finer_in_every_rule():

@@ -14,7 +14,7 @@ import numpy as np
 from ..kit import liberty_in
 from ..models.nldm import CellTiming
 from ..sim.sweep import characterize_cell
-from ..verify.tolerances import RELATED_OUTPUT_LINE
+from ..verify.tolerances import RELATED_OUTPUT_LINE, within
 
 SETTINGS = ("equal", "open", "top")
 
@@ -32,7 +32,7 @@ class ArcDependence:
 
     @property
     def depends(self) -> bool:
-        return self.worst > RELATED_OUTPUT_LINE
+        return not within(self.worst, RELATED_OUTPUT_LINE)
 
 
 def _run(args) -> CellTiming:

@@ -52,6 +52,14 @@ class CurrentVector:
     floored: float = 0.0       # charge the FLOOR added, as a fraction of C x swing
 
 
+def check_floor_charge(floored: float) -> None:
+    """The point fails when the floor added more than FLOOR_CHARGE_MAX of the edge's charge
+    (a dip that deep is not one edge); at most that, it passes."""
+    if floored > FLOOR_CHARGE_MAX:
+        raise CcsError(f"the output current dips below {FLOOR:g} x its peak for {floored:.2%} of the "
+                       f"edge's charge (more than {FLOOR_CHARGE_MAX:.1%}): not one edge")
+
+
 def _crossing_before(t, u, level, t_stop):
     """Last time before t_stop that u rises through level (u below it before)."""
     keep = t <= t_stop
@@ -112,9 +120,7 @@ def output_current(t: np.ndarray, v: np.ndarray, load: float, vdd: float, rising
     raised = np.maximum(i_f, FLOOR * peak)
     q_edge = load * vdd * (1.0 - 2 * EPS)
     floored = float(np.trapezoid(raised - i_f, tf)) / q_edge
-    if floored > FLOOR_CHARGE_MAX:
-        raise CcsError(f"the output current dips below {FLOOR:g} x its peak for {floored:.2%} of the "
-                       f"edge's charge (more than {FLOOR_CHARGE_MAX:.1%}): not one edge")
+    check_floor_charge(floored)
     i_f = raised
 
     # Sample times: evenly spaced voltage levels (on the monotonic envelope), evenly spaced

@@ -23,7 +23,7 @@ from ..models.tables import Library, read_liberty
 from ..sim.path import PathSim, literals, simulate_path
 from ..sim.points import MAX_JOBS
 from .opensta import run_sta
-from .tolerances import PATH_WORST
+from .tolerances import PATH_WORST, within
 
 
 # ---------------------------------------------------------------- OpenSTA side
@@ -151,7 +151,7 @@ class PathCheck:
 
     @property
     def passed(self) -> bool:
-        return abs(self.rel) <= self.bound
+        return within(self.rel, self.bound)
 
     def line(self) -> str:
         return (f"path {self.path.index} {self.path.name}: OpenSTA {self.path.arrival * 1e12:.4g} ps, "

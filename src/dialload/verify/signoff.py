@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 
 from ..models.path import StaPath
 from ..sim.path import RoutedSim
-from .tolerances import PATH_WORST
+from .tolerances import PATH_WORST, within
 
 OURS = ("prima", "dmp_ceff_elmore")       # timings with our library, the trusted one first
 SHIPPED = "shipped"                       # the shipped library (dmp_ceff_elmore: it has no CCS tables)
@@ -29,7 +29,7 @@ class PathRow:
         return (self.timed[timing].delay - self.sim.total) / self.sim.total
 
     def passed(self, timing: str, bound: float = PATH_WORST) -> bool:
-        return abs(self.rel(timing)) <= bound
+        return within(self.rel(timing), bound)
 
     def line(self, timing: str) -> str:
         p = self.timed[timing]

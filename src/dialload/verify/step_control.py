@@ -11,6 +11,7 @@ import numpy as np
 
 from ..sim.context import Window
 from ..sim.sweep import plan_cell, sweep_arcs
+from .tolerances import STEP_CONTROL_BOUND, within
 
 QUANTITY = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "slew", "fall_transition": "slew",
             "cap_rise": "cap", "cap_fall": "cap"}
@@ -30,6 +31,12 @@ def arc_points(cell: str, flavour: str, window: Window, slews: list[float], load
     plan = plan_cell(cell, flavour, workroot=workroot, slews=slews, loads=loads, window=window)
     got = sweep_arcs(plan, [arc], keep_waves=False)
     return {(i, j): v for (_, i, j), v in got.values.items()}
+
+
+def over_bound(worst: dict[str, float], bound: float = STEP_CONTROL_BOUND) -> list[str]:
+    """The quantities (of worst_errors) whose worst error is over the bound: a setting holds
+    it when there is none."""
+    return [q for q, v in worst.items() if not within(v, bound)]
 
 
 def worst_errors(values: dict, reference: dict) -> dict[str, float]:

@@ -22,7 +22,7 @@ from ..kit.liberty_in import TABLE_KINDS
 from ..models.tables import Library, axis_index, read_liberty
 from ..sim.points import MAX_JOBS, CellPoints, SimArc, simulate_many
 from ..sim.sweep import characterize_cell
-from .tolerances import GRID_CORNER_MATCH, PLAYBACK_WORST
+from .tolerances import GRID_CORNER_MATCH, PLAYBACK_WORST, within
 
 SENSE_SIGN = {"positive_unate": 1, "negative_unate": -1, "non_unate": 0}
 
@@ -70,7 +70,7 @@ class ArcCheck:
 
     @property
     def passed(self) -> bool:
-        return self.worst <= self.bound
+        return within(self.worst, self.bound)
 
     @property
     def name(self) -> str:
@@ -273,7 +273,7 @@ def explain(result: LibraryCheck, build: Path = Path("build"), n: int = 3, corne
     corner = corner or corner_of(result.library)
     found, seen, runs = [], set(), {}
     for check, p in result.worst_points(10 * n):
-        if abs(p.rel) <= result.bound or len(found) >= n:
+        if within(p.rel, result.bound) or len(found) >= n:
             break
         if (check.cell, check.arc, check.kind, p.slew, p.load) in seen:
             continue

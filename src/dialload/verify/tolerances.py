@@ -20,6 +20,12 @@ class Limit:
         return self.value
 
 
+def within(error: float, bound: float) -> bool:
+    """The one judgement every check makes of a bound: |error| at most the bound passes, just
+    over it fails, on either side (a signed relative error: too slow or too fast)."""
+    return abs(error) <= bound
+
+
 # ---- against the kit's shipped tables (request) -------------------------------------------
 # Median |relative error| per cell and table kind: extracted netlists carry the parasitics
 # the shipped tables saw; plain netlists do not, hence the wider bound.

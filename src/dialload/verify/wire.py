@@ -9,7 +9,7 @@ from pathlib import Path
 from ..errors import DialLoadError
 from ..models.wirenet import WireConfig, WireNet
 from ..sim.wire import NetPlayback
-from .tolerances import WIRE_PATH_BOUND
+from .tolerances import WIRE_PATH_BOUND, within
 from .wire_sta import WirePathTiming
 
 TRUSTED = "prima"             # the calculator reports/wire_TT.md recommends; the CLI's exit status
@@ -72,7 +72,7 @@ def failures(rows: list[PathRow], bound: float = WIRE_PATH_BOUND) -> list[str]:
     """One line per net whose worst path error is over the bound, naming net, receiver and edge."""
     worst: dict[str, PathRow] = {}
     for r in rows:
-        if abs(r.rel) > bound and (r.net not in worst or abs(r.rel) > abs(worst[r.net].rel)):
+        if not within(r.rel, bound) and (r.net not in worst or abs(r.rel) > abs(worst[r.net].rel)):
             worst[r.net] = r
     return [f"net {n}: receiver {r.receiver + 1}, {r.edge} input: OpenSTA {r.sta * 1e12:.1f} ps vs ngspice "
             f"{r.spice * 1e12:.1f} ps ({r.rel:+.1%}, bound {bound:.0%})" for n, r in worst.items()]
