@@ -1,7 +1,7 @@
 """The corner report (`dial-load report corners`): each library against the shipped tables
 of its own corner, read by OpenSTA and mapped by Yosys; the Markdown is report/corners.py.
-A library fails on a median over the bound, a comparison problem, an OpenSTA warning or
-a Yosys failure."""
+A library fails on a median over its bound (that of the netlists it came from), a comparison
+problem, an OpenSTA warning or a Yosys failure."""
 from __future__ import annotations
 
 import tempfile
@@ -11,9 +11,8 @@ from pathlib import Path
 from ..designs import ADDER, design_file
 from ..errors import DialLoadError
 from ..report.corners import worst_kind_median, write_corners_report
-from ..verify.compare import Comparison, compare_library
+from ..verify.compare import Comparison, compare_library, over_median
 from ..verify.opensta import read_liberty
-from ..verify.tolerances import SHIPPED_MEDIAN
 from ..verify.yosys import map_design
 
 
@@ -52,9 +51,9 @@ class CornersResult:
         out = []
         for c in self.cmps:
             name = c.library.name
-            wk = worst_kind_median(c)
-            if wk > SHIPPED_MEDIAN["extracted"]:
-                out.append(f"{name}: worst median per cell and table kind {wk:.2%} > {SHIPPED_MEDIAN['extracted']:.0%}")
+            if over_median(c):
+                out.append(f"{name}: worst median per cell and table kind {worst_kind_median(c):.2%} > "
+                           f"{c.bound:.0%} ({c.netlist} netlists)")
             out += [f"{name}: {p}" for p in c.problems]
             t = self.tools[name]
             out += [f"{name}: OpenSTA: {p}" for p in t.sta_problems]

@@ -2,17 +2,16 @@
 DIR, one line each in DIR/verify/summary.md: what was measured, the bound, pass or fail."""
 from __future__ import annotations
 
-import re
 import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
 from ..designs import ADDER, design_file
-from ..kit.liberty_in import TABLE_KINDS, read_library, unquote
+from ..kit.liberty_in import TABLE_KINDS
 from ..report.compare import write_report
-from ..verify import paths, tolerances as tol
-from ..verify.compare import compare_library
+from ..verify import paths
+from ..verify.compare import compare_library, over_median
 from ..verify.opensta import read_liberty
 from ..verify.stats import stats
 from ..verify.table_playback import check_library
@@ -31,12 +30,6 @@ class Check:
     def row(self) -> str:
         return (f"| {self.name} | {self.measured} | {self.bound} | "
                 f"{'pass' if self.passed else '**FAIL**'} | {self.seconds:.0f} s |")
-
-
-def netlist_kind(lib: Path) -> str:
-    comment = unquote(read_library(Path(lib).resolve())["comment"] or "")
-    m = re.search(r"netlist (\w+)", comment)
-    return m.group(1) if m else "extracted"
 
 
 def _timed(fn, name: str = "check"):
@@ -68,12 +61,11 @@ def check_yosys(lib: Path, design: Path, top: str, work: Path) -> Check:
 
 def check_compare(lib: Path, report_dir: Path) -> Check:
     cmp = compare_library(lib)
-    bound = tol.SHIPPED_MEDIAN[netlist_kind(lib)]
-    parts, ok = [], bool(cmp.errors) and not cmp.problems
+    bound = cmp.bound
+    parts, ok = [], bool(cmp.errors) and not cmp.problems and not over_median(cmp)
     for kind in TABLE_KINDS:
         worst_cell = max({e.cell for e in cmp.errors}, key=lambda c: stats(cmp.all_rel(kind, c))[0])
         med = stats(cmp.all_rel(kind, worst_cell))[0]
-        ok &= med <= bound
         parts.append(f"{kind} {stats(cmp.all_rel(kind))[0]:.1%} (worst cell {worst_cell} {med:.1%})")
     if cmp.problems:
         parts.append(f"{len(cmp.problems)} problems: {cmp.problems[0]}")

@@ -1,5 +1,6 @@
 """Corner summary: our libraries at TT, FF and SS, each against the shipped tables of its
-own corner. Rows cell x flavour, columns corner; the time each library took."""
+own corner, each held to the median bound of the netlists it came from. Rows cell x flavour,
+columns corner; the time each library took."""
 from __future__ import annotations
 
 import csv
@@ -9,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from ..kit.liberty_in import TABLE_KINDS
-from ..verify.compare import Comparison
+from ..verify.compare import Comparison, kind_medians, over_median
 from ..verify.stats import stats
 from ..verify.tolerances import POINT_OVER, SHIPPED_MEDIAN, SHIPPED_MEDIAN_GOAL
 from ..writers import write_atomic
@@ -51,8 +52,7 @@ def cell_stats(cmp: Comparison, cell: str) -> tuple[float, float, str]:
 
 def worst_kind_median(cmp: Comparison) -> float:
     """The bound's quantity: the largest median |error| over (cell, table kind)."""
-    cells = sorted({e.cell for e in cmp.errors})
-    return max(stats(cmp.all_rel(k, c))[0] for c in cells for k in TABLE_KINDS if cmp.all_rel(k, c).size)
+    return max(m for _, _, m in kind_medians(cmp))
 
 
 def worst_arcs(cmp: Comparison, n: int = 3) -> list[str]:
@@ -84,12 +84,13 @@ def corners_markdown(cmps: list[Comparison], pngs: dict[str, str], tools: dict |
     by = {(c.flavour, c.corner): c for c in cmps}
     corners = [k for k in CORNER_ORDER if any(c.corner == k for c in cmps)]
     flavours = sorted({c.flavour for c in cmps}, key=["R", "L", "SL"].index)
-    bound = SHIPPED_MEDIAN["extracted"]
     out = ["# Corners: dial-load against the shipped tables of each corner", "",
            "Every library made by `dial-load characterize --all --corner C` from the same deck templates "
            "(models, supply and temperature from the corner's model file and shipped header), compared "
            "with the shipped tables of the same corner and flavour. Bound: median |error| per cell and "
-           f"table kind at most {bound:.0%} (extracted netlists), goal {SHIPPED_MEDIAN_GOAL:.0%}. A library "
+           f"table kind at most {SHIPPED_MEDIAN['extracted']:.0%} (extracted netlists) or "
+           f"{SHIPPED_MEDIAN['plain']:.0%} (plain netlists, as the library comment says), goal "
+           f"{SHIPPED_MEDIAN_GOAL:.0%}. A library "
            "passes when its medians are within the bound, OpenSTA reads it clean and Yosys maps the adder "
            "onto it (SAT-equivalent).", "",
            "## Per library", "",
@@ -109,7 +110,7 @@ def corners_markdown(cmps: list[Comparison], pngs: dict[str, str], tools: dict |
             took = f"{rec.total:.0f} s in {len(rec.seconds)} cell runs" if rec else "not recorded"
             wk = worst_kind_median(cmp)
             tool = (tools or {}).get(cmp.library.name)
-            ok = wk <= bound and not cmp.problems and (tool is None or tool.passed)
+            ok = not over_median(cmp) and not cmp.problems and (tool is None or tool.passed)
             out.append(f"| {cmp.library.name} | {len({e.cell for e in cmp.errors})} | {wk:.2%} | "
                        + " | ".join(kinds) + f" | {took} | {tool.line() if tool else '-'} | "
                        f"{'pass' if ok else '**FAIL**'} |")

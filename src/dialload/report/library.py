@@ -1,6 +1,7 @@
 """The whole-library report: per cell kind (INV, BUF, NAND, ... tie) the median, p95 and
 worst |error| against the shipped tables, every missing or extra arc, histograms, the
-cells over the median bound, and what the libraries cost."""
+cells over the median bound (each library's own: 10 % extracted, 25 % plain netlists), and
+what the libraries cost."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -9,7 +10,7 @@ import numpy as np
 
 from ..kit.cells import KINDS, cell_kind
 from ..kit.liberty_in import TABLE_KINDS
-from ..verify.compare import Comparison
+from ..verify.compare import Comparison, kind_medians, over_median
 from ..verify.stats import stats
 from ..verify.tolerances import SHIPPED_MEDIAN
 from ..writers import save_figure, write_atomic
@@ -36,25 +37,16 @@ def arc_lists(cmp: Comparison) -> tuple[list[str], list[str], list[str]]:
     return [d for d in missing if d not in output_related], output_related, extra
 
 
-def cell_kind_medians(cmp: Comparison) -> list[tuple[str, str, float]]:
-    """(cell, table kind, median |error|) for every cell and table kind compared."""
-    out = []
-    for cell in sorted({e.cell for e in cmp.errors}):
-        for kind in TABLE_KINDS:
-            rel = cmp.all_rel(kind, cell)
-            if rel.size:
-                out.append((cell, kind, stats(rel)[0]))
-    return out
-
-
-def over_bound(cmp: Comparison, bound: float = SHIPPED_MEDIAN["extracted"]) -> list[tuple[str, str, float]]:
-    return [row for row in cell_kind_medians(cmp) if row[2] > bound]
+def over_bound(cmp: Comparison, bound: float | None = None) -> list[tuple[str, str, float]]:
+    """The cell and table kinds over the median bound; default: the library's own (by the
+    netlists it came from, verify/compare.py netlist_kind)."""
+    return over_median(cmp, bound)
 
 
 def kind_table(cmp: Comparison) -> list[str]:
     kinds = _kind_of_library(cmp)
     missing, output_related, extra = arc_lists(cmp)
-    medians = cell_kind_medians(cmp)
+    medians = kind_medians(cmp)
     caps = {}
     for cell, pin, o, s in cmp.cap_errors:
         caps.setdefault(cell_kind(cell), []).append((o - s) / s)
@@ -130,21 +122,21 @@ def cost_line(lib: Path) -> str:
 
 def library_markdown(cmps: list[Comparison], tools: dict, pngs: dict[str, str], note: str = "",
                      title: str = "dial-load: the whole ASAP7 7.5-track combinational library") -> str:
-    bound = SHIPPED_MEDIAN["extracted"]
     out = [f"# {title}", ""]
     if note:
         out += [note.rstrip(), ""]
     out += ["## Summary", "",
-            f"| library | cells | arcs compared | worst median per cell and table kind (bound {bound:.0%}) "
-            f"| cells/tables over | OpenSTA, Yosys | cost |", "|---|---|---|---|---|---|---|"]
+            f"| library | cells | arcs compared | worst median per cell and table kind (bound: "
+            f"{SHIPPED_MEDIAN['extracted']:.0%} extracted, {SHIPPED_MEDIAN['plain']:.0%} plain netlists) "
+            "| cells/tables over | OpenSTA, Yosys | cost |", "|---|---|---|---|---|---|---|"]
     for c in cmps:
-        meds = cell_kind_medians(c)
+        meds = kind_medians(c)
         worst = max(meds, key=lambda m: m[2]) if meds else None
         over = over_bound(c)
         cells = len({e.cell for e in c.errors} | _all_cells(c))
         arcs = len({(e.cell, e.arc) for e in c.errors})
         out.append(f"| {c.library.name} | {cells} | {arcs} | "
-                   + (f"{worst[2]:.2%} ({worst[0]} {worst[1]})" if worst else "-")
+                   + (f"{worst[2]:.2%} ({worst[0]} {worst[1]}; bound {c.bound:.0%}, {c.netlist})" if worst else "-")
                    + f" | {len(over)} | {tools[c.library.name].line() if c.library.name in tools else '-'} "
                    f"| {cost_line(c.library)} |")
     for c in cmps:
@@ -154,7 +146,7 @@ def library_markdown(cmps: list[Comparison], tools: dict, pngs: dict[str, str], 
             out += [f"![errors per kind]({pngs[c.library.name]})", ""]
         out += kind_table(c)
         over = over_bound(c)
-        out += ["", f"Cell and table kinds over the {bound:.0%} median bound: "
+        out += ["", f"Cell and table kinds over the {c.bound:.0%} median bound ({c.netlist} netlists): "
                 + (", ".join(f"{cell} {tk} {v:.1%}" for cell, tk, v in over) if over else "none") + "."]
         if c.problems:
             out += ["", f"Problems ({len(c.problems)}):", ""] + [f"- {p}" for p in c.problems]

@@ -1,6 +1,7 @@
 """Compare a dial-load Liberty with the shipped ASAP7 tables, table for table. Arcs the
 shipped library has and we do not (or the other way) are listed; a table missing on one
-side of a matched arc, or on another grid, is a problem that fails the check."""
+side of a matched arc, or on another grid, is a problem that fails the check. The bound is
+judged here too (over_median), with the library's own netlist kind (netlist_kind)."""
 from __future__ import annotations
 
 import re
@@ -13,6 +14,8 @@ from ..errors import DialLoadError
 from ..kit import liberty_in, paths
 from ..kit.liberty_in import TABLE_KINDS
 from ..models.tables import LibCell, evaluate, read_liberty, when_key
+from .stats import stats
+from .tolerances import SHIPPED_MEDIAN, within
 
 
 @dataclass
@@ -77,6 +80,12 @@ class Comparison:
     cells: list[str] = field(default_factory=list)        # every cell compared (tie cells have no table)
     constraint_errors: list[ConstraintError] = field(default_factory=list)
     function_differences: list[str] = field(default_factory=list)   # recognised vs shipped storage
+    netlist: str = "extracted"                            # which netlists the library came from
+
+    @property
+    def bound(self) -> float:
+        """The median bound of this library's netlist kind (SHIPPED_MEDIAN)."""
+        return SHIPPED_MEDIAN[self.netlist]
 
     def all_diff(self, table_kind: str | None = None, cell: str | None = None) -> np.ndarray:
         """Constraint differences (s), per table kind ('setup_rising rise_constraint') and cell."""
@@ -104,6 +113,34 @@ def flavour_corner(path: Path) -> tuple[str, str]:
     return paths.check_flavour(m.group(1)), paths.check_corner(m.group(2))
 
 
+def netlist_kind(lib: Path) -> str:
+    """Which netlists a library of ours was made from, as the writer states it in the library
+    comment ("netlist plain, stimulus linear"); a library that does not say is held to the
+    extracted (tighter) bound."""
+    comment = liberty_in.unquote(liberty_in.read_library(Path(lib).resolve())["comment"] or "")
+    m = re.search(r"\bnetlist (" + "|".join(SHIPPED_MEDIAN) + r")\b", comment)
+    return m.group(1) if m else "extracted"
+
+
+def kind_medians(cmp: Comparison) -> list[tuple[str, str, float]]:
+    """(cell, table kind, median |error|) for every cell and table kind compared: what the
+    shipped-table bound is judged on."""
+    out = []
+    for cell in sorted({e.cell for e in cmp.errors}):
+        for kind in TABLE_KINDS:
+            rel = cmp.all_rel(kind, cell)
+            if rel.size:
+                out.append((cell, kind, stats(rel)[0]))
+    return out
+
+
+def over_median(cmp: Comparison, bound: float | None = None) -> list[tuple[str, str, float]]:
+    """The (cell, table kind, median) over the bound (default: the library's own, by its
+    netlist kind); none passes."""
+    bound = cmp.bound if bound is None else bound
+    return [row for row in kind_medians(cmp) if not within(row[2], bound)]
+
+
 def compare_library(lib_path: Path) -> Comparison:
     """Every table of our library against the shipped table of the same cell, arc and kind,
     both in SI (each converted with its own file's units), point by point."""
@@ -113,7 +150,7 @@ def compare_library(lib_path: Path) -> Comparison:
     flavour, corner = flavour_corner(lib_path)
     ours = read_liberty(lib_path, strict=False)
     header = liberty_in.read_header(flavour, corner)
-    result = Comparison(lib_path, flavour, corner)
+    result = Comparison(lib_path, flavour, corner, netlist=netlist_kind(lib_path))
     for libcell in ours.cells.values():
         shipped = liberty_in.read_cell(libcell.cell, flavour, corner)
         result.cells.append(libcell.cell)

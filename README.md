@@ -24,8 +24,8 @@ setRC.tcl), and `ngspice`, `sta` and `yosys` on PATH.
 | `dial-load characterize --all [--flavours R,L,SL] [--resume] [--scheduler ADDRESS] --out DIR` | every cell of the flavour's shipped SIMPLE, INVBUF, AO, OA libraries that has a netlist (169 per flavour: every INV/BUF size, NAND/NOR/AND/OR, XOR/XNOR, AO*/OA*/AOI*/OAI* up to AO333/OA333, MAJ, FA/HA, and the tie cells TIEHIx1/TIELOx1 with their function and no arcs), then the 33 sequential cells of the shipped SEQ library (issue 12), R, L and SL unless `--flavours`. A cell's arcs are cut into sessions of at most 392 points, the largest first, so every worker has work while few cells remain; a progress line on stderr gives points done and the time left. `--resume` reads back every cell and session an earlier run with the same settings saved under `BUILD/results` (a killed run restarts where it stopped). `--scheduler tcp://host:8786` runs the same sessions on dask.distributed (`pip install 'dialload[dask]'`; its workers need this package, ngspice, the kit and the build folder), with results identical to the local pool |
 | `dial-load characterize --sample --out DIR` | the ten cells of the first reports (XOR2xp5, XNOR2xp5, FAx1, MAJIxp5, AOI22xp5, OAI21xp5, NAND3xp33, BUFx4f, INVx1, NAND2xp33) in R, L and SL (`--all` before issue 13) |
 | `dial-load characterize --sample --corner FF --out DIR` | the same at FF or SS: model card `7nm_<corner>.pm`, supply, temperature and header from the corner's own model file and shipped Liberty; the same deck templates serve every corner. Beside each library, `<lib>.run.csv` records each cell's points and ngspice core-seconds |
-| `dial-load report library LIB... [--out reports/library_TT.md] [--note FILE]` | whole libraries per cell kind (INV, BUF, NAND, NOR, AND, OR, XOR/XNOR, AO, OA, AOI, OAI, MAJ, FA/HA, tie): median, p95 and worst error against the shipped tables, every missing or extra arc, histograms; OpenSTA reads all the libraries together with no warning, Yosys maps the adder onto each; non-zero exit if a cell and table kind misses the median bound |
-| `dial-load report corners LIB... [--out reports/corners.md]` | rows cell x flavour, columns corner: median and worst error against the shipped tables of the library's own corner, the time each library took, the worst tables per corner and what drives them, histograms; non-zero exit if a median bound is missed |
+| `dial-load report library LIB... [--out reports/library_TT.md] [--note FILE]` | whole libraries per cell kind (INV, BUF, NAND, NOR, AND, OR, XOR/XNOR, AO, OA, AOI, OAI, MAJ, FA/HA, tie): median, p95 and worst error against the shipped tables, every missing or extra arc, histograms; OpenSTA reads all the libraries together with no warning, Yosys maps the adder onto each; non-zero exit if a cell and table kind misses the median bound of the netlists the library came from (10 % extracted, 25 % plain, as the library comment says) |
+| `dial-load report corners LIB... [--out reports/corners.md]` | rows cell x flavour, columns corner: median and worst error against the shipped tables of the library's own corner, the time each library took, the worst tables per corner and what drives them, histograms; non-zero exit if a median bound is missed (each library's own: 10 % extracted, 25 % plain netlists, as its comment says) |
 | `dial-load compare LIB... [--report DIR]` | median, p95 and worst relative error per cell, arc and table kind against the shipped tables; `compare.md` and PNG histograms |
 | `dial-load read LIB...` | OpenSTA reads the libraries; any `Warning`/`Error` fails |
 | `dial-load verify DIR [--build BUILD]` | every check on the libraries in DIR (OpenSTA reading, Yosys mapping of the package's `designs/ks_adder8.v` with SAT equivalence, errors against the shipped tables, transistor-level playback, whole paths: OpenSTA's worst paths of the mapped adder rebuilt at transistor level with every side input held in the state OpenSTA's arc assumes, timed with the when-arcs, `sta_cond_default_arcs_enabled 0`); one line per check in `DIR/verify/summary.md`; non-zero exit if any fails |
@@ -54,7 +54,10 @@ fails the suite, and nothing is skipped. `.ci/run` prints the list at the end of
 **No release (version bump, tag) is cut while the list holds a row: `dial-load
 release-check` must pass first.** A row leaves the list only when a measurement meets the
 figure (its test then passes, and the strict xfail fails the suite until the row goes).
-Every bound and goal is defined once, in `src/dialload/verify/tolerances.py`.
+Every bound and goal is defined once, in `src/dialload/verify/tolerances.py`, and judged by one
+rule there (`within`: |error| at most the bound passes; models/ccs.py, below verify, judges its
+floor charge alike). tests/test_gates.py feeds every check's own judging code a value just over
+each bound (fails) and just inside it (passes), on each side and for each kind it judges.
 
 ## How a library is made
 
