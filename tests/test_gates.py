@@ -26,7 +26,9 @@ from dialload.report.corners import corners_markdown
 from dialload.sim.path import PathSim, RoutedSim
 from dialload.sim.points import CellPoints, SimArc
 from dialload.verify import signoff, table_playback, wire
-from dialload.verify.compare import Comparison, TableError, compare_library, netlist_kind, over_median
+from dialload.jobs.verify import check_pin_caps
+from dialload.verify.compare import (Comparison, TableError, compare_library, netlist_kind, over_cap_median,
+                                     over_median)
 from dialload.verify.paths import PathCheck, PathsResult
 from dialload.verify.step_control import QUANTITY, over_bound, worst_errors
 from dialload.verify.tolerances import (PATH_WORST, PLAYBACK_WORST, RELATED_OUTPUT_LINE, SHIPPED_MEDIAN,
@@ -81,6 +83,34 @@ def test_shipped_median(case):
         assert [(c, k) for c, k, _ in over] == [(CELL, kind)], over
     else:
         assert over == [], over
+
+
+def cap_comparison(netlist: str, median: float, sign: float) -> Comparison:
+    """Pin capacitances of three cells against synthetic shipped ones (1 fF): CELL's three pins
+    at 0.1x, 1x and 3x `median` (its median |error| is `median`), the others at half the bound."""
+    cmp = Comparison(Path("dialload_asap7_R_TT.lib"), "R", "TT", netlist=netlist, cells=[CELL, OTHER])
+    for pin, m in zip("ABC", (0.1 * median, median, 3 * median)):
+        cmp.cap_errors.append((CELL, pin, 1.0 + sign * m, 1.0))
+    half = 0.5 * SHIPPED_MEDIAN[netlist]
+    cmp.cap_errors += [(OTHER, "A", 1.0 + sign * half, 1.0), (OTHER, "B", 1.0 - sign * half, 1.0)]
+    return cmp
+
+
+@cases(list(SHIPPED_MEDIAN), list(SIGN), ["capacitance"], list(AT))
+def test_pin_cap_median(case, monkeypatch):
+    """The capacitance kind of the shipped-table bound: verify/compare.py over_cap_median, and
+    verify's pin-capacitance check (jobs/verify.check_pin_caps) on the same comparison."""
+    netlist, side, _kind, at = case
+    cmp = cap_comparison(netlist, SHIPPED_MEDIAN[netlist] * AT[at], SIGN[side])
+    over = over_cap_median(cmp)
+    monkeypatch.setattr("dialload.jobs.verify.compare_library", lambda lib: cmp)
+    check = check_pin_caps(Path("dialload_asap7_R_TT.lib"))
+    if at == "over":
+        assert [(c, k) for c, k, _ in over] == [(CELL, "capacitance")], over
+        assert not check.passed and f"worst cell {CELL}" in check.measured, check
+    else:
+        assert over == [], over
+        assert check.passed, check
 
 
 def tools_for(cmp: Comparison) -> dict:

@@ -11,7 +11,7 @@ from ..designs import ADDER, design_file
 from ..kit.liberty_in import TABLE_KINDS
 from ..report.compare import write_report
 from ..verify import paths
-from ..verify.compare import compare_library, over_median
+from ..verify.compare import cap_medians, compare_library, over_cap_median, over_median
 from ..verify.opensta import read_liberty
 from ..verify.stats import stats
 from ..verify.table_playback import check_library
@@ -74,6 +74,23 @@ def check_compare(lib: Path, report_dir: Path) -> Check:
                  "; ".join(parts), f"<= {bound:.0%} per cell and kind", ok)
 
 
+def check_pin_caps(lib: Path) -> Check:
+    """Input pin capacitance against the shipped `capacitance` of the same pin: the capacitance
+    kind of the shipped-table bound, median |error| over each cell's pins."""
+    cmp = compare_library(lib)
+    rows = cap_medians(cmp)
+    if not rows:
+        return Check(f"{lib.name} pin capacitance vs shipped", "no input pin to compare",
+                     f"<= {cmp.bound:.0%} per cell", False)
+    over = over_cap_median(cmp)
+    cell, _, med = max(rows, key=lambda r: r[2])
+    pins = ", ".join(f"{p} {o / s - 1:+.1%}" for c, p, o, s in cmp.cap_errors if c == cell)
+    measured = (f"{len(rows)} cells, worst cell {cell} median {med:.1%} ({pins}); "
+                f"{len(over)} cells over")
+    return Check(f"{lib.name} pin capacitance vs shipped, median |error| per cell", measured,
+                 f"<= {cmp.bound:.0%} per cell ({cmp.netlist} netlists)", not over)
+
+
 def check_playback(lib: Path, build: Path) -> Check:
     r = check_library(lib, build=build)
     worst = r.worst_points(1)
@@ -114,6 +131,7 @@ def run_verify(folder: Path, design: Path | None = None, top: str = ADDER, build
         checks.append(_timed(lambda: check_sta_read(lib)))
         checks.append(_timed(lambda: check_yosys(lib, design, top, out / "yosys" / lib.stem)))
         checks.append(_timed(lambda: check_compare(lib, out)))
+        checks.append(_timed(lambda: check_pin_caps(lib)))
         checks.append(_timed(lambda: check_playback(lib, build), f"{lib.name} off-grid playback"))
         if top == ADDER:
             checks.append(_timed(lambda: check_paths(lib, out, build), f"whole timed paths, {lib.name}"))

@@ -141,6 +141,21 @@ def over_median(cmp: Comparison, bound: float | None = None) -> list[tuple[str, 
     return [row for row in kind_medians(cmp) if not within(row[2], bound)]
 
 
+def cap_medians(cmp: Comparison) -> list[tuple[str, str, float]]:
+    """(cell, 'capacitance', median |ours / shipped - 1| over the cell's input pins): the
+    capacitance kind of the shipped-table bound, judged per cell as the table kinds are."""
+    by_cell: dict[str, list[float]] = {}
+    for cell, _pin, ours, shipped in cmp.cap_errors:
+        by_cell.setdefault(cell, []).append(ours / shipped - 1.0)
+    return [(cell, "capacitance", stats(rel)[0]) for cell, rel in sorted(by_cell.items())]
+
+
+def over_cap_median(cmp: Comparison, bound: float | None = None) -> list[tuple[str, str, float]]:
+    """The cells whose pin-capacitance median is over the bound (default: the library's own)."""
+    bound = cmp.bound if bound is None else bound
+    return [row for row in cap_medians(cmp) if not within(row[2], bound)]
+
+
 def compare_library(lib_path: Path) -> Comparison:
     """Every table of our library against the shipped table of the same cell, arc and kind,
     both in SI (each converted with its own file's units), point by point."""

@@ -32,7 +32,7 @@ setRC.tcl), and `ngspice`, `sta` and `yosys` on PATH.
 | `dial-load report corners LIB... [--out reports/corners.md]` | rows cell x flavour, columns corner: median and worst error against the shipped tables of the library's own corner, the time each library took, the worst tables per corner and what drives them, histograms; non-zero exit if a median bound is missed (each library's own: 10 % extracted, 25 % plain netlists, as its comment says) |
 | `dial-load compare LIB... [--report DIR]` | median, p95 and worst relative error per cell, arc and table kind against the shipped tables; `compare.md` and PNG histograms |
 | `dial-load read LIB...` | OpenSTA reads the libraries; any `Warning`/`Error` fails |
-| `dial-load verify DIR [--build BUILD]` | every check on the libraries in DIR (OpenSTA reading, Yosys mapping of the package's `designs/ks_adder8.v` with SAT equivalence, errors against the shipped tables, transistor-level playback, whole paths: OpenSTA's worst paths of the mapped adder rebuilt at transistor level with every side input held in the state OpenSTA's arc assumes, timed with the when-arcs, `sta_cond_default_arcs_enabled 0`); one line per check in `DIR/verify/summary.md`; non-zero exit if any fails |
+| `dial-load verify DIR [--build BUILD]` | every check on the libraries in DIR (OpenSTA reading, Yosys mapping of the package's `designs/ks_adder8.v` with SAT equivalence, errors against the shipped tables, pin capacitances against the shipped `capacitance` (median |error| per cell over its pins, the same 10 % / 25 % bound), transistor-level playback, whole paths: OpenSTA's worst paths of the mapped adder rebuilt at transistor level with every side input held in the state OpenSTA's arc assumes, timed with the when-arcs, `sta_cond_default_arcs_enabled 0`); one line per check in `DIR/verify/summary.md`; non-zero exit if any fails |
 | `dial-load drive --cells XOR2xp5,INVx1 --flavours R,L,SL --stages 5 [--corner TT] [--jobs N] [--resume] --out DIR` | chains of identical stages per arc: per-stage `delay = α·C_L + t_d0` and `C_eq`, averages and spreads Δ over stages 2..5, equation-2 ranking, playback on fresh 8-stage chains with the paper's model and with the slew-aware extension (`models/drive_slew.py`); `DIR/drive_<flavour>_<corner>.json`, `DIR/drive_<corner>.md` and a PNG per arc; raw runs in `BUILD/drive_results/` (`--resume` reads those instead of simulating them again) |
 | `dial-load drive-report BUILD/drive_results --md FILE [--plots CELL:FLAVOUR:ARC,...] [--header FILE] [--out DIR]` | the short committed report (per flavour: playback line, cell table, playback plot, ablation of the extension) from saved runs, no simulation |
 | `dial-load wire --layers M2,M4 --lengths 5,20,100,400 --drivers BUFx4f,XOR2xp5 --fanouts 1,2,4 [--shapes line,tree,rtree] [--receivers INVx1,NAND2xp33,...] [--rotate-receivers] [--seed N] [--stimulus driver_waveform\|linear] --flavour R [--lib LIB] [--spef FILE] [--no-ccs] [--pin-cap receiver1\|edge] --out DIR` | nets (driver, wire from `setRC.tcl` as a distributed RC ladder with vias, receivers cycled from `--receivers`, default INVx1/NAND2xp33; `rtree`: a branching tree with seeded random branch lengths, net k of the grid drawn from seed N + k) played back in ngspice with the full ladder, its pi model and Ceff; `DIR/wire_grid.{v,sdc,spef}` timed in OpenSTA (`dmp_ceff_elmore`, `dmp_ceff_two_pole`, `arnoldi`, and, when the library has CCS tables, `prima` and `ccs_ceff`) against the ladder, and three SDFs timed back alone: `wire_grid.sdf` (ours: IOPATH from Ceff and NLDM, INTERCONNECT the Elmore delay of our ladder), `wire_grid.d2m.sdf` (the same with the two-moment D2M metric) and, with CCS, `wire_grid.prima.sdf` (OpenSTA's `write_sdf` after timing with prima, the SDF judged); `DIR/wire.md` with error histograms. The input edge of the nets and of the library's characterisation is the kit's `normalized_driver_waveform` (`--stimulus linear`: linear ramps; reports/wire_TT.md compares both). Without `--lib` it first characterises the drivers and receivers itself, with CCS driver and receiver tables (unless `--no-ccs`) and, with them, each input pin's capacitance set to its receiver C1, the charge per volt up to the delay trip point (`--pin-cap edge` keeps the whole-edge charge `characterize` writes; said in the Liberty comment), on their shipped grids extended past the last index where the nets need it (and, for the drivers, below the first load: OpenSTA does not extrapolate CCS waveforms; said in the Liberty comment), and writes `DIR/dialload_asap7_<flavour>_<corner>.lib`; non-zero exit if a net misses the 10 % bound with `prima` (with `dmp_ceff_elmore` on a library without CCS tables) |
