@@ -34,7 +34,7 @@ def characterize(out: Path, cells, flavour: str, kind: str = "extracted", corner
     if not lib.exists():
         proc = subprocess.run([sys.executable, "-m", "dialload.cli", "characterize", "--cells", ",".join(cells),
                                "--flavours", flavour, "--netlist", kind, "--corner", corner,
-                               "--jobs", str(JOBS), "--out", str(out), "--build", str(out / "build")],
+                               "--jobs", str(JOBS), "--out", str(out), "--build", str(out / "build"), "--keep-sim"],
                               capture_output=True, text=True)
         assert proc.returncode == 0, proc.stderr
     return lib

@@ -43,7 +43,7 @@ def test_header_is_the_corners_own(corner_libs, corner):
 def test_deck_used_the_corners_model_supply_and_temperature(corner_libs, corner):
     _, flavour, _, _ = CORNER_RUNS[corner]
     shipped = read_header(flavour, corner)
-    decks = list((corner_libs[corner].parent / "build" / "sim").glob("*/deck.sp"))
+    decks = list((corner_libs[corner].parent / "build" / "sim").glob("run-*/*/deck.sp"))   # kept: --keep-sim
     assert decks
     for deck in decks:
         text = deck.read_text()

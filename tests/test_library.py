@@ -81,10 +81,12 @@ def test_resume_reads_back_without_simulating(sample_libs, tmp_path):
     for p in sessions.glob("*.pkl"):
         (dst / p.name).write_bytes(p.read_bytes())
     before = {p.name: p.stat().st_mtime_ns for p in dst.glob("*.pkl")}
-    got = characterize_many([(cell, "R")], "TT", "extracted", "linear", work / "sim", 1, quiet=True, resume=True)
+    got = characterize_many([(cell, "R")], "TT", "extracted", "linear", work / "sim", 1, quiet=True, resume=True,
+                            keep_sim=True)
     assert same_tables(got[0], saved_cells(lib)[kit])
     assert {p.name: p.stat().st_mtime_ns for p in dst.glob("*.pkl")} == before
-    assert not list((work / "sim").glob("*/arcs_*"))          # no sweep session ran
+    assert list((work / "sim").glob("run-*/*/truth*"))        # the truth table ran in the run's folder
+    assert not list((work / "sim").glob("run-*/*/arcs_*"))    # no sweep session ran
     shutil.rmtree(work / "sim")
     again = characterize_many([(cell, "R")], "TT", "extracted", "linear", work / "sim", 1, quiet=True, resume=True)
     assert same_tables(again[0], got[0]) and not (work / "sim").exists()

@@ -2,12 +2,14 @@
 from __future__ import annotations
 
 import argparse
+import re
 import sys
 import time
 from pathlib import Path
 
 from .errors import DialLoadError
 from .kit import paths
+from .writers import writable_dir, writable_file
 
 
 def _split(text: str) -> list[str]:
@@ -25,13 +27,15 @@ def _read_text(path: str | None, what: str) -> str:
 
 def cmd_characterize(args) -> int:
     from .jobs.characterize import characterize
+    writable_dir(args.out, "--out")
+    writable_dir(args.build, "--build")
     if sum(bool(x) for x in (args.all, args.sample, args.cells)) > 1:
         raise DialLoadError("give one of --cells, --all, --sample")
     cells = None if args.all else list(paths.SAMPLE_CELLS) if args.sample else _split(args.cells or "")
     whole = args.all or args.sample
     flavours = list(paths.FLAVOURS) if whole and not args.flavours else _split(args.flavours or "R")
     characterize(cells, flavours, args.corner, Path(args.out), Path(args.build), args.netlist, args.stimulus,
-                 args.jobs, args.ccs, args.resume, args.scheduler)
+                 args.jobs, args.ccs, args.resume, args.scheduler, keep_sim=args.keep_sim)
     return 0
 
 
@@ -39,6 +43,7 @@ def cmd_compare(args) -> int:
     from .report.compare import print_table, stimulus_table, write_report
     from .verify.compare import compare_library
 
+    report = writable_dir(Path(args.report) if args.report else Path(args.libs[0]).parent / "report", "--report")
     cmps = [compare_library(Path(p)) for p in args.libs]
     for cmp in cmps:
         print(print_table(cmp))
@@ -51,7 +56,6 @@ def cmd_compare(args) -> int:
         extra += ["## Input stimulus: which agrees better with the shipped tables", "",
                   f"Same cells, {alt.flavour} {alt.corner}; the default is the first row.", ""]
         extra += stimulus_table([(args.stimulus_labels[0], same), (args.stimulus_labels[1], alt)]) + [""]
-    report = Path(args.report) if args.report else Path(args.libs[0]).parent / "report"
     md = write_report(cmps, report, args.title, extra, args.name)
     print(f"wrote {md}")
     problems = [f"{c.library.name}: {p}" for c in cmps for p in c.problems]
@@ -65,6 +69,9 @@ def cmd_verify(args) -> int:
     folder = Path(args.dir).resolve()   # the tools run in folders of their own
     if not folder.is_dir() or not list(folder.glob("dialload_asap7_*.lib")):
         raise DialLoadError(f"{folder}: no dial-load library (dialload_asap7_*.lib) to verify")
+    writable_dir(folder / "verify", "the verify folder")
+    if args.build:
+        writable_dir(args.build, "--build")
     design = Path(args.design) if args.design else None
     if design is not None and not design.is_file():
         raise DialLoadError(f"no such design file: {design}")
@@ -77,6 +84,7 @@ def cmd_verify(args) -> int:
 
 
 def cmd_report(args) -> int:
+    writable_file(args.out or f"reports/{'library_TT' if args.kind == 'library' else 'corners'}.md", "--out")
     if args.kind == "library":
         return _report_library(args)
     from .jobs.corners import run_corners
@@ -103,12 +111,19 @@ def _report_library(args) -> int:
     return 1 if result.failures() else 0
 
 
+_STA_WARNING = re.compile(r"\s*(Warning\b|\[WARNING )")
+
+
 def cmd_read(args) -> int:
     from .verify.opensta import read_liberty
     for p in args.libs:
         if not Path(p).is_file():
             raise DialLoadError(f"no such library: {p}")
     run = read_liberty([Path(p) for p in args.libs])
+    errors = [p.strip() for p in run.problems if not _STA_WARNING.match(p)]
+    if errors:       # a file OpenSTA cannot read at all: its own words, one line
+        more = f" (and {len(errors) - 1} more)" if len(errors) > 1 else ""
+        raise DialLoadError(f"OpenSTA cannot read {', '.join(args.libs)}: {errors[0]}{more}")
     for p in run.problems:
         print(p)
     print("OpenSTA read: " + ("clean" if run.clean else f"{len(run.problems)} warnings/errors"))
@@ -117,6 +132,8 @@ def cmd_read(args) -> int:
 
 def cmd_drive(args) -> int:
     from .jobs.drive import drive
+    writable_dir(args.out, "--out")
+    writable_dir(args.build, "--build")
     for path in drive(_split(args.cells), _split(args.flavours), args.corner, args.stages, Path(args.out),
                       Path(args.build), args.jobs, args.resume):
         print(f"wrote {path}")
@@ -125,6 +142,9 @@ def cmd_drive(args) -> int:
 
 def cmd_drive_report(args) -> int:
     from .jobs.drive import drive_report
+    writable_file(args.md, "--md")
+    if args.out:
+        writable_dir(args.out, "--out")
     plots = []
     for item in _split(args.plots):
         try:
@@ -143,6 +163,8 @@ def cmd_wire(args) -> int:
     from .jobs.wire import wire
     from .models.wirenet import WireConfig
 
+    writable_dir(args.out, "--out")
+    writable_dir(args.build, "--build")
     try:
         lengths = [float(x) * 1e-6 for x in _split(args.lengths)]
         fanouts = [int(x) for x in _split(args.fanouts)]
@@ -169,6 +191,10 @@ def cmd_signoff(args) -> int:
     from .report.signoff import write_signoff_report
     from .verify.signoff import failures
 
+    writable_dir(args.out, "--out")
+    writable_dir(args.build, "--build")
+    if args.report:
+        writable_file(args.report, "--report")
     for p in args.lib:
         if not Path(p).is_file():
             raise DialLoadError(f"no such library: {p}")
@@ -187,6 +213,7 @@ def cmd_signoff(args) -> int:
 def cmd_signoff_report(args) -> int:
     from .jobs.signoff import load_rows
     from .report.signoff import write_signoff_report
+    writable_file(args.md, "--md")
     data, rows = load_rows(Path(args.results))
     print(f"wrote {write_signoff_report(data, rows, Path(args.md), _read_text(args.header, '--header'))}")
     return 0
@@ -194,6 +221,7 @@ def cmd_signoff_report(args) -> int:
 
 def cmd_signoff_sample(args) -> int:
     from .jobs.signoff import write_sample
+    writable_dir(args.out, "--out")
     print(f"wrote {write_sample(Path(args.results), _split(args.paths), Path(args.out))}")
     return 0
 
@@ -212,9 +240,29 @@ def cmd_figures(args) -> int:
     return 0
 
 
+class _Parser(argparse.ArgumentParser):
+    """Bad options are bad input like any other: one line, exit 2 (argparse's default prints
+    the usage first)."""
+
+    def error(self, message):
+        print(f"dial-load: error: {message} (see {self.prog} --help)", file=sys.stderr)
+        raise SystemExit(2)
+
+
+def _count(text: str) -> int:
+    """A number of processes, cores or paths: a whole number, at least 1."""
+    try:
+        n = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a whole number") from None
+    if n < 1:
+        raise argparse.ArgumentTypeError(f"must be at least 1 (got {n})")
+    return n
+
+
 def build_parser() -> argparse.ArgumentParser:
     from .sim.pool import default_jobs
-    p = argparse.ArgumentParser(prog="dial-load", description=__doc__)
+    p = _Parser(prog="dial-load", description=__doc__)
     sub = p.add_subparsers(dest="command", required=True)
 
     c = sub.add_parser("characterize", help="simulate cells and write NLDM Liberty")
@@ -234,10 +282,13 @@ def build_parser() -> argparse.ArgumentParser:
     c.add_argument("--netlist", default="extracted", choices=["extracted", "plain"])
     c.add_argument("--stimulus", default="linear",
                    help="linear (default: closer to the shipped tables, see reports/drivers_TT.md) or driver_waveform")
-    c.add_argument("--jobs", type=int, default=default_jobs())
+    c.add_argument("--jobs", type=_count, default=default_jobs())
     c.add_argument("--ccs", action="store_true",
                    help="also write CCS driver tables (output_current_rise/fall) from the same runs")
-    c.add_argument("--build", default="build", help="scratch folder for decks and waveforms")
+    c.add_argument("--build", default="build", help="scratch folder for decks and waveforms (each run in "
+                   "BUILD/sim/run-<pid>-*, removed when it ends well) and the saved results (BUILD/results)")
+    c.add_argument("--keep-sim", action="store_true",
+                   help="keep this run's decks and waveforms (BUILD/sim/run-<pid>-*) when it ends well")
     c.add_argument("--out", required=True)
     c.set_defaults(func=cmd_characterize)
 
@@ -276,7 +327,7 @@ def build_parser() -> argparse.ArgumentParser:
     d.add_argument("--flavours", required=True, help="comma-separated of R,L,SL")
     d.add_argument("--stages", type=int, required=True, help="fitted stages per chain (at least 5)")
     d.add_argument("--corner", default="TT")
-    d.add_argument("--jobs", type=int, default=default_jobs())
+    d.add_argument("--jobs", type=_count, default=default_jobs())
     d.add_argument("--build", default="build", help="scratch folder for decks and waveforms")
     d.add_argument("--out", required=True)
     d.add_argument("--resume", action="store_true",
@@ -322,7 +373,7 @@ def build_parser() -> argparse.ArgumentParser:
     w.add_argument("--setrc", help="layer RC file (default: the platform's setRC.tcl)")
     w.add_argument("--spef", help="time this SPEF in OpenSTA instead of the one written")
     w.add_argument("--no-vias", action="store_true", help="no via stacks between pins (M1) and the wire")
-    w.add_argument("--jobs", type=int, default=4, help="ngspice processes at once (at most 4)")
+    w.add_argument("--jobs", type=_count, default=4, help="ngspice processes at once (at most 4)")
     w.add_argument("--build", default="build", help="scratch folder for decks and waveforms")
     w.add_argument("--out", required=True)
     w.set_defaults(func=cmd_wire)
@@ -335,9 +386,9 @@ def build_parser() -> argparse.ArgumentParser:
     so.add_argument("--corner", default="TT")
     so.add_argument("--design", help="ORFS design config (default designs/asap7/gcd/config.mk of $FLOW_HOME)")
     so.add_argument("--flow", help="skip the flow: the folder of an earlier run (its flow_run.json)")
-    so.add_argument("--paths", type=int, default=20, help="worst setup paths and worst hold paths (each)")
-    so.add_argument("--jobs", type=int, default=2, help="ngspice processes at once (at most 2)")
-    so.add_argument("--cores", type=int, default=2, help="the flow's NUM_CORES")
+    so.add_argument("--paths", type=_count, default=20, help="worst setup paths and worst hold paths (each)")
+    so.add_argument("--jobs", type=_count, default=2, help="ngspice processes at once (at most 2)")
+    so.add_argument("--cores", type=_count, default=2, help="the flow's NUM_CORES")
     so.add_argument("--build", default="build", help="scratch folder: the flow's copy, decks, waveforms")
     so.add_argument("--report", help="Markdown report (default OUT/signoff.md)")
     so.add_argument("--out", required=True)

@@ -31,10 +31,12 @@ def check_kit(cells: list[str], flavours: list[str], corner: str, netlist_kind: 
 
 def characterize(cells: list[str] | None, flavours: list[str], corner: str, out: Path, build: Path,
                  netlist_kind: str = "extracted", stimulus: str = "linear", jobs: int = 1,
-                 ccs: bool = False, resume: bool = False, scheduler: str | None = None) -> list[Path]:
+                 ccs: bool = False, resume: bool = False, scheduler: str | None = None,
+                 keep_sim: bool = False) -> list[Path]:
     """cells None: every cell of the flavour's shipped combinational libraries (kit/cells.py).
     resume: cells and sessions an earlier run with the same settings saved under BUILD/results
-    are read back. scheduler: a dask.distributed scheduler address instead of the local pool."""
+    are read back. scheduler: a dask.distributed scheduler address instead of the local pool.
+    keep_sim: keep this run's decks and waveforms (BUILD/sim/run-<pid>-*) when it ends well."""
     for f in flavours:
         paths.check_flavour(f)
     per_flavour = {f: (list(cells) if cells is not None else all_cells(f, corner)) for f in flavours}
@@ -51,7 +53,7 @@ def characterize(cells: list[str] | None, flavours: list[str], corner: str, out:
     spare = max(1, (jobs - (len(runs) - n_seq)) // n_seq) if n_seq else 1
     sessions = {c: min(4, spare) for c, _ in runs if paths.is_sequential(c)}
     results = characterize_many(runs, corner, netlist_kind, stimulus, Path(build) / "sim", jobs, ccs=ccs,
-                                sessions=sessions, scheduler=scheduler, resume=resume)
+                                sessions=sessions, scheduler=scheduler, resume=resume, keep_sim=keep_sim)
     wall = time.time() - start
     written = []
     for f in flavours:

@@ -24,6 +24,7 @@ from ..kit import paths
 from ..models.path import Design, design_from_dict, design_to_dict, path_from_dict, path_to_dict
 from ..models.tables import KIT_NAME, read_liberty
 from ..sim.path import CellFacts, RoutedSim, simulate_routed
+from ..sim.pool import run_folder
 from ..verify.opensta import read_liberty as sta_read
 from ..verify.signoff import OURS, SHIPPED, PathRow
 from ..verify.signoff_sta import StaSetup, find_paths, retime
@@ -147,10 +148,15 @@ def coupling_share(path, spef: SpefDesign) -> float:
 def replay_all(paths_: list, design: Design, facts: CellFacts, spef: SpefDesign, build: Path, corner: str,
                jobs: int = MAX_JOBS, quiet_path: str | None = None, progress: bool = True) -> tuple[dict, RoutedSim | None]:
     """ngspice on every path (and the quiet-aggressor run of `quiet_path`); label -> RoutedSim."""
-    work = [(p, design, facts, spef, Path(build) / "replay" / p.label, corner, False) for p in paths_]
+    with run_folder(Path(build) / "replay") as run:
+        return _replay_in(run, paths_, design, facts, spef, corner, jobs, quiet_path, progress)
+
+
+def _replay_in(run: Path, paths_, design, facts, spef, corner, jobs, quiet_path, progress):
+    work = [(p, design, facts, spef, run / p.label, corner, False) for p in paths_]
     qp = next((p for p in paths_ if p.label == quiet_path), None)
     if qp is not None:
-        work.append((qp, design, facts, spef, Path(build) / "replay" / f"{qp.label}_quiet", corner, True))
+        work.append((qp, design, facts, spef, run / f"{qp.label}_quiet", corner, True))
     sims, quiet, start = {}, None, time.time()
     with ProcessPoolExecutor(max_workers=max(1, min(jobs, MAX_JOBS))) as pool:
         for args, sim in zip(work, pool.map(_replay, work)):
@@ -225,12 +231,32 @@ def signoff(libs: list[Path], flavour: str, corner: str, out: Path, build: Path,
     return write_atomic(out / "signoff.json", json.dumps(data, indent=1) + "\n")
 
 
+# What every signoff.json holds (signoff() above); a file without them is not one.
+RESULT_KEYS = ("design", "flavour", "corner", "library", "flow", "trusted", "design_pins", "paths")
+PATH_KEYS = ("label", "timed", "sim")
+
+
+def read_results(path: Path) -> dict:
+    """A signoff.json, checked: missing, not JSON or not a signoff run is one error naming it."""
+    path = Path(path)
+    if not path.is_file():
+        raise DialLoadError(f"no such signoff results file: {path}")
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, ValueError) as exc:
+        raise DialLoadError(f"cannot read signoff results {path}: not JSON ({exc})") from None
+    missing = [k for k in RESULT_KEYS if k not in data] if isinstance(data, dict) else list(RESULT_KEYS)
+    if not missing and not (isinstance(data["paths"], list)
+                            and all(isinstance(p, dict) and all(k in p for k in PATH_KEYS) for p in data["paths"])):
+        missing = [f"paths[].{'/'.join(PATH_KEYS)}"]
+    if missing:
+        raise DialLoadError(f"{path} is not a dial-load signoff results file (no {', '.join(missing)})")
+    return data
+
+
 def load_rows(path: Path) -> tuple[dict, list[PathRow]]:
     """signoff.json back as rows for the check and the report."""
-    try:
-        data = json.loads(Path(path).read_text())
-    except (OSError, ValueError) as exc:
-        raise DialLoadError(f"cannot read signoff results {path}: {exc}") from None
+    data = read_results(path)
     rows = []
     for item in data["paths"]:
         timed = {k: path_from_dict(v) for k, v in item["timed"].items()}
@@ -283,7 +309,7 @@ def write_sample(results: Path, labels: list[str], dest: Path, corner: str | Non
     from ..sim.path import routed_deck
     from ..writers.spef import write_spef
 
-    data = json.loads(Path(results).read_text())
+    data = read_results(results)
     corner = corner or data["corner"]
     by_label = {item["label"]: item for item in data["paths"]}
     missing = [x for x in labels if x not in by_label]

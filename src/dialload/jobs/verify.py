@@ -11,6 +11,7 @@ from pathlib import Path
 from ..designs import ADDER, design_file
 from ..kit.liberty_in import TABLE_KINDS, read_library, unquote
 from ..report.compare import write_report
+from ..sim.pool import run_folder
 from ..verify import paths, tolerances as tol
 from ..verify.compare import compare_library
 from ..verify.opensta import read_liberty
@@ -95,7 +96,8 @@ def check_playback(lib: Path, build: Path) -> Check:
 
 def check_paths(lib: Path, out: Path, build: Path) -> Check:
     mapped = out / "yosys" / lib.stem / "mapped.v"
-    r = paths.check_paths(lib, mapped, build=build)
+    with run_folder(Path(build) / "sim") as run:     # two verify runs may share BUILD
+        r = paths.check_paths(lib, mapped, build=run)
     # The unconditional arcs' envelope, for the record: OpenSTA's worst path with them on.
     envelope, _ = paths.sta_paths(lib, mapped, ADDER, r.slew, r.load, 1, default_arcs=True)
     when_arcs = max(c.path.arrival for c in r.checks)

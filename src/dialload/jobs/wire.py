@@ -4,7 +4,6 @@ Ceff), write Verilog / SDC / SPEF / SDF, time them in OpenSTA with every delay c
 and hand the rows to the check (verify/wire.py)."""
 from __future__ import annotations
 
-import pickle
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -15,13 +14,14 @@ from ..kit.layer_rc import RCTable, read_set_rc
 from ..models.ladder import NetSpec
 from ..models.tables import read_cells
 from ..models.wirenet import WireConfig, WireNet, build_nets, build_wire_net, grid, receiver_slew
+from ..sim.pool import run_folder
 from ..sim.wire import NetPlayback, play_net
 from ..verify.wire import NLDM_TRUSTED, SDF_PRIMA, TRUSTED, ConvergencePoint, WireResult, compare, has_ccs
 from ..verify.wire_sta import CALCULATORS, CCS_CALCULATORS, run_wire_sta
 from ..writers.sdc import write_sdc
 from ..writers.sdf import Interconnect, IoPath, write_sdf
 from ..writers.spef import SpefDesign, read_spef, spef_net, write_spef
-from ..writers import write_atomic, write_pickle
+from ..writers import read_pickle, write_atomic, write_pickle
 from ..writers.verilog import tie_ports, write_verilog
 from .wire_lib import characterize_wire_library
 
@@ -44,10 +44,13 @@ def _key(w: WireNet, cfg: WireConfig) -> tuple:
             float(w.loaded(True).total_cap), float(w.loaded(False).total_cap))
 
 
-def _saved(w: WireNet, cfg: WireConfig, workdir: Path) -> NetPlayback | None:
-    path = workdir / "playback.pkl"
+def _saved(w: WireNet, cfg: WireConfig, path: Path) -> NetPlayback | None:
     if path.exists():
-        key, pb = pickle.loads(path.read_bytes())
+        try:
+            key, pb = read_pickle(path)
+        except (DialLoadError, TypeError, ValueError) as exc:    # cut short by a kill, or not ours
+            print(f"resume: {exc}; playing it back again", file=sys.stderr, flush=True)
+            return None
         if key == _key(w, cfg):
             return pb
     return None
@@ -56,28 +59,36 @@ def _saved(w: WireNet, cfg: WireConfig, workdir: Path) -> NetPlayback | None:
 def play_all(nets: list[WireNet], cfg: WireConfig, build: Path, jobs: int = MAX_JOBS,
              quiet: bool = False, resume: bool = False) -> dict[str, NetPlayback]:
     """Every net played back, `jobs` ngspice sessions at once. Each net's playback is saved
-    beside its decks (build only); resume: a net whose saved playback matches it (same net,
-    same stimulus) is read, not simulated again."""
+    under BUILD/wire/<net> (build only); resume: a net whose saved playback matches it (same
+    net, same stimulus) is read, not simulated again. The decks and waveforms go to a run
+    folder of its own (BUILD/wire/run-<pid>-*, removed when the run ends well)."""
     jobs = max(1, min(jobs, MAX_JOBS))
-    work = [(w, cfg, Path(build) / "wire" / w.name) for w in nets]
+    saved = {w.name: Path(build) / "wire" / w.name / "playback.pkl" for w in nets}
     done: dict[str, NetPlayback] = {}
     if resume:
-        for w, _, workdir in work:
-            pb = _saved(w, cfg, workdir)
+        for w in nets:
+            pb = _saved(w, cfg, saved[w.name])
             if pb is not None:
                 done[w.name] = pb
         if done and not quiet:
             print(f"read {len(done)} of {len(nets)} nets played back before", file=sys.stderr, flush=True)
-    todo = [x for x in work if x[0].name not in done]
+    if len(done) < len(nets):
+        with run_folder(Path(build) / "wire") as run:
+            _play_rest(nets, cfg, run, saved, done, jobs, quiet)
+    return {w.name: done[w.name] for w in nets}
+
+
+def _play_rest(nets: list[WireNet], cfg: WireConfig, run: Path, saved: dict[str, Path],
+               done: dict[str, NetPlayback], jobs: int, quiet: bool) -> None:
+    todo = [(w, cfg, run / w.name) for w in nets if w.name not in done]
     start = time.time()
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        for (w, _, workdir), pb in zip(todo, pool.map(_play, todo)):
-            write_pickle(workdir / "playback.pkl", (_key(w, cfg), pb))
+        for (w, _, _), pb in zip(todo, pool.map(_play, todo)):
+            write_pickle(saved[w.name], (_key(w, cfg), pb))
             done[pb.net] = pb
             if not quiet:
                 print(f"[{len(done):>3}/{len(nets)}] {pb.net:<28} (elapsed {time.time() - start:6.1f} s)",
                       file=sys.stderr, flush=True)
-    return {w.name: done[w.name] for w in nets}
 
 
 def spef_design(nets: list[WireNet]) -> SpefDesign:

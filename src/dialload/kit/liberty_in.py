@@ -286,16 +286,76 @@ def shipped_cells(flavour: str, corner: str) -> dict[str, str]:
     return found
 
 
-def _waveforms(lib) -> dict[str, DriverWaveform]:
+# Header fields read as numbers (percentages: the trip points), and units read as scales.
+_THRESHOLDS = tuple(n for n in HEADER_SIMPLE if n.endswith(("_pct_rise", "_pct_fall")))
+_NUMBERS = ("nom_process", "nom_temperature", "nom_voltage", "slew_derate_from_library", "default_max_transition",
+            "default_fanout_load", *_THRESHOLDS)
+_SCALED_UNITS = ("time_unit", "current_unit")
+
+
+def _malformed(path: Path, what: str, why: str) -> KitError:
+    return KitError(f"malformed shipped Liberty {Path(path).name}: {what} {why}")
+
+
+def _number(path: Path, what: str, value) -> float:
+    if value is None:
+        raise _malformed(path, what, "is missing")
+    try:
+        x = float(unquote(value))
+    except (TypeError, ValueError):
+        raise _malformed(path, what, f"'{value}' is not a number") from None
+    if not np.isfinite(x):
+        raise _malformed(path, what, f"'{value}' is not a finite number")
+    return x
+
+
+def _array(path: Path, group, attr: str, what: str) -> np.ndarray:
+    """index_1 / index_2 / values of a header group as numbers, or one error naming the group."""
+    if group[attr] is None:
+        raise _malformed(path, what, f"has no {attr}")
+    try:
+        values = np.array(group.get_array(attr), dtype=float)
+    except (TypeError, ValueError, AttributeError):
+        raise _malformed(path, what, f"{attr} is not a list of numbers") from None
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise _malformed(path, what, f"{attr} is not a list of numbers")
+    return values
+
+
+def _check_simple(path: Path, simple: dict[str, str]) -> None:
+    """The header facts every measurement takes: numbers where numbers are read, trip points
+    within 0..100 %, a positive slew derate, units that scale."""
+    for name in _NUMBERS:
+        x = _number(path, name, simple[name])
+        if name in _THRESHOLDS and not 0.0 <= x <= 100.0:
+            raise _malformed(path, name, f"{x:g} is not a percentage (0 to 100)")
+        if name == "slew_derate_from_library" and x <= 0:
+            raise _malformed(path, name, f"{x:g} is not positive")
+    for edge in ("rise", "fall"):
+        lo, hi = (float(simple[f"slew_{side}_threshold_pct_{edge}"]) for side in ("lower", "upper"))
+        if lo >= hi:
+            raise _malformed(path, f"slew_lower/upper_threshold_pct_{edge}", f"{lo:g} is not below {hi:g}")
+    for name in _SCALED_UNITS:
+        try:
+            unit_scale(simple[name])
+        except KitError:
+            raise _malformed(path, name, f"'{simple[name]}' is not a unit (e.g. 1ps, 1mA)") from None
+
+
+def _waveforms(lib, path: Path) -> dict[str, DriverWaveform]:
     found: dict[str, DriverWaveform] = {}
     for group in lib.get_groups("normalized_driver_waveform"):
         name = unquote(group["driver_waveform_name"] or "")
         edge = "rise" if name.endswith(":rise") else "fall" if name.endswith(":fall") else None
         if edge is None:
             continue
-        slews = np.array(group.get_array("index_1")).ravel()
-        volts = np.array(group.get_array("index_2")).ravel()
-        times = np.array(group.get_array("values"))
+        what = f"normalized_driver_waveform {name}"
+        slews = _array(path, group, "index_1", what).ravel()
+        volts = _array(path, group, "index_2", what).ravel()
+        times = _array(path, group, "values", what)
+        if times.shape != (len(slews), len(volts)) or not np.all(slews > 0):
+            raise _malformed(path, what, f"values {times.shape} do not fit index_1 x index_2 "
+                                         f"({len(slews)} x {len(volts)}) of positive slews")
         k = times / slews[:, None]
         # The waveform must scale with slew for one PWL template to serve every point.
         if not np.allclose(k, k[-1], rtol=1e-3, atol=1e-4):
@@ -304,12 +364,13 @@ def _waveforms(lib) -> dict[str, DriverWaveform]:
     return found
 
 
-def _constraint_templates(lib) -> dict:
+def _constraint_templates(lib, path: Path) -> dict:
     found = {}
     for group in lib.get_groups("lu_table_template"):
         if group["variable_1"] == "constrained_pin_transition":
             names = tuple(str(group[f"variable_{n}"]) for n in (1, 2) if group[f"variable_{n}"] is not None)
-            found[str(group.args[0])] = (names, tuple([float(x) for x in np.ravel(group.get_array(f"index_{n}"))]
+            what = f"lu_table_template {group.args[0]}"
+            found[str(group.args[0])] = (names, tuple([float(x) for x in np.ravel(_array(path, group, f"index_{n}", what))]
                                                       for n in range(1, len(names) + 1)))
     return found
 
@@ -323,29 +384,50 @@ def read_header(flavour: str, corner: str, family: str = "SIMPLE") -> Header:
         if value is None:
             raise KitError(f"shipped Liberty {path.name} has no {name}")
         simple[name] = unquote(value)
-    vmap = [(str(a.value[0]), float(a.value[1])) for a in lib.attributes if a.name == "voltage_map"]
-    cond = lib.get_groups("operating_conditions")[0]
+    _check_simple(path, simple)
+    vmap = []
+    for a in lib.attributes:
+        if a.name == "voltage_map":
+            if len(a.value) != 2:
+                raise _malformed(path, "voltage_map", f"{a.value} is not (supply, volts)")
+            vmap.append((str(a.value[0]), _number(path, f"voltage_map of {a.value[0]}", a.value[1])))
+    conds = lib.get_groups("operating_conditions")
+    if not conds:
+        raise _malformed(path, "operating_conditions", "group is missing")
+    cond = conds[0]
+    op = {k: _number(path, f"operating_conditions {cond.args[0]} {k}", cond[k])
+          for k in ("process", "temperature", "voltage")}
     cl_unit = lib["capacitive_load_unit"]
+    if cl_unit is None:
+        raise KitError(f"shipped Liberty {path.name} has no capacitive_load_unit")
+    try:
+        cap_unit = (float(cl_unit[0]), str(cl_unit[1]))
+        cap_scale = cap_unit[0] * unit_scale(f"1{cap_unit[1]}")
+    except (TypeError, ValueError, IndexError, KitError):
+        raise _malformed(path, "capacitive_load_unit", f"{cl_unit} is not (number, unit), e.g. (1,ff)") from None
     templates = {}
     for group in lib.get_groups("lu_table_template"):
         if group["variable_1"] == "input_net_transition" and group["variable_2"] == "total_output_net_capacitance":
+            what = f"lu_table_template {group.args[0]}"
             templates[str(group.args[0])] = (
                 "input_net_transition", "total_output_net_capacitance",
-                [float(x) for x in np.ravel(group.get_array("index_1"))],
-                [float(x) for x in np.ravel(group.get_array("index_2"))])
-    constraint_templates = _constraint_templates(lib)
+                [float(x) for x in np.ravel(_array(path, group, "index_1", what))],
+                [float(x) for x in np.ravel(_array(path, group, "index_2", what))])
+    if not templates:
+        raise _malformed(path, "lu_table_template", "none over input_net_transition x total_output_net_capacitance")
+    constraint_templates = _constraint_templates(lib, path)
     if not constraint_templates and family != "SEQ":
         # the FF SIMPLE library has none; the SEQ library of the same flavour and corner has
-        constraint_templates = _constraint_templates(read_library(paths.shipped_liberty("SEQ", flavour, corner)))
+        seq = paths.shipped_liberty("SEQ", flavour, corner)
+        constraint_templates = _constraint_templates(read_library(seq), seq)
     return Header(
         source=path, simple=simple, voltage_map=vmap,
         operating_conditions=str(cond.args[0]),
-        process=float(cond["process"]), temperature=float(cond["temperature"]),
-        voltage=float(cond["voltage"]),
-        capacitive_load_unit=(float(cl_unit[0]), str(cl_unit[1])),
+        process=op["process"], temperature=op["temperature"], voltage=op["voltage"],
+        capacitive_load_unit=cap_unit,
         time_scale=unit_scale(simple["time_unit"]),
-        cap_scale=float(cl_unit[0]) * unit_scale(f"1{cl_unit[1]}"),
-        templates=templates, waveforms=_waveforms(lib), constraint_templates=constraint_templates)
+        cap_scale=cap_scale,
+        templates=templates, waveforms=_waveforms(lib, path), constraint_templates=constraint_templates)
 
 
 def table_arrays(group, where: str) -> tuple[np.ndarray, np.ndarray, np.ndarray]:

@@ -3,7 +3,6 @@ fitting chain (every load and fan-out point of every stage), one per playback ch
 Numbers come back raw (SI); models/drive.py fits them. A process pool runs the arcs."""
 from __future__ import annotations
 
-import pickle
 import sys
 import time
 from concurrent.futures import FIRST_COMPLETED, FIRST_EXCEPTION, ProcessPoolExecutor, wait
@@ -12,12 +11,12 @@ from pathlib import Path
 
 import numpy as np
 
-from ..errors import SimulationError
+from ..errors import DialLoadError, SimulationError
 from ..kit import liberty_in, netlist, paths
 from ..models import logic
 from ..models.logic import Arc, TruthTable
 from ..models.drive import PLAYBACKS
-from ..writers import write_pickle
+from ..writers import read_pickle, write_pickle
 from .chain import Point, StageLoad, chain_circuit, probe_params, run_points
 from .context import RunContext, Window
 from .truth import truth_table
@@ -195,7 +194,7 @@ def save_run(run: ArcRun, folder: Path) -> Path:
 
 def load_runs(folder: Path, corner: str) -> list[ArcRun]:
     """Every saved arc of `corner` under `folder`, in flavour, cell and arc order."""
-    runs = [pickle.loads(p.read_bytes()) for p in sorted(folder.glob(f"*_{corner}_*.pkl"))]
+    runs = [read_pickle(p) for p in sorted(folder.glob(f"*_{corner}_*.pkl"))]
     if not runs:
         raise SimulationError(f"no saved drive runs for {corner} under {folder}")
     cells, flavours = list(paths.SAMPLE_CELLS), list(paths.FLAVOURS)
@@ -217,7 +216,11 @@ def saved_run(folder: Path, kit_name: str, corner: str, arc: Arc, n_fit: int) ->
     path = folder / f"{kit_name}_{corner}_{arc_tag(arc)}.pkl"
     if not path.exists():
         return None
-    run = pickle.loads(path.read_bytes())
+    try:
+        run = read_pickle(path)
+    except DialLoadError as exc:      # cut short by a kill: simulated again
+        print(f"resume: {exc}; simulating it again", file=sys.stderr, flush=True)
+        return None
     ok = (run.arc == arc and max(k for k, _ in run.stages) == n_fit and getattr(run, "cross", None)
           and getattr(run, "fit_timings", None))
     return run if ok else None
@@ -226,10 +229,17 @@ def saved_run(folder: Path, kit_name: str, corner: str, arc: Arc, n_fit: int) ->
 def simulate_many(cells: list[str], flavours: list[str], corner: str, n_fit: int, workroot: Path,
                   n_jobs: int, quiet: bool = False, resume: bool = False) -> list[ArcRun]:
     """Truth tables per (cell, flavour), then every arc's chains, in one process pool.
-    resume: arcs already saved under workroot/../drive_results are read, not simulated."""
+    resume: arcs already saved under workroot/../drive_results are read, not simulated. The
+    chains run in a folder of this run's own under workroot (sim/pool.run_folder)."""
+    from .pool import run_folder
+    saved_dir = Path(workroot).parent / "drive_results"
+    with run_folder(workroot) as run:
+        return _simulate_in(cells, flavours, corner, n_fit, run, saved_dir, n_jobs, quiet, resume)
+
+
+def _simulate_in(cells, flavours, corner, n_fit, workroot, saved_dir, n_jobs, quiet, resume) -> list[ArcRun]:
     start = time.time()
     done: list[ArcRun] = []
-    saved_dir = workroot.parent / "drive_results"
     with ProcessPoolExecutor(max_workers=n_jobs) as pool:
         setup = {pool.submit(cell_arcs, c, f, corner, workroot): (c, f) for f in flavours for c in cells}
         finished, pending = wait(setup, return_when=FIRST_EXCEPTION)

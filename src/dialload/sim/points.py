@@ -7,7 +7,7 @@ one simulation serves any number of libraries, faulty copies included; it is cac
 build/playback/."""
 from __future__ import annotations
 
-import pickle
+import sys
 import zlib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
@@ -20,7 +20,9 @@ from ..kit import liberty_in
 from ..kit.liberty_in import TABLE_KINDS
 from ..models.nldm import CellTiming
 from ..models.tables import when_key
+from ..writers import read_pickle, write_pickle
 from . import results
+from .pool import run_folder
 from .sweep import characterize_cell
 
 MAX_JOBS = 3            # ngspice processes at once (shared machine)
@@ -130,9 +132,19 @@ def simulate_points(cell: str, flavour: str, corner: str = "TT", build: Path = P
     tag = f"{cell}_{flavour}_{corner}_{netlist}_{stimulus}_s{seed}_{n_slew}x{n_load}_v2"
     cache = build / "playback" / f"{tag}.pkl"
     if cache.exists() and not refresh:
-        return pickle.loads(cache.read_bytes())
+        try:
+            return read_pickle(cache)
+        except DialLoadError as exc:     # cut short by a kill: simulated again
+            print(f"playback: {exc}; simulating it again", file=sys.stderr, flush=True)
+    # the sessions run in a folder of this run's own (two verify runs may share BUILD)
+    with run_folder(build / "playback" / "sim") as run:
+        pts = _simulate_points(cell, flavour, corner, run / tag, seed, n_slew, n_load, netlist, stimulus)
+    write_pickle(cache, pts)
+    return pts
+
+
+def _simulate_points(cell, flavour, corner, workroot, seed, n_slew, n_load, netlist, stimulus) -> CellPoints:
     slews, loads = choose_points(cell, flavour, corner, seed, n_slew, n_load)
-    workroot = build / "playback" / "sim" / tag
     timing = characterize_cell(cell, flavour, corner, netlist, stimulus, workroot, slews=slews, loads=loads)
     header = liberty_in.read_header(flavour, corner)
     workdir = workroot / f"{cell}_{flavour}_{corner}_{netlist}_{stimulus}"
@@ -150,10 +162,6 @@ def simulate_points(cell: str, flavour: str, corner: str = "TT", build: Path = P
             for at, tp, d in zip(timing.arcs, top.arcs, dirs)]
     pts = CellPoints(cell, flavour, corner, netlist, stimulus, seed, timing.index_1, timing.index_2,
                      arcs, timing.seconds)
-    cache.parent.mkdir(parents=True, exist_ok=True)
-    tmp = cache.with_suffix(".tmp")
-    tmp.write_bytes(pickle.dumps(pts))
-    tmp.replace(cache)
     return pts
 
 

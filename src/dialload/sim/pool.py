@@ -6,13 +6,17 @@ cell's sessions together, so cells finish (and are saved) one after another from
 and a run stopped part way has whole cells of every kind; a session is minutes at most, so
 the last cell's sessions still spread over every worker.
 Finished sessions and cells are saved under build/results, so a killed run resumes where
-it stopped (`resume=True`); a progress line on stderr estimates the time left."""
+it stopped (`resume=True`); a progress line on stderr estimates the time left. Each run
+simulates in a folder of its own (run_folder), so two runs in one build folder never share
+a session's files; the saved results are shared, keyed by the settings that made them."""
 from __future__ import annotations
 
 import os
-import pickle
+import shutil
 import sys
+import tempfile
 import time
+from contextlib import contextmanager
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor
 from concurrent.futures import wait as wait_local
 from dataclasses import dataclass, field
@@ -21,7 +25,7 @@ from pathlib import Path
 from ..errors import DialLoadError, SimulationError
 from ..kit import paths
 from ..models.nldm import CellTiming
-from ..writers import write_pickle
+from ..writers import read_pickle, write_pickle
 from .context import SWEEP_WINDOW, Window
 from .seq import characterize_seq_cell
 from .sweep import ArcPoints, CellPlan, assemble, plan_cell, sweep_arcs
@@ -47,10 +51,25 @@ def _load(path: Path, key: dict):
     if not path.is_file():
         return None
     try:
-        saved = pickle.loads(path.read_bytes())
-    except Exception:       # a file cut short by a kill is simulated again, not trusted
+        saved = read_pickle(path)
+    except DialLoadError as exc:      # a file cut short by a kill is simulated again, not trusted
+        print(f"resume: {exc}; making it again", file=sys.stderr, flush=True)
         return None
     return saved.get("value") if isinstance(saved, dict) and saved.get("key") == key else None
+
+
+@contextmanager
+def run_folder(parent: Path, keep: bool = False):
+    """A folder of this run's own under `parent` (run-<pid>-<random>) for its decks and
+    waveforms: two runs (or pytest workers) in one build folder never write into the same
+    session folder. Removed when the run ends well unless `keep`; a run that fails leaves
+    it, for its logs."""
+    parent = Path(parent)
+    parent.mkdir(parents=True, exist_ok=True)
+    folder = Path(tempfile.mkdtemp(prefix=f"run-{os.getpid()}-", dir=parent))
+    yield folder
+    if not keep:
+        shutil.rmtree(folder, ignore_errors=True)
 
 
 def chunks(plan: CellPlan, limit: int = CHUNK_POINTS) -> list[list[int]]:
@@ -171,14 +190,16 @@ def characterize_many(jobs: list[tuple[str, str]], corner: str, netlist_kind: st
                       grids: dict[str, dict] | None = None, ccs: bool = False,
                       scheduler: str | None = None, resume: bool = False,
                       window: Window | None = None, chunk_points: int = CHUNK_POINTS,
-                      sessions: dict[str, int] | None = None) -> list[CellTiming]:
+                      sessions: dict[str, int] | None = None, keep_sim: bool = False) -> list[CellTiming]:
     """grids: cell -> characterize_cell keyword arguments (slews, loads, cap_slew_max,
     ccs_optional; ccs to override `ccs` for that cell) for cells not on their shipped grid.
     ccs: keep CCS output currents too. scheduler: a dask scheduler address (default: a local
     pool of n_jobs processes). resume: read back cells and sessions an earlier run with the
     same settings saved under workroot/../results. sessions: sequential cell -> ngspice
     sessions its constraint searches are split over (default 1); a sequential cell is one
-    task (sim/seq.py), not planned and cut as a combinational one.
+    task (sim/seq.py), not planned and cut as a combinational one. The decks and waveforms
+    go to a run folder of its own under workroot (run_folder), removed at the end unless
+    keep_sim; none is made when every cell is read back.
     Returns the cells in the order of `jobs`."""
     workroot = Path(workroot)
     store = workroot.parent / "results"
@@ -254,84 +275,88 @@ def characterize_many(jobs: list[tuple[str, str]], corner: str, netlist_kind: st
         progress.show(event)
         return event
 
-    engine = DaskEngine(scheduler) if scheduler else LocalEngine(n_jobs)
-    plans: dict[tuple[str, str], CellPlan] = {}
-    estimate: dict[tuple[str, str], int] = {}
-    parts: dict[tuple[str, str], list[ArcPoints]] = {}
-    waiting: dict[tuple[str, str], int] = {}
-    queue: list[tuple[tuple, tuple[str, str], list[int]]] = []   # (order, cell, arc ids)
-    running: dict = {}
-    try:
-        # Sequential cells first, each one task (their constraint searches are long); then
-        # plans (short sessions; read back on resume), then sessions, never more in flight
-        # than the engine has workers (+1 so none idles between two).
-        seq_queue = [cf for cf in todo if paths.is_sequential(cf[0])]
-        todo = [cf for cf in todo if not paths.is_sequential(cf[0])]
-        progress.planned += len(seq_queue)
-        plan_queue = []
-        for cf in todo:
-            saved = _load(plan_file(*cf), plan_key(cf)) if resume else None
-            if saved is None:
-                plan_queue.append(cf)
-            else:
-                take_plan(cf, saved)
-        # small cells (fewest ports: fewest arcs, shortest truth table) planned first
-        plan_queue.sort(key=lambda cf: (len(signal_ports(*cf)), jobs.index(cf)))
-        for cf in plan_queue:
-            estimate[cf] = estimate_points(cf[0], cf[1], corner) if not grids.get(cf[0]) else 0
-            progress.points_unplanned += estimate[cf]
-        while seq_queue or plan_queue or queue or running:
-            while len(running) <= engine.workers and (seq_queue or plan_queue or queue):
-                # plan while fewer sessions wait than there are workers, else run one
-                if seq_queue:
-                    c, f = seq_queue.pop(0)
-                    fut = engine.submit(_seq_cell, c, f, corner, netlist_kind, stimulus, workroot,
-                                        sessions.get(c, 1), grids.get(c, {}))
-                    running[fut] = ("cell", (c, f), None)
-                elif plan_queue and len(queue) < engine.workers:
-                    c, f = plan_queue.pop(0)
-                    fut = engine.submit(_plan, c, f, corner, netlist_kind, stimulus, workroot, cell_ccs[c], window,
-                                        grids.get(c, {}))
-                    running[fut] = ("plan", (c, f), None)
-                else:
-                    queue.sort(key=lambda q: q[0])
-                    _, cf, ids = queue.pop(0)
-                    if progress.sweep_start is None:
-                        progress.sweep_start = time.time()
-                    plan = plans[cf]
-                    fut = engine.submit(sweep_arcs, plan, ids, plan.workroot / plan.tag / f"arcs_{ids[0]}-{ids[-1]}",
-                                        False)
-                    running[fut] = ("sweep", cf, ids)
-            for fut in engine.wait_any(list(running)):
-                kind, cf, ids = running.pop(fut)
-                exc = fut.exception()
-                if exc is not None:
-                    raise exc
-                if kind == "cell":
-                    t = fut.result()
-                    write_pickle(cell_file(*cf), {"key": keys[cf], "value": t})
-                    done[cf] = t
-                    progress.cells_done += 1
-                    progress.points_total += t.points
-                    progress.points_resumed += t.points      # counted as done, not in the point rate
-                    progress.show(f"{t.kit_name:<26} {len(t.arcs):>3} arcs {t.points:>6} points "
-                                  f"{t.seconds:7.1f} s (sequential)")
-                elif kind == "plan":
-                    write_pickle(plan_file(*cf), {"key": plan_key(cf), "value": fut.result()})
-                    take_plan(cf, fut.result())
-                else:
-                    part = fut.result()
-                    plan = plans[cf]
-                    write_pickle(part_file(plan, ids), {"key": keys[cf], "value": part})
-                    parts[cf].append(part)
-                    waiting[cf] -= 1
-                    progress.points_done += len(part.values)
-                    if waiting[cf] == 0:
-                        finish(cf)
-                progress.show()
-    finally:
-        engine.close()
+    if not todo:          # every cell read back: no engine, no run folder
         progress.close()
+        return [done[cf] for cf in jobs]
+    with run_folder(workroot, keep_sim) as run:
+        engine = DaskEngine(scheduler) if scheduler else LocalEngine(n_jobs)
+        plans: dict[tuple[str, str], CellPlan] = {}
+        estimate: dict[tuple[str, str], int] = {}
+        parts: dict[tuple[str, str], list[ArcPoints]] = {}
+        waiting: dict[tuple[str, str], int] = {}
+        queue: list[tuple[tuple, tuple[str, str], list[int]]] = []   # (order, cell, arc ids)
+        running: dict = {}
+        try:
+            # Sequential cells first, each one task (their constraint searches are long); then
+            # plans (short sessions; read back on resume), then sessions, never more in flight
+            # than the engine has workers (+1 so none idles between two).
+            seq_queue = [cf for cf in todo if paths.is_sequential(cf[0])]
+            todo = [cf for cf in todo if not paths.is_sequential(cf[0])]
+            progress.planned += len(seq_queue)
+            plan_queue = []
+            for cf in todo:
+                saved = _load(plan_file(*cf), plan_key(cf)) if resume else None
+                if saved is None:
+                    plan_queue.append(cf)
+                else:
+                    take_plan(cf, saved)
+            # small cells (fewest ports: fewest arcs, shortest truth table) planned first
+            plan_queue.sort(key=lambda cf: (len(signal_ports(*cf)), jobs.index(cf)))
+            for cf in plan_queue:
+                estimate[cf] = estimate_points(cf[0], cf[1], corner) if not grids.get(cf[0]) else 0
+                progress.points_unplanned += estimate[cf]
+            while seq_queue or plan_queue or queue or running:
+                while len(running) <= engine.workers and (seq_queue or plan_queue or queue):
+                    # plan while fewer sessions wait than there are workers, else run one
+                    if seq_queue:
+                        c, f = seq_queue.pop(0)
+                        fut = engine.submit(_seq_cell, c, f, corner, netlist_kind, stimulus, run,
+                                            sessions.get(c, 1), grids.get(c, {}))
+                        running[fut] = ("cell", (c, f), None)
+                    elif plan_queue and len(queue) < engine.workers:
+                        c, f = plan_queue.pop(0)
+                        fut = engine.submit(_plan, c, f, corner, netlist_kind, stimulus, run, cell_ccs[c], window,
+                                            grids.get(c, {}))
+                        running[fut] = ("plan", (c, f), None)
+                    else:
+                        queue.sort(key=lambda q: q[0])
+                        _, cf, ids = queue.pop(0)
+                        if progress.sweep_start is None:
+                            progress.sweep_start = time.time()
+                        plan = plans[cf]
+                        fut = engine.submit(sweep_arcs, plan, ids, run / plan.tag / f"arcs_{ids[0]}-{ids[-1]}",
+                                            False)
+                        running[fut] = ("sweep", cf, ids)
+                for fut in engine.wait_any(list(running)):
+                    kind, cf, ids = running.pop(fut)
+                    exc = fut.exception()
+                    if exc is not None:
+                        raise exc
+                    if kind == "cell":
+                        t = fut.result()
+                        write_pickle(cell_file(*cf), {"key": keys[cf], "value": t})
+                        done[cf] = t
+                        progress.cells_done += 1
+                        progress.points_total += t.points
+                        progress.points_resumed += t.points      # counted as done, not in the point rate
+                        progress.show(f"{t.kit_name:<26} {len(t.arcs):>3} arcs {t.points:>6} points "
+                                      f"{t.seconds:7.1f} s (sequential)")
+                    elif kind == "plan":
+                        write_pickle(plan_file(*cf), {"key": plan_key(cf), "value": fut.result()})
+                        take_plan(cf, fut.result())
+                    else:
+                        part = fut.result()
+                        plan = plans[cf]
+                        write_pickle(part_file(plan, ids), {"key": keys[cf], "value": part})
+                        parts[cf].append(part)
+                        waiting[cf] -= 1
+                        progress.points_done += len(part.values)
+                        if waiting[cf] == 0:
+                            finish(cf)
+                    progress.show()
+        finally:
+            engine.close()
+            progress.close()
     return [done[cf] for cf in jobs]
 
 

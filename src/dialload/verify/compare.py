@@ -112,6 +112,10 @@ def compare_library(lib_path: Path) -> Comparison:
         raise DialLoadError(f"no such library: {lib_path}")
     flavour, corner = flavour_corner(lib_path)
     ours = read_liberty(lib_path, strict=False)
+    if not any(c.arcs or c.constraints for c in ours.cells.values()):
+        # tie cells only (or no cell): no table to set against the shipped ones
+        held = ", ".join(c.cell for c in ours.cells.values()) or "no cell"
+        raise DialLoadError(f"{lib_path.name}: nothing to compare: it holds no timing table ({held})")
     header = liberty_in.read_header(flavour, corner)
     result = Comparison(lib_path, flavour, corner)
     for libcell in ours.cells.values():

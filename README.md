@@ -21,7 +21,7 @@ setRC.tcl), and `ngspice`, `sta` and `yosys` on PATH.
 |---|---|
 | `dial-load characterize --cells XOR2xp5,BUFx4f --flavours R,L,SL --corner TT [--netlist extracted\|plain] [--stimulus linear\|driver_waveform] [--ccs] [--jobs N] --out DIR` | writes `DIR/dialload_asap7_<flavour>_<corner>.lib`; with `--ccs` also CCS driver tables (`output_current_rise/fall`) and CCS receiver capacitances (`receiver_capacitance1/2_rise/fall`, per input pin and per arc) from the same runs |
 | `dial-load characterize --cells TIEHIx1,TIELOx1 ...` | tie cells: the function is the level the simulated output settles at (checked against the shipped cell's), no arc and no table (what a flow's TIEHI/TIELO cells need) |
-| `dial-load characterize --all [--flavours R,L,SL] [--resume] [--scheduler ADDRESS] --out DIR` | every cell of the flavour's shipped SIMPLE, INVBUF, AO, OA libraries that has a netlist (169 per flavour: every INV/BUF size, NAND/NOR/AND/OR, XOR/XNOR, AO*/OA*/AOI*/OAI* up to AO333/OA333, MAJ, FA/HA, and the tie cells TIEHIx1/TIELOx1 with their function and no arcs), then the 33 sequential cells of the shipped SEQ library (issue 12), R, L and SL unless `--flavours`. A cell's arcs are cut into sessions of at most 392 points, the largest first, so every worker has work while few cells remain; a progress line on stderr gives points done and the time left. `--resume` reads back every cell and session an earlier run with the same settings saved under `BUILD/results` (a killed run restarts where it stopped). `--scheduler tcp://host:8786` runs the same sessions on dask.distributed (`pip install 'dialload[dask]'`; its workers need this package, ngspice, the kit and the build folder), with results identical to the local pool |
+| `dial-load characterize --all [--flavours R,L,SL] [--resume] [--scheduler ADDRESS] --out DIR` | every cell of the flavour's shipped SIMPLE, INVBUF, AO, OA libraries that has a netlist (169 per flavour: every INV/BUF size, NAND/NOR/AND/OR, XOR/XNOR, AO*/OA*/AOI*/OAI* up to AO333/OA333, MAJ, FA/HA, and the tie cells TIEHIx1/TIELOx1 with their function and no arcs), then the 33 sequential cells of the shipped SEQ library (issue 12), R, L and SL unless `--flavours`. A cell's arcs are cut into sessions of at most 392 points, the largest first, so every worker has work while few cells remain; a progress line on stderr gives points done and the time left. `--resume` reads back every cell and session an earlier run with the same settings saved under `BUILD/results` (a killed run restarts where it stopped; two runs at once share it safely). `--scheduler tcp://host:8786` runs the same sessions on dask.distributed (`pip install 'dialload[dask]'`; its workers need this package, ngspice, the kit and the build folder), with results identical to the local pool |
 | `dial-load characterize --sample --out DIR` | the ten cells of the first reports (XOR2xp5, XNOR2xp5, FAx1, MAJIxp5, AOI22xp5, OAI21xp5, NAND3xp33, BUFx4f, INVx1, NAND2xp33) in R, L and SL (`--all` before issue 13) |
 | `dial-load characterize --sample --corner FF --out DIR` | the same at FF or SS: model card `7nm_<corner>.pm`, supply, temperature and header from the corner's own model file and shipped Liberty; the same deck templates serve every corner. Beside each library, `<lib>.run.csv` records each cell's points and ngspice core-seconds |
 | `dial-load report library LIB... [--out reports/library_TT.md] [--note FILE]` | whole libraries per cell kind (INV, BUF, NAND, NOR, AND, OR, XOR/XNOR, AO, OA, AOI, OAI, MAJ, FA/HA, tie): median, p95 and worst error against the shipped tables, every missing or extra arc, histograms; OpenSTA reads all the libraries together with no warning, Yosys maps the adder onto each; non-zero exit if a cell and table kind misses the median bound |
@@ -41,8 +41,22 @@ setRC.tcl), and `ngspice`, `sta` and `yosys` on PATH.
 
 Bad input (unknown cell, flavour or corner, a missing or malformed kit file, a malformed
 netlist, Liberty, SPEF or results file, a simulation or measurement that fails) gives a
-one-line `dial-load: error: ...` and a non-zero exit; a library is written to a temporary
-file and renamed, so an earlier good one is never half-overwritten.
+one-line `dial-load: error: ...` on stderr and a non-zero exit, never a traceback. Checked
+before anything is simulated: an `--out`, `--build`, `--report` or `--md` that cannot be
+written (a file on the way, a read-only place), a count below 1 (`--jobs`, `--cores`,
+`--paths`) or any other bad option, each field of the shipped header the run reads (units,
+trip points, `slew_derate_from_library`, `nom_voltage`, operating conditions, templates and
+their indices; the line names the file and the field). `compare` and `report` on a library
+of tie cells only say there is nothing to compare; `signoff-sample` and `signoff-report` name
+a missing, non-JSON or foreign results file; `read` gives OpenSTA's own message for a
+Liberty it cannot read; a saved results file cut short by a kill is named (`drive-report`) or,
+where a resume can make it again, said in one line and made again. Libraries, reports,
+figures and saved results are written to a temporary file of their own and renamed, so an
+earlier good one is never half-overwritten. Each run simulates in a folder of its own
+(`BUILD/sim/run-<pid>-*`; drive chains, wire nets, signoff replays and verify's playback and
+paths likewise under theirs), removed when the run ends well (`characterize --keep-sim` keeps
+it; a failed run leaves it for its logs), so two runs (or pytest workers) can share a build
+folder; the saved results they resume from stay shared, keyed by the settings that made them.
 
 ## Figures not yet met, and releases
 
