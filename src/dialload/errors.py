@@ -12,6 +12,3 @@ class KitError(DialLoadError):
 class SimulationError(DialLoadError):
     """ngspice failed, or a measurement at a named cell/arc/point failed."""
 
-
-class SessionNotFinished(SimulationError):
-    """An ngspice session hit its timeout or stalled (no point written for too long)."""

@@ -1,10 +1,12 @@
 * dial-load NLDM sweep of @CELL@ (@FLAVOUR@, @CORNER@, stimulus @STIMULUS@).
 * One session: the .control block loops over every arc, input slew and output load.
 * Each point is one transient with two input edges (lo->hi at td1, hi->lo at tw);
-* the waveforms go to one results file, a "#point arc slew load tw td1 tstop" line before each.
+* the waveforms go to one results file, a "#point arc slew load tw td1 tstop budget" line before each.
 * Nothing is re-parsed between points: the input PWLs and the loads are changed with
 * `alter`, and each transient starts from uic (the load capacitors' ic set to the
 * outputs' known levels), which also avoids a DC operating point (it hangs on FAx1).
+* Each transient stops after @BUDGET@ time points per max step of its window (its budget, ngspice
+* `stop after`): a point that ends before its tstop has failed (sim/context.py).
 @CIRCUIT@
 .option method=gear @OPTIONS@
 .control
@@ -46,8 +48,15 @@ while ia lt narc
       end
       let tpart = pwl_t0*td1 + pwl_ts*s + pwl_tw*tw
 @SETUP_POINT@
+      * the time-point budget (sim/context.py): per transient, cleared by delete all
+      let nb = floor(@BUDGET@*tstop/tm)
+      if nb gt @MAX_BUDGET@
+        let nb = @MAX_BUDGET@
+      end
+      stop after $&nb
       tran @TSTEP@ $&tstop 0 $&tm uic
-      echo "#point $&id $&is $&il $&tw @TD1@ $&tstop" >> @RESULTS@
+      delete all
+      echo "#point $&id $&is $&il $&tw @TD1@ $&tstop $&nb" >> @RESULTS@
       wrdata @RESULTS@ @SAVE@
       destroy all
       let il = il + 1

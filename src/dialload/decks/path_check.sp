@@ -3,6 +3,7 @@
 * every side input tied to the state OpenSTA's arc needs, each path net loaded by its real
 * fan-out cells, output ports by set_load. The start pin is an ideal ramp (slew @SLEW@ s,
 * lo->hi at td1, hi->lo at tw); the waveforms of every path net go to one results file.
+* The transient stops after @BUDGET@ time points (sim/context.py).
 @SUBCKTS@
 .include @MODEL@
 .temp @TEMP@
@@ -17,7 +18,9 @@ Vss VSS 0 0
 set noaskquit
 set wr_vecnames
 set appendwrite
+stop after @BUDGET@
 tran @TSTEP@ @TSTOP@ 0 @TMAX@
+delete all
 echo "#point 0" > @RESULTS@
 wrdata @RESULTS@ @SAVE@
 quit

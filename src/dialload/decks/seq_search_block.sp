@@ -7,9 +7,11 @@
 * (on the boundary: the pass side is smooth, about 0.05 per ps there). A chained point starts
 * at the previous result plus `trend` times the step before it. The last passing and failing waveforms are
 * kept (<shape>_<point>_pass.txt / _fail.txt) for Python to measure again; every try and
-* the result go to @FOUND@ ("#try block point x g", "#found block point lo hi tries", or
+* the result go to @FOUND@ ("#try block point x g timepoints", "#found block point lo hi tries", or
 * "#nobracket block point why lo hi tries", why 4: nothing passes up to xmax, 5: everything
-* passes down to xmin, 6: too many tries).
+* passes down to xmin, 6: too many tries, 7: a run ended before its tstop, after a
+* "#stopped block point x tend timepoints budget" line). Each run stops after @BUDGET@ time
+* points per max step of its window (sim/context.py): a run that hits it ends the search (why 7).
 unset appendwrite
 @VECTORS@
 let ip = 0
@@ -48,108 +50,123 @@ while ip lt @NPOINT@
     let dl = dl0 + dlx*x
     let tend = tstop - 1e-12
 @SET_X@
+    let nb = floor(@BUDGET@*tstop/tm)
+    if nb gt @MAX_BUDGET@
+      let nb = @MAX_BUDGET@
+    end
+    stop after $&nb
     tran @TSTEP@ $&tstop 0 $&tm uic
-    meas tran vdm find v(@OUT@) at=$&dl
-    meas tran vem find v(@OUT@) at=$&tend
-    let pd = (vdm - vfrom)/(vto - vfrom)
-    let pe = (vem - vfrom)/(vto - vfrom)
-    let g = pd - 0.5
-    if pe lt pd
-      let g = pe - 0.5
-    end
-    echo "#try @SID@ $&ip $&x $&g" >> @FOUND@
-    if g ge 0
-      wrdata @SHAPE@_{$&ip}_pass.txt @SAVE@
+    delete all
+    let np = length(time)
+    let te = time[np-1]
+    if te lt 0.999*tstop
+      * the budget hit (or a step too small): no verdict on this run, the point stops
+      echo "#stopped @SID@ $&ip $&x $&te $&np $&nb" >> @FOUND@
+      destroy all
+      let phase = 7
     else
-      wrdata @SHAPE@_{$&ip}_fail.txt @SAVE@
-    end
-    destroy all
-    let iter = iter + 1
-    if hiok lt 0.5
-      if g ge 0
-        let hiok = 1
-        let ghi = g
-      else
-        let lo = x
-        let glo = g
-        let look = 1
-        if x ge xmax
-          let phase = 4
-        end
-        let w = 2*w
-        let hi = x + w
-        if hi gt xmax
-          let hi = xmax
-        end
+      meas tran vdm find v(@OUT@) at=$&dl
+      meas tran vem find v(@OUT@) at=$&tend
+      let pd = (vdm - vfrom)/(vto - vfrom)
+      let pe = (vem - vfrom)/(vto - vfrom)
+      let g = pd - 0.5
+      if pe lt pd
+        let g = pe - 0.5
       end
-    else
-      if look lt 0.5
-        if g lt 0
-          let look = 1
-          let glo = g
-        else
-          let hi = x
-          let ghi = g
-          if x le xmin
-            let phase = 5
-          end
-          let w = 2*w
-          let lo = x - w
-          if lo lt xmin
-            let lo = xmin
-          end
-        end
+      echo "#try @SID@ $&ip $&x $&g $&np" >> @FOUND@
+      if g ge 0
+        wrdata @SHAPE@_{$&ip}_pass.txt @SAVE@
       else
+        wrdata @SHAPE@_{$&ip}_fail.txt @SAVE@
+      end
+      destroy all
+      let iter = iter + 1
+      if hiok lt 0.5
         if g ge 0
-          let hi = x
+          let hiok = 1
           let ghi = g
-          if side gt 0.5
-            let glo = glo/2
-          end
-          let side = 1
         else
           let lo = x
           let glo = g
-          if side lt -0.5
-            let ghi = ghi/2
+          let look = 1
+          if x ge xmax
+            let phase = 4
           end
-          let side = -1
+          let w = 2*w
+          let hi = x + w
+          if hi gt xmax
+            let hi = xmax
+          end
         end
-      end
-    end
-    if phase lt 0.5
-      if hiok lt 0.5
-        let x = hi
       else
         if look lt 0.5
-          let x = lo
+          if g lt 0
+            let look = 1
+            let glo = g
+          else
+            let hi = x
+            let ghi = g
+            if x le xmin
+              let phase = 5
+            end
+            let w = 2*w
+            let lo = x - w
+            if lo lt xmin
+              let lo = xmin
+            end
+          end
         else
-          if hi - lo le @TOL@
-            let phase = 3
+          if g ge 0
+            let hi = x
+            let ghi = g
+            if side gt 0.5
+              let glo = glo/2
+            end
+            let side = 1
+          else
+            let lo = x
+            let glo = g
+            if side lt -0.5
+              let ghi = ghi/2
+            end
+            let side = -1
           end
-          if ghi le @GSTOP@
-            let phase = 3
-          end
-          if phase lt 0.5
-            let nin = nin + 1
-            if nin gt 2.5
-              let x = 0.5*(hi + lo)
-              let nin = 0
-            else
-              let x = hi - ghi*(hi - lo)/(ghi - glo)
-              if x lt lo + 0.1*(hi - lo)
-                let x = lo + 0.1*(hi - lo)
-              end
-              if x gt hi - 0.1*(hi - lo)
-                let x = hi - 0.1*(hi - lo)
+        end
+      end
+      if phase lt 0.5
+        if hiok lt 0.5
+          let x = hi
+        else
+          if look lt 0.5
+            let x = lo
+          else
+            if hi - lo le @TOL@
+              let phase = 3
+            end
+            if ghi le @GSTOP@
+              let phase = 3
+            end
+            if phase lt 0.5
+              let nin = nin + 1
+              if nin gt 2.5
+                let x = 0.5*(hi + lo)
+                let nin = 0
+              else
+                let x = hi - ghi*(hi - lo)/(ghi - glo)
+                if x lt lo + 0.1*(hi - lo)
+                  let x = lo + 0.1*(hi - lo)
+                end
+                if x gt hi - 0.1*(hi - lo)
+                  let x = hi - 0.1*(hi - lo)
+                end
               end
             end
           end
         end
-      end
-      if iter ge @MAXITER@
-        if phase lt 0.5
-          let phase = 6
+        if iter ge @MAXITER@
+          if phase lt 0.5
+            let phase = 6
+          end
         end
       end
     end

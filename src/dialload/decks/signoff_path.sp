@@ -8,6 +8,7 @@
 * a flop's clock low), down to the capturing pin. Outputs that leave the rebuilt nets carry
 * their net's SPEF capacitance and their loads' pin capacitances, lumped.
 * Starts from uic; everything settles before the first edge.
+* The transient stops after @BUDGET@ time points (sim/context.py).
 @SUBCKTS@
 .include @MODEL@
 .temp @TEMP@
@@ -22,7 +23,9 @@ Vss VSS 0 0
 set noaskquit
 set wr_vecnames
 set appendwrite
+stop after @BUDGET@
 tran @TSTEP@ @TSTOP@ 0 @TMAX@ uic
+delete all
 echo "#point 0" > @RESULTS@
 wrdata @RESULTS@ @SAVE@
 quit

@@ -11,7 +11,12 @@ let i = 0
 while i lt n
 @ALTER@
   reset
-  tran 1p 400p 0 2p uic
+  * the time-point budget (sim/context.py): after reset, which clears it
+  stop after @BUDGET@
+  tran 1p @TSTOP@ 0 @TMAX@ uic
+  delete all
+  let np = length(time)
+  let te = time[np-1]
 @PRINT@
   destroy all
   let i = i + 1

@@ -5,7 +5,8 @@
 * Each circuit is its own: sharing one circuit would make every copy take the union of
 * all copies' time steps. Each transient has two input edges (lo->hi at td1, hi->lo at tw),
 * starts from uic with every wire node's .ic at its level before the first edge, and
-* appends its waveforms to one results file after a "#point circuit slew_index tw td1" line.
+* appends its waveforms to one results file after a "#point circuit slew_index tw td1 tstop
+* budget" line, and stops after @BUDGET@ time points per max step of its window (sim/context.py).
 .control
 set noaskquit
 set wr_vecnames
@@ -31,8 +32,15 @@ foreach ckt @CIRCUITS@
     alterparam td1 = @TD1@
     alterparam tw = $&tw
     reset
+    * the time-point budget (sim/context.py): after reset, which clears it
+    let nb = floor(@BUDGET@*tstop/tm)
+    if nb gt @MAX_BUDGET@
+      let nb = @MAX_BUDGET@
+    end
+    stop after $&nb
     tran @TSTEP@ $&tstop 0 $&tm uic
-    echo "#point $ckt $&is $&tw @TD1@" >> @RESULTS@
+    delete all
+    echo "#point $ckt $&is $&tw @TD1@ $&tstop $&nb" >> @RESULTS@
     wrdata @RESULTS@ $savelist
     destroy all
     let is = is + 1

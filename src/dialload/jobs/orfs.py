@@ -78,7 +78,7 @@ def tool_env() -> dict[str, str]:
 def tool_versions(env: dict[str, str]) -> dict[str, str]:
     out = {}
     for var, tool in TOOLS.items():
-        proc = subprocess.run([env[var], *VERSION_ARGS[tool]], capture_output=True, text=True, timeout=60)
+        proc = subprocess.run([env[var], *VERSION_ARGS[tool]], capture_output=True, text=True)
         text = (proc.stdout + proc.stderr).strip().splitlines()
         out[tool] = text[0].strip() if text else "unknown"
     return out

@@ -15,22 +15,21 @@ import sys
 from dataclasses import dataclass, field
 
 from ..decks import render
-from ..errors import SessionNotFinished, SimulationError
+from ..errors import SimulationError
 from ..kit.liberty_in import Thresholds
 from ..kit.netlist import Subckt, instance_line
 from ..models.logic import Arc, TruthTable
 from . import results
 from .bench import pwl_source
-from .context import STALL_OPTIONS, RunContext, Window, with_retry
-from .measure import PointError, input_time, output_edge
+from .context import BUDGET, MAX_BUDGET, STALL_OPTIONS, RunContext, Window, with_retry
+from .measure import PointError, hit_budget, input_time, output_edge, stopped_early
 from .ngspice import run_deck, vector
 
 R_ON, R_OFF = 1e-3, 1e15      # series resistor of a switched fan-out gate: wired / open
 SETTLE_STAGE = 30e-12         # window allowance per stage in the chain
-# A session that stalls is run once more with STALL_OPTIONS (the stall rule, sim/context.py);
-# the arc records it (ChainRun.options) and the report says so.
-STALL_SECONDS = 1200.0        # no point written for this long: stalled (a whole BUFx4f L
-                              # arc, 37 points, took 1540 s under load)
+# A session in which a point hit its time-point budget (sim/context.py) counts as stalled and is
+# run once more with STALL_OPTIONS (the stall rule, sim/context.py); the arc records it
+# (ChainRun.options) and the report says so.
 
 
 @dataclass
@@ -176,7 +175,8 @@ def chain_deck(ctx: RunContext, circuit_text: str, nets: list[str], slew: float,
     return render("chain.sp", CELL=ctx.sub.name, FLAVOUR=ctx.flavour, CORNER=ctx.corner, ARC=label,
                   NSTAGE=n, SLEW=f"{slew:.4g}", CIRCUIT=circuit_text, OPTIONS=options,
                   VECTORS="\n".join(vectors), NPOINT=len(points), ALTER_POINT="\n".join(alter),
-                  TSTEP=f"{window.tstep:.6g}", TD1=f"{window.td1:.6g}", RESULTS="results.txt", SAVE=save)
+                  TSTEP=f"{window.tstep:.6g}", TD1=f"{window.td1:.6g}", RESULTS="results.txt", SAVE=save,
+                  BUDGET=BUDGET, MAX_BUDGET=MAX_BUDGET)
 
 
 def measure_chain(block: results.Block, n: int, inverting: bool, th: Thresholds
@@ -186,6 +186,7 @@ def measure_chain(block: results.Block, n: int, inverting: bool, th: Thresholds
         raise PointError("transient failed (no waveform written)")
     t = block.columns["time"]
     tw, td1 = block.marker[1], block.marker[2]
+    stopped_early(t, block.marker[3], int(block.marker[4]))
     t_end = t[-1] + 1e-15
     found = {}
     for first_rising, (t_from, t_to) in ((True, (td1, tw)), (False, (tw, t_end))):
@@ -207,16 +208,20 @@ def run_points(ctx: RunContext, circuit_text: str, nets: list[str], slew: float,
                inverting: bool, label: str, describe) -> ChainRun:
     """One ngspice session over `points` in ctx.workdir; a point that fails gets the retry
     rule (sim/context.py) alone, and if it still fails the run stops with an error naming
-    cell, arc and point (`describe(point)`). A session that stalls is run once more with
-    STALL_OPTIONS."""
+    cell, arc and point (`describe(point)`). A session in which a point hit its time-point
+    budget counts as stalled and is run once more with STALL_OPTIONS (then such a point gets
+    the retry rule)."""
     options = ""
-    try:
-        _session(ctx, circuit_text, nets, slew, points, label, describe, options)
-    except SessionNotFinished as exc:
+    blocks = _session(ctx, circuit_text, nets, slew, points, label, describe, options)
+    stalled = [p for p in points if p.id in blocks and blocks[p.id].columns
+               and hit_budget(blocks[p.id].columns["time"], blocks[p.id].marker[3], int(blocks[p.id].marker[4]))]
+    if stalled:
         options = STALL_OPTIONS
-        print(f"note: {exc}; running it again with .option {options}", file=sys.stderr, flush=True)
-        _session(ctx, circuit_text, nets, slew, points, label, describe, options)
-    blocks = {int(b.marker[0]): b for b in results.read_blocks(ctx.workdir / "results.txt")}
+        print(f"note: {ctx.sub.name} {label} chain: {describe(stalled[0])} hit its time-point budget "
+              f"({int(blocks[stalled[0].id].marker[4])}; {len(stalled)} of {len(points)} points); running the "
+              f"session again with "
+              f".option {options}", file=sys.stderr, flush=True)
+        blocks = _session(ctx, circuit_text, nets, slew, points, label, describe, options)
     run = ChainRun(len(nets), options=options)
     for p in points:
         def first(p=p):
@@ -239,18 +244,20 @@ def run_points(ctx: RunContext, circuit_text: str, nets: list[str], slew: float,
     return run
 
 
-def _session(ctx: RunContext, circuit_text, nets, slew, points, label, describe, options):
-    """One ngspice session over every point; a session that stops names the point it was on."""
+def _session(ctx: RunContext, circuit_text, nets, slew, points, label, describe, options) -> dict:
+    """One ngspice session over every point, its transients by point id; a session that
+    fails names the point it was on."""
     ctx.workdir.mkdir(parents=True, exist_ok=True)
     (ctx.workdir / "results.txt").unlink(missing_ok=True)
     try:
         run_deck(chain_deck(ctx, circuit_text, nets, slew, points, ctx.window, label, options), ctx.workdir,
-                 f"{ctx.sub.name} {label} chain", stall=STALL_SECONDS)
+                 f"{ctx.sub.name} {label} chain")
     except SimulationError as exc:
         try:
             done = {int(b.marker[0]) for b in results.read_blocks(ctx.workdir / "results.txt")}
-        except SimulationError:     # a session killed mid-row leaves a truncated last row
+        except SimulationError:     # a session that died mid-row leaves a truncated last row
             done = set()
         stuck = next((p for p in points if p.id not in done), None)
         where = f" at {describe(stuck)} ({len(done)} of {len(points)} points written)" if stuck else ""
         raise type(exc)(f"{exc}{where}") from None
+    return {int(b.marker[0]): b for b in results.read_blocks(ctx.workdir / "results.txt")}

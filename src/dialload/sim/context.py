@@ -18,12 +18,48 @@ from .measure import PointError
 # 1/RETRY_FINER of the max step; a point that still fails stops the run with an error.
 RETRY_SETTLE = 3.0
 RETRY_FINER = 2
-# The stall rule, for every session: ngspice's step can collapse to femtoseconds once a
-# circuit has settled (BUFx4f R chains; AND3x4 R's truth table, measured); a session that
-# writes nothing for the caller's stall time is run once more with a current tolerance of
-# 100 pA instead of 1 pA. On the BUFx4f R chain points both settings finish, delays differ by
-# at most 0.32 %; on FAx1 R by 1e-5. The run records it and the report says so.
+# The stall rule: ngspice's step can collapse to femtoseconds once a circuit has settled
+# (BUFx4f R chains; AND3x4 R's truth table, measured). A session in which a transient hit its
+# time-point budget (below) counts as stalled and is run once more with a current tolerance of
+# 100 pA instead of 1 pA (decks already at 100 pA have nothing to fall back to: the point gets
+# the retry rule). On the BUFx4f R chain points both settings finish, delays differ by at most
+# 0.32 %; on FAx1 R by 1e-5. The run records it and the report says so.
 STALL_OPTIONS = "abstol=1e-10"
+
+# Limits by count, never by seconds, so a run decides the same on an idle and a loaded machine.
+# Every transient of every deck runs under a time-point budget: ngspice's `stop after N`.
+# Measured on ngspice 45 in batch mode (tests/test_ngspice_stall.py holds it):
+# - it halts the transient at its N-th time point: length(time) is N, the rows written so far
+#   are kept, the .control block goes on with its next command and ngspice exits 0;
+# - N counts per transient, not over the session: every `tran` of a loop gets N again;
+# - `delete all` removes it, and so does `reset` (the chain, wire and truth decks reset per
+#   point); `destroy all` (plots) does not. So each deck sets it just before its `tran` and
+#   deletes it just after;
+# - a computed N is passed as $&nb, which ngspice writes as 1E+06 from a million on and
+#   `stop after` then cannot read (no budget at all): so N is at most MAX_BUDGET.
+# Between two time points ngspice is bounded by its own counts (Newton iterations per point,
+# itl4; a step cut below its minimum ends the transient, "timestep too small"), so a session
+# is bounded by its points x their budgets. A halted transient ends before its tstop, which
+# measure.stopped_early reports as a failed point saying the budget was hit (each transient's
+# budget is in its results marker): the retry rule then applies, and the stall rule above.
+# The budget is BUDGET time points per max step of the transient's window (tstop / max step),
+# so a window 10x longer, or a retry's finer step, gets a budget to match (the wire library's
+# grid reaches 5,120 ps slews). Time points per max step, measured: cell sweep 1.04-1.83 (one
+# arc of INVx1 SL, INVx13, BUFx4f, BUFx24, NOR3xp33 L, AOI22xp5, XOR2xp5, HAxp5, FAx1, DFFHQNx1
+# over the whole grid, 49 points each, R unless named; 904-5,481 time points; the retry window
+# at the grid corners 1.04-1.37), truth table 1.06-1.09 (14 cells of every kind, AO333x1's 512
+# combinations included), drive chains 1.00-1.04 (INVx1, NAND3xp33, XOR2xp5, BUFx4f R),
+# storage walk 1.12-1.22 (8 sequential cells), paths 1.02-2.11 (the 9 ks_adder8 paths and the 3
+# routed gcd paths of the CI sample). BUFx4f R's drive-chain fan-out gate points at 1 pA crawl
+# past any budget (6,000 time points at 0.82 of their 1.15 ns, 1 ps max step).
+BUDGET = 10            # time points per max step: 4.7x the most measured (2.11)
+MAX_BUDGET = 999999
+
+
+def budget(t_stop: float, tmax: float) -> int:
+    """The time-point budget of a transient to t_stop at max step tmax (the decks that loop
+    compute the same in .control: floor(BUDGET*tstop/tm), at most MAX_BUDGET)."""
+    return min(int(BUDGET * t_stop / tmax), MAX_BUDGET)
 
 
 @dataclass(frozen=True)

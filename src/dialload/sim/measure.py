@@ -51,9 +51,19 @@ def output_edge(t, v, th: Thresholds, rising: bool, t_from: float, t_to: float, 
     return t50, abs(t_hi - t_lo) / th.derate
 
 
-def stopped_early(t: np.ndarray, t_stop: float) -> None:
-    """A transient that stopped short of its end time (time step too small) still leaves rows."""
+def hit_budget(t: np.ndarray, t_stop: float, budget: int) -> bool:
+    """Whether a transient was halted by its time-point budget (sim/context.py): it wrote
+    `budget` time points and ended before its end time."""
+    return len(t) >= budget and t[-1] < 0.999 * t_stop
+
+
+def stopped_early(t: np.ndarray, t_stop: float, budget: int | None = None) -> None:
+    """A transient that stopped short of its end time (time step too small, or its time-point
+    budget hit) still leaves rows."""
     if t[-1] < 0.999 * t_stop:
+        if budget is not None and hit_budget(t, t_stop, budget):
+            raise PointError(f"transient hit its time-point budget ({budget} time points) at "
+                             f"{t[-1] * 1e12:.1f} ps of {t_stop * 1e12:.1f} ps")
         raise PointError(f"transient stopped at {t[-1] * 1e12:.1f} ps of {t_stop * 1e12:.1f} ps")
 
 

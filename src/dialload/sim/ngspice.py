@@ -5,10 +5,9 @@ from __future__ import annotations
 import os
 import shutil
 import subprocess
-import time
 from pathlib import Path
 
-from ..errors import SessionNotFinished, SimulationError
+from ..errors import SimulationError
 from ..kit import paths
 
 
@@ -31,14 +30,13 @@ def vector(name: str, values) -> str:
     return f"compose {name} values " + " ".join(f"({v:.6g})" if v < 0 else f"{v:.6g}" for v in values)
 
 
-def run_deck(deck: str, workdir: Path, label: str, timeout: float = 3600.0,
-             stall: float | None = None, progress: str = "results.txt") -> str:
+def run_deck(deck: str, workdir: Path, label: str) -> str:
     """Write `deck` to workdir/deck.sp, run one ngspice session, return its log.
 
     The deck's own .control block does the looping; this only checks that the
-    session ended and keeps its log next to the deck for a person to read.
-    stall: seconds without `progress` (the results file) growing after which the session
-    counts as stalled, killed and reported as not finished, instead of waiting for timeout.
+    session ended and keeps its log next to the deck for a person to read. There is no
+    clock: every transient of a deck has a time-point budget (sim/context.py), so the session
+    is bounded by its points x budget and ends on its own.
     """
     workdir.mkdir(parents=True, exist_ok=True)
     # One OpenMP thread, and no spinning: ngspice's second (libgomp) thread otherwise
@@ -47,30 +45,8 @@ def run_deck(deck: str, workdir: Path, label: str, timeout: float = 3600.0,
     (workdir / "deck.sp").write_text(deck)
     env = dict(os.environ, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="PASSIVE")
     with open(workdir / "ngspice.log", "w") as logf:
-        proc = subprocess.Popen([ngspice_binary(), "-b", "deck.sp"], cwd=workdir, env=env,
-                                stdout=logf, stderr=subprocess.STDOUT, text=True)
-        start = last = time.time()
-        size = -1
-        while True:
-            try:
-                proc.wait(timeout=5.0)
-                break
-            except subprocess.TimeoutExpired:
-                pass
-            now = time.time()
-            f = workdir / progress
-            cur = f.stat().st_size if f.exists() else 0
-            if cur != size:
-                size, last = cur, now
-            why = None
-            if now - start > timeout:
-                why = f"ngspice did not finish within {timeout:.0f} s"
-            elif stall is not None and now - last > stall:
-                why = f"ngspice did not finish: stalled, no point written for {stall:.0f} s"
-            if why:
-                proc.kill()
-                proc.wait()
-                raise SessionNotFinished(f"{label}: {why}")
+        proc = subprocess.run([ngspice_binary(), "-b", "deck.sp"], cwd=workdir, env=env,
+                              stdout=logf, stderr=subprocess.STDOUT, text=True)
     log = (workdir / "ngspice.log").read_text(errors="replace")
     if proc.returncode != 0:
         tail = " | ".join(line for line in log.splitlines()[-4:] if line.strip())

@@ -31,7 +31,7 @@ from ..models.tables import KIT_NAME, Library, when_key
 from . import results
 from .bench import make_stimulus, pwl_source
 from .chain import STALL_OPTIONS
-from .context import Window
+from .context import Window, budget
 from .measure import PointError, input_time, output_edge, stopped_early
 from .ngspice import run_deck
 
@@ -87,9 +87,10 @@ class CellCopies:
 # Path decks run at the current tolerance the chain decks fall back to after a stall
 # (sim/chain.py STALL_OPTIONS): from the DC operating point, a path through FAx1 crawls at
 # 1 pA (measured, FAx1 R sum chain: 89 ps of 1.15 ns simulated in 20 min) and finishes in
-# 3 s at 100 pA. Path decks write their waveforms only at the end, so a stall cannot be
-# told from a long run there; the setting is used from the start on every path.
+# 3 s at 100 pA. A path deck is one transient, so there is no session to run again: the
+# setting is used from the start on every path (its time-point budget: context.budget).
 PATH_OPTIONS = STALL_OPTIONS
+
 
 
 @dataclass
@@ -98,6 +99,8 @@ class PathDeck:
     nodes: list[str]         # node of the start pin, then each stage's output
     td1: float               # s, first (lo->hi) input edge
     tw: float                # s, second (hi->lo) input edge
+    t_stop: float            # s, the transient's end
+    budget: int              # its time points (context.budget)
 
 
 def path_deck(path: StaPath, design: Design, lut: Library, header, stim, load: float,
@@ -167,14 +170,15 @@ def path_deck(path: StaPath, design: Design, lut: Library, header, stim, load: f
     td1 = 100e-12
     tw = td1 + half
     tmax = Window().max_step(half)
+    nb = budget(tw + half, tmax)
     deck = render("path_check.sp", PATH=f"{path.name} ({len(path.stages)} stages: "
                   + " ".join(f"{s.inst}:{s.ref}:{s.arc}" for s in path.stages) + ")",
                   SLEW=f"{slew:.6g}", SUBCKTS=subckt_text, MODEL=model, TEMP=f"{header.temperature:g}",
                   VDD=f"{header.voltage:g}", TD1=f"{td1:.6g}", TW=f"{tw:.6g}",
                   SOURCE=pwl_source("in", stim), INSTANCES="\n".join(lines), LOADS="\n".join(load_lines),
                   TSTEP="1e-12", TSTOP=f"{tw + half:.6g}", TMAX=f"{tmax:.6g}", RESULTS="results.txt",
-                  SAVE=" ".join(f"v({n})" for n in nodes), OPTIONS=PATH_OPTIONS)
-    return PathDeck(deck, nodes, td1, tw)
+                  SAVE=" ".join(f"v({n})" for n in nodes), OPTIONS=PATH_OPTIONS, BUDGET=nb)
+    return PathDeck(deck, nodes, td1, tw, tw + half, nb)
 
 
 @dataclass
@@ -193,6 +197,7 @@ def measure_path(path: StaPath, deck: PathDeck, workdir: Path, th: Thresholds, s
             raise PointError("transient failed (no waveform written)")
         b = blocks[0]
         t = b.columns["time"]
+        stopped_early(t, deck.t_stop, deck.budget)
         t_from, t_to = (0.5 * deck.td1, deck.tw) if path.start_rise else (deck.tw, t[-1] + 1e-15)
         t_prev = input_time(t, b.columns["v(in)"], th, path.start_rise, t_from, t_to)
         t_start, delays, slews = t_prev, [], []
@@ -292,6 +297,7 @@ class RoutedDeck:
     t_edge: float                      # s, the timed edge starts here
     t_stop: float
     aggressors: list[str]              # nets rebuilt beside the path (quiet=True)
+    budget: int                        # time points of its transient (context.budget)
 
 
 def _inverting(lut: Library, ref: str, pin: str) -> bool:
@@ -527,6 +533,8 @@ def routed_deck(path: StaPath, design: Design, facts: CellFacts, spef, header, s
             wires.append(f".ic v({node})={vdd * levels[k]:g}")
     load_lines = [f"Cl{j} {node} 0 {c:.6g}" for j, (node, c) in enumerate(loads) if c > 0]
     t_stop = t_edge + 1.5 * max(path.delay, 0.0) + window * (2 * SETTLE + 2 * excess)
+    tmax = Window().tmax / (RETRY_FINER if retry else 1)
+    nb = budget(t_stop, tmax)
     nodes = [start] + [n for n in stage_in if n] + stage_out + [end]
     deck = render("signoff_path.sp", PATH=f"{path.name} ({len(path.stages)} stages: "
                   + " ".join(f"{s.inst}:{s.ref}:{s.arc}" for s in path.stages) + ")",
@@ -535,9 +543,9 @@ def routed_deck(path: StaPath, design: Design, facts: CellFacts, spef, header, s
                   SUBCKTS=cells.subckt_text, MODEL=model,
                   TEMP=f"{header.temperature:g}", VDD=f"{vdd:g}", SOURCES="\n".join(sources),
                   INSTANCES="\n".join(lines), WIRES="\n".join(wires), LOADS="\n".join(load_lines),
-                  TSTEP="1e-12", TSTOP=f"{t_stop:.6g}", TMAX=f"{Window().tmax / (RETRY_FINER if retry else 1):.6g}",
-                  RESULTS="results.txt", SAVE=" ".join(f"v({n})" for n in dict.fromkeys(nodes)))
-    return RoutedDeck(deck, start, stage_in, stage_out, end, t_edge, t_stop, aggressors)
+                  TSTEP="1e-12", TSTOP=f"{t_stop:.6g}", TMAX=f"{tmax:.6g}",
+                  RESULTS="results.txt", SAVE=" ".join(f"v({n})" for n in dict.fromkeys(nodes)), BUDGET=nb)
+    return RoutedDeck(deck, start, stage_in, stage_out, end, t_edge, t_stop, aggressors, nb)
 
 
 @dataclass
@@ -571,7 +579,7 @@ def measure_routed(path: StaPath, deck: RoutedDeck, workdir: Path, th: Threshold
         raise PointError("transient failed (no waveform written)")
     b = blocks[0]
     t = b.columns["time"]
-    stopped_early(t, deck.t_stop)
+    stopped_early(t, deck.t_stop, deck.budget)
     t_from, t_to = deck.t_edge - 1e-12, t[-1] + 1e-15
     v = lambda n: b.columns[f"v({n})"]
     t0 = input_time(t, v(deck.start), th, path.start_rise, t_from, t_to, f"start pin {path.start}")

@@ -92,7 +92,7 @@ class DaskEngine:
         except ImportError:
             raise DialLoadError("--scheduler needs dask.distributed (pip install 'dialload[dask]')") from None
         try:
-            self.client = Client(address, timeout="20s")
+            self.client = Client(address)     # dask's own connect limit (distributed.comm.timeouts)
         except (OSError, TimeoutError) as exc:
             raise DialLoadError(f"cannot reach the dask scheduler at {address}: {exc}") from None
         self.workers = max(1, sum(self.client.nthreads().values()))

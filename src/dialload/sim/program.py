@@ -20,6 +20,7 @@ import numpy as np
 from ..decks import render
 from ..errors import SimulationError
 from .bench import Stimulus, k_at
+from .context import BUDGET, MAX_BUDGET
 from .ngspice import vector
 
 ONE = "one"     # the constant term of an affine expression
@@ -167,9 +168,9 @@ def sweep_block(sid: int, shape: Shape, pins: list[str], outputs: list[str], sti
     setup.append(f"  let tstop = {tag}_tstop_v[ip]")
     loads = [f"  alter @cload_{o.lower()}[capacitance] = $&c" for o in outputs]
     return render("seq_sweep_block.sp", SHAPE=shape.name, SID=str(sid), NPOINT=str(len(pts.env)),
-                  VECTORS="\n".join(vectors + _init_scalars(names + ["c", "tm", "tstop", "pwl", "ip"])),
+                  VECTORS="\n".join(vectors + _init_scalars(names + ["c", "tm", "tstop", "pwl", "ip", "nb"])),
                   SET_POINT="\n".join(setup + loads + [p[2:] for p in pwl]),
-                  TSTEP=f"{tstep:.6g}", RESULTS=results, SAVE=save)
+                  TSTEP=f"{tstep:.6g}", RESULTS=results, SAVE=save, BUDGET=BUDGET, MAX_BUDGET=MAX_BUDGET)
 
 
 @dataclass
@@ -211,13 +212,14 @@ def search_block(sid: int, shape: Shape, pins: list[str], output: str, stim: Sti
         vectors.append(vector(f"{tag}_{k}_v", vals))
         setup.append(f"  let {k} = {tag}_{k}_v[ip]")
     state = ["x", "lo", "hi", "glo", "ghi", "g", "w", "phase", "iter", "side", "xprev", "tstop", "dl",
-             "pd", "pe", "tend", "hiok", "look", "ip", "nin", "xprev2"]
+             "pd", "pe", "tend", "hiok", "look", "ip", "nin", "xprev2", "np", "te", "nb"]
     return render("seq_search_block.sp", SHAPE=shape.name, SID=str(sid), NPOINT=str(len(pts.env)),
                   VECTORS="\n".join(vectors + _init_scalars(sorted(set(names + list(per) + state +
                                                                       ["c", "tm", "pwl"])))),
                   SET_POINT="\n".join(setup + [f"  alter @cload_{output.lower()}[capacitance] = $&c"]),
                   SET_X="\n".join(pwl), OUT=output.lower(), TOL=f"{srch.tol:.6g}",
-                  MAXITER=str(srch.max_iter), GSTOP=f"{srch.gstop:.6g}", TSTEP=f"{tstep:.6g}", FOUND=found, SAVE=save)
+                  MAXITER=str(srch.max_iter), GSTOP=f"{srch.gstop:.6g}", TSTEP=f"{tstep:.6g}", FOUND=found, SAVE=save,
+                  BUDGET=BUDGET, MAX_BUDGET=MAX_BUDGET)
 
 
 # ngspice's default sparse solver. KLU ran 20 DFFHQNx1 transients of 1 ns 1.5x faster, but

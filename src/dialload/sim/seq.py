@@ -352,7 +352,7 @@ def _sweep(p: Plan, s_si, c_si, g1, g2) -> tuple[dict[str, np.ndarray], dict[str
         try:
             if b is None or not b.columns:
                 raise PointError("transient failed (no waveform written)")
-            stopped_early(b.columns["time"], b.marker[2])
+            stopped_early(b.columns["time"], b.marker[2], int(b.marker[3]))
             t = b.columns["time"]
             vc, vo = b.columns[f"v({p.clock.lower()})"], b.columns[f"v({out.lower()})"]
             rising = bool(p.act)
@@ -379,6 +379,10 @@ def _sweep(p: Plan, s_si, c_si, g1, g2) -> tuple[dict[str, np.ndarray], dict[str
             b = blocks_read.get((1, ip))
             if b is None or not b.columns:
                 raise SimulationError(f"{cpts.labels[ip]}: transient failed (no waveform written)")
+            try:
+                stopped_early(b.columns["time"], b.marker[2], int(b.marker[3]))
+            except PointError as exc:
+                raise SimulationError(f"{cpts.labels[ip]}: {exc}") from None
             e = cenv[ip]
             t, iq = b.columns["time"], b.columns[f"i(v{q.lower()})"]
             up = results.charge(t, iq, e["t_u"] - p.lead(e["s"]) - 20e-12, e["t_d"] - p.lead(e["s"]))
@@ -566,24 +570,29 @@ def _search(p: Plan, jobs: list[Job], sessions: int) -> list[ConstraintTables]:
     return list(groups.values())
 
 
-def _read_found(path: Path) -> dict[tuple[int, int], tuple]:
-    out: dict[tuple[int, int], tuple] = {}
+def _read_found(path: Path) -> dict[tuple, tuple]:
+    """(block, point) -> its result line's fields; a point whose search ended on a run that
+    stopped early (why 7) also has ("#stopped", block, point) -> (x, end time, time points, budget)."""
+    out: dict[tuple, tuple] = {}
     if not path.exists():
         return out
     for line in path.read_text().splitlines():
         parts = line.split()
-        if not parts or parts[0] not in ("#found", "#nobracket"):
+        if not parts or parts[0] not in ("#found", "#nobracket", "#stopped"):
             continue
         try:
             nums = [float(x) for x in parts[1:]]
         except ValueError:
             raise SimulationError(f"{path}: unreadable search result {line[:60]!r}") from None
-        out[(int(nums[0]), int(nums[1]))] = (parts[0], *nums[2:])
+        if parts[0] == "#stopped":
+            out[("#stopped", int(nums[0]), int(nums[1]))] = tuple(nums[2:])
+        else:
+            out[(int(nums[0]), int(nums[1]))] = (parts[0], *nums[2:])
     return out
 
 
 WHY = {4: "nothing passes up to the largest time tried", 5: "everything passes down to the smallest time tried",
-       6: "too many tries"}
+       6: "too many tries", 7: "a run ended before its end time"}
 
 
 def _result(p: Plan, job: Job, k: int, ip: int, found, work: Path) -> tuple[float, int, bool]:
@@ -598,6 +607,12 @@ def _result(p: Plan, job: Job, k: int, ip: int, found, work: Path) -> tuple[floa
     floor = False
     if r[0] == "#nobracket":
         why, lo, hi, tries = int(r[1]), r[2], r[3], int(r[4])
+        if why == 7 and ("#stopped", k, ip) in found:
+            x, t_end, count, nb = found[("#stopped", k, ip)]
+            tstop = max(job.pts.tstop[ip].at(dict(env, x=x)), env.get("tsmin", 0.0))
+            hit = f"hit its time-point budget ({int(nb)} time points)" if count >= nb else "stopped"
+            raise SimulationError(f"{label}: the search's run at {x / ts:.4g} ps {hit} at {t_end * 1e12:.1f} ps "
+                                  f"of {tstop * 1e12:.1f} ps (after {tries} runs)")
         if why == 5 and job.floor_ok:
             value, floor = hi, True
         else:

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from ..decks import render
-from ..errors import SessionNotFinished, SimulationError
+from ..errors import SimulationError
 from ..kit import lef, liberty_in, paths
 from ..kit.liberty_in import Thresholds
 from ..models import logic
@@ -21,8 +21,8 @@ from ..models.ccs import CcsError, output_current
 from ..models.nldm import RECEIVER_KINDS, ArcTables, CellTiming, pin_receiver_caps
 from . import results
 from .bench import pwl_basis, sweep_circuit
-from .context import STALL_OPTIONS, SWEEP_WINDOW, RunContext, Window, with_retry
-from .measure import PointError, input_time, output_edge, receiver_capacitance, stopped_early
+from .context import BUDGET, MAX_BUDGET, STALL_OPTIONS, SWEEP_WINDOW, RunContext, Window, with_retry
+from .measure import PointError, hit_budget, input_time, output_edge, receiver_capacitance, stopped_early
 from .ngspice import run_deck, vector
 from .truth import truth_table
 
@@ -52,13 +52,14 @@ def _edge(block, arc, th: Thresholds, t_from, t_to, input_rising: bool, load: fl
 def measure_point(block, arc, th: Thresholds, ccs_load: float | None = None) -> dict[str, float]:
     """Delays, slews and input charge of both edges; with ccs_load (the load capacitor, F)
     also each output edge's CCS current vector (key ccs_rise / ccs_fall) and each input
-    edge's receiver capacitances (keys receiver_capacitance1_rise ... 2_fall, F)."""
+    edge's receiver capacitances (keys receiver_capacitance1_rise ... 2_fall, F). A transient
+    that ended early says whether it hit its time-point budget (the marker's last field)."""
     if not block.columns:
         raise PointError("transient failed (no waveform written)")
     tw = block.marker[3]
     t_end = block.columns["time"][-1]
     if len(block.marker) > 5:
-        stopped_early(block.columns["time"], block.marker[5])
+        stopped_early(block.columns["time"], block.marker[5], int(block.marker[6]) if len(block.marker) > 6 else None)
     found = {}
     td1 = block.marker[4]
     for input_rising, (t_from, t_to), origin in ((True, (0.5 * td1, tw), td1), (False, (tw, t_end + 1e-15), tw)):
@@ -129,6 +130,7 @@ def _deck(ctx: RunContext, arcs, slews, loads, window: Window, options: str = ""
                   TD1=f"{window.td1:.6g}", TSTEP=f"{window.tstep:.6g}", TMAX=f"{window.tmax:.6g}",
                   TMAXCAP=f"{window.tmax_cap:.6g}", STEPS=window.steps, EDGE_STEPS=window.edge_steps or 0,
                   RESULTS="results.txt", SAVE=save,
+                  BUDGET=BUDGET, MAX_BUDGET=MAX_BUDGET,
                   NARC=len(arcs), NSLEW=len(slews), NLOAD=len(loads))
 
 
@@ -198,9 +200,6 @@ def _child_cpu() -> float:
     return r.ru_utime + r.ru_stime
 
 
-SWEEP_STALL = 900.0     # s without a point written: stalled (a point takes seconds)
-
-
 def plan_cell(cell: str, flavour: str, corner: str = "TT", netlist_kind: str = "extracted",
               stimulus: str = "linear", workroot: Path = Path("build/sim"),
               length_scale: dict[str, float] | None = None,
@@ -256,19 +255,25 @@ def sweep_arcs(plan: CellPlan, arc_ids: list[int] | None = None, workdir: Path |
     if arcs:
         waves = ctx.workdir / "results.txt"
         label = f"{plan.kit_name} sweep of arcs {ids[0]}-{ids[-1]}"
-        try:
+
+        def session(opts: str) -> dict:
             waves.unlink(missing_ok=True)
-            run_deck(_deck(ctx, arcs, plan.s_si, plan.c_si, ctx.window, other_load=plan.other, arc_ids=ids),
-                     ctx.workdir, label, stall=SWEEP_STALL)
-        except SessionNotFinished as exc:     # the stall rule (sim/context.py)
-            if ctx.window.abstol is not None and ctx.window.abstol >= 1e-10:
-                raise                         # it already runs with the stall rule's tolerance
+            run_deck(_deck(ctx, arcs, plan.s_si, plan.c_si, ctx.window, opts, plan.other, ids), ctx.workdir, label)
+            return {(int(b.marker[0]), int(b.marker[1]), int(b.marker[2])): b for b in results.read_blocks(waves)}
+
+        blocks = session("")
+        # The stall rule (sim/context.py), by count: a transient that hit its time-point budget.
+        # A window already at the rule's tolerance (SWEEP_WINDOW) leaves such points to the retry rule.
+        stalled = sorted(k for k, b in blocks.items()
+                         if b.columns and hit_budget(b.columns["time"], b.marker[5], int(b.marker[6])))
+        if stalled and (ctx.window.abstol is None or ctx.window.abstol < 1e-10):
             options = STALL_OPTIONS
-            print(f"note: {exc}; running it again with .option {options}", file=sys.stderr, flush=True)
-            waves.unlink(missing_ok=True)
-            run_deck(_deck(ctx, arcs, plan.s_si, plan.c_si, ctx.window, options, plan.other, ids),
-                     ctx.workdir, label, stall=SWEEP_STALL)
-        blocks = {(int(b.marker[0]), int(b.marker[1]), int(b.marker[2])): b for b in results.read_blocks(waves)}
+            ia, i, j = stalled[0]
+            print(f"note: {label}: arc {plan.arcs[ia].name} at slew {plan.grid_1[i]:g} ps, load "
+                  f"{plan.grid_2[j]:g} fF hit its time-point budget ({int(blocks[stalled[0]].marker[6])}; "
+                  f"{len(stalled)} points); "
+                  f"running the session again with .option {options}", file=sys.stderr, flush=True)
+            blocks = session(options)
         for ia in ids:
             arc = plan.arcs[ia]
             for i, s in enumerate(plan.s_si):
@@ -324,7 +329,7 @@ def assemble(plan: CellPlan, parts: list[ArcPoints]) -> CellTiming:
     for part in parts:
         if part.options:
             timing.notes.append(f"arcs {part.arc_ids[0]}-{part.arc_ids[-1]} run again with .option {part.options} "
-                                "after the session stalled")
+                                "after a transient hit its time-point budget (the stall rule)")
     return timing
 
 

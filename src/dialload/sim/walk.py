@@ -13,8 +13,8 @@ from ..errors import SimulationError
 from ..models.storage import Step, Walk
 from . import results
 from .bench import edge_points, fixed_circuit
-from .context import RunContext
-from .measure import PointError, logic_level
+from .context import RunContext, budget
+from .measure import PointError, logic_level, stopped_early
 from .ngspice import run_deck
 
 REPEAT = 3             # every (input state, flipped pin) pair at least this often
@@ -25,6 +25,7 @@ FIRST = 100e-12        # s before the first edge (the cell powers up from uic)
 # collapses (5e-24 s) on a CLK edge 12.3 ns into SDFHx1 R's walk at a 4 ps max step, and
 # takes 2.5 min at 1 ps; trap runs the same walk in 30 s.
 METHOD = "trap"
+TMAX = 4e-12           # s, max step
 
 
 def plan(inputs: list[str], seed: int = 12) -> list[tuple[int, ...]]:
@@ -67,12 +68,18 @@ def simulate_walk(ctx: RunContext, load: float, seed: int = 12) -> Walk:
     save = " ".join(f"v({p.lower()})" for p in sub.inputs + sub.outputs)
     work = Path(ctx.workdir) / "walk"
     (work / "walk.txt").unlink(missing_ok=True)
+    nb = budget(t_stop, TMAX)
     deck = render("seq_walk.sp", CELL=sub.name, FLAVOUR=ctx.flavour, CORNER=ctx.corner, CIRCUIT=circuit,
-                  METHOD=METHOD, TSTEP="1p", TSTOP=f"{t_stop:.6g}", TMAX="4p", RESULTS="walk.txt", SAVE=save)
+                  METHOD=METHOD, TSTEP="1p", TSTOP=f"{t_stop:.6g}", TMAX=f"{TMAX:.6g}", RESULTS="walk.txt",
+                  SAVE=save, BUDGET=nb)
     run_deck(deck, work, f"{sub.name} storage walk")
     rows = results.read_table(work / "walk.txt")
-    if "time" not in rows or rows["time"][-1] < 0.999 * t_stop:
-        raise SimulationError(f"{sub.name} storage walk: transient stopped short of {t_stop * 1e12:.0f} ps")
+    try:
+        if "time" not in rows:
+            raise PointError("transient failed (no waveform written)")
+        stopped_early(rows["time"], t_stop, nb)
+    except PointError as exc:
+        raise SimulationError(f"{sub.name} storage walk ({len(levels) - 1} steps): {exc}") from None
     steps = []
     for k, lv in enumerate(levels):
         end = (FIRST if k == 0 else times[k] + STEP) - 5e-12

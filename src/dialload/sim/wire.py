@@ -16,7 +16,7 @@ from ..kit.liberty_in import Thresholds
 from ..models.wirenet import Reduction, WireNet, reduce_net
 from . import results
 from .bench import Stimulus, make_stimulus, pwl_source
-from .context import RETRY_FINER, RETRY_SETTLE, with_retry
+from .context import BUDGET, MAX_BUDGET, RETRY_FINER, RETRY_SETTLE, with_retry
 from .measure import PointError, input_time, output_edge, stopped_early
 from .ngspice import run_deck, vector
 
@@ -137,7 +137,8 @@ def _deck(w, n_circuits: int, slews, win: WireWindow, stim, flavour, corner) -> 
                   VECTORS="  " + vector("slews", slews), NSLEW=len(slews),
                   KMAX=f"{float(np.max(stim.k)):.6g}", HALF=f"{win.half:.6g}", SETTLE_S=f"{win.settle_s:.6g}",
                   TD1=f"{win.td1:.6g}", TSTEP=f"{win.tstep:.6g}", TMAX=f"{win.tmax:.6g}",
-                  TMAXCAP=f"{win.tmax_cap:.6g}", STEPS=win.steps, RESULTS="results.txt")
+                  TMAXCAP=f"{win.tmax_cap:.6g}", STEPS=win.steps, RESULTS="results.txt", BUDGET=BUDGET,
+                  MAX_BUDGET=MAX_BUDGET)
 
 
 def _node(block, t, name, th: Thresholds, rising, t_from, t_to, t_in, what):
@@ -151,7 +152,7 @@ def _windows(block):
         raise PointError("transient failed (no waveform written)")
     tw, td1 = block.marker[2], block.marker[3]
     t = block.columns["time"]
-    stopped_early(t, 2 * tw - td1)         # the deck's tstop = tw + half, tw = td1 + half
+    stopped_early(t, block.marker[4], int(block.marker[5]))
     return t, {True: (0.5 * td1, tw), False: (tw, t[-1] + 1e-15)}
 
 

@@ -44,7 +44,8 @@ TOOLS = ("sta", "openroad")
 _PROBLEM = re.compile(r"\s*((Warning|Error)\b|\[(WARNING|ERROR) )")
 
 
-def run_sta(script: str, timeout: float = 600, tool: str = "sta") -> StaRun:
+def run_sta(script: str, tool: str = "sta") -> StaRun:
+    # No time limit: the scripts read, time and report a finished design; nothing in them loops.
     if tool not in TOOLS:
         raise DialLoadError(f"unknown OpenSTA build '{tool}' (known: {', '.join(TOOLS)})")
     exe = shutil.which(tool)
@@ -54,7 +55,7 @@ def run_sta(script: str, timeout: float = 600, tool: str = "sta") -> StaRun:
         tcl = Path(tmp) / "check.tcl"
         tcl.write_text(script)
         proc = subprocess.run([exe, "-no_init", "-no_splash", "-exit", str(tcl)],
-                              capture_output=True, text=True, timeout=timeout)
+                              capture_output=True, text=True)
     out = proc.stdout + proc.stderr
     problems = [line for line in out.splitlines() if _PROBLEM.match(line)]
     if proc.returncode != 0 and not problems:

@@ -65,7 +65,7 @@ def _run(setup: StaSetup, workdir: Path, npaths: int, retime: list[tuple], tag: 
         "set suppress {" + " ".join(str(i) for i in setup.suppress) + "}",
         "set retime {" + " ".join(items) + "}", ""]))
     run = run_sta(render("signoff_sta.tcl", VARS=str(vars_tcl.resolve()),
-                                DESIGN_DUMP=deck_path("design_dump.tcl")), timeout=1800)
+                                DESIGN_DUMP=deck_path("design_dump.tcl")))
     (workdir / f"sta_{tag}.log").write_text(run.stdout)
     design = parse_design(run.stdout)
 

@@ -64,7 +64,7 @@ def check_units(rc: RCTable, lib: Path, workdir: Path, layer: str = "M2", flavou
                               LAYER=layer, X_DRV=x0, X_RCV=x0 + d, SPEF=spef.resolve(),
                               DIE_X=f"{x0 + d + 20:g}", CORE_X=f"{x0 + d + 19:g}"))
         proc = subprocess.run([exe, "-no_init", "-no_splash", "-exit", str(tcl.resolve())], capture_output=True,
-                              text=True, timeout=300, cwd=workdir)
+                              text=True, cwd=workdir)
         (workdir / f"rc_units_{layer}_{d:g}.log").write_text(proc.stdout + proc.stderr)
         if proc.returncode != 0 or "dialload: done" not in proc.stdout or not spef.is_file():
             raise DialLoadError(f"openroad unit check on {layer} at {d:g} um failed (see {workdir})")

@@ -41,8 +41,11 @@ def _yosys(script: str, workdir: Path) -> tuple[int, str]:
     ys = workdir / "run.ys"
     ys.write_text(script)
     env = dict(os.environ, TMPDIR="/tmp")   # abc hangs with a long TMPDIR
+    # No time limit: every pass of decks/*.ys ends on its own (synth; abc's classic mapper,
+    # strash/dch/map/topo, each one pass; a SAT miter of combinational logic, no -seq or
+    # -tempinduct), so there is no loop to bound.
     proc = subprocess.run([exe, "-q", "-l", str(workdir / "yosys.log"), "-s", str(ys)], cwd=workdir,
-                          capture_output=True, text=True, timeout=900, env=env)
+                          capture_output=True, text=True, env=env)
     log = (workdir / "yosys.log").read_text() if (workdir / "yosys.log").exists() else ""
     return proc.returncode, log + proc.stdout + proc.stderr
 

@@ -88,7 +88,11 @@ Every bound and goal is defined once, in `src/dialload/verify/tolerances.py`.
    cell's drive (at most 1.38 ns at the grid's largest load; BUFx24's was 88 ns): delays, slews
    and pin capacitances within 0.2 % of a 4x finer reference on 16 cells of every kind; the
    deck's first settings (max step half/600 within 1 to 4 ps) missed that by up to 2.8 %. A
-   transient that stops short of its end time is a failed point. Sessions run in parallel
+   transient that stops short of its end time is a failed point. No limit is in seconds:
+   every transient of every deck runs under a time-point budget (ngspice's `stop after N`,
+   per transient; `sim/context.py`: 10 time points per max step of its window, 4.7x the most
+   any deck's points took), so a session ends on its own and a run decides the same on an
+   idle or a loaded machine; a point that hits its budget fails and says so. Sessions run in parallel
    in a process pool (or on dask.distributed); ngspice runs with one OpenMP thread (its idle
    libgomp thread otherwise spins a whole core).
 4. **Measure** (`sim/results.py`, `sim/measure.py`): 50 % delays and 10-90 % slews (thresholds
@@ -127,9 +131,17 @@ Every bound and goal is defined once, in `src/dialload/verify/tolerances.py`.
   fall back to after a stall: from the DC operating point a path through FAx1 crawls at the
   default 1 pA (89 ps of 1.15 ns in 20 min, measured) and takes 3 s at 100 pA.
 - ngspice stalls on BUFx4f R's drive chains at the default tolerances (its step collapses to
-  femtoseconds once every stage has settled). A drive-chain session that writes no point for
-  1,200 s is killed and run once more with `.option abstol=1e-10`; the arc records it and the
-  drive report names it (on points where both settings finish, delays differ by at most 0.32 %).
+  femtoseconds once every stage has settled; its fan-out gate points reach 6,000 time points
+  at 0.82 of 1.15 ns, 1.00-1.04 per max step where the other points finish). The stall rule
+  is by count: a drive-chain session in which a point hits its time-point budget is run once more
+  with `.option abstol=1e-10`; the arc records it and the drive report names it (on points
+  where both settings finish, delays differ by at most 0.32 %).
+- `stop after N` in a .control block (ngspice 45, batch mode) halts a transient at its N-th
+  time point and the block goes on; it counts per transient, and `reset` and `delete all`
+  clear it, so every deck sets it just before its `tran` (tests/test_ngspice_stall.py); a
+  computed N of a million or more is written 1E+06 and not read, so N stays below that.
+  OpenSTA, OpenROAD, Yosys and the ORFS flow run without a time limit: their scripts here
+  have no loop (abc's classic mapper and the SAT miter are single passes).
 - OpenSTA 3.1's `sta_cond_default_arcs_enabled 0` also disables a flop's clock-to-output arc (the shipped
   DFFHQNx1's CLK->QN has no `when` arc beside it; measured: no path is found), so the signoff timing disables
   an arc without `when` only where `when` arcs join the same two pins, instance by instance
