@@ -264,15 +264,15 @@ def sweep_arcs(plan: CellPlan, arc_ids: list[int] | None = None, workdir: Path |
         blocks = session("")
         # The stall rule (sim/context.py), by count: a transient that hit its time-point budget.
         # A window already at the rule's tolerance (SWEEP_WINDOW) leaves such points to the retry rule.
-        stalled = sorted(k for k, b in blocks.items()
-                         if b.columns and hit_budget(b.columns["time"], b.marker[5], int(b.marker[6])))
+        stalled = sorted(k for k, b in blocks.items() if b.columns and len(b.marker) > 6
+                         and hit_budget(b.columns["time"], b.marker[5], int(b.marker[6])))
         if stalled and (ctx.window.abstol is None or ctx.window.abstol < 1e-10):
             options = STALL_OPTIONS
             ia, i, j = stalled[0]
             print(f"note: {label}: arc {plan.arcs[ia].name} at slew {plan.grid_1[i]:g} ps, load "
                   f"{plan.grid_2[j]:g} fF hit its time-point budget ({int(blocks[stalled[0]].marker[6])}; "
-                  f"{len(stalled)} points); "
-                  f"running the session again with .option {options}", file=sys.stderr, flush=True)
+                  f"{len(stalled)} points); running the session again with .option {options}",
+                  file=sys.stderr, flush=True)
             blocks = session(options)
         for ia in ids:
             arc = plan.arcs[ia]
