@@ -170,11 +170,17 @@ class ShippedCell:
 def read_library(path: Path):
     """The one place that parses Liberty text (shipped, ours, or a faulty copy of ours).
     Cached by path and modification, so a copy rewritten at the same path is read afresh."""
+    return _parse(*_file_key(path))
+
+
+def _file_key(path: Path) -> tuple[Path, int, int]:
+    """What a cached read of a Liberty file is keyed on: a copy rewritten at the same path
+    (a planted fault) is read afresh."""
     path = Path(path)
     if not path.is_file():
         raise KitError(f"missing Liberty file {path}")
     st = path.stat()
-    return _parse(path.resolve(), st.st_mtime_ns, st.st_size)
+    return path.resolve(), st.st_mtime_ns, st.st_size
 
 
 @lru_cache(maxsize=32)
@@ -590,11 +596,7 @@ def entry_types(family: str, flavour: str, corner: str) -> dict[str, frozenset[s
 
 def file_entry_types(path: Path) -> dict[str, frozenset[str]]:
     """Cell name as written -> the kinds of entry it carries, for any Liberty file."""
-    path = Path(path)
-    if not path.is_file():
-        raise KitError(f"missing Liberty file {path}")
-    st = path.stat()
-    return _entry_scan(path.resolve(), st.st_mtime_ns, st.st_size)
+    return _entry_scan(*_file_key(path))
 
 
 @lru_cache(maxsize=64)
