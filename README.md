@@ -107,6 +107,16 @@ Every bound and goal is defined once, in `src/dialload/verify/tolerances.py`, an
 rule there (`within`: |error| at most the bound passes; models/ccs.py, below verify, judges its
 floor charge alike). tests/test_gates.py feeds every check's own judging code a value just over
 each bound (fails) and just inside it (passes), on each side and for each kind it judges.
+tests/test_spec.py pins the spec's values where they are read: the request's 10 %, 25 %, 5 %
+and 10 % (from its own sentence, tests/fixtures/REQUEST.md, a `cp` of shared/REQUEST.md) against
+tolerances.py; the trip points, slew derate and units of every flavour and corner we write
+against the shipped SIMPLE and SEQ headers read raw; the wire design's and the adder paths'
+constraints against the stimulus the ngspice side gets; gcd's own SDC (310 ps clock, 20 %
+input/output delay), which the signoff flow keeps; the platform's corner names against the
+shipped corner each loads (TC: TT, BC: FF, WC: SS); and the corner-to-RC pairs: the platform has
+one setRC.tcl, the same layer RC for TT, FF and SS. tests/test_tracked.py fails on any file
+under tests/ that the tests open and git does not track (an audit hook records every open;
+the check runs last).
 
 ## How a library is made
 
