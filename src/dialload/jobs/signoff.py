@@ -192,7 +192,9 @@ def signoff(libs: list[Path], flavour: str, corner: str, out: Path, build: Path,
             seconds["characterise"] = time.time() - t0
         lib = merged_library([Path(p) for p in libs], flavour, corner, out)
         print(f"wrote {lib}", file=sys.stderr)
-        record = run_flow(lib, flavour, corner, build / "flow", out, design_config, cores)
+        # the flow's copy in a folder of this run's own, kept (its logs), as build/flow was
+        with run_folder(build / "flow", keep=True) as flow_work:
+            record = run_flow(lib, flavour, corner, flow_work, out, design_config, cores)
     seconds["flow"] = sum(record.seconds.values())
     f = record.files
     spef = read_spef(Path(f["spef"]))
@@ -200,15 +202,16 @@ def signoff(libs: list[Path], flavour: str, corner: str, out: Path, build: Path,
     trusted = OURS[0] if ccs else OURS[1]
     ours = StaSetup([lib], Path(f["netlist"]), Path(f["sdc"]), Path(f["spef"]), record.design, trusted)
     t0 = time.time()
-    found, design = find_paths(ours, build / "sta", npaths)
-    timed = {trusted: found}
-    for calc in OURS:
-        if calc != trusted:
-            timed[calc] = retime(StaSetup([lib], ours.netlist, ours.sdc, ours.spef, record.design, calc),
-                                 found, design, build / "sta", calc)
-    shipped = StaSetup(shipped_libraries(flavour, corner), ours.netlist, ours.sdc, ours.spef, record.design,
-                       OURS[1], SHIPPED_SUPPRESS)
-    timed[SHIPPED] = retime(shipped, found, design, build / "sta", SHIPPED)
+    with run_folder(build / "sta") as sta_work:      # two runs may share BUILD
+        found, design = find_paths(ours, sta_work, npaths)
+        timed = {trusted: found}
+        for calc in OURS:
+            if calc != trusted:
+                timed[calc] = retime(StaSetup([lib], ours.netlist, ours.sdc, ours.spef, record.design, calc),
+                                     found, design, sta_work, calc)
+        shipped = StaSetup(shipped_libraries(flavour, corner), ours.netlist, ours.sdc, ours.spef, record.design,
+                           OURS[1], SHIPPED_SUPPRESS)
+        timed[SHIPPED] = retime(shipped, found, design, sta_work, SHIPPED)
     seconds["opensta"] = time.time() - t0
     print(f"OpenSTA: {len(found)} paths ({sum(p.kind == 'max' for p in found)} setup, "
           f"{sum(p.kind == 'min' for p in found)} hold) with {lib.name} {trusted}, "

@@ -207,7 +207,8 @@ def time_wire(cfg: WireConfig, lib: Path, nets: list[WireNet], playbacks: dict[s
     ccs = has_ccs(lib)
     result.trusted = TRUSTED if ccs else NLDM_TRUSTED
     calcs = CALCULATORS + (CCS_CALCULATORS if ccs else ())
-    run_sta_all(result, lib, Path(build) / "wire_sta", calcs=calcs, spef=spef)
+    with run_folder(Path(build) / "wire_sta") as work:     # two runs may share BUILD
+        run_sta_all(result, lib, work, calcs=calcs, spef=spef)
     return result
 
 

@@ -21,6 +21,7 @@ from ..kit import liberty_in, paths
 from ..kit.liberty_in import TABLE_KINDS
 from ..models.tables import Library, axis_index, read_liberty
 from ..sim.points import MAX_JOBS, CellPoints, SimArc, simulate_many
+from ..sim.pool import run_folder
 from ..sim.sweep import characterize_cell
 from .tolerances import GRID_CORNER_MATCH, PLAYBACK_WORST, within
 
@@ -271,6 +272,12 @@ def explain(result: LibraryCheck, build: Path = Path("build"), n: int = 3, corne
     interpolation of a curved surface); otherwise the table values themselves are off."""
     lut = read_liberty(result.library, strict=False)
     corner = corner or corner_of(result.library)
+    with run_folder(Path(build) / "playback" / "explain") as run:    # two runs may share BUILD
+        return _explain(result, lut, corner, netlist, stimulus, n, run)
+
+
+def _explain(result: LibraryCheck, lut, corner: str, netlist: str, stimulus: str, n: int,
+             run: Path) -> list[Diagnosis]:
     found, seen, runs = [], set(), {}
     for check, p in result.worst_points(10 * n):
         if within(p.rel, result.bound) or len(found) >= n:
@@ -289,7 +296,7 @@ def explain(result: LibraryCheck, build: Path = Path("build"), n: int = 3, corne
         loads = [float(f"{x / header.cap_scale:.6g}") for x in i2[b:b + 2]]
         key = (cell, flavour, a, b)
         if key not in runs:
-            work = Path(build) / "playback" / "explain" / f"{cell}_{flavour}_{a}_{b}"
+            work = run / f"{cell}_{flavour}_{a}_{b}"
             runs[key] = characterize_cell(cell, flavour, corner, netlist, stimulus, work,
                                           slews=slews, loads=loads)
         timing = runs[key]
