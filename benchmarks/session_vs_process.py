@@ -3,7 +3,8 @@ per point of (1) one ngspice session per cell with the sweep's default step cont
 (sim/context.SWEEP_WINDOW), (2) the same session with the deck's first step control (max step
 half/600 within 1-4 ps), (3) one ngspice process per point with the default step control.
 Then where a point's time goes in the default session: ngspice's own account (transient:
-device evaluation, step control (truncation error), matrix factor and solve; start-up),
+device evaluation, step control (truncation error), matrix factor and solve; the DC operating
+point each transient starts from; start-up),
 writing the waveforms (the same deck without wrdata), reading them and measuring in Python.
 
     python benchmarks/session_vs_process.py [--cell XOR2xp5] [--flavour R] [--grid 3]
@@ -25,7 +26,7 @@ import numpy as np
 from dialload.sim import results
 from dialload.sim.context import SWEEP_WINDOW, Window
 from dialload.sim.ngspice import run_deck
-from dialload.sim.sweep import _deck, measure_point, plan_cell
+from dialload.sim.sweep import _deck, measure_point, plan_cell, point_blocks
 
 OLD = Window()
 
@@ -54,13 +55,13 @@ def measure_all(path: Path, plan, ctx):
     blocks = results.read_blocks(path)
     t_read = time.perf_counter() - t0
     t0 = time.perf_counter()
-    vals = {(int(b.marker[0]), int(b.marker[1]), int(b.marker[2])): measure_point(b, plan.arcs[int(b.marker[0])], ctx.th)
-            for b in blocks}
+    vals = {key: measure_point(*pair, plan.arcs[key[0]], ctx.th) for key, pair in point_blocks(blocks).items()}
     return vals, t_read, time.perf_counter() - t0
 
 
 def rusage_numbers(log: str) -> dict[str, float]:
-    keys = {"analysis": "Total analysis time", "load": "Transient load time", "trunc": "Transient trunc time",
+    keys = {"analysis": "Total analysis time", "tran": "Transient analysis time", "load": "Transient load time",
+            "trunc": "Transient trunc time",
             "factor": "Transient factor time", "solve": "Transient solve time",
             "points": "Transient timepoints", "rejected": "Rejected timepoints", "elapsed": "Total elapsed time"}
     out = {}
@@ -98,8 +99,8 @@ def main() -> int:
                 d = root / f"pp_{ia}_{i}_{j}"
                 w, u, _, c2 = session(plan, [ia], [s], [c], new, d)
                 wall_pp, cpu_pp = wall_pp + w, cpu_pp + u
-                b = results.read_blocks(d / "results.txt")[0]
-                vals_pp[(ia, i, j)] = measure_point(b, plan.arcs[ia], c2.th)
+                pair = point_blocks(results.read_blocks(d / "results.txt"))[(ia, 0, 0)]
+                vals_pp[(ia, i, j)] = measure_point(*pair, plan.arcs[ia], c2.th)
     rows.append(("one process per point, default step control", wall_pp, cpu_pp))
     wall_nw, cpu_nw, log_nw, _ = session(plan, arcs, slews, loads, new, root / "nowrite", rusage=True, write=False)
 
@@ -121,8 +122,9 @@ def main() -> int:
     parts = [("ngspice transient: device evaluation (matrix load)", r["load"]),
              ("ngspice transient: step control (truncation error)", r["trunc"]),
              ("ngspice transient: matrix factor and solve", r["factor"] + r["solve"]),
-             ("ngspice transient: the rest (control loop, alter, bookkeeping)",
-              r["analysis"] - r["load"] - r["trunc"] - r["factor"] - r["solve"]),
+             ("ngspice transient: the rest (bookkeeping)",
+              r["tran"] - r["load"] - r["trunc"] - r["factor"] - r["solve"]),
+             ("ngspice DC operating points (one per transient), alter, control loop", r["analysis"] - r["tran"]),
              ("I/O: writing the waveforms (outside the transients, with vs without wrdata)", outside - outside_nw),
              ("ngspice start, netlist and model load, control loop outside tran", outside_nw),
              ("process start and the rest (wall less ngspice's own elapsed)", rows[0][1] - r["elapsed"]),

@@ -28,7 +28,7 @@ import numpy as np
 from dialload.sim import results
 from dialload.sim.context import SWEEP_WINDOW, Window
 from dialload.sim.ngspice import run_deck
-from dialload.sim.sweep import _deck, measure_point, plan_cell
+from dialload.sim.sweep import _deck, measure_point, plan_cell, point_blocks
 from dialload.verify.step_control import QUANTITY, finer
 
 OLD = Window()            # the deck's first settings: max step half/600 within 1..4 ps, no LTE control
@@ -94,10 +94,10 @@ def run_one(args) -> dict:
     log = run_deck(deck, ctx.workdir, f"{plan.kit_name} {name}")
     seconds = time.perf_counter() - t0
     values = {}
-    for b in results.read_blocks(waves):
-        key = (int(b.marker[1]), int(b.marker[2]))
+    for (_, i, j), pair in point_blocks(results.read_blocks(waves)).items():
+        key = (i, j)
         try:
-            values[key] = measure_point(b, arc, ctx.th)
+            values[key] = measure_point(*pair, arc, ctx.th)
         except Exception as exc:      # a failed point is a finding of the study, recorded
             values[key] = str(exc)
     waves.unlink(missing_ok=True)

@@ -138,14 +138,14 @@ def test_a_run_that_never_settles_names_cell_arc_and_point(tmp_path, monkeypatch
     def stalled(deck, workdir, label, **kw):
         if "truth table" in label:
             return real(deck, workdir, label, **kw)
-        lines = (CASES / "two_edges.txt").read_text().splitlines()[:12]
-        lines[0] = "#point 0 0 0 5e-10 1e-11 2e-9"          # ran to 900 ps of 2000 ps
-        (workdir / "results.txt").write_text("\n".join(lines) + "\n")
+        text = (CASES / "one_point.txt").read_text()
+        text = text.replace(" 1e-11 4e-10", " 1e-11 2e-9")           # each ran to 400 ps of 2000 ps
+        (workdir / "results.txt").write_text(text)
         return ""
 
     monkeypatch.setattr(sweep, "run_deck", stalled)
     with pytest.raises(SimulationError, match=r"INVx1_ASAP7_75t_R arc A->Y.* at slew 5 ps, load 0.72 fF: "
-                                              r"transient stopped at 900.0 ps"):
+                                              r"transient stopped at 400.0 ps"):
         sweep.characterize_cell("INVx1", "R", workroot=tmp_path, slews=[5.0], loads=[0.72])
 
 

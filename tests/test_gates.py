@@ -30,6 +30,7 @@ from dialload.jobs.verify import check_pin_caps
 from dialload.verify.compare import (Comparison, TableError, compare_library, netlist_kind, over_cap_median,
                                      over_median)
 from dialload.verify.paths import PathCheck, PathsResult
+from dialload.verify.reference_points import RefPoint, check_points
 from dialload.verify.step_control import QUANTITY, over_bound, worst_errors
 from dialload.verify.tolerances import (PATH_WORST, PLAYBACK_WORST, RELATED_OUTPUT_LINE, SHIPPED_MEDIAN,
                                         STEP_CONTROL_BOUND, WIRE_PATH_BOUND)
@@ -224,6 +225,22 @@ def test_playback_worst(case, playback_lut):
         assert not result.passed and [c.name for c in result.failing] == [f"INVx1_ASAP7_75t_R A->Y[default] {kind}"]
     else:
         assert result.passed, result.report_lines()
+
+
+@cases(list(SIGN), list(TABLE_KINDS), list(AT))
+def test_reference_points(case, playback_lut):
+    """verify/reference_points.py (issue 33's case c-start-state): one row of three just past or
+    just inside its bound, the others at 0.4 of it; only that row fails."""
+    side, kind, at = case
+    arc = playback_lut.cells["INVx1_ASAP7_75t_R"].arcs[0]
+    points = []
+    for k, (s, c) in enumerate(zip((SLEWS[0], SLEWS[1], SLEWS[0]), (LOADS[0], LOADS[1], LOADS[1]))):
+        rel = (PLAYBACK_WORST * AT[at] if k == 1 else 0.4 * PLAYBACK_WORST) * SIGN[side]
+        points.append(RefPoint("INVx1", "R", "TT", "extracted", "linear", "Y", "A", "", kind, float(s), float(c),
+                               arc.tables[kind].at(s, c) / (1 + rel), PLAYBACK_WORST))
+    checks = check_points(playback_lut, points)
+    failing = [c.point for c in checks if not c.passed]
+    assert failing == ([points[1]] if at == "over" else []), [c.line() for c in checks]
 
 
 # ---------------------------------------------------------------- whole timed path (the adder)

@@ -1,8 +1,8 @@
 """Limits by count (issue 30): the same session gives the same numbers and the same decisions
 on an idle machine and on a loaded one. INVx1 R, one arc on a 2 x 2 grid, with a sweep budget
-(1.13 time points per max step) that sends one of its four points to the retry rule (first
-tries 1.07, 1.157, 1.04 and 1.085 time points per max step; slew 5 ps, load 5.76 fF is over,
-and its retry at 1.109 within): once as it comes, once with ngspice at
+(1.11 time points per max step) that sends one of its four points to the retry rule (first
+tries, per input edge, 1.063-1.069, 1.132-1.134, 1.025-1.026 and 1.059-1.069 time points per max
+step; slew 5 ps, load 5.76 fF is over, and its retry at 1.090 within): once as it comes, once with ngspice at
 nice 19 pinned to one CPU beside two busy loops on the same CPU (measured: 2 s idle, 45 s so
 loaded). No limit here is in seconds, and the test asserts nothing about time."""
 import os
@@ -16,7 +16,7 @@ from dialload.kit.liberty_in import TABLE_KINDS
 from dialload.sim import ngspice, sweep
 
 GRID = dict(slews=[5.0, 80.0], loads=[0.72, 5.76])
-BUDGET = 1.13
+BUDGET = 1.11
 
 
 def _run(root: Path):

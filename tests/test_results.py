@@ -8,7 +8,7 @@ from dialload.kit.liberty_in import Thresholds
 from dialload.models.logic import Arc
 from dialload.sim.measure import PointError
 from dialload.sim.results import charge, crossings, read_blocks
-from dialload.sim.sweep import measure_point
+from dialload.sim.sweep import measure_point, point_blocks
 
 CASES = Path(__file__).parent / "cases"
 TH = Thresholds(0.7, .5, .5, .5, .5, .1, .9, .1, .9, 1.0)
@@ -30,46 +30,64 @@ def test_charge_counts_the_cut_end_intervals():
     assert charge(t, i, 0.5, 3.0) == pytest.approx(4.0 - 0.25, rel=1e-12)   # 0..0.5 holds 0.25
 
 
-def test_measure_two_edges_of_an_inverting_arc():
-    blocks = read_blocks(CASES / "two_edges.txt")
-    assert len(blocks) == 2 and not blocks[1].columns      # second marker: a failed transient
+def test_measure_both_edges_of_an_inverting_arc():
+    """A point is two transients, each from its own steady state: the rising input's and the
+    falling input's (a third marker with no rows: a failed transient)."""
+    blocks = read_blocks(CASES / "one_point.txt")
+    assert len(blocks) == 3 and not blocks[2].columns
+    pairs = point_blocks(blocks)
+    assert pairs[(0, 0, 0)] == (blocks[0], blocks[1]) and pairs[(0, 0, 1)] == (blocks[2], None)
     arc = Arc("Y", "A", (), "negative_unate")
-    m = measure_point(blocks[0], arc, TH)
+    m = measure_point(*pairs[(0, 0, 0)], arc, TH)
     assert m["cell_fall"] == pytest.approx(10e-12)          # in 50% at 20 ps, out 50% at 30 ps
-    assert m["cell_rise"] == pytest.approx(10e-12)          # in 50% at 510 ps, out 50% at 520 ps
+    assert m["cell_rise"] == pytest.approx(10e-12)          # the falling input's transient: the same
     assert m["fall_transition"] == pytest.approx(16e-12)    # 90% -> 10% of a 20 ps linear edge
     # each input edge draws 1e-5 A for 10 ps plus two 10 ps ramps of it: 2e-16 C, over 0.7 V
     assert m["cap_rise"] == pytest.approx(2e-16 / 0.7, rel=1e-9)
     assert m["cap_fall"] == pytest.approx(2e-16 / 0.7, rel=1e-9)
-    with pytest.raises(PointError):
-        measure_point(blocks[1], arc, TH)
+    with pytest.raises(PointError, match="rising input failed"):
+        measure_point(*pairs[(0, 0, 1)], arc, TH)
+    with pytest.raises(PointError, match="falling input"):          # the blocks swapped
+        measure_point(blocks[1], blocks[0], arc, TH)
 
 
 def test_wrong_sense_finds_no_edge():
-    blocks = read_blocks(CASES / "two_edges.txt")
+    blocks = read_blocks(CASES / "one_point.txt")
     with pytest.raises(PointError):
-        measure_point(blocks[0], Arc("Y", "A", (), "positive_unate"), TH)
+        measure_point(blocks[0], blocks[1], Arc("Y", "A", (), "positive_unate"), TH)
+
+
+def test_an_output_off_its_start_level_is_a_failed_point(tmp_path):
+    """Each transient starts from the DC operating point: an output that is not at the level
+    the arc starts from when the input moves is a failed point, not a delay."""
+    text = (CASES / "one_point.txt").read_text().replace(" 1.0e-11  0.0 1.0e-11  0.7", " 1.0e-11  0.0 1.0e-11  0.5", 1)
+    cut = tmp_path / "cut.txt"
+    cut.write_text(text)
+    blocks = read_blocks(cut)
+    with pytest.raises(PointError, match="off its start level before the input edge"):
+        measure_point(blocks[0], blocks[1], Arc("Y", "A", (), "negative_unate"), TH)
 
 
 def test_a_transient_that_stopped_early_is_a_failed_point(tmp_path):
-    text = (CASES / "two_edges.txt").read_text().replace("#point 0 0 0 5e-10 1e-11 9e-10",
-                                                         "#point 0 0 0 5e-10 1e-11 2e-9")
+    text = (CASES / "one_point.txt").read_text().replace("#point 0 0 0 1 1e-11 4e-10",
+                                                         "#point 0 0 0 1 1e-11 2e-9")
     cut = tmp_path / "cut.txt"
     cut.write_text(text)
+    blocks = read_blocks(cut)
     with pytest.raises(PointError, match="stopped"):
-        measure_point(read_blocks(cut)[0], Arc("Y", "A", (), "negative_unate"), TH)
+        measure_point(blocks[0], blocks[1], Arc("Y", "A", (), "negative_unate"), TH)
 
 
 def test_a_truncated_results_file_is_an_error_not_fewer_rows(tmp_path):
     """A row cut short (a killed session) names the file and line; it used to be dropped."""
-    lines = (CASES / "two_edges.txt").read_text().splitlines()
+    lines = (CASES / "one_point.txt").read_text().splitlines()
     lines[6] = lines[6][:20]                 # 4.0e-11 row cut in the middle
     cut = tmp_path / "results.txt"
     cut.write_text("\n".join(lines) + "\n")
     with pytest.raises(SimulationError, match=r"results.txt:7: unreadable results row"):
         read_blocks(cut)
-    lines = (CASES / "two_edges.txt").read_text().splitlines()
-    lines[0] = "#point 0 0 0 5e-10 1e-1"
+    lines = (CASES / "one_point.txt").read_text().splitlines()
+    lines[0] = "#point 0 0 0 1 1e-1"
     lines[0] += "x"
     cut.write_text("\n".join(lines) + "\n")
     with pytest.raises(SimulationError, match="unreadable point marker"):

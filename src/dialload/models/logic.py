@@ -19,11 +19,6 @@ class Arc:
     related_pin: str      # switching input
     side: tuple[tuple[str, int], ...]   # the other inputs and their held values
     timing_sense: str     # positive_unate / negative_unate
-    before: tuple[tuple[str, int], ...] = ()   # every output's level with the input low
-
-    @property
-    def levels_before(self) -> dict[str, int]:
-        return dict(self.before)
 
     @property
     def when(self) -> str:
@@ -114,6 +109,5 @@ def arcs(inputs: list[str], outputs: list[str], table: TruthTable) -> list[Arc]:
                 if y0 == y1:
                     continue
                 sense = "positive_unate" if y1 > y0 else "negative_unate"
-                before = tuple((o, table[lo][o]) for o in outputs)
-                found.append(Arc(out, rel, tuple(side.items()), sense, before))
+                found.append(Arc(out, rel, tuple(side.items()), sense))
     return found

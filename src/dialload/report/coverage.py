@@ -236,6 +236,11 @@ ASKED = (
      "waveform, per table kind", "issue 28", (
          ("the study in reports/library_TT.md", "study:stimulus"),
      )),
+    ("start-state", "delay tables from the steady state beyond the combinational sweep (its transients "
+     "start from the DC operating point, one input edge each)", "issue 33", (
+        ("the sequential decks (clock-to-output, setup, hold, min_pulse_width: the storage walk and "
+         "search blocks start from uic) against a transistor-level run from the steady state", "study:start_state_seq"),
+    )),
     ("step-breakpoints", "steps set by truncation error with breakpoints at every input corner", "issue 24", (
         ("a coarse max step gives the fine delays (every corner a breakpoint)", "study:breakpoints"),
         ("the 0.2 % accuracy table on 16 cells with the new default", "study:lte_steps"),

@@ -105,18 +105,16 @@ def sweep_circuit(sub: Subckt, model_file: str, vdd: float, temp: float, split: 
 
 def pwl_basis(stim: Stimulus) -> dict[str, np.ndarray]:
     """Literal vectors that make an input's PWL by vector arithmetic in .control:
-    pwl = T0*td1 + TS*slew + TW*tw + LO*lo + HI*hi, interleaved (time, value) pairs:
-    (0, lo), the rising edge from td1, the falling edge from tw."""
-    n = 1 + 2 * len(stim.k)
-    basis = {name: np.zeros(2 * n) for name in ("T0", "TS", "TW", "LO", "HI")}
-    basis["LO"][1] = 1.0
+    pwl = T0*td1 + TS*slew + FROM*v_from + TO*v_to, interleaved (time, value) pairs: (0, v_from),
+    then one edge from td1 to v_to (a static pin has v_from == v_to)."""
+    n = 1 + len(stim.k)
+    basis = {name: np.zeros(2 * n) for name in ("T0", "TS", "FROM", "TO")}
+    basis["FROM"][1] = 1.0
     for j, (k, v) in enumerate(zip(stim.k, stim.v)):
-        rise, fall = 2 * (1 + j), 2 * (1 + len(stim.k) + j)
-        basis["T0"][rise] = 1.0
-        basis["TS"][rise] = basis["TS"][fall] = k
-        basis["TW"][fall] = 1.0
-        basis["LO"][rise + 1], basis["HI"][rise + 1] = 1 - v, v
-        basis["LO"][fall + 1], basis["HI"][fall + 1] = v, 1 - v
+        at = 2 * (1 + j)
+        basis["T0"][at] = 1.0
+        basis["TS"][at] = k
+        basis["FROM"][at + 1], basis["TO"][at + 1] = 1 - v, v
     return basis
 
 

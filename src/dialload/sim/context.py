@@ -44,16 +44,42 @@ STALL_OPTIONS = "abstol=1e-10"
 # budget is in its results marker): the retry rule then applies, and the stall rule above.
 # The budget is BUDGET time points per max step of the transient's window (tstop / max step),
 # so a window 10x longer, or a retry's finer step, gets a budget to match (the wire library's
-# grid reaches 5,120 ps slews). Time points per max step, measured: cell sweep 1.04-1.83 (one
-# arc of INVx1 SL, INVx13, BUFx4f, BUFx24, NOR3xp33 L, AOI22xp5, XOR2xp5, HAxp5, FAx1, DFFHQNx1
-# over the whole grid, 49 points each, R unless named; 904-5,481 time points; the retry window
-# at the grid corners 1.04-1.37), truth table 1.06-1.09 (14 cells of every kind, AO333x1's 512
+# grid reaches 5,120 ps slews). Time points per max step, measured: cell sweep 1.005-1.242 per
+# transient, one input edge each from the DC operating point (one arc of INVx1 SL, INVx13,
+# BUFx4f, BUFx24, NOR3xp33 L, AOI22xp5, XOR2xp5, HAxp5, FAx1, MAJIxp5 over the whole grid, 98
+# transients each, R unless named; 421-2,585 time points; the retry window at the grid corners
+# 1.005-1.157; the two-edge uic sweep before it, DFFHQNx1's sequential blocks with it: 1.04-1.83),
+# truth table 1.06-1.09 (14 cells of every kind, AO333x1's 512
 # combinations included), drive chains 1.00-1.04 (INVx1, NAND3xp33, XOR2xp5, BUFx4f R),
 # storage walk 1.12-1.22 (8 sequential cells), paths 1.02-2.11 (the 9 ks_adder8 paths and the 3
 # routed gcd paths of the CI sample). BUFx4f R's drive-chain fan-out gate points at 1 pA crawl
 # past any budget (6,000 time points at 0.82 of their 1.15 ns, 1 ps max step).
 BUDGET = 10            # time points per max step: 4.7x the most measured (2.11)
 MAX_BUDGET = 999999
+
+
+# The DC operating point each sweep transient starts from (decks/cell_sweep.sp): a ladder of
+# ways, each bounded by counts; a transient takes the first that gives an operating point whose
+# supply current is a steady state's (under OP_SUPPLY_MAX). Each way is ngspice's `optran`
+# flags (plain Newton or not, gmin stepping: 1 the dynamic kind, N > 1 N fixed steps, source
+# stepping; step 0: no transient fallback) and its Newton iterations (itl1). Measured (issue 33)
+# on every combinational cell in R, L, SL at TT, FF, SS and on the plain netlists at R TT:
+# - ngspice's own order (the first way) finds all but two kinds: 9 three-stack OA/OAI cells at
+#   R FF (OA332x2 R, C1 falling with A1 A2 B1 B2 low) get none; on 16 of 166 plain-netlist cells
+#   it "converges" on nonsense: plain Newton on XNOR2xp5 R with A and B high at Y = 8e17 V and
+#   4e8 A from VDD (its steps are small against reltol x 1e17 V), dynamic gmin stepping on BUFx8 R
+#   with A low at 5.7 MA;
+# - ten fixed gmin steps without plain Newton (the second) find the plain-netlist ones and most
+#   OA/OAI states, but miss where the first succeeds (BUFx2, NOR2x1, FAx1 R TT among others);
+# - OA331x1 R FF, C1 falling with A1 and B1 low, is found by neither, nor by plain Newton given
+#   50,000 iterations, but by gmin stepping given 5,000 Newton iterations a step (itl1), dynamic
+#   (the third) or ten fixed steps (the fourth). Not in the first ways: where a step does not
+#   converge, the iterations are spent in full (plain Newton at 5,000 made XOR2xp5 R's session 3x
+#   slower: 39,225 iterations against 9,826).
+OP_LADDER = (("1 1 1", 100), ("0 10 1", 100), ("0 1 1", 5000), ("0 10 1", 5000))
+# A cell's static current is leakage, nanoamperes (INVx1 R TT: 51 pA); a wrong operating point
+# draws amperes.
+OP_SUPPLY_MAX = 1e-5      # A
 
 
 def budget(t_stop: float, tmax: float) -> int:
@@ -136,7 +162,7 @@ class Window:
 # BUFx24's was 88 ns). tmax and tmax_cap never bind (the steps are 0.15 ps at least, 6 ps at
 # most). The deck's first settings (Window()) miss the bound: 1.5 % delay, 2.6 % slew, 2.8 %
 # capacitance.
-SWEEP_WINDOW = Window(tmax=0.08e-12, tmax_cap=400e-12, steps=400, edge_steps=200, chgtol=1e-18, trtol=1.0,
+SWEEP_WINDOW = Window(td1=10e-12, tmax=0.08e-12, tmax_cap=400e-12, steps=400, edge_steps=200, chgtol=1e-18, trtol=1.0,
                       abstol=1e-10, settle_at_max=60e-12 / 1e-15 * 23.04e-15)
 
 T = TypeVar("T")

@@ -102,18 +102,15 @@ def _first_output(cell: str, flavour: str, corner: str) -> str:
 
 
 def _directions(timing: CellTiming, workdir: Path, vdd: float) -> list[int]:
-    """Measured output swing per arc for the rising input edge: the output just before
-    the falling input edge minus the output before the rising edge, over VDD."""
+    """Measured output swing per arc for the rising input edge: the output at the end of the
+    rising input's transient minus the output at its start (the DC operating point), over VDD."""
     swings: dict[int, list[float]] = {}
     for block in results.read_blocks(workdir / "results.txt"):
-        if not block.columns:
+        if not block.columns or not int(block.marker[3]):    # marker[3]: 1 for the rising input
             continue
-        ia, tw, td1 = int(block.marker[0]), block.marker[3], block.marker[4]
-        arc = timing.arcs[ia].arc
-        t, v = block.columns["time"], block.columns[f"v({arc.pin.lower()})"]
-        before = v[t <= 0.5 * td1][-1]
-        after = v[t < tw][-1]
-        swings.setdefault(ia, []).append((after - before) / vdd)
+        ia = int(block.marker[0])
+        v = block.columns[f"v({timing.arcs[ia].arc.pin.lower()})"]
+        swings.setdefault(ia, []).append((v[-1] - v[0]) / vdd)
     out = []
     for ia, at in enumerate(timing.arcs):
         if ia not in swings:
@@ -129,7 +126,7 @@ def simulate_points(cell: str, flavour: str, corner: str = "TT", build: Path = P
                     stimulus: str = "linear", refresh: bool = False) -> CellPoints:
     """Simulate (or load from build/playback/) one cell's playback points."""
     build = Path(build)
-    tag = f"{cell}_{flavour}_{corner}_{netlist}_{stimulus}_s{seed}_{n_slew}x{n_load}_v2"
+    tag = f"{cell}_{flavour}_{corner}_{netlist}_{stimulus}_s{seed}_{n_slew}x{n_load}_v3"
     cache = build / "playback" / f"{tag}.pkl"
     if cache.exists() and not refresh:
         try:

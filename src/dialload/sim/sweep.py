@@ -21,27 +21,41 @@ from ..models.ccs import CcsError, output_current
 from ..models.nldm import RECEIVER_KINDS, ArcTables, CellTiming, pin_receiver_caps
 from . import results
 from .bench import pwl_basis, sweep_circuit
-from .context import BUDGET, MAX_BUDGET, STALL_OPTIONS, SWEEP_WINDOW, RunContext, Window, with_retry
-from .measure import PointError, hit_budget, input_time, output_edge, receiver_capacitance, stopped_early
+from .context import BUDGET, MAX_BUDGET, OP_LADDER, OP_SUPPLY_MAX, STALL_OPTIONS, SWEEP_WINDOW, RunContext, Window, with_retry
+from .measure import SETTLED, PointError, hit_budget, input_time, output_edge, receiver_capacitance, stopped_early
 from .ngspice import run_deck, vector
 from .truth import truth_table
 
 
-def _edge(block, arc, th: Thresholds, t_from, t_to, input_rising: bool, load: float | None = None,
-          t_origin: float = 0.0):
+def _edge(block, arc, th: Thresholds, input_rising: bool, load: float | None = None):
+    """One input edge's transient (from the DC operating point, the edge at td1): delay, output
+    slew, input charge per volt and, with `load`, the CCS vector and receiver capacitances."""
+    if not block.columns:
+        raise PointError(f"transient of the {'rising' if input_rising else 'falling'} input failed "
+                         "(no waveform written: no DC operating point, or the transient did not start)")
     t = block.columns["time"]
+    stopped_early(t, block.marker[5], int(block.marker[6]) if len(block.marker) > 6 else None)
+    if len(block.marker) > 7 and block.marker[7] > OP_SUPPLY_MAX:
+        raise PointError(f"the operating point of the {'rising' if input_rising else 'falling'} input draws "
+                         f"{block.marker[7]:.3g} A from VDD: not a steady state")
+    td1 = block.marker[4]
+    t_from, t_to = 0.0, t[-1] + 1e-15
     vin = block.columns[f"v({arc.related_pin.lower()})"]
     vout = block.columns[f"v({arc.pin.lower()})"]
     out_rising = input_rising == (arc.timing_sense == "positive_unate")
     t_in = input_time(t, vin, th, input_rising, t_from, t_to)
+    # the output sits at its start level until the input moves: the steady state the arc starts from
+    held = np.abs(vout[t <= td1] - (0.0 if out_rising else th.vdd))
+    if len(held) and held.max() > SETTLED * th.vdd:
+        raise PointError(f"output {arc.pin} {held.max():.3f} V off its start level before the input edge: "
+                         "not the steady state the arc starts from")
     t_out, slew = output_edge(t, vout, th, out_rising, t_from, t_to, f"output {'rise' if out_rising else 'fall'}")
     i_in = block.columns[f"i(v{arc.related_pin.lower()})"]
     q = abs(results.charge(t, i_in, t_from, t_to))
     ccs = rcv = None
     if load is not None:
-        window = (t >= t_from) & (t < t_to)
         try:
-            ccs = output_current(t[window], vout[window], load, th.vdd, out_rising, t_origin, t_in)
+            ccs = output_current(t, vout, load, th.vdd, out_rising, td1, t_in)
         except CcsError as exc:
             raise PointError(f"CCS waveform: {exc}") from None
         rcv = receiver_capacitance(t, vin, i_in, th, input_rising, t_from, t_to,
@@ -49,21 +63,20 @@ def _edge(block, arc, th: Thresholds, t_from, t_to, input_rising: bool, load: fl
     return out_rising, t_out - t_in, slew, q / th.vdd, ccs, rcv
 
 
-def measure_point(block, arc, th: Thresholds, ccs_load: float | None = None) -> dict[str, float]:
-    """Delays, slews and input charge of both edges; with ccs_load (the load capacitor, F)
-    also each output edge's CCS current vector (key ccs_rise / ccs_fall) and each input
-    edge's receiver capacitances (keys receiver_capacitance1_rise ... 2_fall, F). A transient
-    that ended early says whether it hit its time-point budget (the marker's last field)."""
-    if not block.columns:
-        raise PointError("transient failed (no waveform written)")
-    tw = block.marker[3]
-    t_end = block.columns["time"][-1]
-    if len(block.marker) > 5:
-        stopped_early(block.columns["time"], block.marker[5], int(block.marker[6]) if len(block.marker) > 6 else None)
+def measure_point(rise, fall, arc, th: Thresholds, ccs_load: float | None = None) -> dict[str, float]:
+    """Delays, slews and input charge of a point's two transients (`rise`: the related input
+    rises, `fall`: it falls; results blocks, None where none was written); with ccs_load (the
+    load capacitor, F) also each output edge's CCS current vector (key ccs_rise / ccs_fall) and
+    each input edge's receiver capacitances (keys receiver_capacitance1_rise ... 2_fall, F). A
+    transient that ended early says whether it hit its time-point budget (the marker's last field)."""
     found = {}
-    td1 = block.marker[4]
-    for input_rising, (t_from, t_to), origin in ((True, (0.5 * td1, tw), td1), (False, (tw, t_end + 1e-15), tw)):
-        out_rising, delay, slew, cap, ccs, rcv = _edge(block, arc, th, t_from, t_to, input_rising, ccs_load, origin)
+    for input_rising, block in ((True, rise), (False, fall)):
+        if block is None:
+            raise PointError(f"transient of the {'rising' if input_rising else 'falling'} input failed (no output)")
+        if len(block.marker) > 3 and int(block.marker[3]) != int(input_rising):
+            raise PointError(f"results block of the {'falling' if input_rising else 'rising'} input where the "
+                             f"{'rising' if input_rising else 'falling'} one belongs")
+        out_rising, delay, slew, cap, ccs, rcv = _edge(block, arc, th, input_rising, ccs_load)
         edge = "rise" if out_rising else "fall"
         if ccs is not None:
             found[f"ccs_{edge}"] = ccs
@@ -76,10 +89,21 @@ def measure_point(block, arc, th: Thresholds, ccs_load: float | None = None) -> 
     return found
 
 
+def point_blocks(blocks) -> dict[tuple[int, int, int], tuple]:
+    """A sweep's results blocks by point (arc id, slew index, load index): (rise, fall), the
+    transients of the related input's rising and falling edge (None where none was written)."""
+    found: dict[tuple[int, int, int], list] = {}
+    for b in blocks:
+        key = (int(b.marker[0]), int(b.marker[1]), int(b.marker[2]))
+        found.setdefault(key, [None, None])[0 if int(b.marker[3]) else 1] = b
+    return {k: tuple(v) for k, v in found.items()}
+
+
 def _arc_vectors(sub, arcs, vdd: float) -> tuple[list[str], list[str]]:
-    """Per-arc levels as control vectors, and the lines that set arc `ia` up: each input's
-    level part of its PWL (lo/hi), each output's initial condition."""
-    vectors, setup = [], []
+    """Per-arc levels as control vectors, the lines that set arc `ia` up (each input's low and
+    high level: equal for a held input) and the lines that make each input's PWL for edge `ie`
+    (0: from low to high, 1: from high to low)."""
+    vectors, setup, edge = [], [], []
     for pin in sub.inputs:
         lo, hi = [], []
         for a in arcs:
@@ -87,13 +111,20 @@ def _arc_vectors(sub, arcs, vdd: float) -> tuple[list[str], list[str]]:
             lo.append(0.0 if pin == a.related_pin else level * vdd)
             hi.append(vdd if pin == a.related_pin else level * vdd)
         vectors += [vector(f"{pin}_lo_v", lo), vector(f"{pin}_hi_v", hi)]
-        setup += [f"  let lo = {pin}_lo_v[ia]", f"  let hi = {pin}_hi_v[ia]",
-                  f"  let lv_{pin} = pwl_lo*lo + pwl_hi*hi"]
-    for out in sub.outputs:
-        # Output level before the first edge (related input low, the others held).
-        vectors.append(vector(f"{out}_ic_v", [vdd * a.levels_before[out] for a in arcs]))
-        setup += [f"  let x = {out}_ic_v[ia]", f"  alter @cload_{out.lower()}[ic] = $&x"]
-    return vectors, setup
+        setup += [f"  let lo_{pin} = {pin}_lo_v[ia]", f"  let hi_{pin} = {pin}_hi_v[ia]"]
+        edge += [f"        let swing = ie*(hi_{pin} - lo_{pin})",
+                 f"        let pwl = tpart + pwl_from*(lo_{pin} + swing) + pwl_to*(hi_{pin} - swing)",
+                 f"        alter @v{pin.lower()}[pwl] = pwl"]
+    return vectors, setup, edge
+
+
+def _op_ladder() -> str:
+    """The .control lines that set way `iop` of OP_LADDER up (sim/context.py)."""
+    lines = []
+    for k, (flags, itl1) in enumerate(OP_LADDER):
+        lines += [f"          if iop eq {k}", f"            optran {flags} 0 10u 0", f"            option itl1={itl1}",
+                  "          end"]
+    return "\n".join(lines)
 
 
 def _deck(ctx: RunContext, arcs, slews, loads, window: Window, options: str = "",
@@ -106,11 +137,9 @@ def _deck(ctx: RunContext, arcs, slews, loads, window: Window, options: str = ""
     options = " ".join(x for x in (window.spice_options(), options) if x)
     vectors = [vector("arc_id", ids), vector("slews", slews), vector("loads", loads)]
     vectors += [vector(f"pwl_{k.lower()}", v) for k, v in pwl_basis(ctx.stim).items()]
-    arc_vectors, setup = _arc_vectors(sub, arcs, ctx.vdd)
+    arc_vectors, setup, edge = _arc_vectors(sub, arcs, ctx.vdd)
     vectors += arc_vectors
     point = []
-    for pin in sub.inputs:
-        point += [f"      let pwl = tpart + lv_{pin}", f"      alter @v{pin.lower()}[pwl] = pwl"]
     for out in sub.outputs:
         if other_load is None or len(sub.outputs) == 1:
             point.append(f"      alter @cload_{out.lower()}[capacitance] = $&c")
@@ -124,13 +153,14 @@ def _deck(ctx: RunContext, arcs, slews, loads, window: Window, options: str = ""
     return render("cell_sweep.sp", CELL=sub.name, FLAVOUR=ctx.flavour, CORNER=ctx.corner, STIMULUS=ctx.stimulus,
                   CIRCUIT=sweep_circuit(sub, str(ctx.model), ctx.vdd, ctx.header.temperature),
                   OPTIONS=options, VECTORS="\n".join(vectors), SETUP_ARC="\n".join(setup),
-                  SETUP_POINT="\n".join(point),
+                  SETUP_LOAD="\n".join(point), SETUP_EDGE="\n".join(edge),
                   KMAX=f"{ctx.kmax:.6g}", SETTLE0=f"{window.settle0:.6g}",
                   SETTLE_S=f"{window.settle_s:.6g}", SETTLE_C=f"{window.settle_c:.6g}",
                   TD1=f"{window.td1:.6g}", TSTEP=f"{window.tstep:.6g}", TMAX=f"{window.tmax:.6g}",
                   TMAXCAP=f"{window.tmax_cap:.6g}", STEPS=window.steps, EDGE_STEPS=window.edge_steps or 0,
                   RESULTS="results.txt", SAVE=save,
                   BUDGET=BUDGET, MAX_BUDGET=MAX_BUDGET,
+                  NOP=len(OP_LADDER), OP_LADDER=_op_ladder(), OP_SUPPLY_MAX=f"{OP_SUPPLY_MAX:g}",
                   NARC=len(arcs), NSLEW=len(slews), NLOAD=len(loads))
 
 
@@ -259,26 +289,27 @@ def sweep_arcs(plan: CellPlan, arc_ids: list[int] | None = None, workdir: Path |
         def session(opts: str) -> dict:
             waves.unlink(missing_ok=True)
             run_deck(_deck(ctx, arcs, plan.s_si, plan.c_si, ctx.window, opts, plan.other, ids), ctx.workdir, label)
-            return {(int(b.marker[0]), int(b.marker[1]), int(b.marker[2])): b for b in results.read_blocks(waves)}
+            return point_blocks(results.read_blocks(waves))
 
         blocks = session("")
         # The stall rule (sim/context.py), by count: a transient that hit its time-point budget.
         # A window already at the rule's tolerance (SWEEP_WINDOW) leaves such points to the retry rule.
-        stalled = sorted(k for k, b in blocks.items() if b.columns and len(b.marker) > 6
-                         and hit_budget(b.columns["time"], b.marker[5], int(b.marker[6])))
+        stalled = sorted(((k, b) for k, pair in blocks.items() for b in pair if b is not None and b.columns
+                          and len(b.marker) > 6 and hit_budget(b.columns["time"], b.marker[5], int(b.marker[6]))),
+                         key=lambda kb: kb[0])
         if stalled and (ctx.window.abstol is None or ctx.window.abstol < 1e-10):
             options = STALL_OPTIONS
-            ia, i, j = stalled[0]
+            (ia, i, j), b = stalled[0]
             print(f"note: {label}: arc {plan.arcs[ia].name} at slew {plan.grid_1[i]:g} ps, load "
-                  f"{plan.grid_2[j]:g} fF hit its time-point budget ({int(blocks[stalled[0]].marker[6])}; "
-                  f"{len(stalled)} points); running the session again with .option {options}",
+                  f"{plan.grid_2[j]:g} fF hit its time-point budget ({int(b.marker[6])}; "
+                  f"{len(stalled)} transients); running the session again with .option {options}",
                   file=sys.stderr, flush=True)
             blocks = session(options)
         for ia in ids:
             arc = plan.arcs[ia]
             for i, s in enumerate(plan.s_si):
                 for j, c in enumerate(plan.c_si):
-                    point = (ctx, blocks.get((ia, i, j)), arc, s, c, plan.grid_1[i], plan.grid_2[j])
+                    point = (ctx, blocks.get((ia, i, j), (None, None)), arc, s, c, plan.grid_1[i], plan.grid_2[j])
                     try:
                         values[(ia, i, j)] = _measure_or_retry(*point, plan.ccs and ia not in no_ccs, plan.other,
                                                                options)
@@ -357,14 +388,13 @@ def characterize_cell(cell: str, flavour: str, corner: str = "TT", netlist_kind:
     return assemble(plan, [sweep_arcs(plan)])
 
 
-def _measure_or_retry(ctx: RunContext, block, arc, s, c, s_lib, c_lib, ccs=False, other_load=None, options=""):
-    """The point as the session measured it; if that fails, the retry rule (sim/context.py)."""
+def _measure_or_retry(ctx: RunContext, pair, arc, s, c, s_lib, c_lib, ccs=False, other_load=None, options=""):
+    """The point as the session measured it (pair: its rising- and falling-input transients);
+    if that fails, the retry rule (sim/context.py)."""
     load = c if ccs else None
 
     def first():
-        if block is None:
-            raise PointError("transient failed (no output)")
-        return measure_point(block, arc, ctx.th, load)
+        return measure_point(*pair, arc, ctx.th, load)
 
     def again():
         rdir = ctx.workdir / f"retry_{arc.related_pin}_{arc.pin}_{len(arc.side)}_{s_lib}_{c_lib}"
@@ -372,10 +402,8 @@ def _measure_or_retry(ctx: RunContext, block, arc, s, c, s_lib, c_lib, ccs=False
         (rdir / "results.txt").unlink(missing_ok=True)
         run_deck(_deck(ctx, [arc], [s], [c], ctx.window.retry(), options, other_load), rdir,
                  f"{ctx.sub.name} retry")
-        blocks = results.read_blocks(rdir / "results.txt")
-        if not blocks:
-            raise PointError("transient failed (no output)")
-        return measure_point(blocks[0], arc, ctx.th, load)
+        blocks = point_blocks(results.read_blocks(rdir / "results.txt"))
+        return measure_point(*blocks.get((0, 0, 0), (None, None)), arc, ctx.th, load)
 
     return with_retry(first, again, f"{ctx.sub.name} arc {arc.name} at slew {s_lib:g} ps, load {c_lib:g} fF")
 

@@ -136,12 +136,29 @@ the check runs last).
    unconditional arc per pin pair is written too, built as the shipped tables are (rise tables
    from the state with the largest cell_rise at the largest point, fall likewise).
 3. **Sweep** (`decks/cell_sweep.sp`): one deck per cell whose single `.control` block loops over
-   every arc, slew and load, each transient carrying both input edges, and appends the
-   waveforms to one results file. Nothing is re-parsed between points: the input PWLs are
-   rebuilt by vector arithmetic and set with `alter @v<pin>[pwl]`, the loads with
-   `alter @cload_<pin>[capacitance]`. Transients start from `uic` with the load capacitors'
-   `ic` at the outputs' known levels, which avoids the DC operating point that hangs on
-   FAx1's leakage-only stack nodes. Gear integration. Step control chosen by accuracy
+   every arc, slew, load and input edge, and appends the waveforms to one results file. Each
+   input edge (the related pin rising, then falling) is a transient of its own that starts from
+   the DC operating point: every node at its steady state with the side inputs held as `when`
+   says and the switching input at its starting level, the edge 10 ps in. Nothing is re-parsed
+   between points: the input PWLs are rebuilt by vector arithmetic and set with
+   `alter @v<pin>[pwl]`, the loads with `alter @cload_<pin>[capacitance]`. Why the steady state
+   (issue 33): a stack node that an off side input leaves floating relaxes over nanoseconds after
+   an edge, so the sweep's first scheme (both edges in one transient from `uic`, internal nodes
+   at 0 V) made MAJIxp5 R's B->Y (`!A * C`) cell_rise 7.2 % faster than a transistor-level run
+   from the steady state, which the kit's own shipped table agrees with; now within 0.74 % on
+   every row of the issue's case (tests/test_start_state.py, run by CI). The operating point is
+   found by a ladder of ways, each bounded by counts (`sim/context.OP_LADDER`): ngspice's own
+   order (plain Newton, dynamic gmin stepping, source stepping), then ten fixed gmin steps
+   without plain Newton, then both kinds of gmin stepping with 5,000 Newton iterations a step;
+   a transient takes the first way whose operating point draws a steady state's supply current
+   (under 10 uA), and a point none gives fails with an error naming cell, arc and point. Why
+   (measured on every combinational cell in R, L, SL at TT, FF, SS and the plain netlists at R
+   TT): ngspice's order "converged" to nonsense on 16 plain-netlist cells (Y at 8e17 V, 5.7 MA
+   from VDD) and found nothing for 9 three-stack OA/OAI cells at R FF; ten fixed gmin steps miss
+   where ngspice's order succeeds (BUFx2, NOR2x1, FAx1 R TT); OA331x1 R FF needs more Newton
+   iterations in the gmin steps. ngspice's last fallback, a transient from `uic` (`optran`), is
+   switched off: its end state is not the steady state, and on FAx1 at the default 1 pA it
+   crawls (more than 5 minutes on one point, measured). Gear integration. Step control chosen by accuracy
    (`sim/context.SWEEP_WINDOW`, `benchmarks/step_control.py`, reports/library_TT.md): max
    step half the window / 400 and at most the output's own time scale (settle0 + settle_c x
    load) / 200, with ngspice's truncation error control made to act (`chgtol=1e-18`,
@@ -189,6 +206,13 @@ the check runs last).
   with the shipped ASAP7 libraries as well; `abc -liberty` runs the classic mapper instead
   (`strash; dch -f; map -M 1; topo`). A library without INV and NAND2 (e.g. NAND3xp33 alone)
   maps through `abc -g NAND` and a techmap onto NAND3 with spare inputs tied high.
+- ngspice 45's operating point: `optran A B C STEP FINAL RAMP` in `.control` sets its order for
+  the loaded circuit, and overrides `.option noopiter`, `gminsteps` and `srcsteps`: A 0 skips plain
+  Newton, B is the gmin stepping (1 the dynamic kind, N > 1 N fixed steps), C source stepping, and
+  STEP 0 switches off the last fallback, a transient from `uic` that is on by default
+  (`1 1 1 100n 10u 0`). Plain Newton can report convergence on nonsense (a node at 1e17 V: its
+  steps are small against reltol times the node's own value); the sweep's output-level check
+  before each edge fails such a point.
 - Path decks (the whole-path checks) run at `.option abstol=1e-10`, the setting the drive chains
   fall back to after a stall: from the DC operating point a path through FAx1 crawls at the
   default 1 pA (89 ps of 1.15 ns in 20 min, measured) and takes 3 s at 100 pA.
@@ -219,15 +243,31 @@ the check runs last).
 `benchmarks/session_vs_process.py` prints, side by side on the same points, points per second
 and CPU core-seconds per point of the default step control in one session, of the deck's first
 step control (max step 1-4 ps) and of one ngspice process per point, and where a point's time
-goes. XOR2xp5 R (36 points): 0.356 core-s per point by default, 0.199 with the first step
-control (which was off by up to 2.6 %), 0.363 with one process per point (identical values: a
-point costs a third of a second, a session's start a few ms); INVx13 R (4 points, loads to 737
-fF): 0.97 by default, 5.0 with the first step control. Two thirds of a point is BSIM-CMG device
-evaluation, a sixth matrix factor and solve; step control 3-4 %, writing waveforms 1-2 %,
-Python 1-4 %. The whole TT library (R, L, SL: 507 cells, 901,404 points): 284 of the 507 cells were run here (38,416 points, 14,282 core-s, 0.37 core-s per point; 99 min wall on 2-3 cores of the shared machine), and the whole library extrapolates to 141 core-hours, 17.6 h wall on 8 dedicated cores at best (goal
+goes. XOR2xp5 R (36 points, each two transients from the DC operating point since issue 33):
+0.24-0.41 core-s per point by default over four runs on this shared machine (whose speed
+varies: the two-edge sweep before issue 33, run between them, gave 0.26-0.45; on the ten cells
+in R at TT the two sweeps took 1,149 and 1,163 core-s), 0.19-0.27 with the first step control
+(which was off by up to 2.6 %), 0.35-0.38 with one process per point (identical values; a
+session's start costs a few ms). Of a point, 69 % is BSIM-CMG device evaluation, 11 % matrix
+factor and solve, 7 % the DC operating points, 4 % step control, 2 % writing waveforms and 2 %
+Python (one run); before issue 33, INVx13 R (4 points, loads to 737 fF): 0.97 core-s per point
+by default, 5.0 with the first step control. The whole TT library (R, L, SL: 507 cells, 901,404 points): 284 of the 507 cells were run here (38,416 points, 14,282 core-s, 0.37 core-s per point; 99 min wall on 2-3 cores of the shared machine), and the whole library extrapolates to 141 core-hours, 17.6 h wall on 8 dedicated cores at best (goal
 60 min on 8 cores: F10 in FIGURES.md; reports/library_TT.md).
 
 ## Reports
+
+**Which sweep made them.** Since issue 33 each input edge of the sweep starts from the DC
+operating point. `reports/corners.md` was made again with it (2026-12-17), and so was the first
+section of `reports/verify_TT.md`. The other reports that hold characterised tables
+(`drivers_TT.md`, `library_TT.md`, `multiout_TT.md`, `signoff_gcd_TT.md`, `wire_TT.md`) were made
+by the sweep's first scheme (both input edges in one transient from `uic`) and are not remade;
+each says so at its top. On the ten cells in R at TT (the when-arcs' tables, values over 2 ps)
+the change is a median +0.1 % (cell_rise) and +0.6 % (cell_fall), 95 % of the values within
+3.2 %, the most on stacked arcs at small loads: FAx1 CI->SN `A * B` cell_rise 14.75 to 16.47 ps
+(+11.6 %), MAJIxp5 B->Y `!A * C` cell_rise +8.1 %, transitions up to 7.5 %. The worst median
+against the shipped tables went from 4.4 / 3.9 / 3.3 % to 5.4 / 4.7 / 3.8 % (R / L / SL at TT).
+The ngspice time is the same (those ten cells: 1,149 core-s against 1,163).
+`reports/drive_TT.md` is made by the chain decks, which the change does not touch.
 
 - `reports/library_TT.md` (`python3 reports/library_TT/make.py`, issue 13): the whole combinational
   library (`characterize --all`, R, L, SL at TT) as far as the resumable run has got, per cell kind
@@ -239,7 +279,7 @@ Python 1-4 %. The whole TT library (R, L, SL: 507 cells, 901,404 points): 284 of
 - `reports/verify_TT.md`: `dial-load verify` on those libraries (OpenSTA, Yosys, shipped tables,
   off-grid playback, whole paths), one line per check.
 - `reports/corners.md`: the ten cells in R, L and SL at TT, FF and SS, each against the shipped
-  tables of its corner, with the time each library took.
+  tables of its corner, with the time each library took (made with the steady-state sweep).
 - `reports/drive_TT.md`: the drive model (issue 4) of the ten cells in R, L, SL, all 168 arcs: α,
   t_d0, C_eq, their spreads, the equation-2 ranking and the playback of both models on fresh chains.
 - `reports/multiout_TT.md` (`python3 reports/multiout_TT/make.py`, about 1 h with 2 jobs): which
