@@ -17,22 +17,22 @@ tag) is cut until it is empty. The bounds themselves live in src/dialload/verify
 
 | id | figure | bound or goal (set by) | measured now (run) | measured reason | test |
 |---|---|---|---|---|---|
-| F1 | off-grid playback of the SL library against fresh ngspice, worst over the points | bound 5 % (request; issue 3) | 141 % worst, 10 of 415 tables over (reports/verify_TT.md, full TT run); CI: NAND3xp33 SL 14.6 % | the library equals ngspice at every grid corner (within 1 %); SL cell_fall bends through zero between the shipped 160 and 320 ps slews, so bilinear interpolation misses by up to 0.88 ps (FAx1 CI->SN, 14.27 vs 13.39 ps); a denser slew grid still misses 46.5 % at -0.31 ps. The shipped grid stays the default; the group chooses a denser grid or an absolute floor | tests/test_faults.py::test_good_library_passes[good_sl] |
+| F1 | off-grid playback of the SL library against fresh ngspice, worst over the points | bound 5 % (request; issue 3) | 143.5 % worst (NAND2xp33 A->Y[B] cell_fall at 242 ps / 0.647 fF), 10 tables over (reports/verify_TT.md: verify on the TT libraries of reports/corners.md, steady-state sweep of issue 33; 141 % and 10 of 415 before it); CI: NAND3xp33 SL 14.7 % (steady-state sweep, 2026-12-17; 14.6 % before) | the library equals ngspice at every grid corner (within 1 %); SL cell_fall bends through zero between the shipped 160 and 320 ps slews, so bilinear interpolation misses by up to 0.88 ps (FAx1 CI->SN, 14.27 vs 13.39 ps); a denser slew grid still misses 46.5 % at -0.31 ps. The shipped grid stays the default; the group chooses a denser grid or an absolute floor | tests/test_faults.py::test_good_library_passes[good_sl] |
 | F2 | the paper's drive model (delay = alpha*C_L + t_d0, C_eq) played back on fresh chains, worst stage delay | goal 5 % (issue 4) | 43.0 / 34.9 / 30.4 % worst R / L / SL (reports/drive_TT.md, all 168 arcs); CI: XOR2xp5 R 35 % | the model predicts each stage as if its input edge were the fitting chain's; a stage whose driver carries fan-out 2 to 4 or wire sees a 1.5 to 2.9x slower edge and is 10 to 35 % slower (driver as fitted: worst 9.6 %) | tests/test_drive.py::test_xor2_playback_within_bound |
 | F3 | the slew-aware drive extension played back on fresh chains, worst stage delay per flavour | goal 5 % (issue 4) | 9.6 / 7.4 / 10.7 % worst R / L / SL, 40 of 168 arcs over (reports/drive_TT.md); CI cell XOR2xp5 R meets it (4.2 %) | the worst stages sit behind a fan-out-4 driver: the gate-shape excess is scaled linearly per extra gate, fitted on one extra gate only | tests/test_figures.py::test_full_run_figure[F3] |
 | F4 | OpenSTA prima with our SPEF and CCS tables against ngspice on the full ladder, worst per net over the widened 504-net grid (7 driver kinds, 7 receiver kinds, lines and seeded random trees, M2 to M7) | goal 5 % (issue 5, issue 17) | 8.8 % worst, p95 3.2 %, median 1.1 %; 8 of 504 nets over 5 %, 0 over the 10 % bound (reports/wire_TT.md; the check's defaults: pin capacitances = receiver C1, the kit's driver waveform as input edge) | measured: OpenSTA 3.1 reads our CCS receiver tables but none of its calculators uses them (every path identical with and without, to 0.0001 ps); written as the pin capacitance, which prima does read, the receiver model's C1 takes the nets over 5 % from 197 to 8, and the kit's driver waveform in place of linear ramps from 64 to 8; of the 12 paths still over 5 %, 9 carry the error in the receiver stage, where the receiver's NLDM table read at the slew ngspice measures on its pin already misses the measured stage by median 5.2 % of the path (the worst: the near tap of a 400 um line, whose waveform rises fast and then creeps) | tests/test_figures.py::test_full_run_figure[F4] |
 | F6 | driver delay into the pi model against the full ladder, over the whole wire grid | goal 5 % (issue 5) | 69.2 % worst, p95 6.6 %, median 0.2 % over the 1008 edges of the 504-net grid (reports/wire_TT.md) | measured: all 81 edges over 5 % have the driver switching faster than the wire (driver delay below 0.47 x the wire's own Elmore delay; median 12.6 % where below 0.3 x): one pi (three admittance moments) does not hold how a fast driver sees a long resistive line; on short wires the pi is within 1.2 % once it carries the receivers' C1 (with whole-edge pin capacitances 249 short-wire edges were over) | tests/test_figures.py::test_full_run_figure[F6] |
-| F7 | median absolute error per cell and table kind against the shipped tables, per corner | goal 2 % (issue 6) | worst median per library 4.4 / 3.9 / 3.3 % TT, 3.0 / 3.4 / 3.7 % FF, 6.8 / 6.1 / 5.0 % SS (R / L / SL; reports/corners.md) | at SS our cells are slower than the shipped tables (median signed error +2.4 to +6 %); most points over 10 % sit at the two largest slews and two smallest loads, where delays are a few ps | tests/test_figures.py::test_full_run_figure[F7] |
-| F8 | chains through FAx1 (designs/fax1_chains.v: CON or SN open, into one gate, on a port) timed by OpenSTA on our library against ngspice, worst per path | bound 10 % (request), goal 5 % (issue 15) | 62.5 / 60.1 / 58.1 % worst R / L / SL, the sum chain with CON open; the SN arc into a port with CON into one gate 16.1 / 11.9 / 10.6 %; carry chains 7.4 / 5.2 / 4.2 % (reports/multiout_TT.md, full-grid libraries); CI sample FAx1 R 62.5 % | OpenSTA times the SN arcs whose toggle switches CON on tables made with CON loaded like SN (the shipped convention); with CON open those stages are 37-40 % faster in ngspice than the table says (R). Neither OpenSTA build on the machine passes a related_output_pin's load (3-D tables are read at 0), and no single fixed load serves every chain (ablation: CON-open tables -31 to -35 %, one-gate tables +43 to +46 %). The carry chains (CON used, SN open: ORFS gcd's case) meet the bound | tests/test_multiout.py::test_fax1_chains_within_path_goal |
-| F9 | the same FAx1 arc (A->SN, B=1, CI=0) timed by OpenSTA with CON open and with CON on 2 fF, each against its own ngspice delay | bound 5 % (issue 15) | R: OpenSTA 61.6 ps for both; ngspice 38.2 ps with CON open (+61.1 %) and 64.8 ps with CON loaded (-5.0 %) (CI sample FAx1 R; the full-grid library gives the same to 0.1 ps) | a 2-D table gives one delay whatever CON carries; the 3-D table that would give two is read at related load 0 by sta 3.1 and by openroad 26Q2 under all six delay calculators (measured, tests/test_multiout.py) | tests/test_multiout.py::test_same_instance_con_open_and_loaded |
+| F7 | median absolute error per cell and table kind against the shipped tables, per corner | goal 2 % (issue 6) | worst median per library 5.4 / 4.7 / 3.8 % TT, 3.7 / 3.8 / 4.0 % FF, 7.9 / 6.8 / 5.6 % SS (R / L / SL; reports/corners.md, made again with the steady-state sweep of issue 33; before it 4.4 / 3.9 / 3.3, 3.0 / 3.4 / 3.7, 6.8 / 6.1 / 5.0 %) | our cells are slower than the shipped tables, most at SS (median signed cell_fall error +4.4 / +4.0 / +3.3 % TT, +6.8 / +6.0 / +5.0 % SS); starting each edge from the steady state (issue 33) made the stacked arcs slower still (the state the shipped tables agree with on MAJIxp5's B->Y, issue 33's case); most points over 10 % sit at the two largest slews and two smallest loads, where delays are a few ps | tests/test_figures.py::test_full_run_figure[F7] |
+| F8 | chains through FAx1 (designs/fax1_chains.v: CON or SN open, into one gate, on a port) timed by OpenSTA on our library against ngspice, worst per path | bound 10 % (request), goal 5 % (issue 15) | 62.5 / 60.1 / 58.1 % worst R / L / SL, the sum chain with CON open; the SN arc into a port with CON into one gate 16.1 / 11.9 / 10.6 %; carry chains 7.4 / 5.2 / 4.2 % (reports/multiout_TT.md, full-grid libraries); CI sample FAx1 R 64.6 % with the steady-state sweep of issue 33 (62.5 % before) | OpenSTA times the SN arcs whose toggle switches CON on tables made with CON loaded like SN (the shipped convention); with CON open those stages are 37-40 % faster in ngspice than the table says (R). Neither OpenSTA build on the machine passes a related_output_pin's load (3-D tables are read at 0), and no single fixed load serves every chain (ablation: CON-open tables -31 to -35 %, one-gate tables +43 to +46 %). The carry chains (CON used, SN open: ORFS gcd's case) meet the bound | tests/test_multiout.py::test_fax1_chains_within_path_goal |
+| F9 | the same FAx1 arc (A->SN, B=1, CI=0) timed by OpenSTA with CON open and with CON on 2 fF, each against its own ngspice delay | bound 5 % (issue 15) | R: OpenSTA 62.6 ps for both; ngspice 38.2 ps with CON open (+63.9 %) and 64.8 ps with CON loaded (-3.3 %) (CI sample FAx1 R, steady-state sweep of issue 33; before it OpenSTA gave 61.6 ps, +61.1 % and -5.0 %, and the full-grid library the same to 0.1 ps) | a 2-D table gives one delay whatever CON carries; the 3-D table that would give two is read at related load 0 by sta 3.1 and by openroad 26Q2 under all six delay calculators (measured, tests/test_multiout.py) | tests/test_multiout.py::test_same_instance_con_open_and_loaded |
 | F10 | the whole TT library (507 cells: R, L, SL) characterised, wall time on 8 dedicated cores | goal 60 min (issue 13) | 17.6 h on 8 dedicated cores, extrapolated: 140.8 core-hours (reports/library_TT.md: 284 of 507 cells finished in 99 min wall on 2-3 cores, 38,416 points, 14,282 core-s; the rest from their points x a fit of core-s per point against transistors, R^2 0.79) | per point, BSIM-CMG device evaluation is two thirds of the time (benchmarks/session_vs_process.py), and a point needs 1,000-5,500 time points to hold its delays, slews and pin capacitances within 0.2 % of 4x finer steps (benchmarks/step_control.py; the deck's first steps missed that by up to 2.8 %); 901,404 points; a max step is one number per transient, so a fast output edge inside a slow input ramp costs 0.3 ps steps over the whole 1.6 ns window | tests/test_figures.py::test_full_run_figure[F10] |
-| F11 | input pin capacitance against the shipped `capacitance` of the same pin, median absolute error per cell over its pins (verify's pin-capacitance check) | bound 10 % extracted, 25 % plain (request; issue 30: the capacitance kind of the shipped-table bound) | CI sample: XOR2xp5 R TT 10.5 % (A -5.0 %, B -16.0 %), R FF 10.4 %; plain XOR2xp5 R TT 51.2 % (A -46.9 %, B -55.6 %); full ten-cell run (reports/drivers_TT.md): XOR2xp5 and XNOR2xp5 over in R, L and SL (B -15.6 to -16.9 %), FAx1 CI -16.8 % (cell median 8.7 %) | measured on XOR2xp5 R TT: the shipped `capacitance` of B (0.981 fF) is the top of its rise_capacitance_range (0.700-0.981 fF); ours, the median over B's arcs and slews at the smallest load, is 0.808-0.836 fF in both side-input states, inside the shipped range and below its top (A likewise: ours 0.896-0.967 fF, shipped 0.864-0.982 fF). Plain netlists carry no parasitic capacitors (the .cdl has no PM_ subckts): plain XOR2xp5 A and B are 0.56 and 0.53 of the extracted values. Which state and load the shipped value takes is issue 23's (capacitance per side-input state) | tests/test_commands.py::test_pin_capacitance_within_median_bound |
+| F11 | input pin capacitance against the shipped `capacitance` of the same pin, median absolute error per cell over its pins (verify's pin-capacitance check) | bound 10 % extracted, 25 % plain (request; issue 30: the capacitance kind of the shipped-table bound) | CI sample (steady-state sweep, issue 33): XOR2xp5 R TT 10.1 % (A -3.9 %, B -16.2 %); plain XOR2xp5 R TT 50.9 % (A -46.2 %, B -55.6 %); before it 10.5 % and plain 51.2 %; the ten cells at TT again with the steady-state sweep (the libraries of reports/corners.md): XOR2xp5 and XNOR2xp5 over in R, L and SL (10.1-10.7 %, B -16.2 to -17.4 %), FAx1 CI -17.8 to -19.4 % (cell median 7.8-9.2 %); R FF XOR2xp5 10.1 % (A -3.4 %, B -16.7 %); before it (reports/drivers_TT.md) B -15.6 to -16.9 %, FAx1 CI -16.8 % | measured on XOR2xp5 R TT: the shipped `capacitance` of B (0.981 fF) is the top of its rise_capacitance_range (0.700-0.981 fF); ours, the median over B's arcs and slews at the smallest load, is 0.808-0.836 fF in both side-input states, inside the shipped range and below its top (A likewise: ours 0.896-0.967 fF, shipped 0.864-0.982 fF). Plain netlists carry no parasitic capacitors (the .cdl has no PM_ subckts): plain XOR2xp5 A and B are 0.56 and 0.53 of the extracted values. Which state and load the shipped value takes is issue 23's (capacitance per side-input state) | tests/test_commands.py::test_pin_capacitance_within_median_bound |
 
 <!-- generated by `dial-load figures --write` (src/dialload/report/coverage.py): do not edit by hand -->
 
 ## Not built yet
 
-Every cell x flavour x corner x entry type the shipped libraries carry (read from the kit when this is made), and every check, planted fault and run an open issue asks beyond them, against what the committed reports show measured (`reports/coverage.csv`, derived from the reports' own tables). One row per group with something not built; a row leaves when a report measures the rest of its group. 28 rows.
+Every cell x flavour x corner x entry type the shipped libraries carry (read from the kit when this is made), and every check, planted fault and run an open issue asks beyond them, against what the committed reports show measured (`reports/coverage.csv`, derived from the reports' own tables). One row per group with something not built; a row leaves when a report measures the rest of its group. 29 rows.
 
 | id | not built | measured now | asked by | test |
 |---|---|---|---|---|
@@ -63,6 +63,7 @@ Every cell x flavour x corner x entry type the shipped libraries carry (read fro
 | U-vector-power | a vector run of adders at transistor level against report_power, the thesis's estimate beside both: Kogge-Stone 8-bit, 200 seeded vectors; Brent-Kung 8-bit, 200 seeded vectors; Sklansky 8-bit, 200 seeded vectors; Ladner-Fischer 8-bit, 200 seeded vectors; Kogge-Stone 4-bit, 200 seeded vectors; the thesis's estimate from our pin capacitances, ranked against ngspice | 0 of 6 | issue 27 | tests/test_coverage.py::test_group_measured[U-vector-power] |
 | U-multiout-annotation | FAx1 and HAxp5 timed on the other output's load: 3-D data of the dependent arcs beside the library; per-instance annotation in OpenSTA from it; planted fault: the annotation fed the wrong output's load | 0 of 3 | issue 20 | tests/test_coverage.py::test_group_measured[U-multiout-annotation] |
 | U-stimulus-study | the rising-input bias: the 32-cell spread with linear ramps and with the driver waveform, per table kind: the study in reports/library_TT.md | 0 of 1 | issue 28 | tests/test_coverage.py::test_group_measured[U-stimulus-study] |
+| U-start-state | delay tables from the steady state beyond the combinational sweep (its transients start from the DC operating point, one input edge each): the sequential decks (clock-to-output, setup, hold, min_pulse_width: the storage walk and search blocks start from uic) against a transistor-level run from the steady state | 0 of 1 | issue 33 | tests/test_coverage.py::test_group_measured[U-start-state] |
 | U-step-breakpoints | steps set by truncation error with breakpoints at every input corner: a coarse max step gives the fine delays (every corner a breakpoint); the 0.2 % accuracy table on 16 cells with the new default; the benchmark: new default, today's default and one process per point side by side | 0 of 3 | issue 24 | tests/test_coverage.py::test_group_measured[U-step-breakpoints] |
 
 <!-- end of the generated part -->

@@ -1,5 +1,17 @@
 # Drivers at TT: dial-load against the shipped ASAP7 NLDM tables
 
+> **Made before issue 33** (not remade): the libraries behind this report came from the sweep's first
+> scheme, both input edges in one transient from `uic` with the stack nodes at 0 V. Since issue 33 each
+> input edge starts from the DC operating point, which moves stacked arcs at small loads by up to 12 %
+> (README, Reports; the ten cells again: reports/corners.md).
+>
+> The same ten cells with the steady-state sweep (the TT libraries of reports/corners.md), median
+> |error| against the shipped tables, R / L / SL: cell_rise 2.2 / 1.6 / 1.8 %, cell_fall 4.4 / 4.0 / 3.3 %,
+> rise_transition 2.2 / 1.7 / 1.2 %, fall_transition 3.5 / 2.2 / 1.6 % (before, reports/verify_TT.md's first
+> run: 2.2 / 1.6 / 1.7, 3.3 / 3.0 / 2.5, 2.2 / 1.7 / 1.3, 3.5 / 2.2 / 1.6 %); worst cell median 5.4 / 4.7 / 3.8 %
+> (NAND3xp33 cell_fall in R and L, its rise_transition in SL). Pin capacitances moved by up to 2 % (MAJIxp5 R
+> B and C +1.6 to +2.0 %; XOR2xp5 R A -3.9 % against the shipped, -5.0 % before, B -16.2 %, -16.0 % before).
+
 Made by `dial-load characterize --all --out DIR` (extracted netlists, linear input ramp, TT:
 7nm_TT.pm, 0.7 V, 25 C from the shipped header), then `dial-load compare`. 30 cell runs,
 8232 points, 1653 s wall with 8 jobs on an 8-core machine shared with three other

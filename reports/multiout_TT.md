@@ -1,5 +1,10 @@
 # Multi-output cells timed on the other output's load (issue 15)
 
+> **Made before issue 33** (not remade): the libraries behind this report came from the sweep's first
+> scheme, both input edges in one transient from `uic` with the stack nodes at 0 V. Since issue 33 each
+> input edge starts from the DC operating point, which moves stacked arcs at small loads by up to 12 %
+> (README, Reports; the ten cells again: reports/corners.md).
+
 FAx1 (and HAxp5) drive two outputs, CON and SN. Our tables, like the shipped ones, are made with every output loaded alike. This report measures which arcs depend on the other output's load, whether OpenSTA can be told that load, and what the 2-D tables do on chains through FAx1 played back in ngspice (`python3 reports/multiout_TT/make.py`).
 
 ## Findings

@@ -1,5 +1,10 @@
 # Signoff: gcd placed and routed on our library (R, TT)
 
+> **Made before issue 33** (not remade): the libraries behind this report came from the sweep's first
+> scheme, both input edges in one transient from `uic` with the stack nodes at 0 V. Since issue 33 each
+> input edge starts from the DC operating point, which moves stacked arcs at small loads by up to 12 %
+> (README, Reports; the ten cells again: reports/corners.md).
+
 Made by
 `dial-load signoff --lib build/signoff_lib_fa/dialload_asap7_R_TT.lib --lib build/signoff_lib/dialload_asap7_R_TT.lib --lib build/signoff_lib_seq/dialload_asap7_R_TT.lib --flavour R --corner TT --out out/signoff_gcd_TT --build build/signoff_gcd`, then the timing and replays again on the same flow files with the final code: `dial-load signoff --flow out/signoff_gcd_TT --flavour R --corner TT --out out/signoff_gcd_TT2 --build build/signoff_gcd2` (the two runs agree within 0.06 % on every path)
 (the report again: `dial-load signoff-report out/signoff_gcd_TT/signoff.json --md reports/signoff_gcd_TT.md --header FILE`).

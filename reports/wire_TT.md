@@ -1,5 +1,10 @@
 # Wire layer, TT (R): OpenSTA and reduced loads vs ngspice, widened grid
 
+> **Made before issue 33** (not remade): the libraries behind this report came from the sweep's first
+> scheme, both input edges in one transient from `uic` with the stack nodes at 0 V. Since issue 33 each
+> input edge starts from the DC operating point, which moves stacked arcs at small loads by up to 12 %
+> (README, Reports; the ten cells again: reports/corners.md).
+
 504 nets (M2, M3, M4, M5, M6, M7; 5, 20, 100, 400 um; drivers INVx1, NAND2xp33, AOI22xp5, OAI21xp5, MAJIxp5, XOR2xp5, BUFx4f; receivers INVx1, NAND2xp33, AOI22xp5, OAI21xp5, XOR2xp5, MAJIxp5, BUFx4f (cycle started one further on each net); fan-out 1, 4, line and rtree for fan-out > 1), 3024 paths (each receiver, rise and fall input). Input slew 20 ps (driver_waveform ramp), 2.88 fF on every receiver output, flavour R, TT.
 
 Made by `python3 reports/wire_TT/make.py` (simulation cached by `make.py sim`); the grid, library and timing are those of `dial-load wire --layers M2,M3,M4,M5,M6,M7 --lengths 5,20,100,400 --drivers INVx1,NAND2xp33,AOI22xp5,OAI21xp5,MAJIxp5,XOR2xp5,BUFx4f --receivers INVx1,NAND2xp33,AOI22xp5,OAI21xp5,XOR2xp5,MAJIxp5,BUFx4f --rotate-receivers --fanouts 1,4 --shapes line,rtree --seed 17 --flavour R --out DIR` (no `--lib`: the check characterises its own library, with CCS driver and receiver tables).

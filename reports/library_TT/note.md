@@ -1,3 +1,8 @@
+> **Made before issue 33** (not remade): the libraries behind this report came from the sweep's first
+> scheme, both input edges in one transient from `uic` with the stack nodes at 0 V. Since issue 33 each
+> input edge starts from the DC operating point, which moves stacked arcs at small loads by up to 12 %
+> (README, Reports; the ten cells again: reports/corners.md).
+
 Issue 13. Made by `python3 reports/library_TT/make.py` from the cells that
 `dial-load characterize --all --jobs 3 --resume --out build/library --build build/library/build`
 (R, L and SL at TT) had finished when it was made; the run is resumable and goes on where it
