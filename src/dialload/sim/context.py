@@ -162,8 +162,10 @@ class Window:
 # BUFx24's was 88 ns). tmax and tmax_cap never bind (the steps are 0.15 ps at least, 6 ps at
 # most). The deck's first settings (Window()) miss the bound: 1.5 % delay, 2.6 % slew, 2.8 %
 # capacitance.
-SWEEP_WINDOW = Window(td1=10e-12, tmax=0.08e-12, tmax_cap=400e-12, steps=400, edge_steps=200, chgtol=1e-18, trtol=1.0,
-                      abstol=1e-10, settle_at_max=60e-12 / 1e-15 * 23.04e-15)
+# td1: each input edge starts 10 ps into a transient from the DC operating point (issue 33; the
+# same values as at 100 ps, within 0.02 % on MAJIxp5 R, in fewer time points).
+SWEEP_WINDOW = Window(td1=10e-12, tmax=0.08e-12, tmax_cap=400e-12, steps=400, edge_steps=200, chgtol=1e-18,
+                      trtol=1.0, abstol=1e-10, settle_at_max=60e-12 / 1e-15 * 23.04e-15)
 
 T = TypeVar("T")
 

@@ -21,7 +21,8 @@ from ..models.ccs import CcsError, output_current
 from ..models.nldm import RECEIVER_KINDS, ArcTables, CellTiming, pin_receiver_caps
 from . import results
 from .bench import pwl_basis, sweep_circuit
-from .context import BUDGET, MAX_BUDGET, OP_LADDER, OP_SUPPLY_MAX, STALL_OPTIONS, SWEEP_WINDOW, RunContext, Window, with_retry
+from .context import (BUDGET, MAX_BUDGET, OP_LADDER, OP_SUPPLY_MAX, STALL_OPTIONS, SWEEP_WINDOW, RunContext, Window,
+                      with_retry)
 from .measure import SETTLED, PointError, hit_budget, input_time, output_edge, receiver_capacitance, stopped_early
 from .ngspice import run_deck, vector
 from .truth import truth_table
