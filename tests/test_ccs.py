@@ -68,7 +68,7 @@ def test_edge_that_never_settles_is_refused():
 
 def _timing(with_ccs: bool) -> CellTiming:
     slews, loads = np.array([10e-12, 40e-12]), np.array([1e-15, 4e-15])
-    arc = Arc("Y", "A", (), "negative_unate", (("Y", 1),))
+    arc = Arc("Y", "A", (), "negative_unate")
     tables = {k: np.full((2, 2), 20e-12) for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
     ccs = None
     if with_ccs:

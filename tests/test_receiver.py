@@ -50,7 +50,7 @@ def test_no_charge_is_an_error_naming_the_pin():
 
 def _timing(receiver: bool) -> CellTiming:
     slews, loads = np.array([10e-12, 40e-12]), np.array([1e-15, 4e-15])
-    arc = Arc("Y", "A", (), "negative_unate", (("Y", 1),))
+    arc = Arc("Y", "A", (), "negative_unate")
     tables = {k: np.full((2, 2), 20e-12) for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
     rcv = {k: np.array([[0.4e-15, 0.5e-15], [0.45e-15, 0.6e-15]]) * (1 + n / 10)
            for n, k in enumerate(RECEIVER_KINDS)} if receiver else None
