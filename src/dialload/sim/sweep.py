@@ -100,7 +100,7 @@ def point_blocks(blocks) -> dict[tuple[int, int, int], tuple]:
     return {k: tuple(v) for k, v in found.items()}
 
 
-def _arc_vectors(sub, arcs, vdd: float) -> tuple[list[str], list[str]]:
+def _arc_vectors(sub, arcs, vdd: float) -> tuple[list[str], list[str], list[str]]:
     """Per-arc levels as control vectors, the lines that set arc `ia` up (each input's low and
     high level: equal for a held input) and the lines that make each input's PWL for edge `ie`
     (0: from low to high, 1: from high to low)."""
