@@ -111,7 +111,9 @@ def test_readers_take_the_reports_own_tables():
     assert signoff == [Measured("signoff_gcd_TT.md", "R", "TT", "rising_edge", "DFFHQNx1", 1)]
     verify = coverage.READERS["verify_TT.md"](
         "verify_TT.md", "| check | measured |\n|---|---|\n"
-        "| dialload_asap7_SL_TT.lib vs fresh ngspice at off-grid points | 1120 points |\n")
+        "| dialload_asap7_SL_TT.lib vs an independent ngspice reference at off-grid points | 1120 points |\n"
+        # made by the tables' own sweep deck before issue 34: not an independent check
+        "| dialload_asap7_R_TT.lib vs fresh ngspice at off-grid points | 1120 points |\n")
     assert {m.entry for m in verify} == {f"check:{k}" for k in TABLE_KINDS} and {m.flavour for m in verify} == {"SL"}
 
 

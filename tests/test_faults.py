@@ -3,6 +3,8 @@ planted faults (verify/faults.py): each fault must fail the same check on the ar
 planted in, by a value outside the bound, with no simulator or parse error; the good
 libraries must pass in the same run. ngspice runs once per cell for the points, once more
 for the doubled-length cell."""
+import ast
+import re
 from pathlib import Path
 
 import pytest
@@ -137,3 +139,70 @@ def test_doubled_length_is_caught(good_r, tmp_path):
                               workroot=tmp_path / "build")
     result = check_library(f.library, sims=good.sims)
     _fails_only(result, "NAND2xp33_ASAP7_75t_R", "A->Y[B]", {"cell_rise"}, also={"A->Y[default]"})
+
+
+# ---------------------------------------------------------------- the reference shares nothing with the sweep
+
+# What the tables' sweep is made of (issue 34): its deck templates, stimulus builder, start
+# state (the operating-point ladder), measurement and results reading, truth table and logic.
+SWEEP_MODULES = {"dialload.sim.sweep", "dialload.sim.bench", "dialload.sim.context", "dialload.sim.measure",
+                 "dialload.sim.results", "dialload.sim.truth", "dialload.models.logic", "dialload.models.nldm",
+                 "dialload.models.ccs"}
+
+
+def _imports(path: Path) -> set[str]:
+    found = set()
+    for node in ast.walk(ast.parse(path.read_text())):
+        if isinstance(node, ast.ImportFrom):
+            base = "dialload.sim" if node.level == 1 else "dialload" if node.level == 2 else ""
+            mod = ".".join(x for x in (base, node.module or "") if x)
+            found.add(mod)
+            found |= {f"{mod}.{a.name}" for a in node.names}
+        elif isinstance(node, ast.Import):
+            found |= {a.name for a in node.names}
+    return found
+
+
+def test_the_reference_shares_nothing_with_the_sweep():
+    """sim/points.py (the playback's reference) imports none of the sweep's modules, and its
+    deck templates are its own: a fault there cannot cancel out in the playback."""
+    import dialload.sim.points as points
+    from dialload.decks import deck_path
+    used = _imports(Path(points.__file__))
+    assert not used & SWEEP_MODULES, used & SWEEP_MODULES
+    templates = set(re.findall(r'render\("([^"]+)"', Path(points.__file__).read_text()))
+    assert templates == {"reference_points.sp", "reference_state.inc"}, templates
+    deck = deck_path("reference_state.inc").read_text()
+    assert "meas tran" in deck and "[pulse]" in deck
+    assert not any(w in deck for w in (" uic", "optran", "wrdata", "#point")), "the sweep's start or results"
+
+
+# (cell, fault, table kinds that must fail, when-arcs that must fail). Measured with
+# seed 1 on the R sample, whose good tables play back within 2.8 %: short_ramp NAND2xp33 worst
+# 12.7 % (transitions at the largest slew, delays 10.9-12.6 %), slew_band NAND2xp33 35 %, uic_start
+# XOR2xp5 12.8 % (cell_fall of A->Y[B] and B->Y[A]; its other when-arcs 4.2-5.9 %; NAND2xp33 6.2 %,
+# MAJIxp5 R 14.6 %).
+SWEEP_CASES = [
+    ("NAND2xp33", "short_ramp", {"cell_rise", "cell_fall", "rise_transition", "fall_transition"},
+     {"A->Y[B]", "B->Y[A]"}),
+    ("NAND2xp33", "slew_band", {"rise_transition", "fall_transition"}, {"A->Y[B]", "B->Y[A]"}),
+    ("XOR2xp5", "uic_start", {"cell_fall"}, {"A->Y[B]", "B->Y[A]"}),
+]
+
+
+@pytest.mark.parametrize("cell,kind,kinds,arcs", SWEEP_CASES, ids=[c[1] for c in SWEEP_CASES])
+def test_sweep_fault_is_caught(good_r, tmp_path, cell, kind, kinds, arcs):
+    """A change planted in the tables' sweep (faults.SWEEP_FAULTS: its stimulus, its start
+    state, its measurement) fails the playback by value on the re-characterised cell's arcs,
+    and on no other cell; the reference, which shares none of them, is the good library's."""
+    lib, good = good_r
+    assert good.passed, good.report_lines(5)
+    f = faults.sweep_fault(lib, tmp_path / lib.name, cell, "R", kind, workroot=tmp_path / "build")
+    result = check_library(f.library, sims=good.sims)
+    _show(result)
+    assert not result.problems, result.problems
+    kit = f"{cell}_ASAP7_75t_R"
+    assert {c.cell for c in result.failing} == {kit}, {c.name for c in result.failing}
+    assert kinds <= {c.kind for c in result.failing}, {c.name for c in result.failing}
+    assert arcs <= {c.arc for c in result.failing}, {c.name for c in result.failing}
+    assert result.worst > PLAYBACK_WORST

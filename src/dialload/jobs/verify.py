@@ -99,7 +99,7 @@ def check_playback(lib: Path, build: Path) -> Check:
         if worst else ""
     measured = (f"{r.n_points} off-grid points, median {r.median:.2%}, worst {r.worst:.2%}{where}; "
                 f"{len(r.failing)} failing arc tables/senses, {len(r.problems)} unmatched")
-    return Check(f"{lib.name} vs fresh ngspice at off-grid points", measured,
+    return Check(f"{lib.name} vs an independent ngspice reference at off-grid points", measured,
                  f"worst <= {r.bound:.0%}", r.passed)
 
 

@@ -175,7 +175,7 @@ _FAULT_ENTRIES = (("cell_rise/cell_fall", "cell"), ("rise/fall_transition", "tra
                   ("internal_power/leakage_power", "power"))
 ASKED = (
     ("check", "an independent check per entry type (its own deck, seeded points no table index holds)",
-     "issue 23", (
+     "issue 23, issue 34", (
          *((k, f"check:{k}") for k in TABLE_KINDS),
          ("capacitance, rise/fall_capacitance in every side-input state", "check:capacitance"),
          ("rise/fall_capacitance_range", "check:capacitance_range"),
@@ -378,13 +378,16 @@ def _signoff(name: str, text: str) -> list[Measured]:
 
 def _verify(name: str, text: str) -> list[Measured]:
     """reports/verify_TT.md: the off-grid playback (verify/table_playback.py plays back the four
-    table kinds against fresh ngspice), per library: an independent check per table kind."""
+    table kinds against the independent reference of sim/points.py), per library: an independent
+    check per table kind. Rows named "vs fresh ngspice" were made by the tables' own sweep deck
+    before issue 34 and do not count."""
     out = []
     for _, header, rows, _ in _tables(text):
         if header[:1] != ["check"]:
             continue
         for row in rows:
-            m = re.fullmatch(r"dialload_asap7_(\w+)_(\w+)\.lib vs fresh ngspice at off-grid points", row[0])
+            m = re.fullmatch(r"dialload_asap7_(\w+)_(\w+)\.lib vs an independent ngspice reference "
+                             r"at off-grid points", row[0])
             if m:
                 out += [Measured(name, m.group(1), m.group(2), f"check:{k}", "", 0) for k in TABLE_KINDS]
     return out

@@ -1,7 +1,8 @@
 """Playback of a Liberty library on off-grid points (issue 3, item 4).
 
-For each cell of the library under test, the fresh ngspice runs of sim/points.py are
-compared with the library's own tables, read with ITS OWN time_unit and
+For each cell of the library under test, the fresh ngspice runs of sim/points.py (the
+independent reference: its own deck, stimulus, start state and measurement, sharing nothing
+with the sweep that made the tables but the kit; issue 34) are compared with the library's own tables, read with ITS OWN time_unit and
 capacitive_load_unit and looked up as OpenSTA does (models/tables.py): relative error per
 arc, table kind and point. The library's timing_sense is checked by a value too: the
 simulated output swing (+1 rising, -1 falling) for a rising input against the sense the
@@ -20,9 +21,8 @@ from ..errors import DialLoadError
 from ..kit import liberty_in, paths
 from ..kit.liberty_in import TABLE_KINDS
 from ..models.tables import Library, axis_index, read_liberty
-from ..sim.points import MAX_JOBS, CellPoints, SimArc, simulate_many
+from ..sim.points import MAX_JOBS, CellPoints, SimArc, reference_points, simulate_many
 from ..sim.pool import run_folder
-from ..sim.sweep import characterize_cell
 from .tolerances import GRID_CORNER_MATCH, PLAYBACK_WORST, within
 
 SENSE_SIGN = {"positive_unate": 1, "negative_unate": -1, "non_unate": 0}
@@ -165,6 +165,16 @@ def _default_expected(members: list[SimArc]) -> tuple[dict[str, np.ndarray], int
     return values, (dirs.pop() if len(dirs) == 1 else 0)
 
 
+def _on_index(table, pts: CellPoints) -> str:
+    """The first playback slew or load that equals an index value of the table (a library made
+    on another grid than the kit's), or ''."""
+    for what, values, index in (("slew", pts.slews, table.slews), ("load", pts.loads, table.loads)):
+        for v in values:
+            if np.any(np.isclose(index, v, rtol=1e-6, atol=0.0)):
+                return f"{what} {v:.4g}"
+    return ""
+
+
 def compare(lut: Library, sims: dict[tuple[str, str], CellPoints],
             bound: float = PLAYBACK_WORST) -> LibraryCheck:
     """Compare a parsed library with simulated playback points (no simulation here)."""
@@ -199,6 +209,10 @@ def compare(lut: Library, sims: dict[tuple[str, str], CellPoints],
                 if kind not in t.tables:
                     result.problems.append(f"{t.kit_name}: {t.name} has no {kind} table")
                     continue
+                on_index = _on_index(t.tables[kind], pts)
+                if on_index:
+                    result.problems.append(f"{t.kit_name}: {t.name} {kind}: playback {on_index} lies on the "
+                                           "table's own index (not a point the table never saw)")
                 errs = [PointDiff(float(s), float(c), t.tables[kind].at(s, c), float(expected[kind][i, j]))
                         for i, s in enumerate(pts.slews) for j, c in enumerate(pts.loads)]
                 result.checks.append(ArcCheck(t.kit_name, t.name, kind, errs, bound))
@@ -225,14 +239,27 @@ def corner_of(path: Path, default: str = "TT") -> str:
     return m.group(1) if m and m.group(1) in paths.CORNERS else default
 
 
+def made_with(lib: Path) -> tuple[str, str]:
+    """The netlist kind and stimulus a library of ours states in its comment ("netlist plain,
+    stimulus linear"): the reference plays it back on the same; a library that does not say
+    is played back on the defaults (extracted, linear)."""
+    comment = liberty_in.unquote(liberty_in.read_library(Path(lib).resolve())["comment"] or "")
+    kind = re.search(r"\bnetlist (extracted|plain)\b", comment)
+    stim = re.search(r"\bstimulus ([a-z_]+)\b", comment)
+    return (kind.group(1) if kind else "extracted", stim.group(1) if stim else "linear")
+
+
 def check_library(lib: Path, build: Path = Path("build"), sims: dict | None = None,
                   corner: str | None = None, seed: int = 1, n_slew: int = 5, n_load: int = 4,
-                  netlist: str = "extracted", stimulus: str = "linear", jobs: int = MAX_JOBS,
+                  netlist: str | None = None, stimulus: str | None = None, jobs: int = MAX_JOBS,
                   bound: float = PLAYBACK_WORST) -> LibraryCheck:
     """Play a library back: simulate (or reuse) off-grid points for each of its cells and
-    compare. `sims` (from a previous result's `.sims` or `simulate_many`) skips ngspice."""
+    compare. `sims` (from a previous result's `.sims` or `simulate_many`) skips ngspice.
+    netlist, stimulus: what the reference plays (default: what the library states, made_with)."""
     lut = read_liberty(lib, strict=False)
     corner = corner or corner_of(lib)
+    stated = made_with(lib)
+    netlist, stimulus = netlist or stated[0], stimulus or stated[1]
     needed = library_cells(lut)
     have = dict(sims or {})
     missing = [cf for cf in needed if cf not in have]
@@ -265,13 +292,16 @@ class Diagnosis:
 
 
 def explain(result: LibraryCheck, build: Path = Path("build"), n: int = 3, corner: str | None = None,
-            netlist: str = "extracted", stimulus: str = "linear") -> list[Diagnosis]:
+            netlist: str | None = None, stimulus: str | None = None) -> list[Diagnosis]:
     """For the `n` worst failing table points: simulate the four grid corners around each
-    (one short ngspice session per point) and look the library up there. If the library
-    equals ngspice at the corners, the error arises between grid points (NLDM's bilinear
-    interpolation of a curved surface); otherwise the table values themselves are off."""
+    with the reference (one short ngspice session per point) and look the library up there.
+    If the library equals the reference at the corners, the error arises between grid points
+    (NLDM's bilinear interpolation of a curved surface); otherwise the table values themselves
+    are off."""
     lut = read_liberty(result.library, strict=False)
     corner = corner or corner_of(result.library)
+    stated = made_with(result.library)
+    netlist, stimulus = netlist or stated[0], stimulus or stated[1]
     with run_folder(Path(build) / "playback" / "explain") as run:    # two runs may share BUILD
         return _explain(result, lut, corner, netlist, stimulus, n, run)
 
@@ -296,17 +326,11 @@ def _explain(result: LibraryCheck, lut, corner: str, netlist: str, stimulus: str
         loads = [float(f"{x / header.cap_scale:.6g}") for x in i2[b:b + 2]]
         key = (cell, flavour, a, b)
         if key not in runs:
-            work = run / f"{cell}_{flavour}_{a}_{b}"
-            runs[key] = characterize_cell(cell, flavour, corner, netlist, stimulus, work,
-                                          slews=slews, loads=loads)
-        timing = runs[key]
+            runs[key] = reference_points(cell, flavour, corner, run / f"{cell}_{flavour}_{a}_{b}", slews, loads,
+                                         netlist, stimulus, corner_point=False)
         grid_corner = {a.key: a.corner for a in result.sims[(cell, flavour)].arcs}
-        arcs = [SimArc(x.arc.pin, x.arc.related_pin, x.arc.when or None, 0,
-                       {k: x.tables[k] for k in TABLE_KINDS}) for x in timing.arcs]
-        for a in arcs:
-            a.corner = grid_corner[a.key]
-        sims = {(cell, flavour): CellPoints(cell, flavour, corner, netlist, stimulus, -1,
-                                             timing.index_1, timing.index_2, arcs)}
+        arcs = [replace(x, corner=grid_corner[x.key]) for x in runs[key].arcs]
+        sims = {(cell, flavour): replace(runs[key], arcs=arcs)}
         alone = Library(lut.path, lut.time_scale, lut.cap_scale,
                         {libcell.kit_name: replace(libcell, arcs=[t])})
         sub = compare(alone, sims, result.bound)

@@ -32,7 +32,7 @@ setRC.tcl), and `ngspice`, `sta` and `yosys` on PATH.
 | `dial-load report corners LIB... [--out reports/corners.md]` | rows cell x flavour, columns corner: median and worst error against the shipped tables of the library's own corner, the time each library took, the worst tables per corner and what drives them, histograms; non-zero exit if a median bound is missed (each library's own: 10 % extracted, 25 % plain netlists, as its comment says) |
 | `dial-load compare LIB... [--report DIR]` | median, p95 and worst relative error per cell, arc and table kind against the shipped tables; `compare.md` and PNG histograms |
 | `dial-load read LIB...` | OpenSTA reads the libraries; any `Warning`/`Error` fails |
-| `dial-load verify DIR [--build BUILD]` | every check on the libraries in DIR (OpenSTA reading, Yosys mapping of the package's `designs/ks_adder8.v` with SAT equivalence, errors against the shipped tables, pin capacitances against the shipped `capacitance` (median |error| per cell over its pins, the same 10 % / 25 % bound), transistor-level playback, whole paths: OpenSTA's worst paths of the mapped adder rebuilt at transistor level with every side input held in the state OpenSTA's arc assumes, timed with the when-arcs, `sta_cond_default_arcs_enabled 0`); one line per check in `DIR/verify/summary.md`; non-zero exit if any fails |
+| `dial-load verify DIR [--build BUILD]` | every check on the libraries in DIR (OpenSTA reading, Yosys mapping of the package's `designs/ks_adder8.v` with SAT equivalence, errors against the shipped tables, pin capacitances against the shipped `capacitance` (median |error| per cell over its pins, the same 10 % / 25 % bound), transistor-level playback at seeded off-grid points against an independent reference (below: its own deck, stimulus, start state and measurement; worst <= 5 %), whole paths: OpenSTA's worst paths of the mapped adder rebuilt at transistor level with every side input held in the state OpenSTA's arc assumes, timed with the when-arcs, `sta_cond_default_arcs_enabled 0`); one line per check in `DIR/verify/summary.md`; non-zero exit if any fails |
 | `dial-load drive --cells XOR2xp5,INVx1 --flavours R,L,SL --stages 5 [--corner TT] [--jobs N] [--resume] --out DIR` | chains of identical stages per arc: per-stage `delay = α·C_L + t_d0` and `C_eq`, averages and spreads Δ over stages 2..5, equation-2 ranking, playback on fresh 8-stage chains with the paper's model and with the slew-aware extension (`models/drive_slew.py`); `DIR/drive_<flavour>_<corner>.json`, `DIR/drive_<corner>.md` and a PNG per arc; raw runs in `BUILD/drive_results/` (`--resume` reads those instead of simulating them again) |
 | `dial-load drive-report BUILD/drive_results --md FILE [--plots CELL:FLAVOUR:ARC,...] [--header FILE] [--out DIR]` | the short committed report (per flavour: playback line, cell table, playback plot, ablation of the extension) from saved runs, no simulation |
 | `dial-load wire --layers M2,M4 --lengths 5,20,100,400 --drivers BUFx4f,XOR2xp5 --fanouts 1,2,4 [--shapes line,tree,rtree] [--receivers INVx1,NAND2xp33,...] [--rotate-receivers] [--seed N] [--stimulus driver_waveform\|linear] --flavour R [--lib LIB] [--spef FILE] [--no-ccs] [--pin-cap receiver1\|edge] --out DIR` | nets (driver, wire from `setRC.tcl` as a distributed RC ladder with vias, receivers cycled from `--receivers`, default INVx1/NAND2xp33; `rtree`: a branching tree with seeded random branch lengths, net k of the grid drawn from seed N + k) played back in ngspice with the full ladder, its pi model and Ceff; `DIR/wire_grid.{v,sdc,spef}` timed in OpenSTA (`dmp_ceff_elmore`, `dmp_ceff_two_pole`, `arnoldi`, and, when the library has CCS tables, `prima` and `ccs_ceff`) against the ladder, and three SDFs timed back alone: `wire_grid.sdf` (ours: IOPATH from Ceff and NLDM, INTERCONNECT the Elmore delay of our ladder), `wire_grid.d2m.sdf` (the same with the two-moment D2M metric) and, with CCS, `wire_grid.prima.sdf` (OpenSTA's `write_sdf` after timing with prima, the SDF judged); `DIR/wire.md` with error histograms. The input edge of the nets and of the library's characterisation is the kit's `normalized_driver_waveform` (`--stimulus linear`: linear ramps; reports/wire_TT.md compares both). Without `--lib` it first characterises the drivers and receivers itself, with CCS driver and receiver tables (unless `--no-ccs`) and, with them, each input pin's capacitance set to its receiver C1, the charge per volt up to the delay trip point (`--pin-cap edge` keeps the whole-edge charge `characterize` writes; said in the Liberty comment), on their shipped grids extended past the last index where the nets need it (and, for the drivers, below the first load: OpenSTA does not extrapolate CCS waveforms; said in the Liberty comment), and writes `DIR/dialload_asap7_<flavour>_<corner>.lib`; non-zero exit if a net misses the 10 % bound with `prima` (with `dmp_ceff_elmore` on a library without CCS tables) |
@@ -200,6 +200,42 @@ the check runs last).
    (measured, `reports/wire_TT.md`). Off by default for `characterize` (`--ccs` turns it on); the wire check turns it on.
 6. **Write** (`writers/liberty.py`): one library per flavour and corner, atomic.
 
+**The off-grid playback's reference** (`sim/points.py`, `decks/reference_points.sp`,
+`decks/reference_state.inc`; issue 34). The 5 % check against "direct transistor-level runs
+over points that the fit never saw" plays each cell of a library at seeded slews and loads
+inside the kit's grid and on none of its values (5 x 4 per cell, seed 1), and at the grid's
+largest point (where the unconditional arc's state is picked). Until issue 34 those runs were
+made by the tables' own sweep, so a fault in its deck, stimulus, start or measurement moved
+the reference with the tables and passed (a ramp 20 % short passed the 5 % gate). The
+reference now shares with the sweep only the kit's netlist, models and header: its own truth
+table from ngspice's DC operating point of every input combination, and from it the arcs (every
+input and side-input state the output follows); each input an ngspice `PULSE` source, the
+switching one a single linear edge whose time between the header's slew trip points is the slew
+times the derate, 10 ps in; each transient from ngspice's own operating point (its default ways,
+no ladder, `abstol` 100 pA: at 1 pA ngspice finds none for FAx1 R TT with A and CI low and B
+high; on NAND2xp33 the two give the same values within 0.005 %), checked by the output's level at
+the edge and the supply current; crossings by ngspice's `meas` (the input's first, the output's
+last), the delay and transition taken inside ngspice; max step the window / 2,000 and at most
+the input edge / 20 (within 0.11 % of a run 8x finer on XOR2xp5 R, nine points), a time-point
+budget per transient, and one retry with 4x the settle and steps. It judges the four tables
+(cell_rise, cell_fall, rise_transition, fall_transition) of every when-arc and unconditional arc,
+and each arc's timing_sense by the direction it measures. Not yet against it: the other entries
+a library of ours writes (pin `capacitance`, and with `--ccs` the receiver capacitances and the
+`output_current` vectors), row U-check of FIGURES.md. It plays linear ramps only:
+a library made with `--stimulus driver_waveform` (the wire check's) is not played back, and
+verify says so on its line. `tests/test_faults.py` plants three changes in the sweep
+(`verify/faults.SWEEP_FAULTS`), re-characterises one cell with each and splices it into a copy of
+the good R sample (which plays back within 2.8 %): the ramp's slew trip points dropped
+(NAND2xp33: worst 12.7 %), the output transition timed between 20 % and 80 % (NAND2xp33: 35 %),
+each transient from `uic` with the sweep's own start guards off (XOR2xp5: 12.8 %; measured
+besides: NAND2xp33 6.2 %, MAJIxp5 14.6 % against 2.7 % for its good library); each fails the
+playback by value on that cell's arcs and on no other cell, and a test checks that
+`sim/points.py` imports none of the sweep's modules. What a 5 % worst bound at 20 points a cell
+cannot see: a change that moves values by less (the `uic` start with the edge 100 ps in, the
+sweep's scheme before issue 33: NAND2xp33 and XOR2xp5 R stay within 2.8 % and 2.6 %, MAJIxp5 R
+fails at 5.6 %; issue 33's case, which CI runs, failed that first scheme at -7.2 %), and a fault that shows
+only where no seeded point falls.
+
 ## Notes on tools
 
 - yosys-abc's default `-liberty` script (`&nf`) dies with SIGSEGV on this machine (status B),
@@ -308,7 +344,9 @@ src/dialload/kit       kit paths, netlist cutting, the one Liberty parser, heade
 src/dialload/decks     SPICE and Tcl templates (package data)
 src/dialload/designs   designs the checks map and time (the 8-bit Kogge-Stone adder; package data)
 src/dialload/sim       ngspice runs: the run context and the one retry rule (context.py), the one
-                       measurement rule (measure.py), cell sweep, chains, wire nets, paths, off-grid points
+                       measurement rule (measure.py), cell sweep, chains, wire nets, paths; apart from
+                       them, the off-grid playback's reference (points.py: its own deck, start, stimulus
+                       and ngspice `meas`, none of the sweep's code, by design: issue 34)
 src/dialload/models    logic/arcs, NLDM tables and the one table lookup (tables.py), drive model, CCS, wire
 src/dialload/writers   Liberty, SPEF, SDF, Verilog, SDC
 src/dialload/verify    checks only: against the shipped tables, playback, paths, wire, drive, faults;
