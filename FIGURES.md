@@ -17,7 +17,7 @@ tag) is cut until it is empty. The bounds themselves live in src/dialload/verify
 
 | id | figure | bound or goal (set by) | measured now (run) | measured reason | test |
 |---|---|---|---|---|---|
-| F1 | off-grid playback of the SL library against fresh ngspice, worst over the points | bound 5 % (request; issue 3) | 143.5 % worst (NAND2xp33 A->Y[B] cell_fall at 242 ps / 0.647 fF), 10 tables over (reports/verify_TT.md: verify on the TT libraries of reports/corners.md, steady-state sweep of issue 33; 141 % and 10 of 415 before it); CI: NAND3xp33 SL 14.7 % (steady-state sweep, 2026-12-17; 14.6 % before) | the library equals ngspice at every grid corner (within 1 %); SL cell_fall bends through zero between the shipped 160 and 320 ps slews, so bilinear interpolation misses by up to 0.88 ps (FAx1 CI->SN, 14.27 vs 13.39 ps); a denser slew grid still misses 46.5 % at -0.31 ps. The shipped grid stays the default; the group chooses a denser grid or an absolute floor | tests/test_faults.py::test_good_library_passes[good_sl] |
+| F1 | off-grid playback of the SL library against an independent transistor-level reference (sim/points.py, issue 34), worst over the points | bound 5 % (request; issue 3) | 143.5 % worst (NAND2xp33 A->Y[B] cell_fall at 242 ps / 0.647 fF), 10 tables over (reports/verify_TT.md, first section: the ten-cell TT libraries against the independent reference of issue 34, 2026-12-17; 143.5 % and the same 10 tables when the playback was made by the sweep's own deck; 141 % and 10 of 415 before issue 33); CI: NAND3xp33 SL 14.65 % (independent reference; 14.7 % sweep-made) | the library equals the reference at every grid corner (within 1 %); SL cell_fall bends through zero between the shipped 160 and 320 ps slews, so bilinear interpolation misses by up to 0.88 ps (FAx1 CI->SN, 14.27 vs 13.39 ps); a denser slew grid still misses 46.5 % at -0.31 ps. The shipped grid stays the default; the group chooses a denser grid or an absolute floor | tests/test_faults.py::test_good_library_passes[good_sl] |
 | F2 | the paper's drive model (delay = alpha*C_L + t_d0, C_eq) played back on fresh chains, worst stage delay | goal 5 % (issue 4) | 43.0 / 34.9 / 30.4 % worst R / L / SL (reports/drive_TT.md, all 168 arcs); CI: XOR2xp5 R 35 % | the model predicts each stage as if its input edge were the fitting chain's; a stage whose driver carries fan-out 2 to 4 or wire sees a 1.5 to 2.9x slower edge and is 10 to 35 % slower (driver as fitted: worst 9.6 %) | tests/test_drive.py::test_xor2_playback_within_bound |
 | F3 | the slew-aware drive extension played back on fresh chains, worst stage delay per flavour | goal 5 % (issue 4) | 9.6 / 7.4 / 10.7 % worst R / L / SL, 40 of 168 arcs over (reports/drive_TT.md); CI cell XOR2xp5 R meets it (4.2 %) | the worst stages sit behind a fan-out-4 driver: the gate-shape excess is scaled linearly per extra gate, fitted on one extra gate only | tests/test_figures.py::test_full_run_figure[F3] |
 | F4 | OpenSTA prima with our SPEF and CCS tables against ngspice on the full ladder, worst per net over the widened 504-net grid (7 driver kinds, 7 receiver kinds, lines and seeded random trees, M2 to M7) | goal 5 % (issue 5, issue 17) | 8.8 % worst, p95 3.2 %, median 1.1 %; 8 of 504 nets over 5 %, 0 over the 10 % bound (reports/wire_TT.md; the check's defaults: pin capacitances = receiver C1, the kit's driver waveform as input edge) | measured: OpenSTA 3.1 reads our CCS receiver tables but none of its calculators uses them (every path identical with and without, to 0.0001 ps); written as the pin capacitance, which prima does read, the receiver model's C1 takes the nets over 5 % from 197 to 8, and the kit's driver waveform in place of linear ramps from 64 to 8; of the 12 paths still over 5 %, 9 carry the error in the receiver stage, where the receiver's NLDM table read at the slew ngspice measures on its pin already misses the measured stage by median 5.2 % of the path (the worst: the near tap of a 400 um line, whose waveform rises fast and then creeps) | tests/test_figures.py::test_full_run_figure[F4] |
@@ -52,7 +52,7 @@ Every cell x flavour x corner x entry type the shipped libraries carry (read fro
 | U-recovery-removal-TT | recovery_rising and removal_rising checks at TT: DFFASRHQNx1 in R, L, SL at TT; entry types recovery_rising, removal_rising | 0 of 3 cell x flavour x corner, 0 of 6 entries | issue 21 | tests/test_coverage.py::test_group_measured[U-recovery-removal-TT] |
 | U-non-seq-TT | non_seq_setup/hold checks (between the set and reset pins) at TT: DFFASRHQNx1 in R, L, SL at TT; entry types non_seq_hold_rising, non_seq_setup_rising | 0 of 3 cell x flavour x corner, 0 of 6 entries | issue 21 | tests/test_coverage.py::test_group_measured[U-non-seq-TT] |
 | U-seq-FF-SS | sequential cells at FF and SS: 33 cells (DFFASRHQNx1, DFFHQNx1, DFFHQNx2, ...) in R, L, SL at FF, SS; entry types cell_fall, cell_rise, clear, clock_gating_integrated_cell, fall_transition, falling_edge, ff, hold_falling, hold_rising, latch, min_pulse_width, non_seq_hold_rising, non_seq_setup_rising, preset, recovery_rising, removal_rising, rise_transition, rising_edge, setup_falling, setup_rising, statetable | 0 of 198 cell x flavour x corner, 0 of 1,410 entries | issue 26 (DFFHQNx1, DHLx1, ICGx1, SDFHx1), issue 30 (the rest) | tests/test_coverage.py::test_group_measured[U-seq-FF-SS] |
-| U-check | an independent check per entry type (its own deck, seeded points no table index holds): capacitance, rise/fall_capacitance in every side-input state; rise/fall_capacitance_range; receiver_capacitance1/2 (pin and arc); output_current vectors; the unconditional arc against its worst state, when-arcs against their own; DFFHQNx1 clock-to-output, setup, hold, min_pulse_width (2 ps inside and past); max_capacitance and max_transition flagged by OpenSTA past them | 4 of 11 (built: cell_rise; cell_fall; rise_transition; fall_transition) | issue 23 | tests/test_coverage.py::test_group_measured[U-check] |
+| U-check | an independent check per entry type (its own deck, seeded points no table index holds): capacitance, rise/fall_capacitance in every side-input state; rise/fall_capacitance_range; receiver_capacitance1/2 (pin and arc); output_current vectors; the unconditional arc against its worst state, when-arcs against their own; DFFHQNx1 clock-to-output, setup, hold, min_pulse_width (2 ps inside and past); max_capacitance and max_transition flagged by OpenSTA past them | 4 of 11 (built: cell_rise; cell_fall; rise_transition; fall_transition) | issue 23, issue 34 | tests/test_coverage.py::test_group_measured[U-check] |
 | U-fault-x2 | planted fault: the entry x2, caught by value on its arc or pin: cell_rise/cell_fall; rise/fall_transition; pin capacitance; capacitance ranges; receiver_capacitance1/2; output_current; max_capacitance/max_transition; clock-to-output; setup/hold; min_pulse_width; internal_power/leakage_power | 0 of 11 | issue 23 | tests/test_coverage.py::test_group_measured[U-fault-x2] |
 | U-fault-edge | planted fault: rise and fall swapped, caught by value on its arc or pin: rise/fall_transition; pin capacitance; capacitance ranges; receiver_capacitance1/2; output_current; clock-to-output; setup/hold; internal_power/leakage_power | 1 of 9 (built: cell_rise/cell_fall) | issue 23 | tests/test_coverage.py::test_group_measured[U-fault-edge] |
 | U-fault-sense | planted fault: sense swapped, caught by value on its arc: the rising-edge table given to the falling-edge flop; clear's sense swapped | 1 of 3 (built: timing_sense of a combinational arc) | issue 21, issue 23 | tests/test_coverage.py::test_group_measured[U-fault-sense] |

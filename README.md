@@ -293,8 +293,9 @@ by default, 5.0 with the first step control. The whole TT library (R, L, SL: 507
 ## Reports
 
 **Which sweep made them.** Since issue 33 each input edge of the sweep starts from the DC
-operating point. `reports/corners.md` was made again with it (2026-12-17), and so was the first
-section of `reports/verify_TT.md`. The other reports that hold characterised tables
+operating point. `reports/corners.md` was made again with it (2026-12-17), and so were the first
+two sections of `reports/verify_TT.md` (the first with the off-grid playback against the
+independent reference of issue 34). The other reports that hold characterised tables
 (`drivers_TT.md`, `library_TT.md`, `multiout_TT.md`, `signoff_gcd_TT.md`, `wire_TT.md`) were made
 by the sweep's first scheme (both input edges in one transient from `uic`) and are not remade;
 each says so at its top. On the ten cells in R at TT (the when-arcs' tables, values over 2 ps)
@@ -312,8 +313,10 @@ The ngspice time is the same (those ten cells: 1,149 core-s against 1,163).
   (`benchmarks/session_vs_process.py`), and what the whole library costs.
 - `reports/drivers_TT.md`: the full ten-cell, three-flavour TT run against the shipped tables,
   with histograms, the stimulus comparison and timing.
-- `reports/verify_TT.md`: `dial-load verify` on those libraries (OpenSTA, Yosys, shipped tables,
-  off-grid playback, whole paths), one line per check.
+- `reports/verify_TT.md`: `dial-load verify` on the ten-cell TT libraries (OpenSTA, Yosys, shipped
+  tables, off-grid playback, whole paths), one line per check; its first section (issue 34) plays
+  them back against the independent reference: the same figures as the sweep-made playback
+  (R 2.83 %, L 4.41 %, SL 143.5 % worst), at 3,662 s of playback against 867 s.
 - `reports/corners.md`: the ten cells in R, L and SL at TT, FF and SS, each against the shipped
   tables of its corner, with the time each library took (made with the steady-state sweep).
 - `reports/drive_TT.md`: the drive model (issue 4) of the ten cells in R, L, SL, all 168 arcs: α,
