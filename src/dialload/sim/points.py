@@ -13,8 +13,8 @@ or measurement cannot cancel out:
   state in which the output follows the input (the `when` of a when-arc);
 - stimulus: ngspice PULSE sources; the switching input one linear edge whose time between
   the header's slew trip points is the slew times the derate;
-- start state: ngspice's own DC operating point with its default ways (no ladder), checked
-  by the output at its start level and the supply current;
+- start state: ngspice's own DC operating point with its default ways (no ladder; its
+  transient fallback off), checked by the output at its start level and the supply current;
 - measurement: ngspice's `meas` (input: first crossing, output: last), the delay and the
   transition taken inside ngspice; its own step control (REF_STEPS), settle window and retry.
 

@@ -212,7 +212,7 @@ table from ngspice's DC operating point of every input combination, and from it 
 input and side-input state the output follows); each input an ngspice `PULSE` source, the
 switching one a single linear edge whose time between the header's slew trip points is the slew
 times the derate, 10 ps in; each transient from ngspice's own operating point (its default ways,
-no ladder, `abstol` 100 pA: at 1 pA ngspice finds none for FAx1 R TT with A and CI low and B
+no ladder, its transient fallback off, `abstol` 100 pA: at 1 pA ngspice finds none for FAx1 R TT with A and CI low and B
 high; on NAND2xp33 the two give the same values within 0.005 %), checked by the output's level at
 the edge and the supply current; crossings by ngspice's `meas` (the input's first, the output's
 last), the delay and transition taken inside ngspice; max step the window / 2,000 and at most
