@@ -49,12 +49,16 @@ def test_a_transient_line_is_read_or_refused_with_its_reason():
     e = _read_edge(_row(), ST, True, VDD, 1.0)
     assert (e.delay, e.transition) == (1.2e-11, 2.4e-11)
     assert _read_edge(_row(), ST, True, VDD, 0.5).transition == 4.8e-11       # 10-90 time / derate
-    for row, why in ((_row(dly=""), "no delay"), (_row(tr=""), "no transition"),
-                     (_row(v_edge=f"{VDD * (1 - 2 * REF_LEVEL)}"), "not at its start level"),
-                     (_row(v_end=f"{VDD * 2 * REF_LEVEL}"), "not settled"),
-                     (_row(i0=f"{10 * REF_SUPPLY_MAX}"), "not a steady state")):
+    for row, why in ((_row(dly=""), "no delay"), (_row(tr=""), "no transition")):
         e = _read_edge(row, ST, True, VDD, 1.0)
         assert e.delay is None and why in e.why, (row, e.why)
+    # each of the reference's own bounds just past (refused) and just inside (read)
+    for at, refused in ((1 + 1e-3, True), (1 - 1e-3, False)):
+        for row, why in ((_row(v_edge=f"{VDD * (1 - REF_LEVEL * at):.9g}"), "not at its start level"),
+                         (_row(v_end=f"{VDD * REF_LEVEL * at:.9g}"), "not settled"),
+                         (_row(i0=f"{REF_SUPPLY_MAX * at:.9g}"), "not a steady state")):
+            e = _read_edge(row, ST, True, VDD, 1.0)
+            assert (e.delay is None and why in e.why) if refused else e.delay == 1.2e-11, (row, e.why)
     # the falling input: the output rises from 0 V
     assert _read_edge(_row(v_edge="0.001", v_end="0.699"), ST, False, VDD, 1.0).delay == 1.2e-11
 

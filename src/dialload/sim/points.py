@@ -375,22 +375,18 @@ def reference_points(cell: str, flavour: str, corner: str, workdir: Path, slews:
                 raise SimulationError(f"{bench.sub.name} arc {sts[k].name} ({'rising' if ie == 0 else 'falling'} "
                                       f"input) at slew {s / ts:.4g} ps, load {c / cs:.4g} fF: {e.why} "
                                       f"(reference, after a retry with {REF_RETRY}x the settle)")
-    arcs = []
-    for k, st in enumerate(sts):
-        values = {kind: np.zeros((len(slews), len(loads))) for kind in TABLE_KINDS}
-        corner_values = {}
-        for key, pair in found.items():
-            if key[1] != k:
-                continue
-            for input_rising, e in zip((True, False), pair):
-                edge = "rise" if st.follows == input_rising else "fall"
-                got = {f"cell_{edge}": e.delay, f"{edge}_transition": e.transition}
-                for kind, v in got.items():
-                    if key[0] == 0:
-                        values[kind][key[2], key[3]] = v
-                    else:
-                        corner_values[kind] = v
-        arcs.append(SimArc(st.pin, st.related, st.when, 1 if st.follows else -1, values, corner_values))
+    values = [{kind: np.zeros((len(slews), len(loads))) for kind in TABLE_KINDS} for _ in sts]
+    at_corner: list[dict[str, float]] = [{} for _ in sts]
+    for (n, k, i, j), pair in found.items():
+        for input_rising, e in zip((True, False), pair):
+            edge = "rise" if sts[k].follows == input_rising else "fall"
+            for kind, v in ((f"cell_{edge}", e.delay), (f"{edge}_transition", e.transition)):
+                if n == 0:
+                    values[k][kind][i, j] = v
+                else:
+                    at_corner[k][kind] = v
+    arcs = [SimArc(st.pin, st.related, st.when, 1 if st.follows else -1, v, c)
+            for st, v, c in zip(sts, values, at_corner)]
     return CellPoints(cell, flavour, corner, netlist_kind, stimulus, -1, np.array(sets[0][0]),
                       np.array(sets[0][1]), arcs, time.time() - start)
 

@@ -222,10 +222,11 @@ def _uic_deck(original):
     """The sweep deck with each transient from uic: the load capacitors' initial condition at
     the output's start level (1 before a rising input when the arc inverts), the DC operating
     point's supply-current guard read as 0."""
+    from ..sim.ngspice import vector
+
     def deck(ctx, arcs, *args, **kw):
         text = original(ctx, arcs, *args, **kw)
         starts_high = [0.0 if a.timing_sense == "positive_unate" else 1.0 for a in arcs]
-        from ..sim.ngspice import vector
         ic = [vector("starts_high", starts_high),
               "        let ohi = rise*starts_high[ia] + (1 - rise)*(1 - starts_high[ia])",
               f"        let oic = ohi*{ctx.vdd:g}"]

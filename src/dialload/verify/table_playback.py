@@ -2,8 +2,8 @@
 
 For each cell of the library under test, the fresh ngspice runs of sim/points.py (the
 independent reference: its own deck, stimulus, start state and measurement, sharing nothing
-with the sweep that made the tables but the kit; issue 34) are compared with the library's own tables, read with ITS OWN time_unit and
-capacitive_load_unit and looked up as OpenSTA does (models/tables.py): relative error per
+with the sweep that made the tables but the kit; issue 34) are compared with the library's
+own tables, read with ITS OWN time_unit and capacitive_load_unit and looked up as OpenSTA does (models/tables.py): relative error per
 arc, table kind and point. The library's timing_sense is checked by a value too: the
 simulated output swing (+1 rising, -1 falling) for a rising input against the sense the
 library states. Simulations can be passed in again (`sims=`), so faulty copies of a
@@ -23,6 +23,7 @@ from ..kit.liberty_in import TABLE_KINDS
 from ..models.tables import Library, axis_index, read_liberty
 from ..sim.points import MAX_JOBS, CellPoints, SimArc, reference_points, simulate_many
 from ..sim.pool import run_folder
+from .compare import netlist_kind
 from .tolerances import GRID_CORNER_MATCH, PLAYBACK_WORST, within
 
 SENSE_SIGN = {"positive_unate": 1, "negative_unate": -1, "non_unate": 0}
@@ -240,13 +241,12 @@ def corner_of(path: Path, default: str = "TT") -> str:
 
 
 def made_with(lib: Path) -> tuple[str, str]:
-    """The netlist kind and stimulus a library of ours states in its comment ("netlist plain,
-    stimulus linear"): the reference plays it back on the same; a library that does not say
-    is played back on the defaults (extracted, linear)."""
+    """The netlist kind (compare.netlist_kind, the one reader of it) and the stimulus a library
+    of ours states in its comment ("netlist plain, stimulus linear"): the reference plays it
+    back on the same; a library that does not say is played back with linear ramps."""
     comment = liberty_in.unquote(liberty_in.read_library(Path(lib).resolve())["comment"] or "")
-    kind = re.search(r"\bnetlist (extracted|plain)\b", comment)
     stim = re.search(r"\bstimulus ([a-z_]+)\b", comment)
-    return (kind.group(1) if kind else "extracted", stim.group(1) if stim else "linear")
+    return netlist_kind(lib), (stim.group(1) if stim else "linear")
 
 
 def check_library(lib: Path, build: Path = Path("build"), sims: dict | None = None,
