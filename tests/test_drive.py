@@ -23,7 +23,7 @@ def test_line_fit_recovers_a_hand_made_line():
     delays = drive_line(LOADS, 6.0 * PS / FF, 16.0 * PS)
     fit = fit_line(LOADS, delays, "hand-made")
     assert fit.alpha == pytest.approx(6.0 * PS / FF, rel=1e-9)
-    assert fit.t_d0 == pytest.approx(16.0 * PS, rel=1e-9)
+    assert fit.t_d0 / PS == pytest.approx(16.0, rel=1e-9)
     assert fit.rms < 1e-6 * PS and fit.worst_rel < 1e-9
 
 
@@ -46,8 +46,8 @@ def test_ceq_spread_and_equation_2_by_hand():
     assert c_eq(21.4, 16.0, 6.0) == pytest.approx(0.9)
     m = arc_model(stages, "hand-made")
     assert m.alpha == pytest.approx(np.mean(alpha[1:]) * PS / FF)
-    assert m.t_d0 == pytest.approx(np.mean(t_d0[1:]) * PS)
-    assert m.c_eq == pytest.approx(0.9 * FF)
+    assert m.t_d0 / PS == pytest.approx(np.mean(t_d0[1:]))
+    assert m.c_eq / FF == pytest.approx(0.9)
     assert m.d_alpha == pytest.approx(1.1)         # 6.6 / 6.0
     assert m.d_t_d0 == pytest.approx(1.1)          # 17.6 / 16.0
     assert m.d_c_eq == pytest.approx(1.0)
@@ -59,9 +59,55 @@ def test_ceq_spread_and_equation_2_by_hand():
     assert predict_stage(6.0, 16.0, 0.9, 3, 1.0) == pytest.approx(6.0 * 2.8 + 16.0)
 
 
+def test_ceq_is_on_the_fitted_line_not_the_curve():
+    """Issue 35: the request takes C_eq where the fan-out delay t_d1 falls on the stage's line,
+    so alpha * C_eq + t_d0 is t_d1. On a bending curve (slope 6 ps/fF falling to 1.4) the line's
+    intercept sits above the curve at small loads, and the load where the curve itself reaches
+    t_d1 (reported as c_eq_curve) is larger."""
+    def curve(c):       # ps, c in fF
+        return 10 + 6 * c * (1 - c / 60)
+    delays = curve(LOADS / FF) * PS
+    t_d1 = curve(0.9) * PS        # one more gate: 0.9 fF on the curve
+    s = stage_model(2, LOADS, delays, t_d1, 20 * PS, "bent")
+    # in fF and ps: pytest.approx's default abs of 1e-12 would pass any femtofarad
+    assert s.c_eq / FF == pytest.approx((t_d1 - s.fit.t_d0) / s.fit.alpha / FF, rel=1e-12)
+    assert (s.fit.alpha * s.c_eq + s.fit.t_d0) / PS == pytest.approx(t_d1 / PS, rel=1e-12)
+    # the curve, piecewise linear between the 0.72 and 1.44 fF points: 0.902 fF
+    assert s.c_eq_curve / FF == pytest.approx(0.72 + 0.72 * (t_d1 / PS - curve(0.72)) / (curve(1.44) - curve(0.72)),
+                                              rel=1e-9)
+    assert s.c_eq / FF == pytest.approx(0.3843, abs=1e-4)     # the line's intercept 13.87 ps, 3.8 ps above the curve
+    m = arc_model([s, stage_model(3, LOADS, delays, t_d1, 20 * PS, "bent")], "bent")
+    assert m.c_eq / FF == pytest.approx(s.c_eq / FF, rel=1e-12)
+    assert m.predict(2, 0.0) / PS == pytest.approx(t_d1 / PS, rel=1e-12)
+
+
+def test_ceq_not_positive_on_the_line_leaves_its_spread_undefined():
+    """A line whose intercept sits above the fan-out delay (BUFx4f: the grid runs to 184 fF,
+    one gate is 0.6 fF) puts C_eq below 0: reported as measured, ΔC_eq and the equation-2
+    index nan with the stage named, never a default; the cell is not ranked."""
+    from types import SimpleNamespace
+    from dialload.verify.drive import ArcDrive, rank_cells
+    ok = [stage_model(k, LOADS, drive_line(LOADS, 6 * PS / FF, 16 * PS), 21.4 * PS, 20 * PS, "ok") for k in (2, 3)]
+    low = [stage_model(2, LOADS, drive_line(LOADS, 6 * PS / FF, 16 * PS), 21.4 * PS, 20 * PS, "low"),
+           stage_model(3, LOADS, drive_line(LOADS, 6 * PS / FF, 16 * PS), 15.7 * PS, 20 * PS, "low")]
+    assert low[1].c_eq / FF == pytest.approx(-0.05)
+    m = arc_model(low, "BUFx4f_ASAP7_75t_R arc A->Y[always] rise")
+    assert np.isnan(m.d_c_eq) and np.isnan(m.index) and m.d_alpha == pytest.approx(1.0)
+    assert "stage(s) 3 " in m.undefined and "C_eq -0.050 fF" in m.undefined
+    assert m.c_eq / FF == pytest.approx((0.9 - 0.05) / 2)          # the mean is still reported
+    good = arc_model(ok, "ok")
+    assert good.undefined == "" and np.isfinite(good.index)
+
+    def drive(cell, name, rise):
+        edge = SimpleNamespace(model=rise)
+        return ArcDrive(SimpleNamespace(cell=cell, arc=SimpleNamespace(name=name)), {"rise": edge, "fall": edge})
+    ranking = rank_cells([drive("BUFx4f", "A->Y", m), drive("INVx1", "A->Y", good), drive("NAND2xp33", "A->Y", good)])
+    assert [c for c, _, _ in ranking] == ["INVx1", "NAND2xp33", "BUFx4f"] and np.isnan(ranking[-1][1])
+
+
 def test_bad_numbers_raise_naming_the_stage():
     with pytest.raises(SimulationError, match=r"FAx1_ASAP7_75t_R arc A->CON.* stage 3"):
-        stage_model(3, LOADS, drive_line(LOADS, 6 * PS / FF, 16 * PS), 15 * PS, 20 * PS,
+        stage_model(3, LOADS, drive_line(LOADS, 6 * PS / FF, 16 * PS), -1 * PS, 20 * PS,
                     "FAx1_ASAP7_75t_R arc A->CON[B1CI0] rise stage 3")
     with pytest.raises(SimulationError, match="stage 2"):
         fit_line(LOADS[:5], np.ones(5) * PS, "XOR2xp5 arc A->Y[B1] fall stage 2")
@@ -92,6 +138,10 @@ def test_xor2_every_arc_fitted(xor2_r):
             assert len(e["stages"]) == 5
             for s in e["stages"]:
                 assert s["alpha_ps_per_fF"] > 0 and s["C_eq_fF"] > 0, (a["arc"], edge, s["stage"])
+                # C_eq on the stage's own line (issue 35): alpha * C_eq + t_d0 gives t_d1. The load
+                # where the bending curve reaches t_d1 (C_eq_curve_fF) puts it 0.02-0.22 ps higher here.
+                assert s["alpha_ps_per_fF"] * s["C_eq_fF"] + s["t_d0_ps"] == pytest.approx(s["t_d1_ps"], abs=2e-3), \
+                    (a["arc"], edge, s["stage"], s["C_eq_fF"], s["C_eq_curve_fF"])
             # Δ over stages 2..5, recomputed from the stage values the JSON reports
             fitted = [s for s in e["stages"] if s["stage"] >= 2]
             for key, name in (("alpha_ps_per_fF", "alpha"), ("t_d0_ps", "t_d0"), ("C_eq_fF", "C_eq")):
@@ -102,7 +152,7 @@ def test_xor2_every_arc_fitted(xor2_r):
 # Measured (reports/drive_TT.md): the paper's line alpha*(sum C_eq + C_extra) + t_d0 predicts
 # every stage as if its input edge were the fitting chain's; a stage whose driver carries
 # fan-out 2 to 4 or a wire sees a 1.6 to 3 times slower edge and is 10 to 35 % slower
-# (XOR2xp5_R worst 35 %; driver loaded as in the fit: worst 6 %). The 5 % goal stays: row F2
+# (XOR2xp5_R worst 35.1 %; driver loaded as in the fit: worst 6.2 %). The 5 % goal stays: row F2
 # of FIGURES.md. The slew-aware extension below is held to the same goal.
 @open_figure("F2")
 def test_xor2_playback_within_bound(xor2_r):

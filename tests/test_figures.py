@@ -106,6 +106,8 @@ FULL_RUN = {
     "F6": ("wire_TT.md", r"\| pi \| driver delay \| [\d.]+% \| [\d.]+% \| ([\d.]+)% \|", 1, PI_LADDER_GOAL),
     "F7": ("corners.md", r"\| dialload_asap7_\w+\.lib \| \d+ \| (\d+\.\d+)% \|", 9, SHIPPED_MEDIAN_GOAL),
     "F10": ("library_TT.md", r"on 8 dedicated cores at best (\d+\.\d+) h wall", 1, LIBRARY_WALL_GOAL, 3600.0),
+    # arcs per flavour whose ΔC_eq and index are undefined (C_eq on the line not positive): none wanted
+    "F12": ("drive_TT.md", r"ΔC_eq and the equation-2 index undefined on (\d+) arc", 3, 0, 1.0),
 }
 
 

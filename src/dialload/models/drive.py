@@ -9,9 +9,11 @@ Definitions (paper, eq. 1 and 2, tables 5 to 9):
   0 to the top of the cell's load grid, so t_d0 is the delay at C_L = 0 *with* the
   successor gate on the output;
 - t_d1 is the delay with one more identical gate (fan-out 2 in chain terms) instead of
-  C_L, and C_eq is the load at which the stage's measured delay-versus-load curve reaches
-  t_d1 (the paper reads it off the curve; the fitted line's intercept can sit above t_d1
-  for a strong driver whose grid runs to 184 fF, BUFx4f);
+  C_L, and C_eq = (t_d1 - t_d0) / alpha, the load at which the stage's fitted line gives
+  t_d1 (the request's words, the paper's eq. 1 with C_L = C_eq), so alpha * C_eq + t_d0
+  is t_d1 on every stage. The load where the measured, bending curve reaches t_d1 is
+  reported beside it (c_eq_curve) and used by nothing: the line's intercept sits above the
+  curve at small loads, so that load is 10-20 % larger (issue 35);
 - a stage in any chain with F identical gates on its output (the successor is one of
   them) and an extra capacitance C is then predicted as alpha * ((F - 1) * C_eq + C) + t_d0,
   which is the issue's alpha * (sum of C_eq of the fan-out gates + C) + t_d0 written
@@ -163,7 +165,8 @@ class StageModel:
     stage: int
     fit: LineFit
     t_d1: float               # s, delay with one more identical gate
-    c_eq: float               # F
+    c_eq: float               # F, on the fitted line: (t_d1 - t_d0) / alpha
+    c_eq_curve: float         # F, where the measured curve reaches t_d1 (reported only; nan if it does not)
     in_slew: float            # s, the stage's own input slew at C_L = 0
     loads: list[float]        # F
     delays: list[float]       # s
@@ -171,16 +174,18 @@ class StageModel:
 
 def stage_model(stage: int, loads, delays, t_d1: float, in_slew: float, where: str) -> StageModel:
     fit = fit_line(loads, delays, where)
-    ceq = c_eq_on_curve(t_d1, loads, delays)
-    if not np.isfinite(ceq) or ceq <= 0:
-        raise SimulationError(f"{where}: C_eq: the fan-out delay t_d1 {t_d1 / PS:.3f} ps is not on the rising "
-                              f"delay curve above {delays[0] / PS:.3f} ps at no added load")
-    return StageModel(stage, fit, t_d1, ceq, in_slew, list(map(float, loads)), list(map(float, delays)))
+    if not (np.isfinite(t_d1) and t_d1 > 0):
+        raise SimulationError(f"{where}: the fan-out delay t_d1 {t_d1 / PS:.3f} ps is not positive")
+    ceq = c_eq(t_d1, fit.t_d0, fit.alpha)
+    return StageModel(stage, fit, t_d1, ceq, c_eq_on_curve(t_d1, loads, delays), in_slew,
+                      list(map(float, loads)), list(map(float, delays)))
 
 
 @dataclass
 class ArcModel:
-    """Mean of stages first..last (stage 1 dropped) and the spread of each parameter."""
+    """Mean of stages first..last (stage 1 dropped) and the spread of each parameter.
+    d_c_eq and index are nan, with `undefined` saying why, when C_eq on a stage's line is not
+    positive: the paper's ΔX = max/min is a ratio of positive values."""
     alpha: float
     t_d0: float
     c_eq: float
@@ -188,6 +193,7 @@ class ArcModel:
     d_t_d0: float
     d_c_eq: float
     index: float              # equation 2, s
+    undefined: str = ""
 
     def predict(self, fanout: int, extra_c: float) -> float:
         return predict_stage(self.alpha, self.t_d0, self.c_eq, fanout, extra_c)
@@ -201,8 +207,18 @@ def arc_model(stages: list[StageModel], where: str, first: int = 2) -> ArcModel:
     t_d0 = [s.fit.t_d0 for s in used]
     ceq = [s.c_eq for s in used]
     try:
-        d = spread(alpha), spread(t_d0), spread(ceq)
+        d_alpha, d_t_d0 = spread(alpha), spread(t_d0)
     except ValueError as exc:
         raise SimulationError(f"{where}: {exc}") from None
     a, t, c = float(np.mean(alpha)), float(np.mean(t_d0)), float(np.mean(ceq))
-    return ArcModel(a, t, c, d[0], d[1], d[2], eq2_index(a, d[0], c, d[2], t, d[1]))
+    low = [s for s in used if not s.c_eq > 0]
+    if low:
+        # A measured value, not a failed run: the line over the whole load grid sits above
+        # the fan-out delay at C_L = 0 (a strong driver whose grid runs far past one gate).
+        s = low[0]
+        why = (f"C_eq on the line is not positive on stage(s) {', '.join(str(x.stage) for x in low)} "
+               f"(stage {s.stage}: t_d1 {s.t_d1 / PS:.2f} ps, the line's t_d0 {s.fit.t_d0 / PS:.2f} ps, "
+               f"C_eq {s.c_eq / FF:.3f} fF)")
+        return ArcModel(a, t, c, d_alpha, d_t_d0, float("nan"), float("nan"), why)
+    d_c_eq = spread(ceq)
+    return ArcModel(a, t, c, d_alpha, d_t_d0, d_c_eq, eq2_index(a, d_alpha, c, d_c_eq, t, d_t_d0))

@@ -16,9 +16,10 @@ playback chains):
   C_L (the successor data of the same sweep), as a function of the input slew seen;
 - cross residual: a few points with driver and stage loaded at once; what the two
   curves added do not explain, interpolated bilinearly (0 on both axes);
-- C_eq (delay, from t_d1) for the stage's own delay, and C_eq_slew for the edge it passes
-  on: the load where the output-slew curve gives the slew measured with one more
-  identical gate;
+- C_eq (delay, from t_d1: where the measured curve reaches it, as the extension predicts
+  from that curve; the paper's model takes C_eq on its line) for the stage's own delay,
+  and C_eq_slew for the edge it passes on: the load where the output-slew curve gives the
+  slew measured with one more identical gate;
 - gate-shape excess: a gate's input is not a capacitor, and an edge slowed by gates costs
   its receiver more (or less) than a capacitor-slowed edge of the same 10-90 slew. Per
   extra gate on the driver, the successor's delay and output slew beyond what the

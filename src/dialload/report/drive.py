@@ -22,8 +22,9 @@ PS_FF = PS / FF
 
 # ---- JSON ---------------------------------------------------------------------------------
 
-def _r(x: float, nd: int = 4) -> float:
-    return float(round(x, nd))
+def _r(x: float, nd: int = 4) -> float | None:
+    # null, not NaN (which is not JSON), for a value that does not exist (C_eq on a curve t_d1 is not on)
+    return float(round(x, nd)) if np.isfinite(x) else None
 
 
 def _edge_json(d: EdgeDrive) -> dict:
@@ -32,7 +33,7 @@ def _edge_json(d: EdgeDrive) -> dict:
         "stages": [{
             "stage": s.stage,
             "alpha_ps_per_fF": _r(s.fit.alpha / PS_FF), "t_d0_ps": _r(s.fit.t_d0 / PS),
-            "t_d1_ps": _r(s.t_d1 / PS), "C_eq_fF": _r(s.c_eq / FF),
+            "t_d1_ps": _r(s.t_d1 / PS), "C_eq_fF": _r(s.c_eq / FF), "C_eq_curve_fF": _r(s.c_eq_curve / FF),
             "fit_rms_ps": _r(s.fit.rms / PS), "fit_worst_rel": _r(s.fit.worst_rel),
             "bend_fF": _r(s.fit.bend_c / FF), "bend_slope_ratio": _r(s.fit.bend_ratio),
             "input_slew_ps": _r(s.in_slew / PS),
@@ -40,9 +41,11 @@ def _edge_json(d: EdgeDrive) -> dict:
             "loads_fF": [_r(c / FF) for c in s.loads], "delays_ps": [_r(t / PS) for t in s.delays],
         } for s, sl in zip(d.stages, d.successor_slope)],
         "average_stages_2_to_5": {"alpha_ps_per_fF": _r(m.alpha / PS_FF), "t_d0_ps": _r(m.t_d0 / PS),
-                                  "C_eq_fF": _r(m.c_eq / FF)},
+                                  "C_eq_fF": _r(m.c_eq / FF),
+                                  "C_eq_curve_fF": _r(float(np.mean([s.c_eq_curve for s in d.stages if s.stage >= 2])) / FF)},
         "spread": {"alpha": _r(m.d_alpha), "t_d0": _r(m.d_t_d0), "C_eq": _r(m.d_c_eq)},
         "eq2_index_ps": _r(m.index / PS),
+        **({"undefined": m.undefined} if m.undefined else {}),
         "shipped_table": {"input_slew_ps": _r(d.liberty.in_slew / PS), "when": d.liberty.table_when,
                           "slope_ps_per_fF": _r(d.liberty.alpha / PS_FF),
                           "intercept_ps": _r(d.liberty.intercept / PS),
@@ -51,7 +54,9 @@ def _edge_json(d: EdgeDrive) -> dict:
 
 
 def _slew_json(m: SlewEdgeModel) -> dict:
-    return {"C_eq_fF": _r(m.c_eq / FF), "C_eq_slew_fF": _r(m.c_eq_slew / FF),
+    # The extension predicts from its measured curves, so its C_eq is read off the curve,
+    # not off the line the request's C_eq is on (models/drive.py).
+    return {"C_eq_curve_fF": _r(m.c_eq / FF), "C_eq_slew_fF": _r(m.c_eq_slew / FF),
             "gate_shape_delay_ps": _r(m.shape_delay / PS), "gate_shape_slew_ps": _r(m.shape_slew / PS),
             "input_slew_ps": [_r(x / PS) for x in m.in_slew], "delay_vs_input_slew_ps": [_r(x / PS) for x in m.in_delay],
             "cross_input_slew_ps": [_r(x / PS) for x in m.cross_slew],
@@ -92,7 +97,8 @@ def to_json(drives: list[ArcDrive], flavour: str, corner: str, n_fit: int) -> di
     return {
         "flavour": flavour, "corner": corner, "stages": n_fit,
         "model": "delay = alpha*C_L + t_d0 per stage (t_d0 with the chain successor on the output); "
-                 "C_eq = load where the measured delay curve reaches t_d1; averages and spreads over stages 2..n",
+                 "C_eq = (t_d1 - t_d0) / alpha, the load at which the stage's line gives the fan-out delay t_d1 "
+                 "(C_eq_curve: where the measured curve reaches t_d1, reported only); averages and spreads over stages 2..n",
         "playback_chains": [{"name": p.name, "fanouts": list(p.fanouts), "extra_fF": [_r(c / FF) for c in p.extra]}
                             for p in PLAYBACKS],
         "playback_goal_worst_rel": DRIVE_PLAYBACK_GOAL,
@@ -104,7 +110,7 @@ def to_json(drives: list[ArcDrive], flavour: str, corner: str, n_fit: int) -> di
                             "carried down the chain from stage 1",
         "playback_slew_aware_worst_rel": _r(s_worst), "playback_slew_aware_median_rel": _r(s_med),
         "playback_slew_aware_outside_measured": sum(1 for d in drives for e in d.playback_slew if e.outside),
-        "ranking": [{"rank": i + 1, "cell": c, "eq2_index_ps": _r(x / PS), "arc": n}
+        "ranking": [{"rank": i + 1 if np.isfinite(x) else None, "cell": c, "eq2_index_ps": _r(x / PS), "arc": n}
                     for i, (c, x, n) in enumerate(rank_cells(drives))],
         "arcs": arcs,
     }
@@ -185,7 +191,7 @@ def plot_arc(d: ArcDrive, png: Path) -> Path:
         ax.set_ylabel("stage delay (ps)", fontsize=8)
         ax.tick_params(labelsize=7)
         ax.legend(fontsize=6)
-    fig.suptitle(f"{d.run.kit_name} {d.name}: delay vs load per stage (x: fan-out 1 at C_eq)", fontsize=9)
+    fig.suptitle(f"{d.run.kit_name} {d.name}: delay vs load per stage (x: t_d1 at C_eq on the line)", fontsize=9)
     fig.tight_layout()
     return save_figure(fig, png, dpi=70)
 
@@ -241,8 +247,8 @@ def flavour_section(drives: list[ArcDrive], flavour: str, corner: str, pngs: dic
             b = max(bends, key=lambda f: abs(np.log(f.bend_ratio)))
             name = f"[{d.name}]({pngs[id(d)]})" if id(d) in pngs else d.name
             out.append(f"| {d.run.cell} | {name} | {edge} | {m.alpha / PS_FF:.3f} | {m.t_d0 / PS:.2f} | "
-                       f"{m.c_eq / FF:.3f} | {m.d_alpha:.3f} | {m.d_t_d0:.3f} | {m.d_c_eq:.3f} | "
-                       f"{m.index / PS:.2f} | {fit_worst:.1%} | {b.bend_c / FF:.2f}, {b.bend_ratio:.2f} | "
+                       f"{m.c_eq / FF:.3f} | {m.d_alpha:.3f} | {m.d_t_d0:.3f} | {_f(m.d_c_eq, '.3f')} | "
+                       f"{_f(m.index / PS, '.2f')} | {fit_worst:.1%} | {b.bend_c / FF:.2f}, {b.bend_ratio:.2f} | "
                        f"{e.liberty.alpha / PS_FF:.3f} / {e.liberty.intercept / PS:.2f} | "
                        f"{(m.t_d0 - m.alpha * m.c_eq) / PS:.2f} | {pw:.1%} / {pm:.1%} | {sw:.1%} / {sm:.1%} |")
     out.append("")
@@ -255,23 +261,39 @@ def cell_rows(drives: list[ArcDrive]) -> list[str]:
     out = ["| rank | cell | arcs | slowest arc (edge) | α (ps/fF) | t_d0 (ps) | C_eq (fF) | index (ps) "
            "| Δα | Δt_d0 | ΔC_eq | α / shipped slope | playback worst / median | slew-aware worst / median |",
            "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    for i, (cell, _, _) in enumerate(rank_cells(drives)):
+    for i, (cell, index, arc) in enumerate(rank_cells(drives)):
         mine = [d for d in drives if d.run.cell == cell]
-        slow = max(mine, key=lambda d: d.index)
-        edge, e = max(slow.edges.items(), key=lambda x: x[1].model.index)
+        slow = next(d for d in mine if d.name == arc)
+        # the slower edge; where an index is undefined, that edge
+        edge, e = max(slow.edges.items(), key=lambda x: x[1].model.index if np.isfinite(x[1].model.index) else np.inf)
         m = e.model
         es = [x for d in mine for x in d.edges.values()]
 
         def rng(values):
-            return f"{min(values):.2f}–{max(values):.2f}"
+            ok = [v for v in values if np.isfinite(v)]
+            text = f"{min(ok):.2f}–{max(ok):.2f}" if ok else "—"
+            return text + (f" ({len(values) - len(ok)} undefined)" if len(ok) < len(values) else "")
         pw, pm = summary([x for d in mine for x in d.playback])
         sw, sm = summary([x for d in mine for x in d.playback_slew])
-        out.append(f"| {i + 1} | {cell} | {len(mine)} | {slow.name} ({edge}) | {m.alpha / PS_FF:.2f} | "
-                   f"{m.t_d0 / PS:.2f} | {m.c_eq / FF:.3f} | {m.index / PS:.2f} | "
+        out.append(f"| {i + 1 if np.isfinite(index) else 'not ranked'} | {cell} | {len(mine)} | {slow.name} ({edge}) | "
+                   f"{m.alpha / PS_FF:.2f} | {m.t_d0 / PS:.2f} | {m.c_eq / FF:.3f} | {_f(m.index / PS, '.2f')} | "
                    f"{rng([x.model.d_alpha for x in es])} | {rng([x.model.d_t_d0 for x in es])} | "
                    f"{rng([x.model.d_c_eq for x in es])} | {rng([x.model.alpha / x.liberty.alpha for x in es])} | "
                    f"{pw:.1%} / {pm:.1%} | {sw:.1%} / {sm:.1%} |")
     return out
+
+
+def _f(x: float, spec: str) -> str:
+    return format(x, spec) if np.isfinite(x) else "—"
+
+
+def undefined_lines(drives: list[ArcDrive]) -> list[str]:
+    """The arcs whose ΔC_eq and equation-2 index are undefined, and why (measured)."""
+    hit = [d for d in drives if d.undefined]
+    if not hit:
+        return []
+    return [f"ΔC_eq and the equation-2 index undefined on {len(hit)} arc(s), so their cells are not ranked: "
+            + "; ".join(f"{d.run.kit_name} {d.name} {d.undefined}" for d in hit) + ".", ""]
 
 
 def playback_line(drives: list[ArcDrive]) -> str:
@@ -308,7 +330,7 @@ def write_outputs(runs: list[ArcRun], out: Path, corner: str, n_fit: int, plots:
     md = ["# dial-load drive model (issue 4)", "",
           f"Chains of {n_fit} identical stages (+1 successor), first stage on the ideal ramp at "
           f"{runs[0].slew / PS:g} ps; per stage a line delay = α·C_L + t_d0 over C_L = 0 and five loads of the cell's shipped "
-          "load grid up to its top, t_d1 with one more identical gate, C_eq where the measured delay curve reaches t_d1. Averages and spreads "
+          "load grid up to its top, t_d1 with one more identical gate, C_eq = (t_d1 - t_d0)/α where the stage's line gives t_d1. Averages and spreads "
           "Δ = max/min over stages 2..5; index = (α·Δα)(C_eq·ΔC_eq) + t_d0·Δt_d0 of the slower edge. "
           "t_d0 includes the successor gate; the shipped intercept does not, hence the extra column.", ""]
     for f in flavours:
@@ -321,7 +343,7 @@ def write_outputs(runs: list[ArcRun], out: Path, corner: str, n_fit: int, plots:
                 rel = f"drive_{corner}/{png_name(d)}"
                 plot_arc(d, out / rel)
                 pngs[id(d)] = rel
-        md += flavour_section(drives, f, corner, pngs) + stall_lines(drives)
+        md += flavour_section(drives, f, corner, pngs) + stall_lines(drives) + undefined_lines(drives)
     written.append(write_atomic(out / f"drive_{corner}.md", "\n".join(md) + "\n"))
     return written
 
@@ -340,7 +362,8 @@ def write_summary(runs: list[ArcRun], md: Path, corner: str, n_fit: int, header:
         plot_playback(drives, md.parent / rel, f"{f} {corner}: playback, stages 2..8")
         abl = ["| model (playback, all arcs) | worst | median |", "|---|---|---|"]
         abl += [f"| {name} | {w:.1%} | {m:.1%} |" for name, w, m in ablation(drives)]
-        out += [f"## {f} {corner}", "", playback_line(drives), "", *stall_lines(drives), *cell_rows(drives), "",
+        out += [f"## {f} {corner}", "", playback_line(drives), "", *stall_lines(drives), *undefined_lines(drives),
+                *cell_rows(drives), "",
                 f"![playback {f}]({rel})", "", *slew_diagnosis(drives), "", *abl, ""]
     out += ["## Delay versus load per stage (as the paper's figure 16)", ""]
     for cell, flavour, name in arc_plots:

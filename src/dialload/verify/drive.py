@@ -100,8 +100,14 @@ class ArcDrive:
 
     @property
     def index(self) -> float:
-        """The slower edge's equation-2 index (the paper keeps the slower state)."""
-        return max(e.model.index for e in self.edges.values())
+        """The slower edge's equation-2 index (the paper keeps the slower state); nan when an
+        edge's index is undefined (C_eq on its line not positive), as the slower is then unknown."""
+        values = [e.model.index for e in self.edges.values()]
+        return max(values) if all(np.isfinite(values)) else float("nan")
+
+    @property
+    def undefined(self) -> str:
+        return "; ".join(f"{edge}: {e.model.undefined}" for edge, e in self.edges.items() if e.model.undefined)
 
 
 def analyse(run: ArcRun) -> ArcDrive:
@@ -141,9 +147,12 @@ def analyse(run: ArcRun) -> ArcDrive:
 
 
 def rank_cells(drives: list[ArcDrive]) -> list[tuple[str, float, str]]:
-    """Cells by their slowest arc's equation-2 index, best first."""
+    """Cells by their slowest arc's equation-2 index, best first. A cell with an arc whose
+    index is undefined cannot be placed: it comes after the ranked ones, index nan, that arc named."""
     worst: dict[str, ArcDrive] = {}
     for d in drives:
-        if d.run.cell not in worst or d.index > worst[d.run.cell].index:
+        w = worst.get(d.run.cell)
+        if w is None or (np.isfinite(w.index) and not d.index <= w.index):
             worst[d.run.cell] = d
-    return sorted(((c, d.index, d.name) for c, d in worst.items()), key=lambda x: x[1])
+    ranked = sorted(((c, d.index, d.name) for c, d in worst.items() if np.isfinite(d.index)), key=lambda x: x[1])
+    return ranked + sorted((c, d.index, d.name) for c, d in worst.items() if not np.isfinite(d.index))

@@ -18,7 +18,7 @@ tag) is cut until it is empty. The bounds themselves live in src/dialload/verify
 | id | figure | bound or goal (set by) | measured now (run) | measured reason | test |
 |---|---|---|---|---|---|
 | F1 | off-grid playback of the SL library against an independent transistor-level reference (sim/points.py, issue 34), worst over the points | bound 5 % (request; issue 3) | 143.5 % worst (NAND2xp33 A->Y[B] cell_fall at 242 ps / 0.647 fF), 10 tables over (reports/verify_TT.md, first section: the ten-cell TT libraries against the independent reference of issue 34, 2026-12-17; 143.5 % and the same 10 tables when the playback was made by the sweep's own deck; 141 % and 10 of 415 before issue 33); CI: NAND3xp33 SL 14.65 % (independent reference; 14.7 % sweep-made) | the library equals the reference at every grid corner (within 1 %); SL cell_fall bends through zero between the shipped 160 and 320 ps slews, so bilinear interpolation misses by up to 0.88 ps (FAx1 CI->SN, 14.27 vs 13.39 ps); a denser slew grid still misses 46.5 % at -0.31 ps. The shipped grid stays the default; the group chooses a denser grid or an absolute floor | tests/test_faults.py::test_good_library_passes[good_sl] |
-| F2 | the paper's drive model (delay = alpha*C_L + t_d0, C_eq) played back on fresh chains, worst stage delay | goal 5 % (issue 4) | 43.0 / 34.9 / 30.4 % worst R / L / SL (reports/drive_TT.md, all 168 arcs); CI: XOR2xp5 R 35 % | the model predicts each stage as if its input edge were the fitting chain's; a stage whose driver carries fan-out 2 to 4 or wire sees a 1.5 to 2.9x slower edge and is 10 to 35 % slower (driver as fitted: worst 9.6 %) | tests/test_drive.py::test_xor2_playback_within_bound |
+| F2 | the paper's drive model (delay = alpha*C_L + t_d0, C_eq = (t_d1 - t_d0)/alpha on the line, issue 35) played back on fresh chains, worst stage delay | goal 5 % (issue 4) | 43.4 / 36.6 / 31.5 % worst R / L / SL (reports/drive_TT.md, all 168 arcs); CI: XOR2xp5 R 35.1 % | the model predicts each stage as if its input edge were the fitting chain's; a stage whose driver carries fan-out 2 to 4 or wire sees a 1.5 to 2.9x slower edge and is 8 to 28 % slower (median per group); with the driver as fitted it is worst 10.9-13.1 % (fan-out 3: the line's C_eq is 0.76-1.03 of the load where the curve reaches t_d1, so two of them fall short; fan-out 2: worst 3.5 %) | tests/test_drive.py::test_xor2_playback_within_bound |
 | F3 | the slew-aware drive extension played back on fresh chains, worst stage delay per flavour | goal 5 % (issue 4) | 9.6 / 7.4 / 10.7 % worst R / L / SL, 40 of 168 arcs over (reports/drive_TT.md); CI cell XOR2xp5 R meets it (4.2 %) | the worst stages sit behind a fan-out-4 driver: the gate-shape excess is scaled linearly per extra gate, fitted on one extra gate only | tests/test_figures.py::test_full_run_figure[F3] |
 | F4 | OpenSTA prima with our SPEF and CCS tables against ngspice on the full ladder, worst per net over the widened 504-net grid (7 driver kinds, 7 receiver kinds, lines and seeded random trees, M2 to M7) | goal 5 % (issue 5, issue 17) | 8.8 % worst, p95 3.2 %, median 1.1 %; 8 of 504 nets over 5 %, 0 over the 10 % bound (reports/wire_TT.md; the check's defaults: pin capacitances = receiver C1, the kit's driver waveform as input edge) | measured: OpenSTA 3.1 reads our CCS receiver tables but none of its calculators uses them (every path identical with and without, to 0.0001 ps); written as the pin capacitance, which prima does read, the receiver model's C1 takes the nets over 5 % from 197 to 8, and the kit's driver waveform in place of linear ramps from 64 to 8; of the 12 paths still over 5 %, 9 carry the error in the receiver stage, where the receiver's NLDM table read at the slew ngspice measures on its pin already misses the measured stage by median 5.2 % of the path (the worst: the near tap of a 400 um line, whose waveform rises fast and then creeps) | tests/test_figures.py::test_full_run_figure[F4] |
 | F6 | driver delay into the pi model against the full ladder, over the whole wire grid | goal 5 % (issue 5) | 69.2 % worst, p95 6.6 %, median 0.2 % over the 1008 edges of the 504-net grid (reports/wire_TT.md) | measured: all 81 edges over 5 % have the driver switching faster than the wire (driver delay below 0.47 x the wire's own Elmore delay; median 12.6 % where below 0.3 x): one pi (three admittance moments) does not hold how a fast driver sees a long resistive line; on short wires the pi is within 1.2 % once it carries the receivers' C1 (with whole-edge pin capacitances 249 short-wire edges were over) | tests/test_figures.py::test_full_run_figure[F6] |
@@ -27,6 +27,7 @@ tag) is cut until it is empty. The bounds themselves live in src/dialload/verify
 | F9 | the same FAx1 arc (A->SN, B=1, CI=0) timed by OpenSTA with CON open and with CON on 2 fF, each against its own ngspice delay | bound 5 % (issue 15) | R: OpenSTA 62.6 ps for both; ngspice 38.2 ps with CON open (+63.9 %) and 64.8 ps with CON loaded (-3.3 %) (CI sample FAx1 R, steady-state sweep of issue 33; before it OpenSTA gave 61.6 ps, +61.1 % and -5.0 %, and the full-grid library the same to 0.1 ps) | a 2-D table gives one delay whatever CON carries; the 3-D table that would give two is read at related load 0 by sta 3.1 and by openroad 26Q2 under all six delay calculators (measured, tests/test_multiout.py) | tests/test_multiout.py::test_same_instance_con_open_and_loaded |
 | F10 | the whole TT library (507 cells: R, L, SL) characterised, wall time on 8 dedicated cores | goal 60 min (issue 13) | 17.6 h on 8 dedicated cores, extrapolated: 140.8 core-hours (reports/library_TT.md: 284 of 507 cells finished in 99 min wall on 2-3 cores, 38,416 points, 14,282 core-s; the rest from their points x a fit of core-s per point against transistors, R^2 0.79) | per point, BSIM-CMG device evaluation is two thirds of the time (benchmarks/session_vs_process.py), and a point needs 1,000-5,500 time points to hold its delays, slews and pin capacitances within 0.2 % of 4x finer steps (benchmarks/step_control.py; the deck's first steps missed that by up to 2.8 %); 901,404 points; a max step is one number per transient, so a fast output edge inside a slow input ramp costs 0.3 ps steps over the whole 1.6 ns window | tests/test_figures.py::test_full_run_figure[F10] |
 | F11 | input pin capacitance against the shipped `capacitance` of the same pin, median absolute error per cell over its pins (verify's pin-capacitance check) | bound 10 % extracted, 25 % plain (request; issue 30: the capacitance kind of the shipped-table bound) | CI sample (steady-state sweep, issue 33): XOR2xp5 R TT 10.1 % (A -3.9 %, B -16.2 %); plain XOR2xp5 R TT 50.9 % (A -46.2 %, B -55.6 %); before it 10.5 % and plain 51.2 %; the ten cells at TT again with the steady-state sweep (the libraries of reports/corners.md): XOR2xp5 and XNOR2xp5 over in R, L and SL (10.1-10.7 %, B -16.2 to -17.4 %), FAx1 CI -17.8 to -19.4 % (cell median 7.8-9.2 %); R FF XOR2xp5 10.1 % (A -3.4 %, B -16.7 %); before it (reports/drivers_TT.md) B -15.6 to -16.9 %, FAx1 CI -16.8 % | measured on XOR2xp5 R TT: the shipped `capacitance` of B (0.981 fF) is the top of its rise_capacitance_range (0.700-0.981 fF); ours, the median over B's arcs and slews at the smallest load, is 0.808-0.836 fF in both side-input states, inside the shipped range and below its top (A likewise: ours 0.896-0.967 fF, shipped 0.864-0.982 fF). Plain netlists carry no parasitic capacitors (the .cdl has no PM_ subckts): plain XOR2xp5 A and B are 0.56 and 0.53 of the extracted values. Which state and load the shipped value takes is issue 23's (capacitance per side-input state) | tests/test_commands.py::test_pin_capacitance_within_median_bound |
+| F12 | the paper's spread of C_eq (ΔC_eq) and equation-2 index on every arc, C_eq on the line (the request: "Report the spread of each parameter"; issue 35) | defined on every arc (request; issue 4, issue 35) | undefined on 3 of 168 arcs: BUFx4f A->Y in R, L and SL, both edges (reports/drive_TT.md) | measured: BUFx4f's line runs over 0 to 184 fF while one more gate is 0.81-0.87 fF on the curve; its intercept sits 0.84-1.93 ps above the delay measured at C_L = 0, more than the 0.80-1.16 ps one more gate adds, so C_eq on the line is -0.04 to -0.80 fF on every stage 2..5 and a max/min spread of it means nothing; BUFx4f is reported with its C_eq and listed unranked | tests/test_figures.py::test_full_run_figure[F12] |
 
 <!-- generated by `dial-load figures --write` (src/dialload/report/coverage.py): do not edit by hand -->
 

@@ -33,7 +33,7 @@ setRC.tcl), and `ngspice`, `sta` and `yosys` on PATH.
 | `dial-load compare LIB... [--report DIR]` | median, p95 and worst relative error per cell, arc and table kind against the shipped tables; `compare.md` and PNG histograms |
 | `dial-load read LIB...` | OpenSTA reads the libraries; any `Warning`/`Error` fails |
 | `dial-load verify DIR [--build BUILD]` | every check on the libraries in DIR (OpenSTA reading, Yosys mapping of the package's `designs/ks_adder8.v` with SAT equivalence, errors against the shipped tables, pin capacitances against the shipped `capacitance` (median |error| per cell over its pins, the same 10 % / 25 % bound), transistor-level playback at seeded off-grid points against an independent reference (below: its own deck, stimulus, start state and measurement; worst <= 5 %), whole paths: OpenSTA's worst paths of the mapped adder rebuilt at transistor level with every side input held in the state OpenSTA's arc assumes, timed with the when-arcs, `sta_cond_default_arcs_enabled 0`); one line per check in `DIR/verify/summary.md`; non-zero exit if any fails |
-| `dial-load drive --cells XOR2xp5,INVx1 --flavours R,L,SL --stages 5 [--corner TT] [--jobs N] [--resume] --out DIR` | chains of identical stages per arc: per-stage `delay = α·C_L + t_d0` and `C_eq`, averages and spreads Δ over stages 2..5, equation-2 ranking, playback on fresh 8-stage chains with the paper's model and with the slew-aware extension (`models/drive_slew.py`); `DIR/drive_<flavour>_<corner>.json`, `DIR/drive_<corner>.md` and a PNG per arc; raw runs in `BUILD/drive_results/` (`--resume` reads those instead of simulating them again) |
+| `dial-load drive --cells XOR2xp5,INVx1 --flavours R,L,SL --stages 5 [--corner TT] [--jobs N] [--resume] --out DIR` | chains of identical stages per arc: per-stage `delay = α·C_L + t_d0` and `C_eq = (t_d1 − t_d0)/α`, the load at which the fan-out delay `t_d1` falls on that stage's line (so `α·C_eq + t_d0 = t_d1`; the load where the measured, bending curve reaches `t_d1` is in the JSON beside it as `C_eq_curve_fF`, used by nothing), averages and spreads Δ over stages 2..5, equation-2 ranking, playback on fresh 8-stage chains with the paper's model and with the slew-aware extension (`models/drive_slew.py`); `DIR/drive_<flavour>_<corner>.json`, `DIR/drive_<corner>.md` and a PNG per arc; raw runs in `BUILD/drive_results/` (`--resume` reads those instead of simulating them again) |
 | `dial-load drive-report BUILD/drive_results --md FILE [--plots CELL:FLAVOUR:ARC,...] [--header FILE] [--out DIR]` | the short committed report (per flavour: playback line, cell table, playback plot, ablation of the extension) from saved runs, no simulation |
 | `dial-load wire --layers M2,M4 --lengths 5,20,100,400 --drivers BUFx4f,XOR2xp5 --fanouts 1,2,4 [--shapes line,tree,rtree] [--receivers INVx1,NAND2xp33,...] [--rotate-receivers] [--seed N] [--stimulus driver_waveform\|linear] --flavour R [--lib LIB] [--spef FILE] [--no-ccs] [--pin-cap receiver1\|edge] --out DIR` | nets (driver, wire from `setRC.tcl` as a distributed RC ladder with vias, receivers cycled from `--receivers`, default INVx1/NAND2xp33; `rtree`: a branching tree with seeded random branch lengths, net k of the grid drawn from seed N + k) played back in ngspice with the full ladder, its pi model and Ceff; `DIR/wire_grid.{v,sdc,spef}` timed in OpenSTA (`dmp_ceff_elmore`, `dmp_ceff_two_pole`, `arnoldi`, and, when the library has CCS tables, `prima` and `ccs_ceff`) against the ladder, and three SDFs timed back alone: `wire_grid.sdf` (ours: IOPATH from Ceff and NLDM, INTERCONNECT the Elmore delay of our ladder), `wire_grid.d2m.sdf` (the same with the two-moment D2M metric) and, with CCS, `wire_grid.prima.sdf` (OpenSTA's `write_sdf` after timing with prima, the SDF judged); `DIR/wire.md` with error histograms. The input edge of the nets and of the library's characterisation is the kit's `normalized_driver_waveform` (`--stimulus linear`: linear ramps; reports/wire_TT.md compares both). Without `--lib` it first characterises the drivers and receivers itself, with CCS driver and receiver tables (unless `--no-ccs`) and, with them, each input pin's capacitance set to its receiver C1, the charge per volt up to the delay trip point (`--pin-cap edge` keeps the whole-edge charge `characterize` writes; said in the Liberty comment), on their shipped grids extended past the last index where the nets need it (and, for the drivers, below the first load: OpenSTA does not extrapolate CCS waveforms; said in the Liberty comment), and writes `DIR/dialload_asap7_<flavour>_<corner>.lib`; non-zero exit if a net misses the 10 % bound with `prima` (with `dmp_ceff_elmore` on a library without CCS tables) |
 | `dial-load signoff --lib LIB [--lib LIB2] --flavour R --corner TT [--design CONFIG] [--flow DIR] [--paths 20] [--jobs 2] [--cores 2] --out DIR [--report FILE]` | a real design placed and routed on our library (issue 16): the flow's cells (the ten, DFFHQNx1, TIEHIx1, TIELOx1) merged from LIB... into one Liberty, which OpenSTA must read with no warning; OpenROAD-flow-scripts on `designs/asap7/gcd/config.mk` (or CONFIG) in a copy of `$FLOW_HOME` with that Liberty as LIB_FILES (a progress line per stage; a failed stage is one error naming the stage and its log), its final netlist, SDC and OpenRCX SPEF copied to DIR with the tool versions (`flow_run.json`); OpenSTA's worst setup and hold paths (one per endpoint) with our library and `prima` on our CCS tables, the same paths with `dmp_ceff_elmore` and with the shipped library; each path replayed in ngspice from its start pin (the launching flop's clock pin with the clock tree's slew, or the start port) to its capture pin, every path net's SPEF RC network in full, coupling capacitors grounded (one path also with its aggressors rebuilt and held quiet); `DIR/signoff.json`, the report; non-zero exit if a path misses the 10 % bound with our library. `--flow DIR` reuses an earlier run's flow files |
@@ -321,6 +321,13 @@ The ngspice time is the same (those ten cells: 1,149 core-s against 1,163).
   tables of its corner, with the time each library took (made with the steady-state sweep).
 - `reports/drive_TT.md`: the drive model (issue 4) of the ten cells in R, L, SL, all 168 arcs: α,
   t_d0, C_eq, their spreads, the equation-2 ranking and the playback of both models on fresh chains.
+  Made again for issue 35 with C_eq on each stage's line, as the request defines it; until then
+  it was the load where the measured curve reaches t_d1; C_eq on the line is 0.76-1.03 of that
+  per arc and edge (median 0.96; 0.85 on NAND2xp33). What does not hold: BUFx4f's line (0 to
+  184 fF) sits above t_d1 at C_L = 0, so its C_eq on the line is negative (-0.04 to -0.80 fF) in
+  R, L and SL; it is reported as measured, its ΔC_eq and equation-2 index are undefined and
+  BUFx4f is not ranked (F12). The slew-aware extension reads its own C_eq off its measured curve
+  (it predicts from that curve).
 - `reports/multiout_TT.md` (`python3 reports/multiout_TT/make.py`, about 1 h with 2 jobs): which
   arcs of the multi-output cells (FAx1, HAxp5) depend on the other output's load (R, L, SL); that
   neither OpenSTA on the machine (`sta` 3.1, the one in `openroad` 26Q2) uses a
