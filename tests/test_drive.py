@@ -83,8 +83,9 @@ def test_ceq_is_on_the_fitted_line_not_the_curve():
 
 def test_ceq_not_positive_on_the_line_leaves_its_spread_undefined():
     """A line whose intercept sits above the fan-out delay (BUFx4f: the grid runs to 184 fF,
-    one gate is 0.6 fF) puts C_eq below 0: reported as measured, ΔC_eq and the equation-2
-    index nan with the stage named, never a default; the cell is not ranked."""
+    one more gate is 0.81-0.87 fF on the curve) puts C_eq below 0: reported as measured, ΔC_eq
+    and the equation-2 index nan with the stage named, never a default; the cell is not ranked.
+    At the edge: C_eq -0.001 fF is undefined, 0.001 fF is defined."""
     from types import SimpleNamespace
     from dialload.verify.drive import ArcDrive, rank_cells
     ok = [stage_model(k, LOADS, drive_line(LOADS, 6 * PS / FF, 16 * PS), 21.4 * PS, 20 * PS, "ok") for k in (2, 3)]
@@ -97,6 +98,11 @@ def test_ceq_not_positive_on_the_line_leaves_its_spread_undefined():
     assert m.c_eq / FF == pytest.approx((0.9 - 0.05) / 2)          # the mean is still reported
     good = arc_model(ok, "ok")
     assert good.undefined == "" and np.isfinite(good.index)
+    line = drive_line(LOADS, 6 * PS / FF, 16 * PS)
+    for t_d1, defined in ((15.994, False), (16.006, True)):      # C_eq -0.001 and 0.001 fF on stage 3
+        edge = arc_model([ok[0], stage_model(3, LOADS, line, t_d1 * PS, 20 * PS, "edge")], "edge")
+        assert np.isfinite(edge.d_c_eq) == defined and np.isfinite(edge.index) == defined, t_d1
+        assert (edge.undefined == "") == defined, edge.undefined
 
     def drive(cell, name, rise):
         edge = SimpleNamespace(model=rise)

@@ -13,7 +13,8 @@ Definitions (paper, eq. 1 and 2, tables 5 to 9):
   t_d1 (the request's words, the paper's eq. 1 with C_L = C_eq), so alpha * C_eq + t_d0
   is t_d1 on every stage. The load where the measured, bending curve reaches t_d1 is
   reported beside it (c_eq_curve) and used by nothing: the line's intercept sits above the
-  curve at small loads, so that load is 10-20 % larger (issue 35);
+  curve at small loads, so C_eq on the line is smaller (measured, reports/drive_TT.md: 0.76
+  to 1.03 of the curve's, median 0.96; on BUFx4f, whose grid runs to 184 fF, below 0);
 - a stage in any chain with F identical gates on its output (the successor is one of
   them) and an extra capacitance C is then predicted as alpha * ((F - 1) * C_eq + C) + t_d0,
   which is the issue's alpha * (sum of C_eq of the fan-out gates + C) + t_d0 written
@@ -193,6 +194,7 @@ class ArcModel:
     d_t_d0: float
     d_c_eq: float
     index: float              # equation 2, s
+    c_eq_curve: float         # F, mean of the stages' c_eq_curve (reported only; nan if one is)
     undefined: str = ""
 
     def predict(self, fanout: int, extra_c: float) -> float:
@@ -211,6 +213,7 @@ def arc_model(stages: list[StageModel], where: str, first: int = 2) -> ArcModel:
     except ValueError as exc:
         raise SimulationError(f"{where}: {exc}") from None
     a, t, c = float(np.mean(alpha)), float(np.mean(t_d0)), float(np.mean(ceq))
+    curve = float(np.mean([s.c_eq_curve for s in used]))
     low = [s for s in used if not s.c_eq > 0]
     if low:
         # A measured value, not a failed run: the line over the whole load grid sits above
@@ -219,6 +222,6 @@ def arc_model(stages: list[StageModel], where: str, first: int = 2) -> ArcModel:
         why = (f"C_eq on the line is not positive on stage(s) {', '.join(str(x.stage) for x in low)} "
                f"(stage {s.stage}: t_d1 {s.t_d1 / PS:.2f} ps, the line's t_d0 {s.fit.t_d0 / PS:.2f} ps, "
                f"C_eq {s.c_eq / FF:.3f} fF)")
-        return ArcModel(a, t, c, d_alpha, d_t_d0, float("nan"), float("nan"), why)
+        return ArcModel(a, t, c, d_alpha, d_t_d0, float("nan"), float("nan"), curve, why)
     d_c_eq = spread(ceq)
-    return ArcModel(a, t, c, d_alpha, d_t_d0, d_c_eq, eq2_index(a, d_alpha, c, d_c_eq, t, d_t_d0))
+    return ArcModel(a, t, c, d_alpha, d_t_d0, d_c_eq, eq2_index(a, d_alpha, c, d_c_eq, t, d_t_d0), curve)

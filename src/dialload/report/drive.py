@@ -42,7 +42,7 @@ def _edge_json(d: EdgeDrive) -> dict:
         } for s, sl in zip(d.stages, d.successor_slope)],
         "average_stages_2_to_5": {"alpha_ps_per_fF": _r(m.alpha / PS_FF), "t_d0_ps": _r(m.t_d0 / PS),
                                   "C_eq_fF": _r(m.c_eq / FF),
-                                  "C_eq_curve_fF": _r(float(np.mean([s.c_eq_curve for s in d.stages if s.stage >= 2])) / FF)},
+                                  "C_eq_curve_fF": _r(m.c_eq_curve / FF)},
         "spread": {"alpha": _r(m.d_alpha), "t_d0": _r(m.d_t_d0), "C_eq": _r(m.d_c_eq)},
         "eq2_index_ps": _r(m.index / PS),
         **({"undefined": m.undefined} if m.undefined else {}),

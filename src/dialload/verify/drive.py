@@ -152,7 +152,8 @@ def rank_cells(drives: list[ArcDrive]) -> list[tuple[str, float, str]]:
     worst: dict[str, ArcDrive] = {}
     for d in drives:
         w = worst.get(d.run.cell)
-        if w is None or (np.isfinite(w.index) and not d.index <= w.index):
+        # an undefined arc, once found, stays the cell's (it cannot be placed)
+        if w is None or (np.isfinite(w.index) and (not np.isfinite(d.index) or d.index > w.index)):
             worst[d.run.cell] = d
     ranked = sorted(((c, d.index, d.name) for c, d in worst.items() if np.isfinite(d.index)), key=lambda x: x[1])
     return ranked + sorted((c, d.index, d.name) for c, d in worst.items() if not np.isfinite(d.index))
