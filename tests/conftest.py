@@ -30,6 +30,8 @@ def _audit(event: str, args) -> None:
 sys.addaudithook(_audit)
 
 LAST = "test_tracked.py::test_every_file_the_tests_opened_is_tracked"
+# the Yosys sweep maps every library the other tests wrote, so it runs after them
+NEXT_TO_LAST = "test_yosys.py::test_every_library_the_tests_wrote_is_mapped"
 
 
 def pytest_collection_modifyitems(config, items):
@@ -39,8 +41,9 @@ def pytest_collection_modifyitems(config, items):
     missing += [t for t in ("ngspice", "sta", "yosys") if not shutil.which(t)]
     if missing:
         raise pytest.UsageError(f"test environment lacks {missing}")
-    # the tracked-files check runs after every other test has opened what it reads
-    last = [it for it in items if it.nodeid.endswith(LAST)]
+    # the tracked-files check runs after every other test has opened what it reads, and the
+    # Yosys sweep after every test that writes a library
+    last = [it for name in (NEXT_TO_LAST, LAST) for it in items if it.nodeid.endswith(name)]
     items[:] = [it for it in items if it not in last] + last
 
 

@@ -65,6 +65,7 @@ def cmd_compare(args) -> int:
 
 
 def cmd_verify(args) -> int:
+    from .designs import design_file
     from .jobs.verify import run_verify, write_summary
     folder = Path(args.dir).resolve()   # the tools run in folders of their own
     if not folder.is_dir() or not list(folder.glob("dialload_asap7_*.lib")):
@@ -75,6 +76,8 @@ def cmd_verify(args) -> int:
     design = Path(args.design) if args.design else None
     if design is not None and not design.is_file():
         raise DialLoadError(f"no such design file: {design}")
+    if design is None and args.top:
+        design_file(args.top)           # a package design by name: there, or one line
     start = time.time()
     checks = run_verify(folder, design, args.top, Path(args.build) if args.build else None)
     md = write_summary(folder, checks)
@@ -310,9 +313,11 @@ def build_parser() -> argparse.ArgumentParser:
 
     v = sub.add_parser("verify", help="every check on the libraries in DIR; DIR/verify/summary.md")
     v.add_argument("dir")
-    v.add_argument("--design", help="Verilog design for the Yosys check (default: the package's 8-bit "
-                   "Kogge-Stone adder, designs/ks_adder8.v)")
-    v.add_argument("--top", default="ks_adder8")
+    v.add_argument("--design", help="Verilog design for the Yosys check (default: the package design "
+                   "each library's cells can build: the 8-bit Kogge-Stone adder, designs/ks_adder8.v, "
+                   "for a complete library; 8-input AND/OR, parity or inverters otherwise)")
+    v.add_argument("--top", help="its top module (default: the file's name; with no --design, a "
+                   "package design by name)")
     v.add_argument("--build", help="scratch folder for the fresh ngspice runs (default DIR/verify/build)")
     v.set_defaults(func=cmd_verify)
 

@@ -8,7 +8,6 @@ import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..designs import ADDER, design_file
 from ..errors import DialLoadError
 from ..report.corners import worst_kind_median, write_corners_report
 from ..verify.compare import Comparison, compare_library, over_median
@@ -21,7 +20,8 @@ class ToolCheck:
     sta_problems: list[str]
     yosys_ok: bool
     yosys_cells: int
-    yosys_why: str = ""      # why Yosys could not map at all (e.g. no INV+NAND2 in the library)
+    yosys_why: str = ""      # why Yosys maps nothing onto the library (its one-line refusal)
+    design: str = ""         # the design mapped (verify/yosys.plan: the adder on a complete library)
 
     @property
     def passed(self) -> bool:
@@ -29,16 +29,20 @@ class ToolCheck:
 
     def line(self) -> str:
         sta = "clean" if not self.sta_problems else f"**{len(self.sta_problems)} warnings/errors**"
-        yosys = (f"{self.yosys_cells} cells, SAT-equivalent" if self.yosys_ok
-                 else f"**not mapped: {self.yosys_why}**" if self.yosys_why else "**FAIL**")
+        yosys = (f"{self.design}: {self.yosys_cells} cells, SAT-equivalent" if self.yosys_ok
+                 else f"**not mapped: {self.yosys_why}**" if self.yosys_why else f"**{self.design}: FAIL**")
         return f"OpenSTA {sta}; Yosys {yosys}"
 
 
 def tool_checks(lib: Path, work: Path) -> ToolCheck:
-    """OpenSTA reads the library with no warning; Yosys maps the test adder onto it."""
+    """OpenSTA reads the library with no warning; Yosys maps onto it the package design its
+    cells can build (verify/yosys.plan), or refuses in one line."""
     run = read_liberty([lib])
-    m = map_design(Path(lib).resolve(), design_file(), ADDER, work)
-    return ToolCheck(run.problems, m.ok, sum(m.cells.values()) if m.ok else 0)
+    try:
+        m = map_design(Path(lib).resolve(), workdir=work)
+    except DialLoadError as exc:
+        return ToolCheck(run.problems, False, 0, str(exc))
+    return ToolCheck(run.problems, m.ok, sum(m.cells.values()) if m.ok else 0, design=m.design)
 
 
 @dataclass
@@ -58,7 +62,7 @@ class CornersResult:
             t = self.tools[name]
             out += [f"{name}: OpenSTA: {p}" for p in t.sta_problems]
             if not t.yosys_ok:
-                out.append(f"{name}: Yosys did not map {ADDER} onto it (or the result is not equivalent)")
+                out.append(f"{name}: Yosys: {t.yosys_why or f'{t.design} not mapped onto it, or not equivalent'}")
         return out
 
 

@@ -1,8 +1,8 @@
 """The whole-library report (`dial-load report library`): every library against the shipped
 tables of its own flavour and corner, per cell kind; OpenSTA reads all of them together
-with no warning, Yosys maps the test adder onto each. The Markdown is report/library.py.
-Fails on a median over the bound, a comparison problem, an OpenSTA warning or a Yosys
-failure."""
+with no warning, Yosys maps onto each the package design its cells can build. The Markdown
+is report/library.py. Fails on a median over the bound, a comparison problem, an OpenSTA
+warning or a Yosys failure."""
 from __future__ import annotations
 
 import tempfile
@@ -32,7 +32,7 @@ class LibraryResult:
             t = self.tools[name]
             out += [f"{name}: OpenSTA: {p}" for p in t.sta_problems]
             if not t.yosys_ok:
-                out.append(f"{name}: Yosys did not map the adder onto it (or the result is not equivalent)")
+                out.append(f"{name}: Yosys: {t.yosys_why or f'{t.design} not mapped onto it, or not equivalent'}")
         return out
 
 
@@ -47,8 +47,5 @@ def run_library(libs: list[Path], md: Path, note: str = "") -> LibraryResult:
     tools = {}
     with tempfile.TemporaryDirectory() as tmp:
         for c in cmps:
-            try:
-                tools[c.library.name] = tool_checks(c.library, Path(tmp) / c.library.stem)
-            except DialLoadError as exc:      # e.g. a part of a library without INV and NAND2
-                tools[c.library.name] = ToolCheck(read_liberty([c.library]).problems, False, 0, str(exc))
+            tools[c.library.name] = tool_checks(c.library, Path(tmp) / c.library.stem)
     return LibraryResult(write_library_report(cmps, tools, md, note), cmps, tools, together.problems)

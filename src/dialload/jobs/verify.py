@@ -7,7 +7,8 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..designs import ADDER, design_file
+from ..designs import ADDER
+from ..errors import DialLoadError
 from ..kit.liberty_in import TABLE_KINDS
 from ..report.compare import write_report
 from ..sim.pool import run_folder
@@ -16,7 +17,7 @@ from ..verify.compare import cap_medians, compare_library, over_cap_median, over
 from ..verify.opensta import read_liberty
 from ..verify.stats import stats
 from ..verify.table_playback import check_library
-from ..verify.yosys import map_design
+from ..verify.yosys import map_design, plan
 from ..writers import write_atomic
 
 
@@ -51,13 +52,23 @@ def check_sta_read(lib: Path) -> Check:
                  + (f": {run.problems[0]}" if run.problems else ""), "0", run.clean)
 
 
-def check_yosys(lib: Path, design: Path, top: str, work: Path) -> Check:
+def check_yosys(lib: Path, design: Path | None, top: str | None, work: Path) -> Check:
     r = map_design(lib, design, top, work)
     cells = ", ".join(f"{k.split('_ASAP7')[0]} x{v}" for k, v in sorted(r.cells.items()))
     measured = (f"{r.script}: {sum(r.cells.values())} cells ({cells}); foreign {len(r.foreign)}; "
                 f"equivalent to RTL: {'yes' if r.equivalent else 'NO'}")
-    return Check(f"Yosys maps {design.name} onto {lib.name}", measured,
+    return Check(f"Yosys maps {r.source.name} onto {lib.name}", measured,
                  "only library cells, SAT-equivalent", r.ok)
+
+
+def mapped_top(lib: Path, top: str | None, design: Path | None) -> str | None:
+    """The design the Yosys check maps onto `lib` (None: the library can build none)."""
+    if top or design:
+        return top or Path(design).stem
+    try:
+        return plan(lib).top
+    except DialLoadError:
+        return None
 
 
 def check_compare(lib: Path, report_dir: Path) -> Check:
@@ -117,13 +128,14 @@ def check_paths(lib: Path, out: Path, build: Path) -> Check:
                  f"worst <= {r.bound:.0%} per path", r.passed)
 
 
-def run_verify(folder: Path, design: Path | None = None, top: str = ADDER, build: Path | None = None
+def run_verify(folder: Path, design: Path | None = None, top: str | None = None, build: Path | None = None
                ) -> list[Check]:
-    """design: a Verilog file for the Yosys check (default: the package's adder); build: the
-    scratch folder for the fresh ngspice runs (default DIR/verify/build; one given again
-    reuses the off-grid playback runs cached there)."""
+    """design, top: a Verilog file and its top module for the Yosys check (default: the
+    package design each library's cells can build, verify/yosys.plan: the adder for a complete
+    library; the whole-path check runs where the adder is mapped); build: the scratch folder
+    for the fresh ngspice runs (default DIR/verify/build; one given again reuses the
+    off-grid playback runs cached there)."""
     folder = Path(folder)
-    design = design or design_file(top)
     build = Path(build) if build else folder / "verify" / "build"
     libs = sorted(folder.glob("dialload_asap7_*.lib"))
     out = folder / "verify"
@@ -135,7 +147,7 @@ def run_verify(folder: Path, design: Path | None = None, top: str = ADDER, build
         checks.append(_timed(lambda: check_compare(lib, out)))
         checks.append(_timed(lambda: check_pin_caps(lib)))
         checks.append(_timed(lambda: check_playback(lib, build), f"{lib.name} off-grid playback"))
-        if top == ADDER:
+        if mapped_top(lib, top, design) == ADDER:
             checks.append(_timed(lambda: check_paths(lib, out, build), f"whole timed paths, {lib.name}"))
     return checks
 

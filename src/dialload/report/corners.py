@@ -91,8 +91,8 @@ def corners_markdown(cmps: list[Comparison], pngs: dict[str, str], tools: dict |
            f"table kind at most {SHIPPED_MEDIAN['extracted']:.0%} (extracted netlists) or "
            f"{SHIPPED_MEDIAN['plain']:.0%} (plain netlists, as the library comment says), goal "
            f"{SHIPPED_MEDIAN_GOAL:.0%}. A library "
-           "passes when its medians are within the bound, OpenSTA reads it clean and Yosys maps the adder "
-           "onto it (SAT-equivalent).", "",
+           "passes when its medians are within the bound, OpenSTA reads it clean and Yosys maps onto it the "
+           "package design its cells can build (the adder, for a complete library; SAT-equivalent).", "",
            "## Per library", "",
            "| library | cells | worst median per cell and kind | " +
            " | ".join(f"{k} median / p95 / worst" for k in TABLE_KINDS) + " | ngspice time | tools | result |",
