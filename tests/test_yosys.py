@@ -150,33 +150,35 @@ def test_verify_maps_a_nor2_library_and_times_its_paths(tmp_path):
 
 
 def test_every_library_the_tests_wrote_is_mapped(sample_libs, tmp_path_factory):
-    """Runs next to last (conftest.py): every Liberty file our writers made in this pytest run
-    (the samples, the multi-output, wire, tie and signoff libraries, their faulty copies) gets
-    its design mapped and proved. Libraries with the same cells and functions map alike, so
-    each such set is mapped once."""
+    """Runs next to last (conftest.py): every library the project's jobs wrote in this pytest
+    run, by the name they give it (writers/liberty.library_name: dialload_asap7_<flavour>_
+    <corner>[_signoff][.<variant>].lib; the samples, the multi-output, wire, tie and signoff
+    libraries and the tests' faulty copies of them, not OpenSTA's hand-made probes) gets its
+    design mapped and proved. Libraries with the same cells and functions map alike, so each
+    such set is mapped once."""
     base = tmp_path_factory.getbasetemp()
     libs = []
-    for p in sorted(base.rglob("*.lib")):
+    for p in sorted(base.rglob("dialload_asap7_*.lib")):
         with open(p, errors="replace") as f:
             head = f.read(4000)
         if head.startswith("library (") and 'comment : "dial-load: tables from ngspice' in head:
             libs.append(p)
     assert {Path(sample_libs[n]) for n in SAMPLE_RUNS} <= set(libs)
-    seen: dict[frozenset, tuple[Path, object]] = {}
+    seen: set[frozenset] = set()
     failed = []
     for lib in libs:
-        cells = read_liberty(lib, strict=False).cells
-        key = frozenset((c.kit_name, o, c.functions.get(o), c.sequential) for c in cells.values() for o in c.outputs)
-        if key in seen:
-            continue
         try:
+            cells = read_liberty(lib, strict=False).cells
+            key = frozenset((c.kit_name, o, c.functions.get(o), c.sequential)
+                            for c in cells.values() for o in c.outputs)
+            if key in seen:
+                continue
+            seen.add(key)
             r = map_design(lib, workdir=tmp_path_factory.mktemp("sweep"))
-            seen[key] = (lib, r)
             line = f"{r.design} via {r.script}: {sum(r.cells.values())} cells, ok {r.ok}"
             if not r.ok:
                 failed.append(f"{lib}: {line}; foreign {r.foreign}; {r.log_tail}")
         except DialLoadError as exc:
-            seen[key] = (lib, None)
             line = str(exc)
             failed.append(f"{lib}: {exc}")
         print(f"{lib.relative_to(base)}: {line}")
