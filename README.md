@@ -251,7 +251,7 @@ only where no seeded point falls.
   A library that is not complete maps what it can build: AND or OR without NOT an 8-input AND
   (`designs/and8.v`) or OR, XOR or XNOR with NOT an 8-input parity (`parity8.v`; abc's mapper
   needs an AND-like gate, so synth's own gates are techmapped, XNOR as XOR then NOT), NOT alone
-  eight inverters, a buffer alone eight buffers (`insbuf`; the wire check's BUFx4f library),
+  eight inverters, a buffer alone eight buffers (`insbuf`; BUFx2 alone: 8 cells),
   tie cells a 1 and a 0 (`hilomap`). Every mapping is proved by a SAT miter. Multi-output
   cells (FAx1, HAxp5) are left out where the single-output cells are complete alone: their
   tables load every output alike (F8, F9), and a mapping leaves the other output open (the six
