@@ -6,12 +6,13 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from dialload.designs import design_file
 from dialload.errors import DialLoadError
 from dialload.models.tables import read_liberty
-from dialload.verify.yosys import map_design, plan
+from dialload.verify.yosys import TIE_SEARCH_LIMIT, map_design, plan, realize
 from dialload.writers.liberty_merge import merge_liberty
 
 from samples import NEW_KINDS, SAMPLE_RUNS
@@ -42,6 +43,25 @@ def test_equivalence_check_can_fail(sample_libs, tmp_path):
     bad.write_text(lib)
     r = map_design(sample_libs["R"], DESIGN, "ks_adder8", tmp_path / "work", model_lib=bad)
     assert not r.equivalent
+
+
+def _nor_of_first_two(k: int) -> np.ndarray:
+    """A k-input cell's table whose output is NOR of its first two inputs (the rest unused)."""
+    return np.array([1 - ((r & 1) | ((r >> 1) & 1)) for r in range(2 ** k)], dtype=np.int8)
+
+
+def test_tie_search_stops_by_count():
+    """NOR found on a cell whose (2 + 2) ** k assignments are within TIE_SEARCH_LIMIT (k = 9:
+    262,144), with the first two inputs on the gate and the rest tied; one input more (k = 10:
+    1,048,576) is past it and not searched."""
+    inputs = [f"I{i}" for i in range(10)]
+    assert 4 ** 9 <= TIE_SEARCH_LIMIT < 4 ** 10
+    pins = realize(inputs[:9], _nor_of_first_two(9), "NOR")
+    assert pins is not None and dict(pins)["I0"] == "A" and dict(pins)["I1"] == "B"
+    assert all(n in ("1'b0", "1'b1") for p, n in pins[2:])
+    assert realize(inputs, _nor_of_first_two(10), "NOR") is None
+    assert realize(inputs[:2], _nor_of_first_two(2), "NOT") in ((("I0", "A"), ("I1", "1'b0")),
+                                                                  (("I0", "1'b0"), ("I1", "A")))
 
 
 # Libraries of a few cells of the samples (writers/liberty_merge, the signoff job's merger):

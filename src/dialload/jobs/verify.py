@@ -8,7 +8,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..designs import ADDER
-from ..errors import DialLoadError
 from ..kit.liberty_in import TABLE_KINDS
 from ..report.compare import write_report
 from ..sim.pool import run_folder
@@ -17,7 +16,7 @@ from ..verify.compare import cap_medians, compare_library, over_cap_median, over
 from ..verify.opensta import read_liberty
 from ..verify.stats import stats
 from ..verify.table_playback import check_library
-from ..verify.yosys import map_design, plan
+from ..verify.yosys import map_design, mapped_module
 from ..writers import write_atomic
 
 
@@ -59,16 +58,6 @@ def check_yosys(lib: Path, design: Path | None, top: str | None, work: Path) -> 
                 f"equivalent to RTL: {'yes' if r.equivalent else 'NO'}")
     return Check(f"Yosys maps {r.source.name} onto {lib.name}", measured,
                  "only library cells, SAT-equivalent", r.ok)
-
-
-def mapped_top(lib: Path, top: str | None, design: Path | None) -> str | None:
-    """The design the Yosys check maps onto `lib` (None: the library can build none)."""
-    if top or design:
-        return top or Path(design).stem
-    try:
-        return plan(lib).top
-    except DialLoadError:
-        return None
 
 
 def check_compare(lib: Path, report_dir: Path) -> Check:
@@ -147,7 +136,7 @@ def run_verify(folder: Path, design: Path | None = None, top: str | None = None,
         checks.append(_timed(lambda: check_compare(lib, out)))
         checks.append(_timed(lambda: check_pin_caps(lib)))
         checks.append(_timed(lambda: check_playback(lib, build), f"{lib.name} off-grid playback"))
-        if mapped_top(lib, top, design) == ADDER:
+        if mapped_module(out / "yosys" / lib.stem / "mapped.v") == ADDER:   # the paths are the adder's
             checks.append(_timed(lambda: check_paths(lib, out, build), f"whole timed paths, {lib.name}"))
     return checks
 

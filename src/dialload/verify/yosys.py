@@ -12,9 +12,9 @@ its inputs tied to the gate's inputs or to 0/1 (NOT = NOR2(A, 0), NAND = AOI21(A
 - AND or OR without NOT (monotone): an 8-input AND (or OR), abc -g and the techmap.
 - XOR or XNOR with NOT (linear): 8-input parity. abc's mapper needs an AND-like gate, so the
   gates are synth's own, techmapped (XNOR as XOR then NOT where the library has no XNOR).
-- NOT alone: eight inverters, the same way.
-- nothing (buffers, tie or sequential cells only): refused with one line, a limit the README
-  lists."""
+- NOT alone: eight inverters, the same way; a buffer alone: eight buffers (insbuf); tie
+  cells: a 1 and a 0 (hilomap).
+- nothing (sequential cells only): refused with one line, a limit the README lists."""
 from __future__ import annotations
 
 import os
@@ -22,7 +22,9 @@ import re
 import shutil
 import subprocess
 import tempfile
+from collections.abc import Callable
 from dataclasses import dataclass, field
+from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
@@ -39,20 +41,23 @@ ABC_SCRIPT = "+strash;dch,-f;map,-M,1;topo"
 
 # Yosys' fine gates (simcells.v): ports and function. abc -g takes all but BUF and NOT (it
 # adds NOT itself); ANDLIKE are the gates that make a set complete beside NOT.
-GATES: dict[str, tuple[str, ...]] = {
-    "BUF": ("A",), "NOT": ("A",), "AND": ("A", "B"), "NAND": ("A", "B"), "OR": ("A", "B"), "NOR": ("A", "B"),
-    "XOR": ("A", "B"), "XNOR": ("A", "B"), "ANDNOT": ("A", "B"), "ORNOT": ("A", "B"),
-    "MUX": ("A", "B", "S"), "NMUX": ("A", "B", "S"), "AOI3": ("A", "B", "C"), "OAI3": ("A", "B", "C"),
-    "AOI4": ("A", "B", "C", "D"), "OAI4": ("A", "B", "C", "D"),
-}
-_FUNCS = {
-    "BUF": lambda A: A, "NOT": lambda A: 1 - A, "AND": lambda A, B: A & B, "NAND": lambda A, B: 1 - (A & B),
-    "OR": lambda A, B: A | B, "NOR": lambda A, B: 1 - (A | B), "XOR": lambda A, B: A ^ B,
-    "XNOR": lambda A, B: 1 - (A ^ B), "ANDNOT": lambda A, B: A & (1 - B),
-    "ORNOT": lambda A, B: A | (1 - B), "MUX": lambda A, B, S: B if S else A,
-    "NMUX": lambda A, B, S: 1 - (B if S else A), "AOI3": lambda A, B, C: 1 - ((A & B) | C),
-    "OAI3": lambda A, B, C: 1 - ((A | B) & C), "AOI4": lambda A, B, C, D: 1 - ((A & B) | (C & D)),
-    "OAI4": lambda A, B, C, D: 1 - ((A | B) & (C | D)),
+GATES: dict[str, tuple[tuple[str, ...], Callable[..., int]]] = {
+    "BUF": (("A",), lambda A: A),
+    "NOT": (("A",), lambda A: 1 - A),
+    "AND": (("A", "B"), lambda A, B: A & B),
+    "NAND": (("A", "B"), lambda A, B: 1 - (A & B)),
+    "OR": (("A", "B"), lambda A, B: A | B),
+    "NOR": (("A", "B"), lambda A, B: 1 - (A | B)),
+    "XOR": (("A", "B"), lambda A, B: A ^ B),
+    "XNOR": (("A", "B"), lambda A, B: 1 - (A ^ B)),
+    "ANDNOT": (("A", "B"), lambda A, B: A & (1 - B)),
+    "ORNOT": (("A", "B"), lambda A, B: A | (1 - B)),
+    "MUX": (("A", "B", "S"), lambda A, B, S: B if S else A),
+    "NMUX": (("A", "B", "S"), lambda A, B, S: 1 - (B if S else A)),
+    "AOI3": (("A", "B", "C"), lambda A, B, C: 1 - ((A & B) | C)),
+    "OAI3": (("A", "B", "C"), lambda A, B, C: 1 - ((A | B) & C)),
+    "AOI4": (("A", "B", "C", "D"), lambda A, B, C, D: 1 - ((A & B) | (C & D))),
+    "OAI4": (("A", "B", "C", "D"), lambda A, B, C, D: 1 - ((A | B) & (C | D))),
 }
 ANDLIKE = ("AND", "NAND", "OR", "NOR", "ANDNOT", "ORNOT")
 ABC_GATES = [g for g in GATES if g not in ("BUF", "NOT")]
@@ -86,17 +91,24 @@ class CellUse:
         return f"  {self.cell} {name} ({', '.join(conns)});"
 
 
+@lru_cache(maxsize=None)
+def _assignments(choices: int, k: int) -> np.ndarray:
+    """Every assignment of `choices` nets to k cell inputs, one row each (made once per
+    shape: a library's cells share a few input counts)."""
+    return np.stack(np.unravel_index(np.arange(choices ** k), (choices,) * k), axis=1).astype(np.int8)
+
+
 def realize(cell_inputs: list[str], table: np.ndarray, gate: str) -> tuple[tuple[str, str], ...] | None:
     """Ties of the cell's inputs under which its output (`table`, over 2**k rows, row bit j =
     input j) is `gate`; of several, the one with the fewest inputs on gate signals (the rest
     tied). None if no tie does it or the search would exceed TIE_SEARCH_LIMIT."""
-    ports, k = GATES[gate], len(cell_inputs)
+    (ports, fn), k = GATES[gate], len(cell_inputs)
     n = len(ports)
     choices = n + 2                                  # 0, 1, then each gate input
     if choices ** k > TIE_SEARCH_LIMIT:
         return None
-    codes = np.stack(np.unravel_index(np.arange(choices ** k), (choices,) * k), axis=1).astype(np.int64)
-    want = _truth(n, _FUNCS[gate])
+    codes = _assignments(choices, k)
+    want = _truth(n, fn)
     ok = np.ones(len(codes), dtype=bool)
     weights = 1 << np.arange(k, dtype=np.int64)
     for r in range(2 ** n):
@@ -108,12 +120,6 @@ def realize(cell_inputs: list[str], table: np.ndarray, gate: str) -> tuple[tuple
     best = hits[np.argmin((codes[hits] >= 2).sum(axis=1))]     # argmin: the first of the fewest
     net = ["1'b0", "1'b1", *ports]
     return tuple((pin, net[c]) for pin, c in zip(cell_inputs, codes[best]))
-
-
-def combinational_cells(lib: Path) -> list[LibCell]:
-    """The cells whose every output is a function of the inputs (not a flop's or latch's)."""
-    return [c for c in read_liberty(Path(lib), strict=False).cells.values()
-            if not c.sequential and c.outputs and all(o in c.functions for o in c.outputs)]
 
 
 def gate_cells(cells: list[LibCell]) -> dict[str, CellUse]:
@@ -150,6 +156,7 @@ def _as_is(use: CellUse | None, inputs: int) -> bool:
 class MapPlan:
     """What a library's functions let Yosys map: the kind of logic it builds, the design
     that shows it, the route, and the cell each Yosys gate becomes."""
+    library_cells: list[str]    # every cell of the library (a mapped cell not among them is foreign)
     logic: str                  # complete, monotone, linear, inverting, buffering or constant
     top: str                    # the package design shown by default
     uses: dict[str, CellUse]    # Yosys gate (or HI/LO) -> the cell standing for it
@@ -186,34 +193,38 @@ def plan(lib: Path) -> MapPlan:
     their tables are made with every output loaded alike (FIGURES F8, F9: a stage 37-64 %
     off); so they are left out where the single-output cells build a complete set alone."""
     lib = Path(lib)
-    cells = combinational_cells(lib)
+    every = read_liberty(lib, strict=False).cells
+    # the cells whose every output is a function of the inputs (not a flop's or latch's)
+    cells = [c for c in every.values()
+             if not c.sequential and c.outputs and all(o in c.functions for o in c.outputs)]
     single = [c for c in cells if len(c.outputs) == 1]
-    alone = _plan(gate_cells(single)) if len(single) < len(cells) else None
-    how = alone if alone and alone.logic == "complete" else _plan(gate_cells(cells))
+    names = list(every)
+    alone = _plan(names, gate_cells(single)) if len(single) < len(cells) else None
+    how = alone if alone and alone.logic == "complete" else _plan(names, gate_cells(cells))
     if how is None:
         raise DialLoadError(f"{lib.name}: no cell of it is, with inputs tied, a gate, a buffer or a tie "
                             f"(sequential cells only?), so Yosys maps no design onto it")
     return how
 
 
-def _plan(uses: dict[str, CellUse]) -> MapPlan | None:
+def _plan(names: list[str], uses: dict[str, CellUse]) -> MapPlan | None:
     has_not = "NOT" in uses
     andlike = [g for g in ANDLIKE if g in uses]
     if has_not and andlike:
         # abc's own mapper wants an inverter and a NAND2 cell as they are (without the NAND2
         # it stops: "The current library is not available"), single-output (it skips others)
         as_is = _as_is(uses.get("NOT"), 1) and _as_is(uses.get("NAND"), 2)
-        return MapPlan("complete", ADDER, uses, as_is, [g for g in ABC_GATES if g in uses])
+        return MapPlan(names, "complete", ADDER, uses, as_is, [g for g in ABC_GATES if g in uses])
     if andlike:
-        return MapPlan("monotone", "and8" if "AND" in uses else "or8", uses, False, andlike)
+        return MapPlan(names, "monotone", "and8" if "AND" in uses else "or8", uses, False, andlike)
     if has_not and ("XOR" in uses or "XNOR" in uses):
-        return MapPlan("linear", "parity8", uses)
+        return MapPlan(names, "linear", "parity8", uses)
     if has_not:
-        return MapPlan("inverting", "not8", uses)
+        return MapPlan(names, "inverting", "not8", uses)
     if _as_is(uses.get("BUF"), 1):
-        return MapPlan("buffering", "buf8", uses)
+        return MapPlan(names, "buffering", "buf8", uses)
     if "HI" in uses or "LO" in uses:
-        return MapPlan("constant", "ties", uses)
+        return MapPlan(names, "constant", "ties", uses)
     return None
 
 
@@ -221,7 +232,7 @@ def techmap_text(uses: dict[str, CellUse]) -> str:
     """A Yosys techmap of each fine gate onto the cell standing for it; a gate with no cell of
     its own but whose complement has one becomes that cell and then NOT (two cells)."""
     out = ["// dial-load techmap, written from the library's own functions (verify/yosys.plan)"]
-    for gate, ports in GATES.items():
+    for gate, (ports, _) in GATES.items():
         head = f"module \\$_{gate}_ ({', '.join(f'input {p}' for p in ports)}, output Y);"
         if gate in uses:
             out += [head, uses[gate].verilog("_TECHMAP_REPLACE_", "Y"), "endmodule"]
@@ -264,10 +275,6 @@ def _yosys(script: str, workdir: Path) -> tuple[int, str]:
     return proc.returncode, log + proc.stdout + proc.stderr
 
 
-def library_cells(lib: Path) -> list[str]:
-    return list(read_liberty(Path(lib), strict=False).cells)
-
-
 def mapped_cells(netlist: str) -> dict[str, int]:
     """Cell type -> count in a netlist Yosys wrote with -noexpr (a gate it could not map stays
     an instance, `\\$_NOT_ _12_ (...)`, here `$_NOT_`, not an `assign ... = ~...`)."""
@@ -280,6 +287,13 @@ def mapped_cells(netlist: str) -> dict[str, int]:
     return counts
 
 
+def mapped_module(netlist: Path) -> str | None:
+    """The module a mapped netlist holds (None: no netlist, the mapping did not run)."""
+    netlist = Path(netlist)
+    m = re.search(r"^module\s+(\S+?)\s*\(", netlist.read_text(), re.M) if netlist.is_file() else None
+    return m.group(1) if m else None
+
+
 def map_design(lib: Path, design: Path | None = None, top: str | None = None, workdir: Path | None = None,
                model_lib: Path | None = None, abc_liberty: bool | None = None) -> MapResult:
     """Map `design` (default: the package design `top`, or the one the library's logic can
@@ -288,15 +302,15 @@ def map_design(lib: Path, design: Path | None = None, top: str | None = None, wo
     a library that can build nothing is refused with one line (DialLoadError). abc_liberty:
     take (or not) abc -liberty whatever plan() says (the tests show why it says what it says)."""
     lib = Path(lib).resolve()
+    work = Path(workdir or tempfile.mkdtemp(prefix="dialload_yosys_"))
+    work.mkdir(parents=True, exist_ok=True)
+    mapped = work / "mapped.v"
+    mapped.unlink(missing_ok=True)          # never judge (or time) an earlier run's netlist
     how = plan(lib)
     if abc_liberty is not None:
         how.abc_liberty = abc_liberty
     top = top or (Path(design).stem if design else how.top)
     design = Path(design).resolve() if design else design_file(top)
-    work = Path(workdir or tempfile.mkdtemp(prefix="dialload_yosys_"))
-    work.mkdir(parents=True, exist_ok=True)
-    mapped = work / "mapped.v"
-    mapped.unlink(missing_ok=True)          # never judge an earlier run's netlist
     common = dict(DESIGN=str(design), TOP=top, LIB=str(lib), MAPPED=str(mapped))
     if how.abc_liberty:
         script = render("synth_liberty.ys", ABC_SCRIPT=ABC_SCRIPT, **common)
@@ -308,8 +322,7 @@ def map_design(lib: Path, design: Path | None = None, top: str | None = None, wo
     if rc != 0 or not mapped.exists():
         raise DialLoadError(f"yosys failed mapping {design.name} onto {lib.name}: {log.strip().splitlines()[-1:]}")
     cells = mapped_cells(mapped.read_text())
-    names = library_cells(lib)
-    foreign = sorted(c for c in cells if c not in names)
+    foreign = sorted(c for c in cells if c not in how.library_cells)
     model = Path(model_lib).resolve() if model_lib else lib
     rc_eq, log_eq = _yosys(render("equiv.ys", **dict(common, LIB=str(model))), work)
     equivalent = rc_eq == 0 and "SAT proof finished - no model found: SUCCESS!" in log_eq
