@@ -80,19 +80,39 @@ def test_corner_report_has_every_library_and_its_time(corner_libs, tmp_path):
 
 
 def test_corner_report_fails_a_library_opensta_warns_on(corner_libs, tmp_path):
-    """The report's pass/fail counts the tools: a copy whose first arc names a pin the cell
-    lacks (OpenSTA warns) fails by name, though its medians still pass."""
+    """The report's pass/fail counts the tools and judges every library (issue 37): beside the
+    sample's own libraries, a copy of the SS one under the same file name in another folder,
+    whose first arc names a pin the cell lacks (OpenSTA warns). It fails, named by its folder,
+    though its medians still pass; the original of the same name and the others pass."""
     text = corner_libs["SS"].read_text()
     k = text.index('related_pin : "')
     end = text.index('"', k + len('related_pin : "'))
     bad = tmp_path / "SS" / corner_libs["SS"].name
     bad.parent.mkdir()
     bad.write_text(text[:k] + 'related_pin : "QQ' + text[end:])
-    result = run_corners([bad], tmp_path / "corners.md")
+    result = run_corners([*corner_libs.values(), bad], tmp_path / "corners.md")
+    labels = result.labels
+    assert labels[bad] == f"SS/{bad.name}" and len(set(labels.values())) == len(corner_libs) + 1, labels
     fails = result.failures()
     print("\n".join(fails))
-    assert any(f.startswith(f"{bad.name}: OpenSTA: Warning") and "QQ" in f for f in fails), fails
-    assert "**FAIL**" in result.md.read_text()
+    assert fails and all(f.startswith(f"{labels[bad]}: ") for f in fails), fails
+    assert any(f.startswith(f"{labels[bad]}: OpenSTA: Warning") and "QQ" in f for f in fails), fails
+    rows = [line for line in result.md.read_text().splitlines() if line.startswith("| ") and line.endswith(" |")
+            and any(line.startswith(f"| {label} |") for label in labels.values())]
+    assert len(rows) == len(labels), rows
+    assert [r for r in rows if r.endswith("| **FAIL** |")] == [r for r in rows if r.startswith(f"| {labels[bad]} |")]
+
+
+def test_a_library_given_twice_is_refused(corner_libs, tmp_path):
+    """One file given twice would be judged as two items: one line, non-zero exit, before any run."""
+    import subprocess
+    import sys
+    lib = corner_libs["SS"]
+    same = lib.parent / ".." / lib.parent.name / lib.name
+    proc = subprocess.run([sys.executable, "-m", "dialload.cli", "report", "corners", str(lib), str(same),
+                           "--out", str(tmp_path / "corners.md")], capture_output=True, text=True)
+    assert proc.returncode == 2 and proc.stderr.count("\n") == 1 and "library given twice" in proc.stderr, proc.stderr
+    assert not (tmp_path / "corners.md").exists()
 
 
 def test_report_corners_command(corner_libs, tmp_path):

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dialload.jobs.corners import CornersResult, ToolCheck
+from dialload.jobs.corners import CornersResult
 from dialload.jobs.library import LibraryResult
 from dialload.jobs.multiout import ArcDependence
 from dialload.kit.liberty_in import read_header
@@ -22,7 +22,9 @@ from dialload.models.logic import Arc
 from dialload.models.nldm import TABLE_KINDS, ArcTables, CellTiming
 from dialload.models.path import Stage, StaPath
 from dialload.models.tables import read_liberty
+from dialload.report import md_cells
 from dialload.report.corners import corners_markdown
+from dialload.report.library import library_markdown
 from dialload.sim.path import PathSim, RoutedSim
 from dialload.sim.points import CellPoints, SimArc
 from dialload.verify import signoff, table_playback, wire
@@ -30,6 +32,7 @@ from dialload.jobs.verify import check_pin_caps
 from dialload.verify.compare import (Comparison, TableError, compare_library, netlist_kind, over_cap_median,
                                      over_median)
 from dialload.verify.paths import PathCheck, PathsResult
+from dialload.verify.libraries import ToolCheck
 from dialload.verify.reference_points import RefPoint, check_points
 from dialload.verify.step_control import QUANTITY, over_bound, worst_errors
 from dialload.verify.tolerances import (PATH_WORST, PLAYBACK_WORST, RELATED_OUTPUT_LINE, SHIPPED_MEDIAN,
@@ -60,11 +63,12 @@ def spread(median: float, sign: float) -> np.ndarray:
     return sign * values.reshape(7, 7)
 
 
-def comparison(netlist: str, kind: str, median: float, sign: float, library: Path | None = None) -> Comparison:
+def comparison(netlist: str, kind: str, median: float, sign: float, library: Path | None = None,
+               flavour: str = "R", corner: str = "TT") -> Comparison:
     """Two cells against synthetic shipped tables: every table at half the bound but one
     (CELL, kind) at `median`, all with the sign of `sign`."""
-    library = library or Path("dialload_asap7_R_TT.lib")
-    cmp = Comparison(library, "R", "TT", netlist=netlist, cells=[CELL, OTHER])
+    library = library or Path(f"dialload_asap7_{flavour}_{corner}.lib")
+    cmp = Comparison(library, flavour, corner, netlist=netlist, cells=[CELL, OTHER])
     axis = np.arange(7.0)
     for cell, pin in ((CELL, "A"), (OTHER, "A"), (OTHER, "B")):
         for k in TABLE_KINDS:
@@ -115,7 +119,7 @@ def test_pin_cap_median(case, monkeypatch):
 
 
 def tools_for(cmp: Comparison) -> dict:
-    return {cmp.library.name: ToolCheck([], True, 1)}
+    return {cmp.library: ToolCheck([], True, 1, design="ks_adder8")}
 
 
 @cases(list(SHIPPED_MEDIAN), list(SIGN), list(TABLE_KINDS), list(AT))
@@ -193,6 +197,107 @@ def test_plain_library_at_20_percent_passes_its_bound_and_fails_the_extracted_on
         assert over_median(cmp, SHIPPED_MEDIAN["extracted"]), netlist        # 20 % is never within 10 %
 
 
+# ---------------------------------------------------------------- several libraries: one past its bound
+
+# Four libraries as a report is given them (issue 37): two of one file name in two folders
+# (one from extracted netlists, one from plain) and two of other flavours and corners. For
+# each term of the verdict exactly one of them, at each position in turn, is just past its
+# own bound and the others just inside theirs: the report must fail naming that one and no
+# other, in its failure lines and in its Markdown rows.
+SEVERAL = (("a", "R", "TT", "extracted"), ("b", "R", "TT", "plain"), ("", "L", "FF", "extracted"),
+           ("", "SL", "SS", "plain"))
+LABELS = ("a/dialload_asap7_R_TT.lib", "b/dialload_asap7_R_TT.lib", "dialload_asap7_L_FF.lib",
+          "dialload_asap7_SL_SS.lib")
+TOOL_TERMS = ("problem", "opensta", "yosys", "yosys-refused")     # one-sided: present or not
+SEVERAL_CASES = [(term, side, f"item{pos}", at) for term, sides in
+                 [*((k, list(SIGN)) for k in TABLE_KINDS), *((t, ["one"]) for t in TOOL_TERMS)]
+                 for side in sides for pos in range(len(SEVERAL)) for at in AT]
+
+
+def several(folder: Path, term: str, side: str, pos: int, at: str) -> tuple[list[Comparison], dict]:
+    """The comparisons and tool checks of SEVERAL: item `pos` at the case's value of `term`,
+    every other just inside its own bound and clean."""
+    cmps, tools = [], {}
+    for k, (sub, flavour, corner, netlist) in enumerate(SEVERAL):
+        past = k == pos and at == "over"
+        kind = term if term in TABLE_KINDS else "cell_rise"
+        at_k = at if k == pos and term in TABLE_KINDS else "inside"
+        path = folder / sub / f"dialload_asap7_{flavour}_{corner}.lib"
+        cmp = comparison(netlist, kind, SHIPPED_MEDIAN[netlist] * AT[at_k], SIGN.get(side, 1.0), path, flavour, corner)
+        tool = ToolCheck([], True, 52, design="ks_adder8")
+        if past and term == "problem":
+            cmp.problems.append(f"{OTHER} B->Y cell_fall: the shipped table has another grid")
+        elif past and term == "opensta":
+            tool = ToolCheck(["Warning: line 12, timing group from output port."], True, 52, design="ks_adder8")
+        elif past and term == "yosys":
+            tool = ToolCheck([], False, 0, design="ks_adder8")
+        elif past and term == "yosys-refused":
+            tool = ToolCheck([], False, 0, "Yosys maps no design: only sequential cells")
+        cmps.append(cmp)
+        tools[path] = tool
+    return cmps, tools
+
+
+def row_verdicts(md: str) -> dict[str, str]:
+    """label -> the result column of its row in a report's Markdown."""
+    out = {}
+    for line in md.splitlines():
+        cols = md_cells(line) if line.startswith("|") else []
+        if cols and cols[0] in LABELS:
+            out[cols[0]] = cols[-1].strip("*").lower()
+    return out
+
+
+@pytest.mark.parametrize("case", SEVERAL_CASES, ids=["-".join(c) for c in SEVERAL_CASES])
+def test_several_libraries_one_past(case, tmp_path):
+    """jobs/corners.py and jobs/library.py failures, and the result column of report/corners.py
+    and report/library.py, over four libraries of which one is the case's."""
+    term, side, item, at = case
+    pos = int(item.removeprefix("item"))
+    cmps, tools = several(tmp_path, term, side, pos, at)
+    corners = CornersResult(tmp_path / "corners.md", cmps, tools)
+    library = LibraryResult(tmp_path / "library.md", cmps, tools)
+    assert list(corners.labels.values()) == list(LABELS) == list(library.labels.values())
+    corners_md = corners_markdown(cmps, {}, tools)
+    for label in LABELS[:2]:                       # the two R TT libraries: a per-cell row each
+        assert f"| {CELL} | R ({label}) |" in corners_md, corners_md
+    judged = {"corners": (corners.failures(), row_verdicts(corners_md)),
+              "library": (library.failures(), row_verdicts(library_markdown(cmps, tools, {})))}
+    for report, (fails, rows) in judged.items():
+        if at == "inside":
+            assert fails == [] and rows == dict.fromkeys(LABELS, "pass"), (report, fails, rows)
+            continue
+        bad = LABELS[pos]
+        assert fails and all(f.startswith(f"{bad}: ") for f in fails), (report, fails)
+        assert not [f for f in fails for other in LABELS if other != bad and other in f], (report, fails)
+        if term in TABLE_KINDS:
+            netlist = SEVERAL[pos][3]
+            assert len(fails) == 1 and f"{CELL} {term} median" in fails[0] \
+                and f"> {SHIPPED_MEDIAN[netlist]:.0%} ({netlist} netlists)" in fails[0], (report, fails)
+        assert rows == {label: "fail" if label == bad else "pass" for label in LABELS}, (report, rows)
+
+
+@pytest.mark.parametrize("at", list(AT))
+@pytest.mark.parametrize("pos", range(len(SEVERAL)), ids=[f"item{k}" for k in range(len(SEVERAL))])
+def test_compare_command_names_the_library_with_a_problem(pos, at, tmp_path, monkeypatch, capsys):
+    """`dial-load compare LIB...` exits non-zero on a comparison problem: over the four
+    libraries, one with a problem (over) or none (inside); the lines name that one only."""
+    from dialload.cli import main
+    cmps, _ = several(tmp_path, "problem", "one", pos, at)
+    for c in cmps:
+        c.library.parent.mkdir(parents=True, exist_ok=True)
+        c.library.write_text("library () {}\n")
+    by_path = {c.library.resolve(): c for c in cmps}
+    monkeypatch.setattr("dialload.verify.compare.compare_library", lambda lib: by_path[Path(lib).resolve()])
+    rc = main(["compare", *map(str, (c.library for c in cmps)), "--report", str(tmp_path / "report")])
+    problems = [line for line in capsys.readouterr().out.splitlines() if line.startswith("problem: ")]
+    assert rc == (1 if at == "over" else 0), problems
+    assert problems == ([f"problem: {LABELS[pos]}: {cmps[pos].problems[0]}"] if at == "over" else []), problems
+    md = (tmp_path / "report" / "compare.md").read_text()
+    assert all(f"## {label} (" in md for label in LABELS), md
+    assert len(list((tmp_path / "report" / "compare").glob("*.png"))) == len(LABELS)
+
+
 # ---------------------------------------------------------------- off-grid playback: worst point
 
 SLEWS = np.array([30e-12, 120e-12])             # off the synthetic grid
@@ -204,22 +309,27 @@ def playback_lut(tmp_path_factory):
     return read_liberty(written(tmp_path_factory.mktemp("playback"), "extracted"), strict=False)
 
 
-@cases(list(SIGN), list(TABLE_KINDS), list(AT))
-def test_playback_worst(case, playback_lut):
-    """verify/table_playback.py compare on ngspice points made up so that one point of one
-    table is off by the case's error, every other by less than half the bound."""
-    side, kind, at = case
-    table = playback_lut.cells["INVx1_ASAP7_75t_R"].arcs[0].tables
+def playback(lut, kind: str, rel: float, sign: float) -> table_playback.LibraryCheck:
+    """verify/table_playback.py compare on ngspice points made up so that one point of `kind`'s
+    table is off by `rel` (with the sign of `sign`), every other by 0.4 of the bound."""
+    table = lut.cells["INVx1_ASAP7_75t_R"].arcs[0].tables
     values = {}
     for k in TABLE_KINDS:
-        rel = np.full((2, 2), 0.4 * PLAYBACK_WORST) * SIGN[side]
+        err = np.full((2, 2), 0.4 * PLAYBACK_WORST) * sign
         if k == kind:
-            rel[1, 0] = PLAYBACK_WORST * AT[at] * SIGN[side]
+            err[1, 0] = rel * sign
         lib = np.array([[table[k].at(s, c) for c in LOADS] for s in SLEWS])
-        values[k] = lib / (1 + rel)                       # rel = (library - ngspice) / ngspice
+        values[k] = lib / (1 + err)                       # err = (library - ngspice) / ngspice
     sims = {("INVx1", "R"): CellPoints("INVx1", "R", "TT", "extracted", "linear", 1, SLEWS, LOADS,
                                        [SimArc("Y", "A", None, -1, values)])}
-    result = table_playback.compare(playback_lut, sims)
+    return table_playback.compare(lut, sims)
+
+
+@cases(list(SIGN), list(TABLE_KINDS), list(AT))
+def test_playback_worst(case, playback_lut):
+    """verify/table_playback.py compare: one point of one table off by the case's error."""
+    side, kind, at = case
+    result = playback(playback_lut, kind, PLAYBACK_WORST * AT[at], SIGN[side])
     assert not result.problems and len(result.tables) == 4, result.problems
     if at == "over":
         assert not result.passed and [c.name for c in result.failing] == [f"INVx1_ASAP7_75t_R A->Y[default] {kind}"]
@@ -251,18 +361,105 @@ def adder_stages() -> list[Stage]:
                   10e-12, 20e-12, 20e-12, 2e-15) for k, ref in enumerate(("XOR2xp5", "NAND2xp33", "INVx1"))]
 
 
+def adder_paths(rel: float, sign: float, library: Path = Path("dialload_asap7_R_TT.lib")) -> PathsResult:
+    """verify/paths.py PathsResult of three paths, the second off by `rel` (sign of `sign`)."""
+    simulated = 100e-12
+    checks = []
+    for k, err in enumerate((0.3 * PATH_WORST, rel, 0.6 * PATH_WORST)):
+        p = StaPath(k, "a[0]", f"s[{k}]", True, False, simulated * (1 + sign * err), adder_stages())
+        checks.append(PathCheck(p, PathSim(simulated, [], []), PATH_WORST))
+    return PathsResult(library, Path("mapped.v"), 20e-12, 2e-15, PATH_WORST, checks)
+
+
 @cases(list(SIGN), ["path"], list(AT))
 def test_adder_path_worst(case):
     """verify/paths.py PathCheck and PathsResult: three paths, one at the case's error."""
     side, _, at = case
-    simulated = 100e-12
-    checks = []
-    for k, rel in enumerate((0.3 * PATH_WORST, PATH_WORST * AT[at], 0.6 * PATH_WORST)):
-        p = StaPath(k, "a[0]", f"s[{k}]", True, False, simulated * (1 + SIGN[side] * rel), adder_stages())
-        checks.append(PathCheck(p, PathSim(simulated, [], []), PATH_WORST))
-    result = PathsResult(Path("dialload_asap7_R_TT.lib"), Path("mapped.v"), 20e-12, 2e-15, PATH_WORST, checks)
+    result = adder_paths(PATH_WORST * AT[at], SIGN[side])
     assert result.passed == (at == "inside"), result.report_lines()
     assert [c.path.index for c in result.failing] == ([1] if at == "over" else [])
+
+
+# ---------------------------------------------------------------- verify: every library of the folder
+
+# `dial-load verify DIR` checks every library in DIR and fails if any check fails (issue 37).
+# Three libraries; for each term of its verdict exactly one, at each position in turn, is
+# just past the bound and the others just inside: only that library's check may fail. The
+# tools are stood in for (OpenSTA's problems, Yosys' result, the comparison, the ngspice
+# points, the paths are made here); each check's own judging code runs on them.
+VERIFY_LIBS = ("dialload_asap7_L_TT.lib", "dialload_asap7_R_TT.lib", "dialload_asap7_SL_TT.lib")
+VERIFY_TERMS = [*(f"median-{k}" for k in TABLE_KINDS), "capacitance", *(f"playback-{k}" for k in TABLE_KINDS), "path"]
+VERIFY_CASES = [(term, side, f"item{pos}", at) for term, sides in
+                [*((t, list(SIGN)) for t in VERIFY_TERMS), ("opensta", ["one"]), ("yosys", ["one"])]
+                for side in sides for pos in range(len(VERIFY_LIBS)) for at in AT]
+
+
+@pytest.mark.parametrize("case", VERIFY_CASES, ids=["-".join(c) for c in VERIFY_CASES])
+def test_verify_judges_every_library(case, tmp_path, monkeypatch, playback_lut):
+    """jobs/verify.py run_verify over three libraries, one at the case's value."""
+    from dialload.cli import main
+    from dialload.designs import ADDER
+    from dialload.jobs import verify as job
+    from dialload.verify.opensta import StaRun
+    from dialload.verify.yosys import MapResult
+
+    term, side, item, at = case
+    bad = VERIFY_LIBS[int(item.removeprefix("item"))]
+    sign = SIGN.get(side, 1.0)
+
+    def at_for(lib: Path, wanted: str) -> float:
+        """x bound: the case's for the bad library on its own term, just inside otherwise."""
+        return AT[at] if lib.name == bad and term == wanted else AT["inside"]
+
+    def compare_library(lib):
+        netlist = "extracted"
+        kind = term.removeprefix("median-") if term.startswith("median-") else "cell_rise"
+        cmp = comparison(netlist, kind, SHIPPED_MEDIAN[netlist] * at_for(lib, term if term.startswith("median-")
+                                                                        else ""), sign, lib)
+        cmp.cap_errors = cap_comparison(netlist, SHIPPED_MEDIAN[netlist] * at_for(lib, "capacitance"), sign).cap_errors
+        return cmp
+
+    def map_design(lib, design, top, work):
+        work.mkdir(parents=True, exist_ok=True)
+        (work / "mapped.v").write_text(f"module {ADDER} (a, b, s);\nendmodule\n")
+        equivalent = not (lib.name == bad and term == "yosys" and at == "over")
+        return MapResult(lib, ADDER, Path(f"{ADDER}.v"), "abc -liberty", {"INVx1_ASAP7_75t_R": 1}, [], equivalent, "")
+
+    def playback_for(lib, build):
+        kind = term.removeprefix("playback-") if term.startswith("playback-") else "cell_rise"
+        return playback(playback_lut, kind, PLAYBACK_WORST * at_for(lib, term if term.startswith("playback-")
+                                                                     else ""), sign)
+
+    def check_paths(lib, mapped, build):
+        return adder_paths(PATH_WORST * at_for(lib, "path"), sign, lib)
+
+    monkeypatch.setattr(job, "compare_library", compare_library)
+    monkeypatch.setattr(job, "write_report", lambda *a, **k: None)
+    monkeypatch.setattr(job, "read_liberty", lambda libs: StaRun("", ["Warning: line 12, pin QQ not found."]
+                                                                  if libs[0].name == bad and term == "opensta"
+                                                                  and at == "over" else []))
+    monkeypatch.setattr(job, "map_design", map_design)
+    monkeypatch.setattr(job, "check_library", playback_for)
+    monkeypatch.setattr(job.paths, "check_paths", check_paths)
+    monkeypatch.setattr(job.paths, "sta_paths", lambda lib, mapped, *a, **k: ([adder_paths(0.0, 1.0).checks[0].path], None))
+    for name in VERIFY_LIBS:
+        (tmp_path / name).write_text("library () {}\n")
+    rc = main(["verify", str(tmp_path)])               # the command: its exit and its summary
+    rows = [md_cells(line) for line in (tmp_path / "verify" / "summary.md").read_text().splitlines()
+            if line.startswith("| ") and not line.startswith("| check |")]
+    checks = [(name, measured, result == "pass") for name, measured, _bound, result, _time in rows]  # 5 columns each
+    assert len(checks) == 6 * len(VERIFY_LIBS), [c[0] for c in checks]
+    for name in VERIFY_LIBS:
+        assert sum(name in c[0] for c in checks) == 6, (name, [c[0] for c in checks])
+    failed = [c for c in checks if not c[2]]
+    assert rc == (1 if at == "over" else 0), (rc, failed)
+    if at == "inside":
+        assert failed == [], failed
+    else:
+        which = {"median": "vs shipped tables", "capacitance": "pin capacitance", "playback": "off-grid points",
+                 "path": "whole timed paths", "opensta": "OpenSTA reads", "yosys": "Yosys maps"}[term.split("-")[0]]
+        assert len(failed) == 1 and bad in failed[0][0] and which in failed[0][0], failed
+        assert not [other for other in VERIFY_LIBS if other != bad and other in failed[0][0] + failed[0][1]]
 
 
 # ---------------------------------------------------------------- wire: worst path per net

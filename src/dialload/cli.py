@@ -40,11 +40,13 @@ def cmd_characterize(args) -> int:
 
 
 def cmd_compare(args) -> int:
+    from .report import library_labels
     from .report.compare import print_table, stimulus_table, write_report
     from .verify.compare import compare_library
+    from .verify.libraries import checked_libraries
 
     report = writable_dir(Path(args.report) if args.report else Path(args.libs[0]).parent / "report", "--report")
-    cmps = [compare_library(Path(p)) for p in args.libs]
+    cmps = [compare_library(p) for p in checked_libraries(args.libs, "compare")]
     for cmp in cmps:
         print(print_table(cmp))
     extra = []
@@ -58,7 +60,8 @@ def cmd_compare(args) -> int:
         extra += stimulus_table([(args.stimulus_labels[0], same), (args.stimulus_labels[1], alt)]) + [""]
     md = write_report(cmps, report, args.title, extra, args.name)
     print(f"wrote {md}")
-    problems = [f"{c.library.name}: {p}" for c in cmps for p in c.problems]
+    labels = library_labels([c.library for c in cmps])
+    problems = [f"{labels[c.library]}: {p}" for c in cmps for p in c.problems]
     for p in problems:
         print(f"problem: {p}")
     return 1 if problems else 0
@@ -93,9 +96,10 @@ def cmd_report(args) -> int:
     from .jobs.corners import run_corners
     from .report.corners import worst_kind_median
     result = run_corners([Path(p) for p in args.libs], Path(args.out or "reports/corners.md"))
+    labels = result.labels
     for c in result.cmps:
-        print(f"{c.library.name}: worst median per cell and table kind {worst_kind_median(c):.2%}; "
-              f"{result.tools[c.library.name].line()}")
+        print(f"{labels[c.library]}: worst median per cell and table kind {worst_kind_median(c):.2%}; "
+              f"{result.tools[c.library].line()}")
     for line in result.failures():
         print(f"FAIL {line}")
     print(f"wrote {result.md}")
@@ -106,8 +110,9 @@ def _report_library(args) -> int:
     from .jobs.library import run_library
     result = run_library([Path(p) for p in args.libs], Path(args.out or "reports/library_TT.md"),
                          _read_text(args.note, "--note"))
+    labels = result.labels
     for c in result.cmps:
-        print(f"{c.library.name}: {len(c.cells)} cells; {result.tools[c.library.name].line()}")
+        print(f"{labels[c.library]}: {len(c.cells)} cells; {result.tools[c.library].line()}")
     for line in result.failures():
         print(f"FAIL {line}")
     print(f"wrote {result.md}")

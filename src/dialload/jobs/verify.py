@@ -9,6 +9,7 @@ from pathlib import Path
 
 from ..designs import ADDER
 from ..kit.liberty_in import TABLE_KINDS
+from ..report import md_cell
 from ..report.compare import write_report
 from ..sim.pool import run_folder
 from ..verify import paths
@@ -29,7 +30,7 @@ class Check:
     seconds: float = 0.0
 
     def row(self) -> str:
-        return (f"| {self.name} | {self.measured} | {self.bound} | "
+        return (f"| {md_cell(self.name)} | {md_cell(self.measured)} | {md_cell(self.bound)} | "
                 f"{'pass' if self.passed else '**FAIL**'} | {self.seconds:.0f} s |")
 
 

@@ -9,6 +9,7 @@ from ..kit.liberty_in import TABLE_KINDS
 from ..writers import save_figure, write_atomic
 from ..verify.compare import Comparison
 from ..verify.stats import stats
+from . import label_stem, library_labels
 
 
 def summary_rows(cmp: Comparison) -> list[tuple[str, str, float, float, float, str]]:
@@ -54,12 +55,14 @@ def histogram(cmp: Comparison, png: Path) -> Path:
 
 
 def markdown(cmps: list[Comparison], title: str, extra: list[str] | None = None,
-             pngs: dict[str, str] | None = None) -> str:
+             pngs: dict[Path, str] | None = None) -> str:
+    """pngs: Comparison.library -> its histogram, relative to the Markdown."""
+    labels = library_labels([c.library for c in cmps])
     out = [f"# {title}", ""] + (extra or [])
     for cmp in cmps:
-        out += [f"## {cmp.library.name} ({cmp.flavour}, {cmp.corner})", ""]
-        if pngs and cmp.library.name in pngs:
-            out += [f"![error histogram]({pngs[cmp.library.name]})", ""]
+        out += [f"## {labels[cmp.library]} ({cmp.flavour}, {cmp.corner})", ""]
+        if pngs and cmp.library in pngs:
+            out += [f"![error histogram]({pngs[cmp.library]})", ""]
         out += ["| table | median | p95 | worst |", "|---|---|---|---|"]
         for kind in TABLE_KINDS:
             med, p95, worst = stats(cmp.all_rel(kind))
@@ -93,10 +96,11 @@ def stimulus_table(pairs: list[tuple[str, Comparison]]) -> list[str]:
 def write_report(cmps: list[Comparison], report_dir: Path, title: str, extra=None,
                  name: str = "compare") -> Path:
     report_dir = Path(report_dir)
+    labels = library_labels([c.library for c in cmps])
     pngs = {}
     for cmp in cmps:
-        png = histogram(cmp, report_dir / name / f"{cmp.library.stem}_errors.png")
-        pngs[cmp.library.name] = f"{name}/{png.name}"
+        png = histogram(cmp, report_dir / name / f"{label_stem(labels[cmp.library])}_errors.png")
+        pngs[cmp.library] = f"{name}/{png.name}"
     md = report_dir / f"{name}.md"
     write_atomic(md, markdown(cmps, title, extra, pngs))
     return md

@@ -10,13 +10,16 @@ from pathlib import Path
 import numpy as np
 
 from ..kit.liberty_in import TABLE_KINDS
-from ..verify.compare import Comparison, kind_medians, over_median
+from ..verify.compare import Comparison, kind_medians
+from ..verify.libraries import library_failures
 from ..verify.stats import stats
 from ..verify.tolerances import POINT_OVER, SHIPPED_MEDIAN, SHIPPED_MEDIAN_GOAL
 from ..writers import write_atomic
+from . import label_stem, library_labels
 from .compare import histogram
 
 CORNER_ORDER = ("TT", "FF", "SS")
+FLAVOUR_ORDER = ("R", "L", "SL")
 
 
 @dataclass
@@ -80,10 +83,21 @@ def drivers(cmp: Comparison) -> str:
     return share + "; median signed error " + ", ".join(f"{k} {v:+.1%}" for k, v in bias.items())
 
 
-def corners_markdown(cmps: list[Comparison], pngs: dict[str, str], tools: dict | None = None) -> str:
-    by = {(c.flavour, c.corner): c for c in cmps}
+def corners_markdown(cmps: list[Comparison], pngs: dict[Path, str], tools: dict | None = None) -> str:
+    """tools: Comparison.library -> its ToolCheck; None: comparisons alone (the tools not
+    run, their column '-'). Every library given has its row, judged by verify/libraries.py
+    library_failures."""
+    labels = library_labels([c.library for c in cmps])
+    order = sorted(cmps, key=lambda c: (CORNER_ORDER.index(c.corner), FLAVOUR_ORDER.index(c.flavour),
+                                        labels[c.library]))
     corners = [k for k in CORNER_ORDER if any(c.corner == k for c in cmps)]
-    flavours = sorted({c.flavour for c in cmps}, key=["R", "L", "SL"].index)
+    # rows of the per-cell table: the flavour, with the library's label where two of one
+    # flavour share a corner (each keeps its own entry, none hides another)
+    shared = {(c.flavour, c.corner) for c in cmps if sum((d.flavour, d.corner) == (c.flavour, c.corner) for d in cmps) > 1}
+    group = {c.library: f"{c.flavour} ({labels[c.library]})" if (c.flavour, c.corner) in shared else c.flavour
+             for c in cmps}
+    groups = list(dict.fromkeys(group[c.library] for c in sorted(order, key=lambda c: FLAVOUR_ORDER.index(c.flavour))))
+    by = {(group[c.library], c.corner): c for c in cmps}
     out = ["# Corners: dial-load against the shipped tables of each corner", "",
            "Every library made by `dial-load characterize --all --corner C` from the same deck templates "
            "(models, supply and temperature from the corner's model file and shipped header), compared "
@@ -92,37 +106,34 @@ def corners_markdown(cmps: list[Comparison], pngs: dict[str, str], tools: dict |
            f"{SHIPPED_MEDIAN['plain']:.0%} (plain netlists, as the library comment says), goal "
            f"{SHIPPED_MEDIAN_GOAL:.0%}. A library "
            "passes when its medians are within the bound, OpenSTA reads it clean and Yosys maps onto it the "
-           "package design its cells can build (the adder, for a complete library; SAT-equivalent).", "",
+           "package design its cells can build (the adder, for a complete library; SAT-equivalent). "
+           "Each library is judged on its own; the report fails when any one does.", "",
            "## Per library", "",
            "| library | cells | worst median per cell and kind | " +
            " | ".join(f"{k} median / p95 / worst" for k in TABLE_KINDS) + " | ngspice time | tools | result |",
            "|---|---|---|" + "---|" * len(TABLE_KINDS) + "---|---|---|"]
-    for corner in corners:
-        for fl in flavours:
-            cmp = by.get((fl, corner))
-            if cmp is None:
-                continue
-            kinds = []
-            for k in TABLE_KINDS:
-                med, p95, worst = stats(cmp.all_rel(k))
-                kinds.append(f"{med:.2%} / {p95:.1%} / {worst:.0%}")
-            rec = read_run_record(cmp.library)
-            took = f"{rec.total:.0f} s in {len(rec.seconds)} cell runs" if rec else "not recorded"
-            wk = worst_kind_median(cmp)
-            tool = (tools or {}).get(cmp.library.name)
-            ok = not over_median(cmp) and not cmp.problems and (tool is None or tool.passed)
-            out.append(f"| {cmp.library.name} | {len({e.cell for e in cmp.errors})} | {wk:.2%} | "
-                       + " | ".join(kinds) + f" | {took} | {tool.line() if tool else '-'} | "
-                       f"{'pass' if ok else '**FAIL**'} |")
+    for cmp in order:
+        kinds = []
+        for k in TABLE_KINDS:
+            med, p95, worst = stats(cmp.all_rel(k))
+            kinds.append(f"{med:.2%} / {p95:.1%} / {worst:.0%}")
+        rec = read_run_record(cmp.library)
+        took = f"{rec.total:.0f} s in {len(rec.seconds)} cell runs" if rec else "not recorded"
+        wk = worst_kind_median(cmp)
+        tool = (tools or {}).get(cmp.library)
+        ok = not library_failures(cmp, tool, labels[cmp.library])
+        out.append(f"| {labels[cmp.library]} | {len({e.cell for e in cmp.errors})} | {wk:.2%} | "
+                   + " | ".join(kinds) + f" | {took} | {tool.line() if tool else '-'} | "
+                   f"{'pass' if ok else '**FAIL**'} |")
     out += ["", "ngspice time is the sum of the cell runs' own times (cells ran in parallel).", "",
             "## Per cell: median / worst |error| over all four table kinds (worst kind's median)", "",
             "| cell | flavour | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
     cells = sorted({e.cell for c in cmps for e in c.errors})
     for cell in cells:
-        for fl in flavours:
+        for g in groups:
             row = []
             for corner in corners:
-                cmp = by.get((fl, corner))
+                cmp = by.get((g, corner))
                 if cmp is None or not cmp.all_rel(cell=cell).size:
                     row.append("-")
                     continue
@@ -130,30 +141,28 @@ def corners_markdown(cmps: list[Comparison], pngs: dict[str, str], tools: dict |
                 rec = read_run_record(cmp.library)
                 secs = next((s for n, s in (rec.seconds.items() if rec else []) if n.startswith(cell + "_")), None)
                 row.append(f"{med:.1%} / {worst:.0%} ({kind}){f', {secs:.0f} s' if secs is not None else ''}")
-            out.append(f"| {cell} | {fl} | " + " | ".join(row) + " |")
+            out.append(f"| {cell} | {g} | " + " | ".join(row) + " |")
     out += ["", "## Worst tables per corner, and what drives them", ""]
     for corner in corners:
         out += [f"### {corner}", ""]
-        for fl in flavours:
-            cmp = by.get((fl, corner))
-            if cmp is None:
-                continue
-            out.append(f"- **{fl}**: {drivers(cmp)}.")
+        for cmp in (c for c in order if c.corner == corner):
+            out.append(f"- **{group[cmp.library]}**: {drivers(cmp)}.")
             out += [f"  - {line}" for line in worst_arcs(cmp)]
         out.append("")
     out += ["## Histograms", ""]
-    for cmp in sorted(cmps, key=lambda c: (CORNER_ORDER.index(c.corner), c.flavour)):
-        if cmp.library.name in pngs:
-            out.append(f"![{cmp.library.stem}]({pngs[cmp.library.name]})")
+    for cmp in order:
+        if cmp.library in pngs:
+            out.append(f"![{label_stem(labels[cmp.library])}]({pngs[cmp.library]})")
     return "\n".join(out) + "\n"
 
 
 def write_corners_report(cmps: list[Comparison], tools: dict, md: Path) -> Path:
-    """tools: library name -> its ToolCheck (jobs/corners.py)."""
+    """tools: Comparison.library -> its ToolCheck (verify/libraries.py)."""
     md = Path(md)
+    labels = library_labels([c.library for c in cmps])
     pngs = {}
     for cmp in cmps:
-        png = histogram(cmp, md.parent / md.stem / f"{cmp.library.stem}_errors.png")
-        pngs[cmp.library.name] = f"{md.stem}/{png.name}"
+        png = histogram(cmp, md.parent / md.stem / f"{label_stem(labels[cmp.library])}_errors.png")
+        pngs[cmp.library] = f"{md.stem}/{png.name}"
     write_atomic(md, corners_markdown(cmps, pngs, tools))
     return md

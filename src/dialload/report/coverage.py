@@ -29,6 +29,7 @@ from ..errors import DialLoadError
 from ..kit import liberty_in, netlist, paths
 from ..kit.cells import cell_kind
 from ..kit.liberty_in import TABLE_KINDS
+from . import md_cells
 
 ROOT = Path(__file__).resolve().parents[3]
 REPORTS = ROOT / "reports"
@@ -262,18 +263,14 @@ def _tables(text: str):
             heading, section = line.lstrip("#").strip(), []
         section.append(line)
         if line.startswith("|") and i + 1 < len(lines) and lines[i + 1].startswith("|---"):
-            header = _cells(line)
+            header = md_cells(line)
             rows, i = [], i + 2
             while i < len(lines) and lines[i].startswith("|"):
-                rows.append(_cells(lines[i]))
+                rows.append(md_cells(lines[i]))
                 i += 1
             yield heading, header, rows, "\n".join(section)
             continue
         i += 1
-
-
-def _cells(line: str) -> list[str]:
-    return [c.strip() for c in line.strip().strip("|").split("|")]
 
 
 def _corner_of(name: str) -> str | None:
@@ -290,7 +287,8 @@ def _corners(name: str, text: str) -> list[Measured]:
         for row in rows:
             for col, corner in enumerate(header[2:], 2):
                 if corner in paths.CORNERS and col < len(row) and row[col] not in ("", "-"):
-                    out += [Measured(name, row[1], corner, k, row[0], 1) for k in TABLE_KINDS]
+                    # 'R', or 'R (a/dialload_asap7_R_TT.lib)' where two R libraries share the corner
+                    out += [Measured(name, row[1].split()[0], corner, k, row[0], 1) for k in TABLE_KINDS]
     return out
 
 

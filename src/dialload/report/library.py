@@ -11,9 +11,11 @@ import numpy as np
 from ..kit.cells import KINDS, cell_kind
 from ..kit.liberty_in import TABLE_KINDS
 from ..verify.compare import Comparison, kind_medians, over_median
+from ..verify.libraries import library_failures
 from ..verify.stats import stats
 from ..verify.tolerances import SHIPPED_MEDIAN
 from ..writers import save_figure, write_atomic
+from . import label_stem, library_labels
 from .corners import read_run_record
 
 
@@ -120,30 +122,35 @@ def cost_line(lib: Path) -> str:
             f"sessions ({rec.total / max(1, sum(rec.points.values())) * 1000:.0f} ms per point)")
 
 
-def library_markdown(cmps: list[Comparison], tools: dict, pngs: dict[str, str], note: str = "",
+def library_markdown(cmps: list[Comparison], tools: dict, pngs: dict[Path, str], note: str = "",
                      title: str = "dial-load: the whole ASAP7 7.5-track combinational library") -> str:
+    """tools: Comparison.library -> its ToolCheck. Each library's result is verify/libraries.py
+    library_failures, as the job's exit status is."""
+    labels = library_labels([c.library for c in cmps])
     out = [f"# {title}", ""]
     if note:
         out += [note.rstrip(), ""]
     out += ["## Summary", "",
             f"| library | cells | arcs compared | worst median per cell and table kind (bound: "
             f"{SHIPPED_MEDIAN['extracted']:.0%} extracted, {SHIPPED_MEDIAN['plain']:.0%} plain netlists) "
-            "| cells/tables over | OpenSTA, Yosys | cost |", "|---|---|---|---|---|---|---|"]
+            "| cells/tables over | OpenSTA, Yosys | cost | result |", "|---|---|---|---|---|---|---|---|"]
     for c in cmps:
         meds = kind_medians(c)
         worst = max(meds, key=lambda m: m[2]) if meds else None
         over = over_bound(c)
         cells = len({e.cell for e in c.errors} | _all_cells(c))
         arcs = len({(e.cell, e.arc) for e in c.errors})
-        out.append(f"| {c.library.name} | {cells} | {arcs} | "
+        tool = tools.get(c.library)
+        ok = not library_failures(c, tool, labels[c.library])
+        out.append(f"| {labels[c.library]} | {cells} | {arcs} | "
                    + (f"{worst[2]:.2%} ({worst[0]} {worst[1]}; bound {c.bound:.0%}, {c.netlist})" if worst else "-")
-                   + f" | {len(over)} | {tools[c.library.name].line() if c.library.name in tools else '-'} "
-                   f"| {cost_line(c.library)} |")
+                   + f" | {len(over)} | {tool.line() if tool else '-'} "
+                   f"| {cost_line(c.library)} | {'pass' if ok else '**FAIL**'} |")
     for c in cmps:
         missing, output_related, extra = arc_lists(c)
-        out += ["", f"## {c.library.name} ({c.flavour}, {c.corner}) per cell kind", ""]
-        if c.library.name in pngs:
-            out += [f"![errors per kind]({pngs[c.library.name]})", ""]
+        out += ["", f"## {labels[c.library]} ({c.flavour}, {c.corner}) per cell kind", ""]
+        if c.library in pngs:
+            out += [f"![errors per kind]({pngs[c.library]})", ""]
         out += kind_table(c)
         over = over_bound(c)
         out += ["", f"Cell and table kinds over the {c.bound:.0%} median bound ({c.netlist} netlists): "
@@ -164,9 +171,10 @@ def library_markdown(cmps: list[Comparison], tools: dict, pngs: dict[str, str], 
 
 def write_library_report(cmps: list[Comparison], tools: dict, md: Path, note: str = "") -> Path:
     md = Path(md)
+    labels = library_labels([c.library for c in cmps])
     pngs = {}
     for c in cmps:
-        png = kind_histograms(c, md.with_suffix("") / f"{c.library.stem}_kinds.png")
+        png = kind_histograms(c, md.with_suffix("") / f"{label_stem(labels[c.library])}_kinds.png")
         if png is not None:
-            pngs[c.library.name] = f"{md.with_suffix('').name}/{png.name}"
+            pngs[c.library] = f"{md.with_suffix('').name}/{png.name}"
     return write_atomic(md, library_markdown(cmps, tools, pngs, note))

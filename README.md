@@ -28,11 +28,11 @@ setRC.tcl), and `ngspice`, `sta` and `yosys` on PATH.
 | `dial-load characterize --all [--flavours R,L,SL] [--resume] [--scheduler ADDRESS] --out DIR` | every cell of the flavour's shipped SIMPLE, INVBUF, AO, OA libraries that has a netlist (169 per flavour: every INV/BUF size, NAND/NOR/AND/OR, XOR/XNOR, AO*/OA*/AOI*/OAI* up to AO333/OA333, MAJ, FA/HA, and the tie cells TIEHIx1/TIELOx1 with their function and no arcs), then the 33 sequential cells of the shipped SEQ library (issue 12), R, L and SL unless `--flavours`. A cell's arcs are cut into sessions of at most 392 points, the largest first, so every worker has work while few cells remain; a progress line on stderr gives points done and the time left. `--resume` reads back every cell and session an earlier run with the same settings saved under `BUILD/results` (a killed run restarts where it stopped; two runs at once share it safely). `--scheduler tcp://host:8786` runs the same sessions on dask.distributed (`pip install 'dialload[dask]'`; its workers need this package, ngspice, the kit and the build folder), with results identical to the local pool |
 | `dial-load characterize --sample --out DIR` | the ten cells of the first reports (XOR2xp5, XNOR2xp5, FAx1, MAJIxp5, AOI22xp5, OAI21xp5, NAND3xp33, BUFx4f, INVx1, NAND2xp33) in R, L and SL (`--all` before issue 13) |
 | `dial-load characterize --sample --corner FF --out DIR` | the same at FF or SS: model card `7nm_<corner>.pm`, supply, temperature and header from the corner's own model file and shipped Liberty; the same deck templates serve every corner. Beside each library, `<lib>.run.csv` records each cell's points and ngspice core-seconds |
-| `dial-load report library LIB... [--out reports/library_TT.md] [--note FILE]` | whole libraries per cell kind (INV, BUF, NAND, NOR, AND, OR, XOR/XNOR, AO, OA, AOI, OAI, MAJ, FA/HA, tie): median, p95 and worst error against the shipped tables, every missing or extra arc, histograms; OpenSTA reads all the libraries together with no warning, Yosys maps onto each the package design its cells can build (below, `verify`); non-zero exit if a cell and table kind misses the median bound of the netlists the library came from (10 % extracted, 25 % plain, as the library comment says) |
-| `dial-load report corners LIB... [--out reports/corners.md]` | rows cell x flavour, columns corner: median and worst error against the shipped tables of the library's own corner, the time each library took, the worst tables per corner and what drives them, histograms; non-zero exit if a median bound is missed (each library's own: 10 % extracted, 25 % plain netlists, as its comment says), OpenSTA warns or Yosys does not map |
+| `dial-load report library LIB... [--out reports/library_TT.md] [--note FILE]` | whole libraries per cell kind (INV, BUF, NAND, NOR, AND, OR, XOR/XNOR, AO, OA, AOI, OAI, MAJ, FA/HA, tie): median, p95 and worst error against the shipped tables, every missing or extra arc, histograms; OpenSTA reads all the libraries together with no warning, Yosys maps onto each the package design its cells can build (below, `verify`); non-zero exit if any one library fails: a cell and table kind misses the median bound of the netlists it came from (10 % extracted, 25 % plain, as the library comment says), a comparison problem, an OpenSTA warning or a Yosys failure; each failure line and result row names the library (its file name, with as many folders as tell two files of one name apart); one file given twice is refused |
+| `dial-load report corners LIB... [--out reports/corners.md]` | rows cell x flavour, columns corner: median and worst error against the shipped tables of the library's own corner, the time each library took, the worst tables per corner and what drives them, histograms; non-zero exit if any one library misses a median bound (its own: 10 % extracted, 25 % plain netlists, as its comment says), has a comparison problem, or OpenSTA warns or Yosys does not map on it; every library given has its row and its verdict, named as in `report library` (two of one flavour and corner get a row each in the per-cell table too) |
 | `dial-load compare LIB... [--report DIR]` | median, p95 and worst relative error per cell, arc and table kind against the shipped tables; `compare.md` and PNG histograms |
 | `dial-load read LIB...` | OpenSTA reads the libraries; any `Warning`/`Error` fails |
-| `dial-load verify DIR [--build BUILD] [--design FILE [--top NAME]]` | every check on the libraries in DIR (OpenSTA reading, Yosys mapping with SAT equivalence against the RTL, the cells modelled from the library's own `function`s: by default the package design each library's cells can build, `designs/ks_adder8.v` on a functionally complete one (see Notes on tools), errors against the shipped tables, pin capacitances against the shipped `capacitance` (median |error| per cell over its pins, the same 10 % / 25 % bound), transistor-level playback at seeded off-grid points against an independent reference (below: its own deck, stimulus, start state and measurement; worst <= 5 %), whole paths, where the adder is mapped: OpenSTA's worst paths of the mapped adder rebuilt at transistor level with every side input held in the state OpenSTA's arc assumes, timed with the when-arcs, `sta_cond_default_arcs_enabled 0`); one line per check in `DIR/verify/summary.md`; non-zero exit if any fails |
+| `dial-load verify DIR [--build BUILD] [--design FILE [--top NAME]]` | every check on the libraries in DIR (OpenSTA reading, Yosys mapping with SAT equivalence against the RTL, the cells modelled from the library's own `function`s: by default the package design each library's cells can build, `designs/ks_adder8.v` on a functionally complete one (see Notes on tools), errors against the shipped tables, pin capacitances against the shipped `capacitance` (median \|error\| per cell over its pins, the same 10 % / 25 % bound), transistor-level playback at seeded off-grid points against an independent reference (below: its own deck, stimulus, start state and measurement; worst <= 5 %), whole paths, where the adder is mapped: OpenSTA's worst paths of the mapped adder rebuilt at transistor level with every side input held in the state OpenSTA's arc assumes, timed with the when-arcs, `sta_cond_default_arcs_enabled 0`); one line per check in `DIR/verify/summary.md`; non-zero exit if any fails |
 | `dial-load drive --cells XOR2xp5,INVx1 --flavours R,L,SL --stages 5 [--corner TT] [--jobs N] [--resume] --out DIR` | chains of identical stages per arc: per-stage `delay = α·C_L + t_d0` and `C_eq = (t_d1 − t_d0)/α`, the load at which the fan-out delay `t_d1` falls on that stage's line (so `α·C_eq + t_d0 = t_d1`; the load where the measured, bending curve reaches `t_d1` is in the JSON beside it as `C_eq_curve_fF`, used by nothing), averages and spreads Δ over stages 2..5, equation-2 ranking, playback on fresh 8-stage chains with the paper's model and with the slew-aware extension (`models/drive_slew.py`); `DIR/drive_<flavour>_<corner>.json`, `DIR/drive_<corner>.md` and a PNG per arc; raw runs in `BUILD/drive_results/` (`--resume` reads those instead of simulating them again) |
 | `dial-load drive-report BUILD/drive_results --md FILE [--plots CELL:FLAVOUR:ARC,...] [--header FILE] [--out DIR]` | the short committed report (per flavour: playback line, cell table, playback plot, ablation of the extension) from saved runs, no simulation |
 | `dial-load wire --layers M2,M4 --lengths 5,20,100,400 --drivers BUFx4f,XOR2xp5 --fanouts 1,2,4 [--shapes line,tree,rtree] [--receivers INVx1,NAND2xp33,...] [--rotate-receivers] [--seed N] [--stimulus driver_waveform\|linear] --flavour R [--lib LIB] [--spef FILE] [--no-ccs] [--pin-cap receiver1\|edge] --out DIR` | nets (driver, wire from `setRC.tcl` as a distributed RC ladder with vias, receivers cycled from `--receivers`, default INVx1/NAND2xp33; `rtree`: a branching tree with seeded random branch lengths, net k of the grid drawn from seed N + k) played back in ngspice with the full ladder, its pi model and Ceff; `DIR/wire_grid.{v,sdc,spef}` timed in OpenSTA (`dmp_ceff_elmore`, `dmp_ceff_two_pole`, `arnoldi`, and, when the library has CCS tables, `prima` and `ccs_ceff`) against the ladder, and three SDFs timed back alone: `wire_grid.sdf` (ours: IOPATH from Ceff and NLDM, INTERCONNECT the Elmore delay of our ladder), `wire_grid.d2m.sdf` (the same with the two-moment D2M metric) and, with CCS, `wire_grid.prima.sdf` (OpenSTA's `write_sdf` after timing with prima, the SDF judged); `DIR/wire.md` with error histograms. The input edge of the nets and of the library's characterisation is the kit's `normalized_driver_waveform` (`--stimulus linear`: linear ramps; reports/wire_TT.md compares both). Without `--lib` it first characterises the drivers and receivers itself, with CCS driver and receiver tables (unless `--no-ccs`) and, with them, each input pin's capacitance set to its receiver C1, the charge per volt up to the delay trip point (`--pin-cap edge` keeps the whole-edge charge `characterize` writes; said in the Liberty comment), on their shipped grids extended past the last index where the nets need it (and, for the drivers, below the first load: OpenSTA does not extrapolate CCS waveforms; said in the Liberty comment), and writes `DIR/dialload_asap7_<flavour>_<corner>.lib`; non-zero exit if a net misses the 10 % bound with `prima` (with `dmp_ceff_elmore` on a library without CCS tables) |
@@ -107,6 +107,12 @@ Every bound and goal is defined once, in `src/dialload/verify/tolerances.py`, an
 rule there (`within`: |error| at most the bound passes; models/ccs.py, below verify, judges its
 floor charge alike). tests/test_gates.py feeds every check's own judging code a value just over
 each bound (fails) and just inside it (passes), on each side and for each kind it judges.
+Where a verdict spans several items (libraries in `report corners`, `report library` and
+`verify DIR`; paths; nets), one item, at each position in turn, is just past its bound while
+the others are just inside theirs, for each term of the verdict (each table kind's median, a
+comparison problem, OpenSTA clean, Yosys mapped; in `verify` also pin capacitance, off-grid
+playback and whole paths): the check fails naming that item and no other, in its failure lines,
+its Markdown rows and its exit status. Two of the libraries share a file name in two folders.
 tests/test_spec.py pins the spec's values where they are read: the request's 10 %, 25 %, 5 %
 and 10 % (from its own sentence, tests/fixtures/REQUEST.md, a `cp` of shared/REQUEST.md) against
 tolerances.py; the trip points, slew derate and units of every flavour and corner we write

@@ -24,20 +24,20 @@ which then passed.
 |---|---|---|---|---|
 | OpenSTA reads dialload_asap7_L_TT.lib | 0 warnings/errors | 0 | pass | 0 s |
 | Yosys maps ks_adder8.v onto dialload_asap7_L_TT.lib | abc -liberty: 35 cells (INVx1 x6, MAJIxp5 x4, NAND2xp33 x6, OAI21xp5 x4, XNOR2xp5 x11, XOR2xp5 x4); foreign 0; equivalent to RTL: yes | only library cells, SAT-equivalent | pass | 1 s |
-| dialload_asap7_L_TT.lib vs shipped tables, median |error| per cell and table kind | cell_rise 1.6% (worst cell BUFx4f 2.8%); cell_fall 4.0% (worst cell NAND3xp33 4.7%); rise_transition 1.7% (worst cell NAND3xp33 3.0%); fall_transition 2.2% (worst cell INVx1 2.6%) | <= 10% per cell and kind | pass | 5 s |
-| dialload_asap7_L_TT.lib pin capacitance vs shipped, median |error| per cell | 10 cells, worst cell XOR2xp5 median 10.3% (A -3.8%, B -16.9%); 2 cells over | <= 10% per cell (extracted netlists) | **FAIL** | 0 s |
+| dialload_asap7_L_TT.lib vs shipped tables, median \|error\| per cell and table kind | cell_rise 1.6% (worst cell BUFx4f 2.8%); cell_fall 4.0% (worst cell NAND3xp33 4.7%); rise_transition 1.7% (worst cell NAND3xp33 3.0%); fall_transition 2.2% (worst cell INVx1 2.6%) | <= 10% per cell and kind | pass | 5 s |
+| dialload_asap7_L_TT.lib pin capacitance vs shipped, median \|error\| per cell | 10 cells, worst cell XOR2xp5 median 10.3% (A -3.8%, B -16.9%); 2 cells over | <= 10% per cell (extracted netlists) | **FAIL** | 0 s |
 | dialload_asap7_L_TT.lib vs an independent ngspice reference at off-grid points | 1120 off-grid points, median 0.21%, worst 4.41%; worst NAND2xp33_ASAP7_75t_L A->Y[B] cell_fall at 269.2 ps / 0.5614 fF; 0 failing arc tables/senses, 0 unmatched | worst <= 5% | pass | 988 s |
 | whole timed paths of the mapped adder, dialload_asap7_L_TT.lib | paths mapped.v with dialload_asap7_L_TT.lib: PASS 9 paths through MAJIxp5, OAI21xp5, XNOR2xp5, XOR2xp5; worst 6.28% (bound 10%) at slew 20 ps, load 2 fF; timed with the when-arcs (sta_cond_default_arcs_enabled 0); with the unconditional arcs too, the worst path is 158.9 ps against 157.6 ps (+0.8%) | worst <= 10% per path | pass | 12 s |
 | OpenSTA reads dialload_asap7_R_TT.lib | 0 warnings/errors | 0 | pass | 0 s |
 | Yosys maps ks_adder8.v onto dialload_asap7_R_TT.lib | abc -liberty: 36 cells (INVx1 x8, MAJIxp5 x5, NAND2xp33 x5, OAI21xp5 x3, XNOR2xp5 x11, XOR2xp5 x4); foreign 0; equivalent to RTL: yes | only library cells, SAT-equivalent | pass | 1 s |
-| dialload_asap7_R_TT.lib vs shipped tables, median |error| per cell and table kind | cell_rise 2.2% (worst cell XNOR2xp5 2.9%); cell_fall 4.4% (worst cell NAND3xp33 5.4%); rise_transition 2.2% (worst cell OAI21xp5 2.3%); fall_transition 3.5% (worst cell INVx1 4.0%) | <= 10% per cell and kind | pass | 4 s |
-| dialload_asap7_R_TT.lib pin capacitance vs shipped, median |error| per cell | 10 cells, worst cell XNOR2xp5 median 10.2% (A -4.2%, B -16.2%); 2 cells over | <= 10% per cell (extracted netlists) | **FAIL** | 0 s |
+| dialload_asap7_R_TT.lib vs shipped tables, median \|error\| per cell and table kind | cell_rise 2.2% (worst cell XNOR2xp5 2.9%); cell_fall 4.4% (worst cell NAND3xp33 5.4%); rise_transition 2.2% (worst cell OAI21xp5 2.3%); fall_transition 3.5% (worst cell INVx1 4.0%) | <= 10% per cell and kind | pass | 4 s |
+| dialload_asap7_R_TT.lib pin capacitance vs shipped, median \|error\| per cell | 10 cells, worst cell XNOR2xp5 median 10.2% (A -4.2%, B -16.2%); 2 cells over | <= 10% per cell (extracted netlists) | **FAIL** | 0 s |
 | dialload_asap7_R_TT.lib vs an independent ngspice reference at off-grid points | 1120 off-grid points, median 0.09%, worst 2.83%; worst INVx1_ASAP7_75t_R A->Y[default] cell_rise at 109.4 ps / 2.128 fF; 0 failing arc tables/senses, 0 unmatched | worst <= 5% | pass | 1845 s |
 | whole timed paths of the mapped adder, dialload_asap7_R_TT.lib | paths mapped.v with dialload_asap7_R_TT.lib: PASS 9 paths through MAJIxp5, OAI21xp5, XNOR2xp5, XOR2xp5; worst 6.58% (bound 10%) at slew 20 ps, load 2 fF; timed with the when-arcs (sta_cond_default_arcs_enabled 0); with the unconditional arcs too, the worst path is 203.4 ps against 201.4 ps (+1.0%) | worst <= 10% per path | pass | 12 s |
 | OpenSTA reads dialload_asap7_SL_TT.lib | 0 warnings/errors | 0 | pass | 0 s |
 | Yosys maps ks_adder8.v onto dialload_asap7_SL_TT.lib | abc -liberty: 35 cells (INVx1 x6, MAJIxp5 x4, NAND2xp33 x6, OAI21xp5 x4, XNOR2xp5 x11, XOR2xp5 x4); foreign 0; equivalent to RTL: yes | only library cells, SAT-equivalent | pass | 1 s |
-| dialload_asap7_SL_TT.lib vs shipped tables, median |error| per cell and table kind | cell_rise 1.8% (worst cell XNOR2xp5 2.7%); cell_fall 3.3% (worst cell NAND3xp33 3.8%); rise_transition 1.2% (worst cell NAND3xp33 3.8%); fall_transition 1.6% (worst cell NAND2xp33 2.0%) | <= 10% per cell and kind | pass | 4 s |
-| dialload_asap7_SL_TT.lib pin capacitance vs shipped, median |error| per cell | 10 cells, worst cell XOR2xp5 median 10.7% (A -4.0%, B -17.4%); 2 cells over | <= 10% per cell (extracted netlists) | **FAIL** | 0 s |
+| dialload_asap7_SL_TT.lib vs shipped tables, median \|error\| per cell and table kind | cell_rise 1.8% (worst cell XNOR2xp5 2.7%); cell_fall 3.3% (worst cell NAND3xp33 3.8%); rise_transition 1.2% (worst cell NAND3xp33 3.8%); fall_transition 1.6% (worst cell NAND2xp33 2.0%) | <= 10% per cell and kind | pass | 4 s |
+| dialload_asap7_SL_TT.lib pin capacitance vs shipped, median \|error\| per cell | 10 cells, worst cell XOR2xp5 median 10.7% (A -4.0%, B -17.4%); 2 cells over | <= 10% per cell (extracted netlists) | **FAIL** | 0 s |
 | dialload_asap7_SL_TT.lib vs an independent ngspice reference at off-grid points | 1120 off-grid points, median 0.28%, worst 143.53%; worst NAND2xp33_ASAP7_75t_SL A->Y[B] cell_fall at 242 ps / 0.6465 fF; 10 failing arc tables/senses, 0 unmatched | worst <= 5% | **FAIL** | 829 s |
 | whole timed paths of the mapped adder, dialload_asap7_SL_TT.lib | paths mapped.v with dialload_asap7_SL_TT.lib: PASS 9 paths through MAJIxp5, OAI21xp5, XNOR2xp5, XOR2xp5; worst 7.12% (bound 10%) at slew 20 ps, load 2 fF; timed with the when-arcs (sta_cond_default_arcs_enabled 0); with the unconditional arcs too, the worst path is 136.0 ps against 131.2 ps (+3.6%) | worst <= 10% per path | pass | 9 s |
 
@@ -58,20 +58,20 @@ written.
 |---|---|---|---|---|
 | OpenSTA reads dialload_asap7_L_TT.lib | 0 warnings/errors | 0 | pass | 0 s |
 | Yosys maps ks_adder8.v onto dialload_asap7_L_TT.lib | abc -liberty: 35 cells (INVx1 x6, MAJIxp5 x4, NAND2xp33 x6, OAI21xp5 x4, XNOR2xp5 x11, XOR2xp5 x4); foreign 0; equivalent to RTL: yes | only library cells, SAT-equivalent | pass | 0 s |
-| dialload_asap7_L_TT.lib vs shipped tables, median |error| per cell and table kind | cell_rise 1.6% (worst cell BUFx4f 2.8%); cell_fall 4.0% (worst cell NAND3xp33 4.7%); rise_transition 1.7% (worst cell NAND3xp33 3.0%); fall_transition 2.2% (worst cell INVx1 2.6%) | <= 10% per cell and kind | pass | 3 s |
-| dialload_asap7_L_TT.lib pin capacitance vs shipped, median |error| per cell | 10 cells, worst cell XOR2xp5 median 10.3% (A -3.8%, B -16.9%); 2 cells over | <= 10% per cell (extracted netlists) | **FAIL** | 0 s |
+| dialload_asap7_L_TT.lib vs shipped tables, median \|error\| per cell and table kind | cell_rise 1.6% (worst cell BUFx4f 2.8%); cell_fall 4.0% (worst cell NAND3xp33 4.7%); rise_transition 1.7% (worst cell NAND3xp33 3.0%); fall_transition 2.2% (worst cell INVx1 2.6%) | <= 10% per cell and kind | pass | 3 s |
+| dialload_asap7_L_TT.lib pin capacitance vs shipped, median \|error\| per cell | 10 cells, worst cell XOR2xp5 median 10.3% (A -3.8%, B -16.9%); 2 cells over | <= 10% per cell (extracted netlists) | **FAIL** | 0 s |
 | dialload_asap7_L_TT.lib vs fresh ngspice at off-grid points | 1120 off-grid points, median 0.21%, worst 4.41%; worst NAND2xp33_ASAP7_75t_L A->Y[B] cell_fall at 269.2 ps / 0.5614 fF; 0 failing arc tables/senses, 0 unmatched | worst <= 5% | pass | 216 s |
 | whole timed paths of the mapped adder, dialload_asap7_L_TT.lib | paths mapped.v with dialload_asap7_L_TT.lib: PASS 9 paths through MAJIxp5, OAI21xp5, XNOR2xp5, XOR2xp5; worst 6.28% (bound 10%) at slew 20 ps, load 2 fF; timed with the when-arcs (sta_cond_default_arcs_enabled 0); with the unconditional arcs too, the worst path is 158.9 ps against 157.6 ps (+0.8%) | worst <= 10% per path | pass | 9 s |
 | OpenSTA reads dialload_asap7_R_TT.lib | 0 warnings/errors | 0 | pass | 0 s |
 | Yosys maps ks_adder8.v onto dialload_asap7_R_TT.lib | abc -liberty: 36 cells (INVx1 x8, MAJIxp5 x5, NAND2xp33 x5, OAI21xp5 x3, XNOR2xp5 x11, XOR2xp5 x4); foreign 0; equivalent to RTL: yes | only library cells, SAT-equivalent | pass | 0 s |
-| dialload_asap7_R_TT.lib vs shipped tables, median |error| per cell and table kind | cell_rise 2.2% (worst cell XNOR2xp5 2.9%); cell_fall 4.4% (worst cell NAND3xp33 5.4%); rise_transition 2.2% (worst cell OAI21xp5 2.3%); fall_transition 3.5% (worst cell INVx1 4.0%) | <= 10% per cell and kind | pass | 2 s |
-| dialload_asap7_R_TT.lib pin capacitance vs shipped, median |error| per cell | 10 cells, worst cell XNOR2xp5 median 10.2% (A -4.2%, B -16.2%); 2 cells over | <= 10% per cell (extracted netlists) | **FAIL** | 0 s |
+| dialload_asap7_R_TT.lib vs shipped tables, median \|error\| per cell and table kind | cell_rise 2.2% (worst cell XNOR2xp5 2.9%); cell_fall 4.4% (worst cell NAND3xp33 5.4%); rise_transition 2.2% (worst cell OAI21xp5 2.3%); fall_transition 3.5% (worst cell INVx1 4.0%) | <= 10% per cell and kind | pass | 2 s |
+| dialload_asap7_R_TT.lib pin capacitance vs shipped, median \|error\| per cell | 10 cells, worst cell XNOR2xp5 median 10.2% (A -4.2%, B -16.2%); 2 cells over | <= 10% per cell (extracted netlists) | **FAIL** | 0 s |
 | dialload_asap7_R_TT.lib vs fresh ngspice at off-grid points | 1120 off-grid points, median 0.09%, worst 2.82%; worst INVx1_ASAP7_75t_R A->Y[default] cell_rise at 109.4 ps / 2.128 fF; 0 failing arc tables/senses, 0 unmatched | worst <= 5% | pass | 405 s |
 | whole timed paths of the mapped adder, dialload_asap7_R_TT.lib | paths mapped.v with dialload_asap7_R_TT.lib: PASS 9 paths through MAJIxp5, OAI21xp5, XNOR2xp5, XOR2xp5; worst 6.58% (bound 10%) at slew 20 ps, load 2 fF; timed with the when-arcs (sta_cond_default_arcs_enabled 0); with the unconditional arcs too, the worst path is 203.4 ps against 201.4 ps (+1.0%) | worst <= 10% per path | pass | 12 s |
 | OpenSTA reads dialload_asap7_SL_TT.lib | 0 warnings/errors | 0 | pass | 0 s |
 | Yosys maps ks_adder8.v onto dialload_asap7_SL_TT.lib | abc -liberty: 35 cells (INVx1 x6, MAJIxp5 x4, NAND2xp33 x6, OAI21xp5 x4, XNOR2xp5 x11, XOR2xp5 x4); foreign 0; equivalent to RTL: yes | only library cells, SAT-equivalent | pass | 1 s |
-| dialload_asap7_SL_TT.lib vs shipped tables, median |error| per cell and table kind | cell_rise 1.8% (worst cell XNOR2xp5 2.7%); cell_fall 3.3% (worst cell NAND3xp33 3.8%); rise_transition 1.2% (worst cell NAND3xp33 3.8%); fall_transition 1.6% (worst cell NAND2xp33 2.0%) | <= 10% per cell and kind | pass | 4 s |
-| dialload_asap7_SL_TT.lib pin capacitance vs shipped, median |error| per cell | 10 cells, worst cell XOR2xp5 median 10.7% (A -4.0%, B -17.4%); 2 cells over | <= 10% per cell (extracted netlists) | **FAIL** | 0 s |
+| dialload_asap7_SL_TT.lib vs shipped tables, median \|error\| per cell and table kind | cell_rise 1.8% (worst cell XNOR2xp5 2.7%); cell_fall 3.3% (worst cell NAND3xp33 3.8%); rise_transition 1.2% (worst cell NAND3xp33 3.8%); fall_transition 1.6% (worst cell NAND2xp33 2.0%) | <= 10% per cell and kind | pass | 4 s |
+| dialload_asap7_SL_TT.lib pin capacitance vs shipped, median \|error\| per cell | 10 cells, worst cell XOR2xp5 median 10.7% (A -4.0%, B -17.4%); 2 cells over | <= 10% per cell (extracted netlists) | **FAIL** | 0 s |
 | dialload_asap7_SL_TT.lib vs fresh ngspice at off-grid points | 1120 off-grid points, median 0.28%, worst 143.49%; worst NAND2xp33_ASAP7_75t_SL A->Y[B] cell_fall at 242 ps / 0.6465 fF; 10 failing arc tables/senses, 0 unmatched | worst <= 5% | **FAIL** | 246 s |
 | whole timed paths of the mapped adder, dialload_asap7_SL_TT.lib | paths mapped.v with dialload_asap7_SL_TT.lib: PASS 9 paths through MAJIxp5, OAI21xp5, XNOR2xp5, XOR2xp5; worst 7.12% (bound 10%) at slew 20 ps, load 2 fF; timed with the when-arcs (sta_cond_default_arcs_enabled 0); with the unconditional arcs too, the worst path is 136.0 ps against 131.2 ps (+3.6%) | worst <= 10% per path | pass | 7 s |
 
@@ -123,17 +123,17 @@ Bounds are those of the issue, never widened. 14 of 15 checks pass.
 |---|---|---|---|---|
 | OpenSTA reads dialload_asap7_L_TT.lib | 0 warnings/errors | 0 | pass | 0 s |
 | Yosys maps ks_adder8.v onto dialload_asap7_L_TT.lib | abc -liberty: 35 cells (INVx1 x6, MAJIxp5 x4, NAND2xp33 x6, OAI21xp5 x4, XNOR2xp5 x11, XOR2xp5 x4); foreign 0; equivalent to RTL: yes | only library cells, SAT-equivalent | pass | 3 s |
-| dialload_asap7_L_TT.lib vs shipped tables, median |error| per cell and table kind | cell_rise 1.6% (worst cell BUFx4f 2.9%); cell_fall 3.0% (worst cell NAND3xp33 3.9%); rise_transition 1.7% (worst cell NAND3xp33 2.8%); fall_transition 2.2% (worst cell NAND2xp33 2.6%) | <= 10% per cell and kind | pass | 113 s |
+| dialload_asap7_L_TT.lib vs shipped tables, median \|error\| per cell and table kind | cell_rise 1.6% (worst cell BUFx4f 2.9%); cell_fall 3.0% (worst cell NAND3xp33 3.9%); rise_transition 1.7% (worst cell NAND3xp33 2.8%); fall_transition 2.2% (worst cell NAND2xp33 2.6%) | <= 10% per cell and kind | pass | 113 s |
 | dialload_asap7_L_TT.lib vs fresh ngspice at off-grid points | 1120 off-grid points, median 0.22%, worst 4.51%; worst NAND2xp33_ASAP7_75t_L A->Y[B] cell_fall at 269.2 ps / 0.5614 fF; 0 failing arc tables/senses, 0 unmatched | worst <= 5% | pass | 949 s |
 | whole timed paths of the mapped adder, dialload_asap7_L_TT.lib | paths mapped.v with dialload_asap7_L_TT.lib: PASS 9 paths through MAJIxp5, OAI21xp5, XNOR2xp5, XOR2xp5; worst 6.73% (bound 10%) at slew 20 ps, load 2 fF; timed with the when-arcs (sta_cond_default_arcs_enabled 0); with the unconditional arcs too, the worst path is 158.9 ps against 156.6 ps (+1.5%) | worst <= 10% per path | pass | 19 s |
 | OpenSTA reads dialload_asap7_R_TT.lib | 0 warnings/errors | 0 | pass | 0 s |
 | Yosys maps ks_adder8.v onto dialload_asap7_R_TT.lib | abc -liberty: 36 cells (INVx1 x8, MAJIxp5 x5, NAND2xp33 x5, OAI21xp5 x3, XNOR2xp5 x11, XOR2xp5 x4); foreign 0; equivalent to RTL: yes | only library cells, SAT-equivalent | pass | 1 s |
-| dialload_asap7_R_TT.lib vs shipped tables, median |error| per cell and table kind | cell_rise 2.2% (worst cell XOR2xp5 2.5%); cell_fall 3.3% (worst cell NAND3xp33 4.4%); rise_transition 2.2% (worst cell OAI21xp5 2.3%); fall_transition 3.5% (worst cell INVx1 4.0%) | <= 10% per cell and kind | pass | 35 s |
+| dialload_asap7_R_TT.lib vs shipped tables, median \|error\| per cell and table kind | cell_rise 2.2% (worst cell XOR2xp5 2.5%); cell_fall 3.3% (worst cell NAND3xp33 4.4%); rise_transition 2.2% (worst cell OAI21xp5 2.3%); fall_transition 3.5% (worst cell INVx1 4.0%) | <= 10% per cell and kind | pass | 35 s |
 | dialload_asap7_R_TT.lib vs fresh ngspice at off-grid points | 1120 off-grid points, median 0.11%, worst 2.82%; worst INVx1_ASAP7_75t_R A->Y[default] cell_rise at 109.4 ps / 2.128 fF; 0 failing arc tables/senses, 0 unmatched | worst <= 5% | pass | 1224 s |
 | whole timed paths of the mapped adder, dialload_asap7_R_TT.lib | paths mapped.v with dialload_asap7_R_TT.lib: PASS 9 paths through MAJIxp5, OAI21xp5, XNOR2xp5, XOR2xp5; worst 6.18% (bound 10%) at slew 20 ps, load 2 fF; timed with the when-arcs (sta_cond_default_arcs_enabled 0); with the unconditional arcs too, the worst path is 202.6 ps against 200.6 ps (+1.0%) | worst <= 10% per path | pass | 32 s |
 | OpenSTA reads dialload_asap7_SL_TT.lib | 0 warnings/errors | 0 | pass | 0 s |
 | Yosys maps ks_adder8.v onto dialload_asap7_SL_TT.lib | abc -liberty: 35 cells (INVx1 x6, MAJIxp5 x4, NAND2xp33 x6, OAI21xp5 x4, XNOR2xp5 x11, XOR2xp5 x4); foreign 0; equivalent to RTL: yes | only library cells, SAT-equivalent | pass | 1 s |
-| dialload_asap7_SL_TT.lib vs shipped tables, median |error| per cell and table kind | cell_rise 1.7% (worst cell BUFx4f 2.8%); cell_fall 2.5% (worst cell OAI21xp5 3.2%); rise_transition 1.3% (worst cell NAND3xp33 3.3%); fall_transition 1.6% (worst cell NAND2xp33 2.0%) | <= 10% per cell and kind | pass | 57 s |
+| dialload_asap7_SL_TT.lib vs shipped tables, median \|error\| per cell and table kind | cell_rise 1.7% (worst cell BUFx4f 2.8%); cell_fall 2.5% (worst cell OAI21xp5 3.2%); rise_transition 1.3% (worst cell NAND3xp33 3.3%); fall_transition 1.6% (worst cell NAND2xp33 2.0%) | <= 10% per cell and kind | pass | 57 s |
 | dialload_asap7_SL_TT.lib vs fresh ngspice at off-grid points | 1120 off-grid points, median 0.29%, worst 141.38%; worst NAND2xp33_ASAP7_75t_SL A->Y[B] cell_fall at 242 ps / 0.6465 fF; 10 failing arc tables/senses, 0 unmatched | worst <= 5% | **FAIL** | 402 s |
 | whole timed paths of the mapped adder, dialload_asap7_SL_TT.lib | paths mapped.v with dialload_asap7_SL_TT.lib: PASS 9 paths through MAJIxp5, OAI21xp5, XNOR2xp5, XOR2xp5; worst 7.32% (bound 10%) at slew 20 ps, load 2 fF; timed with the when-arcs (sta_cond_default_arcs_enabled 0); with the unconditional arcs too, the worst path is 136.2 ps against 131.4 ps (+3.6%) | worst <= 10% per path | pass | 16 s |
 
