@@ -4,11 +4,13 @@ columns corner; the time each library took."""
 from __future__ import annotations
 
 import csv
+from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from ..kit import paths
 from ..kit.liberty_in import TABLE_KINDS
 from ..verify.compare import Comparison, kind_medians
 from ..verify.libraries import library_failures
@@ -18,8 +20,7 @@ from ..writers import write_atomic
 from . import label_stem, library_labels
 from .compare import histogram
 
-CORNER_ORDER = ("TT", "FF", "SS")
-FLAVOUR_ORDER = ("R", "L", "SL")
+FLAVOUR_ORDER = list(paths.FLAVOURS)      # R, L, SL
 
 
 @dataclass
@@ -88,13 +89,13 @@ def corners_markdown(cmps: list[Comparison], pngs: dict[Path, str], tools: dict 
     run, their column '-'). Every library given has its row, judged by verify/libraries.py
     library_failures."""
     labels = library_labels([c.library for c in cmps])
-    order = sorted(cmps, key=lambda c: (CORNER_ORDER.index(c.corner), FLAVOUR_ORDER.index(c.flavour),
+    order = sorted(cmps, key=lambda c: (paths.CORNERS.index(c.corner), FLAVOUR_ORDER.index(c.flavour),
                                         labels[c.library]))
-    corners = [k for k in CORNER_ORDER if any(c.corner == k for c in cmps)]
+    corners = [k for k in paths.CORNERS if any(c.corner == k for c in cmps)]
     # rows of the per-cell table: the flavour, with the library's label where two of one
     # flavour share a corner (each keeps its own entry, none hides another)
-    shared = {(c.flavour, c.corner) for c in cmps if sum((d.flavour, d.corner) == (c.flavour, c.corner) for d in cmps) > 1}
-    group = {c.library: f"{c.flavour} ({labels[c.library]})" if (c.flavour, c.corner) in shared else c.flavour
+    shared = Counter((c.flavour, c.corner) for c in cmps)
+    group = {c.library: f"{c.flavour} ({labels[c.library]})" if shared[c.flavour, c.corner] > 1 else c.flavour
              for c in cmps}
     groups = list(dict.fromkeys(group[c.library] for c in sorted(order, key=lambda c: FLAVOUR_ORDER.index(c.flavour))))
     by = {(group[c.library], c.corner): c for c in cmps}
