@@ -83,7 +83,7 @@ def main() -> int:
     slews, loads = plan.s_si[pick], plan.c_si[pick]
     arcs = list(range(len(plan.arcs)))
     n = len(arcs) * len(slews) * len(loads)
-    new = SWEEP_WINDOW.for_loads(float(max(plan.c_si)))
+    new = SWEEP_WINDOW.for_drive(plan.drive_load)
 
     rows = []
     wall, cpu, log_new, ctx = session(plan, arcs, slews, loads, new, root / "new", rusage=True)

@@ -79,11 +79,11 @@ def run_one(args) -> dict:
     out = Path(work) / f"{cell}_{flavour}_{name.replace(' ', '_').replace('/', '-')}.pkl"
     if out.exists():
         got = pickle.loads(out.read_bytes())
-        if same_window(got.get("window"), window.for_loads(got["max_load"])):
+        if same_window(got.get("window"), window.for_drive(got["max_load"])):
             return got
     plan = plan_cell(cell, flavour, workroot=Path(work) / "sim" / name.replace(" ", "_").replace("/", "-"))
     arc = plan.arcs[0]
-    window = window.for_loads(float(max(plan.c_si)))      # as plan_cell does for the library
+    window = window.for_drive(plan.drive_load)      # as plan_cell does for the library
     slews, loads = plan.s_si[list(idx)], plan.c_si[list(idx)]
     ctx = plan.context(plan.workroot / plan.tag)
     ctx.workdir.mkdir(parents=True, exist_ok=True)
@@ -104,7 +104,7 @@ def run_one(args) -> dict:
     stat = {k: int(m.group(1)) for k in ("Transient timepoints", "Rejected timepoints")
             if (m := re.search(rf"{k} = (\d+)", log))}
     got = dict(cell=cell, flavour=flavour, arc=arc.name, name=name, window=window, seconds=seconds,
-               max_load=float(max(plan.c_si)),
+               max_load=plan.drive_load,
                values=values, points=len(slews) * len(loads), **stat)
     out.write_bytes(pickle.dumps(got))
     return got

@@ -105,20 +105,23 @@ class Window:
     chgtol: float | None = None
     trtol: float | None = None
     abstol: float | None = None     # ngspice's current tolerance (A); None: its default, 1 pA
-    # Settle per unit load scaled to the cell's drive: the load grid of a cell grows with its
-    # drive (0.36-23 fF for xp33 cells, 23-1475 fF for BUFx24), so the settle allowed at the
-    # grid's largest load is at most settle_at_max (None: settle_c per F for every cell).
+    # Settle per unit load scaled to the cell's drive: the kit's load grid of a cell grows with
+    # its drive (0.36-23 fF for xp33 cells, 23-1475 fF for BUFx24), so the settle allowed at the
+    # shipped grid's largest load is at most settle_at_max (None: settle_c per F for every cell).
+    # The drive is read off the shipped grid, never off the grid being run: a grid extended
+    # past it (the wire check's, to 368 fF on an xp5 cell) is the same cell, as slow per fF.
     settle_at_max: float | None = None
     # Max step also at most (settle0 + settle_c * load) / edge_steps: the output's own time
     # scale, so a fast output edge inside a long window (the largest input slew into a small
     # load) is resolved too (None: the window rule alone).
     edge_steps: int | None = None
 
-    def for_loads(self, max_load: float) -> "Window":
-        """This window for a cell whose largest grid load is max_load (F)."""
-        if self.settle_at_max is None or max_load <= 0:
+    def for_drive(self, drive_load: float) -> "Window":
+        """This window for a cell whose shipped load grid ends at drive_load (F): the settle
+        per F follows the cell, so each point's settle grows with its own load."""
+        if self.settle_at_max is None or drive_load <= 0:
             return self
-        return replace(self, settle_c=min(self.settle_c, self.settle_at_max / max_load))
+        return replace(self, settle_c=min(self.settle_c, self.settle_at_max / drive_load))
 
     def spice_options(self) -> str:
         """The .option words this window's step control needs."""
@@ -158,7 +161,7 @@ class Window:
 # on (chgtol 1e-18, trtol 1) with the stall rule's current tolerance (abstol 100 pA: with 1 pA
 # the truncation error control crawls on settled stages, BUFx3 R: 16131 and 21344 time points
 # for two points instead of 978 and 976, values equal to 5e-6). The settle per fF is scaled to
-# the cell's drive: the settle at a grid's largest load is at most the xp33 cells' (1.38 ns;
+# the cell's drive: the settle at its shipped grid's largest load is at most the xp33 cells' (1.38 ns;
 # BUFx24's was 88 ns). tmax and tmax_cap never bind (the steps are 0.15 ps at least, 6 ps at
 # most). The deck's first settings (Window()) miss the bound: 1.5 % delay, 2.6 % slew, 2.8 %
 # capacitance.

@@ -45,8 +45,9 @@ def run_key(cell: str, flavour: str, corner: str, netlist_kind: str, stimulus: s
     """What a saved cell or session must match to be reused (`start`: every input edge a
     transient of its own from the DC operating point; saved runs of the old two-edge uic sweep
     are not reused; `pin_cap`: the charge over the input's own edge, issue 44, not the whole
-    transient's)."""
-    return {"start": "op", "pin_cap": "edge", "cell": cell, "flavour": flavour, "corner": corner, "netlist": netlist_kind,
+    transient's; `settle`: the settle per F read off the cell's shipped grid, issue 45, not off
+    the grid run)."""
+    return {"start": "op", "pin_cap": "edge", "settle": "drive", "cell": cell, "flavour": flavour, "corner": corner, "netlist": netlist_kind,
             "stimulus": stimulus, "ccs": ccs, "grid": {k: grid[k] for k in sorted(grid)}, "window": window}
 
 
@@ -249,8 +250,7 @@ def characterize_many(jobs: list[tuple[str, str]], corner: str, netlist_kind: st
 
     def take_plan(cf, plan: CellPlan) -> None:
         progress.points_unplanned -= estimate.pop(cf, 0)
-        if len(plan.c_si):
-            plan.window = window.for_loads(float(max(plan.c_si)))
+        plan.window = window.for_drive(plan.drive_load)
         plans[cf] = plan
         progress.planned += 1
         progress.points_total += plan.points

@@ -196,6 +196,7 @@ class CellPlan:
     seconds: float = 0.0           # the truth-table session
     ccs_optional: bool = False     # an arc whose CCS vector fails keeps NLDM only (characterize_cell)
     j_cap_end: int | None = None   # the load index the pin capacitances are taken up to, exclusive (None: all)
+    drive_load: float = 0.0        # F, the last load of the cell's shipped grid (Window.for_drive)
 
     @property
     def points_per_arc(self) -> int:
@@ -255,6 +256,7 @@ def plan_cell(cell: str, flavour: str, corner: str = "TT", netlist_kind: str = "
     arcs = logic.arcs(sub.inputs, sub.outputs, table)
 
     grid_1, grid_2 = liberty_in.cell_grid(cell, flavour, corner, sub.outputs[0]) if arcs else ([], [])
+    drive_load = float(max(grid_2, default=0.0)) * header.cap_scale
     grid_1 = slews if slews is not None else grid_1
     grid_2 = loads if loads is not None else grid_2
     s_si = np.array(grid_1, dtype=float) * header.time_scale
@@ -267,11 +269,10 @@ def plan_cell(cell: str, flavour: str, corner: str = "TT", netlist_kind: str = "
                               "to take the pin capacitances at")
     j_end = None if cap_load_max is None else sum(1 for x in grid_2 if x <= cap_load_max * (1 + 1e-9))
     other = None if other_load is None else other_load * header.cap_scale
-    if len(c_si):
-        window = window.for_loads(float(np.max(c_si)))
     return CellPlan(cell, flavour, corner, netlist_kind, stimulus, sub.name, list(sub.inputs), list(sub.outputs),
                     functions, arcs, list(grid_1), list(grid_2), s_si, c_si, max(1, n_cap), j_cap, other, ccs,
-                    window, length_scale, workroot, time.time() - start, ccs_optional, j_end)
+                    window.for_drive(drive_load), length_scale, workroot, time.time() - start, ccs_optional, j_end,
+                    drive_load)
 
 
 def sweep_arcs(plan: CellPlan, arc_ids: list[int] | None = None, workdir: Path | None = None,

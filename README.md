@@ -170,7 +170,10 @@ the check runs last).
    load) / 200, with ngspice's truncation error control made to act (`chgtol=1e-18`,
    `trtol=1`; its default chgtol is larger than any charge in these cells) at a 100 pA current
    tolerance (with 1 pA it crawls on settled stages), and the settle per fF scaled to the
-   cell's drive (at most 1.38 ns at the grid's largest load; BUFx24's was 88 ns): delays, slews
+   cell's drive (at most 1.38 ns at its shipped grid's largest load; BUFx24's was 88 ns), read
+   off the shipped grid whatever grid is run, so each point's settle follows its own load (until
+   issue 45 it was read off the grid run: the wire check's XOR2xp5 axis extended 16-fold got
+   3.75 ps per fF instead of 60 and stopped at its shipped point 11.52 fF): delays, slews
    and pin capacitances within 0.2 % of a 4x finer reference on 16 cells of every kind; the
    deck's first settings (max step half/600 within 1 to 4 ps) missed that by up to 2.8 %. A
    transient that stops short of its end time is a failed point. No limit is in seconds:
