@@ -64,17 +64,18 @@ def test_stop_after_counts_per_transient(tmp_path):
     assert n == "50" and float(t_end) < 1e-12, said                       # 1e10 steps, bounded at 50
 
 
-# INVx1 R at slew 5 ps, per transient (each input edge its own, from the DC operating point):
-# 1.063 and 1.069 time points per max step at 0.72 fF (470 and 473; the retry window 1.054 and
-# 1.060, 874 and 879), at 5.76 fF 1.132 and 1.134 (464, 465) and 1.090 in the retry window (879).
+# INVx1 R at slew 5 ps, per transient (each input edge its own, from the DC operating point;
+# the settle per fF of INVx1's shipped grid, issue 45): 1.057 and 1.066 time points per max step
+# at 0.72 fF (481 and 485; the retry window 1.049 and 1.053, 880 and 883), at 5.76 fF 1.108 and
+# 1.120 (463, 468) and 1.080 in the retry window (877, 877).
 # The test budgets are in time points per max step, as context.BUDGET.
 
 
 def test_sweep_point_over_its_budget_fails_by_count(tmp_path, monkeypatch):
     monkeypatch.setattr(sweep, "BUDGET", 0.5)
     with pytest.raises(SimulationError, match=r"INVx1_ASAP7_75t_R arc A->Y\[always\] at slew 5 ps, load 0.72 fF: "
-                                              r"transient hit its time-point budget \(414 time points\) at .* "
-                                              r"\(first try: transient hit its time-point budget \(221 time points\)"):
+                                              r"transient hit its time-point budget \(419 time points\) at .* "
+                                              r"\(first try: transient hit its time-point budget \(227 time points\)"):
         sweep.characterize_cell("INVx1", "R", workroot=tmp_path, slews=[5.0], loads=[0.72])
 
 
@@ -82,7 +83,7 @@ def test_sweep_point_over_its_budget_is_retried(tmp_path, monkeypatch):
     one = dict(slews=[5.0], loads=[5.76])
     real = sweep.characterize_cell("INVx1", "R", workroot=tmp_path / "real", **one)
     assert not list((tmp_path / "real").glob("*/retry_*"))
-    monkeypatch.setattr(sweep, "BUDGET", 1.11)       # 455 of 464 first; 895 of 879 in the retry
+    monkeypatch.setattr(sweep, "BUDGET", 1.11)       # 463 for 468 first; 901 for 877 in the retry
     got = sweep.characterize_cell("INVx1", "R", workroot=tmp_path / "small", **one)
     assert len(list((tmp_path / "small").glob("*/retry_*"))) == 1
     assert got.arcs[0].tables["cell_rise"][0, 0] != real.arcs[0].tables["cell_rise"][0, 0]  # the retry's window
