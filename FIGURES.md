@@ -24,8 +24,8 @@ tag) is cut until it is empty. The bounds themselves live in src/dialload/verify
 | F1 | cells left out of the SL library by the off-grid gate (verify/gates.py, issue 44): each cell's tables against the independent transistor-level reference (sim/points.py) at the points no table index holds where the table's own curvature puts interpolation's largest relative error, and no delay table that changes sign | bound 5 % (request; issue 3, issue 44) | ten-cell SL TT (`characterize --sample --corner TT`, 2026-12-17: reports/gates_TT/, the three `<lib>.gates.csv` it wrote): left out AOI22xp5 150.1 %, MAJIxp5 176.9 %, NAND2xp33 97.7 %, NAND3xp33 121.0 %, XNOR2xp5 127.7 % (FAx1 SL 158.4 % too, left out first by its other-output gate, F8), each with a cell_fall table whose values change sign; written: BUFx4f 1.8 %, INVx1 3.4 %, OAI21xp5 3.1 %, XOR2xp5 3.6 %; every R and L cell passes this gate (worst NAND2xp33 L 4.4 %). The cells written then played back at seeded points (seeds 2 and 3, 20 per cell): L worst 3.5 %, SL 3.0 / 3.7 %. CI: NAND3xp33 SL left out (121.0 %); on its candidate the case c-accuracy-gates' rows 1-4 miss by +36.8, -7.5, -23.6 and -5.2 % | the library equals the reference at every grid corner (within 1 %); SL cell_fall bends through zero between the shipped 160 and 320 ps slews, and where a delay changes sign its relative error has no bound whatever the grid: the table is zero on one line, the cell on another (a denser slew grid still missed 46.5 % at -0.31 ps, reports/verify_TT.md). The shipped grid stays the default; the group chooses a denser grid or an absolute floor | tests/test_accuracy_gates.py::test_nand3_sl_is_written |
 | F2 | the paper's drive model (delay = alpha*C_L + t_d0, C_eq = (t_d1 - t_d0)/alpha on the line, issue 35) offered on every arc: its playback on fresh chains within the bound on every stage (issue 44: a model that misses is not offered on that arc) | bound 5 % (request; issue 4, issue 44) | CI: XOR2xp5 R left out on 4 of 4 arcs, worst 24.1 / 24.3 / 29.8 / 35.1 % (B->Y[A0], A->Y[B0], A->Y[B1], B->Y[A1]), each at a stage behind a fan-out-4 driver; full run 43.4 / 36.6 / 31.5 % worst R / L / SL over all 168 arcs (reports/drive_TT.md, made before issue 44: it does not yet say which arcs are offered) | the model predicts each stage as if its input edge were the fitting chain's; a stage whose driver carries fan-out 2 to 4 or wire sees a 1.5 to 2.9x slower edge and is 8 to 28 % slower (median per group); with the driver as fitted it is worst 10.9-13.1 % (fan-out 3: the line's C_eq is 0.76-1.03 of the load where the curve reaches t_d1, so two of them fall short; fan-out 2: worst 3.5 %) | tests/test_drive.py::test_paper_model_offered_on_every_xor2_arc |
 | F3 | the slew-aware drive extension offered on every arc: its playback on fresh chains within the bound on every stage (issue 44: a model that misses is not offered on that arc) | bound 5 % (request; issue 4, issue 44) | over 5 % on 40 of 168 arcs, worst 9.6 / 7.4 / 10.7 % R / L / SL (reports/drive_TT.md, made before issue 44: those arcs are not offered once it is made again); CI: XOR2xp5 R offered on 4 of 4, worst 4.15 % | the worst stages sit behind a fan-out-4 driver: the gate-shape excess is scaled linearly per extra gate, fitted on one extra gate only | tests/test_figures.py::test_full_run_figure[F3] |
-| F4 | OpenSTA prima with our SPEF and CCS tables against ngspice on the full ladder, worst per net over the widened 504-net grid (7 driver kinds, 7 receiver kinds, lines and seeded random trees, M2 to M7) | goal 5 % (issue 5, issue 17) | 8.8 % worst, p95 3.2 %, median 1.1 %; 8 of 504 nets over 5 %, 0 over the 10 % bound (reports/wire_TT.md; the check's defaults: pin capacitances = receiver C1, the kit's driver waveform as input edge) | measured: OpenSTA 3.1 reads our CCS receiver tables but none of its calculators uses them (every path identical with and without, to 0.0001 ps); written as the pin capacitance, which prima does read, the receiver model's C1 takes the nets over 5 % from 197 to 8, and the kit's driver waveform in place of linear ramps from 64 to 8; of the 12 paths still over 5 %, 9 carry the error in the receiver stage, where the receiver's NLDM table read at the slew ngspice measures on its pin already misses the measured stage by median 5.2 % of the path (the worst: the near tap of a 400 um line, whose waveform rises fast and then creeps) | tests/test_figures.py::test_full_run_figure[F4] |
-| F6 | driver delay into the pi model against the full ladder, over the whole wire grid | goal 5 % (issue 5) | 69.2 % worst, p95 6.6 %, median 0.2 % over the 1008 edges of the 504-net grid (reports/wire_TT.md) | measured: all 81 edges over 5 % have the driver switching faster than the wire (driver delay below 0.47 x the wire's own Elmore delay; median 12.6 % where below 0.3 x): one pi (three admittance moments) does not hold how a fast driver sees a long resistive line; on short wires the pi is within 1.2 % once it carries the receivers' C1 (with whole-edge pin capacitances 249 short-wire edges were over) | tests/test_figures.py::test_full_run_figure[F6] |
+| F4 | OpenSTA prima with our SPEF and CCS tables against ngspice on the full ladder, worst per net over the widened 504-net grid (7 driver kinds, 7 receiver kinds, lines and seeded random trees, M2 to M7) | goal 5 % (issue 5, issue 17) | 9.0 % worst, p95 3.4 %, median 1.3 %; 7 of 504 nets over 5 %, 0 over the 10 % bound (reports/wire_TT.md, made again at issue 45 with the steady-state sweep; before 8.8 %, 8 nets; the check's defaults: pin capacitances = receiver C1, the kit's driver waveform as input edge) | measured: OpenSTA 3.1 reads our CCS receiver tables but none of its calculators uses them (every path identical with and without, to 0.0001 ps); written as the pin capacitance, which prima does read, the receiver model's C1 takes the nets over 5 % from 203 to 7, and the kit's driver waveform in place of linear ramps from 55 to 7; of the 10 paths still over 5 %, 6 carry the error in the receiver stage, where the receiver's NLDM table read at the slew ngspice measures on its pin already misses the measured stage by median 7.0 % of the path (the worst: the near tap of a 400 um line, whose waveform rises fast and then creeps) | tests/test_figures.py::test_full_run_figure[F4] |
+| F6 | driver delay into the pi model against the full ladder, over the whole wire grid | goal 5 % (issue 5) | 69.2 % worst, p95 6.6 %, median 0.2 % over the 1008 edges of the 504-net grid (reports/wire_TT.md, made again at issue 45, unchanged) | measured: all 81 edges over 5 % have the driver switching faster than the wire (driver delay below 0.47 x the wire's own Elmore delay; median 12.6 % where below 0.3 x): one pi (three admittance moments) does not hold how a fast driver sees a long resistive line; on short wires the pi is within 1.3 % once it carries the receivers' C1 (with whole-edge pin capacitances 265 short-wire edges are over) | tests/test_figures.py::test_full_run_figure[F6] |
 | F7 | median absolute error per cell and table kind against the shipped tables, per corner | goal 2 % (issue 6) | worst median per library 5.4 / 4.7 / 3.8 % TT, 3.7 / 3.8 / 4.0 % FF, 7.9 / 6.8 / 5.6 % SS (R / L / SL; reports/corners.md, made again with the steady-state sweep of issue 33; before it 4.4 / 3.9 / 3.3, 3.0 / 3.4 / 3.7, 6.8 / 6.1 / 5.0 %) | our cells are slower than the shipped tables, most at SS (median signed cell_fall error +4.4 / +4.0 / +3.3 % TT, +6.8 / +6.0 / +5.0 % SS); starting each edge from the steady state (issue 33) made the stacked arcs slower still (the state the shipped tables agree with on MAJIxp5's B->Y, issue 33's case); most points over 10 % sit at the two largest slews and two smallest loads, where delays are a few ps | tests/test_figures.py::test_full_run_figure[F7] |
 | F8 | FAx1 and HAxp5 left out of every library `characterize` writes by the other-output gate (verify/gates.py, issue 44: an arc whose delay moves by more than 5 % with the other output's load cannot be held by a 2-D table); measured on the chains through FAx1 (designs/fax1_chains.v: CON or SN open, into one gate, on a port) timed by OpenSTA on the multi-output study library (jobs/multiout.fixed_other_library: every output loaded alike, the shipped convention) against ngspice, worst per path | bound 10 % (request), goal 5 % (issue 15) | gate: CI HAxp5 R (R_kinds sample) A->SN[B1] +573 % with CON at the top of the grid (2 of 6 arcs move); FAx1 R, L, SL: 6 of 18 arcs move, worst +768 / +745 / +738 % (reports/gates_TT/, 2026-12-17; -63 .. +773 % in reports/multiout_TT.md); study library: CI FAx1 R 68.7 % worst, the sum chain with CON open (64.6 % before issue 44's pin capacitances), the SN arc into a port with CON into one gate 16.8 %, carry chains within 9.7 %; full grid 62.5 / 60.1 / 58.1 % R / L / SL (reports/multiout_TT.md) | OpenSTA times the SN arcs whose toggle switches CON on tables made with CON loaded like SN (the shipped convention); with CON open those stages are 37-40 % faster in ngspice than the table says (R). Neither OpenSTA build on the machine passes a related_output_pin's load (3-D tables are read at 0), and no single fixed load serves every chain (ablation: CON-open tables -31 to -35 %, one-gate tables +43 to +46 %). The carry chains (CON used, SN open: ORFS gcd's case) meet the bound | tests/test_multiout.py::test_fax1_chains_within_path_goal |
 | F9 | the same FAx1 arc (A->SN, B=1, CI=0) timed by OpenSTA with CON open and with CON on 2 fF, each against its own ngspice delay, on the multi-output study library (FAx1 is left out of every library `characterize` writes: F8) | bound 5 % (issue 15) | R: OpenSTA 64.7 ps for both; ngspice 38.2 ps with CON open (+69.3 %) and 64.8 ps with CON loaded (-0.1 %) (CI study library FAx1 R, with issue 44's pin capacitances; before them OpenSTA gave 62.6 ps, +63.9 % and -3.3 %) | a 2-D table gives one delay whatever CON carries; the 3-D table that would give two is read at related load 0 by sta 3.1 and by openroad 26Q2 under all six delay calculators (measured, tests/test_multiout.py) | tests/test_multiout.py::test_same_instance_con_open_and_loaded |

@@ -354,7 +354,7 @@ by default, 5.0 with the first step control. The whole TT library (R, L, SL: 507
 
 ## Reports
 
-**Made before issue 44.** Every committed report below was made before the accuracy gates and
+**Made before issue 44.** Every committed report below but `wire_TT.md` was made before the accuracy gates and
 the pin capacitance over the input's own edge (How a library is made, 4 and 6): its libraries
 hold every cell simulated, the ones the gates now leave out too (FIGURES F1, F8, F11), and their
 pin capacitances are the whole-transient medians; `reports/drive_TT.md` offers both drive models
@@ -363,8 +363,10 @@ on every arc (F2, F3). They are not made again here: the full runs take hours.
 **Which sweep made them.** Since issue 33 each input edge of the sweep starts from the DC
 operating point. `reports/corners.md` was made again with it (2026-12-17), and so were the first
 two sections of `reports/verify_TT.md` (the first with the off-grid playback against the
-independent reference of issue 34). The other reports that hold characterised tables
-(`drivers_TT.md`, `library_TT.md`, `multiout_TT.md`, `signoff_gcd_TT.md`, `wire_TT.md`) were made
+independent reference of issue 34) and, whole, `reports/wire_TT.md` (2026-12-18, at issue 45,
+by its own command: its library is the wire check's, which the gates do not judge). The other
+reports that hold characterised tables
+(`drivers_TT.md`, `library_TT.md`, `multiout_TT.md`, `signoff_gcd_TT.md`) were made
 by the sweep's first scheme (both input edges in one transient from `uic`) and are not remade;
 each says so at its top. On the ten cells in R at TT (the when-arcs' tables, values over 2 ps)
 the change is a median +0.1 % (cell_rise) and +0.6 % (cell_fall), 95 % of the values within
@@ -412,6 +414,9 @@ The ngspice time is the same (those ten cells: 1,149 core-s against 1,163).
   M7), OpenSTA (five delay calculators, `prima` on our CCS tables trusted) and three SDFs against
   ngspice on the full ladder; the CCS receiver tables timed with and without, and pin capacitance =
   receiver C1 against the whole-edge charge; pi and Ceff against the ladder; the layer-RC unit proof.
+  Made again at issue 45 (`make.py sim 4`, `sim-edge 4`, `sim-linear 2`, then `make.py`, 2026-12-18:
+  the library 89 s on the shipped grids and 683 s extended, 504 nets played back in 399 s; before
+  that fix its command stopped on XOR2xp5's extended grid, "output rise not settled").
 
 ## Layout
 

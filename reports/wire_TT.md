@@ -1,23 +1,18 @@
 # Wire layer, TT (R): OpenSTA and reduced loads vs ngspice, widened grid
 
-> **Made before issue 33** (not remade): the libraries behind this report came from the sweep's first
-> scheme, both input edges in one transient from `uic` with the stack nodes at 0 V. Since issue 33 each
-> input edge starts from the DC operating point, which moves stacked arcs at small loads by up to 12 %
-> (README, Reports; the ten cells again: reports/corners.md).
-
 504 nets (M2, M3, M4, M5, M6, M7; 5, 20, 100, 400 um; drivers INVx1, NAND2xp33, AOI22xp5, OAI21xp5, MAJIxp5, XOR2xp5, BUFx4f; receivers INVx1, NAND2xp33, AOI22xp5, OAI21xp5, XOR2xp5, MAJIxp5, BUFx4f (cycle started one further on each net); fan-out 1, 4, line and rtree for fan-out > 1), 3024 paths (each receiver, rise and fall input). Input slew 20 ps (driver_waveform ramp), 2.88 fF on every receiver output, flavour R, TT.
 
 Made by `python3 reports/wire_TT/make.py` (simulation cached by `make.py sim`); the grid, library and timing are those of `dial-load wire --layers M2,M3,M4,M5,M6,M7 --lengths 5,20,100,400 --drivers INVx1,NAND2xp33,AOI22xp5,OAI21xp5,MAJIxp5,XOR2xp5,BUFx4f --receivers INVx1,NAND2xp33,AOI22xp5,OAI21xp5,XOR2xp5,MAJIxp5,BUFx4f --rotate-receivers --fanouts 1,4 --shapes line,rtree --seed 17 --flavour R --out DIR` (no `--lib`: the check characterises its own library, with CCS driver and receiver tables).
 
 ## Summary
 
-- **Goal not met: prima with our CCS tables is within 5% on 496 of 504 nets** (worst 8.8%, bound 10%: 0 nets over). OpenSTA with our Liberty (NLDM + CCS driver and receiver tables, input pin capacitances = receiver C1, the kit's normalized_driver_waveform as the input edge: the check's defaults) and our SPEF against ngspice on the full ladder (driver, wire and receivers at transistor level), worst |error| per net: dmp_ceff_elmore median 1.8%, p95 4.0%, worst 45.3%, 18 nets over 10 %, 33 over 5 %; dmp_ceff_two_pole median 2.0%, p95 4.8%, worst 679.7%, 10 nets over 10 %, 50 over 5 %; arnoldi median 2.2%, p95 18.8%, worst 36.5%, 151 nets over 10 %, 222 over 5 %; prima median 1.1%, p95 3.2%, worst 8.8%, 0 nets over 10 %, 8 over 5 %; ccs_ceff median 1.7%, p95 7.3%, worst 37.0%, 41 nets over 10 %, 68 over 5 %; SDF (ours, Elmore wires) median 1.2%, p95 10.9%, worst 70.8%, 50 nets over 10 %, 116 over 5 %; SDF (ours, D2M wires) median 1.7%, p95 23.2%, worst 34.0%, 130 nets over 10 %, 186 over 5 %; SDF median 1.1%, p95 3.2%, worst 8.8%, 0 nets over 10 %, 8 over 5 %. No bound is widened and no net is dropped.
+- **Goal not met: prima with our CCS tables is within 5% on 497 of 504 nets** (worst 9.0%, bound 10%: 0 nets over). OpenSTA with our Liberty (NLDM + CCS driver and receiver tables, input pin capacitances = receiver C1, the kit's normalized_driver_waveform as the input edge: the check's defaults) and our SPEF against ngspice on the full ladder (driver, wire and receivers at transistor level), worst |error| per net: dmp_ceff_elmore median 2.0%, p95 4.5%, worst 46.0%, 18 nets over 10 %, 57 over 5 %; dmp_ceff_two_pole median 2.3%, p95 5.1%, worst 744.7%, 10 nets over 10 %, 75 over 5 %; arnoldi median 2.3%, p95 19.1%, worst 37.0%, 158 nets over 10 %, 234 over 5 %; prima median 1.3%, p95 3.4%, worst 9.0%, 0 nets over 10 %, 7 over 5 %; ccs_ceff median 2.0%, p95 7.4%, worst 36.9%, 41 nets over 10 %, 73 over 5 %; SDF (ours, Elmore wires) median 1.5%, p95 10.9%, worst 71.7%, 49 nets over 10 %, 108 over 5 %; SDF (ours, D2M wires) median 1.7%, p95 23.2%, worst 33.7%, 128 nets over 10 %, 174 over 5 %; SDF median 1.3%, p95 3.4%, worst 9.0%, 0 nets over 10 %, 7 over 5 %. No bound is widened and no net is dropped.
 - **The grid** (504 nets, 3024 paths): every driver kind we characterise (INVx1, NAND2xp33, AOI22xp5, OAI21xp5, MAJIxp5, XOR2xp5, BUFx4f), receivers of 7 kinds (INVx1, NAND2xp33, AOI22xp5, OAI21xp5, XOR2xp5, MAJIxp5, BUFx4f; each net's cycle starts one receiver further, so every kind is also the lone receiver of fan-out-1 nets), fan-out 1 and 4, lines and branching trees (`rtree`: at each junction the receivers split in two groups of drawn sizes, every wire length drawn uniform in [0.2, 1] and the tree scaled so its farthest receiver is the net's length; net k draws from seed 17 + k), layers M2, M3, M4, M5, M6, M7 with the RC setRC.tcl gives them, 5, 20, 100, 400 um. 7 drivers x 6 layers x 4 lengths x 3 shapes.
 - **prima** fell back to NLDM (driver pin timed exactly as dmp_ceff_elmore does) on 0 of 504 nets.
-- **Where prima's remaining error sits.** Of the 12 paths over 5% (0 of them early), the largest part of the error is in the driver pin on 2, the wire on 1, the receiver stage on 9. On those paths the receiver's own NLDM table, read at the 10-90 % slew ngspice measured on its pin, misses the receiver stage ngspice measured by median 5.2% and up to 8.6% of the path, with no OpenSTA in the loop: the table was made with the kit's normalized_driver_waveform of that slew, and the pin's waveform (a cell's output through the wire, into receivers whose capacitance grows after the delay trip point) is not one. That is the error left for the 5 % goal; a receiver's NLDM input is one slew, and OpenSTA 3.1 has no calculator that propagates the waveform itself.
-- **CCS receiver model** (`sim/measure.py: receiver_capacitance`, from the input source's current `i(v<pin>)` of the same sweep runs): per input edge, C1 = the charge the pin takes from the edge's first slew trip point to the delay trip point over that voltage step, C2 = the same from the delay trip point to the far slew trip point (Liberty's two-segment model); written per pin (`receiver_capacitance () { receiver_capacitance1_rise ... }`, over the input slew, median over the pin's arcs at the load the pin capacitances are taken at) and per arc (over slew x load, the delay tables' template). OpenSTA 3.1 reads the library with no warning and parses the per-arc tables (a misnamed template in one is a warning on its line, tests/test_receiver.py); it does not check the pin-level group. **Measured with and without them** (the same library written without the tables, same SPEF): largest |path difference| dmp_ceff_elmore 0.0000 ps, dmp_ceff_two_pole 0.0000 ps, arnoldi 0.0000 ps, prima 0.0000 ps, ccs_ceff 0.0000 ps. No delay calculator of OpenSTA 3.1 uses the receiver tables: prima stamps each load pin's Liberty pin capacitance, the others reduce to pi/Elmore with it. The receiver model's C1 moves prima's error only where OpenSTA reads a number, as the pin capacitance (next section: nets over 5 % 197 -> 8, over 10 % 41 -> 0, whole-edge -> C1).
-- **SDF**, nets over 10 % (over 5 %) against ngspice on the same grid: SDF (ours, Elmore wires) 50 (116), worst 70.8%; SDF (ours, D2M wires) 130 (186), worst 34.0%; SDF (OpenSTA write_sdf under prima) 0 (8), worst 8.8%. Before issue 17 the SDF was ours with Elmore wires; the SDF judged now is SDF (OpenSTA write_sdf under prima): `write_sdf` after timing with prima on our SPEF and CCS tables, read back alone (no SPEF). Ours with D2M (`jobs/wire.py: sdf_delays`, ln 2 m1^2/sqrt(m2) on our ladder) is kept beside it.
-- **Library made by the check** (our ngspice runs, extracted netlists, the kit's normalized_driver_waveform as the input edge, CCS driver and receiver tables): every cell on its shipped grid, then the axes the nets need continued at their own ratio; the Liberty comment says so: *wire check grid, shipped index extended past its last point (loads also below the first, for CCS): INVx1 index_1 (input slew) 5..320 extended to 5..10240 ps and index_2 (load) 0.72..46.08 extended to 0.72..368.64 fF, NAND2xp33 index_1 (input slew) 5..320 extended to 5..5120 ps and index_2 (load) 0.36..23.04 extended to 0.36..184.32 fF, AOI22xp5 index_1 (input slew) 5..320 extended to 5..5120 ps and index_2 (load) 0.36..23.04 extended to 0.36..184.32 fF, OAI21xp5 index_1 (input slew) 5..320 extended to 5..5120 ps and index_2 (load) 0.36..23.04 extended to 0.36..368.64 fF, MAJIxp5 index_1 (input slew) 5..320 extended to 5..10240 ps and index_2 (load) 0.36..23.04 extended to 0.36..368.64 fF, XOR2xp5 index_1 (input slew) 5..320 extended to 5..5120 ps and index_2 (load) 0.36..23.04 extended to 0.36..184.32 fF, BUFx4f index_1 (input slew) 5..320 extended to 5..5120 ps and index_2 (load) 2.88..184.32 extended to 0.72..368.64 fF*. Largest receiver-pin slew measured in ngspice: 4788 ps; 0 of 3024 paths fall past the grid. Time: characterise, shipped grid 375 s, characterise, extended grid 1875 s, ngspice playback (this run; nets played back before are read) 0 s, simulation, all steps (this run) 27 s.
+- **Where prima's remaining error sits.** Of the 10 paths over 5% (0 of them early), the largest part of the error is in the driver pin on 2, the wire on 2, the receiver stage on 6. On those paths the receiver's own NLDM table, read at the 10-90 % slew ngspice measured on its pin, misses the receiver stage ngspice measured by median 7.0% and up to 8.9% of the path, with no OpenSTA in the loop: the table was made with the kit's normalized_driver_waveform of that slew, and the pin's waveform (a cell's output through the wire, into receivers whose capacitance grows after the delay trip point) is not one. That is the error left for the 5 % goal; a receiver's NLDM input is one slew, and OpenSTA 3.1 has no calculator that propagates the waveform itself.
+- **CCS receiver model** (`sim/measure.py: receiver_capacitance`, from the input source's current `i(v<pin>)` of the same sweep runs): per input edge, C1 = the charge the pin takes from the edge's first slew trip point to the delay trip point over that voltage step, C2 = the same from the delay trip point to the far slew trip point (Liberty's two-segment model); written per pin (`receiver_capacitance () { receiver_capacitance1_rise ... }`, over the input slew, median over the pin's arcs at the load the pin capacitances are taken at) and per arc (over slew x load, the delay tables' template). OpenSTA 3.1 reads the library with no warning and parses the per-arc tables (a misnamed template in one is a warning on its line, tests/test_receiver.py); it does not check the pin-level group. **Measured with and without them** (the same library written without the tables, same SPEF): largest |path difference| dmp_ceff_elmore 0.0000 ps, dmp_ceff_two_pole 0.0000 ps, arnoldi 0.0000 ps, prima 0.0000 ps, ccs_ceff 0.0000 ps. No delay calculator of OpenSTA 3.1 uses the receiver tables: prima stamps each load pin's Liberty pin capacitance, the others reduce to pi/Elmore with it. The receiver model's C1 moves prima's error only where OpenSTA reads a number, as the pin capacitance (next section: nets over 5 % 203 -> 7, over 10 % 45 -> 0, whole-edge -> C1).
+- **SDF**, nets over 10 % (over 5 %) against ngspice on the same grid: SDF (ours, Elmore wires) 49 (108), worst 71.7%; SDF (ours, D2M wires) 128 (174), worst 33.7%; SDF (OpenSTA write_sdf under prima) 0 (7), worst 9.0%. Before issue 17 the SDF was ours with Elmore wires; the SDF judged now is SDF (OpenSTA write_sdf under prima): `write_sdf` after timing with prima on our SPEF and CCS tables, read back alone (no SPEF). Ours with D2M (`jobs/wire.py: sdf_delays`, ln 2 m1^2/sqrt(m2) on our ladder) is kept beside it.
+- **Library made by the check** (our ngspice runs, extracted netlists, the kit's normalized_driver_waveform as the input edge, CCS driver and receiver tables): every cell on its shipped grid, then the axes the nets need continued at their own ratio; the Liberty comment says so: *wire check grid, shipped index extended past its last point (loads also below the first, for CCS): INVx1 index_1 (input slew) 5..320 extended to 5..10240 ps and index_2 (load) 0.72..46.08 extended to 0.72..368.64 fF, NAND2xp33 index_1 (input slew) 5..320 extended to 5..5120 ps and index_2 (load) 0.36..23.04 extended to 0.36..184.32 fF, AOI22xp5 index_1 (input slew) 5..320 extended to 5..5120 ps and index_2 (load) 0.36..23.04 extended to 0.36..184.32 fF, OAI21xp5 index_1 (input slew) 5..320 extended to 5..5120 ps and index_2 (load) 0.36..23.04 extended to 0.36..368.64 fF, MAJIxp5 index_1 (input slew) 5..320 extended to 5..10240 ps and index_2 (load) 0.36..23.04 extended to 0.36..368.64 fF, XOR2xp5 index_1 (input slew) 5..320 extended to 5..5120 ps and index_2 (load) 0.36..23.04 extended to 0.36..184.32 fF, BUFx4f index_1 (input slew) 5..320 extended to 5..5120 ps and index_2 (load) 2.88..184.32 extended to 0.72..368.64 fF*. Largest receiver-pin slew measured in ngspice: 4788 ps; 0 of 3024 paths fall past the grid. Time: characterise, shipped grid 89 s, characterise, extended grid 683 s, ngspice playback (this run; nets played back before are read) 399 s, simulation, all steps (this run) 1199 s.
 - **OpenSTA sees our SPEF as we wrote it**: its own pi and Elmore (`sta::find_pi_elmore`, `sta::find_elmore`) on all 3024 paths agree with ours from the same ladder within 5.9e-06 (pi) and 4.0e-06 (Elmore), relative.
 - setRC.tcl units: OpenROAD's estimate_parasitics per um equals ours on M2, M3, M4, M5, M6, M7 within 6.8e-06 (table below).
 
@@ -27,18 +22,18 @@ OpenSTA 3.1 reads one number of a load pin: its rise/fall capacitance. `characte
 
 | timing | pin capacitance | median | p95 | worst | nets over 10 % | nets over 5 % |
 |---|---|---|---|---|---|---|
-| dmp_ceff_elmore | whole-edge charge | 4.3% | 9.2% | 46.3% | 42 | 261 |
-| dmp_ceff_elmore | receiver C1 (the check's library) | 1.8% | 4.0% | 45.3% | 18 | 33 |
-| dmp_ceff_two_pole | whole-edge charge | 4.5% | 9.1% | 714.4% | 35 | 271 |
-| dmp_ceff_two_pole | receiver C1 (the check's library) | 2.0% | 4.8% | 679.7% | 10 | 50 |
-| arnoldi | whole-edge charge | 6.0% | 19.3% | 36.9% | 178 | 394 |
-| arnoldi | receiver C1 (the check's library) | 2.2% | 18.8% | 36.5% | 151 | 222 |
-| prima | whole-edge charge | 3.1% | 9.5% | 13.6% | 41 | 197 |
-| prima | receiver C1 (the check's library) | 1.1% | 3.2% | 8.8% | 0 | 8 |
-| ccs_ceff | whole-edge charge | 4.4% | 10.3% | 37.8% | 65 | 261 |
-| ccs_ceff | receiver C1 (the check's library) | 1.7% | 7.3% | 37.0% | 41 | 68 |
+| dmp_ceff_elmore | whole-edge charge | 4.9% | 9.9% | 46.9% | 53 | 316 |
+| dmp_ceff_elmore | receiver C1 (the check's library) | 2.0% | 4.5% | 46.0% | 18 | 57 |
+| dmp_ceff_two_pole | whole-edge charge | 5.0% | 9.7% | 714.5% | 46 | 327 |
+| dmp_ceff_two_pole | receiver C1 (the check's library) | 2.3% | 5.1% | 744.7% | 10 | 75 |
+| arnoldi | whole-edge charge | 6.7% | 19.6% | 37.5% | 191 | 412 |
+| arnoldi | receiver C1 (the check's library) | 2.3% | 19.1% | 37.0% | 158 | 234 |
+| prima | whole-edge charge | 3.5% | 10.1% | 14.6% | 45 | 203 |
+| prima | receiver C1 (the check's library) | 1.3% | 3.4% | 9.0% | 0 | 7 |
+| ccs_ceff | whole-edge charge | 4.9% | 10.8% | 37.7% | 77 | 300 |
+| ccs_ceff | receiver C1 (the check's library) | 2.0% | 7.4% | 36.9% | 41 | 73 |
 
-- prima, driver-pin arrival against ngspice: median |error| 3.4% (worst 28.0%) with whole-edge pin capacitances, 1.4% (worst 28.0%) with C1; receiver-pin slew: median 2.8% (worst 38.9%) whole-edge, 3.7% (worst 30.3%) C1. Nets over 5%: 197 -> 8; over 10%: 41 -> 0 (whole-edge -> C1).
+- prima, driver-pin arrival against ngspice: median |error| 3.6% (worst 28.0%) with whole-edge pin capacitances, 1.3% (worst 28.0%) with C1; receiver-pin slew: median 3.1% (worst 34.8%) whole-edge, 3.6% (worst 24.9%) C1. Nets over 5%: 203 -> 7; over 10%: 45 -> 0 (whole-edge -> C1).
 - One number cannot be both: C1 gives the driver's delay, while the larger C2 (after the delay trip point) still shapes the slew the receiver then sees, which a calculator using the two-segment model would follow and OpenSTA 3.1's do not.
 
 ## The worst prima nets
@@ -47,60 +42,60 @@ Each net's worst path, split into driver pin, wire and receiver stage (ps, from 
 
 | path | timing | driver pin | wire | receiver pin slew | receiver stage | path | error |
 |---|---|---|---|---|---|---|---|
-| M2_L400_BUFx4f_f4_line r1 fall | ngspice | 26.4 | 119.4 | 999 | 135.5 | 281.2 | |
-| | dmp_ceff_elmore | 34.8 | 230.7 | 764 | 143.2 | 408.7 | +45.3% |
-| | dmp_ceff_two_pole | 34.8 | -84.5 | 933 | 155.0 | 105.3 | -62.6% |
-| | arnoldi | 49.1 | 128.8 | 1037 | 162.3 | 340.2 | +21.0% |
-| | prima | 27.0 | 118.8 | 1007 | 160.2 | 305.9 | +8.8% |
-| | ccs_ceff | 51.6 | 168.8 | 907 | 153.3 | 373.6 | +32.9% |
-| | SDF (ours, Elmore wires) | 34.4 | 308.7 | n/a | 137.3 | 480.4 | +70.8% |
-| | SDF (ours, D2M wires) | 34.4 | 164.7 | n/a | 105.7 | 304.8 | +8.4% |
-| | SDF (OpenSTA write_sdf under prima) | 27.0 | 118.8 | n/a | 160.2 | 305.9 | +8.8% |
-| M3_L400_BUFx4f_f4_line r1 fall | ngspice | 26.5 | 83.7 | 682 | 119.5 | 229.7 | |
-| | dmp_ceff_elmore | 33.1 | 155.9 | 523 | 122.4 | 311.3 | +35.5% |
-| | dmp_ceff_two_pole | 33.1 | -54.5 | 619 | 132.3 | 110.9 | -51.7% |
-| | arnoldi | 45.0 | 91.7 | 713 | 139.7 | 276.4 | +20.3% |
-| | prima | 26.5 | 82.7 | 678 | 137.2 | 246.4 | +7.2% |
-| | ccs_ceff | 47.1 | 114.1 | 659 | 135.9 | 297.1 | +29.3% |
-| | SDF (ours, Elmore wires) | 32.6 | 204.9 | n/a | 114.9 | 352.3 | +53.4% |
-| | SDF (ours, D2M wires) | 32.6 | 109.5 | n/a | 88.9 | 231.0 | +0.5% |
-| | SDF (OpenSTA write_sdf under prima) | 26.5 | 82.7 | n/a | 137.2 | 246.4 | +7.2% |
+| M2_L400_BUFx4f_f4_line r1 fall | ngspice | 26.4 | 119.4 | 999 | 132.8 | 278.6 | |
+| | dmp_ceff_elmore | 34.7 | 230.7 | 764 | 141.2 | 406.6 | +46.0% |
+| | dmp_ceff_two_pole | 34.7 | -84.5 | 933 | 152.9 | 103.1 | -63.0% |
+| | arnoldi | 48.9 | 128.8 | 1037 | 160.1 | 337.8 | +21.3% |
+| | prima | 26.8 | 118.8 | 1007 | 158.0 | 303.6 | +9.0% |
+| | ccs_ceff | 51.4 | 168.8 | 907 | 151.1 | 371.3 | +33.3% |
+| | SDF (ours, Elmore wires) | 34.3 | 308.7 | n/a | 135.3 | 478.4 | +71.7% |
+| | SDF (ours, D2M wires) | 34.3 | 164.7 | n/a | 104.0 | 303.0 | +8.8% |
+| | SDF (OpenSTA write_sdf under prima) | 26.8 | 118.8 | n/a | 158.0 | 303.6 | +9.0% |
+| M3_L400_BUFx4f_f4_line r1 fall | ngspice | 26.5 | 83.7 | 682 | 117.0 | 227.2 | |
+| | dmp_ceff_elmore | 33.0 | 155.9 | 523 | 120.5 | 309.4 | +36.2% |
+| | dmp_ceff_two_pole | 33.0 | -54.5 | 619 | 130.4 | 108.9 | -52.1% |
+| | arnoldi | 44.9 | 91.6 | 713 | 137.7 | 274.2 | +20.7% |
+| | prima | 26.4 | 82.7 | 678 | 135.2 | 244.3 | +7.5% |
+| | ccs_ceff | 46.9 | 114.1 | 659 | 133.9 | 294.9 | +29.8% |
+| | SDF (ours, Elmore wires) | 32.6 | 204.9 | n/a | 113.1 | 350.5 | +54.3% |
+| | SDF (ours, D2M wires) | 32.6 | 109.5 | n/a | 87.4 | 229.4 | +0.9% |
+| | SDF (OpenSTA write_sdf under prima) | 26.4 | 82.7 | n/a | 135.2 | 244.3 | +7.5% |
 | M5_L400_BUFx4f_f4_rtree352 r1 fall | ngspice | 30.0 | 88.0 | 588 | 70.8 | 188.8 | |
-| | dmp_ceff_elmore | 42.6 | 127.4 | 480 | 79.6 | 249.7 | +32.2% |
-| | dmp_ceff_two_pole | 42.6 | 71.1 | 484 | 79.9 | 193.6 | +2.5% |
-| | arnoldi | 64.5 | 95.3 | 662 | 91.6 | 251.5 | +33.2% |
-| | prima | 28.2 | 86.9 | 590 | 87.1 | 202.3 | +7.1% |
-| | ccs_ceff | 67.7 | 98.7 | 568 | 85.7 | 252.1 | +33.5% |
-| | SDF (ours, Elmore wires) | 40.8 | 152.0 | n/a | 69.9 | 262.7 | +39.1% |
-| | SDF (ours, D2M wires) | 40.8 | 79.8 | n/a | 54.5 | 175.1 | -7.3% |
-| | SDF (OpenSTA write_sdf under prima) | 28.2 | 86.9 | n/a | 87.1 | 202.3 | +7.1% |
-| M7_L5_BUFx4f_f4_line r3 fall | ngspice | 23.6 | 0.3 | 10 | 18.0 | 41.9 | |
-| | dmp_ceff_elmore | 23.7 | 0.3 | 10 | 17.9 | 41.9 | +0.0% |
-| | dmp_ceff_two_pole | 23.7 | 0.3 | 10 | 17.9 | 41.9 | +0.0% |
-| | arnoldi | 23.6 | 0.3 | 10 | 18.1 | 42.1 | +0.4% |
-| | prima | 25.3 | 0.4 | 13 | 19.1 | 44.8 | +6.9% |
-| | ccs_ceff | 23.7 | 0.3 | 10 | 17.9 | 41.9 | +0.0% |
-| | SDF (ours, Elmore wires) | 23.6 | 0.3 | n/a | 17.9 | 41.8 | -0.2% |
-| | SDF (ours, D2M wires) | 23.6 | 0.2 | n/a | 17.8 | 41.7 | -0.5% |
-| | SDF (OpenSTA write_sdf under prima) | 25.3 | 0.4 | n/a | 19.1 | 44.8 | +6.9% |
+| | dmp_ceff_elmore | 42.5 | 127.4 | 480 | 79.7 | 249.6 | +32.2% |
+| | dmp_ceff_two_pole | 42.5 | 71.1 | 484 | 79.9 | 193.5 | +2.5% |
+| | arnoldi | 64.6 | 95.1 | 662 | 91.6 | 251.3 | +33.1% |
+| | prima | 28.1 | 87.0 | 590 | 87.1 | 202.2 | +7.1% |
+| | ccs_ceff | 67.3 | 98.7 | 568 | 85.7 | 251.7 | +33.3% |
+| | SDF (ours, Elmore wires) | 40.7 | 152.0 | n/a | 69.9 | 262.6 | +39.1% |
+| | SDF (ours, D2M wires) | 40.7 | 79.8 | n/a | 54.5 | 175.0 | -7.3% |
+| | SDF (OpenSTA write_sdf under prima) | 28.1 | 87.0 | n/a | 87.1 | 202.2 | +7.1% |
 | M2_L400_AOI22xp5_f4_rtree88 r4 rise | ngspice | 199.7 | 245.6 | 2068 | 170.2 | 615.6 | |
-| | dmp_ceff_elmore | 254.2 | 276.1 | 1799 | 181.9 | 712.3 | +15.7% |
-| | dmp_ceff_two_pole | 254.2 | 235.9 | 1539 | 170.5 | 660.6 | +7.3% |
-| | arnoldi | 353.7 | 279.4 | 2373 | 207.2 | 840.3 | +36.5% |
-| | prima | 187.9 | 276.1 | 2036 | 192.3 | 656.3 | +6.6% |
-| | ccs_ceff | 334.4 | 280.0 | 1819 | 182.8 | 797.2 | +29.5% |
-| | SDF (ours, Elmore wires) | 194.5 | 289.1 | n/a | 138.1 | 621.6 | +1.0% |
-| | SDF (ours, D2M wires) | 194.5 | 138.2 | n/a | 126.5 | 459.2 | -25.4% |
-| | SDF (OpenSTA write_sdf under prima) | 187.9 | 276.1 | n/a | 192.3 | 656.3 | +6.6% |
+| | dmp_ceff_elmore | 256.5 | 276.2 | 1800 | 182.0 | 714.7 | +16.1% |
+| | dmp_ceff_two_pole | 256.5 | 236.0 | 1540 | 170.5 | 663.0 | +7.7% |
+| | arnoldi | 356.6 | 279.5 | 2373 | 207.2 | 843.3 | +37.0% |
+| | prima | 189.6 | 276.2 | 2037 | 192.4 | 658.2 | +6.9% |
+| | ccs_ceff | 336.0 | 280.1 | 1820 | 182.8 | 798.9 | +29.8% |
+| | SDF (ours, Elmore wires) | 196.4 | 289.1 | n/a | 138.1 | 623.7 | +1.3% |
+| | SDF (ours, D2M wires) | 196.4 | 138.2 | n/a | 126.6 | 461.2 | -25.1% |
+| | SDF (OpenSTA write_sdf under prima) | 189.6 | 276.2 | n/a | 192.4 | 658.2 | +6.9% |
+| M7_L5_BUFx4f_f4_line r3 fall | ngspice | 23.6 | 0.3 | 10 | 18.0 | 41.9 | |
+| | dmp_ceff_elmore | 23.6 | 0.3 | 10 | 17.9 | 41.8 | -0.1% |
+| | dmp_ceff_two_pole | 23.6 | 0.3 | 10 | 17.9 | 41.8 | -0.2% |
+| | arnoldi | 23.6 | 0.3 | 10 | 18.1 | 42.0 | +0.2% |
+| | prima | 25.3 | 0.3 | 12 | 18.9 | 44.5 | +6.2% |
+| | ccs_ceff | 23.6 | 0.3 | 10 | 17.9 | 41.8 | -0.1% |
+| | SDF (ours, Elmore wires) | 23.6 | 0.3 | n/a | 17.8 | 41.7 | -0.4% |
+| | SDF (ours, D2M wires) | 23.6 | 0.2 | n/a | 17.8 | 41.6 | -0.7% |
+| | SDF (OpenSTA write_sdf under prima) | 25.3 | 0.3 | n/a | 18.9 | 44.5 | +6.2% |
 | M3_L400_BUFx4f_f4_rtree184 r1 fall | ngspice | 26.9 | 133.0 | 666 | 72.0 | 231.9 | |
-| | dmp_ceff_elmore | 43.5 | 169.7 | 600 | 87.8 | 301.0 | +29.8% |
-| | dmp_ceff_two_pole | 43.5 | -1270.6 | -365 | -117.3 | -1344.4 | -679.7% |
-| | arnoldi | 61.2 | 139.2 | 756 | 95.9 | 296.3 | +27.8% |
-| | prima | 26.4 | 126.2 | 674 | 92.1 | 244.8 | +5.6% |
-| | ccs_ceff | 66.8 | 125.7 | 760 | 96.1 | 288.6 | +24.5% |
-| | SDF (ours, Elmore wires) | 42.7 | 218.2 | n/a | 79.8 | 340.6 | +46.9% |
-| | SDF (ours, D2M wires) | 42.7 | 116.2 | n/a | 62.5 | 221.3 | -4.6% |
-| | SDF (OpenSTA write_sdf under prima) | 26.4 | 126.2 | n/a | 92.1 | 244.8 | +5.6% |
+| | dmp_ceff_elmore | 43.4 | 169.7 | 600 | 87.8 | 301.0 | +29.8% |
+| | dmp_ceff_two_pole | 43.4 | -1270.4 | -365 | -117.8 | -1344.8 | -679.9% |
+| | arnoldi | 60.9 | 139.3 | 756 | 95.9 | 296.2 | +27.7% |
+| | prima | 26.3 | 126.2 | 674 | 92.2 | 244.7 | +5.5% |
+| | ccs_ceff | 66.4 | 125.7 | 760 | 96.1 | 288.3 | +24.3% |
+| | SDF (ours, Elmore wires) | 42.6 | 218.2 | n/a | 79.8 | 340.5 | +46.8% |
+| | SDF (ours, D2M wires) | 42.6 | 116.2 | n/a | 62.5 | 221.2 | -4.6% |
+| | SDF (OpenSTA write_sdf under prima) | 26.3 | 126.2 | n/a | 92.2 | 244.7 | +5.5% |
 
 ## The input edge: the kit's driver waveform against linear ramps
 
@@ -108,18 +103,18 @@ A receiver's NLDM table is made with one input shape and read at one number, the
 
 | timing | input edge (library and nets) | median | p95 | worst | nets over 10 % | nets over 5 % |
 |---|---|---|---|---|---|---|
-| dmp_ceff_elmore | linear ramp | 1.8% | 4.9% | 45.3% | 17 | 90 |
-| dmp_ceff_elmore | driver waveform (the check's default) | 1.8% | 4.0% | 45.3% | 18 | 33 |
-| dmp_ceff_two_pole | linear ramp | 2.0% | 6.0% | 675.0% | 16 | 110 |
-| dmp_ceff_two_pole | driver waveform (the check's default) | 2.0% | 4.8% | 679.7% | 10 | 50 |
-| arnoldi | linear ramp | 3.3% | 18.9% | 37.1% | 145 | 268 |
-| arnoldi | driver waveform (the check's default) | 2.2% | 18.8% | 36.5% | 151 | 222 |
-| prima | linear ramp | 0.9% | 4.2% | 8.9% | 0 | 64 |
-| prima | driver waveform (the check's default) | 1.1% | 3.2% | 8.8% | 0 | 8 |
-| ccs_ceff | linear ramp | 1.6% | 7.8% | 36.8% | 40 | 121 |
-| ccs_ceff | driver waveform (the check's default) | 1.7% | 7.3% | 37.0% | 41 | 68 |
+| dmp_ceff_elmore | linear ramp | 1.8% | 4.8% | 46.0% | 17 | 77 |
+| dmp_ceff_elmore | driver waveform (the check's default) | 2.0% | 4.5% | 46.0% | 18 | 57 |
+| dmp_ceff_two_pole | linear ramp | 2.1% | 5.8% | 895.8% | 16 | 104 |
+| dmp_ceff_two_pole | driver waveform (the check's default) | 2.3% | 5.1% | 744.7% | 10 | 75 |
+| arnoldi | linear ramp | 3.3% | 19.2% | 37.6% | 150 | 268 |
+| arnoldi | driver waveform (the check's default) | 2.3% | 19.1% | 37.0% | 158 | 234 |
+| prima | linear ramp | 1.0% | 4.0% | 9.1% | 0 | 55 |
+| prima | driver waveform (the check's default) | 1.3% | 3.4% | 9.0% | 0 | 7 |
+| ccs_ceff | linear ramp | 1.7% | 7.7% | 36.8% | 41 | 102 |
+| ccs_ceff | driver waveform (the check's default) | 2.0% | 7.4% | 36.9% | 41 | 73 |
 
-- With linear ramps, prima has 64 nets over 5% (against 8); of its 83 paths over, 81 carry the error in the receiver stage, where the receiver's ramp-made table read at the slew ngspice measures on its pin misses the measured stage by median 4.4%, up to 8.8% of the path: the shape, not OpenSTA.
+- With linear ramps, prima has 55 nets over 5% (against 7); of its 73 paths over, 69 carry the error in the receiver stage, where the receiver's ramp-made table read at the slew ngspice measures on its pin misses the measured stage by median 4.3%, up to 8.8% of the path: the shape, not OpenSTA.
 
 ## Where one pi misses the driver delay (FIGURES.md F6)
 
@@ -130,9 +125,9 @@ The driver delay into our pi model (the ladder's first three admittance moments,
 | 0 .. 0.03 | 2 | 39.3% | 42.6% | 2 |
 | 0.03 .. 0.1 | 24 | 27.6% | 69.2% | 24 |
 | 0.1 .. 0.3 | 37 | 6.6% | 17.5% | 24 |
-| 0.3 .. 1 | 93 | 2.4% | 10.9% | 31 |
-| 1 .. 3 | 145 | 0.0% | 1.3% | 0 |
-| 3 .. inf | 707 | 0.2% | 1.2% | 0 |
+| 0.3 .. 1 | 92 | 2.6% | 10.9% | 31 |
+| 1 .. 3 | 146 | 0.0% | 1.3% | 0 |
+| 3 .. inf | 707 | 0.2% | 1.3% | 0 |
 
 - Edges over 5 %: 81 of 1008; all of them with the driver delay below 0.47 x the wire's Elmore delay; 50 with the driver faster than 0.3 x the wire's Elmore delay (long resistive lines: median error there 12.6%), 0 with the driver slower than 3 x it (short wires, the load mostly receiver pins: median 0.2%).
 
@@ -143,11 +138,11 @@ The same nets with the whole-edge pin capacitances in the pi (the ladder copy is
 | 0 .. 0.03 | 2 | 39.4% | 42.7% | 2 |
 | 0.03 .. 0.1 | 24 | 27.8% | 69.6% | 24 |
 | 0.1 .. 0.3 | 37 | 6.8% | 17.6% | 24 |
-| 0.3 .. 1 | 93 | 2.5% | 10.9% | 29 |
-| 1 .. 3 | 145 | 0.4% | 2.3% | 0 |
-| 3 .. inf | 707 | 3.0% | 16.0% | 249 |
+| 0.3 .. 1 | 92 | 2.5% | 10.9% | 29 |
+| 1 .. 3 | 146 | 0.4% | 2.3% | 0 |
+| 3 .. inf | 707 | 3.2% | 16.9% | 265 |
 
-- Short wires (driver slower than 3 x the wire's Elmore delay): edges over 5 % 249 with whole-edge pin capacitances -> 0 with C1; there the pi's miss is the receivers' pin capacitance, not the pi. What remains over 5 % sits on the long lines with fast drivers.
+- Short wires (driver slower than 3 x the wire's Elmore delay): edges over 5 % 265 with whole-edge pin capacitances -> 0 with C1; there the pi's miss is the receivers' pin capacitance, not the pi. What remains over 5 % sits on the long lines with fast drivers.
 
 ## Units of setRC.tcl
 
@@ -166,15 +161,15 @@ Net M2_L400_BUFx4f_f1_line, N pi sections per wire (change against N = 256):
 
 | N | nodes | path rise | path fall | pi R |
 |---|---|---|---|---|
-| 1 | 4 | 686.52 ps (-2.471%) | 688.07 ps (-2.800%) | 18425.8 ohm (+106.097%) |
-| 2 | 5 | 707.70 ps (+0.538%) | 711.71 ps (+0.540%) | 10737.4 ohm (+20.100%) |
+| 1 | 4 | 686.52 ps (-2.471%) | 688.07 ps (-2.800%) | 18425.8 ohm (+106.099%) |
+| 2 | 5 | 707.70 ps (+0.538%) | 711.71 ps (+0.540%) | 10737.3 ohm (+20.100%) |
 | 4 | 7 | 706.13 ps (+0.314%) | 710.31 ps (+0.342%) | 9362.0 ohm (+4.717%) |
-| 8 | 11 | 704.70 ps (+0.112%) | 708.78 ps (+0.126%) | 9044.1 ohm (+1.160%) |
+| 8 | 11 | 704.70 ps (+0.112%) | 708.78 ps (+0.126%) | 9044.0 ohm (+1.160%) |
 | 16 | 19 | 704.14 ps (+0.032%) | 708.14 ps (+0.035%) | 8966.1 ohm (+0.288%) |
 | 32 | 35 | 703.97 ps (+0.008%) | 707.95 ps (+0.009%) | 8946.7 ohm (+0.071%) |
-| 64 | 67 | 703.93 ps (+0.002%) | 707.91 ps (+0.002%) | 8941.9 ohm (+0.017%) |
-| 128 | 131 | 703.92 ps (+0.000%) | 707.89 ps (+0.000%) | 8940.7 ohm (+0.003%) |
-| 256 | 259 | 703.92 ps (+0.000%) | 707.89 ps (+0.000%) | 8940.4 ohm (+0.000%) |
+| 64 | 67 | 703.93 ps (+0.002%) | 707.90 ps (+0.002%) | 8941.8 ohm (+0.017%) |
+| 128 | 131 | 703.92 ps (+0.000%) | 707.89 ps (+0.000%) | 8940.6 ohm (+0.003%) |
+| 256 | 259 | 703.92 ps (+0.000%) | 707.89 ps (+0.000%) | 8940.3 ohm (+0.000%) |
 
 ![convergence](wire_TT/convergence.png)
 
@@ -186,14 +181,14 @@ All paths:
 
 | timing | paths | median | p95 | worst | within 5 % | within 10 % | nets over 10 % | nets over 5 % | worst path |
 |---|---|---|---|---|---|---|---|---|---|
-| SPEF, dmp_ceff_elmore | 3024 | 1.79% | 4.00% | 45.32% | 98% | 99% | 18 of 504 | 33 of 504 | M2_L400_BUFx4f_f4_line r1 fall: 408.7 vs 281.2 ps |
-| SPEF, dmp_ceff_two_pole | 3024 | 1.99% | 4.85% | 679.74% | 95% | 99% | 10 of 504 | 50 of 504 | M3_L400_BUFx4f_f4_rtree184 r1 fall: -1344.4 vs 231.9 ps |
-| SPEF, arnoldi | 3024 | 2.16% | 18.78% | 36.50% | 66% | 78% | 151 of 504 | 222 of 504 | M2_L400_AOI22xp5_f4_rtree88 r4 rise: 840.3 vs 615.6 ps |
-| SPEF, prima | 3024 | 1.12% | 3.20% | 8.77% | 100% | 100% | 0 of 504 | 8 of 504 | M2_L400_BUFx4f_f4_line r1 fall: 305.9 vs 281.2 ps |
-| SPEF, ccs_ceff | 3024 | 1.70% | 7.27% | 37.03% | 93% | 97% | 41 of 504 | 68 of 504 | M5_L400_BUFx4f_f4_rtree352 r1 rise: 274.3 vs 200.2 ps |
-| SDF (ours, Elmore wires) | 3024 | 1.24% | 10.86% | 70.82% | 82% | 94% | 50 of 504 | 116 of 504 | M2_L400_BUFx4f_f4_line r1 fall: 480.4 vs 281.2 ps |
-| SDF (ours, D2M wires) | 3024 | 1.66% | 23.24% | 34.02% | 67% | 77% | 130 of 504 | 186 of 504 | M3_L400_XOR2xp5_f4_rtree181 r4 rise: 505.6 vs 766.2 ps |
-| SDF (OpenSTA write_sdf under prima) | 3024 | 1.12% | 3.20% | 8.77% | 100% | 100% | 0 of 504 | 8 of 504 | M2_L400_BUFx4f_f4_line r1 fall: 305.9 vs 281.2 ps |
+| SPEF, dmp_ceff_elmore | 3024 | 2.04% | 4.48% | 45.96% | 97% | 99% | 18 of 504 | 57 of 504 | M2_L400_BUFx4f_f4_line r1 fall: 406.6 vs 278.6 ps |
+| SPEF, dmp_ceff_two_pole | 3024 | 2.27% | 5.10% | 744.66% | 95% | 99% | 10 of 504 | 75 of 504 | M5_L100_BUFx4f_f4_rtree331 r4 rise: -622.1 vs 96.5 ps |
+| SPEF, arnoldi | 3024 | 2.32% | 19.06% | 36.99% | 64% | 77% | 158 of 504 | 234 of 504 | M2_L400_AOI22xp5_f4_rtree88 r4 rise: 843.3 vs 615.6 ps |
+| SPEF, prima | 3024 | 1.34% | 3.44% | 9.00% | 100% | 100% | 0 of 504 | 7 of 504 | M2_L400_BUFx4f_f4_line r1 fall: 303.6 vs 278.6 ps |
+| SPEF, ccs_ceff | 3024 | 1.96% | 7.45% | 36.90% | 92% | 96% | 41 of 504 | 73 of 504 | M5_L400_BUFx4f_f4_rtree352 r1 rise: 274.0 vs 200.2 ps |
+| SDF (ours, Elmore wires) | 3024 | 1.45% | 10.90% | 71.73% | 82% | 94% | 49 of 504 | 108 of 504 | M2_L400_BUFx4f_f4_line r1 fall: 478.4 vs 278.6 ps |
+| SDF (ours, D2M wires) | 3024 | 1.73% | 23.21% | 33.70% | 68% | 77% | 128 of 504 | 174 of 504 | M3_L400_XOR2xp5_f4_rtree181 r4 rise: 508.0 vs 766.2 ps |
+| SDF (OpenSTA write_sdf under prima) | 3024 | 1.34% | 3.44% | 9.00% | 100% | 100% | 0 of 504 | 7 of 504 | M2_L400_BUFx4f_f4_line r1 fall: 303.6 vs 278.6 ps |
 
 Every path is inside the library's grid (receiver-pin slew measured in ngspice and driver load within the tables' last index): no table is extrapolated.
 
@@ -203,89 +198,89 @@ Worst |error| per layer and length, dmp_ceff_elmore:
 
 | layer | 5 um | 20 um | 100 um | 400 um |
 |---|---|---|---|---|
-| M2 | 4.5% | 3.9% | 4.8% | 45.3% |
-| M3 | 4.6% | 3.4% | 4.5% | 35.5% |
-| M4 | 4.4% | 3.8% | 4.9% | 24.1% |
-| M5 | 4.5% | 3.7% | 4.7% | 32.2% |
-| M6 | 4.5% | 3.6% | 4.8% | 11.8% |
-| M7 | 4.7% | 3.2% | 4.6% | 16.4% |
+| M2 | 3.4% | 4.6% | 5.5% | 46.0% |
+| M3 | 3.5% | 4.0% | 5.2% | 36.2% |
+| M4 | 3.3% | 4.4% | 5.8% | 24.7% |
+| M5 | 3.5% | 4.1% | 5.5% | 32.2% |
+| M6 | 3.4% | 4.2% | 5.4% | 12.2% |
+| M7 | 3.5% | 3.8% | 5.3% | 16.5% |
 
 Worst |error| per layer and length, dmp_ceff_two_pole:
 
 | layer | 5 um | 20 um | 100 um | 400 um |
 |---|---|---|---|---|
-| M2 | 4.5% | 3.9% | 9.7% | 128.9% |
-| M3 | 4.6% | 3.4% | 9.6% | 679.7% |
-| M4 | 4.4% | 3.8% | 7.0% | 225.0% |
-| M5 | 4.5% | 3.7% | 627.7% | 8.4% |
-| M6 | 4.5% | 3.6% | 4.8% | 10.7% |
-| M7 | 4.7% | 3.2% | 5.1% | 13.5% |
+| M2 | 3.4% | 4.6% | 9.8% | 128.8% |
+| M3 | 3.5% | 3.9% | 9.7% | 679.9% |
+| M4 | 3.3% | 4.4% | 7.1% | 225.0% |
+| M5 | 3.5% | 4.1% | 744.7% | 8.4% |
+| M6 | 3.4% | 4.2% | 5.3% | 10.5% |
+| M7 | 3.5% | 3.8% | 5.5% | 16.2% |
 
 Worst |error| per layer and length, arnoldi:
 
 | layer | 5 um | 20 um | 100 um | 400 um |
 |---|---|---|---|---|
-| M2 | 4.9% | 4.5% | 15.6% | 36.5% |
-| M3 | 5.0% | 3.3% | 14.3% | 32.2% |
-| M4 | 4.8% | 3.5% | 14.3% | 24.9% |
-| M5 | 5.0% | 3.3% | 12.5% | 33.2% |
-| M6 | 4.9% | 3.1% | 13.0% | 20.9% |
-| M7 | 5.0% | 3.1% | 11.3% | 25.0% |
+| M2 | 3.8% | 4.6% | 16.1% | 37.0% |
+| M3 | 4.7% | 3.6% | 14.7% | 32.9% |
+| M4 | 4.4% | 3.8% | 14.2% | 25.2% |
+| M5 | 4.8% | 3.5% | 12.3% | 33.1% |
+| M6 | 4.7% | 3.4% | 12.8% | 20.9% |
+| M7 | 4.3% | 2.7% | 11.1% | 25.0% |
 
 Worst |error| per layer and length, prima:
 
 | layer | 5 um | 20 um | 100 um | 400 um |
 |---|---|---|---|---|
-| M2 | 4.7% | 3.8% | 4.3% | 8.8% |
-| M3 | 4.7% | 5.5% | 3.8% | 7.2% |
-| M4 | 4.6% | 4.2% | 3.9% | 3.5% |
-| M5 | 4.7% | 4.8% | 3.8% | 7.1% |
-| M6 | 4.7% | 4.4% | 3.9% | 3.4% |
-| M7 | 6.9% | 5.2% | 3.9% | 3.4% |
+| M2 | 4.1% | 4.0% | 4.9% | 9.0% |
+| M3 | 3.7% | 4.9% | 4.3% | 7.5% |
+| M4 | 3.9% | 4.3% | 4.5% | 3.8% |
+| M5 | 4.1% | 4.6% | 4.3% | 7.1% |
+| M6 | 3.7% | 4.5% | 4.4% | 3.7% |
+| M7 | 6.2% | 4.8% | 4.2% | 3.7% |
 
 Worst |error| per layer and length, ccs_ceff:
 
 | layer | 5 um | 20 um | 100 um | 400 um |
 |---|---|---|---|---|
-| M2 | 4.5% | 3.6% | 6.8% | 34.0% |
-| M3 | 4.6% | 3.2% | 5.5% | 29.3% |
-| M4 | 4.4% | 3.6% | 6.1% | 22.8% |
-| M5 | 4.5% | 3.7% | 5.0% | 37.0% |
-| M6 | 4.5% | 3.6% | 4.6% | 15.3% |
-| M7 | 4.7% | 3.2% | 4.4% | 20.2% |
+| M2 | 3.4% | 3.9% | 7.1% | 33.7% |
+| M3 | 3.5% | 3.7% | 5.5% | 29.8% |
+| M4 | 3.3% | 4.1% | 6.0% | 23.2% |
+| M5 | 3.5% | 4.0% | 5.0% | 36.9% |
+| M6 | 3.4% | 4.2% | 5.2% | 15.1% |
+| M7 | 3.5% | 3.8% | 4.9% | 20.2% |
 
 Worst |error| per layer and length, sdf:
 
 | layer | 5 um | 20 um | 100 um | 400 um |
 |---|---|---|---|---|
-| M2 | 5.1% | 3.8% | 12.4% | 70.8% |
-| M3 | 5.2% | 3.6% | 11.0% | 53.4% |
-| M4 | 5.0% | 2.8% | 11.9% | 33.7% |
-| M5 | 5.1% | 3.1% | 11.6% | 39.1% |
-| M6 | 5.1% | 2.9% | 11.3% | 12.3% |
-| M7 | 5.2% | 3.5% | 8.7% | 12.8% |
+| M2 | 4.4% | 3.8% | 12.3% | 71.7% |
+| M3 | 4.7% | 3.2% | 11.2% | 54.3% |
+| M4 | 4.3% | 2.9% | 12.1% | 33.7% |
+| M5 | 4.9% | 2.6% | 11.7% | 39.1% |
+| M6 | 4.7% | 2.7% | 11.4% | 12.1% |
+| M7 | 4.5% | 2.9% | 8.8% | 12.7% |
 
 Worst |error| per layer and length, sdf_d2m:
 
 | layer | 5 um | 20 um | 100 um | 400 um |
 |---|---|---|---|---|
-| M2 | 5.2% | 5.4% | 24.4% | 33.6% |
-| M3 | 5.3% | 4.1% | 23.2% | 34.0% |
-| M4 | 5.1% | 3.2% | 22.5% | 30.0% |
-| M5 | 5.2% | 3.4% | 18.1% | 33.6% |
-| M6 | 5.2% | 3.2% | 18.2% | 26.3% |
-| M7 | 5.3% | 3.7% | 15.6% | 25.1% |
+| M2 | 4.5% | 5.4% | 24.5% | 33.6% |
+| M3 | 4.9% | 4.3% | 23.3% | 33.7% |
+| M4 | 4.4% | 3.3% | 22.6% | 29.9% |
+| M5 | 5.0% | 3.3% | 18.2% | 33.5% |
+| M6 | 4.8% | 2.8% | 18.3% | 26.3% |
+| M7 | 4.6% | 3.2% | 15.7% | 24.9% |
 
 Worst |error| per layer and length, sdf_prima:
 
 | layer | 5 um | 20 um | 100 um | 400 um |
 |---|---|---|---|---|
-| M2 | 4.7% | 3.8% | 4.3% | 8.8% |
-| M3 | 4.7% | 5.5% | 3.8% | 7.2% |
-| M4 | 4.6% | 4.2% | 3.9% | 3.5% |
-| M5 | 4.7% | 4.8% | 3.8% | 7.1% |
-| M6 | 4.7% | 4.4% | 3.9% | 3.4% |
-| M7 | 6.9% | 5.2% | 3.9% | 3.4% |
+| M2 | 4.1% | 4.0% | 4.9% | 9.0% |
+| M3 | 3.7% | 4.9% | 4.3% | 7.5% |
+| M4 | 3.9% | 4.3% | 4.5% | 3.8% |
+| M5 | 4.1% | 4.6% | 4.3% | 7.1% |
+| M6 | 3.7% | 4.5% | 4.4% | 3.7% |
+| M7 | 6.2% | 4.8% | 4.2% | 3.7% |
 
 Nets over 10% with prima (0 of 504; worst path per net):
 
@@ -295,15 +290,15 @@ Nets over 10% with prima (0 of 504; worst path per net):
 | load model | quantity | median | p95 | worst |
 |---|---|---|---|---|
 | pi | driver delay | 0.2% | 6.6% | 69.2% |
-| pi | driver slew | 2.0% | 16.7% | 52.9% |
+| pi | driver slew | 1.9% | 16.6% | 52.9% |
 | pi | receiver arrival | 0.6% | 8.3% | 135.5% |
 | ceff_delay | driver delay | 0.5% | 15.0% | 71.4% |
 | ceff_delay | driver slew | 15.5% | 75.4% | 90.7% |
 | ceff_delay | receiver arrival | 0.5% | 11.8% | 135.6% |
-| ceff_slew | driver delay | 4.5% | 66.7% | 128.0% |
-| ceff_slew | driver slew | 11.1% | 58.3% | 84.5% |
-| ceff_slew | receiver arrival | 4.0% | 18.9% | 136.2% |
+| ceff_slew | driver delay | 4.6% | 66.7% | 128.0% |
+| ceff_slew | driver slew | 11.2% | 58.3% | 84.5% |
+| ceff_slew | receiver arrival | 4.1% | 18.9% | 136.2% |
 
 ![reduced loads vs ladder](wire_TT/reduced_vs_ladder.png)
 
-Run time: report (OpenSTA, all timings) 83 s
+Run time: report (OpenSTA, all timings) 64 s
