@@ -121,15 +121,15 @@ def test_full_run_figure(fid):
 
 
 def test_sdf_meets_the_bound_on_the_full_run():
-    """Former row F5 (issue 5, issue 17): the SDF judged (OpenSTA's write_sdf under prima on our SPEF
-    and CCS tables, timed back alone) within 10 % on every net of the full wire grid, as the
-    committed report states it; and the report still counts the Elmore SDF it replaced."""
+    """Former row F5 (issue 5, issue 17): the one SDF the wire check writes (OpenSTA's write_sdf under
+    prima on our SPEF and CCS tables, timed back alone) within 10 % on every net of the full wire
+    grid, as the committed report states it; the report times no other SDF (issue 46)."""
     text = (REPORTS / "wire_TT.md").read_text()
     m = re.search(r"SDF median [\d.]+%, p95 [\d.]+%, worst (\d+\.\d+)%, (\d+) nets over 10 %", text)
     assert m, "wire_TT.md no longer states the judged SDF"
     worst, over = float(m.group(1)) / 100, int(m.group(2))
     assert worst <= WIRE_PATH_BOUND and over == 0, (worst, over)
-    assert re.search(r"SDF \(ours, Elmore wires\) \d+ \(\d+\), worst", text)
+    assert "SDF (ours" not in text and "sdf_d2m" not in text, "wire_TT.md still times an SDF no longer written"
 
 
 def test_every_bound_is_defined_once_in_tolerances():

@@ -483,6 +483,41 @@ def test_wire_per_net(case):
         assert over == [], over
 
 
+def _wire_rows(edge: str, at: str, side: str, hit: bool) -> list:
+    rows = []
+    for net in ("n1", "n2"):
+        for k in range(2):
+            for e in ("rise", "fall"):
+                rel = WIRE_PATH_BOUND * (AT[at] if hit and (net, k, e) == ("n2", 1, edge) else 0.5)
+                rows.append(wire.PathRow(net, k, e, 30e-12, 30e-12 * (1 + SIGN[side] * rel)))
+    return rows
+
+
+@cases(list(SIGN), ["wire-sdf-rise", "wire-sdf-fall"], list(AT))
+def test_wire_verdict_judges_the_sdf(case):
+    """verify/wire.py verdict (the command's exit status): the SDF written is held to the bound
+    as the calculator on our SPEF is. Every SPEF path well inside, one SDF path at the case's
+    error on the case's input edge: only that SDF net fails."""
+    side, kind, at = case
+    edge = kind.split("-")[2]
+    result = wire.WireResult(None, [], {}, {"spef": Path("out/wire_grid.spef"), wire.SDF: Path("out/wire_grid.sdf")})
+    result.rows = {result.trusted: _wire_rows(edge, at, side, False), wire.SDF: _wire_rows(edge, at, side, True)}
+    over = wire.verdict(result)
+    if at == "over":
+        assert len(over) == 1 and over[0].startswith(f"wire_grid.sdf: net n2: receiver 2, {edge} input"), over
+    else:
+        assert over == [], over
+
+
+def test_wire_verdict_refuses_an_sdf_not_timed_back():
+    """No SDF leaves the check unjudged: one written (in the result's files) without its rows is an error."""
+    from dialload.errors import DialLoadError
+    result = wire.WireResult(None, [], {}, {"spef": Path("out/wire_grid.spef"), "sdf_other": Path("out/other.sdf")})
+    result.rows = {result.trusted: _wire_rows("rise", "inside", "slow", False)}
+    with pytest.raises(DialLoadError, match="other.sdf was written but not timed back"):
+        wire.verdict(result)
+
+
 # ---------------------------------------------------------------- signoff: routed paths
 
 @cases(list(SIGN), ["path-setup", "path-hold"], list(AT))

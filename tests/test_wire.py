@@ -13,7 +13,7 @@ from dialload.kit.layer_rc import LayerRCError, parse_set_rc, read_set_rc
 from dialload.kit.liberty_in import Thresholds
 from dialload.models.ceff import ceff_for_ramp, effective_capacitance
 from dialload.models.ladder import NetError, NetSpec, RCNetwork, build_ladder
-from dialload.models.pi import PiModel, admittance_moments, d2m, elmore, pi_model, reduce_to_pi, transfer_moments
+from dialload.models.pi import PiModel, admittance_moments, elmore, pi_model, reduce_to_pi, transfer_moments
 from dialload.models.tables import Table, TimingArc, evaluate
 from dialload.writers.spef import SpefDesign, SpefError, parse_spef, read_spef, spef_net, spef_text
 
@@ -156,8 +156,6 @@ def test_transfer_moments_on_a_branch():
     # m2(b) = R1 sum(C_j m1(j)) + R2 C2 m1(b), signs as in m_k = -R C m_{k-1}
     m1 = m[1]
     assert m[2, 2] == pytest.approx(-(R1 * (C1 * m1[1] + C2 * m1[2] + C3 * m1[3]) + R2 * C2 * m1[2]))
-    single = RCNetwork("rc", ["d", "n"], np.array([0.0, C1]), [(0, 1, R1)], [1])
-    assert d2m(single)[0] == pytest.approx(math.log(2) * R1 * C1)  # one pole: exactly ln2 RC
 
 
 def test_pi_of_distributed_line_converges():

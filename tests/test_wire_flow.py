@@ -3,8 +3,8 @@ BUFx4f, INVx1 and NAND2xp33 (R, TT) with CCS driver tables, characterised by the
 itself on the shipped grids extended to cover the nets (the kit's driver waveform as the
 input edge, as `dial-load wire` does by default), a fixed sample of nets (M2 and M4;
 5, 20, 100 and 400 um; fan-out 1, and 4 as a line and as a branching tree with seeded random
-branch lengths) played back in ngspice, timed by OpenSTA from our SPEF and from the SDFs
-(ours with Elmore and with D2M wires, and the one OpenSTA writes under prima).
+branch lengths) played back in ngspice, timed by OpenSTA from our SPEF and from the one SDF
+the check writes (OpenSTA's write_sdf under prima), read back alone.
 
 Bound (issue 5): OpenSTA path delay with our SPEF against ngspice on the full ladder, worst
 10 % per net, for the calculator the report recommends (prima, on our CCS tables), on every
@@ -22,8 +22,8 @@ from dialload.jobs.wire_lib import characterize_wire_library
 from dialload.models.wirenet import WireConfig
 from dialload.verify.stats import stats
 from dialload.verify.tolerances import PI_LADDER_GOAL, WIRE_PATH_BOUND, WIRE_PATH_GOAL
-from dialload.verify.wire import (NLDM_TRUSTED, SDF_PRIMA, TRUSTED, ccs_fallbacks, compare, failures,
-                                  in_table_range, judged_sdf)
+from dialload.verify.wire import (NLDM_TRUSTED, SDF, TRUSTED, ccs_fallbacks, compare, failures, in_table_range,
+                                  verdict)
 from dialload.verify.wire_sta import StaCheckError, run_wire_sta
 from dialload.writers.spef import read_spef, write_spef
 
@@ -105,19 +105,113 @@ def test_library_carries_receiver_caps_and_prima_does_not_use_them(wire_run):
 
 
 def test_sdf_timed_back(wire_run):
-    """The SDF OpenSTA writes under prima, read back alone, gives prima's path delays (within the
-    4 digits written), and is the SDF judged: within the bound on every net of the sample. Ours
-    (Elmore, D2M) are timed too and printed."""
-    result, _, _ = wire_run
-    assert judged_sdf(result) == SDF_PRIMA and result.files["sdf_prima"].exists()
-    worst = max(abs(result.sta[SDF_PRIMA][k].total / t.total - 1) for k, t in result.sta[TRUSTED].items())
+    """The check writes one SDF, OpenSTA's write_sdf under prima; read back alone it gives prima's
+    path delays (within the 4 digits written) and is judged: within the bound on every net of the
+    sample, and part of the command's verdict."""
+    result, _, root = wire_run
+    written = sorted(p.name for p in (root / "out").glob("*.sdf"))
+    assert written == ["wire_grid.sdf"] and result.files[SDF].name == "wire_grid.sdf", written
+    worst = max(abs(result.sta[SDF][k].total / t.total - 1) for k, t in result.sta[TRUSTED].items())
     assert worst < 1e-3, worst
-    for kind in ("sdf", "sdf_d2m", SDF_PRIMA):
-        med, p95, w = stats([r.rel for r in result.rows[kind]])
-        print(f"{kind:<11} median {med:.2%} p95 {p95:.2%} worst {w:.2%}, nets over 10 %: "
-              f"{len(failures(result.rows[kind]))}")
-    over = failures(result.rows[SDF_PRIMA], WIRE_PATH_BOUND)
+    med, p95, w = stats([r.rel for r in result.rows[SDF]])
+    print(f"SDF median {med:.2%} p95 {p95:.2%} worst {w:.2%}, nets over 10 %: {len(failures(result.rows[SDF]))}")
+    over = failures(result.rows[SDF], WIRE_PATH_BOUND)
     assert not over, "\n".join(over)
+    assert verdict(result) == []
+
+
+# One IOPATH's two value groups: (rise) (fall) of the output edge.
+IOPATH_PAIR = re.compile(r"(\(IOPATH \S+ \S+ )(\([^()]*\)) (\([^()]*\))")
+
+
+def swap_rise_fall(text: str, nets: set[str] | None = None) -> str:
+    """The planted fault: every IOPATH of the cells of `nets` (every cell when None) with its
+    rise and fall delays in each other's place."""
+    out, inst = [], ""
+    for line in text.splitlines():
+        m = re.match(r"\s*\(INSTANCE (\S+)\)", line)
+        if m:
+            inst = m.group(1)
+        if nets is None or inst.rsplit("_", 1)[0] in nets:
+            line = IOPATH_PAIR.sub(lambda m: f"{m.group(1)}{m.group(3)} {m.group(2)}", line)
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def _timed_back(result, made, root, text, name):
+    bad = root / name
+    bad.write_text(text)
+    _, found = run_wire_sta(result.nets, made.path, result.files["verilog"], result.files["sdc"], "wire_grid",
+                            root / "build" / name, NLDM_TRUSTED, sdf=bad)
+    return bad, compare(result.nets, result.playbacks, found), found
+
+
+def test_sdf_rise_fall_swap_fails_by_value(wire_run):
+    """The SDF written with every IOPATH's rise and fall swapped fails the command's verdict, by value
+    against ngspice, on the nets whose cells differ enough in rise and fall: every fan-out-4 net
+    (NAND2xp33 receivers, whose rise and fall delays differ by about a third). On the others (BUFx4f
+    into INVx1 alone, rise and fall within 10 %) it moves a path by less than the bound, but read
+    back it no longer gives the path delays prima wrote: on every net by more than the 4 digits."""
+    from dataclasses import replace
+    result, made, root = wire_run
+    text = result.files[SDF].read_text()
+    swapped = swap_rise_fall(text)
+    assert swapped != text and swapped.count("IOPATH") == text.count("IOPATH")
+    bad, rows, found = _timed_back(result, made, root, swapped, "wire_grid.sdf")
+    planted = replace(result, files={**result.files, SDF: bad}, rows={**result.rows, SDF: rows})
+    over = verdict(planted)
+    print("\n".join(over))
+    named = {line.split(": ")[1][len("net "):] for line in over}
+    assert all(line.startswith("wire_grid.sdf: net ") for line in over), over
+    fanout4 = {w.name for w in result.nets if len(w.receivers) == 4}
+    assert len(fanout4) == 16 and fanout4 <= named, sorted(fanout4 - named)
+    moved = {}
+    for key, t in result.sta[TRUSTED].items():
+        moved[key[0]] = max(moved.get(key[0], 0.0), abs(found[key].total / t.total - 1))
+    print(f"swap against prima's own path delays: least per-net move {min(moved.values()):.2%}")
+    assert len(moved) == len(result.nets) and min(moved.values()) > 1e-3, moved
+
+
+def test_sdf_rise_fall_swap_on_one_net_fails_on_that_net_only(wire_run):
+    result, made, root = wire_run
+    net = "M4_L20_BUFx4f_f4_line"
+    _, rows, _ = _timed_back(result, made, root, swap_rise_fall(result.files[SDF].read_text(), {net}), "swap_one.sdf")
+    over = failures(rows, WIRE_PATH_BOUND)
+    assert len(over) == 1 and over[0].startswith(f"net {net}:"), over
+    print(over[0])
+
+
+def test_without_ccs_the_sdf_is_dmp_ceff_elmore_and_judged(wire_run):
+    """On a library without CCS tables the check judges dmp_ceff_elmore, and the one SDF it writes
+    is OpenSTA's under dmp_ceff_elmore, timed back alone and judged as well: the near taps it
+    misses on our SPEF it misses in the SDF, and the verdict names them for both."""
+    from dialload.jobs.wire import time_wire
+    from dialload.kit.liberty_in import read_header
+    from dialload.writers import read_pickle
+    from dialload.writers.liberty import write_liberty
+    result, made, root = wire_run
+    timings = []
+    for cell in ("BUFx4f", "INVx1", "NAND2xp33"):     # the sample's cells, as characterised for it
+        folder = root / "build" / ("lib_wire_grid" if cell in made.extended else "lib_shipped_grid") / "results"
+        found = sorted(folder.glob(f"{cell}_ASAP7_75t_R_TT_*.pkl"))
+        assert len(found) == 1, found
+        timing = read_pickle(found[0])["value"]
+        for arc in timing.arcs:
+            arc.ccs = arc.receiver = None
+        timings.append(timing)
+    lib = write_liberty(root / "no_ccs" / "no_ccs.lib", timings, read_header("R", "TT"), "R", "TT",
+                        ["the wire sample's tables without CCS"], receiver=False)
+    res = time_wire(result.config, lib, result.nets, result.playbacks, root / "no_ccs" / "out",
+                    root / "build" / "no_ccs")
+    assert res.trusted == NLDM_TRUSTED and TRUSTED not in res.rows
+    assert sorted(p.name for p in (root / "no_ccs" / "out").glob("*.sdf")) == ["wire_grid.sdf"]
+    worst = max(abs(res.sta[SDF][k].total / t.total - 1) for k, t in res.sta[NLDM_TRUSTED].items())
+    assert worst < 1e-3, worst
+    over = verdict(res)
+    print("\n".join(over))
+    named = {tuple(line.split(": ")[:2]) for line in over}
+    for judged in (NLDM_TRUSTED, "wire_grid.sdf"):
+        assert {(judged, f"net {n}") for n, _ in NEAR_TAP} <= named, (judged, over)
 
 
 def test_prima_simulates_every_driver(wire_run):
@@ -186,21 +280,16 @@ def test_sdf_interconnect_x1000_fails_on_that_net_only(wire_run):
     result, made, root = wire_run
     w = next(x for x in result.nets if x.name == FAULT_NET)
     drv = f"{w.driver.inst}/{w.driver.out}"
-    lines = result.files["sdf"].read_text().splitlines()
+    lines = result.files[SDF].read_text().splitlines()
     hit = [k for k, line in enumerate(lines) if line.strip().startswith(f"(INTERCONNECT {drv} ")]
     assert len(hit) == len(w.receivers)
     for k in hit:
         head, values = lines[k].split(f"{drv} ", 1)
         rcv, rest = values.split(" ", 1)
         lines[k] = f"{head}{drv} {rcv} " + re.sub(r"[\d.]+", lambda m: f"{float(m.group()) * 1000:.4f}", rest)
-    bad = root / "interconnect_x1000.sdf"
-    bad.write_text("\n".join(lines) + "\n")
-    _, found = run_wire_sta(result.nets, made.path, result.files["verilog"], result.files["sdc"], "wire_grid",
-                            root / "build" / "sdf_fault", NLDM_TRUSTED, sdf=bad)
-    good = {r.net for r in result.rows["sdf"] if abs(r.rel) > WIRE_PATH_BOUND}
-    over = failures(compare(result.nets, result.playbacks, found), WIRE_PATH_BOUND)
-    new = {line.split(":")[0][len("net "):] for line in over} - good
-    assert new == {FAULT_NET}, over
+    _, rows, _ = _timed_back(result, made, root, "\n".join(lines) + "\n", "interconnect_x1000.sdf")
+    over = failures(rows, WIRE_PATH_BOUND)
+    assert len(over) == 1 and over[0].startswith(f"net {FAULT_NET}:"), over
 
 
 def test_wire_command_with_a_given_library(wire_run, tmp_path):

@@ -26,11 +26,11 @@ from dialload.models.wirenet import WireConfig, build_nets, grid
 from dialload.report.wire import stage_table, write_paths_csv, write_wire_report
 from dialload.verify.stats import stats
 from dialload.verify.tolerances import WIRE_PATH_BOUND, WIRE_PATH_GOAL
-from dialload.verify.wire import (NLDM_TRUSTED, SDF_LABELS, SDF_PRIMA, TRUSTED, ccs_fallbacks, failures,
-                                  in_table_range, judged_sdf, reduction_agreement)
+from dialload.verify.wire import (NLDM_TRUSTED, SDF, TRUSTED, ccs_fallbacks, failures, in_table_range,
+                                  reduction_agreement, sdf_label, verdict)
 from dialload.verify.wire_sta import CALCULATORS, CCS_CALCULATORS, run_wire_sta
 from dialload.verify.wire_units import check_units
-from dialload.writers import write_pickle
+from dialload.writers import read_pickle, write_pickle
 
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build" / "wire_TT_driver_waveform"
@@ -54,7 +54,7 @@ def saved_timings(made, cfg=CFG, build=BUILD) -> list:
         found = sorted(folder.glob(f"{cell}_ASAP7_75t_{cfg.flavour}_{cfg.corner}_*.pkl"))
         if len(found) != 1:
             raise RuntimeError(f"{folder}: expected one saved table set of {cell}, found {len(found)}")
-        timings.append(pickle.loads(found[0].read_bytes()))
+        timings.append(read_pickle(found[0])["value"])         # saved as {"key": ..., "value": CellTiming}
     return timings
 
 
@@ -123,10 +123,7 @@ def pct(x):
 
 
 def name_of(kind):
-    return "SDF" if kind == judged_sdf_kind[0] else SDF_LABELS.get(kind, kind)
-
-
-judged_sdf_kind = [SDF_PRIMA]
+    return "SDF" if kind == SDF else kind
 
 
 def _parts(res, kind, key):
@@ -235,8 +232,6 @@ def pin_cap_section(res, made, build):
 
 def summary(res, made, done, rcv_delta, units, edge_rows):
     cfg = res.config
-    sdf = judged_sdf(res)
-    judged_sdf_kind[0] = sdf
     lines = [f"Made by `python3 reports/wire_TT/make.py` (simulation cached by `make.py sim`); the grid, library and "
              f"timing are those of `{COMMAND}` (no `--lib`: the check characterises its own library, with CCS driver "
              "and receiver tables).", "", "## Summary", ""]
@@ -248,10 +243,10 @@ def summary(res, made, done, rcv_delta, units, edge_rows):
     trusted = res.rows[TRUSTED]
     over10, over5 = failures(trusted), failures(trusted, WIRE_PATH_GOAL)
     tmed, tp95, tworst = stats([r.rel for r in trusted])
-    verdict = ("**Goal met: " if not over5 else "**Goal not met: ") + (
+    goal_line = ("**Goal met: " if not over5 else "**Goal not met: ") + (
         f"{TRUSTED} with our CCS tables is within {WIRE_PATH_GOAL:.0%} on {len(res.nets) - len(over5)} of "
         f"{len(res.nets)} nets** (worst {pct(tworst)}, bound {WIRE_PATH_BOUND:.0%}: {len(over10)} nets over).")
-    lines.append(f"- {verdict} OpenSTA with our Liberty (NLDM + CCS driver and receiver tables, input pin "
+    lines.append(f"- {goal_line} OpenSTA with our Liberty (NLDM + CCS driver and receiver tables, input pin "
                  f"capacitances = receiver C1, {EDGE_WORDS[cfg.stimulus]} as the input edge: the check's defaults) and "
                  "our SPEF against ngspice on the full ladder (driver, wire and receivers at transistor level), worst "
                  "|error| per net: " +
@@ -299,13 +294,13 @@ def summary(res, made, done, rcv_delta, units, edge_rows):
                  "error only where OpenSTA reads a number, as the pin capacitance (next section: nets over 5 % "
                  f"{len(failures(edge_rows, WIRE_PATH_GOAL))} -> {len(over5)}, over 10 % {len(failures(edge_rows))} -> "
                  f"{len(over10)}, whole-edge -> C1).")
-    sdf_rows = [(k, res.rows[k]) for k in ("sdf", "sdf_d2m", SDF_PRIMA) if k in res.rows]
-    lines.append("- **SDF**, nets over 10 % (over 5 %) against ngspice on the same grid: " +
-                 "; ".join(f"{SDF_LABELS[k]} {len(failures(r))} ({len(failures(r, WIRE_PATH_GOAL))}), worst "
-                           f"{pct(stats([x.rel for x in r])[2])}" for k, r in sdf_rows) +
-                 f". Before issue 17 the SDF was ours with Elmore wires; the SDF judged now is {SDF_LABELS[sdf]}: "
-                 "`write_sdf` after timing with prima on our SPEF and CCS tables, read back alone (no SPEF). Ours "
-                 "with D2M (`jobs/wire.py: sdf_delays`, ln 2 m1^2/sqrt(m2) on our ladder) is kept beside it.")
+    sdf = res.rows[SDF]
+    lines.append(f"- **SDF**: the one `dial-load wire` writes, {sdf_label(res)} (`write_sdf` after timing with prima on "
+                 f"our SPEF and CCS tables), read back alone (no SPEF) against ngspice on the same grid: "
+                 f"{len(failures(sdf))} nets over 10 % ({len(failures(sdf, WIRE_PATH_GOAL))} over 5 %), worst "
+                 f"{pct(stats([x.rel for x in sdf])[2])}. It is part of the check's verdict ({len(verdict(res))} lines, "
+                 "a net over the bound with prima on our SPEF or with the SDF). Ours from Ceff and NLDM with Elmore or D2M wires are no "
+                 "longer written (README, `dial-load wire`: they missed the bound, issue 46).")
     grid_note = made.notes()[0]
     lines.append(f"- **Library made by the check** (our ngspice runs, extracted netlists, {EDGE_WORDS[cfg.stimulus]} "
                  "as the input edge, CCS driver and "

@@ -13,13 +13,12 @@ from ..errors import DialLoadError
 from ..kit.layer_rc import RCTable, read_set_rc
 from ..models.ladder import NetSpec
 from ..models.tables import read_cells
-from ..models.wirenet import WireConfig, WireNet, build_nets, build_wire_net, grid, receiver_slew
+from ..models.wirenet import WireConfig, WireNet, build_nets, build_wire_net, grid
 from ..sim.pool import run_folder
 from ..sim.wire import NetPlayback, play_net
-from ..verify.wire import NLDM_TRUSTED, SDF_PRIMA, TRUSTED, ConvergencePoint, WireResult, compare, has_ccs
+from ..verify.wire import NLDM_TRUSTED, SDF, TRUSTED, ConvergencePoint, WireResult, compare, has_ccs
 from ..verify.wire_sta import CALCULATORS, CCS_CALCULATORS, run_wire_sta
 from ..writers.sdc import write_sdc
-from ..writers.sdf import Interconnect, IoPath, write_sdf
 from ..writers.spef import SpefDesign, read_spef, spef_net, write_spef
 from ..writers import read_pickle, write_atomic, write_pickle
 from ..writers.verilog import tie_ports, write_verilog
@@ -99,80 +98,40 @@ def spef_design(nets: list[WireNet]) -> SpefDesign:
     return SpefDesign(DESIGN, ports, {w.name: spef_net(w.network, w.conns()) for w in nets})
 
 
-SDF_METRICS = ("elmore", "d2m")
-
-
-def sdf_delays(nets: list[WireNet], playbacks: dict[str, NetPlayback], cfg: WireConfig, metric: str = "elmore"):
-    """IOPATH and INTERCONNECT from our own numbers: driver = NLDM at Ceff (delay variant),
-    wire = the Elmore delay of our ladder (metric 'elmore', its first moment) or the two-moment
-    D2M metric ('d2m', ln 2 m1^2 / sqrt(m2)), receiver = NLDM at the estimated pin slew
-    (receiver_slew on the same metric) and the output load."""
-    if metric not in SDF_METRICS:
-        raise DialLoadError(f"unknown SDF wire metric '{metric}' (known: {', '.join(SDF_METRICS)})")
-    iopaths, wires = [], []
-    for w in nets:
-        reds = playbacks[w.name].reductions
-        by_out = {r.out_rising: r for r in reds.values()}
-        wire = {up: (red.d2m if metric == "d2m" else red.elmore) for up, red in by_out.items()}
-        iopaths.append(IoPath(w.driver.inst, w.driver.kit_name, w.driver.inp, w.driver.out,
-                              by_out[True].ceff_delay.delay, by_out[False].ceff_delay.delay))
-        for k, r in enumerate(w.receivers):
-            wires.append(Interconnect(f"{w.driver.inst}/{w.driver.out}", f"{r.inst}/{r.inp}",
-                                      wire[True][k], wire[False][k]))
-            rarc = r.arc()
-            delay = {}
-            for pin_rising, red in by_out.items():
-                s = receiver_slew(red.ceff_slew.slew, wire[pin_rising][k])
-                out_rising = pin_rising == r.positive
-                delay[out_rising] = rarc.delay(out_rising, s, cfg.rcv_load)
-            iopaths.append(IoPath(r.inst, r.kit_name, r.inp, r.out, delay[True], delay[False]))
-    return iopaths, wires
-
-
-def write_design(nets: list[WireNet], playbacks: dict[str, NetPlayback], cfg: WireConfig, out: Path) -> dict[str, Path]:
+def write_design(nets: list[WireNet], cfg: WireConfig, out: Path) -> dict[str, Path]:
+    """Verilog, SDC and SPEF; the SDF is OpenSTA's, written when the design is timed (run_sta_all)."""
     out = Path(out)
-    files = {"verilog": out / f"{DESIGN}.v", "sdc": out / f"{DESIGN}.sdc", "spef": out / f"{DESIGN}.spef",
-             "sdf": out / f"{DESIGN}.sdf", "sdf_d2m": out / f"{DESIGN}.d2m.sdf"}
+    files = {"verilog": out / f"{DESIGN}.v", "sdc": out / f"{DESIGN}.sdc", "spef": out / f"{DESIGN}.spef"}
     write_verilog(files["verilog"], nets, DESIGN)
     write_sdc(files["sdc"], nets, cfg.slew, cfg.rcv_load)
     write_spef(files["spef"], spef_design(nets))
-    for key, metric in (("sdf", "elmore"), ("sdf_d2m", "d2m")):
-        iopaths, wires = sdf_delays(nets, playbacks, cfg, metric)
-        write_sdf(files[key], DESIGN, iopaths, wires)
     return files
-
-
-# SDF files timed back (rows key -> file key); "sdf_prima" is written by OpenSTA under prima.
-SDF_KINDS = {"sdf": "sdf", "sdf_d2m": "sdf_d2m", SDF_PRIMA: "sdf_prima"}
 
 
 def run_sta_all(result: WireResult, lib: Path, workdir: Path, calcs=CALCULATORS, spef: Path | None = None,
                 sdf: bool = True) -> None:
-    """Time with each calculator; with sdf, also time every SDF back (ours with Elmore and with
-    D2M wires, and, when prima is among the calculators, the SDF OpenSTA writes under prima,
-    kept beside ours as <design>.prima.sdf)."""
+    """Time with each calculator; with sdf, write the SDF as the judged calculator timed it
+    (OpenSTA write_sdf, kept beside the SPEF as <design>.sdf) and time it back alone."""
     f = result.files
     for calc in calcs:
         start = time.time()
-        sdf_out = None
-        if sdf and calc == TRUSTED and "sdf" in f:
-            sdf_out = Path(workdir) / f"{DESIGN}.prima.sdf"
+        sdf_out = Path(workdir) / f"{DESIGN}.sdf" if sdf and calc == result.trusted else None
         run, found = run_wire_sta(result.nets, lib, f["verilog"], f["sdc"], DESIGN, workdir, calc,
                                   spef=spef or f["spef"], sdf_out=sdf_out)
         if sdf_out is not None:
-            f["sdf_prima"] = write_atomic(Path(f["sdf"]).with_name(f"{DESIGN}.prima.sdf"), sdf_out.read_text())
+            f[SDF] = write_atomic(Path(f["spef"]).with_name(f"{DESIGN}.sdf"), sdf_out.read_text())
         result.sta[calc] = found
         result.sta_reductions[calc] = run.reductions
         result.rows[calc] = compare(result.nets, result.playbacks, found)
         result.seconds[f"sta {calc}"] = time.time() - start
     if sdf:
-        for kind, key in SDF_KINDS.items():
-            if key not in f:
-                continue
-            _, found = run_wire_sta(result.nets, lib, f["verilog"], f["sdc"], DESIGN, workdir, CALCULATORS[0],
-                                    sdf=f[key])
-            result.sta[kind] = found
-            result.rows[kind] = compare(result.nets, result.playbacks, found)
+        if SDF not in f:
+            raise DialLoadError(f"{result.trusted} was not among the calculators run, so no SDF was written")
+        # the calculator is irrelevant here: every delay comes from the SDF
+        _, found = run_wire_sta(result.nets, lib, f["verilog"], f["sdc"], DESIGN, workdir, CALCULATORS[0],
+                                sdf=f[SDF])
+        result.sta[SDF] = found
+        result.rows[SDF] = compare(result.nets, result.playbacks, found)
 
 
 def check_inputs(cfg: WireConfig, set_rc: Path | None = None, spef: Path | None = None) -> list[NetSpec]:
@@ -203,7 +162,7 @@ def time_wire(cfg: WireConfig, lib: Path, nets: list[WireNet], playbacks: dict[s
     """Write the design files and time them in OpenSTA with every calculator; prima and
     ccs_ceff (and the trusted prima) only when the library carries CCS tables, else the
     bound is judged with dmp_ceff_elmore."""
-    result = WireResult(cfg, nets, playbacks, write_design(nets, playbacks, cfg, out))
+    result = WireResult(cfg, nets, playbacks, write_design(nets, cfg, out))
     ccs = has_ccs(lib)
     result.trusted = TRUSTED if ccs else NLDM_TRUSTED
     calcs = CALCULATORS + (CCS_CALCULATORS if ccs else ())
@@ -247,7 +206,7 @@ def wire(cfg: WireConfig, out: Path, build: Path, jobs: int = MAX_JOBS, lib: Pat
     """The whole job: characterise the library (unless given), run the grid, write the
     report and the per-path CSV; returns the nets over the bound (one line each)."""
     from ..report.wire import write_paths_csv, write_wire_report
-    from ..verify.wire import ccs_fallbacks, failures, in_table_range
+    from ..verify.wire import ccs_fallbacks, in_table_range, verdict
 
     check_inputs(cfg, set_rc, spef)
     notes = []
@@ -277,7 +236,7 @@ def wire(cfg: WireConfig, out: Path, build: Path, jobs: int = MAX_JOBS, lib: Pat
                   + ", ".join(fallen))
     else:
         print(f"note: {lib.name} has no CCS tables; judged with {trusted}")
-    over = failures(result.rows[trusted])
+    over = verdict(result)
     for line in over:
-        print(f"{trusted}: {line}")
+        print(line)
     return over

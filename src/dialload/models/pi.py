@@ -1,5 +1,5 @@
 """Reductions of an RC tree: driving-point admittance moments, the O'Brien-Savarino pi
-model, and Elmore (and D2M) delays to each receiver. Pure functions, SI units.
+model, and Elmore delays to each receiver. Pure functions, SI units.
 
 Y(s) = y1 s + y2 s^2 + y3 s^3 + ... at the driver pin (y1 = total C, y2 < 0, y3 > 0).
 Pi model (O'Brien & Savarino, ICCAD 1989): C_far = y2^2/y3, R = -y3^2/y2^3,
@@ -7,7 +7,6 @@ C_near = y1 - C_far; it matches y1, y2 and y3.
 """
 from __future__ import annotations
 
-import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -88,10 +87,3 @@ def elmore(net: RCNetwork) -> list[float]:
     """Elmore delay (s) from the driver pin to each receiver pin: sum of R times downstream C."""
     m = transfer_moments(net, 1)
     return [float(-m[1, n]) for n in net.receivers]
-
-
-def d2m(net: RCNetwork) -> list[float]:
-    """D2M (Alpert et al., 2000): ln2 m1^2 / sqrt(m2), a 50 % step-response delay estimate."""
-    m = transfer_moments(net, 2)
-    return [float(math.log(2) * m[1, n] ** 2 / math.sqrt(m[2, n])) if m[2, n] > 0 else 0.0
-            for n in net.receivers]

@@ -12,7 +12,7 @@ from ..kit.layer_rc import RCTable
 from ..kit.liberty_in import Thresholds
 from .ladder import MAX_SEGMENT, MIN_SEGMENTS, NetSpec, RCNetwork, build_ladder
 from .ceff import CeffResult, effective_capacitance
-from .pi import PiModel, d2m, elmore, reduce_to_pi
+from .pi import PiModel, elmore, reduce_to_pi
 from .tables import LibCell, read_cells
 
 TIE_LO, TIE_HI = "tie_lo", "tie_hi"
@@ -112,11 +112,10 @@ class Reduction:
     ceff_delay: CeffResult
     ceff_slew: CeffResult
     elmore: list[float]        # driver pin -> each receiver pin
-    d2m: list[float]
 
 
 def reduce_net(w: WireNet, slew_in: float, th: Thresholds) -> dict[bool, Reduction]:
-    """Pi, Ceff (delay and slew variants) and Elmore/D2M per input edge (True = rising input);
+    """Pi, Ceff (delay and slew variants) and Elmore per input edge (True = rising input);
     receiver pin capacitances are those of the receivers' own input edge."""
     arc = w.driver.arc()
     found = {}
@@ -128,7 +127,7 @@ def reduce_net(w: WireNet, slew_in: float, th: Thresholds) -> dict[bool, Reducti
             in_rising, out_rising, pi,
             effective_capacitance(pi, arc, out_rising, slew_in, th, "delay"),
             effective_capacitance(pi, arc, out_rising, slew_in, th, "slew"),
-            elmore(net), d2m(net))
+            elmore(net))
     return found
 
 

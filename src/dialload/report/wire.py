@@ -9,7 +9,8 @@ import numpy as np
 from ..writers import save_figure, write_atomic
 from ..verify.stats import stats
 from ..verify.tolerances import WIRE_PATH_BOUND, WIRE_PATH_GOAL
-from ..verify.wire import SDF_LABELS, ConvergencePoint, PathRow, WireResult, failures, in_table_range
+from ..verify.wire import (SDF, ConvergencePoint, PathRow, WireResult, failures, in_table_range, timing_label,
+                           verdict)
 from ..verify.wire_units import UnitCheck
 
 LOAD_MODELS = ("pi", "ceff_delay", "ceff_slew")
@@ -51,7 +52,7 @@ def sta_histogram(result: WireResult, png: Path) -> Path:
         for b in (WIRE_PATH_BOUND, -WIRE_PATH_BOUND):
             ax.axvline(b * 100, color="#b33", lw=0.8)
         med, _, worst = stats(rel / 100)
-        ax.set_title(f"{SDF_LABELS.get(kind, kind)}\nmedian |e| {med:.1%}, worst {worst:.1%}", fontsize=9)
+        ax.set_title(f"{timing_label(result, kind)}\nmedian |e| {med:.1%}, worst {worst:.1%}", fontsize=9)
         ax.set_xlabel("OpenSTA vs ngspice path, % (clipped ±40)")
     fig.tight_layout()
     path = save_figure(fig, png)
@@ -112,7 +113,7 @@ def sta_table(result: WireResult, subset: str = "all") -> list[str]:
         w = _worst(rows)
         inside5 = np.mean([abs(r.rel) <= WIRE_PATH_GOAL for r in rows])
         inside10 = np.mean([abs(r.rel) <= WIRE_PATH_BOUND for r in rows])
-        label = SDF_LABELS.get(kind, f"SPEF, {kind}")
+        label = timing_label(result, kind)
         nets = len({r.net for r in rows})
         out.append(f"| {label} | {len(rows)} | {med:.2%} | {p95:.2%} | {worst:.2%} | {inside5:.0%} | {inside10:.0%} | "
                    f"{len(failures(rows))} of {nets} | {len(failures(rows, WIRE_PATH_GOAL))} of {nets} | "
@@ -159,8 +160,8 @@ def stage_table(result: WireResult, keys: list[tuple[str, int, str]]) -> list[st
                    f"{(path - rcv) * 1e12:.1f} | {path * 1e12:.1f} | |")
         for kind, found in result.sta.items():
             s = found[(net, k, edge)]
-            name = SDF_LABELS.get(kind, kind)
-            slew = "n/a" if kind in SDF_LABELS else f"{s.rcv_slew * 1e12:.0f}"
+            name = timing_label(result, kind)
+            slew = "n/a" if kind == SDF else f"{s.rcv_slew * 1e12:.0f}"
             out.append(f"| | {name} | {s.drv_arrival * 1e12:.1f} | {(s.rcv_arrival - s.drv_arrival) * 1e12:.1f} | "
                        f"{slew} | {(s.total - s.rcv_arrival) * 1e12:.1f} | {s.total * 1e12:.1f} | "
                        f"{s.total / path - 1:+.1%} |")
@@ -220,9 +221,10 @@ def write_wire_report(result: WireResult, md: Path, title: str, extra: list[str]
     for kind in result.rows:
         out += [f"Worst |error| per layer and length, {kind}:", ""] + by_length_table(result, kind) + [""]
     if list_over and result.trusted in result.rows:
-        lines = failures(result.rows[result.trusted])
-        out += [f"Nets over {WIRE_PATH_BOUND:.0%} with {result.trusted} ({len(lines)} of {len(result.nets)}; worst path "
-                "per net):", ""] + [f"- {x}" for x in lines] + [""]
+        lines = verdict(result)
+        out += [f"The verdict: nets over {WIRE_PATH_BOUND:.0%} with {result.trusted} on our SPEF and with the SDF "
+                f"written ({len(lines)}; worst path per net and timing)" + (":" if lines else ": none."), ""]
+        out += [f"- {x}" for x in lines] + ([""] if lines else [])
     out += ["## pi and Ceff against the full ladder (ngspice, driver at transistor level)", ""]
     out += reduced_table(result)
     out += ["", f"![reduced loads vs ladder]({rel_dir / red_png.name})", ""]

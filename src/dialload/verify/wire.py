@@ -16,16 +16,20 @@ TRUSTED = "prima"             # the calculator reports/wire_TT.md recommends; th
 # prima needs CCS tables; on a library without them (--lib, --no-ccs) it falls back to
 # dmp_ceff_elmore, so that one is judged instead (and misses the near taps, reports/wire_TT.md).
 NLDM_TRUSTED = "dmp_ceff_elmore"
-# The SDF OpenSTA writes (write_sdf) under prima, timed back: the SDF judged against the bound
-# when the library has CCS tables; without them, ours ("sdf", Elmore wires, the SDF before
-# issue 17). "sdf_d2m" is ours with the two-moment D2M metric on the wires.
-SDF_PRIMA = "sdf_prima"
-SDF_LABELS = {"sdf": "SDF (ours, Elmore wires)", "sdf_d2m": "SDF (ours, D2M wires)",
-              SDF_PRIMA: "SDF (OpenSTA write_sdf under prima)"}
+# The one SDF `dial-load wire` writes (<design>.sdf): OpenSTA's write_sdf after timing with the
+# calculator judged (prima on CCS tables; dmp_ceff_elmore without), timed back alone and held to
+# the same bound. Rows and files share the key. Ours from Ceff + NLDM with Elmore or D2M wires are
+# no longer written (issue 46: 8 and 9 of the CI sample's 24 nets over 10 %; README).
+SDF = "sdf"
 
 
-def judged_sdf(result: "WireResult") -> str:
-    return SDF_PRIMA if SDF_PRIMA in result.rows else "sdf"
+def sdf_label(result: "WireResult") -> str:
+    return f"SDF (OpenSTA write_sdf under {result.trusted})"
+
+
+def timing_label(result: "WireResult", kind: str) -> str:
+    """How a timing kind is named in reports: the SDF, or the calculator timing our SPEF."""
+    return sdf_label(result) if kind == SDF else f"SPEF, {kind}"
 
 
 @dataclass
@@ -76,6 +80,20 @@ def failures(rows: list[PathRow], bound: float = WIRE_PATH_BOUND) -> list[str]:
             worst[r.net] = r
     return [f"net {n}: receiver {r.receiver + 1}, {r.edge} input: OpenSTA {r.sta * 1e12:.1f} ps vs ngspice "
             f"{r.spice * 1e12:.1f} ps ({r.rel:+.1%}, bound {bound:.0%})" for n, r in worst.items()]
+
+
+def verdict(result: "WireResult", bound: float = WIRE_PATH_BOUND) -> list[str]:
+    """The check's verdict, one line per net over the bound: with the calculator judged on our
+    SPEF, and with every SDF written, each timed back alone. An SDF written but not timed back
+    is an error, so no SDF leaves the check unjudged."""
+    lines = [f"{result.trusted}: {line}" for line in failures(result.rows[result.trusted], bound)]
+    for key, path in result.files.items():
+        if Path(path).suffix != ".sdf":
+            continue
+        if key not in result.rows:
+            raise DialLoadError(f"{Path(path).name} was written but not timed back, so it is not judged")
+        lines += [f"{Path(path).name}: {line}" for line in failures(result.rows[key], bound)]
+    return lines
 
 
 def has_ccs(lib: Path) -> bool:

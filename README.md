@@ -35,7 +35,7 @@ setRC.tcl), and `ngspice`, `sta` and `yosys` on PATH.
 | `dial-load verify DIR [--build BUILD] [--design FILE [--top NAME]]` | every check on the libraries in DIR (OpenSTA reading, Yosys mapping with SAT equivalence against the RTL, the cells modelled from the library's own `function`s: by default the package design each library's cells can build, `designs/ks_adder8.v` on a functionally complete one (see Notes on tools), errors against the shipped tables, pin capacitances against the shipped `capacitance` (median \|error\| per cell over its pins, the same 10 % / 25 % bound), transistor-level playback at seeded off-grid points against an independent reference (below: its own deck, stimulus, start state and measurement; worst <= 5 %), whole paths, where the adder is mapped: OpenSTA's worst paths of the mapped adder rebuilt at transistor level with every side input held in the state OpenSTA's arc assumes, timed with the when-arcs, `sta_cond_default_arcs_enabled 0`); one line per check in `DIR/verify/summary.md`; non-zero exit if any fails |
 | `dial-load drive --cells XOR2xp5,INVx1 --flavours R,L,SL --stages 5 [--corner TT] [--jobs N] [--resume] --out DIR` | chains of identical stages per arc: per-stage `delay = α·C_L + t_d0` and `C_eq = (t_d1 − t_d0)/α`, the load at which the fan-out delay `t_d1` falls on that stage's line (so `α·C_eq + t_d0 = t_d1`; the load where the measured, bending curve reaches `t_d1` is in the JSON beside it as `C_eq_curve_fF`, used by nothing), averages and spreads Δ over stages 2..5, equation-2 ranking, playback on fresh 8-stage chains with the paper's model and with the slew-aware extension (`models/drive_slew.py`); a model is offered for an arc only where every stage of its playback is within the request's 5 % (`DRIVE_PLAYBACK_WORST`, issue 44): `DIR/drive_<flavour>_<corner>.json` keeps every arc's fits, averages, spreads, index, shipped-table line and both playbacks' errors, and per arc `models.{paper,slew_aware}` (offered, worst, where), the slew-aware parameters only where offered, the paper's averages marked `offered_as_predictor`, a top-level `offered` count per model and `left_out` (arc, model, measured worst); `DIR/drive_<corner>.md` opens each flavour with the verdict (offered on N of M arcs, within 5 % on each; the arcs left out with their worst), and a PNG per arc; raw runs in `BUILD/drive_results/` (`--resume` reads those instead of simulating them again) |
 | `dial-load drive-report BUILD/drive_results --md FILE [--plots CELL:FLAVOUR:ARC,...] [--header FILE] [--out DIR]` | the short committed report (per flavour: playback line, cell table, playback plot, ablation of the extension) from saved runs, no simulation |
-| `dial-load wire --layers M2,M4 --lengths 5,20,100,400 --drivers BUFx4f,XOR2xp5 --fanouts 1,2,4 [--shapes line,tree,rtree] [--receivers INVx1,NAND2xp33,...] [--rotate-receivers] [--seed N] [--stimulus driver_waveform\|linear] --flavour R [--lib LIB] [--spef FILE] [--no-ccs] [--pin-cap receiver1\|edge] --out DIR` | nets (driver, wire from `setRC.tcl` as a distributed RC ladder with vias, receivers cycled from `--receivers`, default INVx1/NAND2xp33; `rtree`: a branching tree with seeded random branch lengths, net k of the grid drawn from seed N + k) played back in ngspice with the full ladder, its pi model and Ceff; `DIR/wire_grid.{v,sdc,spef}` timed in OpenSTA (`dmp_ceff_elmore`, `dmp_ceff_two_pole`, `arnoldi`, and, when the library has CCS tables, `prima` and `ccs_ceff`) against the ladder, and three SDFs timed back alone: `wire_grid.sdf` (ours: IOPATH from Ceff and NLDM, INTERCONNECT the Elmore delay of our ladder), `wire_grid.d2m.sdf` (the same with the two-moment D2M metric) and, with CCS, `wire_grid.prima.sdf` (OpenSTA's `write_sdf` after timing with prima, the SDF judged); `DIR/wire.md` with error histograms. The input edge of the nets and of the library's characterisation is the kit's `normalized_driver_waveform` (`--stimulus linear`: linear ramps; reports/wire_TT.md compares both). Without `--lib` it first characterises the drivers and receivers itself, with CCS driver and receiver tables (unless `--no-ccs`) and, with them, each input pin's capacitance set to its receiver C1, the charge per volt up to the delay trip point (`--pin-cap edge` keeps the edge charge `characterize` writes, How a library is made 4; said in the Liberty comment), on their shipped grids extended past the last index where the nets need it (and, for the drivers, below the first load: OpenSTA does not extrapolate CCS waveforms; said in the Liberty comment), and writes `DIR/dialload_asap7_<flavour>_<corner>.lib`. That library is not held to `characterize`'s accuracy gates (what does not hold: the off-grid reference plays linear ramps only, not the driver waveform, and its pin capacitances are receiver C1, not the shipped `capacitance`'s quantity); its gate is the nets' own: non-zero exit if a net misses the 10 % bound with `prima` (with `dmp_ceff_elmore` on a library without CCS tables) |
+| `dial-load wire --layers M2,M4 --lengths 5,20,100,400 --drivers BUFx4f,XOR2xp5 --fanouts 1,2,4 [--shapes line,tree,rtree] [--receivers INVx1,NAND2xp33,...] [--rotate-receivers] [--seed N] [--stimulus driver_waveform\|linear] --flavour R [--lib LIB] [--spef FILE] [--no-ccs] [--pin-cap receiver1\|edge] --out DIR` | nets (driver, wire from `setRC.tcl` as a distributed RC ladder with vias, receivers cycled from `--receivers`, default INVx1/NAND2xp33; `rtree`: a branching tree with seeded random branch lengths, net k of the grid drawn from seed N + k) played back in ngspice with the full ladder, its pi model and Ceff; `DIR/wire_grid.{v,sdc,spef}` timed in OpenSTA (`dmp_ceff_elmore`, `dmp_ceff_two_pole`, `arnoldi`, and, when the library has CCS tables, `prima` and `ccs_ceff`) against the ladder, and `DIR/wire_grid.sdf`, the one SDF it writes and the one a flow should read: OpenSTA's `write_sdf` after timing with the calculator judged (`prima` on CCS tables, `dmp_ceff_elmore` without), timed back alone (no SPEF) and judged as the SPEF is (Notes on tools: the SDF); `DIR/wire.md` with error histograms. The input edge of the nets and of the library's characterisation is the kit's `normalized_driver_waveform` (`--stimulus linear`: linear ramps; reports/wire_TT.md compares both). Without `--lib` it first characterises the drivers and receivers itself, with CCS driver and receiver tables (unless `--no-ccs`) and, with them, each input pin's capacitance set to its receiver C1, the charge per volt up to the delay trip point (`--pin-cap edge` keeps the edge charge `characterize` writes, How a library is made 4; said in the Liberty comment), on their shipped grids extended past the last index where the nets need it (and, for the drivers, below the first load: OpenSTA does not extrapolate CCS waveforms; said in the Liberty comment), and writes `DIR/dialload_asap7_<flavour>_<corner>.lib`. That library is not held to `characterize`'s accuracy gates (what does not hold: the off-grid reference plays linear ramps only, not the driver waveform, and its pin capacitances are receiver C1, not the shipped `capacitance`'s quantity); its gate is the nets' own: non-zero exit if a net misses the 10 % bound with `prima` (with `dmp_ceff_elmore` on a library without CCS tables) on our SPEF, or with the SDF written |
 | `dial-load signoff --lib LIB [--lib LIB2] --flavour R --corner TT [--design CONFIG] [--flow DIR] [--paths 20] [--jobs 2] [--cores 2] --out DIR [--report FILE]` | a real design placed and routed on our library (issue 16): the flow's cells (the ten, DFFHQNx1, TIEHIx1, TIELOx1) merged from LIB... into one Liberty, which OpenSTA must read with no warning; OpenROAD-flow-scripts on `designs/asap7/gcd/config.mk` (or CONFIG) in a copy of `$FLOW_HOME` with that Liberty as LIB_FILES (a progress line per stage; a failed stage is one error naming the stage and its log), its final netlist, SDC and OpenRCX SPEF copied to DIR with the tool versions (`flow_run.json`); OpenSTA's worst setup and hold paths (one per endpoint) with our library and `prima` on our CCS tables, the same paths with `dmp_ceff_elmore` and with the shipped library; each path replayed in ngspice from its start pin (the launching flop's clock pin with the clock tree's slew, or the start port) to its capture pin, every path net's SPEF RC network in full, coupling capacitors grounded (one path also with its aggressors rebuilt and held quiet); `DIR/signoff.json`, the report; non-zero exit if a path misses the 10 % bound with our library. `--flow DIR` reuses an earlier run's flow files |
 | `dial-load signoff-report DIR/signoff.json --md FILE` | the report again from saved results, no simulation |
 | `dial-load signoff-sample DIR/signoff.json --paths setup01,hold01,hold02 --out tests/cases/NAME` | cuts those paths out of a run (their nets of the SPEF, the instances on them, OpenSTA's timing, what the replay takes from the library) into a sample CI replays without the flow |
@@ -333,6 +333,24 @@ only where no seeded point falls.
 - yosys-abc (the ORFS synthesis) asserts that a table's index sizes match its template's
   (`sclLiberty.c`, `Scl_LibertyScanTable`); a cell on a grid extended past the shipped one therefore gets a
   template of its own size (`dialload_delay_<n1>x<n2>`, writers/liberty.py).
+- The SDF. `dial-load wire` writes one, `wire_grid.sdf`: OpenSTA's `write_sdf -digits 4` after
+  timing our SPEF with the calculator judged (`prima` on our CCS tables). Read back alone it gives
+  that calculator's path delays within 1e-3, and it is held to the 10 % bound against ngspice on
+  the full ladder like the SPEF; a net outside fails the command (`verify/wire.verdict`, which
+  also refuses an SDF written and not timed back). It is the SDF a flow should read. The SDFs
+  made from our own numbers (IOPATH the NLDM delay at Ceff, INTERCONNECT the Elmore delay of our
+  ladder, or the two-moment D2M metric) are not offered: measured at 4e9e91f, the last commit that
+  wrote them, they missed the bound on 8 and 9 of the CI wire sample's 24 nets (worst 81.0 % and
+  25.0 %) and on 49 and 128 of reports/wire_TT.md's 504 (worst 71.7 % and 33.7 %), where
+  prima's SDF missed on none. Their wire delay is a moment metric of the bare ladder (Elmore
+  overestimates the near taps of long lines, D2M underestimates the far ones) and their driver
+  delay a table read at one Ceff; prima simulates the driver's CCS current into the network. So
+  they were removed (issue 46), not kept beside the one judged. tests/test_wire_flow.py plants a
+  rise/fall swap in the written SDF's IOPATHs: 18 of the sample's 24 nets fail the verdict, every
+  fan-out-4 net among them; swapped on one net, that net alone fails. What does not hold: on the
+  eight fan-out-1 nets, BUFx4f into INVx1 (rise and fall within 10 % of each other), the swap
+  moves a path by 1.2 to 10.3 % against prima's own delays, so the 10 % bound against ngspice
+  sees it on two of them only; the test's read-back comparison (1e-3) sees it on all 24.
 - All Python dependencies are served by PyPI under their own names (liberty-parser is
   imported as `liberty`).
 
@@ -411,12 +429,14 @@ The ngspice time is the same (those ten cells: 1,149 core-s against 1,163).
   library) against ngspice on the routed nets, with where the error sits.
 - `reports/wire_TT.md` (`python3 reports/wire_TT/make.py sim`, then `make.py`): the widened wire
   grid (504 nets: every driver kind, seven receiver kinds, lines and seeded random trees, M2 to
-  M7), OpenSTA (five delay calculators, `prima` on our CCS tables trusted) and three SDFs against
-  ngspice on the full ladder; the CCS receiver tables timed with and without, and pin capacitance =
+  M7), OpenSTA (five delay calculators, `prima` on our CCS tables trusted) and the SDF written
+  (OpenSTA's under prima) against ngspice on the full ladder; the CCS receiver tables timed with and without, and pin capacitance =
   receiver C1 against the whole-edge charge; pi and Ceff against the ladder; the layer-RC unit proof.
   Made again at issue 45 (`make.py sim 4`, `sim-edge 4`, `sim-linear 2`, then `make.py`, 2026-12-18:
   the library 89 s on the shipped grids and 683 s extended, 504 nets played back in 399 s; before
-  that fix its command stopped on XOR2xp5's extended grid, "output rise not settled").
+  that fix its command stopped on XOR2xp5's extended grid, "output rise not settled"). Its
+  timing part made again at issue 46 (`make.py`, OpenSTA only, 56 s, on the simulation cached at
+  issue 45): the one SDF written, with prima's figures unchanged.
 
 ## Layout
 
@@ -431,7 +451,7 @@ src/dialload/sim       ngspice runs: the run context and the one retry rule (con
                        them, the off-grid playback's reference (points.py: its own deck, start, stimulus
                        and ngspice `meas`, none of the sweep's code, by design: issue 34)
 src/dialload/models    logic/arcs, NLDM tables and the one table lookup (tables.py), drive model, CCS, wire
-src/dialload/writers   Liberty, SPEF, SDF, Verilog, SDC
+src/dialload/writers   Liberty, SPEF, Verilog, SDC
 src/dialload/verify    checks only: against the shipped tables, playback, paths, wire, drive, faults;
                        tolerances.py (every bound); stats.py
 src/dialload/report    Markdown and PNG reports of what the checks measured; coverage.py: what is not built

@@ -6,12 +6,12 @@ Made by `python3 reports/wire_TT/make.py` (simulation cached by `make.py sim`); 
 
 ## Summary
 
-- **Goal not met: prima with our CCS tables is within 5% on 497 of 504 nets** (worst 9.0%, bound 10%: 0 nets over). OpenSTA with our Liberty (NLDM + CCS driver and receiver tables, input pin capacitances = receiver C1, the kit's normalized_driver_waveform as the input edge: the check's defaults) and our SPEF against ngspice on the full ladder (driver, wire and receivers at transistor level), worst |error| per net: dmp_ceff_elmore median 2.0%, p95 4.5%, worst 46.0%, 18 nets over 10 %, 57 over 5 %; dmp_ceff_two_pole median 2.3%, p95 5.1%, worst 744.7%, 10 nets over 10 %, 75 over 5 %; arnoldi median 2.3%, p95 19.1%, worst 37.0%, 158 nets over 10 %, 234 over 5 %; prima median 1.3%, p95 3.4%, worst 9.0%, 0 nets over 10 %, 7 over 5 %; ccs_ceff median 2.0%, p95 7.4%, worst 36.9%, 41 nets over 10 %, 73 over 5 %; SDF (ours, Elmore wires) median 1.5%, p95 10.9%, worst 71.7%, 49 nets over 10 %, 108 over 5 %; SDF (ours, D2M wires) median 1.7%, p95 23.2%, worst 33.7%, 128 nets over 10 %, 174 over 5 %; SDF median 1.3%, p95 3.4%, worst 9.0%, 0 nets over 10 %, 7 over 5 %. No bound is widened and no net is dropped.
+- **Goal not met: prima with our CCS tables is within 5% on 497 of 504 nets** (worst 9.0%, bound 10%: 0 nets over). OpenSTA with our Liberty (NLDM + CCS driver and receiver tables, input pin capacitances = receiver C1, the kit's normalized_driver_waveform as the input edge: the check's defaults) and our SPEF against ngspice on the full ladder (driver, wire and receivers at transistor level), worst |error| per net: dmp_ceff_elmore median 2.0%, p95 4.5%, worst 46.0%, 18 nets over 10 %, 57 over 5 %; dmp_ceff_two_pole median 2.3%, p95 5.1%, worst 744.7%, 10 nets over 10 %, 75 over 5 %; arnoldi median 2.3%, p95 19.1%, worst 37.0%, 158 nets over 10 %, 234 over 5 %; prima median 1.3%, p95 3.4%, worst 9.0%, 0 nets over 10 %, 7 over 5 %; ccs_ceff median 2.0%, p95 7.4%, worst 36.9%, 41 nets over 10 %, 73 over 5 %; SDF median 1.3%, p95 3.4%, worst 9.0%, 0 nets over 10 %, 7 over 5 %. No bound is widened and no net is dropped.
 - **The grid** (504 nets, 3024 paths): every driver kind we characterise (INVx1, NAND2xp33, AOI22xp5, OAI21xp5, MAJIxp5, XOR2xp5, BUFx4f), receivers of 7 kinds (INVx1, NAND2xp33, AOI22xp5, OAI21xp5, XOR2xp5, MAJIxp5, BUFx4f; each net's cycle starts one receiver further, so every kind is also the lone receiver of fan-out-1 nets), fan-out 1 and 4, lines and branching trees (`rtree`: at each junction the receivers split in two groups of drawn sizes, every wire length drawn uniform in [0.2, 1] and the tree scaled so its farthest receiver is the net's length; net k draws from seed 17 + k), layers M2, M3, M4, M5, M6, M7 with the RC setRC.tcl gives them, 5, 20, 100, 400 um. 7 drivers x 6 layers x 4 lengths x 3 shapes.
 - **prima** fell back to NLDM (driver pin timed exactly as dmp_ceff_elmore does) on 0 of 504 nets.
 - **Where prima's remaining error sits.** Of the 10 paths over 5% (0 of them early), the largest part of the error is in the driver pin on 2, the wire on 2, the receiver stage on 6. On those paths the receiver's own NLDM table, read at the 10-90 % slew ngspice measured on its pin, misses the receiver stage ngspice measured by median 7.0% and up to 8.9% of the path, with no OpenSTA in the loop: the table was made with the kit's normalized_driver_waveform of that slew, and the pin's waveform (a cell's output through the wire, into receivers whose capacitance grows after the delay trip point) is not one. That is the error left for the 5 % goal; a receiver's NLDM input is one slew, and OpenSTA 3.1 has no calculator that propagates the waveform itself.
 - **CCS receiver model** (`sim/measure.py: receiver_capacitance`, from the input source's current `i(v<pin>)` of the same sweep runs): per input edge, C1 = the charge the pin takes from the edge's first slew trip point to the delay trip point over that voltage step, C2 = the same from the delay trip point to the far slew trip point (Liberty's two-segment model); written per pin (`receiver_capacitance () { receiver_capacitance1_rise ... }`, over the input slew, median over the pin's arcs at the load the pin capacitances are taken at) and per arc (over slew x load, the delay tables' template). OpenSTA 3.1 reads the library with no warning and parses the per-arc tables (a misnamed template in one is a warning on its line, tests/test_receiver.py); it does not check the pin-level group. **Measured with and without them** (the same library written without the tables, same SPEF): largest |path difference| dmp_ceff_elmore 0.0000 ps, dmp_ceff_two_pole 0.0000 ps, arnoldi 0.0000 ps, prima 0.0000 ps, ccs_ceff 0.0000 ps. No delay calculator of OpenSTA 3.1 uses the receiver tables: prima stamps each load pin's Liberty pin capacitance, the others reduce to pi/Elmore with it. The receiver model's C1 moves prima's error only where OpenSTA reads a number, as the pin capacitance (next section: nets over 5 % 203 -> 7, over 10 % 45 -> 0, whole-edge -> C1).
-- **SDF**, nets over 10 % (over 5 %) against ngspice on the same grid: SDF (ours, Elmore wires) 49 (108), worst 71.7%; SDF (ours, D2M wires) 128 (174), worst 33.7%; SDF (OpenSTA write_sdf under prima) 0 (7), worst 9.0%. Before issue 17 the SDF was ours with Elmore wires; the SDF judged now is SDF (OpenSTA write_sdf under prima): `write_sdf` after timing with prima on our SPEF and CCS tables, read back alone (no SPEF). Ours with D2M (`jobs/wire.py: sdf_delays`, ln 2 m1^2/sqrt(m2) on our ladder) is kept beside it.
+- **SDF**: the one `dial-load wire` writes, SDF (OpenSTA write_sdf under prima) (`write_sdf` after timing with prima on our SPEF and CCS tables), read back alone (no SPEF) against ngspice on the same grid: 0 nets over 10 % (7 over 5 %), worst 9.0%. It is part of the check's verdict (0 lines, a net over the bound with prima on our SPEF or with the SDF). Ours from Ceff and NLDM with Elmore or D2M wires are no longer written (README, `dial-load wire`: they missed the bound, issue 46).
 - **Library made by the check** (our ngspice runs, extracted netlists, the kit's normalized_driver_waveform as the input edge, CCS driver and receiver tables): every cell on its shipped grid, then the axes the nets need continued at their own ratio; the Liberty comment says so: *wire check grid, shipped index extended past its last point (loads also below the first, for CCS): INVx1 index_1 (input slew) 5..320 extended to 5..10240 ps and index_2 (load) 0.72..46.08 extended to 0.72..368.64 fF, NAND2xp33 index_1 (input slew) 5..320 extended to 5..5120 ps and index_2 (load) 0.36..23.04 extended to 0.36..184.32 fF, AOI22xp5 index_1 (input slew) 5..320 extended to 5..5120 ps and index_2 (load) 0.36..23.04 extended to 0.36..184.32 fF, OAI21xp5 index_1 (input slew) 5..320 extended to 5..5120 ps and index_2 (load) 0.36..23.04 extended to 0.36..368.64 fF, MAJIxp5 index_1 (input slew) 5..320 extended to 5..10240 ps and index_2 (load) 0.36..23.04 extended to 0.36..368.64 fF, XOR2xp5 index_1 (input slew) 5..320 extended to 5..5120 ps and index_2 (load) 0.36..23.04 extended to 0.36..184.32 fF, BUFx4f index_1 (input slew) 5..320 extended to 5..5120 ps and index_2 (load) 2.88..184.32 extended to 0.72..368.64 fF*. Largest receiver-pin slew measured in ngspice: 4788 ps; 0 of 3024 paths fall past the grid. Time: characterise, shipped grid 89 s, characterise, extended grid 683 s, ngspice playback (this run; nets played back before are read) 399 s, simulation, all steps (this run) 1199 s.
 - **OpenSTA sees our SPEF as we wrote it**: its own pi and Elmore (`sta::find_pi_elmore`, `sta::find_elmore`) on all 3024 paths agree with ours from the same ladder within 5.9e-06 (pi) and 4.0e-06 (Elmore), relative.
 - setRC.tcl units: OpenROAD's estimate_parasitics per um equals ours on M2, M3, M4, M5, M6, M7 within 6.8e-06 (table below).
@@ -43,58 +43,46 @@ Each net's worst path, split into driver pin, wire and receiver stage (ps, from 
 | path | timing | driver pin | wire | receiver pin slew | receiver stage | path | error |
 |---|---|---|---|---|---|---|---|
 | M2_L400_BUFx4f_f4_line r1 fall | ngspice | 26.4 | 119.4 | 999 | 132.8 | 278.6 | |
-| | dmp_ceff_elmore | 34.7 | 230.7 | 764 | 141.2 | 406.6 | +46.0% |
-| | dmp_ceff_two_pole | 34.7 | -84.5 | 933 | 152.9 | 103.1 | -63.0% |
-| | arnoldi | 48.9 | 128.8 | 1037 | 160.1 | 337.8 | +21.3% |
-| | prima | 26.8 | 118.8 | 1007 | 158.0 | 303.6 | +9.0% |
-| | ccs_ceff | 51.4 | 168.8 | 907 | 151.1 | 371.3 | +33.3% |
-| | SDF (ours, Elmore wires) | 34.3 | 308.7 | n/a | 135.3 | 478.4 | +71.7% |
-| | SDF (ours, D2M wires) | 34.3 | 164.7 | n/a | 104.0 | 303.0 | +8.8% |
+| | SPEF, dmp_ceff_elmore | 34.7 | 230.7 | 764 | 141.2 | 406.6 | +46.0% |
+| | SPEF, dmp_ceff_two_pole | 34.7 | -84.5 | 933 | 152.9 | 103.1 | -63.0% |
+| | SPEF, arnoldi | 48.9 | 128.8 | 1037 | 160.1 | 337.8 | +21.3% |
+| | SPEF, prima | 26.8 | 118.8 | 1007 | 158.0 | 303.6 | +9.0% |
+| | SPEF, ccs_ceff | 51.4 | 168.8 | 907 | 151.1 | 371.3 | +33.3% |
 | | SDF (OpenSTA write_sdf under prima) | 26.8 | 118.8 | n/a | 158.0 | 303.6 | +9.0% |
 | M3_L400_BUFx4f_f4_line r1 fall | ngspice | 26.5 | 83.7 | 682 | 117.0 | 227.2 | |
-| | dmp_ceff_elmore | 33.0 | 155.9 | 523 | 120.5 | 309.4 | +36.2% |
-| | dmp_ceff_two_pole | 33.0 | -54.5 | 619 | 130.4 | 108.9 | -52.1% |
-| | arnoldi | 44.9 | 91.6 | 713 | 137.7 | 274.2 | +20.7% |
-| | prima | 26.4 | 82.7 | 678 | 135.2 | 244.3 | +7.5% |
-| | ccs_ceff | 46.9 | 114.1 | 659 | 133.9 | 294.9 | +29.8% |
-| | SDF (ours, Elmore wires) | 32.6 | 204.9 | n/a | 113.1 | 350.5 | +54.3% |
-| | SDF (ours, D2M wires) | 32.6 | 109.5 | n/a | 87.4 | 229.4 | +0.9% |
+| | SPEF, dmp_ceff_elmore | 33.0 | 155.9 | 523 | 120.5 | 309.4 | +36.2% |
+| | SPEF, dmp_ceff_two_pole | 33.0 | -54.5 | 619 | 130.4 | 108.9 | -52.1% |
+| | SPEF, arnoldi | 44.9 | 91.6 | 713 | 137.7 | 274.2 | +20.7% |
+| | SPEF, prima | 26.4 | 82.7 | 678 | 135.2 | 244.3 | +7.5% |
+| | SPEF, ccs_ceff | 46.9 | 114.1 | 659 | 133.9 | 294.9 | +29.8% |
 | | SDF (OpenSTA write_sdf under prima) | 26.4 | 82.7 | n/a | 135.2 | 244.3 | +7.5% |
 | M5_L400_BUFx4f_f4_rtree352 r1 fall | ngspice | 30.0 | 88.0 | 588 | 70.8 | 188.8 | |
-| | dmp_ceff_elmore | 42.5 | 127.4 | 480 | 79.7 | 249.6 | +32.2% |
-| | dmp_ceff_two_pole | 42.5 | 71.1 | 484 | 79.9 | 193.5 | +2.5% |
-| | arnoldi | 64.6 | 95.1 | 662 | 91.6 | 251.3 | +33.1% |
-| | prima | 28.1 | 87.0 | 590 | 87.1 | 202.2 | +7.1% |
-| | ccs_ceff | 67.3 | 98.7 | 568 | 85.7 | 251.7 | +33.3% |
-| | SDF (ours, Elmore wires) | 40.7 | 152.0 | n/a | 69.9 | 262.6 | +39.1% |
-| | SDF (ours, D2M wires) | 40.7 | 79.8 | n/a | 54.5 | 175.0 | -7.3% |
+| | SPEF, dmp_ceff_elmore | 42.5 | 127.4 | 480 | 79.7 | 249.6 | +32.2% |
+| | SPEF, dmp_ceff_two_pole | 42.5 | 71.1 | 484 | 79.9 | 193.5 | +2.5% |
+| | SPEF, arnoldi | 64.6 | 95.1 | 662 | 91.6 | 251.3 | +33.1% |
+| | SPEF, prima | 28.1 | 87.0 | 590 | 87.1 | 202.2 | +7.1% |
+| | SPEF, ccs_ceff | 67.3 | 98.7 | 568 | 85.7 | 251.7 | +33.3% |
 | | SDF (OpenSTA write_sdf under prima) | 28.1 | 87.0 | n/a | 87.1 | 202.2 | +7.1% |
 | M2_L400_AOI22xp5_f4_rtree88 r4 rise | ngspice | 199.7 | 245.6 | 2068 | 170.2 | 615.6 | |
-| | dmp_ceff_elmore | 256.5 | 276.2 | 1800 | 182.0 | 714.7 | +16.1% |
-| | dmp_ceff_two_pole | 256.5 | 236.0 | 1540 | 170.5 | 663.0 | +7.7% |
-| | arnoldi | 356.6 | 279.5 | 2373 | 207.2 | 843.3 | +37.0% |
-| | prima | 189.6 | 276.2 | 2037 | 192.4 | 658.2 | +6.9% |
-| | ccs_ceff | 336.0 | 280.1 | 1820 | 182.8 | 798.9 | +29.8% |
-| | SDF (ours, Elmore wires) | 196.4 | 289.1 | n/a | 138.1 | 623.7 | +1.3% |
-| | SDF (ours, D2M wires) | 196.4 | 138.2 | n/a | 126.6 | 461.2 | -25.1% |
+| | SPEF, dmp_ceff_elmore | 256.5 | 276.2 | 1800 | 182.0 | 714.7 | +16.1% |
+| | SPEF, dmp_ceff_two_pole | 256.5 | 236.0 | 1540 | 170.5 | 663.0 | +7.7% |
+| | SPEF, arnoldi | 356.6 | 279.5 | 2373 | 207.2 | 843.3 | +37.0% |
+| | SPEF, prima | 189.6 | 276.2 | 2037 | 192.4 | 658.2 | +6.9% |
+| | SPEF, ccs_ceff | 336.0 | 280.1 | 1820 | 182.8 | 798.9 | +29.8% |
 | | SDF (OpenSTA write_sdf under prima) | 189.6 | 276.2 | n/a | 192.4 | 658.2 | +6.9% |
 | M7_L5_BUFx4f_f4_line r3 fall | ngspice | 23.6 | 0.3 | 10 | 18.0 | 41.9 | |
-| | dmp_ceff_elmore | 23.6 | 0.3 | 10 | 17.9 | 41.8 | -0.1% |
-| | dmp_ceff_two_pole | 23.6 | 0.3 | 10 | 17.9 | 41.8 | -0.2% |
-| | arnoldi | 23.6 | 0.3 | 10 | 18.1 | 42.0 | +0.2% |
-| | prima | 25.3 | 0.3 | 12 | 18.9 | 44.5 | +6.2% |
-| | ccs_ceff | 23.6 | 0.3 | 10 | 17.9 | 41.8 | -0.1% |
-| | SDF (ours, Elmore wires) | 23.6 | 0.3 | n/a | 17.8 | 41.7 | -0.4% |
-| | SDF (ours, D2M wires) | 23.6 | 0.2 | n/a | 17.8 | 41.6 | -0.7% |
+| | SPEF, dmp_ceff_elmore | 23.6 | 0.3 | 10 | 17.9 | 41.8 | -0.1% |
+| | SPEF, dmp_ceff_two_pole | 23.6 | 0.3 | 10 | 17.9 | 41.8 | -0.2% |
+| | SPEF, arnoldi | 23.6 | 0.3 | 10 | 18.1 | 42.0 | +0.2% |
+| | SPEF, prima | 25.3 | 0.3 | 12 | 18.9 | 44.5 | +6.2% |
+| | SPEF, ccs_ceff | 23.6 | 0.3 | 10 | 17.9 | 41.8 | -0.1% |
 | | SDF (OpenSTA write_sdf under prima) | 25.3 | 0.3 | n/a | 18.9 | 44.5 | +6.2% |
 | M3_L400_BUFx4f_f4_rtree184 r1 fall | ngspice | 26.9 | 133.0 | 666 | 72.0 | 231.9 | |
-| | dmp_ceff_elmore | 43.4 | 169.7 | 600 | 87.8 | 301.0 | +29.8% |
-| | dmp_ceff_two_pole | 43.4 | -1270.4 | -365 | -117.8 | -1344.8 | -679.9% |
-| | arnoldi | 60.9 | 139.3 | 756 | 95.9 | 296.2 | +27.7% |
-| | prima | 26.3 | 126.2 | 674 | 92.2 | 244.7 | +5.5% |
-| | ccs_ceff | 66.4 | 125.7 | 760 | 96.1 | 288.3 | +24.3% |
-| | SDF (ours, Elmore wires) | 42.6 | 218.2 | n/a | 79.8 | 340.5 | +46.8% |
-| | SDF (ours, D2M wires) | 42.6 | 116.2 | n/a | 62.5 | 221.2 | -4.6% |
+| | SPEF, dmp_ceff_elmore | 43.4 | 169.7 | 600 | 87.8 | 301.0 | +29.8% |
+| | SPEF, dmp_ceff_two_pole | 43.4 | -1270.4 | -365 | -117.8 | -1344.8 | -679.9% |
+| | SPEF, arnoldi | 60.9 | 139.3 | 756 | 95.9 | 296.2 | +27.7% |
+| | SPEF, prima | 26.3 | 126.2 | 674 | 92.2 | 244.7 | +5.5% |
+| | SPEF, ccs_ceff | 66.4 | 125.7 | 760 | 96.1 | 288.3 | +24.3% |
 | | SDF (OpenSTA write_sdf under prima) | 26.3 | 126.2 | n/a | 92.2 | 244.7 | +5.5% |
 
 ## The input edge: the kit's driver waveform against linear ramps
@@ -186,8 +174,6 @@ All paths:
 | SPEF, arnoldi | 3024 | 2.32% | 19.06% | 36.99% | 64% | 77% | 158 of 504 | 234 of 504 | M2_L400_AOI22xp5_f4_rtree88 r4 rise: 843.3 vs 615.6 ps |
 | SPEF, prima | 3024 | 1.34% | 3.44% | 9.00% | 100% | 100% | 0 of 504 | 7 of 504 | M2_L400_BUFx4f_f4_line r1 fall: 303.6 vs 278.6 ps |
 | SPEF, ccs_ceff | 3024 | 1.96% | 7.45% | 36.90% | 92% | 96% | 41 of 504 | 73 of 504 | M5_L400_BUFx4f_f4_rtree352 r1 rise: 274.0 vs 200.2 ps |
-| SDF (ours, Elmore wires) | 3024 | 1.45% | 10.90% | 71.73% | 82% | 94% | 49 of 504 | 108 of 504 | M2_L400_BUFx4f_f4_line r1 fall: 478.4 vs 278.6 ps |
-| SDF (ours, D2M wires) | 3024 | 1.73% | 23.21% | 33.70% | 68% | 77% | 128 of 504 | 174 of 504 | M3_L400_XOR2xp5_f4_rtree181 r4 rise: 508.0 vs 766.2 ps |
 | SDF (OpenSTA write_sdf under prima) | 3024 | 1.34% | 3.44% | 9.00% | 100% | 100% | 0 of 504 | 7 of 504 | M2_L400_BUFx4f_f4_line r1 fall: 303.6 vs 278.6 ps |
 
 Every path is inside the library's grid (receiver-pin slew measured in ngspice and driver load within the tables' last index): no table is extrapolated.
@@ -253,28 +239,6 @@ Worst |error| per layer and length, sdf:
 
 | layer | 5 um | 20 um | 100 um | 400 um |
 |---|---|---|---|---|
-| M2 | 4.4% | 3.8% | 12.3% | 71.7% |
-| M3 | 4.7% | 3.2% | 11.2% | 54.3% |
-| M4 | 4.3% | 2.9% | 12.1% | 33.7% |
-| M5 | 4.9% | 2.6% | 11.7% | 39.1% |
-| M6 | 4.7% | 2.7% | 11.4% | 12.1% |
-| M7 | 4.5% | 2.9% | 8.8% | 12.7% |
-
-Worst |error| per layer and length, sdf_d2m:
-
-| layer | 5 um | 20 um | 100 um | 400 um |
-|---|---|---|---|---|
-| M2 | 4.5% | 5.4% | 24.5% | 33.6% |
-| M3 | 4.9% | 4.3% | 23.3% | 33.7% |
-| M4 | 4.4% | 3.3% | 22.6% | 29.9% |
-| M5 | 5.0% | 3.3% | 18.2% | 33.5% |
-| M6 | 4.8% | 2.8% | 18.3% | 26.3% |
-| M7 | 4.6% | 3.2% | 15.7% | 24.9% |
-
-Worst |error| per layer and length, sdf_prima:
-
-| layer | 5 um | 20 um | 100 um | 400 um |
-|---|---|---|---|---|
 | M2 | 4.1% | 4.0% | 4.9% | 9.0% |
 | M3 | 3.7% | 4.9% | 4.3% | 7.5% |
 | M4 | 3.9% | 4.3% | 4.5% | 3.8% |
@@ -282,8 +246,7 @@ Worst |error| per layer and length, sdf_prima:
 | M6 | 3.7% | 4.5% | 4.4% | 3.7% |
 | M7 | 6.2% | 4.8% | 4.2% | 3.7% |
 
-Nets over 10% with prima (0 of 504; worst path per net):
-
+The verdict: nets over 10% with prima on our SPEF and with the SDF written (0; worst path per net and timing): none.
 
 ## pi and Ceff against the full ladder (ngspice, driver at transistor level)
 
@@ -301,4 +264,4 @@ Nets over 10% with prima (0 of 504; worst path per net):
 
 ![reduced loads vs ladder](wire_TT/reduced_vs_ladder.png)
 
-Run time: report (OpenSTA, all timings) 64 s
+Run time: report (OpenSTA, all timings) 56 s
