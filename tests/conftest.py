@@ -29,6 +29,22 @@ def _audit(event: str, args) -> None:
 
 sys.addaudithook(_audit)
 
+# pytest.approx's default absolute tolerance, 1e-12, is larger than every capacitance in F and
+# as large as a picosecond in s: under it 0.50 fF equals 0.58 fF, and a test of which of two
+# capacitances is written passes whichever is (issue 47). The tests compare SI values, so here
+# approx has no absolute tolerance unless a test names one (abs=...); rel keeps its default
+# (1e-6), and abs alone means abs alone, as in pytest.
+_APPROX = pytest.approx
+
+
+def _approx(expected, rel=None, abs=None, nan_ok=False):
+    if abs is None:     # pytest's default rel (1e-6), no absolute floor
+        return _APPROX(expected, rel=1e-6 if rel is None else rel, abs=0.0, nan_ok=nan_ok)
+    return _APPROX(expected, rel=rel, abs=abs, nan_ok=nan_ok)
+
+
+pytest.approx = _approx
+
 LAST = "test_tracked.py::test_every_file_the_tests_opened_is_tracked"
 # the Yosys sweep maps every library the other tests wrote, so it runs after them
 NEXT_TO_LAST = "test_yosys.py::test_every_library_the_tests_wrote_is_mapped"

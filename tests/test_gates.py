@@ -9,6 +9,7 @@ for the off-grid playback a small Liberty from the project's own writer.
 Test ids read gate-side-kind-at, at = over (must fail) or inside (must pass)."""
 import itertools
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -16,12 +17,12 @@ import pytest
 from dialload.jobs.corners import CornersResult
 from dialload.jobs.library import LibraryResult
 from dialload.jobs.multiout import ArcDependence
-from dialload.kit.liberty_in import read_header
+from dialload.kit.liberty_in import cell_grid, read_header
 from dialload.models.ccs import FLOOR_CHARGE_MAX, CcsError, check_floor_charge
 from dialload.models.logic import Arc
 from dialload.models.nldm import TABLE_KINDS, ArcTables, CellTiming
 from dialload.models.path import Stage, StaPath
-from dialload.models.tables import read_liberty
+from dialload.models.tables import ConstraintArc, Table, read_liberty
 from dialload.report import md_cells
 from dialload.report.corners import corners_markdown
 from dialload.report.library import library_markdown
@@ -29,8 +30,8 @@ from dialload.sim.path import PathSim, RoutedSim
 from dialload.sim.points import CellPoints, SimArc
 from dialload.verify import gates, signoff, table_playback, wire
 from dialload.jobs.verify import check_pin_caps
-from dialload.verify.compare import (Comparison, TableError, compare_library, netlist_kind, over_cap_median,
-                                     over_median)
+from dialload.verify.compare import (Comparison, TableError, _compare_constraints, compare_library, netlist_kind,
+                                     over_cap_median, over_median, same_index)
 from dialload.verify.paths import PathCheck, PathsResult
 from dialload.verify.libraries import ToolCheck
 from dialload.verify.reference_points import RefPoint, check_points
@@ -677,3 +678,62 @@ def test_worst_points_finds_the_bend():
     interp = np.interp(x, s, f(s))
     assert rel == pytest.approx(abs(interp - f(x)) / f(x), rel=1e-9)
     assert s[1] < x < s[3] and x != s[2], x
+
+
+# ---------------------------------------------------------------- the same grid as the shipped table
+
+@cases(["index_1", "index_2"], ["up", "down"], list(AT))
+def test_same_index_bound(case):
+    """verify/compare.same_index, the check that our table is on the shipped table's grid
+    before it is compared point by point: one index value off by 1e-6 relative x (1 + 1e-3)
+    is another grid, by 1e-6 x (1 - 1e-3) the same; in s and in F, where an absolute
+    tolerance such as numpy's default 1e-8 would let every grid of the same size match."""
+    axis, side, at = case
+    theirs = np.array([5e-12, 10e-12, 20e-12]) if axis == "index_1" else np.array([0.72e-15, 1.44e-15, 2.88e-15])
+    ours = theirs.copy()
+    ours[1] *= 1 + (1 if side == "up" else -1) * 1e-6 * AT[at]
+    assert same_index(ours, theirs) == (at == "inside")
+
+
+@pytest.mark.parametrize("axis", ["index_1", "index_2"])
+def test_table_on_another_grid_is_a_problem(axis, tmp_path):
+    """compare_library on our INVx1 written on the shipped grid: no grid problem; with one index
+    value 1 % off: each table kind is on another grid, a comparison problem, not errors."""
+    slews, loads = (np.array(v, float) for v in cell_grid("INVx1", "R", "TT", "Y"))
+    h = read_header("R", "TT")
+    for moved in (False, True):
+        i1, i2 = slews * h.time_scale, loads * h.cap_scale
+        if moved:
+            (i1 if axis == "index_1" else i2)[3] *= 1.01
+        tables = {k: v * (1 + i1[:, None] / 100e-12 + i2[None, :] / 4e-15) for k, v in BASE.items()}
+        t = CellTiming("INVx1", "INVx1_ASAP7_75t_R", "R", "TT", ["A"], ["Y"], {"Y": "!A"}, i1, i2,
+                       [ArcTables(Arc("Y", "A", (), "negative_unate"), tables)], {"A": (0.60e-15, 0.62e-15)},
+                       0.044, "linear", "extracted")
+        lib = write_liberty(tmp_path / f"{moved}" / "dialload_asap7_R_TT.lib", [t], h, "R", "TT")
+        cmp = compare_library(lib)
+        grid = [p for p in cmp.problems if "on another grid" in p]
+        assert len(grid) == (4 if moved else 0), cmp.problems
+        assert len(cmp.errors) == (0 if moved else 4)
+
+
+@pytest.mark.parametrize("axis", ["index_1", "index_2"])
+def test_constraint_on_another_grid_is_a_problem(axis):
+    """verify/compare's constraint comparison: our setup table on the shipped table's slews is
+    compared; with one slew 1 % off it is on another grid, a problem, not a difference."""
+    r1, r2 = [5.0, 10.0, 20.0], [5.0, 10.0, 40.0]           # lib units (ps)
+    ts = 1e-12
+    values = np.array([[10.0, 12.0, 15.0]] * 3)
+    shipped = SimpleNamespace(constraints=[SimpleNamespace(
+        pin="D", related_pin="CLK", timing_type="setup_rising", when=None,
+        tables={"rise_constraint": (r1, r2, values), "fall_constraint": (r1, r2, values)})])
+    for moved in (False, True):
+        i1, i2 = np.array(r1) * ts, np.array(r2) * ts
+        if moved:
+            (i1 if axis == "index_1" else i2)[1] *= 1.01
+        ours = SimpleNamespace(cell="DFFHQNx1", constraints=[ConstraintArc(
+            "D", "CLK", "setup_rising", None, {k: Table(i1, i2, values * ts) for k in ("rise_constraint", "fall_constraint")})])
+        result = Comparison(Path("dialload_asap7_R_TT.lib"), "R", "TT")
+        _compare_constraints(result, ours, shipped, SimpleNamespace(time_scale=ts))
+        grid = [p for p in result.problems if "on another grid" in p]
+        assert len(grid) == (2 if moved else 0), result.problems
+        assert len(result.constraint_errors) == (0 if moved else 2)

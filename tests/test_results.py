@@ -42,9 +42,11 @@ def test_measure_both_edges_of_an_inverting_arc():
     assert m["cell_fall"] == pytest.approx(10e-12)          # in 50% at 20 ps, out 50% at 30 ps
     assert m["cell_rise"] == pytest.approx(10e-12)          # the falling input's transient: the same
     assert m["fall_transition"] == pytest.approx(16e-12)    # 90% -> 10% of a 20 ps linear edge
-    # each input edge draws 1e-5 A for 10 ps plus two 10 ps ramps of it: 2e-16 C, over 0.7 V
-    assert m["cap_rise"] == pytest.approx(2e-16 / 0.7, rel=1e-9)
-    assert m["cap_fall"] == pytest.approx(2e-16 / 0.7, rel=1e-9)
+    # the pin's charge over its own edge (sim/measure.edge_capacitance): from the edge's start at
+    # 10 ps until the pin is at its end level at 30 ps, a 10 ps ramp up to 1e-5 A and 10 ps at
+    # it, 1.5e-16 C over 0.7 V; the ramp back down after the edge (0.5e-16 C) is not counted
+    assert m["cap_rise"] == pytest.approx(1.5e-16 / 0.7, rel=1e-9)
+    assert m["cap_fall"] == pytest.approx(1.5e-16 / 0.7, rel=1e-9)
     with pytest.raises(PointError, match="rising input failed"):
         measure_point(*pairs[(0, 0, 1)], arc, TH)
     with pytest.raises(PointError, match="falling input"):          # the blocks swapped

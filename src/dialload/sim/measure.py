@@ -117,3 +117,9 @@ def logic_level(t: np.ndarray, v: np.ndarray, at: float, vdd: float, what: str) 
 def level_progress(t: np.ndarray, v: np.ndarray, at: float, v_from: float, v_to: float) -> float:
     """How far a node has gone from v_from towards v_to at time `at`: 0 at v_from, 1 at v_to."""
     return (float(np.interp(at, t, v)) - v_from) / (v_to - v_from)
+
+
+def held_progress(t: np.ndarray, v: np.ndarray, deadline: float, t_stop: float, v_from: float, v_to: float) -> float:
+    """How far a node has gone towards v_to by the deadline and still is at t_stop: the lesser
+    of the two, so a node that gets there and falls back, or gets there late, has not."""
+    return min(level_progress(t, v, deadline, v_from, v_to), level_progress(t, v, t_stop, v_from, v_to))

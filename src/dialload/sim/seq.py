@@ -35,7 +35,7 @@ from ..models.tables import table_value
 from . import results
 from .bench import k_at, sweep_circuit
 from .context import RunContext
-from .measure import PointError, input_time, level_progress, output_edge, stopped_early
+from .measure import PointError, held_progress, input_time, output_edge, stopped_early
 from .ngspice import run_deck
 from .program import Aff, Points, Search, Shape, Edge, aff, search_block, session, sweep_block
 from .walk import simulate_walk
@@ -633,7 +633,7 @@ def _result(p: Plan, job: Job, k: int, ip: int, found, work: Path) -> tuple[floa
         tstop = max(tstop, env.get("tsmin", 0.0))
         d = job.srch.deadline[ip].at(e)
         vf, vt = job.srch.v_from[ip], job.srch.v_to[ip]
-        prog = min(level_progress(t, v, d, vf, vt), level_progress(t, v, tstop - 1e-12, vf, vt))
+        prog = held_progress(t, v, d, tstop - 1e-12, vf, vt)
         # the session decides on ngspice's own interpolation; a run within AGREE of the half-way
         # mark may fall either side when read back from the written samples
         got = prog >= 0.5 - AGREE if want else prog >= 0.5 + AGREE

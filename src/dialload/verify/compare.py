@@ -156,6 +156,14 @@ def over_cap_median(cmp: Comparison, bound: float | None = None) -> list[tuple[s
     return [row for row in cap_medians(cmp) if not within(row[2], bound)]
 
 
+def same_index(ours, theirs) -> bool:
+    """Two table indices in SI (s, F) are the same grid: every value within 1e-6 of the other's.
+    No absolute tolerance: numpy's default (1e-8) is larger than any slew in s or load in F,
+    under which every grid of the same size matched."""
+    a, b = np.asarray(ours, float), np.asarray(theirs, float)
+    return a.shape == b.shape and bool(np.allclose(a, b, rtol=1e-6, atol=0.0))
+
+
 def compare_library(lib_path: Path) -> Comparison:
     """Every table of our library against the shipped table of the same cell, arc and kind,
     both in SI (each converted with its own file's units), point by point."""
@@ -240,7 +248,7 @@ def _compare_cell(result: Comparison, ours: LibCell, shipped, header) -> None:
             their = np.asarray(their, float) * ts
             r1, r2 = np.asarray(r1, float) * ts, np.asarray(r2, float) * cs
             if (table.values.shape != their.shape or not table.slew_first
-                    or not (np.allclose(table.index_1, r1, rtol=1e-6) and np.allclose(table.index_2, r2, rtol=1e-6))):
+                    or not (same_index(table.index_1, r1) and same_index(table.index_2, r2))):
                 result.problems.append(f"{cell}: {kind} of {arc.name} is on another grid than the shipped table")
                 continue
             result.errors.append(TableError(cell, arc.pin, arc.related_pin, arc.when, kind,
@@ -281,8 +289,8 @@ def _compare_constraints(result: Comparison, ours: LibCell, shipped, header) -> 
             r1, r2, rv = ref.tables[kind]
             rv = np.asarray(rv, float).reshape(len(r1), -1) * ts
             two_d = r2 is not None
-            same = (t.values.shape == rv.shape and np.allclose(t.index_1, np.asarray(r1) * ts, rtol=1e-6)
-                    and (not two_d or np.allclose(t.index_2, np.asarray(r2) * ts, rtol=1e-6)))
+            same = (t.values.shape == rv.shape and same_index(t.index_1, np.asarray(r1, float) * ts)
+                    and (not two_d or same_index(t.index_2, np.asarray(r2, float) * ts)))
             if not same:
                 result.problems.append(f"{cell}: {kind} of {c.name} is on another grid than the shipped table")
                 continue

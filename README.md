@@ -113,6 +113,23 @@ the others are just inside theirs, for each term of the verdict (each table kind
 comparison problem, OpenSTA clean, Yosys mapped; in `verify` also pin capacitance, off-grid
 playback and whole paths): the check fails naming that item and no other, in its failure lines,
 its Markdown rows and its exit status. Two of the libraries share a file name in two folders.
+Every greatest or least value the library, a report or a verdict takes (pin `capacitance`, the
+greater of rise and fall; the most charge per volt over a pin's arcs, slews and loads; the
+state behind an unconditional arc; max_capacitance; a worst error and where it is; the worst
+cell's or table kind's median; a model offered or left out by its worst stage ...) is tested on
+unequal inputs in both orders (tests/test_extrema*.py). tests/extrema.py lists, beside each, a
+deliberate test bug that takes the least for the greatest or the reverse (min for max, argmin
+for argmax, `<` for `>`, a worst-first sort made best-first), and tests/test_extrema_swaps.py
+makes each, one at a time, in a scratch copy of the package and requires its tests to fail
+there; a row that no longer applies fails. Every min/max call and worst-first sort in
+src/dialload is in that list or named there with why it takes none of those values (worker
+counts, a run's window or time step, where a run simulates). In the tests `pytest.approx`
+has no absolute tolerance unless one is named (tests/conftest.py): pytest's default, 1e-12,
+is larger than any capacitance in F, and under it 0.50 fF equals 0.58 fF. Nor has the check
+that our table is on the shipped table's grid before it is compared point by point
+(verify/compare.same_index, within 1e-6 of each index value): numpy's default, 1e-8, let any
+grid of the same size match; tests/test_gates.py moves one index value just past and just
+inside 1e-6, in s and in F.
 tests/test_spec.py pins the spec's values where they are read: the request's 10 %, 25 %, 5 %
 and 10 % (from its own sentence, tests/fixtures/REQUEST.md, a `cp` of shared/REQUEST.md) against
 tolerances.py; the trip points, slew derate and units of every flavour and corner we write
