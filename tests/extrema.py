@@ -12,21 +12,15 @@ either has a row that edits it or is named in NOT_JUDGED with why it takes no va
 library, a report or a verdict holds (tests/test_extrema_swaps.py scans for them); the
 running worsts kept by a comparison (`if abs(rel) >= worst`) are rows as well.
 
-Not a test module: the data and the scratch-copy runner."""
+Not a test module: the data; the scratch copy and its runner are tests/scratch.py's."""
 from __future__ import annotations
 
 import ast
 import itertools
-import os
-import shutil
-import subprocess
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-TESTS = Path(__file__).resolve().parent
-ROOT = TESTS.parent
-PACKAGE = ROOT / "src" / "dialload"
+from scratch import PACKAGE, copy_package, imported_from, run_on_copy  # noqa: F401 (the swaps' runner)
 
 # calls that pick a greatest or least value
 PICKS = {"max", "min", "argmax", "argmin", "nanmax", "nanmin", "amax", "amin", "maximum", "minimum",
@@ -462,8 +456,7 @@ def covered(p: Pick) -> bool:
 def scratch_package(dest: Path, swap: Swap | None) -> Path:
     """A copy of src/dialload under dest/src with the row's edit made; returns dest/src (for
     PYTHONPATH). AssertionError when the row no longer applies."""
-    src = dest / "src"
-    shutil.copytree(PACKAGE, src / "dialload", ignore=shutil.ignore_patterns("__pycache__"))
+    src = copy_package(dest)
     if swap is not None:
         target = src / "dialload" / swap.file
         text = target.read_text()
@@ -471,19 +464,3 @@ def scratch_package(dest: Path, swap: Swap | None) -> Path:
         assert n == 1, f"{swap.label}: the text is in the file {n} times, not once (the row no longer applies)"
         target.write_text(text.replace(swap.old, swap.new))
     return src
-
-
-def run_on_copy(src: Path, tests: tuple[str, ...], basetemp: Path) -> subprocess.CompletedProcess:
-    """pytest on the named tests with the copy first on the path (it shadows the editable
-    install); pytest's exit code 1 is 'tests failed', 0 'all passed'."""
-    env = dict(os.environ, PYTHONPATH=str(src), PYTHONDONTWRITEBYTECODE="1")
-    return subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "--basetemp",
-                           str(basetemp), *tests], cwd=ROOT, env=env, capture_output=True, text=True)
-
-
-def imported_from(src: Path) -> str:
-    """Where a Python started as run_on_copy starts it imports dialload from."""
-    env = dict(os.environ, PYTHONPATH=str(src), PYTHONDONTWRITEBYTECODE="1")
-    out = subprocess.run([sys.executable, "-c", "import dialload; print(dialload.__file__)"], cwd=ROOT, env=env,
-                         capture_output=True, text=True)
-    return out.stdout.strip()

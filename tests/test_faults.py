@@ -14,6 +14,7 @@ from dialload.verify import faults
 from dialload.verify.table_playback import check_library, explain
 from dialload.verify.tolerances import GRID_CORNER_MATCH, PLAYBACK_WORST
 
+import scratch
 from samples import build_dir, sample_library
 
 CASE = Path(__file__).parent / "cases" / "nldm_table.lib"
@@ -188,28 +189,130 @@ def test_the_reference_shares_nothing_with_the_sweep():
     assert not any(w in deck for w in (" uic", "optran", "wrdata", "#point")), "the sweep's start or results"
 
 
-# (cell, fault, table kinds that must fail, when-arcs that must fail). Measured with
-# seed 1 on the R sample, whose good tables play back within 2.8 %: short_ramp NAND2xp33 worst
-# 12.7 % (transitions at the largest slew, delays 10.9-12.6 %), slew_band NAND2xp33 35 %, uic_start
-# XOR2xp5 12.8 % (cell_fall of A->Y[B] and B->Y[A]; its other when-arcs 4.2-5.9 %; NAND2xp33 6.2 %,
-# MAJIxp5 R 14.6 %).
+# The faults planted in the tables' sweep are patches of its source (tests/patches/*.patch,
+# issue 48), applied with git to a scratch copy of the package (tests/scratch.py); the cell is
+# re-characterised by a Python that imports that copy and spliced into a copy of the good R
+# sample. The product has no switch for any of them. (patch, cell, table kinds that must fail,
+# when-arcs that must fail). Measured with seed 1 on the R sample, whose good tables play back
+# within 2.8 %: short_ramp NAND2xp33 worst 12.7 % (transitions at the largest slew, delays
+# 10.9-12.6 %), slew_band NAND2xp33 35 %, uic_start XOR2xp5 12.8 % (cell_fall of A->Y[B] and
+# B->Y[A]; its other when-arcs 4.2-5.9 %; NAND2xp33 6.2 %, MAJIxp5 R 14.6 %).
 SWEEP_CASES = [
-    ("NAND2xp33", "short_ramp", {"cell_rise", "cell_fall", "rise_transition", "fall_transition"},
+    ("short_ramp", "NAND2xp33", {"cell_rise", "cell_fall", "rise_transition", "fall_transition"},
      {"A->Y[B]", "B->Y[A]"}),
-    ("NAND2xp33", "slew_band", {"rise_transition", "fall_transition"}, {"A->Y[B]", "B->Y[A]"}),
-    ("XOR2xp5", "uic_start", {"cell_fall"}, {"A->Y[B]", "B->Y[A]"}),
+    ("slew_band", "NAND2xp33", {"rise_transition", "fall_transition"}, {"A->Y[B]", "B->Y[A]"}),
+    ("uic_start", "XOR2xp5", {"cell_fall"}, {"A->Y[B]", "B->Y[A]"}),
 ]
+# a patch is a few lines of the product changed, no more
+PATCH_LINES = 12
 
 
-@pytest.mark.parametrize("cell,kind,kinds,arcs", SWEEP_CASES, ids=[c[1] for c in SWEEP_CASES])
-def test_sweep_fault_is_caught(good_r, tmp_path, cell, kind, kinds, arcs):
-    """A change planted in the tables' sweep (faults.SWEEP_FAULTS: its stimulus, its start
-    state, its measurement) fails the playback by value on the re-characterised cell's arcs,
-    and on no other cell; the reference, which shares none of them, is the good library's."""
+def _patch(name: str) -> Path:
+    return scratch.PATCHES / f"{name}.patch"
+
+
+def _changed(text: str) -> list[str]:
+    return [l for l in text.splitlines() if l[:1] in "+-" and not l.startswith(("+++", "---"))]
+
+
+def test_every_patch_is_a_case_and_says_it_is_a_test_bug():
+    """Each patch file under tests/patches is run by a case below, opens by saying it is a
+    deliberate test bug, and changes a few lines of src/dialload only."""
+    found = sorted(p.stem for p in scratch.PATCHES.glob("*.patch"))
+    assert found == sorted(c[0] for c in SWEEP_CASES), found
+    for name in found:
+        text = _patch(name).read_text()
+        assert text.startswith(scratch.PATCH_HEAD), name
+        targets = re.findall(r"^\+\+\+ b/(\S+)", text, re.M)
+        assert targets and all(x.startswith("src/dialload/") for x in targets), (name, targets)
+        assert 0 < len(_changed(text)) <= PATCH_LINES, (name, _changed(text))
+
+
+@pytest.mark.parametrize("name", [c[0] for c in SWEEP_CASES])
+def test_patch_applies_to_the_product(name, tmp_path):
+    """Every patch applies to the product as it is now, and changes the copy's text, not the
+    checkout's."""
+    before = {p: p.read_bytes() for p in scratch.PACKAGE.rglob("*") if p.is_file() and "__pycache__" not in p.parts}
+    src = scratch.patched_package(tmp_path / "copy", _patch(name))
+    changed = [p.relative_to(src) for p in (src / "dialload").rglob("*") if p.is_file()
+               and (scratch.PACKAGE.parent / p.relative_to(src)).read_bytes() != p.read_bytes()]
+    targets = re.findall(r"^\+\+\+ b/src/(\S+)", _patch(name).read_text(), re.M)
+    assert sorted(map(str, changed)) == sorted(set(targets)), changed
+    assert before == {p: p.read_bytes() for p in before}
+
+
+def test_a_patch_that_no_longer_applies_fails(tmp_path):
+    """The code a patch edits moved (here: one of its context lines changed in the copy): the
+    patch fails with its name, it is not skipped."""
+    src = scratch.copy_package(tmp_path / "copy")
+    bench = src / "dialload" / "sim" / "bench.py"
+    text = bench.read_text()
+    line = "    # slew (library units) * derate = time between the lower and upper thresholds.\n"
+    assert text.count(line) == 1
+    bench.write_text(text.replace(line, "    # the ramp's full swing\n"))
+    with pytest.raises(AssertionError, match="short_ramp.patch no longer applies"):
+        scratch.apply_patch(src, _patch("short_ramp"))
+
+
+def test_the_package_replaces_none_of_its_own_code():
+    """No module of the package assigns to another module's attribute or calls setattr on one:
+    nothing in the product can swap a function or constant of the sweep (or any other code)
+    for a planted one at run time."""
+    found = []
+    for path in sorted(scratch.PACKAGE.rglob("*.py")):
+        tree = ast.parse(path.read_text())
+        modules = set()
+        for node in ast.walk(tree):
+            if isinstance(node, ast.Import):
+                modules |= {(a.asname or a.name).split(".")[0] for a in node.names}
+            elif isinstance(node, ast.ImportFrom):
+                modules |= {a.asname or a.name for a in node.names}
+        for node in ast.walk(tree):
+            targets = node.targets if isinstance(node, ast.Assign) else \
+                [node.target] if isinstance(node, (ast.AugAssign, ast.AnnAssign)) else []
+            for x in targets:
+                if isinstance(x, ast.Attribute) and isinstance(x.value, ast.Name) and x.value.id in modules:
+                    found.append(f"{path.relative_to(scratch.PACKAGE)}:{node.lineno}: {ast.unparse(x)} =")
+            if isinstance(node, ast.Call) and isinstance(node.func, ast.Name) and node.func.id == "setattr":
+                found.append(f"{path.relative_to(scratch.PACKAGE)}:{node.lineno}: setattr")
+    assert not found, found
+
+
+def _recharacterised_on(src: Path, lib: Path, dest: Path, cell: str, workroot: Path) -> Path:
+    """`cell` (R, TT) characterised afresh by a Python that imports the copy under src, spliced
+    into a copy of lib at dest (verify/faults.recharacterised)."""
+    out = scratch.python_on_copy(src, "\n".join([
+        "import dialload",
+        f"assert dialload.__file__ == {str(src / 'dialload' / '__init__.py')!r}, dialload.__file__",
+        "from pathlib import Path",
+        "from dialload.verify.faults import recharacterised",
+        f"recharacterised(Path({str(lib)!r}), Path({str(dest)!r}), {cell!r}, 'R', 'TT', Path({str(workroot)!r}))"]))
+    assert out.returncode == 0, out.stdout[-2000:] + out.stderr[-3000:]
+    return dest
+
+
+def test_recharacterised_on_an_unchanged_copy_passes(good_r, tmp_path):
+    """The way the faults are run, with no patch: NAND2xp33 characterised afresh in a copy of
+    the package and spliced in plays back as the good library does."""
+    lib, good = good_r
+    src = scratch.copy_package(tmp_path / "copy")
+    result = check_library(_recharacterised_on(src, lib, tmp_path / lib.name, "NAND2xp33", tmp_path / "build"),
+                           sims=good.sims)
+    _show(result)
+    assert not result.problems, result.problems
+    assert result.passed and result.worst <= PLAYBACK_WORST
+
+
+@pytest.mark.parametrize("name,cell,kinds,arcs", SWEEP_CASES, ids=[c[0] for c in SWEEP_CASES])
+def test_sweep_fault_is_caught(good_r, tmp_path, name, cell, kinds, arcs):
+    """A patch planted in the tables' sweep (its stimulus, its start state, its measurement)
+    fails the playback by value on the re-characterised cell's arcs, and on no other cell; the
+    reference, which shares none of the sweep's code, is the good library's."""
     lib, good = good_r
     assert good.passed, good.report_lines(5)
-    f = faults.sweep_fault(lib, tmp_path / lib.name, cell, "R", kind, workroot=tmp_path / "build")
-    result = check_library(f.library, sims=good.sims)
+    src = scratch.patched_package(tmp_path / "copy", _patch(name))
+    faulty = _recharacterised_on(src, lib, tmp_path / lib.name, cell, tmp_path / "build")
+    result = check_library(faulty, sims=good.sims)
     _show(result)
     assert not result.problems, result.problems
     kit = f"{cell}_ASAP7_75t_R"

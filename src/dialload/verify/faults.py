@@ -6,9 +6,10 @@ good library (or of a netlist, in build/), never on the kit or on the library it
   flip_sense       timing_sense of one timing group reversed
   doubled_length   one transistor's L doubled in one cell's netlist copy, the cell
                    re-characterised in ngspice and spliced into a copy of the library
-  sweep_fault      one cell re-characterised with a change planted in the tables' sweep
-                   (its stimulus, start state or measurement; SWEEP_FAULTS) and spliced in
-                   likewise: the off-grid playback's reference shares none of them (issue 34)
+  recharacterised  one cell simulated afresh and spliced in likewise; the faults planted in
+                   the tables' sweep (its stimulus, start state, measurement) are patches of its
+                   source, tests/patches/*.patch, that tests/test_faults.py applies to a copy of
+                   the package and calls this in (issue 48): the package has no switch for them
 
 The edits work on the text, located by brace matching, so nothing else in the file moves.
 """
@@ -16,8 +17,7 @@ from __future__ import annotations
 
 import re
 import shutil
-from contextlib import contextmanager
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -188,97 +188,29 @@ def _splice(lib: Path, dest: Path, timing, corner: str) -> None:
     dest.write_text(text[:os_] + new_text[ns:ne] + text[oe:])
 
 
+def recharacterised(lib: Path, dest: Path, cell: str, flavour: str, corner: str = "TT",
+                    workroot: Path = Path("build/faults"), **sweep):
+    """`cell` characterised afresh (extracted netlist, linear stimulus; `sweep`: characterize_cell's
+    length_scale, slews, loads) under workroot, and spliced into a copy of `lib` at dest in place
+    of the good cell: the cell's new CellTiming."""
+    from ..sim.sweep import characterize_cell
+
+    timing = characterize_cell(cell, flavour, corner, "extracted", "linear", Path(workroot), **sweep)
+    _splice(lib, dest, timing, corner)
+    return timing
+
+
 def doubled_length(lib: Path, dest: Path, cell: str, flavour: str, device: str, corner: str = "TT",
                    workroot: Path = Path("build/faults"), factor: float = 2.0,
-                   slews: list[float] | None = None, loads: list[float] | None = None,
-                   stimulus: str = "linear") -> Fault:
+                   slews: list[float] | None = None, loads: list[float] | None = None) -> Fault:
     """Re-characterise `cell` with `device`'s length times `factor` (netlist copy under
     workroot), and splice it into a copy of `lib` in place of the good cell. The grid is
     the kit's unless slews/loads are given."""
-    from ..sim.sweep import characterize_cell
-
-    timing = characterize_cell(cell, flavour, corner, "extracted", stimulus, Path(workroot),
-                               length_scale={device: factor}, slews=slews, loads=loads)
-    _splice(lib, dest, timing, corner)
+    timing = recharacterised(lib, dest, cell, flavour, corner, workroot,
+                             length_scale={device: factor}, slews=slews, loads=loads)
     return Fault("length", dest, timing.kit_name, None,
                  f"{device} L x{factor:g} in {timing.kit_name}, re-characterised ({len(timing.index_1)}x"
                  f"{len(timing.index_2)} grid)")
-
-
-# Changes planted in the tables' sweep (sim/sweep.py, sim/bench.py, decks/cell_sweep.sp), each
-# one a mistake that passes the sweep's own guards and changes values only.
-SWEEP_FAULTS = {
-    "short_ramp": "stimulus: the linear input edge spans the slew itself, the slew trip points "
-                  "dropped (10-90 %: every edge 20 % short of the slew its row is labelled with)",
-    "uic_start": "start state: each transient from uic (every node at 0 V, the output's load at its "
-                 "start level) in place of the DC operating point, with the sweep's own start guards "
-                 "off (supply current, output at its level before the edge)",
-    "slew_band": "measurement: the output transition timed between 20 % and 80 % of VDD, not "
-                 "the header's slew trip points",
-}
-
-
-def _uic_deck(original):
-    """The sweep deck with each transient from uic: the load capacitors' initial condition at
-    the output's start level (1 before a rising input when the arc inverts), the DC operating
-    point's supply-current guard read as 0."""
-    from ..sim.ngspice import vector
-
-    def deck(ctx, arcs, *args, **kw):
-        text = original(ctx, arcs, *args, **kw)
-        starts_high = [0.0 if a.timing_sense == "positive_unate" else 1.0 for a in arcs]
-        ic = [vector("starts_high", starts_high),
-              "        let ohi = rise*starts_high[ia] + (1 - rise)*(1 - starts_high[ia])",
-              f"        let oic = ohi*{ctx.vdd:g}"]
-        ic += [f"        alter @cload_{o.lower()}[ic] = $&oic" for o in ctx.sub.outputs]
-        text, n_tran = re.subn(r"(\n\s*tran \S+ \$&tstop 0 \$&tm)\n", r"\1 uic\n", text)
-        text = text.replace("let i0 = abs(i(vdd)[0])", "let i0 = 0")
-        text, n_op = re.subn(r"\n(\s*let iop = 0\n)", "\n" + "\n".join(ic) + r"\n\1", text, count=1)
-        if not (n_tran == 1 and n_op == 1):
-            raise DialLoadError("the sweep deck changed: the uic_start fault cannot be planted")
-        return text
-    return deck
-
-
-@contextmanager
-def planted_sweep(kind: str):
-    """The tables' sweep with one SWEEP_FAULTS change, in this process only, undone on exit."""
-    from ..sim import bench, sweep
-
-    if kind not in SWEEP_FAULTS:
-        raise DialLoadError(f"unknown sweep fault '{kind}' (known: {', '.join(SWEEP_FAULTS)})")
-    saved = {(bench, "linear_ramp"): bench.linear_ramp, (sweep, "_deck"): sweep._deck,
-             (sweep, "output_edge"): sweep.output_edge, (sweep, "SETTLED"): sweep.SETTLED}
-    if kind == "short_ramp":
-        bench.linear_ramp = lambda lower, upper, derate: bench.Stimulus(
-            "linear", np.array([0.0, 1.0]), np.array([0.0, derate]))
-    elif kind == "uic_start":
-        sweep._deck = _uic_deck(sweep._deck)
-        sweep.SETTLED = 1.0      # the output-at-its-level guard before the edge: off
-    else:
-        edge = sweep.output_edge
-
-        def output_edge(t, v, th, *args, **kw):
-            return edge(t, v, replace(th, slew_lo_rise=0.2, slew_hi_rise=0.8, slew_lo_fall=0.2,
-                                      slew_hi_fall=0.8), *args, **kw)
-        sweep.output_edge = output_edge
-    try:
-        yield
-    finally:
-        for (module, name), value in saved.items():
-            setattr(module, name, value)
-
-
-def sweep_fault(lib: Path, dest: Path, cell: str, flavour: str, kind: str, corner: str = "TT",
-                workroot: Path = Path("build/faults")) -> Fault:
-    """Re-characterise `cell` (the kit's grid, extracted netlist, linear stimulus) with the
-    sweep fault `kind` planted, and splice it into a copy of `lib` in place of the good cell."""
-    from ..sim.sweep import characterize_cell
-
-    with planted_sweep(kind):
-        timing = characterize_cell(cell, flavour, corner, "extracted", "linear", Path(workroot) / kind)
-    _splice(lib, dest, timing, corner)
-    return Fault(kind, dest, timing.kit_name, None, SWEEP_FAULTS[kind])
 
 
 def pick_swap_arc(sims: dict, bound: float, flavour: str | None = None) -> tuple[str, object]:

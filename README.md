@@ -278,9 +278,15 @@ and each arc's timing_sense by the direction it measures. Not yet against it: th
 a library of ours writes (pin `capacitance`, and with `--ccs` the receiver capacitances and the
 `output_current` vectors), row U-check of FIGURES.md. It plays linear ramps only:
 a library made with `--stimulus driver_waveform` (the wire check's) is not played back, and
-verify says so on its line. `tests/test_faults.py` plants three changes in the sweep
-(`verify/faults.SWEEP_FAULTS`), re-characterises one cell with each and splices it into a copy of
-the good R sample (which plays back within 2.8 %): the ramp's slew trip points dropped
+verify says so on its line. `tests/test_faults.py` plants three changes in the sweep, each a
+patch of its source (`tests/patches/*.patch`, a unified diff of one to six lines whose first
+lines say it is a deliberate test bug), applied with `git apply` to a scratch copy of the
+package (`tests/scratch.py`); a Python that imports the copy re-characterises one cell
+(`verify/faults.recharacterised`) and splices it into a copy of the good R sample (which plays
+back within 2.8 %). The package has no switch, hook or parameter that turns one on, and a test
+checks that no module of it assigns to another module's attributes; a patch that no longer
+applies fails its test, naming the patch, and is never skipped; the same run on an unchanged
+copy passes. The patches: the ramp's slew trip points dropped
 (NAND2xp33: worst 12.7 %), the output transition timed between 20 % and 80 % (NAND2xp33: 35 %),
 each transient from `uic` with the sweep's own start guards off (XOR2xp5: 12.8 %; measured
 besides: NAND2xp33 6.2 %, MAJIxp5 14.6 % against 2.7 % for its good library); each fails the
