@@ -1,6 +1,6 @@
 """Drive model (issue 4): the line fit and the Δ / C_eq / equation-2 arithmetic on
-hand-made numbers, the offer verdict (issue 44) just past and just inside the bound on
-hand-made playback errors, then XOR2xp5 in R run afresh in ngspice (all its arcs) against
+stated numbers (each result follows from them by the paper's formulas), the offer verdict
+(issue 44) just past and just inside the bound on stated playback errors, then XOR2xp5 in R run afresh in ngspice (all its arcs) against
 the request's bound: a model is offered for an arc only where the worst |error| of its
 predicted stage delays on fresh chains is <= 5 %, every model offered is within it, and
 every arc-model that misses is left out and named with its measured worst."""
@@ -23,9 +23,9 @@ from figures import open_figure
 LOADS = np.array([0.0, 0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04]) * FF
 
 
-def test_line_fit_recovers_a_hand_made_line():
+def test_line_fit_recovers_a_stated_line():
     delays = drive_line(LOADS, 6.0 * PS / FF, 16.0 * PS)
-    fit = fit_line(LOADS, delays, "hand-made")
+    fit = fit_line(LOADS, delays, "stated line")
     assert fit.alpha == pytest.approx(6.0 * PS / FF, rel=1e-9)
     assert fit.t_d0 / PS == pytest.approx(16.0, rel=1e-9)
     assert fit.rms < 1e-6 * PS and fit.worst_rel < 1e-9
@@ -38,7 +38,7 @@ def test_bend_is_found_where_the_slope_changes():
     assert at == pytest.approx(2.88) and ratio == pytest.approx(0.5)
 
 
-def test_ceq_spread_and_equation_2_by_hand():
+def test_ceq_spread_and_equation_2_on_stated_lines():
     # Stage lines alpha [ps/fF], t_d0 [ps] and fan-out delays t_d1 [ps]; stage 1 is dropped.
     alpha = [9.0, 6.0, 6.3, 6.6, 6.0]
     t_d0 = [30.0, 16.0, 16.8, 16.0, 17.6]
@@ -48,7 +48,7 @@ def test_ceq_spread_and_equation_2_by_hand():
     ceq = [s.c_eq / FF for s in stages]
     assert ceq == pytest.approx([0.8, 0.9, 0.9, 0.9, 0.9])
     assert c_eq(21.4, 16.0, 6.0) == pytest.approx(0.9)
-    m = arc_model(stages, "hand-made")
+    m = arc_model(stages, "stated lines")
     assert m.alpha == pytest.approx(np.mean(alpha[1:]) * PS / FF)
     assert m.t_d0 / PS == pytest.approx(np.mean(t_d0[1:]))
     assert m.c_eq / FF == pytest.approx(0.9)
@@ -125,7 +125,7 @@ def test_bad_numbers_raise_naming_the_stage():
         spread([1.0, -1.0])
 
 
-# ---- the offer verdict (issue 44) on hand-made playback errors, no ngspice ------------------
+# ---- the offer verdict (issue 44) on stated playback errors, no ngspice ---------------------
 
 def _stage(rel: float, stage: int = 4, edge: str = "rise", chain: str = "fanout") -> StageError:
     """A playback stage predicted `rel` off a 20 ps simulated delay (+: too slow, -: too fast)."""
@@ -168,7 +168,7 @@ def test_offer_gate_names_the_one_stage_past_the_bound(at):
     offered, and the verdict names that stage and no other."""
     rels = [DRIVE_PLAYBACK_WORST * (1 - 1e-3) * (-1) ** k for k in range(5)]
     rels[at] = DRIVE_PLAYBACK_WORST * (1 + 1e-3) * (-1) ** at
-    v = verdict([_stage(r, k + 2) for k, r in enumerate(rels)], "paper", "hand-made")
+    v = verdict([_stage(r, k + 2) for k, r in enumerate(rels)], "paper", "stated errors")
     assert not v.offered and v.worst.stage == at + 2, (at, v.where)
     inside = verdict([_stage(DRIVE_PLAYBACK_WORST * (1 - 1e-3) * (-1) ** k, k + 2) for k in range(5)], "paper", "x")
     assert inside.offered

@@ -1,6 +1,6 @@
-"""Slew-aware extension of the drive model (models/drive_slew.py) on a hand-made chain:
-a toy stage whose delay and output slew depend on its load, its input slew and their
-product (the NLDM cross term) is "simulated" by plain arithmetic at exactly the points
+"""Slew-aware extension of the drive model (models/drive_slew.py) on a toy chain: a stage
+whose delay and output slew depend on its load, its input slew and their product (the NLDM
+cross term) is "simulated" by plain arithmetic at exactly the points
 sim/drive.simulate_arc measures; the model built from those points must replay fresh
 toy chains (fan-outs 1 to 4, extra C), and the paper's line must not."""
 import numpy as np

@@ -1,5 +1,6 @@
-"""models/tables.py against hand-computed values and against OpenSTA's own lookup
-(report_dcalc on the hand-made table in tests/cases/nldm_table.lib)."""
+"""models/tables.py against values that follow from the bilinear formula (each case's comment)
+and against OpenSTA's own lookup (report_dcalc on the round-number table of
+tests/cases/nldm_table.lib)."""
 import re
 import tempfile
 from pathlib import Path
@@ -27,7 +28,7 @@ def test_axis_index_ends_and_inside():
     (8.0, 5.0, 108.0),         # beyond both top ends: extrapolated from the last interval
     (0.5, 0.0, 4.5),           # below both bottom ends: extrapolated from the first interval
 ])
-def test_hand_values(slew, load, expected):
+def test_formula_values(slew, load, expected):
     assert table_value(I1, I2, RISE, slew, load) == pytest.approx(expected, rel=1e-12)
     assert Table(np.array(I1), np.array(I2), np.array(RISE)).at(slew, load) == pytest.approx(expected)
     # variable_1 = load: same table transposed

@@ -54,7 +54,7 @@ def test_every_new_kind_within_the_shipped_bound(sample_libs):
             med = stats(cmp.all_rel(table, cell))[0]
             print(f"{cell} {table}: median {med:.2%}")
             assert med <= SHIPPED_MEDIAN["extracted"], f"{cell} {table} median {med:.2%}"
-    # HAxp5's shipped arcs from CON (an output) to SN are the only ones we do not write
+    # HAxp5's shipped arcs from CON (an output) to SN are the only ones ours does not have
     missing = [d for d in cmp.arc_differences if "is not in ours" in d]
     assert missing and all(d.startswith("HAxp5") and "related pin is an output" in d for d in missing), missing
 

@@ -1,7 +1,7 @@
 """The spec's values pinned in one place (issue 30, item 3): the bounds of verify/tolerances.py
-against the request's own sentence; the trip points, slew derate and units of every library we
-write against the shipped header of the same flavour and corner, read raw from the kit; the
-constraints we write (wire SDC, the adder's path report) and the ones the signoff flow uses
+against the request's own sentence; the trip points, slew derate and units of every library
+dial-load writes against the shipped header of the same flavour and corner, read raw from the kit; the
+constraints dial-load writes (wire SDC, the adder's path report) and the ones the signoff flow uses
 against the design config; the corner-to-RC pairs and the corner-to-library pairs of the
 platform. Each value is read from its source at run time and compared with what the code
 uses; nothing here simulates."""
@@ -62,7 +62,7 @@ def test_bounds_are_the_requests_10_25_5_10():
                for k in ("shipped median (extracted)", "shipped median (plain)", "playback worst", "path worst"))
 
 
-# ---- header facts of every library we write ----------------------------------------------
+# ---- header facts of every library dial-load writes ---------------------------------------
 
 # What the request asks to match ("Read the thresholds, derate, grids and units from the
 # shipped Liberty headers and match them"), by Liberty's own names.
@@ -134,7 +134,7 @@ def test_written_libraries_carry_the_shipped_header(sample_libs):
         _same(raw_header(lib.read_text()), shipped_raw(m.group(1), m.group(2)), lib.name)
 
 
-# ---- constraints: what we write, and what the signoff flow uses --------------------------
+# ---- constraints: what dial-load writes, and what the signoff flow uses -------------------
 
 def _sdc_values(text: str) -> dict[str, float]:
     pick = {"period": r"create_clock .*-period\s+([\d.eE+-]+)",

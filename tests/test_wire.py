@@ -1,5 +1,5 @@
-"""Wire layer, hand-checkable parts: setRC parsing and units, ladder / pi / Elmore math,
-Ceff, table lookup, SPEF writing and reading, and one-line errors on bad input."""
+"""Wire layer, the parts checked against stated values: setRC parsing and units, ladder /
+pi / Elmore math, Ceff, table lookup, SPEF writing and reading, and one-line errors on bad input."""
 import math
 import os
 import subprocess

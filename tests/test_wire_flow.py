@@ -231,9 +231,9 @@ def test_elmore_still_misses_the_near_tap(wire_run):
     assert {line.split(":")[0] for line in over} == {f"net {n}" for n, _ in NEAR_TAP}
 
 
-def test_opensta_reduces_our_spef_as_we_do(wire_run):
+def test_opensta_reduces_our_spef_as_dialload_does(wire_run):
     """OpenSTA's pi and Elmore (sta::find_pi_elmore / find_elmore) from our SPEF equal ours
-    from the same ladder, on every path: OpenSTA times the network we wrote."""
+    from the same ladder, on every path: OpenSTA times the network dial-load wrote."""
     from dialload.verify.wire import reduction_agreement
     result, _, _ = wire_run
     pi_d, el_d, n = reduction_agreement(result)

@@ -1,4 +1,4 @@
-"""Yosys maps onto each library we write the package design its cells can build
+"""Yosys maps onto each library dial-load writes the package design its cells can build
 (verify/yosys.plan: the Kogge-Stone adder designs/ks_adder8.v on a complete library, an
 8-input AND or OR, parity, inverters, buffers or ties otherwise), using only its cells, and the
 mapped netlist is SAT-equivalent to the RTL with the library's own functions (issue 36)."""
@@ -178,7 +178,8 @@ def test_every_library_the_tests_wrote_is_mapped(sample_libs, tmp_path_factory):
     """Runs next to last (conftest.py): every library the project's jobs wrote in this pytest
     run, by the name they give it (writers/liberty.library_name: dialload_asap7_<flavour>_
     <corner>[_signoff][.<variant>].lib; the samples, the multi-output, wire, tie and signoff
-    libraries and the tests' faulty copies of them, not OpenSTA's hand-made probes) gets its
+    libraries and the tests' faulty copies of them, not the OpenSTA probe libraries, whose tables
+    come from no simulation: verify/related_out.py) gets its
     design mapped and proved. Libraries with the same cells and functions map alike, so each
     such set is mapped once."""
     base = tmp_path_factory.getbasetemp()

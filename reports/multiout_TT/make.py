@@ -255,9 +255,10 @@ def main() -> int:
             dep += dependence_section(c, fl, f_, grid)
 
     st = ["## Does OpenSTA use the related output's load?", "",
-          "A hand-made two-output cell whose A->Y tables are 3-D over `related_out_total_output_net_capacitance` "
-          f"(index {', '.join(f'{x:g}' for x in RELATED)}), written so that delay and slew are 110 + k at related-load "
-          "index k (`verify/related_out.py`, `decks/related_out.tcl`; OpenROAD links it through a hand-made LEF), "
+          "A probe cell with two outputs, written by `verify/related_out.py` (no simulation), whose A->Y tables are "
+          "3-D over `related_out_total_output_net_capacitance` "
+          f"(index {', '.join(f'{x:g}' for x in RELATED)}), with delay and slew 110 + k at related-load "
+          "index k (`decks/related_out.tcl`; OpenROAD links it through the probe's own LEF, `decks/related_out.lef`), "
           "timed with the other output's load stepped, under every delay calculator:", "",
           "| build | delay calculator | " + " | ".join(f"other load {x:g}: delay / slew" for x in RELATED) + " |",
           "|---|---|" + "---|" * len(RELATED)]

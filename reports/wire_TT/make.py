@@ -1,5 +1,5 @@
 """Make reports/wire_TT.md and reports/wire_TT/*.png on the widened TT wire grid (issue 17):
-every driver kind we characterise, receivers of every kind, lines and branching trees with
+every driver kind dial-load characterises, receivers of every kind, lines and branching trees with
 seeded random branch lengths, layers M2 to M7 from setRC.tcl. The library is characterised
 here as `dial-load wire` does by default (shipped grids extended to cover the nets, CCS
 driver and receiver tables). Scratch under build/wire_TT/ (git-ignored). Every number is
@@ -252,7 +252,7 @@ def summary(res, made, done, rcv_delta, units, edge_rows):
                  "|error| per net: " +
                  "; ".join(per_calc) + ". No bound is widened and no net is dropped.")
     n_drv = len(cfg.drivers)
-    lines.append(f"- **The grid** ({len(res.nets)} nets, {len(trusted)} paths): every driver kind we characterise "
+    lines.append(f"- **The grid** ({len(res.nets)} nets, {len(trusted)} paths): every driver kind dial-load characterises "
                  f"({', '.join(cfg.drivers)}), receivers of {len(cfg.receivers)} kinds ({', '.join(cfg.receivers)}; "
                  "each net's cycle starts one receiver further, so every kind is also the lone receiver of fan-out-1 "
                  f"nets), fan-out 1 and 4, lines and branching trees (`rtree`: at each junction the receivers split "
@@ -310,7 +310,7 @@ def summary(res, made, done, rcv_delta, units, edge_rows):
                  f"{sum(not in_table_range(res, r) for r in trusted)} of {len(trusted)} paths fall past the grid. "
                  "Time: " + ", ".join(f"{k} {v:.0f} s" for k, v in done["seconds"].items()) + ".")
     pi_d, el_d, n = reduction_agreement(res)
-    lines.append(f"- **OpenSTA sees our SPEF as we wrote it**: its own pi and Elmore (`sta::find_pi_elmore`, "
+    lines.append(f"- **OpenSTA sees the SPEF as dial-load wrote it**: its own pi and Elmore (`sta::find_pi_elmore`, "
                  f"`sta::find_elmore`) on all {n} paths agree with ours from the same ladder within {pi_d:.1e} (pi) and "
                  f"{el_d:.1e} (Elmore), relative.")
     if units:

@@ -1,9 +1,13 @@
 *SPEF "ieee 1481-1999"
 *DESIGN "couple"
-*DATE "written by hand for tests/test_signoff_flow.py"
-*VENDOR "dial-load tests"
-*PROGRAM "by hand"
+*DATE "not recorded"
+*VENDOR "dial-load"
+*PROGRAM "dial-load test case"
 *VERSION "1"
+// A test case of two nets, round values (not an extraction), read by
+// tests/test_signoff_flow.py::test_spef_coupling_and_escaped_names: net a\.b\[0\] (escaped
+// name), 3 fF: ground capacitors 0.5, 1, 0.5 fF and coupling capacitors 0.8 fF to n2 and
+// 0.2 fF to u3:A, written in either order on the line; net n2 from port in, 1.8 fF.
 *DESIGN_FLOW "NAME_SCOPE LOCAL" "PIN_CAP NONE"
 *DIVIDER /
 *DELIMITER :

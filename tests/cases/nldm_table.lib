@@ -1,5 +1,11 @@
-/* dial-load test case: one hand-made NLDM table (3 slews x 2 loads) for verify/interp.py.
-   Written by hand for dial-load; the values are round numbers, not measurements. */
+/* dial-load test case: one cell TBL (A -> Y, positive_unate) with four NLDM tables on one
+   3 x 2 grid, input_net_transition 1, 2, 4 ps by total_output_net_capacitance 1, 3 fF:
+   cell_rise = cell_fall = 10 20 / 12 24 / 20 40 ps, rise_transition = fall_transition =
+   5 9 / 6 10 / 8 14 ps. Round numbers, not measurements: each lookup's value follows from the
+   bilinear formula alone. Read by tests/test_interp.py (models/tables.py and OpenSTA's
+   report_dcalc against those values), tests/test_faults.py (the Liberty edits of
+   verify/faults.py touch only their target) and tests/test_signoff_flow.py (a library that
+   `signoff` refuses in one line). */
 library (dialload_interp_case) {
   delay_model : table_lookup;
   time_unit : "1ps";

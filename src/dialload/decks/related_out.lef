@@ -1,5 +1,6 @@
-# dial-load: a hand-made LEF for the related-output probe cell TWO (verify/related_out.py):
-# OpenROAD links a design only against LEF masters. Not a kit file.
+# dial-load: the LEF of the related-output probe cell TWO (one M1 site, pins A, Y, Z), which
+# verify/related_out.py writes into its run folder for OpenROAD: OpenROAD links a design only
+# against LEF masters. Not a kit file; tests/test_multiout.py runs the probe.
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

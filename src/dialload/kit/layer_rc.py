@@ -1,8 +1,9 @@
 """Per-layer wire RC from the platform's setRC.tcl (set_layer_rc -layer/-via, set_wire_rc).
 
-The file is parsed, never retyped. OpenROAD documents set_layer_rc values in Liberty
-units per micron: resistance in `pulling_resistance_unit` per um, capacitance in
-`capacitive_load_unit` per um, via resistance in `pulling_resistance_unit` per cut.
+The file is parsed at run time; none of its values is copied into the source. OpenROAD
+documents set_layer_rc values in Liberty units per micron: resistance in
+`pulling_resistance_unit` per um, capacitance in `capacitive_load_unit` per um, via
+resistance in `pulling_resistance_unit` per cut.
 For ASAP7 those are kohm and fF (read from the shipped Liberty header), so M2's
 4.62311E-02 is 46.2 ohm/um and 1.84542E-01 is 0.185 fF/um; OpenROAD's own
 estimate_parasitics gives the same numbers on a placed net (reports/wire_TT.md,

@@ -8,7 +8,7 @@ ask beyond those files (ASKED, below, each with the issue that asks).
 MEASURED: reports/coverage.csv, one line per cell (or cell kind, where a report counts cells
 of a kind without naming them) x flavour x corner x entry type that a committed report shows
 measured. It is derived from the reports' own tables by the readers below (`dial-load figures
---write`), never typed: a report that measures something new gets a reader here, and its rows
+--write`; tests/test_coverage.py fails when the file is not what they give): a report that measures something new gets a reader here, and its rows
 leave the list when the file is written again.
 
 The two are compared per group (cell class x entry class x corner class; see `row_key`), and

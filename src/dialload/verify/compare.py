@@ -1,5 +1,5 @@
 """Compare a dial-load Liberty with the shipped ASAP7 tables, table for table. Arcs the
-shipped library has and we do not (or the other way) are listed; a table missing on one
+shipped library has and ours does not (or the other way) are listed; a table missing on one
 side of a matched arc, or on another grid, is a problem that fails the check. The bound is
 judged here too (over_median), with the library's own netlist kind (netlist_kind)."""
 from __future__ import annotations

@@ -1,7 +1,8 @@
-"""Whether OpenSTA uses a timing group's related_output_pin load (issue 15): a hand-made
-two-output cell whose A->Y tables are 3-D over related_out_total_output_net_capacitance is
-timed with the other output's load stepped, under each delay calculator, by each OpenSTA
-build on the machine (`sta`, and the one OpenROAD embeds); the table is written so that the
+"""Whether OpenSTA uses a timing group's related_output_pin load (issue 15): a probe cell
+TWO with two outputs (_library below writes it; no simulation), whose A->Y tables are 3-D
+over related_out_total_output_net_capacitance, is timed with the other output's load
+stepped, under each delay calculator, by each OpenSTA build on the machine (`sta`, and the
+one OpenROAD embeds); the table's values are 100*i + 10*j + k at index (i, j, k), so the
 delay and the slew name the related-load index they were read at (decks/related_out.tcl)."""
 from __future__ import annotations
 
@@ -26,7 +27,8 @@ def _library(flavour: str = "R", corner: str = "TT") -> str:
         return (f"        {kind} (three_d) {{\n          index_1 (\"10, 20, 40\");\n          index_2 (\"1, 2, 4\");\n"
                 f"          index_3 (\"{', '.join(f'{x:g}' for x in RELATED)}\");\n"
                 f"          values ( \\\n{values} \\\n          );\n        }}")
-    head = library_header("related_out_probe", read_header(flavour, corner), "hand-made 3-D probe")
+    head = library_header("related_out_probe", read_header(flavour, corner), "related-output probe",
+                          tables="tables of value 100*i + 10*j + k at index (i, j, k), no simulation")
     cell = ["  lu_table_template (three_d) {", "    variable_1 : input_net_transition;",
             "    variable_2 : total_output_net_capacitance;",
             "    variable_3 : related_out_total_output_net_capacitance;",

@@ -1,4 +1,4 @@
-"""Yosys maps a design with each library we write, and the mapped netlist is proved
+"""Yosys maps a design with each library dial-load writes, and the mapped netlist is proved
 equal to the RTL (SAT miter, cells modelled from their Liberty `function`).
 
 Which design and which route follow from the library's own functions (`plan`): each of

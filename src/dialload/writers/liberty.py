@@ -48,10 +48,11 @@ def constraint_template(h: Header, variables: tuple[str, ...]) -> str:
 
 
 def library_header(name: str, h: Header, made: str, notes: list[str] = (), ccs: bool = False,
-                   receiver: bool = False, seq: bool = False) -> list[str]:
+                   receiver: bool = False, seq: bool = False,
+                   tables: str = "tables from ngspice (BSIM-CMG)") -> list[str]:
     extra = "".join(f"; {n}" for n in notes)
     out = [f"library ({name}) {{",
-           f'  comment : "dial-load: tables from ngspice (BSIM-CMG), {made}; header read from {h.source.name}{extra}";']
+           f'  comment : "dial-load: {tables}, {made}; header read from {h.source.name}{extra}";']
     for key, value in h.simple.items():
         quoted = key.endswith("_unit") and key != "capacitive_load_unit"
         out.append(f'  {key} : "{value}";' if quoted else f"  {key} : {value};")

@@ -55,8 +55,8 @@ input edge is 1.5 to 2.9 times slower (median; up to 4.8), and the line has no i
 (median error 8 to 28 %, worst 43 %). The slew-aware extension (`models/drive_slew.py`, beside
 the paper's model, fitting-chain data only) brings the median to 1 % and the worst to 7–11 %;
 its worst stages are a fan-out-1 + 2 fF stage fed by a fan-out-4 stage (the driver's three extra
-gates change the edge's shape beyond its 10–90 slew) and FAx1's SN arcs. Its form was chosen
-while looking at the INVx1, NAND2xp33 and XOR2xp5 R playback, so those are not independent of it.
+gates change the edge's shape beyond its 10–90 slew) and FAx1's SN arcs. Its form was set
+against the INVx1, NAND2xp33 and XOR2xp5 R playback, so those are not independent of it.
 The CI cell, XOR2xp5 R, is played back within 5 % (worst 4.2 %). The goal is not reached on
 40 of 168 arcs; no chain is dropped and the goal is not moved.
 

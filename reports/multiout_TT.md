@@ -141,7 +141,7 @@ Slews [20.0, 80.0] ps, loads [0.72, 5.76] fF; top of the grid 23.04 fF.
 
 ## Does OpenSTA use the related output's load?
 
-A hand-made two-output cell whose A->Y tables are 3-D over `related_out_total_output_net_capacitance` (index 0, 1, 3), written so that delay and slew are 110 + k at related-load index k (`verify/related_out.py`, `decks/related_out.tcl`; OpenROAD links it through a hand-made LEF), timed with the other output's load stepped, under every delay calculator:
+A probe cell with two outputs, written by `verify/related_out.py` (no simulation), whose A->Y tables are 3-D over `related_out_total_output_net_capacitance` (index 0, 1, 3), with delay and slew 110 + k at related-load index k (`decks/related_out.tcl`; OpenROAD links it through the probe's own LEF, `decks/related_out.lef`), timed with the other output's load stepped, under every delay calculator:
 
 | build | delay calculator | other load 0: delay / slew | other load 1: delay / slew | other load 3: delay / slew |
 |---|---|---|---|---|

@@ -7,13 +7,13 @@ Made by `python3 reports/wire_TT/make.py` (simulation cached by `make.py sim`); 
 ## Summary
 
 - **Goal not met: prima with our CCS tables is within 5% on 497 of 504 nets** (worst 9.0%, bound 10%: 0 nets over). OpenSTA with our Liberty (NLDM + CCS driver and receiver tables, input pin capacitances = receiver C1, the kit's normalized_driver_waveform as the input edge: the check's defaults) and our SPEF against ngspice on the full ladder (driver, wire and receivers at transistor level), worst |error| per net: dmp_ceff_elmore median 2.0%, p95 4.5%, worst 46.0%, 18 nets over 10 %, 57 over 5 %; dmp_ceff_two_pole median 2.3%, p95 5.1%, worst 744.7%, 10 nets over 10 %, 75 over 5 %; arnoldi median 2.3%, p95 19.1%, worst 37.0%, 158 nets over 10 %, 234 over 5 %; prima median 1.3%, p95 3.4%, worst 9.0%, 0 nets over 10 %, 7 over 5 %; ccs_ceff median 2.0%, p95 7.4%, worst 36.9%, 41 nets over 10 %, 73 over 5 %; SDF median 1.3%, p95 3.4%, worst 9.0%, 0 nets over 10 %, 7 over 5 %. No bound is widened and no net is dropped.
-- **The grid** (504 nets, 3024 paths): every driver kind we characterise (INVx1, NAND2xp33, AOI22xp5, OAI21xp5, MAJIxp5, XOR2xp5, BUFx4f), receivers of 7 kinds (INVx1, NAND2xp33, AOI22xp5, OAI21xp5, XOR2xp5, MAJIxp5, BUFx4f; each net's cycle starts one receiver further, so every kind is also the lone receiver of fan-out-1 nets), fan-out 1 and 4, lines and branching trees (`rtree`: at each junction the receivers split in two groups of drawn sizes, every wire length drawn uniform in [0.2, 1] and the tree scaled so its farthest receiver is the net's length; net k draws from seed 17 + k), layers M2, M3, M4, M5, M6, M7 with the RC setRC.tcl gives them, 5, 20, 100, 400 um. 7 drivers x 6 layers x 4 lengths x 3 shapes.
+- **The grid** (504 nets, 3024 paths): every driver kind dial-load characterises (INVx1, NAND2xp33, AOI22xp5, OAI21xp5, MAJIxp5, XOR2xp5, BUFx4f), receivers of 7 kinds (INVx1, NAND2xp33, AOI22xp5, OAI21xp5, XOR2xp5, MAJIxp5, BUFx4f; each net's cycle starts one receiver further, so every kind is also the lone receiver of fan-out-1 nets), fan-out 1 and 4, lines and branching trees (`rtree`: at each junction the receivers split in two groups of drawn sizes, every wire length drawn uniform in [0.2, 1] and the tree scaled so its farthest receiver is the net's length; net k draws from seed 17 + k), layers M2, M3, M4, M5, M6, M7 with the RC setRC.tcl gives them, 5, 20, 100, 400 um. 7 drivers x 6 layers x 4 lengths x 3 shapes.
 - **prima** fell back to NLDM (driver pin timed exactly as dmp_ceff_elmore does) on 0 of 504 nets.
 - **Where prima's remaining error sits.** Of the 10 paths over 5% (0 of them early), the largest part of the error is in the driver pin on 2, the wire on 2, the receiver stage on 6. On those paths the receiver's own NLDM table, read at the 10-90 % slew ngspice measured on its pin, misses the receiver stage ngspice measured by median 7.0% and up to 8.9% of the path, with no OpenSTA in the loop: the table was made with the kit's normalized_driver_waveform of that slew, and the pin's waveform (a cell's output through the wire, into receivers whose capacitance grows after the delay trip point) is not one. That is the error left for the 5 % goal; a receiver's NLDM input is one slew, and OpenSTA 3.1 has no calculator that propagates the waveform itself.
 - **CCS receiver model** (`sim/measure.py: receiver_capacitance`, from the input source's current `i(v<pin>)` of the same sweep runs): per input edge, C1 = the charge the pin takes from the edge's first slew trip point to the delay trip point over that voltage step, C2 = the same from the delay trip point to the far slew trip point (Liberty's two-segment model); written per pin (`receiver_capacitance () { receiver_capacitance1_rise ... }`, over the input slew, median over the pin's arcs at the load the pin capacitances are taken at) and per arc (over slew x load, the delay tables' template). OpenSTA 3.1 reads the library with no warning and parses the per-arc tables (a misnamed template in one is a warning on its line, tests/test_receiver.py); it does not check the pin-level group. **Measured with and without them** (the same library written without the tables, same SPEF): largest |path difference| dmp_ceff_elmore 0.0000 ps, dmp_ceff_two_pole 0.0000 ps, arnoldi 0.0000 ps, prima 0.0000 ps, ccs_ceff 0.0000 ps. No delay calculator of OpenSTA 3.1 uses the receiver tables: prima stamps each load pin's Liberty pin capacitance, the others reduce to pi/Elmore with it. The receiver model's C1 moves prima's error only where OpenSTA reads a number, as the pin capacitance (next section: nets over 5 % 203 -> 7, over 10 % 45 -> 0, whole-edge -> C1).
 - **SDF**: the one `dial-load wire` writes, SDF (OpenSTA write_sdf under prima) (`write_sdf` after timing with prima on our SPEF and CCS tables), read back alone (no SPEF) against ngspice on the same grid: 0 nets over 10 % (7 over 5 %), worst 9.0%. It is part of the check's verdict (0 lines, a net over the bound with prima on our SPEF or with the SDF). Ours from Ceff and NLDM with Elmore or D2M wires are no longer written (README, `dial-load wire`: they missed the bound, issue 46).
 - **Library made by the check** (our ngspice runs, extracted netlists, the kit's normalized_driver_waveform as the input edge, CCS driver and receiver tables): every cell on its shipped grid, then the axes the nets need continued at their own ratio; the Liberty comment says so: *wire check grid, shipped index extended past its last point (loads also below the first, for CCS): INVx1 index_1 (input slew) 5..320 extended to 5..10240 ps and index_2 (load) 0.72..46.08 extended to 0.72..368.64 fF, NAND2xp33 index_1 (input slew) 5..320 extended to 5..5120 ps and index_2 (load) 0.36..23.04 extended to 0.36..184.32 fF, AOI22xp5 index_1 (input slew) 5..320 extended to 5..5120 ps and index_2 (load) 0.36..23.04 extended to 0.36..184.32 fF, OAI21xp5 index_1 (input slew) 5..320 extended to 5..5120 ps and index_2 (load) 0.36..23.04 extended to 0.36..368.64 fF, MAJIxp5 index_1 (input slew) 5..320 extended to 5..10240 ps and index_2 (load) 0.36..23.04 extended to 0.36..368.64 fF, XOR2xp5 index_1 (input slew) 5..320 extended to 5..5120 ps and index_2 (load) 0.36..23.04 extended to 0.36..184.32 fF, BUFx4f index_1 (input slew) 5..320 extended to 5..5120 ps and index_2 (load) 2.88..184.32 extended to 0.72..368.64 fF*. Largest receiver-pin slew measured in ngspice: 4788 ps; 0 of 3024 paths fall past the grid. Time: characterise, shipped grid 89 s, characterise, extended grid 683 s, ngspice playback (this run; nets played back before are read) 399 s, simulation, all steps (this run) 1199 s.
-- **OpenSTA sees our SPEF as we wrote it**: its own pi and Elmore (`sta::find_pi_elmore`, `sta::find_elmore`) on all 3024 paths agree with ours from the same ladder within 5.9e-06 (pi) and 4.0e-06 (Elmore), relative.
+- **OpenSTA sees the SPEF as dial-load wrote it**: its own pi and Elmore (`sta::find_pi_elmore`, `sta::find_elmore`) on all 3024 paths agree with ours from the same ladder within 5.9e-06 (pi) and 4.0e-06 (Elmore), relative.
 - setRC.tcl units: OpenROAD's estimate_parasitics per um equals ours on M2, M3, M4, M5, M6, M7 within 6.8e-06 (table below).
 
 ## The receiver model where OpenSTA reads it: pin capacitance = C1

@@ -16,7 +16,7 @@ table as before; where the shipped library writes several side states as one arc
 "(A2 * A3 * B1 * !B2 * ...) + (...)"`, AO/OA 3xx cells), each of our arcs is compared with the
 shipped arc whose `when` covers its state (a shipped `when` may also leave a side input out).
 Every shipped arc from an input is ours. Our arcs "not in the shipped library" are the `when`
-arcs of pin pairs with one sensitizing state (AND2x2 A->Y when B): we write that state's arc
+arcs of pin pairs with one sensitizing state (AND2x2 A->Y when B): dial-load writes that state's arc
 beside the unconditional one (the same tables), the shipped library writes the unconditional
 one alone.
 
